@@ -1,0 +1,59 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+.DEFAULT_GOAL := all
+
+VENV ?= .venv
+PYTHON = $(VENV)/bin/python
+CUREG = $(VENV)/bin/cureg
+
+CELLS = celem
+VIEWS = $(CELLS:%=view-%)
+STAGES = unit views signoff
+
+.PHONY: all venv views $(VIEWS) unit signoff pending test clean
+
+all: venv views
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -e '.[test]'
+	touch $@
+
+# CELL VIEWS
+views: $(VIEWS)
+
+$(VIEWS): view-%: venv
+	$(PYTHON) -m cureg.cli leaf $* --solver z3 --views build/rebuilt
+
+# TESTS
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	mkdir -p build
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/cureg.toml | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)[[:space:]]*$$' || \
+		{ echo "signoff did not end with SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
+
+pending:
+	@echo "== signoff/pending =="
+	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is missing" >&2; exit 1; fi
+
+test: venv
+	@status=0; \
+	for stage in $(STAGES); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$stage || status=$$?; \
+		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+		if [ $$status -ne 0 ]; then break; fi; \
+	done; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory pending || if [ $$status -eq 0 ]; then status=1; fi; \
+	echo "stage pending: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,68 @@
+"""Command line of cureg."""
+
+import argparse
+import sys
+import time
+
+from .leaf.model import ModelError, NotOptimal
+from .netlist import NetlistError
+from .rules import RuleError, Rules
+
+
+def leaf(args):
+    from .leaf import generate
+
+    rules = Rules(kit=args.kit)
+    started = time.monotonic()
+    source, paths = generate.build(args.cell, rules, args.solver, limit=args.limit, views=args.views,
+                                   out=args.out)
+    work = ", ".join(f"{k} {v}" for k, v in source["work"].items())
+    objective = ", ".join(f"{k} {v}" for k, v in source["objective"].items())
+    print(f"{source['cell']}: {source['width_sites']} sites by {args.solver} ({work}); {objective}")
+    for kind, path in paths.items():
+        print(f"  {kind:6s} {path}")
+    print(f"  time   {time.monotonic() - started:.1f} s")
+
+
+def draw(args):
+    import json
+    from pathlib import Path
+
+    from .leaf.draw import draw as draw_gds
+
+    rules = Rules(kit=args.kit)
+    source = json.loads(Path(args.source).read_text())
+    path = draw_gds(source, rules, args.out)
+    print(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cureg")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("leaf", help="solve and draw one leaf cell")
+    p.add_argument("cell")
+    p.add_argument("--solver", choices=["z3", "ortools"], default="z3")
+    p.add_argument("--limit", type=int, help="z3 rlimit or CP-SAT conflicts")
+    p.add_argument("--views", help="folder for the layout source and LEF (default: the repository)")
+    p.add_argument("--out", help="folder for the GDS and CDL (default: build/)")
+    p.add_argument("--kit")
+    p.set_defaults(run=leaf)
+
+    p = sub.add_parser("draw", help="layout source to GDS")
+    p.add_argument("source")
+    p.add_argument("out")
+    p.add_argument("--kit")
+    p.set_defaults(run=draw)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (ModelError, NotOptimal, NetlistError, RuleError, OSError, ValueError) as error:
+        print(f"cureg: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+"""Solved model to layout source: the placed devices, contact columns, pads, wires and strips in
+grid steps. The drawing adds the template (rails, ties, wells, implants) around them."""
+
+
+def decode(leaf, solution):
+    r = leaf.rules
+    v = solution.__getitem__
+    cnt_a, cnt_b, cnt_c = r.r("Cnt.a"), r.r("Cnt.b"), r.r("Cnt.c")
+    endcap = r.r("Gat.c")
+    wire_half = r.su("metal1", "wire") // 2
+    end = r.su("metal1", "end")
+    pad = r.su("metal1", "pad")
+    m1c1 = r.r("M1.c1")
+    height = r.su("row_height")
+    tracks = leaf.tracks
+
+    def box_y(slot):
+        w = r.units(slot.device.w)
+        if slot.row == "n":
+            return leaf.n_bottom, leaf.n_bottom + w
+        return leaf.p_top - w, leaf.p_top
+
+    by_row = {row: sorted(slots, key=lambda s: v(s.pos)) for row, slots in leaf.rows.items()}
+    devices, diffusion, contacts = [], [], []
+    for row, slots in by_row.items():
+        for k, s in enumerate(slots):
+            d = s.device
+            flip = v(s.flip)
+            nxt = slots[k + 1] if k + 1 < len(slots) else None
+            shared = nxt is not None and v(leaf.shares[(d.name, nxt.device.name)][0]) == 1
+            y0, y1 = box_y(s)
+            west = v(s.contact_left) - cnt_c if v(s.has_left) else v(s.gate)
+            east = v(nxt.gate) if shared else v(s.contact_right) + cnt_a + cnt_c
+            diffusion.append({"row": row, "x0": west, "x1": east, "y0": y0, "y1": y1})
+            devices.append({"name": d.name, "row": row, "gate": v(s.gate), "length": s.length,
+                            "y0": y0, "y1": y1, "flip": flip, "gate_net": d.gate,
+                            "west_net": leaf._net(s, "left", flip), "east_net": leaf._net(s, "right", flip)})
+            for side, has, x in (("left", s.has_left, s.contact_left), ("right", s.has_right, s.contact_right)):
+                if not v(has):
+                    continue
+                cy0, cy1 = y0, y1
+                if side == "right" and shared:
+                    ny0, ny1 = box_y(nxt)
+                    cy0, cy1 = max(y0, ny0), min(y1, ny1)
+                contacts.append({"row": row, "x": v(x), "net": leaf._net(s, side, flip),
+                                 "ys": _stack(cy0, cy1, cnt_a, cnt_b, cnt_c)})
+
+    pads, poly = [], []
+    columns = {}
+    for (p, n), (col, _) in leaf.columns.items():
+        if v(col):
+            columns[p] = n
+            columns[n] = p
+    drawn = set()
+    for s in leaf.slots:
+        name = s.device.name
+        if name in drawn:
+            continue
+        group = [s] + [t for t in leaf.slots if t.device.name == columns.get(name)]
+        drawn.update(t.device.name for t in group)
+        x = leaf.pad_x(s)
+        px = x.value(solution.values)
+        ty = tracks[v(s.pad_track)]
+        pads.append({"net": s.device.gate, "x": px, "y": ty})
+        ys = [ty - pad // 2, ty + pad // 2]
+        for t in group:
+            y0, y1 = box_y(t)
+            ys += [y0 - endcap, y1 + endcap]
+        poly.append({"x0": v(s.gate), "x1": v(s.gate) + s.length, "y0": min(ys), "y1": max(ys)})
+
+    wires, strips = [], []
+    for net in leaf.signal_nets:
+        track, lo, hi = leaf.wires[net]
+        if leaf.routed[net] and not v(leaf.routed[net][0]):
+            continue
+        ty = tracks[v(track)]
+        wires.append({"net": net, "x0": v(lo) - end, "x1": v(hi) + end, "y0": ty - wire_half,
+                      "y1": ty + wire_half})
+    wire_y = {w["net"]: (w["y0"], w["y1"]) for w in wires}
+    strip = r.su("metal1", "strip")
+    for c in contacts:
+        low = c["ys"][0] - m1c1
+        high = c["ys"][-1] + cnt_a + m1c1
+        if c["net"] == leaf.vdd:
+            y0, y1 = low, height
+        elif c["net"] == leaf.vss:
+            y0, y1 = 0, high
+        elif c["row"] == "p":
+            y0, y1 = wire_y[c["net"]][0], high
+        else:
+            y0, y1 = low, wire_y[c["net"]][1]
+        strips.append({"net": c["net"], "x0": c["x"], "x1": c["x"] + strip, "y0": y0, "y1": y1})
+
+    return {
+        "width_sites": v(leaf.width),
+        "devices": devices,
+        "diffusion": diffusion,
+        "contacts": contacts,
+        "poly": poly,
+        "pads": pads,
+        "wires": wires,
+        "strips": strips,
+    }
+
+
+def _stack(y0, y1, size, space, enclosure):
+    """y of each contact in a column, centred in the diffusion between y0 and y1."""
+    room = y1 - y0 - 2 * enclosure
+    count = max(1, (room + space) // (size + space))
+    total = count * size + (count - 1) * space
+    start = y0 + enclosure + (room - total) // 2
+    return [start + k * (size + space) for k in range(count)]

@@ -1,0 +1,97 @@
+"""Layout source to GDS with klayout.db, on the kit's layer numbers."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+
+def shapes(source, rules):
+    """Every rectangle of the cell as (layer name, x0, y0, x1, y1) in grid steps."""
+    u = rules.units
+    width = source["width_sites"] * u(rules.s("site_width"))
+    height = u(rules.s("row_height"))
+    rail = u(rules.s("rail", "width")) // 2
+    tap = u(rules.s("tap", "height")) // 2
+    cnt = rules.r("Cnt.a")
+    out = []
+
+    # RAILS AND TIES
+    out.append(("Metal1", 0, -rail, width, rail))
+    out.append(("Metal1", 0, height - rail, width, height + rail))
+    out.append(("Activ", 0, -tap, width, tap))
+    out.append(("Activ", 0, height - tap, width, height + tap))
+    offset = u(rules.s("tap", "contact_offset"))
+    site = u(rules.s("site_width"))
+    for x in range(offset, width - offset - cnt + 1, site):
+        out.append(("Cont", x, -cnt // 2, x + cnt, cnt // 2))
+        out.append(("Cont", x, height - cnt // 2, x + cnt, height + cnt // 2))
+    tie_psd = u(rules.s("tap", "psd_overhang"))
+    out.append(("pSD", -tie_psd, -tap - tie_psd, width + tie_psd, tap + tie_psd))
+
+    # WELL AND IMPLANT
+    well = u(rules.s("tap", "nwell_overhang"))
+    bottom = u(rules.s("rows", "nwell_bottom"))
+    out.append(("NWell", -well, bottom, width + well, height + tap + well))
+    psd = u(rules.s("rows", "psd_overhang"))
+    out.append(("pSD", -psd, bottom, width + psd, u(rules.s("tap", "psd_top"))))
+
+    # DEVICES
+    for d in source["diffusion"]:
+        out.append(("Activ", d["x0"], d["y0"], d["x1"], d["y1"]))
+    for c in source["contacts"]:
+        for y in c["ys"]:
+            out.append(("Cont", c["x"], y, c["x"] + cnt, y + cnt))
+    for p in source["poly"]:
+        out.append(("GatPoly", p["x0"], p["y0"], p["x1"], p["y1"]))
+    pad = u(rules.s("metal1", "pad"))
+    enclosure = rules.r("Cnt.d")
+    for p in source["pads"]:
+        out.append(("GatPoly", p["x"], p["y"] - pad // 2, p["x"] + pad, p["y"] + pad // 2))
+        out.append(("Cont", p["x"] + enclosure, p["y"] - cnt // 2, p["x"] + enclosure + cnt, p["y"] + cnt // 2))
+
+    # METAL1
+    for w in source["wires"] + source["strips"]:
+        out.append(("Metal1", w["x0"], w["y0"], w["x1"], w["y1"]))
+    out.append(("prBoundary", 0, 0, width, height))
+    return out
+
+
+def pins(source, rules):
+    """Pin shapes on Metal1 by net: the signal wires, and the rails."""
+    u = rules.units
+    width = source["width_sites"] * u(rules.s("site_width"))
+    height = u(rules.s("row_height"))
+    rail = u(rules.s("rail", "width")) // 2
+    result = {rules.s("rail", "vdd"): [(0, height - rail, width, height + rail)],
+              rules.s("rail", "vss"): [(0, -rail, width, rail)]}
+    ports = set(source["ports"])
+    for w in source["wires"]:
+        if w["net"] in ports:
+            result.setdefault(w["net"], []).append((w["x0"], w["y0"], w["x1"], w["y1"]))
+    return result
+
+
+def draw(source, rules, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    scale = round(rules.grid / layout.dbu)
+    top = layout.create_cell(source["cell"])
+    index = {}
+
+    def layer(name):
+        if name not in index:
+            number, datatype = rules.layers[name]
+            index[name] = layout.layer(number, datatype)
+        return index[name]
+
+    for name, x0, y0, x1, y1 in shapes(source, rules):
+        top.shapes(layer(name)).insert(db.Box(x0 * scale, y0 * scale, x1 * scale, y1 * scale))
+    for net, boxes in pins(source, rules).items():
+        for x0, y0, x1, y1 in boxes:
+            top.shapes(layer("Metal1.pin")).insert(db.Box(x0 * scale, y0 * scale, x1 * scale, y1 * scale))
+        x0, y0, x1, y1 = boxes[0]
+        text = db.Text(net, db.Trans(db.Vector((x0 + x1) // 2 * scale, (y0 + y1) // 2 * scale)))
+        top.shapes(layer("Metal1.text")).insert(text)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path

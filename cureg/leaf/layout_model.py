@@ -1,0 +1,490 @@
+"""The leaf cell as a solver-neutral model.
+
+PMOS devices sit in the top diffusion row and NMOS devices in the bottom one. Each device has a
+slot in its row, an orientation and a gate column on the 5 nm grid; neighbours share diffusion
+where their facing terminals are one net. Gates of one net may share a column across the rows.
+Every gate gets a poly landing pad on a Metal1 track between the rows, and every signal net one
+horizontal Metal1 wire on such a track, reached by vertical strips from its diffusion contacts.
+Supply contacts run straight to their rail. Lengths are in grid steps."""
+
+from dataclasses import dataclass
+
+from .model import Model, ModelError
+
+
+@dataclass
+class Slot:
+    """One device with its model variables."""
+    device: object
+    row: str
+    pos: object = None
+    flip: object = None
+    gate: object = None
+    contact_left: object = None     # x of the contact's west edge in the west region
+    contact_right: object = None
+    has_left: object = None         # the west region holds a contact
+    has_right: object = None
+    first: object = None
+    last: object = None
+    pad_side: object = None
+    pad_track: object = None
+    length: int = 0
+
+
+class LeafModel:
+    def __init__(self, subckt, rules, max_sites=8, poly_spacing=True, contact_slack=None):
+        self.subckt = subckt
+        self.rules = rules
+        self.max_sites = max_sites
+        self.poly_spacing = poly_spacing
+        self.contact_slack = rules.s("rows", "contact_slack") if contact_slack is None else contact_slack
+        self.model = Model(subckt.name)
+        self.vdd = rules.s("rail", "vdd")
+        self.vss = rules.s("rail", "vss")
+        self._check()
+        self._template()
+        self._build()
+
+    # INPUT CHECKS
+
+    def _check(self):
+        ports = set(self.subckt.ports)
+        for rail in (self.vdd, self.vss):
+            if rail not in ports:
+                raise ModelError(f"{self.subckt.name}: no {rail} port")
+        for d in self.subckt.devices:
+            supply = self.vdd if d.kind == "p" else self.vss
+            other = self.vss if d.kind == "p" else self.vdd
+            if d.bulk != supply:
+                raise ModelError(f"{d.name}: bulk {d.bulk}, the row ties it to {supply}")
+            if other in (d.drain, d.source):
+                raise ModelError(f"{d.name}: {other} on a terminal of its row's device; no route to "
+                                 f"that rail")
+            if d.gate in (self.vdd, self.vss):
+                raise ModelError(f"{d.name}: gate on a rail; a tie cell is not drawn yet")
+            if d.model.startswith("sg13_hv"):
+                raise ModelError(f"{d.name}: HV devices are drawn in blocks, not in the leaf rows")
+
+    # VERTICAL TEMPLATE
+
+    def _template(self):
+        r = self.rules
+        self.grid = r.grid
+        self.site = r.su("site_width")
+        self.pitch = r.su("track")
+        self.n_bottom = r.su("rows", "n_bottom")
+        self.p_top = r.su("rows", "p_top")
+        widths = {"n": [0], "p": [0]}
+        for d in self.subckt.devices:
+            widths[d.kind].append(r.units(d.w))
+        self.n_top = self.n_bottom + max(widths["n"])
+        self.p_bottom = self.p_top - max(widths["p"])
+        if self.n_top > r.su("rows", "n_top_max"):
+            raise ModelError(f"{self.subckt.name}: NMOS wider than the row allows")
+        if self.p_bottom < r.su("rows", "p_bottom_min"):
+            raise ModelError(f"{self.subckt.name}: PMOS wider than the row allows")
+        half_wire = r.su("metal1", "wire") // 2 + r.su("metal1", "wire") % 2
+        # a wire keeps M1.b to strips that end just inside the diffusion (Cnt.c less M1.c1)
+        clear = half_wire + r.r("M1.b") - (r.r("Cnt.c") - r.r("M1.c1"))
+        pad_clear = r.r("Cnt.a") // 2 + r.r("Cnt.e")
+        clear = max(clear, pad_clear)
+        self.tracks = [k * self.pitch for k in range(0, r.su("row_height") // self.pitch + 1)
+                       if k * self.pitch - clear >= self.n_top and k * self.pitch + clear <= self.p_bottom]
+        if not self.tracks:
+            raise ModelError(f"{self.subckt.name}: no Metal1 track between the diffusion rows")
+
+    # NETS
+
+    def _classify(self):
+        terminals = {}
+        gates = {}
+        for d in self.subckt.devices:
+            for net in (d.drain, d.source):
+                terminals.setdefault(net, []).append(d)
+            gates.setdefault(d.gate, []).append(d)
+        self.gate_nets = gates
+        self.contacted = {}
+        for net, devs in terminals.items():
+            rows = {d.kind for d in devs}
+            count = sum((d.drain == net) + (d.source == net) for d in devs)
+            internal = (net not in self.subckt.ports and net not in gates and len(rows) == 1
+                        and count == 2)
+            self.contacted[net] = not internal
+        self.signal_nets = sorted(n for n in set(terminals) | set(gates)
+                                  if n not in (self.vdd, self.vss))
+
+    # MODEL
+
+    def _build(self):
+        self._classify()
+        m = self.model
+        r = self.rules
+        top = self.max_sites * self.site
+        self.width = m.int_var("width_sites", 1, self.max_sites)
+        W = self.width * self.site
+
+        self.slots = [Slot(d, "p" if d.kind == "p" else "n") for d in self.subckt.devices]
+        rows = {"p": [s for s in self.slots if s.row == "p"], "n": [s for s in self.slots if s.row == "n"]}
+        self.rows = rows
+        slack = r.units(self.contact_slack)
+        cnt_a, cnt_c, cnt_f = r.r("Cnt.a"), r.r("Cnt.c"), r.r("Cnt.f")
+        inset = r.su("rows", "activ_inset")
+
+        for s in self.slots:
+            d = s.device
+            n = len(rows[s.row])
+            s.length = r.units(d.l)
+            s.pos = m.int_var(f"{d.name}.pos", 0, n - 1)
+            s.flip = m.bool_var(f"{d.name}.flip")
+            s.gate = m.int_var(f"{d.name}.gate", 0, top)
+            s.contact_left = m.int_var(f"{d.name}.cl", 0, top)
+            s.contact_right = m.int_var(f"{d.name}.cr", 0, top)
+            s.first = m.bool_var(f"{d.name}.first")
+            s.last = m.bool_var(f"{d.name}.last")
+            m.iff_eq(s.first, s.pos - 0, f"{d.name}.first")
+            m.iff_eq(s.last, s.pos - (n - 1), f"{d.name}.last")
+            s.has_left = m.bool_var(f"{d.name}.hasl")
+            s.has_right = m.bool_var(f"{d.name}.hasr")
+            # contacts sit Cnt.f from the gate, a little further where wires need the room
+            m.ge(s.contact_left, s.gate - cnt_f - cnt_a - slack, tag="contact")
+            m.le(s.contact_left, s.gate - cnt_f - cnt_a, tag="Cnt.f")
+            m.ge(s.contact_right, s.gate + s.length + cnt_f, tag="Cnt.f")
+            m.le(s.contact_right, s.gate + s.length + cnt_f + slack, tag="contact")
+            m.eq(s.contact_left, s.gate - cnt_f - cnt_a, [~s.has_left], tag="contact")
+            m.eq(s.contact_right, s.gate + s.length + cnt_f, [~s.has_right], tag="contact")
+            m.ge(s.contact_left - cnt_c, inset, [s.first], tag="Act.b")
+            m.le(s.contact_right + cnt_a + cnt_c + inset, W, [s.last], tag="Act.b")
+
+        self.shares = {}
+        for row, slots in rows.items():
+            self._row(row, slots)
+        self._columns()
+        self._pads(W)
+        self._routes(W)
+        self._objectives()
+        self._packed()
+        slots = self.slots
+        self.model.branching = (
+            [self.width] + [s.pos for s in slots] + [s.flip for s in slots]
+            + [col for col, _ in self.columns.values()]
+            + [s.pad_side for s in slots] + [self.wires[n][0] for n in self.signal_nets]
+            + self.picks + self.touch + [s.gate for s in slots] + [s.contact_left for s in slots]
+            + [s.contact_right for s in slots] + self.measures)
+
+    def _net(self, slot, side, flip):
+        """Net of a slot's west or east terminal for a given flip."""
+        d = slot.device
+        if side == "left":
+            return d.drain if flip else d.source
+        return d.source if flip else d.drain
+
+    def _row(self, row, slots):
+        m = self.model
+        r = self.rules
+        cnt_a, cnt_c, cnt_f = r.r("Cnt.a"), r.r("Cnt.c"), r.r("Cnt.f")
+        share_out = {s.device.name: [] for s in slots}
+        bare_out = {s.device.name: [] for s in slots}
+        share_in = {s.device.name: [] for s in slots}
+        for i, a in enumerate(slots):
+            for b in slots[i + 1:]:
+                before = m.bool_var(f"{a.device.name}<{b.device.name}.before")
+                m.ge(b.pos - a.pos, 1, [before], tag="order")
+                m.ge(a.pos - b.pos, 1, [~before], tag="order")
+                self.shares[(a.device.name, b.device.name, "before")] = before
+                self.shares[(b.device.name, a.device.name, "before")] = ~before
+        for a in slots:
+            for b in slots:
+                if a is b:
+                    continue
+                tag = f"{a.device.name}>{b.device.name}"
+                before = self.shares[(a.device.name, b.device.name, "before")]
+                gap = b.gate - a.gate - a.length
+                # distinct gates: a floor of one grid step, apart from the poly spacing rule
+                m.ge(gap, 1, [before], tag="floor")
+                self.poly_space(gap, [before])
+                adjacent = m.bool_var(f"{tag}.adj")
+                m.iff_eq(adjacent, b.pos - a.pos - 1, f"{tag}.adj")
+                combos = []
+                for fa in (0, 1):
+                    for fb in (0, 1):
+                        net = self._net(a, "right", fa)
+                        if net != self._net(b, "left", fb):
+                            continue
+                        combo = m.bool_var(f"{tag}.share{fa}{fb}")
+                        la = a.flip if fa else ~a.flip
+                        lb = b.flip if fb else ~b.flip
+                        m.iff_and(combo, [adjacent, la, lb], f"{tag}.share")
+                        combos.append((combo, net))
+                shared = m.bool_var(f"{tag}.shared")
+                if combos:
+                    for combo, _ in combos:
+                        m.implies(combo, shared)
+                    m.clause([~shared] + [c for c, _ in combos])
+                else:
+                    m.clause([~shared])
+                self.shares[(a.device.name, b.device.name)] = (shared, combos)
+                share_out[a.device.name].append(shared)
+                share_in[b.device.name].append(shared)
+                for combo, net in combos:
+                    if not self.contacted[net]:
+                        bare_out[a.device.name].append(combo)
+                    else:
+                        m.ge(b.gate - a.contact_right - cnt_a - cnt_f, 0, [combo], tag="Cnt.f")
+                broken = [adjacent, ~shared]
+                m.ge(b.contact_left - cnt_c - (a.contact_right + cnt_a + cnt_c), r.r("Act.b"),
+                     broken, tag="Act.b")
+        for s in slots:
+            name = s.device.name
+            # a shared region belongs to its west device; it has a contact unless its net is bare
+            m.clause([s.has_right] + bare_out[name])
+            for combo in bare_out[name]:
+                m.implies(combo, ~s.has_right)
+            for shared in share_in[name]:
+                m.implies(shared, ~s.has_left)
+            m.clause([s.has_left] + share_in[name])
+
+    def poly_space(self, gap, enforce):
+        """GatPoly space (Gat.b) between two poly shapes, gap measured edge to edge."""
+        if self.poly_spacing:
+            self.model.ge(gap, self.rules.r("Gat.b"), enforce, tag="Gat.b")
+
+    def _columns(self):
+        m = self.model
+        self.columns = {}
+        partners = {s.device.name: [] for s in self.slots}
+        for p in self.rows["p"]:
+            for n in self.rows["n"]:
+                tag = f"{p.device.name}|{n.device.name}"
+                col = m.bool_var(f"{tag}.col")
+                if p.device.gate != n.device.gate:
+                    m.clause([~col])
+                m.eq(p.gate, n.gate, [col], tag="column")
+                west = m.bool_var(f"{tag}.west")
+                m.ge(n.gate - p.gate - p.length, 1, [west, ~col], tag="floor")
+                m.ge(p.gate - n.gate - n.length, 1, [~west, ~col], tag="floor")
+                self.poly_space(n.gate - p.gate - p.length, [west, ~col])
+                self.poly_space(p.gate - n.gate - n.length, [~west, ~col])
+                self.columns[(p.device.name, n.device.name)] = (col, west)
+                partners[p.device.name].append(col)
+                partners[n.device.name].append(col)
+        for cols in partners.values():
+            for i in range(len(cols)):
+                for j in range(i + 1, len(cols)):
+                    m.clause([~cols[i], ~cols[j]])
+        self.partners = partners
+
+    def _order(self, a, b):
+        """Literal that a's gate lies west of b's, and the literal that they share a column."""
+        if a.row == b.row:
+            return self.shares[(a.device.name, b.device.name, "before")], None
+        if a.row == "p":
+            col, west = self.columns[(a.device.name, b.device.name)]
+            return west, col
+        col, west = self.columns[(b.device.name, a.device.name)]
+        return ~west, col
+
+    def pad_x(self, s):
+        r = self.rules
+        overhang = r.su("metal1", "pad") - s.length
+        if overhang % 2:
+            raise ModelError("pad overhang is off the grid when halved")
+        return s.gate - overhang + s.pad_side * (overhang // 2)
+
+    def _pads(self, W):
+        m = self.model
+        r = self.rules
+        pad = r.su("metal1", "pad")
+        inset = r.su("rows", "poly_inset")
+        for s in self.slots:
+            s.pad_side = m.int_var(f"{s.device.name}.pad", 0, 2)
+            s.pad_track = m.int_var(f"{s.device.name}.track", 0, len(self.tracks) - 1)
+            m.ge(self.pad_x(s), inset, tag="poly inset")
+            m.le(self.pad_x(s) + pad + inset, W, tag="poly inset")
+        for (p, n), (col, _) in self.columns.items():
+            ps = next(s for s in self.slots if s.device.name == p)
+            ns = next(s for s in self.slots if s.device.name == n)
+            m.eq(ps.pad_side, ns.pad_side, [col], tag="column")
+            m.eq(ps.pad_track, ns.pad_track, [col], tag="column")
+        for a in self.slots:
+            for b in self.slots:
+                if a is b:
+                    continue
+                west, col = self._order(a, b)
+                enforce = [west] if col is None else [west, ~col]
+                # a's pad and line stay Gat.b clear of b's line and pad to the east
+                self.poly_space(b.gate - (self.pad_x(a) + pad), enforce)
+                self.poly_space(self.pad_x(b) - (a.gate + a.length), enforce)
+                self.poly_space(self.pad_x(b) - (self.pad_x(a) + pad), enforce)
+                m.ge(self.pad_x(b) - self.pad_x(a) - pad, 1, enforce, tag="floor")
+
+    # ROUTES
+
+    def _access(self):
+        """Access points of each signal net: (condition literals, centre x expr, kind, slot)."""
+        r = self.rules
+        half = r.r("Cnt.a") // 2
+        pad_half = r.su("metal1", "pad") // 2
+        points = {net: [] for net in self.signal_nets}
+        supply = {self.vdd: [], self.vss: []}
+        m = self.model
+        for s in self.slots:
+            d = s.device
+            for side, has, x in (("left", s.has_left, s.contact_left), ("right", s.has_right, s.contact_right)):
+                for flip in (0, 1):
+                    net = self._net(s, side, flip)
+                    here = m.bool_var(f"{d.name}.{side}{flip}")
+                    m.iff_and(here, [has, s.flip if flip else ~s.flip], f"{d.name}.access")
+                    entry = (here, x + half, s.row, s, side)
+                    if net in supply:
+                        supply[net].append(entry)
+                    else:
+                        points[net].append(entry)
+            points[d.gate].append((None, self.pad_x(s) + pad_half, "pad", s, "pad"))
+        return points, supply
+
+    def _routes(self, W):
+        m = self.model
+        r = self.rules
+        end = r.su("metal1", "end")
+        space = r.r("M1.b")
+        strip = r.su("metal1", "strip")
+        inset = r.su("rows", "metal1_inset")
+        top = self.max_sites * self.site
+        points, self.supply_points = self._access()
+        self.points = points
+        self.wires = {}
+        self.routed = {}
+        self.picks = []
+        self.measures = []
+        for net in self.signal_nets:
+            track = m.int_var(f"{net}.track", 0, len(self.tracks) - 1)
+            lo = m.int_var(f"{net}.lo", 0, top)
+            hi = m.int_var(f"{net}.hi", 0, top)
+            options = [(cond, x) for cond, x, *_ in points[net]]
+            on = []
+            if all(cond is not None for cond, _ in options):
+                # a bare net has no wire while its two devices share diffusion
+                routed = m.bool_var(f"{net}.routed")
+                m.clause([~routed] + [cond for cond, _ in options])
+                for cond, _ in options:
+                    m.implies(cond, routed)
+                options.append((~routed, 0))
+                on = [routed]
+            self.picks += m.minimum(lo, options, f"{net}.lo")
+            self.picks += m.maximum(hi, options, f"{net}.hi")
+            self.measures += [lo, hi]
+            m.ge(lo - end, inset, on, tag="metal1 inset")
+            m.le(hi + end + inset, W, on, tag="metal1 inset")
+            for cond, x, kind, s, _ in points[net]:
+                if kind == "pad":
+                    m.eq(s.pad_track, track, tag="pad on wire")
+            self.wires[net] = (track, lo, hi)
+            self.routed[net] = on
+
+        nets = self.signal_nets
+        for i, a in enumerate(nets):
+            ta, loa, hia = self.wires[a]
+            for b in nets[i + 1:]:
+                tb, lob, hib = self.wires[b]
+                on = self.routed[a] + self.routed[b]
+                same = m.bool_var(f"{a}={b}.track")
+                m.iff_eq(same, ta - tb, f"{a}={b}.track")
+                west = m.bool_var(f"{a}<{b}.wire")
+                m.ge(lob - end - (hia + end), space, [same, west] + on, tag="M1.b")
+                m.ge(loa - end - (hib + end), space, [same, ~west] + on, tag="M1.b")
+        # strips from the rows to the wires
+        half = strip // 2
+        for a in nets:
+            ta, _, _ = self.wires[a]
+            for cond, x, kind, s, side in points[a]:
+                if kind == "pad":
+                    continue
+                for b in nets:
+                    if b == a:
+                        continue
+                    tb, lob, hib = self.wires[b]
+                    crossed = m.bool_var(f"{a}.{s.device.name}.{side}^{b}")
+                    # the strip from the P row passes every track above its own, the N strip below
+                    m.iff_ge(crossed, (tb - ta - 1) if kind == "p" else (ta - tb - 1), f"cross {a} {b}")
+                    west = m.bool_var(f"{a}.{s.device.name}.{side}<{b}")
+                    on = self.routed[b]
+                    m.ge(lob - end - (x + half), space, [cond, crossed, west] + on, tag="M1.b")
+                    m.ge(x - half - (hib + end), space, [cond, crossed, ~west] + on, tag="M1.b")
+                    for cond_b, xb, kind_b, sb, side_b in points[b]:
+                        if kind_b == "pad" or kind_b == kind:
+                            continue
+                        if kind != "p":
+                            continue
+                        # P strip of a down to ta meets N strip of b up to tb when tb >= ta
+                        meet = m.bool_var(f"{a}.{s.device.name}.{side}^{b}.{sb.device.name}.{side_b}")
+                        m.iff_ge(meet, tb - ta, f"meet {a} {b}")
+                        east = m.bool_var(f"{a}.{s.device.name}.{side}<{b}.{sb.device.name}.{side_b}")
+                        m.ge(xb - x - strip, space, [cond, cond_b, meet, east], tag="M1.b")
+                        m.ge(x - xb - strip, space, [cond, cond_b, meet, ~east], tag="M1.b")
+
+    def _packed(self):
+        """Something touches its west inset. Every objective term is a difference of positions, so
+        a layout that could move one step west is no better and is left out."""
+        m = self.model
+        r = self.rules
+        cnt_c = r.r("Cnt.c")
+        touch = []
+        for s in self.slots:
+            t = m.bool_var(f"{s.device.name}.packed")
+            m.eq(s.contact_left - cnt_c, r.su("rows", "activ_inset"), [t, s.first], tag="packed")
+            m.implies(t, s.first)
+            p = m.bool_var(f"{s.device.name}.pad_packed")
+            m.eq(self.pad_x(s), r.su("rows", "poly_inset"), [p], tag="packed")
+            touch += [t, p]
+        for net in self.signal_nets:
+            _, lo, _ = self.wires[net]
+            t = m.bool_var(f"{net}.packed")
+            m.eq(lo - r.su("metal1", "end"), r.su("rows", "metal1_inset"), [t] + self.routed[net],
+                 tag="packed")
+            for x in self.routed[net]:
+                m.implies(t, x)
+            touch.append(t)
+        m.clause(touch, "packed")
+        self.touch = touch
+
+    # OBJECTIVES
+
+    def _objectives(self):
+        m = self.model
+        r = self.rules
+        cnt_a, cnt_c = r.r("Cnt.a"), r.r("Cnt.c")
+        top = self.max_sites * self.site
+        m.minimize("width_sites", self.width)
+
+        length = 0
+        tall = r.su("row_height")
+        for net in self.signal_nets:
+            track, lo, hi = self.wires[net]
+            length = length + hi - lo
+            for kind, ref in (("p", self.p_bottom), ("n", self.n_top)):
+                conds = [c for c, _, k, *_ in self.points[net] if k == kind]
+                if not conds:
+                    continue
+                stub = m.int_var(f"{net}.{kind}stub", 0, tall)
+                self.measures.append(stub)
+                y = track * self.pitch + self.tracks[0]
+                for c in conds:
+                    if kind == "p":
+                        m.ge(stub, ref - y, [c], tag="stub")
+                    else:
+                        m.ge(stub, y - ref, [c], tag="stub")
+                length = length + stub
+        m.minimize("wire_length", length)
+
+        span = 0
+        for row, slots in self.rows.items():
+            if not slots:
+                continue
+            west = m.int_var(f"{row}.west", 0, top)
+            east = m.int_var(f"{row}.east", 0, top)
+            self.measures += [west, east]
+            for s in slots:
+                m.eq(west, s.contact_left - cnt_c, [s.first], tag="span")
+                m.eq(east, s.contact_right + cnt_a + cnt_c, [s.last], tag="span")
+            span = span + east - west
+        m.minimize("diffusion_span", span)

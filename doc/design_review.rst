@@ -1,0 +1,81 @@
+Design review
+=============
+
+The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation.
+
+Most covering tests belong to parts that are not built yet. For those, the last column names the row of the pending list that holds the part. The row stays on the list until the part is built and its test passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - DR1
+     - With an inverter kept ahead of the feedback delay element, as in the thesis, the TFF hold loop has three inversions. A closed latch then rings with a period of about four t-delta.
+     - high
+     - The inverter is left out. MSetup drives the feedback delay element, which drives the feedback tri-state inverter, so the loop has two inversions. The QF stage is an inverter or a buffer, chosen so that CTRL = D.
+     - Logic on cureg_tff_1 at typ and slow (``plan:cell:tff``). A hold bench that keeps each latch closed for 20 t-delta and expects no transition on MHold or SHold (``plan:study:hold-loop``).
+   * - DR2
+     - ISO and the clamp's A input swing to 3.3 V. Without ``levels``, signoff drives them from the 1.2 V rail, below the trip point of an HV inverter. The clean clamp then fails logic, and the A and ISO swap fault can't be caught.
+     - high
+     - Every 3.3 V pin, input or output, states its swing with ``levels``. HV inputs name VDDH as their related power pin in Liberty.
+     - Logic on the clamp, the bit and the macro (``plan:cell:iso``, ``plan:cell:bit``, ``plan:cell:reg8``). The A and ISO swap fault (``plan:fault:iso_swap``).
+   * - DR3
+     - The flow buffers block ports by default. A 1.2 V kit buffer on ISO can't lift the clamp input to its trip point and loses power with VDD, so isolation fails exactly when it is needed. DRC and LVS of the routed block still pass.
+     - high
+     - The block sets DONT_BUFFER_PORTS and keeps the ISO and CTRL nets dont_touch. Our domain check fails the final database if a kit cell pin sits on a net that reaches a 3.3 V pin of the macro.
+     - The domain check on the routed block, with a test case that puts a buffer on ISO and must fail (``plan:block:cfgblk``, ``plan:check:domain``).
+   * - DR4
+     - Signoff re-simulates the macro's arcs bit by bit on about 1,050 devices. With the 3.3 V arcs included, that is about 256 transients over two corners, near four core-hours.
+     - high
+     - The macro's Liberty carries only the 1.2 V interface (CLK to Q, D setup and hold). CTRL and ISO carry a direction, a related power pin and levels, and the bit keeps every arc. The macro is extracted C-only, and its re-simulation has its own budget line.
+     - Stage times in the CI log and the measured macro line in the README (``plan:cell:reg8``, ``plan:ci:macro-resim``).
+   * - DR5
+     - A budget stated for 8 cores hides the cost on fewer cores. Characterisation alone takes about 32 minutes on two cores, and the whole CI run then exceeds 60 minutes there.
+     - high
+     - The budget is kept in core-minutes and must fit in 40 minutes on 8 cores. The TFF and the bit use 3 by 3 grids with every output loaded in one run. One run pinned to two cores is timed and its time kept in the README. A breach stays on the pending list with its measured time.
+     - CI stage times and the two-core timed run (``plan:ci:two-core``).
+   * - DR6
+     - Cell width in whole sites does not force stacked gates to Gat.b, so a model without Gat.b may return the same layout and the poly spacing fault is not caught. Where gates are pulled together, two gates at zero gap merge into one that Gat.b never measures.
+     - medium
+     - A last objective term packs the diffusion span on the 5 nm grid. Distinct gates keep a floor of one grid step apart, separate from Gat.b. The solver package versions are pinned.
+     - Unit tests in ``tests/test_leaf.py`` require the stacked gap to equal Gat.b with the rule and to be smaller without it, and the two layouts to differ. The fault ``poly_spacing_deleted`` in ``signoff/cureg.toml``.
+   * - DR7
+     - Macro energy and leakage copied from one bit are about 8 times too low, far outside the tolerance of signoff on these figures.
+     - medium
+     - Energy, leakage and the capacitance of shared pins are summed over the N bits and the tap slices. The assembled figures are compared once with a whole-macro ngspice run at typ.
+     - Arcs on cureg_reg8 and the whole-macro comparison (``plan:check:macro-sum``).
+   * - DR8
+     - A tap slice spanning both domains would need its VDDH NWell about 2 um inside the cell, so it could not merge with the HV column. The routed block has no VDDH in its rows either.
+     - medium
+     - cureg_tap_1 is a 1.2 V row cell with a VDD NWell tie and a VSS substrate tie. Each HV block ties its own VDDH NWell and substrate.
+     - DRC and abutment on cureg_tap_1, and DRC on the HV blocks and the macro (``plan:cell:tap``).
+   * - DR9
+     - Zero-activity energy compared with the clock pin's C times V squared is off by a factor of about 8. Signoff draws energy from the cell's supplies, and the internal clock nets dominate it.
+     - medium
+     - Zero-activity energy is compared with the sum of C times VDD squared over the internal clock nets of the extracted netlist.
+     - A unit test of the energy report on sg13g2_dfrbp_1 and cureg_tff_1 (``plan:study:compare``).
+   * - DR10
+     - A pulse is filtered only while it is shorter than the faster edge of the delay element. If t-delta is taken from the slower edge or the mean, a 0.95 t-delta pulse can pass the filter and upset the TFF.
+     - medium
+     - t-delta is the lesser edge delay of the element as loaded in the TFF. We aim to balance the two edges within 5%.
+     - The t-delta row and the pulse immunity bench at typ and slow (``plan:study:tdelta``, ``plan:study:pulses``).
+   * - DR11
+     - One strike on adjacent hold and setup diffusions upsets both nodes. About one t-delta later both C-element inputs are wrong together, and the error comes back every t-delta, so the control line pulses and the latch may settle wrong. The delayed hold and feedback nodes behave the same way. Neither pair was listed for hardening spacing, so the tiler could place them side by side. Both latches are exposed.
+     - high
+     - Hold with setup and delayed hold with feedback are added to the TFF's pairs in ``rules/hardening.toml``, for the master and the slave. The full list has not yet been confirmed with simultaneous two-node strikes.
+     - The hardening spacing row (``plan:study:spacing``). A two-node strike study (``plan:study:seu-pairs``).
+   * - DR12
+     - The pulse bench fixed widths, senses and clock phases but not when the pulses arrive. A flip-flop with no filter would pass it. D pulses away from the CLK edge are never captured, and a CLK pulse with D equal to the stored bit writes the same value again. A broken filter could ship.
+     - high
+     - The bench sweeps D pulses across the rising CLK edge. CLK pulses are applied with D opposite to the stored bit and the master settled. The same bench must fail on an unhardened flip-flop (sg13g2_dfrbp_1).
+     - The pulse immunity bench (``plan:study:pulses``).
+   * - DR13
+     - Each latch accepts new data only if it stays open for more than about one t-delta. A clock with a short high or low phase can lose a write while setup and hold still pass, and the Liberty has no limit that shows it.
+     - medium
+     - Minimum CLK high and low widths are characterised at both corners, judged on the final QF with D changed beforehand. They go into the Liberty of the TFF, the bit and the macro, and into the datasheet.
+     - Minimum pulse width characterisation (``plan:char:min-pulse-width``).

@@ -1,0 +1,143 @@
+import json
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from cureg import netlist
+from cureg.cli import main
+from cureg.leaf import backends, brute, generate
+from cureg.leaf.layout_model import LeafModel
+from cureg.leaf.model import Model, NotOptimal
+from cureg.rules import ROOT, RuleError, Rules
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Rules()
+
+
+def read(name, rules):
+    return netlist.read(CASES / name, rules.devices)
+
+
+def celem(rules):
+    return netlist.read(generate.schematic_path("celem"), rules.devices)
+
+
+# OPTIMUM AGAINST THE EXHAUSTIVE SEARCH
+
+def test_inverter_optimum_equals_exhaustive(rules):
+    case = tomllib.loads((CASES / "inverter.toml").read_text())
+    leaf = LeafModel(read("inverter.sp", rules), rules, **case)
+    exhaustive = brute.search(leaf.model, 2_000_000)
+    for solver in ("z3", "ortools"):
+        solution = backends.solve(leaf.model, solver, generate.LIMITS[solver])
+        assert solution.objective == exhaustive.objective, solver
+
+
+def test_celem_solvers_agree(rules):
+    objectives = {}
+    for solver in ("z3", "ortools"):
+        _, solution = generate.solve(celem(rules), rules, solver)
+        objectives[solver] = solution.objective
+    assert objectives["z3"] == objectives["ortools"]
+
+
+@pytest.mark.parametrize("order", [(3, 5), (5, 3)])
+def test_least_and_greatest_in_both_orders(order):
+    model = Model("order")
+    a = model.int_var("a", order[0], order[0])
+    b = model.int_var("b", order[1], order[1])
+    least = model.int_var("least", 0, 9)
+    most = model.int_var("most", 0, 9)
+    model.branching = [a, b, least, most]
+    model.minimum(least, [(None, a), (None, b)], "least")
+    model.maximum(most, [(None, a), (None, b)], "most")
+    model.minimize("spread", most - least)
+    for solution in (backends.solve(model, "z3", 10**6), backends.solve(model, "ortools", 10**4),
+                     brute.search(model, 10**4)):
+        assert (solution[least], solution[most]) == (3, 5)
+
+
+# COUNT LIMITS
+
+@pytest.mark.parametrize("solver, limit", [("z3", 1000), ("ortools", 0)])
+def test_small_limit_fails_and_draws_nothing(tmp_path, rules, solver, limit):
+    with pytest.raises(NotOptimal):
+        generate.build("celem", rules, solver, limit=limit, views=tmp_path / "views",
+                       out=tmp_path / "build")
+    assert not any(tmp_path.rglob("*.*"))
+
+
+def test_cli_small_limit_exits_nonzero(tmp_path, capsys):
+    code = main(["leaf", "celem", "--solver", "z3", "--limit", "1000",
+                 "--views", str(tmp_path / "v"), "--out", str(tmp_path / "b")])
+    assert code != 0
+    assert "rlimit" in capsys.readouterr().err
+    assert not any(tmp_path.rglob("*.*"))
+
+
+# POLY SPACING (design review DR6)
+
+def stacked_gap(subckt, rules, poly_spacing):
+    leaf, solution = generate.solve(subckt, rules, "z3", poly_spacing=poly_spacing)
+    source = generate.source_of(leaf, solution, subckt, "test")
+    gates = sorted(d["gate"] for d in source["devices"] if d["row"] == "n")
+    return (gates[1] - gates[0] - rules.units(0.13)) * rules.grid, source
+
+
+def test_stacked_gates_sit_at_gat_b(rules):
+    stack = read("stack.sp", rules)
+    gap, with_rule = stacked_gap(stack, rules, True)
+    assert gap == pytest.approx(rules.rule("Gat.b"))
+    loose, without_rule = stacked_gap(stack, rules, False)
+    assert loose < rules.rule("Gat.b")
+    assert with_rule["poly"] != without_rule["poly"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:celem-stacked-gap: B's poly pad sits "
+                   "between the stacked gates and holds them 0.265 um apart")
+def test_celem_stacked_gates_sit_at_gat_b(rules):
+    gap, _ = stacked_gap(celem(rules), rules, True)
+    assert gap == pytest.approx(rules.rule("Gat.b"))
+
+
+# BAD INPUT
+
+def test_garbled_line(rules):
+    with pytest.raises(netlist.NetlistError, match="garbled.sp:3"):
+        read("garbled.sp", rules)
+
+
+def test_unknown_device(rules):
+    with pytest.raises(netlist.NetlistError, match="nfet_lv"):
+        read("unknown_device.sp", rules)
+
+
+def test_unknown_kit():
+    with pytest.raises(RuleError, match="nokit"):
+        Rules(kit="nokit")
+
+
+def test_missing_schematic(rules, tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no such schematic"):
+        netlist.read(tmp_path / "none.sp", rules.devices)
+
+
+@pytest.mark.parametrize("argv, says", [
+    (["leaf", "nosuchcell"], "unknown cell"),
+    (["leaf", "celem", "--kit", "nokit"], "nokit"),
+])
+def test_cli_bad_input(argv, says, capsys):
+    assert main(argv) != 0
+    assert says in capsys.readouterr().err
+
+
+# COMMITTED SOURCE
+
+def test_layout_source_names_its_command():
+    source = json.loads((ROOT / "cells" / "celem" / "cureg_celem_1.layout.json").read_text())
+    assert source["generated_by"] == "cureg leaf celem --solver z3"

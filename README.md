@@ -1,0 +1,37 @@
+# cureg
+
+cureg is a library of radiation-hardened standard cells for the IHP SG13G2 PDK, together with a Python tool that builds a hardened configuration-register macro from them. Each register bit is a temporally hardened D flip-flop whose state drives one 3.3 V control line through an up-shifter and an isolation clamp. The clamp holds the line low while the 1.2 V domain is off.
+
+Leaf layouts are solved from each cell's schematic (with z3 or OR-Tools) and drawn with klayout.db. The same geometry gives the GDS, the CDL and the LEF.
+
+## Setup
+
+The project needs these commands on PATH:
+
+- python3 (3.11) and make
+- ngspice, magic, netgen and klayout
+- `signoff`, the sign-off command
+
+The kit is found under `$PDK_ROOT/ihp-sg13g2`.
+
+On a fresh machine we run `make` and then `make test`. `make` installs the package and its dependencies into `.venv` and builds every cell view that exists so far. `make test` runs the unit tests, rebuilds the views, runs the whole signoff run and then prints `signoff/pending`. It fails when signoff fails.
+
+Every Python package the project uses (z3-solver, ortools, klayout, numpy and pytest) is served by PyPI at the version pinned in `pyproject.toml`, and `make` installs it from there.
+
+## Sign-off
+
+The last line of `signoff run signoff/cureg.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which holds one row for each item not yet met. `make signoff` fails on any other verdict.
+
+## CI
+
+CI runs `.ci/run` in a fresh clone. The script checks that the tools above are on PATH, creates the virtual environment inside the clone and runs `make test`. It prints `signoff/pending` at the end whatever the result and exits with the status of `make test`.
+
+## Cells
+
+| cell | function | domain | kind |
+|---|---|---|---|
+| cureg_celem_1 | inverting 2-input C-element | 1.2 V | row |
+
+## CI time
+
+Each run prints the wall time of the install, of every `make test` stage and of the whole run. The timing of a run pinned to two cores has not been taken yet.
