@@ -7,10 +7,11 @@ PYTHON = $(VENV)/bin/python
 CUREG = $(VENV)/bin/cureg
 
 CELLS = celem
+LIBRARY = cureg_celem_1
 VIEWS = $(CELLS:%=view-%)
-STAGES = unit views signoff
+STAGES = views extract unit signoff
 
-.PHONY: all venv views $(VIEWS) unit signoff pending test clean
+.PHONY: all venv views $(VIEWS) extract unit signoff pending test clean
 
 all: venv views
 
@@ -27,6 +28,9 @@ views: $(VIEWS)
 
 $(VIEWS): view-%: venv
 	$(PYTHON) -m cureg.cli leaf $* --solver z3 --views build/rebuilt
+
+extract:
+	signoff extract signoff/cureg.toml $(LIBRARY)
 
 # TESTS
 unit: venv

@@ -1,0 +1,42 @@
+import pytest
+
+from cureg import spice
+from cureg.rules import ROOT
+
+LOG = """
+Circuit: C-element truth table
+y_00                =  1.199e+00
+y_10 = 1.19
+"""
+
+
+def test_parse_reads_each_figure():
+    assert spice.parse(LOG, ["y_00", "y_10"]) == {"y_00": 1.199, "y_10": 1.19}
+
+
+@pytest.mark.parametrize("log, says", [
+    (LOG, "no value for y_11"),
+    (LOG + "y_11 = failed\n", "failed"),
+    (LOG + "y_10 = 0.2\n", "twice"),
+    (LOG + "y_11 = 1,2\n", "no value"),
+])
+def test_parse_refuses_a_missing_or_garbled_figure(log, says):
+    with pytest.raises(spice.SpiceError, match=says):
+        spice.parse(log, ["y_00", "y_10", "y_11"])
+
+
+# TRUTH TABLE OF THE EXTRACTED C-ELEMENT
+# Stands in for signoff's logic check, whose Verilog simulator can't read the model's trireg.
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_celem_truth_table(corner, tmp_path):
+    netlist = spice.extracted("cureg_celem_1")
+    deck = spice.compose(ROOT / "benches" / "celem_truth.sp", corner, [netlist])
+    y = spice.run(deck, tmp_path / corner, ["y_00", "y_10", "y_11", "y_01", "y_00b"])
+    vdd = spice.CORNERS[corner]["vdd"]
+    high, low = 0.9 * vdd, 0.1 * vdd
+    assert y["y_00"] > high
+    assert y["y_10"] > high      # A alone moved, Y holds
+    assert y["y_11"] < low
+    assert y["y_01"] < low       # B alone held, Y holds
+    assert y["y_00b"] > high
