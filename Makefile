@@ -39,7 +39,7 @@ unit: venv
 signoff: venv
 	mkdir -p build
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/cureg.toml | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)[[:space:]]*$$' || \
+	tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || \
 		{ echo "signoff did not end with SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
 
 pending:
