@@ -9,11 +9,11 @@ CUREG = $(VENV)/bin/cureg
 CELLS = celem
 LIBRARY = cureg_celem_1
 VIEWS = $(CELLS:%=view-%)
-STAGES = views extract unit signoff
+STAGES = views extract char unit signoff
 
-.PHONY: all venv views $(VIEWS) extract unit signoff pending test clean
+.PHONY: all venv views $(VIEWS) extract char unit signoff pending test clean
 
-all: venv views
+all: venv views extract char
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.stamp
@@ -31,6 +31,10 @@ $(VIEWS): view-%: venv
 
 extract:
 	signoff extract signoff/cureg.toml $(LIBRARY)
+
+char:
+	for cell in $(CELLS); do for corner in typ slow; do \
+		$(PYTHON) -m cureg.cli char $$cell --corner $$corner --views build/rebuilt; done; done
 
 # TESTS
 unit: venv

@@ -4,9 +4,13 @@ import argparse
 import sys
 import time
 
+from .char.char import CharError
+from .char.logic import LogicError
+from .char.measure import MeasureError
 from .leaf.model import ModelError, NotOptimal
 from .netlist import NetlistError
 from .rules import RuleError, Rules
+from .spice import SpiceError
 
 
 def leaf(args):
@@ -22,6 +26,26 @@ def leaf(args):
     for kind, path in paths.items():
         print(f"  {kind:6s} {path}")
     print(f"  time   {time.monotonic() - started:.1f} s")
+
+
+def char(args):
+    from .char import char as characteriser
+    from .char import views
+
+    started = time.monotonic()
+    result = characteriser.characterise(args.cell, args.corner, workers=args.workers)
+    done = views.results(args.corner)
+    generator = f"cureg char --corner {args.corner}"
+    lib = views.write_liberty(done, args.corner, args.views or ".", generator)
+    print(f"{result['name']} at {args.corner}: {result['runs']} ngspice runs, "
+          f"{result['cpu_s'] / 60:.2f} core-minutes, {time.monotonic() - started:.1f} s")
+    print(f"  liberty {lib}")
+    if args.corner == "typ":
+        from .char.char import cell_spec
+        from .rules import ROOT
+        spec = cell_spec(args.cell)
+        source = ROOT / "cells" / spec["short"] / f"{spec['name']}.v"
+        print(f"  verilog {views.write_verilog(result, source, args.views or '.')}")
 
 
 def draw(args):
@@ -49,6 +73,13 @@ def main(argv=None):
     p.add_argument("--kit")
     p.set_defaults(run=leaf)
 
+    p = sub.add_parser("char", help="characterise one cell on its extracted netlist")
+    p.add_argument("cell")
+    p.add_argument("--corner", choices=["typ", "slow"], required=True)
+    p.add_argument("--views", help="folder for lib/ and verilog/ (default: the repository)")
+    p.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
+    p.set_defaults(run=char)
+
     p = sub.add_parser("draw", help="layout source to GDS")
     p.add_argument("source")
     p.add_argument("out")
@@ -58,7 +89,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (ModelError, NotOptimal, NetlistError, RuleError, OSError, ValueError) as error:
+    except (ModelError, NotOptimal, NetlistError, RuleError, CharError, LogicError, MeasureError,
+            SpiceError, OSError, ValueError) as error:
         print(f"cureg: {error}", file=sys.stderr)
         return 1
     return 0

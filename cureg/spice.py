@@ -89,8 +89,12 @@ def extracted(cell):
 
 def compose(bench, corner, includes):
     """A bench deck with the corner's models and the cells' netlists after its title line."""
-    lines = Path(bench).read_text().splitlines()
+    return compose_text(Path(bench).read_text(), corner, includes, str(bench))
+
+
+def compose_text(text, corner, includes=(), where="deck"):
+    lines = text.splitlines()
     if not lines or lines[0].startswith((".", "*")):
-        raise SpiceError(f"{bench}: the first line must be the deck's title")
+        raise SpiceError(f"{where}: the first line must be the deck's title")
     middle = [header(corner)] + [f".include {Path(p).resolve()}" for p in includes]
     return "\n".join([lines[0]] + middle + lines[1:]) + "\n"

@@ -1,0 +1,229 @@
+import re
+
+import numpy as np
+import pytest
+
+from cureg import spice
+from cureg.char import char, logic, measure
+from cureg.char.char import CELLS, REST_NS, SETTLE, WINDOW_NS
+from cureg.rules import ROOT
+
+CELEM = CELLS["cureg_celem_1"]
+
+
+# LOGIC
+
+def test_celem_arcs():
+    arcs = logic.arcs(CELEM)
+    enable = [a for a in arcs if a.kind == "three_state_enable"]
+    disable = [a for a in arcs if a.kind == "three_state_disable"]
+    assert len(enable) == 4 and len(disable) == 4
+    assert not [a for a in arcs if a.kind == "combinational"]
+    assert logic.sense(enable) == "negative_unate"
+    rise_a = next(a for a in enable if a.related == "A" and a.edge == "rise")
+    assert rise_a.side == {"B": 1} and rise_a.output_edge == "fall"
+
+
+def test_garbled_expression():
+    with pytest.raises(logic.LogicError):
+        logic.evaluate("A & C", {"A": 1, "B": 0})
+
+
+@pytest.mark.parametrize("near, expect", [({"A": 1, "B": 0}, {"A": 1, "B": 0}),
+                                          ({"A": 0, "B": 1}, {"A": 0, "B": 1})])
+def test_nearest_driving_state_in_both_orders(near, expect):
+    cell = {"name": "or", "inputs": ["A", "B"], "function": "A|B"}
+    assert logic.driven_state(cell, 1, near) == expect
+
+
+# WAVEFORM FILES
+
+def write(tmp_path, text):
+    path = tmp_path / "waves.dat"
+    path.write_text(text)
+    return path
+
+
+def test_read_waves(tmp_path):
+    path = write(tmp_path, " time v(a) v(y0)\n 0 0 1.2\n 1e-9 1.2 0\n")
+    waves = measure.read(path, ["v(a)", "v(y0)"])
+    assert waves["v(y0)"].tolist() == [1.2, 0.0]
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "no waveforms"),
+    ("", "empty"),
+    (" v(a) v(y0)\n 0 0\n", "vector names"),
+    (" time v(a) v(y0)\n 0 0 1.2\n 1e-9 1,2 0\n", "could not convert"),
+    (" time v(a) v(y0)\n 0 0 1.2\n", "fewer than two"),
+    (" time v(a) v(y0)\n 0 0 1.2\n 1e-9 1.2\n", "columns"),
+    (" time v(a)\n 0 0\n 1e-9 1.2\n", "no column v\\(y0\\)"),
+])
+def test_missing_or_garbled_waves(tmp_path, text, says):
+    path = tmp_path / "waves.dat" if text is None else write(tmp_path, text)
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.read(path, ["v(a)", "v(y0)"])
+
+
+# MEASUREMENT LIMITS
+
+T = np.linspace(0, 20e-9, 20001)
+
+
+def step(at, rising, vdd=1.2):
+    v = np.where(T >= at, vdd if rising else 0.0, 0.0 if rising else vdd)
+    return np.convolve(v, np.ones(5) / 5, mode="same")
+
+
+def test_crossing_inside_and_just_past_the_window():
+    v = step(5e-9, True)
+    assert measure.crossing(T, v, 0.6, True, 0, 5.01e-9) == pytest.approx(5e-9, abs=2e-12)
+    with pytest.raises(measure.MeasureError, match="no rising crossing"):
+        measure.crossing(T, v, 0.6, True, 0, 4.99e-9)
+
+
+@pytest.mark.parametrize("where", [1e-9, 3e-9])
+def test_settled_finds_the_worst_point_in_either_place(where):
+    v = np.zeros_like(T)
+    v[np.argmin(np.abs(T - where))] = 0.0601
+    v[np.argmin(np.abs(T - (4e-9 - where)))] = 0.0599
+    measure.settled(T, v, 0.0, 0.0602, 0, 4e-9, "test")
+    with pytest.raises(measure.MeasureError, match="0.0601 V off"):
+        measure.settled(T, v, 0.0, 0.06, 0, 4e-9, "test")
+
+
+def arc_waves(out_at, start_offset=0.0):
+    """A falling input at 2 ns and a rising output at out_at, on one instance."""
+    y = step(out_at, True) + start_offset * (T < 2e-9)
+    return {"time": T, "v(A)": step(2e-9, False), "v(Y0)": y, "i(VDD0)": np.zeros_like(T)}
+
+
+ARC = next(a for a in logic.arcs(CELEM) if a.related == "A" and a.edge == "fall"
+           and a.kind == "three_state_enable")
+
+
+def test_arc_inside_the_delay_window():
+    at = WINDOW_NS - REST_NS - 0.05
+    delay, _, _ = char.measure_arc(arc_waves((2 + at) * 1e-9), CELEM, ARC, 0, 1.2, 2.0, 2.0, 0.001, 0.0)
+    assert delay == pytest.approx(at, abs=1e-3)
+
+
+def test_arc_not_at_rest_at_the_end_of_the_window():
+    with pytest.raises(measure.MeasureError, match="end of the window"):
+        char.measure_arc(arc_waves((2 + WINDOW_NS - REST_NS + 0.05) * 1e-9), CELEM, ARC, 0, 1.2,
+                         2.0, 2.0, 0.001, 0.0)
+
+
+def test_arc_just_past_the_delay_window():
+    with pytest.raises(measure.MeasureError, match="no rising crossing"):
+        char.measure_arc(arc_waves((2 + WINDOW_NS + 0.01) * 1e-9), CELEM, ARC, 0, 1.2, 2.0, 2.0,
+                         0.001, 0.0)
+
+
+@pytest.mark.parametrize("offset, fails", [(SETTLE * 1.2 * 0.98, False), (SETTLE * 1.2 * 1.02, True)])
+def test_output_settling_before_the_edge(offset, fails):
+    waves = arc_waves(3e-9, offset)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="before the edge"):
+            char.measure_arc(waves, CELEM, ARC, 0, 1.2, 2.0, 2.0, 0.001, 0.0)
+    else:
+        char.measure_arc(waves, CELEM, ARC, 0, 1.2, 2.0, 2.0, 0.001, 0.0)
+
+
+# DELAY AGAINST AN RC ESTIMATE
+
+IDSAT = """Drain current at VGS = VDS = VDD, one um wide
+.param w=1
+VD dn 0 {vdd}
+VG g 0 {vdd}
+VGP gp 0 0
+VDP dp 0 0
+VSP sp 0 {vdd}
+XN dn g 0 0 sg13_lv_nmos w=1u l=0.13u
+XP dp gp sp sp sg13_lv_pmos w=1u l=0.13u
+.control
+op
+let idn = -i(VD)
+let idp = i(VDP)
+print idn
+print idp
+.endc
+.end
+"""
+
+
+def table_value(lib, arc, slew_index, load_index):
+    text = lib.read_text()
+    block = text[text.index(f'related_pin : "A"'):]
+    block = block[block.index(f"{arc} (delay_template)"):]
+    values = re.search(r'values \((.*?)\);', block, re.S).group(1)
+    rows = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+    return rows[slew_index][load_index]
+
+
+def test_celem_delay_against_rc_estimate(tmp_path):
+    """Stack of two devices a side, each 0.75 VDD / Idsat, driving the load and Y's own
+    capacitance: 0.69 R C. Catches a factor of two or a swapped edge."""
+    netlist = spice.extracted("cureg_celem_1").read_text()
+    widths = {"n": [], "p": []}
+    for line in netlist.splitlines():
+        match = re.match(r"^X\S+ .* sg13_lv_(n|p)mos .*\bw=([0-9.]+)u", line)
+        if match:
+            widths[match.group(1)].append(float(match.group(2)))
+    assert len(widths["n"]) == 2 and len(widths["p"]) == 2
+    deck = spice.compose_text(IDSAT, "typ")
+    current = spice.run(deck, tmp_path, ["idn", "idp"])
+    vdd = spice.CORNERS["typ"]["vdd"]
+    lib = ROOT / "lib" / "cureg_typ.lib"
+    load = char.LOADS[-1] * 1e-12
+    own = float(re.search(r"pin \(Y\).*?capacitance : ([0-9.e-]+);", lib.read_text(), re.S).group(1)) * 1e-12
+    estimate = {}
+    for kind, edge in (("n", "cell_fall"), ("p", "cell_rise")):
+        resistance = sum(0.75 * vdd / (current[f"id{kind}"] * w) for w in widths[kind])
+        estimate[edge] = 0.69 * resistance * (load + own) * 1e9
+    for edge, value in estimate.items():
+        table = table_value(lib, edge, 0, len(char.LOADS) - 1)
+        assert 0.75 < value / table < 1.25, (edge, value, table)
+
+
+def power_value(lib, related, edge, slew_index, load_index):
+    text = lib.read_text()
+    block = text[text.index("pin (Y)"):]
+    block = block[block.index("internal_power"):]
+    block = block[block.index(f'related_pin : "{related}"'):]
+    block = block[block.index(f"{edge}_power (energy_template)"):]
+    values = re.search(r'values \((.*?)\);', block, re.S).group(1)
+    rows = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+    return rows[slew_index][load_index]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_celem_energy_against_own_capacitance(corner):
+    """Raising Y draws its own capacitance times VDD squared from the supply, once the load's
+    share is taken off. At the heaviest load a load left in, or a swapped edge, is far off."""
+    lib = ROOT / "lib" / f"cureg_{corner}.lib"
+    text = lib.read_text()
+    own = float(re.search(r"pin \(Y\).*?capacitance : ([0-9.e-]+);", text, re.S).group(1))
+    vdd = spice.CORNERS[corner]["vdd"]
+    expected = own * vdd * vdd
+    rise = power_value(lib, "A", "rise", 0, len(char.LOADS) - 1)
+    fall = power_value(lib, "A", "fall", 0, len(char.LOADS) - 1)
+    assert 0.7 < rise / expected < 1.4, (rise, expected)
+    assert abs(fall) < 0.5 * expected
+
+
+# SPECIFY DELAYS
+# Stands in for signoff's liberty run item, whose Verilog simulator can't read the trireg output.
+
+def test_specify_delays_lie_within_the_tables():
+    verilog = (ROOT / "verilog" / "cureg_celem_1.v").read_text()
+    text = (ROOT / "lib" / "cureg_typ.lib").read_text()
+    paths = re.findall(r"\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);", verilog)
+    assert {p[0] for p in paths} == {"A", "B"}
+    for related, _, rise, fall in paths:
+        block = text[text.index(f'related_pin : "{related}"'):]
+        for edge, value in (("cell_rise", rise), ("cell_fall", fall)):
+            part = block[block.index(f"{edge} (delay_template)"):]
+            values = re.search(r'values \((.*?)\);', part, re.S).group(1)
+            numbers = [float(x) for row in re.findall(r'"([^"]*)"', values) for x in row.split(",")]
+            assert min(numbers) <= float(value) <= max(numbers), (related, edge, value)
