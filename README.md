@@ -28,9 +28,26 @@ CI runs `.ci/run` in a fresh clone. The script checks that the tools above are o
 
 ## Cells
 
-| cell | function | domain | kind |
-|---|---|---|---|
-| cureg_celem_1 | inverting 2-input C-element | 1.2 V | row |
+| cell | function | domain | kind | size |
+|---|---|---|---|---|
+| cureg_celem_1 | inverting 2-input C-element, Y = !A while A = B, floating otherwise | 1.2 V | row | 4 sites, 1.92 by 3.78 um |
+
+The size is the optimum that both solvers prove (`cureg leaf celem --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites.
+
+## Views
+
+| view | made by | committed |
+|---|---|---|
+| layout source `cells/CELL/CELL.layout.json` | `cureg leaf CELL --solver z3` | yes |
+| LEF `lef/CELL.lef` | `cureg leaf` | yes |
+| GDS and CDL under `build/` | `cureg leaf` | no |
+| extracted netlist `build/extracted/CELL.spice` | `signoff extract signoff/cureg.toml CELL` | no |
+| Liberty `lib/cureg_typ.lib`, `lib/cureg_slow.lib` | `cureg char CELL --corner typ` and `--corner slow` | yes |
+| Verilog `verilog/CELL.v` with specify delays | `cureg char CELL --corner typ` | yes |
+
+`cureg char` runs ngspice on the extracted netlist, one run a folder and one thread a run, with as many workers as there are cores, and prints the core-minutes it used. The Liberty holds 5 by 5 delay, slew and internal energy tables over input slew (20 to 80%) and load, pin capacitances, and leakage in every input state. In CI the views are rebuilt under `build/rebuilt/` and signoff compares them with the committed ones.
+
+The Verilog model of the C-element declares its output a trireg, so a floating output keeps its value. Icarus Verilog 13, which signoff's logic and liberty checks run, stops at trireg. Those items stay on the pending list, and `tests/test_spice.py` checks the extracted C-element's truth table and hold in ngspice instead.
 
 ## CI time
 
