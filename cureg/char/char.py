@@ -117,16 +117,7 @@ def deck(cell, netlist, corner, inputs, loads, tstop, order, pull=None):
         lines.append(f"V{pin} {pin} 0 {_pwl(points)}")
     save = [f"v({p})" for p in inputs]
     for k, load in enumerate(loads):
-        nodes = []
-        for port in order:
-            if port == cell["output"]:
-                nodes.append(f"{port}{k}")
-            elif port == "VDD":
-                nodes.append(f"VDD{k}")
-            else:
-                nodes.append(port)
-        lines.append(f"X{k} {' '.join(nodes)} {cell['name']}")
-        lines.append(f"VDD{k} VDD{k} 0 {c['vdd']}")
+        lines += instance(cell, order, k, c["vdd"], [cell["output"]])
         if load is not None:
             lines.append(f"C{k} {cell['output']}{k} 0 {load}p")
         if pull:
@@ -136,6 +127,12 @@ def deck(cell, netlist, corner, inputs, loads, tstop, order, pull=None):
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {SAMPLE_PS}p {tstop:.6g}n", f"wrdata waves.dat {' '.join(save)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def instance(cell, order, k, vdd, own):
+    """Instance k with its own VDD source; the ports in own get nets of their own."""
+    nodes = [f"{port}{k}" if port in own or port == "VDD" else port for port in order]
+    return [f"X{k} {' '.join(nodes)} {cell['name']}", f"VDD{k} VDD{k} 0 {vdd}"]
 
 
 # RUNS
@@ -289,16 +286,7 @@ def _leakage_job(cell, netlist, corner, order, out):
              "VSS VSS 0 0"]
     names = []
     for k, state in enumerate(states):
-        nodes = []
-        for port in order:
-            if port in cell["inputs"] or port == cell["output"]:
-                nodes.append(f"{port}{k}")
-            elif port == "VDD":
-                nodes.append(f"VDD{k}")
-            else:
-                nodes.append(port)
-        lines.append(f"X{k} {' '.join(nodes)} {cell['name']}")
-        lines.append(f"VDD{k} VDD{k} 0 {vdd}")
+        lines += instance(cell, order, k, vdd, cell["inputs"] + [cell["output"]])
         for pin in cell["inputs"]:
             lines.append(f"V{pin}{k} {pin}{k} 0 {state[pin] * vdd}")
         names.append(f"i(VDD{k})")
