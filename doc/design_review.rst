@@ -43,7 +43,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Cell width in whole sites does not force stacked gates to Gat.b, so a model without Gat.b may return the same layout and the poly spacing fault is not caught. Where gates are pulled together, two gates at zero gap merge into one that Gat.b never measures.
      - medium
      - A last objective term packs the diffusion span on the 5 nm grid. Distinct gates keep a floor of one grid step apart, separate from Gat.b. The solver package versions are pinned.
-     - Unit tests in ``tests/test_leaf.py`` require, on a two-NMOS stack case, the stacked gap to equal Gat.b with the rule and to be smaller without it, and the two layouts to differ. On the C-element the gap is 0.265 um, because B's poly pad lies between the gates, and that case is a listed miss (``plan:test:celem-stacked-gap``). The fault ``poly_spacing_deleted`` in ``signoff/cureg.toml`` fails drc on the C-element.
+     - Unit tests in ``tests/test_leaf.py`` require, on a two-NMOS stack case, the stacked gap to equal Gat.b with the rule and to be smaller without it, and the two layouts to differ. On the C-element the gap is 0.35 um, because B's poly pad lies between the gates, and that case is a listed miss (``plan:test:celem-stacked-gap``). The fault ``poly_spacing_deleted`` in ``signoff/cureg.toml`` fails drc on the C-element.
    * - DR7
      - Macro energy and leakage copied from one bit are about 8 times too low, far outside the tolerance of signoff on these figures.
      - medium

@@ -1,4 +1,7 @@
 import json
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -82,26 +85,46 @@ def test_cli_small_limit_exits_nonzero(tmp_path, capsys):
 
 # POLY SPACING (design review DR6)
 
-def stacked_gap(subckt, rules, poly_spacing):
-    leaf, solution = generate.solve(subckt, rules, "z3", poly_spacing=poly_spacing)
-    source = generate.source_of(leaf, solution, subckt, "test")
-    gates = sorted(d["gate"] for d in source["devices"] if d["row"] == "n")
-    return (gates[1] - gates[0] - rules.units(0.13)) * rules.grid, source
+GAP = """
+import json, sys
+from cureg import netlist
+from cureg.leaf import generate
+from cureg.rules import Rules
+rules = Rules()
+subckt = netlist.read(sys.argv[1], rules.devices)
+leaf, solution = generate.solve(subckt, rules, "z3")
+source = generate.source_of(leaf, solution, subckt, "test")
+gates = sorted(d["gate"] for d in source["devices"] if d["row"] == "n")
+gap = (gates[1] - gates[0] - rules.units(0.13)) * rules.grid
+print(json.dumps({"gap": gap, "poly": source["poly"]}))
+"""
 
 
-def test_stacked_gates_sit_at_gat_b(rules):
-    stack = read("stack.sp", rules)
-    gap, with_rule = stacked_gap(stack, rules, True)
-    assert gap == pytest.approx(rules.rule("Gat.b"))
-    loose, without_rule = stacked_gap(stack, rules, False)
-    assert loose < rules.rule("Gat.b")
+def stacked_gap(schematic, tmp_path, fault=None):
+    """Stacked gap of the two NMOS and the poly drawn, from the package or a patched copy."""
+    root = tmp_path / ("patched" if fault else "clean")
+    shutil.copytree(ROOT / "cureg", root / "cureg")
+    shutil.copytree(ROOT / "rules", root / "rules")
+    if fault:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / fault)],
+                       cwd=root, check=True)
+    result = subprocess.run([sys.executable, "-c", GAP, str(schematic)], cwd=root, check=True,
+                            capture_output=True, text=True)
+    return json.loads(result.stdout)
+
+
+def test_stacked_gates_sit_at_gat_b(rules, tmp_path):
+    with_rule = stacked_gap(CASES / "stack.sp", tmp_path)
+    assert with_rule["gap"] == pytest.approx(rules.rule("Gat.b"))
+    without_rule = stacked_gap(CASES / "stack.sp", tmp_path, "poly_spacing_deleted.patch")
+    assert without_rule["gap"] < rules.rule("Gat.b")
     assert with_rule["poly"] != without_rule["poly"]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss plan:test:celem-stacked-gap: B's poly pad sits "
-                   "between the stacked gates and holds them 0.265 um apart")
-def test_celem_stacked_gates_sit_at_gat_b(rules):
-    gap, _ = stacked_gap(celem(rules), rules, True)
+                   "between the stacked gates and holds them 0.35 um apart")
+def test_celem_stacked_gates_sit_at_gat_b(rules, tmp_path):
+    gap = stacked_gap(generate.schematic_path("celem"), tmp_path)["gap"]
     assert gap == pytest.approx(rules.rule("Gat.b"))
 
 

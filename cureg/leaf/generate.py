@@ -29,9 +29,8 @@ def schematic_path(short):
     return ROOT / "cells" / short / f"{cell_name(short)}.sp"
 
 
-def solve(subckt, rules, solver, limit=None, max_sites=8, poly_spacing=True, contact_slack=None):
-    leaf = LeafModel(subckt, rules, max_sites=max_sites, poly_spacing=poly_spacing,
-                     contact_slack=contact_slack)
+def solve(subckt, rules, solver, limit=None, max_sites=8, contact_slack=None):
+    leaf = LeafModel(subckt, rules, max_sites=max_sites, contact_slack=contact_slack)
     solution = backends.solve(leaf.model, solver, LIMITS[solver] if limit is None else limit)
     return leaf, solution
 
@@ -52,7 +51,7 @@ def source_of(leaf, solution, subckt, command):
     }
 
 
-def build(short, rules, solver, limit=None, views=None, out=None, poly_spacing=True):
+def build(short, rules, solver, limit=None, views=None, out=None):
     """Solve, then write the layout source and LEF under views (the repository unless given),
     and the GDS and CDL under out (build/). Nothing is written unless the solver proved its
     optimum."""
@@ -64,7 +63,7 @@ def build(short, rules, solver, limit=None, views=None, out=None, poly_spacing=T
     if subckt.name != name:
         raise netlist.NetlistError(f"{schematic_path(short)}: .subckt {subckt.name}, expected {name}")
     rules.kit_root()
-    leaf, solution = solve(subckt, rules, solver, limit, poly_spacing=poly_spacing)
+    leaf, solution = solve(subckt, rules, solver, limit)
     command = f"cureg leaf {short} --solver {solver}"
     source = source_of(leaf, solution, subckt, command)
 

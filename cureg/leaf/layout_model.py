@@ -32,11 +32,10 @@ class Slot:
 
 
 class LeafModel:
-    def __init__(self, subckt, rules, max_sites=8, poly_spacing=True, contact_slack=None):
+    def __init__(self, subckt, rules, max_sites=8, contact_slack=None):
         self.subckt = subckt
         self.rules = rules
         self.max_sites = max_sites
-        self.poly_spacing = poly_spacing
         self.contact_slack = rules.s("rows", "contact_slack") if contact_slack is None else contact_slack
         self.model = Model(subckt.name)
         self.vdd = rules.s("rail", "vdd")
@@ -245,8 +244,7 @@ class LeafModel:
 
     def poly_space(self, gap, enforce):
         """GatPoly space (Gat.b) between two poly shapes, gap measured edge to edge."""
-        if self.poly_spacing:
-            self.model.ge(gap, self.rules.r("Gat.b"), enforce, tag="Gat.b")
+        self.model.ge(gap, self.rules.r("Gat.b"), enforce, tag="Gat.b")
 
     def _columns(self):
         m = self.model
