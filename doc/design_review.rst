@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation.
+The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff.
 
 Most covering tests belong to parts that are not built yet. For those, the last column names the row of the pending list that holds the part. The row stays on the list until the part is built and its test passes.
 
@@ -79,3 +79,8 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - medium
      - Minimum CLK high and low widths are characterised at both corners, judged on the final QF with D changed beforehand. They go into the Liberty of the TFF, the bit and the macro, and into the datasheet.
      - Minimum pulse width characterisation (``plan:char:min-pulse-width``).
+   * - DR14
+     - A trireg output in the C-element's Verilog shows the held value while A and B differ. The three-state Liberty view, and signoff's logic check on the transistors, take the output as floating there, so the two views disagree. Icarus Verilog 13 and Verilator 5 also refuse trireg.
+     - medium
+     - The model drives z while A and B differ. That the extracted cell keeps its value in those states, through charge sharing with the stack's inner node, is checked in ngspice.
+     - signoff logic and liberty on ``cureg_celem_1`` at typ and slow. The hold test in ``tests/test_spice.py``.

@@ -19,7 +19,7 @@ def test_celem_arcs():
     disable = [a for a in arcs if a.kind == "three_state_disable"]
     assert len(enable) == 4 and len(disable) == 4
     assert not [a for a in arcs if a.kind == "combinational"]
-    assert logic.sense(enable) == "negative_unate"
+    assert logic.sense(enable) == "non_unate"     # A rising enables Y when B is high, falling when low
     rise_a = next(a for a in enable if a.related == "A" and a.edge == "rise")
     assert rise_a.side == {"B": 1} and rise_a.output_edge == "fall"
 
@@ -212,18 +212,25 @@ def test_celem_energy_against_own_capacitance(corner):
     assert abs(fall) < 0.5 * expected
 
 
-# SPECIFY DELAYS
-# Stands in for signoff's liberty run item, whose Verilog simulator can't read the trireg output.
+def disable_value(lib, edge, slew_index, load_index):
+    text = lib.read_text()
+    block = text[text.index("timing_type : three_state_disable;"):]
+    block = block[block.index(f"{edge} (delay_template)"):]
+    values = re.search(r'values \((.*?)\);', block, re.S).group(1)
+    rows = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+    return rows[slew_index][load_index]
 
-def test_specify_delays_lie_within_the_tables():
-    verilog = (ROOT / "verilog" / "cureg_celem_1.v").read_text()
-    text = (ROOT / "lib" / "cureg_typ.lib").read_text()
-    paths = re.findall(r"\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);", verilog)
-    assert {p[0] for p in paths} == {"A", "B"}
-    for related, _, rise, fall in paths:
-        block = text[text.index(f'related_pin : "{related}"'):]
-        for edge, value in (("cell_rise", rise), ("cell_fall", fall)):
-            part = block[block.index(f"{edge} (delay_template)"):]
-            values = re.search(r'values \((.*?)\);', part, re.S).group(1)
-            numbers = [float(x) for row in re.findall(r'"([^"]*)"', values) for x in row.split(",")]
-            assert min(numbers) <= float(value) <= max(numbers), (related, edge, value)
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_celem_disable_against_pull_rc(corner):
+    """A disabled output follows the pull alone: 20 to 80% takes ln 4 R C, and the first tenth
+    of the swing ln(10/9) R C, with C the load and Y's own capacitance."""
+    lib = ROOT / "lib" / f"cureg_{corner}.lib"
+    own = float(re.search(r"pin \(Y\).*?capacitance : ([0-9.e-]+);", lib.read_text(), re.S).group(1))
+    rc = 1 / (char.DISABLE_PULL_MS * 1e-3) * (char.LOADS[-1] + own) * 1e-12 * 1e9
+    last = len(char.LOADS) - 1
+    for edge in ("rise", "fall"):
+        slew = disable_value(lib, f"{edge}_transition", 0, last)
+        delay = disable_value(lib, f"cell_{edge}", 0, last)
+        assert 0.8 < slew / (np.log(4) * rc) < 1.25, (edge, slew, rc)
+        assert 0.8 < delay / (np.log(10 / 9) * rc) < 1.25, (edge, delay, rc)

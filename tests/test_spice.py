@@ -25,11 +25,12 @@ def test_parse_refuses_a_missing_or_garbled_figure(log, says):
         spice.parse(log, ["y_00", "y_10", "y_11"])
 
 
-# TRUTH TABLE OF THE EXTRACTED C-ELEMENT
-# Stands in for signoff's logic check, whose Verilog simulator can't read the model's trireg.
+# HOLD OF THE EXTRACTED C-ELEMENT
+# signoff's logic check takes a floating Y as floating. The TFF also needs Y to keep its value
+# while one input alone has moved, through the charge sharing with the stack's inner node.
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_celem_truth_table(corner, tmp_path):
+def test_celem_holds_while_inputs_differ(corner, tmp_path):
     netlist = spice.extracted("cureg_celem_1")
     deck = spice.compose(ROOT / "benches" / "celem_truth.sp", corner, [netlist])
     y = spice.run(deck, tmp_path / corner, ["y_00", "y_10", "y_11", "y_01", "y_00b"])

@@ -22,8 +22,11 @@ WINDOW_NS = 10.0         # the output must cross 50% within this time after the 
 SETTLE = 0.05            # share of VDD: output at rest before the edge and at the end of the window
 REST_NS = 0.2            # the output is held to SETTLE over the last REST_NS of the window
 PULL_MS = 1.0            # conductance that returns a floating output to its rail before an enable
-                         # edge, because charge sharing with the stack's inner nodes moves it off
+                         # edge, because charge sharing with the stack's inner nodes moves it off,
+                         # and that pulls a disabled output to the other rail
 PULL_GAP_NS = 0.1        # the pull lets go this long before the edge
+DISABLE_PULL_MS = 0.1    # pull to the other rail on a disabled output, from the input's 50% point on
+DISABLE_MOVE = 0.1       # share of VDD that a disabled output moves under that pull, the end of its delay
 SAMPLE_PS = 1            # largest time step
 
 CELLS = {
@@ -103,15 +106,15 @@ def stimulus(cell, arc, slew, vdd):
     return points, t, t + ramp
 
 
-def deck(cell, netlist, corner, inputs, loads, tstop, order, pull=None):
+def deck(cell, netlist, corner, inputs, loads, tstop, order, pull=None, pull_ms=PULL_MS):
     """One input source per pin, one cell with its own VDD source and load per load value.
-    pull: (rail volts, from ns, to ns) holds a floating output at its rail for a while."""
+    pull: (rail volts, from ns, to ns) draws the output towards a rail for a while."""
     c = spice.CORNERS[corner]
     lines = [f"{cell['name']} characterisation",
              spice.header(corner), f".include {Path(netlist).resolve()}", "VSS VSS 0 0"]
     if pull:
         rail, begin, end = pull
-        g = PULL_MS * 1e-3
+        g = pull_ms * 1e-3
         lines.append(f"Vpull pull 0 {_pwl([(0, 0), (begin, 0), (begin + PRESET_EDGE_NS, g), (end - PRESET_EDGE_NS, g), (end, 0)])}")
     for pin, points in inputs.items():
         lines.append(f"V{pin} {pin} 0 {_pwl(points)}")
@@ -187,6 +190,30 @@ def measure_arc(waves, cell, arc, k, vdd, edge_start, edge_end, load_pf, leakage
     return (t_out - t_in) * 1e9, (t2 - t1) * 1e9, energy * 1e12
 
 
+def measure_disable(waves, cell, arc, k, vdd, edge_start, edge_end):
+    """Delay from the input at 50% to the output DISABLE_MOVE of VDD off its rail, pulled by
+    DISABLE_PULL_MS to the other rail, and the output's slew under that pull."""
+    from .liberty import THRESHOLDS
+    t = waves["time"]
+    vin = waves[f"v({arc.related})"]
+    vout = waves[f"v({cell['output']}{k})"]
+    lead = edge_start * 1e-9
+    stop = (edge_end + WINDOW_NS) * 1e-9
+    start_v = vdd if arc.before else 0.0
+    measure.settled(t, vout, start_v, SETTLE * vdd, lead - 0.05e-9, lead, "output before the edge")
+    half = THRESHOLDS["delay"] / 100 * vdd
+    t_in = measure.crossing(t, vin, half, arc.edge == "rise", lead, edge_end * 1e-9 + 1e-12)
+    rising = not arc.before
+    level = start_v + (DISABLE_MOVE * vdd if rising else -DISABLE_MOVE * vdd)
+    t_out = measure.crossing(t, vout, level, rising, lead, stop)
+    low = THRESHOLDS["slew_lower"] / 100 * vdd
+    high = THRESHOLDS["slew_upper"] / 100 * vdd
+    first, second = (low, high) if rising else (high, low)
+    t1 = measure.crossing(t, vout, first, rising, lead, stop)
+    t2 = measure.crossing(t, vout, second, rising, t1, stop)
+    return (t_out - t_in) * 1e9, (t2 - t1) * 1e9
+
+
 def measure_quiet(waves, cell, arc, vdd, edge_start, edge_end, count, leakage_w):
     """Input capacitance (pF) and internal energy (pJ) of an edge that leaves the output still."""
     t = waves["time"]
@@ -211,21 +238,34 @@ def characterise(name, corner, out=None, workers=None):
 
     cell_arcs = logic.arcs(cell)
     jobs, plan = [], []
+    names = [f"v({p})" for p in cell["inputs"]] + [f"i(V{p})" for p in cell["inputs"]]
+    names += [f"v({cell['output']}{k})" for k in range(len(LOADS))]
+    names += [f"i(VDD{k})" for k in range(len(LOADS))]
     for arc in cell_arcs:
         for s, slew in enumerate(SLEWS):
             inputs, edge_start, edge_end = stimulus(cell, arc, slew, vdd)
-            tail = WINDOW_NS if arc.kind != "three_state_disable" else 1.0
+            name = f"{arc.related}_{arc.edge}_{_side(arc)}_{s}"
+            if arc.kind == "three_state_disable":
+                # the edge alone, for input capacitance and energy, then the same edge against a
+                # pull to the other rail, for the disable delay
+                text = deck(cell, netlist, corner, inputs, LOADS, edge_end + 1.0, order)
+                jobs.append((out / f"{name}_quiet", text, names))
+                plan.append(("quiet", arc, s, edge_start, edge_end))
+                rail = 0 if arc.before else vdd
+                middle = (edge_start + edge_end) / 2
+                pull = (rail, middle - PRESET_EDGE_NS / 2, edge_end + WINDOW_NS + 1.0)
+                text = deck(cell, netlist, corner, inputs, LOADS, edge_end + WINDOW_NS, order, pull,
+                            DISABLE_PULL_MS)
+                jobs.append((out / name, text, names))
+                plan.append(("disable", arc, s, edge_start, edge_end))
+                continue
             pull = None
             if arc.before is None:
                 rail = vdd if arc.output_edge == "fall" else 0
                 pull = (rail, edge_start - STEP_NS + 0.3, edge_start - PULL_GAP_NS)
-            text = deck(cell, netlist, corner, inputs, LOADS, edge_end + tail, order, pull)
-            folder = out / f"{arc.related}_{arc.edge}_{_side(arc)}_{s}"
-            names = [f"v({p})" for p in cell["inputs"]] + [f"i(V{p})" for p in cell["inputs"]]
-            names += [f"v({cell['output']}{k})" for k in range(len(LOADS))]
-            names += [f"i(VDD{k})" for k in range(len(LOADS))]
-            jobs.append((folder, text, names))
-            plan.append((arc, s, edge_start, edge_end))
+            text = deck(cell, netlist, corner, inputs, LOADS, edge_end + WINDOW_NS, order, pull)
+            jobs.append((out / name, text, names))
+            plan.append(("edge", arc, s, edge_start, edge_end))
     leak_job, states = _leakage_job(cell, netlist, corner, order, out)
     cap_job = _output_cap_job(cell, netlist, corner, order, out)
     waves, cpu = run_all(jobs + [leak_job, cap_job], workers)
@@ -236,16 +276,21 @@ def characterise(name, corner, out=None, workers=None):
 
     tables = {}
     quiet = {}
-    for (arc, s, edge_start, edge_end), w in zip(plan, waves[:-2]):
+    for (use, arc, s, edge_start, edge_end), w in zip(plan, waves[:-2]):
         state_w = leakage_by_state(leakage, arc.end()) * 1e-9
-        if arc.kind == "three_state_disable":
+        if use == "quiet":
             quiet[(arc.related, arc.edge, s)] = measure_quiet(w, cell, arc, vdd, edge_start, edge_end,
                                                               len(LOADS), state_w)
             continue
         key = (arc.related, arc.kind, arc.output_edge)
         for k, load in enumerate(LOADS):
             try:
-                delay, slew, energy = measure_arc(w, cell, arc, k, vdd, edge_start, edge_end, load, state_w)
+                if use == "disable":
+                    delay, slew = measure_disable(w, cell, arc, k, vdd, edge_start, edge_end)
+                    energy = None
+                else:
+                    delay, slew, energy = measure_arc(w, cell, arc, k, vdd, edge_start, edge_end, load,
+                                                      state_w)
             except measure.MeasureError as error:
                 raise CharError(f"{cell['name']} {corner} {arc.related} {arc.edge} slew {SLEWS[s]} "
                                 f"load {load}: {error}") from None
@@ -357,7 +402,7 @@ def assemble(cell, corner, cell_arcs, tables, quiet, leakage, leakage_mean, outp
         out_pin["capacitance"] = sum(output_cap) / 2
         out_pin["rise_capacitance"], out_pin["fall_capacitance"] = output_cap
     for related in cell["inputs"]:
-        for kind in ("combinational", "three_state_enable"):
+        for kind in ("combinational", "three_state_enable", "three_state_disable"):
             group = [a for a in cell_arcs if a.related == related and a.kind == kind]
             if not group:
                 continue
@@ -372,7 +417,8 @@ def assemble(cell, corner, cell_arcs, tables, quiet, leakage, leakage_mean, outp
                                              for s in range(len(SLEWS))]}
                 timing[f"cell_{edge}"] = grid(0)
                 timing[f"{edge}_transition"] = grid(1)
-                power[f"{edge}_power"] = grid(2)
+                if kind != "three_state_disable":
+                    power[f"{edge}_power"] = grid(2)
             out_pin["timing"].append(timing)
             if "rise_power" in power and "fall_power" in power:
                 out_pin["internal_power"].append(power)

@@ -52,6 +52,8 @@ class Arc:
 
     @property
     def output_edge(self):
+        if self.after is None:
+            return "rise" if self.before == 0 else "fall"    # 0 to Z is cell_rise, 1 to Z cell_fall
         start = self.before if self.before is not None else 1 - self.after
         end = self.after if self.after is not None else start
         return "rise" if end > start else "fall"
@@ -102,8 +104,12 @@ def driven_state(cell, value, near):
 
 
 def sense(cell_arcs):
-    """timing_sense of one related pin's arcs of one kind."""
-    senses = {("rise" == a.edge) == (a.output_edge == "rise") for a in cell_arcs}
+    """timing_sense of one related pin's arcs of one kind. For three-state arcs it is the sense
+    of the enable (or disable), as a kit's enable pin has it, not that of the data."""
+    if cell_arcs and cell_arcs[0].kind != "combinational":
+        senses = {a.edge == "rise" for a in cell_arcs}
+    else:
+        senses = {(a.edge == "rise") == (a.output_edge == "rise") for a in cell_arcs}
     if senses == {True}:
         return "positive_unate"
     if senses == {False}:

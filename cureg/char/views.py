@@ -26,14 +26,25 @@ SPECIFY_POINT = (1, 1)   # slew index, load index of the specify delays
 
 
 def specify(result):
-    """specify paths of every timing arc, at SPECIFY_POINT of the Liberty tables."""
+    """specify paths of every output, at SPECIFY_POINT of the Liberty tables. A three-state
+    output takes the six-delay form (01, 10, 0z, z1, 1z, z0)."""
     s, k = SPECIFY_POINT
     lines = ["  specify"]
     for pin in result["pins"]:
+        groups = {}
         for arc in pin.get("timing", []):
-            rise = arc["cell_rise"]["values"][s][k]
-            fall = arc["cell_fall"]["values"][s][k]
-            lines.append(f"    ({arc['related_pin']} => {pin['name']}) = ({rise:.3f}, {fall:.3f});")
+            value = lambda key: arc[key]["values"][s][k]
+            groups.setdefault(arc["related_pin"], {})[arc["timing_type"]] = (value("cell_rise"),
+                                                                            value("cell_fall"))
+        for related, kinds in groups.items():
+            if "combinational" in kinds:
+                delays = kinds["combinational"]
+            else:
+                rise, fall = kinds["three_state_enable"]
+                off_rise, off_fall = kinds["three_state_disable"]
+                delays = (rise, fall, off_rise, rise, off_fall, fall)
+            text = ", ".join(f"{max(d, 0.0):.3f}" for d in delays)
+            lines.append(f"    ({related} => {pin['name']}) = ({text});")
     lines.append("  endspecify")
     return lines
 

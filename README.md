@@ -47,7 +47,7 @@ The size is the optimum that both solvers prove (`cureg leaf celem --solver z3` 
 
 `cureg char` runs ngspice on the extracted netlist, one run a folder and one thread a run, with as many workers as there are cores, and prints the core-minutes it used. The Liberty holds 5 by 5 delay, slew and internal energy tables over input slew (20 to 80%) and load, pin capacitances, and leakage in every input state. In CI the views are rebuilt under `build/rebuilt/` and signoff compares them with the committed ones.
 
-The Verilog model of the C-element declares its output a trireg, so a floating output keeps its value. Icarus Verilog 13, which signoff's logic and liberty checks run, stops at trireg. Those items stay on the pending list, and `tests/test_spice.py` checks the extracted C-element's truth table and hold in ngspice instead.
+The Verilog model of the C-element drives z while A and B differ, as its three-state Liberty view and signoff's logic check have it. A trireg output, which keeps the held value in simulation, was the first choice. signoff judges the transistors' output as floating in those states, and Icarus Verilog 13 and Verilator 5 do not read trireg, so the model uses a plain net. That the extracted C-element keeps its value while one input alone has moved is checked in ngspice by `tests/test_spice.py`.
 
 ## CI time
 
