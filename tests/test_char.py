@@ -24,6 +24,16 @@ def test_celem_arcs():
     assert rise_a.side == {"B": 1} and rise_a.output_edge == "fall"
 
 
+def test_combinational_arcs():
+    nand = {"name": "nand", "inputs": ["A", "B"], "function": "!(A&B)"}
+    arcs = logic.arcs(nand)
+    assert {(a.related, a.edge, tuple(a.side.items())) for a in arcs} == {
+        ("A", "rise", (("B", 1),)), ("A", "fall", (("B", 1),)),
+        ("B", "rise", (("A", 1),)), ("B", "fall", (("A", 1),))}
+    assert {a.kind for a in arcs} == {"combinational"}
+    assert logic.sense(arcs) == "negative_unate"
+
+
 def test_garbled_expression():
     with pytest.raises(logic.LogicError):
         logic.evaluate("A & C", {"A": 1, "B": 0})

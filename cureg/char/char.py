@@ -3,7 +3,6 @@ and internal energy at one corner."""
 
 import json
 import os
-import re
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 from .. import spice
 from ..rules import ROOT, Rules
 from . import logic, measure
+from .liberty import THRESHOLDS
 
 # INPUT SLEW (ns, 20 to 80%) AND LOAD (pF) INDICES
 SLEWS = [0.02, 0.08, 0.25, 0.6, 1.5]
@@ -22,8 +22,7 @@ WINDOW_NS = 10.0         # the output must cross 50% within this time after the 
 SETTLE = 0.05            # share of VDD: output at rest before the edge and at the end of the window
 REST_NS = 0.2            # the output is held to SETTLE over the last REST_NS of the window
 PULL_MS = 1.0            # conductance that returns a floating output to its rail before an enable
-                         # edge, because charge sharing with the stack's inner nodes moves it off,
-                         # and that pulls a disabled output to the other rail
+                         # edge, because charge sharing with the stack's inner nodes moves it off
 PULL_GAP_NS = 0.1        # the pull lets go this long before the edge
 DISABLE_PULL_MS = 0.1    # pull to the other rail on a disabled output, from the input's 50% point on
 DISABLE_MOVE = 0.1       # share of VDD that a disabled output moves under that pull, the end of its delay
@@ -77,7 +76,6 @@ def _pwl(points):
 
 def _ramp(slew_ns):
     """Full 0 to 100% time of a straight ramp with the given 20 to 80% time."""
-    from .liberty import THRESHOLDS
     return slew_ns / ((THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"]) / 100)
 
 
@@ -115,7 +113,8 @@ def deck(cell, netlist, corner, inputs, loads, tstop, order, pull=None, pull_ms=
     if pull:
         rail, begin, end = pull
         g = pull_ms * 1e-3
-        lines.append(f"Vpull pull 0 {_pwl([(0, 0), (begin, 0), (begin + PRESET_EDGE_NS, g), (end - PRESET_EDGE_NS, g), (end, 0)])}")
+        shape = [(0, 0), (begin, 0), (begin + PRESET_EDGE_NS, g), (end - PRESET_EDGE_NS, g), (end, 0)]
+        lines.append(f"Vpull pull 0 {_pwl(shape)}")
     for pin, points in inputs.items():
         lines.append(f"V{pin} {pin} 0 {_pwl(points)}")
     save = [f"v({p})" for p in inputs]
@@ -163,7 +162,6 @@ def run_all(jobs, workers=None):
 
 def measure_arc(waves, cell, arc, k, vdd, edge_start, edge_end, load_pf, leakage_w):
     """Delay, output slew (ns) and internal energy (pJ) of instance k."""
-    from .liberty import THRESHOLDS
     t = waves["time"]
     vin = waves[f"v({arc.related})"]
     vout = waves[f"v({cell['output']}{k})"]
@@ -193,7 +191,6 @@ def measure_arc(waves, cell, arc, k, vdd, edge_start, edge_end, load_pf, leakage
 def measure_disable(waves, cell, arc, k, vdd, edge_start, edge_end):
     """Delay from the input at 50% to the output DISABLE_MOVE of VDD off its rail, pulled by
     DISABLE_PULL_MS to the other rail, and the output's slew under that pull."""
-    from .liberty import THRESHOLDS
     t = waves["time"]
     vin = waves[f"v({arc.related})"]
     vout = waves[f"v({cell['output']}{k})"]
@@ -214,14 +211,18 @@ def measure_disable(waves, cell, arc, k, vdd, edge_start, edge_end):
     return (t_out - t_in) * 1e9, (t2 - t1) * 1e9
 
 
-def measure_quiet(waves, cell, arc, vdd, edge_start, edge_end, count, leakage_w):
-    """Input capacitance (pF) and internal energy (pJ) of an edge that leaves the output still."""
-    t = waves["time"]
+def input_capacitance(waves, arc, vdd, edge_start, stop_ns, count):
+    """Charge that the related input's source moves over its swing, per instance (pF)."""
+    charge = measure.integral(waves["time"], waves[f"i(V{arc.related})"], edge_start * 1e-9, stop_ns * 1e-9)
+    return abs(charge) / count / vdd * 1e12
+
+
+def measure_quiet(waves, vdd, edge_start, edge_end, leakage_w):
+    """Internal energy (pJ) of an input edge that leaves the output still, on instance 0."""
     lead = edge_start * 1e-9
     stop = (edge_end + 1.0) * 1e-9
-    charge = abs(measure.integral(t, waves[f"i(V{arc.related})"], lead, stop)) / count
-    supplied = -measure.integral(t, waves["i(VDD0)"], lead, stop) * vdd
-    return charge / vdd * 1e12, (supplied - leakage_w * (stop - lead)) * 1e12
+    supplied = -measure.integral(waves["time"], waves["i(VDD0)"], lead, stop) * vdd
+    return (supplied - leakage_w * (stop - lead)) * 1e12
 
 
 def characterise(name, corner, out=None, workers=None):
@@ -276,11 +277,15 @@ def characterise(name, corner, out=None, workers=None):
 
     tables = {}
     quiet = {}
+    caps = {}
     for (use, arc, s, edge_start, edge_end), w in zip(plan, waves[:-2]):
         state_w = leakage_by_state(leakage, arc.end()) * 1e-9
+        if use != "disable" and s == 0:
+            stop = edge_end + (1.0 if use == "quiet" else WINDOW_NS)
+            caps.setdefault((arc.related, arc.edge), []).append(
+                input_capacitance(w, arc, vdd, edge_start, stop, len(LOADS)))
         if use == "quiet":
-            quiet[(arc.related, arc.edge, s)] = measure_quiet(w, cell, arc, vdd, edge_start, edge_end,
-                                                              len(LOADS), state_w)
+            quiet[(arc.related, arc.edge, s)] = measure_quiet(w, vdd, edge_start, edge_end, state_w)
             continue
         key = (arc.related, arc.kind, arc.output_edge)
         for k, load in enumerate(LOADS):
@@ -296,7 +301,7 @@ def characterise(name, corner, out=None, workers=None):
                                 f"load {load}: {error}") from None
             tables.setdefault(key, {})[(s, k)] = (delay, slew, energy)
 
-    result = assemble(cell, corner, cell_arcs, tables, quiet, leakage, leakage_mean, output_cap)
+    result = assemble(cell, corner, cell_arcs, tables, quiet, caps, leakage, leakage_mean, output_cap)
     result["cpu_s"] = round(cpu, 1)
     result["runs"] = len(jobs) + 2
     result["wall_s"] = round(time.monotonic() - started, 1)
@@ -379,22 +384,23 @@ def _output_cap(waves, cell, vdd):
 
 # ASSEMBLY
 
-def assemble(cell, corner, cell_arcs, tables, quiet, leakage, leakage_mean, output_cap):
+def assemble(cell, corner, cell_arcs, tables, quiet, caps, leakage, leakage_mean, output_cap):
+    """Liberty contents of one cell. An input's capacitance is the mean over every side state at
+    the fastest slew; its own internal energy is given where some edge leaves the output still."""
     c = spice.CORNERS[corner]
     pins = []
     for pin in cell["inputs"]:
-        rise = quiet_pick(quiet, pin, "rise")
-        fall = quiet_pick(quiet, pin, "fall")
-        rise_cap, fall_cap = rise[0][0], fall[0][0]
-        pins.append({
-            "name": pin, "direction": "input",
-            "capacitance": (rise_cap + fall_cap) / 2, "rise_capacitance": rise_cap,
-            "fall_capacitance": fall_cap, "max_transition": SLEWS[-1],
-            "internal_power": [{
-                "rise_power": {"index_1": SLEWS, "values": [e for _, e in rise]},
-                "fall_power": {"index_1": SLEWS, "values": [e for _, e in fall]},
-            }],
-        })
+        rise_cap = _mean(caps, (pin, "rise"))
+        fall_cap = _mean(caps, (pin, "fall"))
+        entry = {"name": pin, "direction": "input", "capacitance": (rise_cap + fall_cap) / 2,
+                 "rise_capacitance": rise_cap, "fall_capacitance": fall_cap,
+                 "max_transition": SLEWS[-1]}
+        rise = [quiet.get((pin, "rise", s)) for s in range(len(SLEWS))]
+        fall = [quiet.get((pin, "fall", s)) for s in range(len(SLEWS))]
+        if None not in rise + fall:
+            entry["internal_power"] = [{"rise_power": {"index_1": SLEWS, "values": rise},
+                                        "fall_power": {"index_1": SLEWS, "values": fall}}]
+        pins.append(entry)
     out_pin = {"name": cell["output"], "direction": "output", "function": cell["function"],
                "max_capacitance": LOADS[-1], "timing": [], "internal_power": []}
     if cell.get("three_state"):
@@ -428,8 +434,7 @@ def assemble(cell, corner, cell_arcs, tables, quiet, leakage, leakage_mean, outp
             "vdd": c["vdd"], "temp": c["temp"]}
 
 
-def quiet_pick(quiet, pin, edge):
-    found = [quiet[(pin, edge, s)] for s in range(len(SLEWS)) if (pin, edge, s) in quiet]
-    if len(found) != len(SLEWS):
-        raise CharError(f"pin {pin}: no {edge} edge that leaves the output still at every slew")
-    return found
+def _mean(values, key):
+    if not values.get(key):
+        raise CharError(f"no {key[1]} edge of pin {key[0]} was simulated")
+    return sum(values[key]) / len(values[key])

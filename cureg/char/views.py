@@ -1,7 +1,6 @@
 """Liberty and Verilog views from characterisation results."""
 
 import json
-import re
 from pathlib import Path
 
 from .. import spice
