@@ -51,4 +51,16 @@ The Verilog model of the C-element drives z while A and B differ, as its three-s
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run. The timing of a run pinned to two cores has not been taken yet.
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, and `cureg char` prints the core-minutes of its ngspice runs. The `.ci/run` on a fresh clone of commit 3735565, on an 8-core machine, took:
+
+| stage | wall time |
+|---|---|
+| install | 41 s |
+| views (leaf solve and drawing) | 3 s |
+| extract | 4 s |
+| char, two corners of the C-element, 62 ngspice runs each | 82 s |
+| unit tests | 25 s |
+| signoff run | 22 s |
+| whole run | 177 s |
+
+The timing of a run pinned to two cores has not been taken yet.
