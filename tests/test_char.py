@@ -162,13 +162,18 @@ print idp
 """
 
 
-def table_value(lib, arc, slew_index, load_index):
-    text = lib.read_text()
-    block = text[text.index(f'related_pin : "A"'):]
-    block = block[block.index(f"{arc} (delay_template)"):]
+def table(lib, marks, slew_index, load_index):
+    """A table entry: the text is cut at each mark in turn, and the next values are read."""
+    block = lib.read_text()
+    for mark in marks:
+        block = block[block.index(mark):]
     values = re.search(r'values \((.*?)\);', block, re.S).group(1)
     rows = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
     return rows[slew_index][load_index]
+
+
+def table_value(lib, arc, slew_index, load_index):
+    return table(lib, ['related_pin : "A"', f"{arc} (delay_template)"], slew_index, load_index)
 
 
 def test_celem_delay_against_rc_estimate(tmp_path):
@@ -197,14 +202,8 @@ def test_celem_delay_against_rc_estimate(tmp_path):
 
 
 def power_value(lib, related, edge, slew_index, load_index):
-    text = lib.read_text()
-    block = text[text.index("pin (Y)"):]
-    block = block[block.index("internal_power"):]
-    block = block[block.index(f'related_pin : "{related}"'):]
-    block = block[block.index(f"{edge}_power (energy_template)"):]
-    values = re.search(r'values \((.*?)\);', block, re.S).group(1)
-    rows = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
-    return rows[slew_index][load_index]
+    marks = ["pin (Y)", "internal_power", f'related_pin : "{related}"', f"{edge}_power (energy_template)"]
+    return table(lib, marks, slew_index, load_index)
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -223,12 +222,8 @@ def test_celem_energy_against_own_capacitance(corner):
 
 
 def disable_value(lib, edge, slew_index, load_index):
-    text = lib.read_text()
-    block = text[text.index("timing_type : three_state_disable;"):]
-    block = block[block.index(f"{edge} (delay_template)"):]
-    values = re.search(r'values \((.*?)\);', block, re.S).group(1)
-    rows = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
-    return rows[slew_index][load_index]
+    marks = ["timing_type : three_state_disable;", f"{edge} (delay_template)"]
+    return table(lib, marks, slew_index, load_index)
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

@@ -175,17 +175,23 @@ def measure_arc(waves, cell, arc, k, vdd, edge_start, edge_end, load_pf, leakage
     half = THRESHOLDS["delay"] / 100 * vdd
     t_in = measure.crossing(t, vin, half, rising_in, lead, edge_end * 1e-9 + 1e-12)
     t_out = measure.crossing(t, vout, half, rising_out, lead, stop)
-    low = THRESHOLDS["slew_lower"] / 100 * vdd
-    high = THRESHOLDS["slew_upper"] / 100 * vdd
-    first, second = (low, high) if rising_out else (high, low)
-    t1 = measure.crossing(t, vout, first, rising_out, lead, stop)
-    t2 = measure.crossing(t, vout, second, rising_out, t1, stop)
+    slew = _slew(t, vout, vdd, rising_out, lead, stop)
     measure.settled(t, vout, end_v, SETTLE * vdd, stop - REST_NS * 1e-9, stop, "output at the end of the window")
     supplied = -measure.integral(t, waves[f"i(VDD{k})"], lead, stop) * vdd
     energy = supplied - leakage_w * (stop - lead)
     if rising_out:
         energy -= load_pf * 1e-12 * vdd * vdd
-    return (t_out - t_in) * 1e9, (t2 - t1) * 1e9, energy * 1e12
+    return (t_out - t_in) * 1e9, slew, energy * 1e12
+
+
+def _slew(t, vout, vdd, rising, start, stop):
+    """Output slew between the library's thresholds (ns)."""
+    low = THRESHOLDS["slew_lower"] / 100 * vdd
+    high = THRESHOLDS["slew_upper"] / 100 * vdd
+    first, second = (low, high) if rising else (high, low)
+    t1 = measure.crossing(t, vout, first, rising, start, stop)
+    t2 = measure.crossing(t, vout, second, rising, t1, stop)
+    return (t2 - t1) * 1e9
 
 
 def measure_disable(waves, cell, arc, k, vdd, edge_start, edge_end):
@@ -203,12 +209,7 @@ def measure_disable(waves, cell, arc, k, vdd, edge_start, edge_end):
     rising = not arc.before
     level = start_v + (DISABLE_MOVE * vdd if rising else -DISABLE_MOVE * vdd)
     t_out = measure.crossing(t, vout, level, rising, lead, stop)
-    low = THRESHOLDS["slew_lower"] / 100 * vdd
-    high = THRESHOLDS["slew_upper"] / 100 * vdd
-    first, second = (low, high) if rising else (high, low)
-    t1 = measure.crossing(t, vout, first, rising, lead, stop)
-    t2 = measure.crossing(t, vout, second, rising, t1, stop)
-    return (t_out - t_in) * 1e9, (t2 - t1) * 1e9
+    return (t_out - t_in) * 1e9, _slew(t, vout, vdd, rising, lead, stop)
 
 
 def input_capacitance(waves, arc, vdd, edge_start, stop_ns, count):
