@@ -9,7 +9,7 @@ from .char.logic import LogicError
 from .char.measure import MeasureError
 from .leaf.model import ModelError, NotOptimal
 from .netlist import NetlistError
-from .rules import RuleError, Rules
+from .rules import ROOT, RuleError, Rules
 from .spice import SpiceError
 
 
@@ -36,16 +36,15 @@ def char(args):
     result = characteriser.characterise(args.cell, args.corner, workers=args.workers)
     done = views.results(args.corner)
     generator = f"cureg char --corner {args.corner}"
-    lib = views.write_liberty(done, args.corner, args.views or ".", generator)
+    target = args.views or ROOT
+    lib = views.write_liberty(done, args.corner, target, generator)
     print(f"{result['name']} at {args.corner}: {result['runs']} ngspice runs, "
           f"{result['cpu_s'] / 60:.2f} core-minutes, {time.monotonic() - started:.1f} s")
     print(f"  liberty {lib}")
     if args.corner == "typ":
-        from .char.char import cell_spec
-        from .rules import ROOT
-        spec = cell_spec(args.cell)
+        spec = characteriser.cell_spec(args.cell)
         source = ROOT / "cells" / spec["short"] / f"{spec['name']}.v"
-        print(f"  verilog {views.write_verilog(result, source, args.views or '.')}")
+        print(f"  verilog {views.write_verilog(result, source, target)}")
 
 
 def draw(args):

@@ -4,17 +4,21 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .rules import ROOT, Rules
 
-CORNERS = {
-    "typ": {"process": "tt", "vdd": 1.2, "vddh": 3.3, "temp": 25},
-    "slow": {"process": "ss", "vdd": 1.08, "vddh": 3.0, "temp": 125},
-}
 
-# runs stop on a step count, never on a clock
-MAX_STEPS = 2_000_000
+def _corners():
+    """The specification's corners, as the locked limits file states them."""
+    with open(ROOT / "signoff" / "cureg.limits.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return {c["name"]: {"process": c["process"], "vdd": c["vdd"], "temp": c["temp"],
+                        "vddh": c["params"]["vddh"]} for c in table["corner"]}
+
+
+CORNERS = _corners()
 
 
 class SpiceError(Exception):
@@ -30,7 +34,7 @@ def header(corner, rules=None):
         f".lib {kit}/libs.tech/ngspice/models/cornerMOShv.lib mos_{c['process']}",
         f".param vdd={c['vdd']} vddh={c['vddh']}",
         f".temp {c['temp']}",
-        f".options method=gear itl6={MAX_STEPS}",
+        ".options method=gear",
     ])
 
 
