@@ -6,12 +6,10 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 CUREG = $(VENV)/bin/cureg
 
-CELLS = celem
-LIBRARY = cureg_celem_1
-VIEWS = $(CELLS:%=view-%)
+CELLS = $(PYTHON) -m cureg.cli cells
 STAGES = views extract char unit signoff
 
-.PHONY: all venv views $(VIEWS) extract char unit signoff pending test clean
+.PHONY: all venv views extract char unit signoff pending test clean
 
 all: venv views extract char
 
@@ -24,16 +22,16 @@ $(VENV)/.stamp: pyproject.toml
 	touch $@
 
 # CELL VIEWS
-views: $(VIEWS)
+# every list of cells comes from cells/cells.toml
+views: venv
+	for cell in $$($(CELLS) --build leaf); do \
+		$(PYTHON) -m cureg.cli leaf $$cell --views build/rebuilt; done
 
-$(VIEWS): view-%: venv
-	$(PYTHON) -m cureg.cli leaf $* --solver z3 --views build/rebuilt
+extract: venv
+	signoff extract signoff/cureg.toml $$($(CELLS) --full)
 
-extract:
-	signoff extract signoff/cureg.toml $(LIBRARY)
-
-char:
-	for cell in $(CELLS); do for corner in typ slow; do \
+char: venv
+	for corner in typ slow; do for cell in $$($(CELLS) --build char); do \
 		$(PYTHON) -m cureg.cli char $$cell --corner $$corner --views build/rebuilt; done; done
 
 # TESTS

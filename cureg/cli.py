@@ -4,6 +4,7 @@ import argparse
 import sys
 import time
 
+from .cells import CellError
 from .char.char import CharError
 from .char.logic import LogicError
 from .char.measure import MeasureError
@@ -20,9 +21,13 @@ def leaf(args):
     started = time.monotonic()
     source, paths = generate.build(args.cell, rules, args.solver, limit=args.limit, views=args.views,
                                    out=args.out)
-    work = ", ".join(f"{k} {v}" for k, v in source["work"].items())
-    objective = ", ".join(f"{k} {v}" for k, v in source["objective"].items())
-    print(f"{source['cell']}: {source['width_sites']} sites by {args.solver} ({work}); {objective}")
+    if "solver" in source:
+        work = ", ".join(f"{k} {v}" for k, v in source["work"].items())
+        objective = ", ".join(f"{k} {v}" for k, v in source["objective"].items())
+        print(f"{source['cell']}: {source['width_sites']} sites by {source['solver']} ({work}); "
+              f"{objective}")
+    else:
+        print(f"{source['cell']}: {source['width_sites']} sites, no devices")
     for kind, path in paths.items():
         print(f"  {kind:6s} {path}")
     print(f"  time   {time.monotonic() - started:.1f} s")
@@ -47,6 +52,13 @@ def char(args):
         print(f"  verilog {views.write_verilog(result, source, target)}")
 
 
+def cell_list(args):
+    from . import cells
+
+    chosen = cells.built_by(args.build) if args.build else cells.load()
+    print(" ".join(c["name" if args.full else "short"] for c in chosen))
+
+
 def draw(args):
     import json
     from pathlib import Path
@@ -65,7 +77,7 @@ def main(argv=None):
 
     p = sub.add_parser("leaf", help="solve and draw one leaf cell")
     p.add_argument("cell")
-    p.add_argument("--solver", choices=["z3", "ortools"], default="z3")
+    p.add_argument("--solver", choices=["z3", "ortools"], help="default: the cell table's")
     p.add_argument("--limit", type=int, help="z3 rlimit or CP-SAT conflicts")
     p.add_argument("--views", help="folder for the layout source and LEF (default: the repository)")
     p.add_argument("--out", help="folder for the GDS and CDL (default: build/)")
@@ -79,6 +91,11 @@ def main(argv=None):
     p.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
     p.set_defaults(run=char)
 
+    p = sub.add_parser("cells", help="list the cells of the cell table")
+    p.add_argument("--build", choices=["leaf", "char"], help="only the cells this step builds")
+    p.add_argument("--full", action="store_true", help="full names, not short ones")
+    p.set_defaults(run=cell_list)
+
     p = sub.add_parser("draw", help="layout source to GDS")
     p.add_argument("source")
     p.add_argument("out")
@@ -88,7 +105,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (ModelError, NotOptimal, NetlistError, RuleError, CharError, LogicError, MeasureError,
+    except (CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, LogicError, MeasureError,
             SpiceError, OSError, ValueError) as error:
         print(f"cureg: {error}", file=sys.stderr)
         return 1

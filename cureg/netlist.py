@@ -41,8 +41,9 @@ class Subckt:
     path: str = ""
 
 
-def read(path, devices):
-    """devices maps each of the kit's device names to its kind ("n" or "p")."""
+def read(path, devices, empty=False):
+    """devices maps each of the kit's device names to its kind ("n" or "p"). A cell with no
+    devices is refused unless empty is set."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such schematic")
@@ -94,7 +95,7 @@ def read(path, devices):
         raise NetlistError(f"{path}: no .subckt")
     if not done:
         raise NetlistError(f"{path}: .subckt {subckt.name} has no .ends")
-    if not subckt.devices:
+    if not subckt.devices and not empty:
         raise NetlistError(f"{path}: .subckt {subckt.name} has no devices")
     unknown = set(directions) - set(subckt.ports)
     if unknown:

@@ -5,10 +5,10 @@ import pytest
 
 from cureg import spice
 from cureg.char import char, logic, measure
-from cureg.char.char import CELLS, REST_NS, SETTLE, WINDOW_NS
+from cureg.char.char import REST_NS, SETTLE, WINDOW_NS
 from cureg.rules import ROOT
 
-CELEM = CELLS["cureg_celem_1"]
+CELEM = char.cell_spec("celem")
 
 
 # LOGIC

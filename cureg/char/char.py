@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import spice
+from .. import cells, netlist, spice
 from ..rules import ROOT, Rules
 from . import logic, measure
 from .liberty import THRESHOLDS
@@ -28,29 +28,26 @@ DISABLE_PULL_MS = 0.1    # pull to the other rail on a disabled output, from the
 DISABLE_MOVE = 0.1       # share of VDD that a disabled output moves under that pull, the end of its delay
 SAMPLE_PS = 1            # largest time step
 
-CELLS = {
-    "cureg_celem_1": {
-        "name": "cureg_celem_1",
-        "short": "celem",
-        "inputs": ["A", "B"],
-        "output": "Y",
-        "function": "!A",
-        "three_state": "(A&!B)|(!A&B)",
-    },
-}
-
-
 class CharError(Exception):
     pass
 
 
 def cell_spec(name):
-    if name in CELLS:
-        return CELLS[name]
-    short = {c["short"]: c for c in CELLS.values()}
-    if name in short:
-        return short[name]
-    raise CharError(f"unknown cell '{name}'; characterised cells are {', '.join(CELLS)}")
+    """The cell table's entry with the inputs and the one output of its schematic."""
+    try:
+        entry = cells.find(name, "char")
+        subckt = netlist.read(cells.schematic(entry), Rules().devices)
+    except (cells.CellError, netlist.NetlistError) as error:
+        raise CharError(str(error)) from None
+    inputs = [p for p in subckt.ports if subckt.directions[p] == "I"]
+    outputs = [p for p in subckt.ports if subckt.directions[p] == "O"]
+    if not inputs or len(outputs) != 1:
+        raise CharError(f"{entry['name']}: the characteriser takes inputs and exactly one output, "
+                        f"the schematic has {', '.join(outputs) or 'no output'}")
+    spec = {key: entry[key] for key in ("name", "short", "function") if key in entry}
+    if "three_state" in entry:
+        spec["three_state"] = entry["three_state"]
+    return dict(spec, inputs=inputs, output=outputs[0])
 
 
 def ports(netlist, name):
@@ -269,17 +266,19 @@ def characterise(name, corner, out=None, workers=None):
             jobs.append((out / name, text, names))
             plan.append(("edge", arc, s, edge_start, edge_end))
     leak_job, states = _leakage_job(cell, netlist, corner, order, out)
-    cap_job = _output_cap_job(cell, netlist, corner, order, out)
-    waves, cpu = run_all(jobs + [leak_job, cap_job], workers)
+    extra = [leak_job]
+    if cell.get("three_state"):
+        extra.append(_output_cap_job(cell, netlist, corner, order, out))
+    waves, cpu = run_all(jobs + extra, workers)
 
-    leakage = _leakage(waves[-2], states, vdd)
+    leakage = _leakage(waves[len(jobs)], states, vdd)
     leakage_mean = sum(v for _, v in leakage) / len(leakage)
-    output_cap = _output_cap(waves[-1], cell, vdd)
+    output_cap = _output_cap(waves[-1], cell, vdd) if cell.get("three_state") else None
 
     tables = {}
     quiet = {}
     caps = {}
-    for (use, arc, s, edge_start, edge_end), w in zip(plan, waves[:-2]):
+    for (use, arc, s, edge_start, edge_end), w in zip(plan, waves[:len(jobs)]):
         state_w = leakage_by_state(leakage, arc.end()) * 1e-9
         if use != "disable" and s == 0:
             stop = edge_end + (1.0 if use == "quiet" else WINDOW_NS)
@@ -304,7 +303,7 @@ def characterise(name, corner, out=None, workers=None):
 
     result = assemble(cell, corner, cell_arcs, tables, quiet, caps, leakage, leakage_mean, output_cap)
     result["cpu_s"] = round(cpu, 1)
-    result["runs"] = len(jobs) + 2
+    result["runs"] = len(jobs) + len(extra)
     result["wall_s"] = round(time.monotonic() - started, 1)
     out.mkdir(parents=True, exist_ok=True)
     (out / "result.json").write_text(json.dumps(result, indent=1) + "\n")

@@ -23,14 +23,30 @@ def decode(leaf, solution):
     by_row = {row: sorted(slots, key=lambda s: v(s.pos)) for row, slots in leaf.rows.items()}
     devices, diffusion, contacts = [], [], []
     for row, slots in by_row.items():
+        split = None
         for k, s in enumerate(slots):
             d = s.device
             flip = v(s.flip)
             nxt = slots[k + 1] if k + 1 < len(slots) else None
             shared = nxt is not None and v(leaf.shares[(d.name, nxt.device.name)][0]) == 1
             y0, y1 = box_y(s)
-            west = v(s.contact_left) - cnt_c if v(s.has_left) else v(s.gate)
-            east = v(nxt.gate) if shared else v(s.contact_right) + cnt_a + cnt_c
+            west = v(s.contact_left) - cnt_c if v(s.has_left) else split
+            if west is None:
+                west = v(s.gate)
+            split = None
+            if shared:
+                # between devices of unequal width the step sits Act.c past the wider gate, so
+                # Magic takes each gate's width from its own diffusion edges
+                ny0, ny1 = box_y(nxt)
+                if (ny0, ny1) == (y0, y1):
+                    split = v(nxt.gate)
+                elif ny1 - ny0 < y1 - y0:
+                    split = v(s.gate) + s.length + r.r("Act.c")
+                else:
+                    split = v(nxt.gate) - r.r("Act.c")
+                east = split
+            else:
+                east = v(s.contact_right) + cnt_a + cnt_c
             diffusion.append({"row": row, "x0": west, "x1": east, "y0": y0, "y1": y1})
             devices.append({"name": d.name, "row": row, "gate": v(s.gate), "length": s.length,
                             "y0": y0, "y1": y1, "flip": flip, "gate_net": d.gate,

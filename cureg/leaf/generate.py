@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from .. import netlist
+from .. import cells, netlist
 from ..rules import ROOT
 from . import backends
 from .decode import decode
@@ -11,22 +11,12 @@ from .draw import draw
 from .layout_model import LeafModel
 from .lef import write_lef
 
-CELLS = {"celem": "cureg_celem_1"}
-
 # counts that prove every current leaf with room to spare, and stop a runaway model
 LIMITS = {"z3": 200_000_000, "ortools": 2_000_000}
 
 
-def cell_name(short):
-    if short in CELLS:
-        return CELLS[short]
-    if short in CELLS.values():
-        return short
-    raise netlist.NetlistError(f"unknown cell '{short}'; leaf cells are {', '.join(CELLS)}")
-
-
-def schematic_path(short):
-    return ROOT / "cells" / short / f"{cell_name(short)}.sp"
+def schematic_path(name):
+    return cells.schematic(cells.find(name, "leaf"))
 
 
 def solve(subckt, rules, solver, limit=None, max_sites=8, contact_slack=None):
@@ -51,21 +41,35 @@ def source_of(leaf, solution, subckt, command):
     }
 
 
-def build(short, rules, solver, limit=None, views=None, out=None):
+def bare_source(subckt, sites, command, grid):
+    """A cell with no devices: the slice template alone, its ties under the rails."""
+    return {"generated_by": command, "cell": subckt.name, "ports": subckt.ports,
+            "directions": subckt.directions, "grid_um": grid, "width_sites": sites, "devices": [],
+            "diffusion": [], "contacts": [], "poly": [], "pads": [], "wires": [], "strips": []}
+
+
+def build(name, rules, solver=None, limit=None, views=None, out=None):
     """Solve, then write the layout source and LEF under views (the repository unless given),
     and the GDS and CDL under out (build/). Nothing is written unless the solver proved its
-    optimum."""
+    optimum. The solver defaults to the one the cell table names."""
     views = Path(views) if views else ROOT
     out = Path(out) if out else ROOT / "build"
-    name = cell_name(short)
-    short = next(k for k, v in CELLS.items() if v == name)
-    subckt = netlist.read(schematic_path(short), rules.devices)
+    cell = cells.find(name, "leaf")
+    name, short = cell["name"], cell["short"]
+    path = cells.schematic(cell)
+    bare = "sites" in cell
+    subckt = netlist.read(path, rules.devices, empty=bare)
     if subckt.name != name:
-        raise netlist.NetlistError(f"{schematic_path(short)}: .subckt {subckt.name}, expected {name}")
+        raise netlist.NetlistError(f"{path}: .subckt {subckt.name}, expected {name}")
     rules.kit_root()
-    leaf, solution = solve(subckt, rules, solver, limit)
-    command = f"cureg leaf {short} --solver {solver}"
-    source = source_of(leaf, solution, subckt, command)
+    if bare:
+        if subckt.devices:
+            raise netlist.NetlistError(f"{path}: {name} is drawn without devices, but has some")
+        source = bare_source(subckt, cell["sites"], f"cureg leaf {short}", rules.grid)
+    else:
+        solver = solver or cell["solver"]
+        leaf, solution = solve(subckt, rules, solver, limit, max_sites=cell.get("max_sites", 8))
+        source = source_of(leaf, solution, subckt, f"cureg leaf {short} --solver {solver}")
 
     paths = {
         "source": views / "cells" / short / f"{name}.layout.json",

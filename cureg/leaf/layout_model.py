@@ -209,6 +209,8 @@ class LeafModel:
                         net = self._net(a, "right", fa)
                         if net != self._net(b, "left", fb):
                             continue
+                        if not self.contacted[net] and a.device.w != b.device.w:
+                            continue     # a bare region is too short for a width step (Act.c)
                         combo = m.bool_var(f"{tag}.share{fa}{fb}")
                         la = a.flip if fa else ~a.flip
                         lb = b.flip if fb else ~b.flip

@@ -24,8 +24,9 @@ def write_lef(source, rules, path):
         return f"        RECT {x0 * um:.3f} {y0 * um:.3f} {x1 * um:.3f} {y1 * um:.3f} ;"
 
     name = source["cell"]
+    # a cell without devices is a tap slice, which the flow's tap step places by its class
     lines = [f"MACRO {name}",
-             "  CLASS CORE ;",
+             "  CLASS CORE WELLTAP ;" if not source["devices"] else "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {width * um:.3f} BY {height * um:.3f} ;",
