@@ -53,7 +53,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - A tap slice spanning both domains would need its VDDH NWell about 2 um inside the cell, so it could not merge with the HV column. The routed block has no VDDH in its rows either.
      - medium
      - cureg_tap_1 is a 1.2 V row cell with a VDD NWell tie and a VSS substrate tie. Each HV block ties its own VDDH NWell and substrate.
-     - DRC and abutment on cureg_tap_1, and DRC on the HV blocks and the macro (``plan:cell:tap``).
+     - signoff drc, lvs, lef and abutment on cureg_tap_1, which abuts itself, every other row cell and the kit's cells. DRC on the HV blocks and the macro comes with those cells (``plan:cell:lsup``, ``plan:cell:iso``, ``plan:cell:reg8``).
    * - DR9
      - Zero-activity energy compared with the clock pin's C times V squared is off by a factor of about 8. Signoff draws energy from the cell's supplies, and the internal clock nets dominate it.
      - medium
@@ -63,7 +63,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - A pulse is filtered only while it is shorter than the faster edge of the delay element. If t-delta is taken from the slower edge or the mean, a 0.95 t-delta pulse can pass the filter and upset the TFF.
      - medium
      - t-delta is the lesser edge delay of the element as loaded in the TFF. We aim to balance the two edges within 5%.
-     - The t-delta row and the pulse immunity bench at typ and slow (``plan:study:tdelta``, ``plan:study:pulses``).
+     - The tdelta_min row at typ and slow on the extracted cureg_tdly_1, loaded by a C-element as in the TFF. The bench prints both edges and ``cureg/study/tdelta.py`` takes the lesser, with its tests in ``tests/test_tdelta.py``. The pulse immunity bench is still to come (``plan:study:pulses``).
    * - DR11
      - One strike on adjacent hold and setup diffusions upsets both nodes. About one t-delta later both C-element inputs are wrong together, and the error comes back every t-delta, so the control line pulses and the latch may settle wrong. The delayed hold and feedback nodes behave the same way. Neither pair was listed for hardening spacing, so the tiler could place them side by side. Both latches are exposed.
      - high
