@@ -1,0 +1,102 @@
+"""t-delta of the delay element from the tdelta bench, judged against the specification."""
+
+import math
+import numbers
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from .. import spice
+from ..rules import ROOT
+
+EDGES = ["tdelta_rise_ps", "tdelta_fall_ps"]
+LIMITS = ROOT / "signoff" / "cureg.limits.toml"
+SPEC = "tdelta_min"
+
+
+class TdeltaError(ValueError):
+    pass
+
+
+def checked(edge, value):
+    if value is None:
+        raise TdeltaError(f"no {edge} delay")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TdeltaError(f"{edge} delay {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise TdeltaError(f"{edge} delay {value} ps is not a positive, finite delay")
+    return float(value)
+
+
+def lesser(rise, fall):
+    """The t-delta: the lesser of the two delays, in ps."""
+    return min(checked("rise", rise), checked("fall", fall))
+
+
+def read_log(text, where="ngspice output"):
+    """Rising and falling delays in ps, from the bench's log."""
+    try:
+        found = spice.parse(text, EDGES, where)
+    except spice.SpiceError as error:
+        raise TdeltaError(str(error)) from None
+    return checked("rise", found["tdelta_rise_ps"]), checked("fall", found["tdelta_fall_ps"])
+
+
+def minimum(path=LIMITS):
+    """The specification's least t-delta in ps."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TdeltaError(f"{path}: {error}") from None
+    rows = [row for row in table.get("spec", []) if row.get("name") == SPEC]
+    if len(rows) != 1:
+        raise TdeltaError(f"{path}: {len(rows)} spec rows named {SPEC}, not one")
+    try:
+        return checked("least", rows[0].get("min"))
+    except TdeltaError as error:
+        raise TdeltaError(f"{path}: {SPEC} {error}") from None
+
+
+def meets(tdelta, least=None):
+    least = minimum() if least is None else least
+    return checked("t-delta", tdelta) >= least
+
+
+def report(rise, fall, least=None):
+    least = minimum() if least is None else least
+    tdelta = lesser(rise, fall)
+    edge = "rising" if rise <= fall else "falling"
+    imbalance = 100 * abs(rise - fall) / tdelta
+    verdict = "meets" if meets(tdelta, least) else "is below"
+    return [f"rising edge {rise:.1f} ps, falling edge {fall:.1f} ps",
+            f"t-delta {tdelta:.1f} ps, from the {edge} edge",
+            f"edge imbalance {imbalance:.1f} % of the lesser edge",
+            f"t-delta {verdict} the minimum of {least:g} ps"]
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise TdeltaError("SIGNOFF_DIR is not set")
+        log = Path(folder) / "run.log"
+        if not log.is_file():
+            raise TdeltaError(f"{log}: missing")
+        rise, fall = read_log(log.read_text(errors="replace"), str(log))
+        tdelta = lesser(rise, fall)
+        lines = report(rise, fall)
+    except (TdeltaError, OSError) as error:
+        print(f"tdelta: {error}", file=sys.stderr)
+        return 1
+
+    # Report lines start with '* ' so that signoff reads no figure in them.
+    print(f"tdelta_ps = {tdelta:.4f}")
+    for line in lines:
+        print(f"* {line}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
