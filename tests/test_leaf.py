@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from cureg import netlist
+from cureg import cells, netlist
 from cureg.cli import main
 from cureg.leaf import backends, brute, generate
 from cureg.leaf.layout_model import LeafModel
@@ -41,10 +41,13 @@ def test_inverter_optimum_equals_exhaustive(rules):
         assert solution.objective == exhaustive.objective, solver
 
 
-def test_celem_solvers_agree(rules):
+@pytest.mark.parametrize("cell", [c for c in cells.built_by("leaf") if "solver" in c],
+                         ids=lambda c: c["short"])
+def test_solvers_agree(rules, cell):
+    subckt = netlist.read(cells.schematic(cell), rules.devices)
     objectives = {}
     for solver in ("z3", "ortools"):
-        _, solution = generate.solve(celem(rules), rules, solver)
+        _, solution = generate.solve(subckt, rules, solver, max_sites=cell.get("max_sites", 8))
         objectives[solver] = solution.objective
     assert objectives["z3"] == objectives["ortools"]
 
@@ -87,7 +90,7 @@ def test_cli_small_limit_exits_nonzero(tmp_path, capsys):
 
 GAP = """
 import json, sys
-from cureg import netlist
+from cureg import cells, netlist
 from cureg.leaf import generate
 from cureg.rules import Rules
 rules = Rules()
@@ -161,6 +164,25 @@ def test_cli_bad_input(argv, says, capsys):
 
 # COMMITTED SOURCE
 
-def test_layout_source_names_its_command():
-    source = json.loads((ROOT / "cells" / "celem" / "cureg_celem_1.layout.json").read_text())
-    assert source["generated_by"] == "cureg leaf celem --solver z3"
+@pytest.mark.parametrize("cell", cells.built_by("leaf"), ids=lambda c: c["short"])
+def test_layout_source_names_its_command(cell):
+    path = ROOT / "cells" / cell["short"] / f"{cell['name']}.layout.json"
+    source = json.loads(path.read_text())
+    solver = f" --solver {cell['solver']}" if "solver" in cell else ""
+    assert source["generated_by"] == f"cureg leaf {cell['short']}{solver}"
+
+
+def test_tap_has_no_devices_and_is_a_welltap(tmp_path, rules):
+    source, paths = generate.build("tap", rules, views=tmp_path, out=tmp_path / "build")
+    assert source["devices"] == [] and source["width_sites"] == 1
+    assert "CLASS CORE WELLTAP ;" in paths["lef"].read_text()
+
+
+def test_device_in_a_tap_schematic_is_refused(tmp_path, rules, monkeypatch):
+    folder = tmp_path / "cells" / "tap"
+    folder.mkdir(parents=True)
+    (folder / "cureg_tap_1.sp").write_text(".subckt cureg_tap_1 VDD VSS\n"
+                                           "M1 VDD VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u\n.ends\n")
+    monkeypatch.setattr(cells, "ROOT", tmp_path)
+    with pytest.raises(netlist.NetlistError, match="drawn without devices"):
+        generate.build("tap", rules, views=tmp_path, out=tmp_path / "build")

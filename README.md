@@ -28,11 +28,15 @@ CI runs `.ci/run` in a fresh clone. The script checks that the tools above are o
 
 ## Cells
 
+The cells are listed once, in `cells/cells.toml`, which the leaf generator, the characteriser, the Makefile and the tests read. A new cell is one entry there and its schematic in `cells/SHORT/`. `cureg cells` prints the list.
+
 | cell | function | domain | kind | size |
 |---|---|---|---|---|
 | cureg_celem_1 | inverting 2-input C-element, Y = !A while A = B, floating otherwise | 1.2 V | row | 4 sites, 1.92 by 3.78 um |
+| cureg_tdly_1 | non-inverting t-delta delay element, four inverters with 0.5 um gates | 1.2 V | row | 11 sites, 5.28 by 3.78 um |
+| cureg_tap_1 | tap slice, VDD NWell tie and VSS substrate tie | 1.2 V | row | 1 site, 0.48 by 3.78 um |
 
-The size is the optimum that both solvers prove (`cureg leaf celem --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites.
+Each size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`.
 
 ## Views
 
