@@ -55,16 +55,16 @@ The Verilog model of the C-element drives z while A and B differ, as its three-s
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, and `cureg char` prints the core-minutes of its ngspice runs. The `.ci/run` on a fresh clone of commit 3735565, on an 8-core machine, took:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, and `cureg char` prints the core-minutes of its ngspice runs. The `.ci/run` on a fresh clone of commit 1d03938, on an 8-core machine, took:
 
 | stage | wall time |
 |---|---|
-| install | 41 s |
-| views (leaf solve and drawing) | 3 s |
-| extract | 4 s |
-| char, two corners of the C-element, 62 ngspice runs each | 82 s |
-| unit tests | 25 s |
-| signoff run | 22 s |
-| whole run | 177 s |
+| install | 40 s |
+| views (leaf solve and drawing of three cells) | 12 s |
+| extract | 2 s |
+| char, two corners of the C-element (62 ngspice runs each, 9.3 core-minutes) and the delay element (11 runs each, 3.7 core-minutes) | 126 s |
+| unit tests | 56 s |
+| signoff run, with 30 mismatch samples of the t-delta bench and two faults | 47 s |
+| whole run | 283 s |
 
 The timing of a run pinned to two cores has not been taken yet.
