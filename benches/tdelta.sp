@@ -1,7 +1,7 @@
 t-delta of the extracted delay element, loaded as in the TFF
 * The element's input and output drive the two inputs of a C-element, as MHold and dMHold do in
-* the TFF. A cureg_celem_1 input stands in for the feedback tri-state inverter's input, the
-* element's lighter load there, until the tri-state inverter is a listed cell.
+* the TFF. Its other load there, the feedback tri-state inverter's input, may prove lighter. Until
+* the tri-state inverter is a listed cell, the C-element input is the load.
 XDUT A Y VDD VSS cureg_tdly_1
 XLOAD A Y S VDD VSS cureg_celem_1
 CS S 0 2f

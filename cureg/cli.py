@@ -4,7 +4,7 @@ import argparse
 import sys
 import time
 
-from .cells import CellError
+from .cells import STEPS, CellError
 from .char.char import CharError
 from .char.logic import LogicError
 from .char.measure import MeasureError
@@ -92,7 +92,7 @@ def main(argv=None):
     p.set_defaults(run=char)
 
     p = sub.add_parser("cells", help="list the cells of the cell table")
-    p.add_argument("--build", choices=["leaf", "char"], help="only the cells this step builds")
+    p.add_argument("--build", choices=STEPS, help="only the cells this step builds")
     p.add_argument("--full", action="store_true", help="full names, not short ones")
     p.set_defaults(run=cell_list)
 
@@ -105,8 +105,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, LogicError, MeasureError,
-            SpiceError, OSError, ValueError) as error:
+    except (CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, LogicError,
+            MeasureError, SpiceError, OSError, ValueError) as error:
         print(f"cureg: {error}", file=sys.stderr)
         return 1
     return 0
