@@ -24,6 +24,11 @@ def test_lesser_edge_in_both_orders(rise, fall):
     assert tdelta.lesser(rise, fall) == 520
 
 
+@pytest.mark.parametrize("rise, fall", [(500, 525), (525, 500)])
+def test_imbalance_over_the_lesser_edge_in_both_orders(rise, fall):
+    assert tdelta.imbalance(rise, fall) == pytest.approx(5.0)
+
+
 @pytest.mark.parametrize("rise, fall", [(None, 520), (520, None), (0, 520), (520, -3.0),
                                         (float("nan"), 520), (520, float("inf")), ("520", 540)])
 def test_missing_or_impossible_edge(rise, fall):

@@ -34,6 +34,11 @@ def lesser(rise, fall):
     return min(checked("rise", rise), checked("fall", fall))
 
 
+def imbalance(rise, fall):
+    """Difference of the edges as a share of the lesser, in percent."""
+    return 100 * abs(rise - fall) / lesser(rise, fall)
+
+
 def read_log(text, where="ngspice output"):
     """Rising and falling delays in ps, from the bench's log."""
     try:
@@ -68,11 +73,10 @@ def report(rise, fall, least=None):
     least = minimum() if least is None else least
     tdelta = lesser(rise, fall)
     edge = "rising" if rise <= fall else "falling"
-    imbalance = 100 * abs(rise - fall) / tdelta
     verdict = "meets" if meets(tdelta, least) else "is below"
     return [f"rising edge {rise:.1f} ps, falling edge {fall:.1f} ps",
             f"t-delta {tdelta:.1f} ps, from the {edge} edge",
-            f"edge imbalance {imbalance:.1f} % of the lesser edge",
+            f"edge imbalance {imbalance(rise, fall):.1f} % of the lesser edge",
             f"t-delta {verdict} the minimum of {least:g} ps"]
 
 

@@ -6,6 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import netlist, spice
+from . import tdelta
 from ..leaf.generate import solve
 from ..leaf.model import NotOptimal
 from ..rules import ROOT, Rules
@@ -124,10 +125,9 @@ def main():
     for name, subckt in cells.items():
         typ, slow = delays[name, "typ"], delays[name, "slow"]
         rise, fall = typ["tdelta_rise_ps"], typ["tdelta_fall_ps"]
-        lesser = min(rise, fall)
         print(f"| {name} | {len(subckt.devices)} | {widths[name]} | {rise:.0f} / {fall:.0f} "
-              f"| {slow['tdelta_rise_ps']:.0f} / {slow['tdelta_fall_ps']:.0f} | {lesser:.0f} "
-              f"| {100 * abs(rise - fall) / lesser:.1f} |")
+              f"| {slow['tdelta_rise_ps']:.0f} / {slow['tdelta_fall_ps']:.0f} "
+              f"| {tdelta.lesser(rise, fall):.0f} | {tdelta.imbalance(rise, fall):.1f} |")
     print()
     print("Made by `python -m cureg.study.topologies` on schematics with estimated diffusion, "
           "not on extracted netlists.")
