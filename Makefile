@@ -7,11 +7,11 @@ PYTHON = $(VENV)/bin/python
 CUREG = $(VENV)/bin/cureg
 
 CELLS = $(PYTHON) -m cureg.cli cells
-STAGES = views extract char unit signoff
+STAGES = views extract char block unit signoff
 
-.PHONY: all venv views extract char unit signoff pending test clean
+.PHONY: all venv views extract char block unit signoff pending test clean
 
-all: venv views extract char
+all: venv views extract char block
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.stamp
@@ -33,6 +33,23 @@ extract: venv
 char: venv
 	for corner in typ slow; do for cell in $$($(CELLS) --build char); do \
 		$(PYTHON) -m cureg.cli char $$cell --corner $$corner --views build/rebuilt; done; done
+
+# ROUTED BLOCK
+# The flow writes every result, log, report and object under build/block, none under FLOW_HOME.
+# Yosys's abc can hang with a long TMPDIR, so it is set short.
+BLOCK = build/block
+FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(abspath flow/cfgblk/config.mk) WORK_HOME=$(abspath $(BLOCK)) \
+	NUM_CORES=$$(nproc) TMPDIR=/tmp
+
+block: venv
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	/usr/bin/time -f '%e %U %S' -o $(BLOCK)/time.txt $(FLOW) > $(BLOCK)/flow.log 2>&1 || \
+		{ tail -n 40 $(BLOCK)/flow.log >&2; exit 1; }
+	grep -h 'Design area' $(BLOCK)/logs/ihp-sg13g2/cfgblk/base/6_report.log
+	grep -h -A2 'report_worst_slack\|report_tns' $(BLOCK)/reports/ihp-sg13g2/cfgblk/base/6_finish.rpt | grep -v '^--\|^=\|finish'
+	awk '{ printf "block flow: %.0f s wall, %.1f core-minutes\n", $$1, ($$2 + $$3) / 60 }' $(BLOCK)/time.txt
 
 # TESTS
 unit: venv

@@ -28,7 +28,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - The flow buffers block ports by default. A 1.2 V kit buffer on ISO can't lift the clamp input to its trip point and loses power with VDD, so isolation fails exactly when it is needed. DRC and LVS of the routed block still pass.
      - high
      - The block sets DONT_BUFFER_PORTS and keeps the ISO and CTRL nets dont_touch. Our domain check fails the final database if a kit cell pin sits on a net that reaches a 3.3 V pin of the macro.
-     - The domain check on the routed block, with a test case that puts a buffer on ISO and must fail (``plan:block:cfgblk``, ``plan:check:domain``).
+     - The routed block cfgblk sets DONT_BUFFER_PORTS in ``flow/cfgblk/config.mk``. Note that the resizer can still buffer a port net for fanout, as it does on RST_N. The dont_touch on ISO and CTRL and the domain check, with a test case that puts a buffer on ISO and must fail, come with the macro (``plan:cell:reg8``, ``plan:check:domain``).
    * - DR4
      - Signoff re-simulates the macro's arcs bit by bit on about 1,050 devices. With the 3.3 V arcs included, that is about 256 transients over two corners, near four core-hours.
      - high

@@ -1,0 +1,35 @@
+// Serial configuration port whose load strobe passes a t-delta glitch filter.
+module cfgblk (
+  input  wire       SCK,
+  input  wire       SDI,
+  input  wire       LOAD,
+  input  wire       RST_N,
+  output wire       SDO,
+  output reg  [7:0] CFG
+);
+
+  // SHIFT REGISTER
+  reg [7:0] shift;
+
+  always @(posedge SCK or negedge RST_N)
+    if (!RST_N) shift <= 8'd0;
+    else        shift <= {shift[6:0], SDI};
+
+  assign SDO = shift[7];
+
+  // LOAD FILTER
+  // The C-element drives strobe_n only while LOAD and its delayed copy agree, so a LOAD pulse
+  // shorter than t-delta never reaches the strobe. The kit's keeper holds strobe_n in between.
+  wire load_late, strobe_n, strobe;
+
+  cureg_tdly_1   u_filter_delay (.A(LOAD), .Y(load_late));
+  cureg_celem_1  u_filter_celem (.A(LOAD), .B(load_late), .Y(strobe_n));
+  sg13g2_sighold u_filter_hold  (.SH(strobe_n));
+  sg13g2_inv_1   u_filter_inv   (.A(strobe_n), .Y(strobe));
+
+  // HOLDING REGISTER
+  always @(posedge strobe or negedge RST_N)
+    if (!RST_N) CFG <= 8'd0;
+    else        CFG <= shift;
+
+endmodule

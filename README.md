@@ -8,11 +8,12 @@ Leaf layouts are solved from each cell's schematic (with z3 or OR-Tools) and dra
 
 The project needs these commands on PATH:
 
-- python3 (3.11) and make
+- python3 (3.11), make and GNU time (`/usr/bin/time`)
 - ngspice, magic, netgen and klayout
+- openroad, yosys, iverilog and vvp
 - `signoff`, the sign-off command
 
-The kit is found under `$PDK_ROOT/ihp-sg13g2`.
+The kit is found under `$PDK_ROOT/ihp-sg13g2`, and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 On a fresh machine we run `make` and then `make test`. `make` installs the package and its dependencies into `.venv` and builds every cell view that exists so far. `make test` runs the unit tests, rebuilds the views, runs the whole signoff run and then prints `signoff/pending`. It fails when signoff fails.
 
@@ -52,6 +53,45 @@ Each size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` 
 `cureg char` runs ngspice on the extracted netlist, one run a folder and one thread a run, with as many workers as there are cores, and prints the core-minutes it used. The Liberty holds 5 by 5 delay, slew and internal energy tables over input slew (20 to 80%) and load, pin capacitances, and leakage in every input state. In CI the views are rebuilt under `build/rebuilt/` and signoff compares them with the committed ones.
 
 The Verilog model of the C-element drives z while A and B differ, as its three-state Liberty view and signoff's logic check have it. A trireg output, which keeps the held value in simulation, was the first choice. signoff judges the transistors' output as floating in those states, and Icarus Verilog 13 and Verilator 5 do not read trireg, so the model uses a plain net. That the extracted C-element keeps its value while one input alone has moved is checked in ngspice by `tests/test_spice.py`.
+
+## Routed block
+
+`flow/cfgblk/` is an OpenROAD-flow-scripts design on the ihp-sg13g2 platform, a small serial configuration port built from the kit's cells and ours. `make block` runs the flow's own Makefile with every result, log, report and object under `build/block/`, and prints the block's area, its worst slack and the flow's wall time and core-minutes. signoff's routed check takes the final database and GDS, finds every row cell in it as now drawn, and runs the kit's DRC and LVS on it.
+
+| port | direction | function |
+|---|---|---|
+| SCK | in | shift clock, SDI is sampled on its rising edge |
+| SDI | in | serial data, most significant bit first |
+| SDO | out | last bit of the shift register, for a daisy chain |
+| LOAD | in | write strobe, active high, through the t-delta filter |
+| RST_N | in | asynchronous reset of both registers, active low |
+| CFG[7:0] | out | holding register |
+
+An 8-bit shift register of kit flops is loaded through SCK and SDI. LOAD drives a cureg_tdly_1 and input A of a cureg_celem_1, whose B input takes the delayed copy. The C-element output changes only after LOAD has held its new level for t-delta, so a LOAD pulse shorter than t-delta never writes. The kit's keeper sg13g2_sighold holds that node while the two inputs differ, and a kit inverter turns it into the rising strobe that writes the shift register into the holding register. The holding register is made of kit flops until the register macro takes its place. The filter's own bench (`benches/filter.sp`) checks it on the extracted cells at typ and slow, and `tests/test_block.py` runs the routed netlist in Icarus Verilog with our models and the kit's.
+
+The SDC times SCK at 50 ns and LOAD as a clock of the same period that rises half a period after SCK, which is the spacing the port's protocol asks for. OpenSTA carries no clock through the C-element's three-state arcs, so the strobe is a generated clock on the C-element output. Its source latency is given as 0 to 2.0 ns, which spans the filter's delay in `lib/cureg_slow.lib`, and not computed by STA. The flow reads the kit's slow Liberty and ours, so the final timing report is at the slow corner.
+
+## Using the cells in a flow design
+
+A flow design takes our cells through the flow's own variables, as `flow/cfgblk/config.mk` does:
+
+| variable | value |
+|---|---|
+| ADDITIONAL_LEFS | `lef/cureg_*.lef` |
+| LIB_FILES | the kit's Liberty and `lib/cureg_slow.lib` (or `cureg_typ.lib`), because the flow times with LIB_FILES alone |
+| ADDITIONAL_LIBS | the same Liberty, which synthesis reads as black boxes |
+| ADDITIONAL_GDS | `build/gds/cureg_*.gds`, written by `make views` |
+| DONT_USE_CELLS | every cureg cell, added to the platform's list |
+| TAPCELL_TCL | a script that calls `tapcell -tapcell_master cureg_tap_1` |
+| DONT_BUFFER_PORTS | 1 |
+
+Our cells are instantiated in the RTL by name, as the kit's cells would be. They are listed in DONT_USE_CELLS so that synthesis never maps logic into them and the resizer never swaps them in or out. cureg_tdly_1 has the function of a buffer, and a flow that may use it would pick it to fix hold or fanout. Instances whose delay or load matters should also be marked dont_touch before the floorplan (`flow/cfgblk/preserve.tcl`). The flow's global_connect skips a dont_touch instance, so the supply pins must be connected first.
+
+cureg_tap_1 is a one-site tap slice of class CORE WELLTAP, which the flow's tap step places at the distance given. Every cureg and kit row cell ties its own wells under the rails, so the taps are not needed for latch-up in a row of our cells and the kit's.
+
+The flow buffers ports unless DONT_BUFFER_PORTS is set. The register macro's ISO and CTRL ports swing to 3.3 V, and a 1.2 V kit buffer on one of them would undo isolation. cfgblk sets it now.
+
+The flow's own `make lvs` fails as installed, so it is not used. The block's DRC and LVS are signoff's routed check. Its timing comes from the flow's final report, and antennas from the flow's own check after routing. Neither is judged by signoff, and metal density is not checked.
 
 ## CI time
 
