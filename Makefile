@@ -43,6 +43,8 @@ FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	NUM_CORES=$$(nproc) TMPDIR=/tmp
 
 block: venv
+	@for cell in $$($(CELLS) --full); do test -f build/gds/$$cell.gds || \
+		{ echo "block: build/gds/$$cell.gds is missing, run make views first" >&2; exit 1; }; done
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	/usr/bin/time -f '%e %U %S' -o $(BLOCK)/time.txt $(FLOW) > $(BLOCK)/flow.log 2>&1 || \
@@ -50,6 +52,7 @@ block: venv
 	grep -h 'Design area' $(BLOCK)/logs/ihp-sg13g2/cfgblk/base/6_report.log
 	grep -h -A2 'report_worst_slack\|report_tns' $(BLOCK)/reports/ihp-sg13g2/cfgblk/base/6_finish.rpt | grep -v '^--\|^=\|finish'
 	awk '{ printf "block flow: %.0f s wall, %.1f core-minutes\n", $$1, ($$2 + $$3) / 60 }' $(BLOCK)/time.txt
+	$(PYTHON) -m cureg.study.strobe
 
 # TESTS
 unit: venv

@@ -9,9 +9,8 @@ create_clock -name load -period $sck_period \
   -waveform [list [expr {$sck_period / 2}] [expr {$sck_period * 3 / 4}]] [get_ports LOAD]
 
 # The filtered strobe clocks the holding register. OpenSTA carries no clock through the
-# C-element's three-state arcs, so the strobe is a generated clock on its output, and its source
-# latency spans the filter's delay at the slow corner (cureg_tdly_1 0.84 ns and cureg_celem_1
-# 0.35 ns in cureg_slow) with margin.
+# C-element's three-state arcs, so the strobe is a generated clock on its output with a stated
+# source latency. The block stage checks that it spans the filter's delay in the routed block.
 create_generated_clock -name strobe -source [get_ports LOAD] -divide_by 1 -invert \
   [get_pins u_filter_celem/Y]
 set_clock_latency -source -early 0.0 [get_clocks strobe]
