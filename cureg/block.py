@@ -13,10 +13,6 @@ DELAY_MODEL = ROOT / "verilog" / "cureg_tdly_1.v"
 KIT_MODELS = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 TOP = "cfgblk_tb"
 
-# The kit's sg13g2_sighold model drives nothing unless DISPLAY_HOLD is defined, so strobe_n would
-# read Z and the strobe X whenever the C-element lets go. The filter relies on the keeper's hold.
-DEFINES = ["DISPLAY_HOLD"]
-
 # Icarus 12 leaves the delayed clock and data of the kit's timing checks undriven, so every kit
 # flop stays X. Icarus 13 copies the original signals into them.
 ICARUS = 13
@@ -100,8 +96,8 @@ def build(testbench, folder, netlist=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{TOP}.vvp"
-    command = [compiler, "-g2012", "-gspecify", *[f"-D{name}" for name in DEFINES],
-               "-s", TOP, "-o", str(image), *[str(path) for path in sources]]
+    command = [compiler, "-g2012", "-gspecify", "-s", TOP, "-o", str(image),
+               *[str(path) for path in sources]]
     result = subprocess.run(command, capture_output=True, text=True, timeout=300)
     log = folder / "iverilog.log"
     log.write_text(" ".join(command) + "\n\n" + result.stdout + result.stderr)

@@ -19,13 +19,14 @@ module cfgblk (
 
   // LOAD FILTER
   // The C-element drives strobe_n only while LOAD and its delayed copy agree, so a LOAD pulse
-  // shorter than t-delta never reaches the strobe. The kit's keeper holds strobe_n in between.
+  // shorter than t-delta never reaches the strobe. In between, for at most a pulse width and
+  // t-delta, strobe_n keeps its charge. The kit's keeper is left out because the C-element can't
+  // overturn it within 1.2 t-delta. The delayed copy drives A, the faster of the two inputs.
   wire load_late, strobe_n, strobe;
 
-  cureg_tdly_1   u_filter_delay (.A(LOAD), .Y(load_late));
-  cureg_celem_1  u_filter_celem (.A(LOAD), .B(load_late), .Y(strobe_n));
-  sg13g2_sighold u_filter_hold  (.SH(strobe_n));
-  sg13g2_inv_1   u_filter_inv   (.A(strobe_n), .Y(strobe));
+  cureg_tdly_1  u_filter_delay (.A(LOAD), .Y(load_late));
+  cureg_celem_1 u_filter_celem (.A(load_late), .B(LOAD), .Y(strobe_n));
+  sg13g2_inv_1  u_filter_inv   (.A(strobe_n), .Y(strobe));
 
   // HOLDING REGISTER
   always @(posedge strobe or negedge RST_N)

@@ -67,7 +67,13 @@ The Verilog model of the C-element drives z while A and B differ, as its three-s
 | RST_N | in | asynchronous reset of both registers, active low |
 | CFG[7:0] | out | holding register |
 
-An 8-bit shift register of kit flops is loaded through SCK and SDI. LOAD drives a cureg_tdly_1 and input A of a cureg_celem_1, whose B input takes the delayed copy. The C-element output changes only after LOAD has held its new level for t-delta, so a LOAD pulse shorter than t-delta never writes. The kit's keeper sg13g2_sighold holds that node while the two inputs differ, and a kit inverter turns it into the rising strobe that writes the shift register into the holding register. The holding register is made of kit flops until the register macro takes its place. The filter's own bench (`benches/filter.sp`) checks it on the extracted cells at typ and slow, and `tests/test_block.py` runs the routed netlist in Icarus Verilog 13 with our models and the kit's. That simulation defines the kit's DISPLAY_HOLD, without which the sg13g2_sighold model holds nothing and the strobe reads X. Icarus treats the delay element's specify delay as inertial, so a short LOAD pulse dies inside the element there, while in the circuit it leaves the element late and the C-element blocks it. The second case is shown only by the filter bench.
+An 8-bit shift register of kit flops is loaded through SCK and SDI. LOAD drives a cureg_tdly_1 and input B of a cureg_celem_1, whose A input, the faster of the two, takes the delayed copy. The C-element output changes only after LOAD has held its new level for t-delta, so a LOAD pulse shorter than t-delta never writes. A kit inverter turns that output into the rising strobe that writes the shift register into the holding register. The holding register is made of kit flops until the register macro takes its place.
+
+While LOAD and its delayed copy differ, the C-element output floats and keeps its charge, for t-delta after a clean edge and for the pulse width and t-delta after a short pulse. The kit's keeper sg13g2_sighold was tried on that node and left out, because the C-element could not overturn it in time. In runs of the filter bench with the keeper (`signoff sim` at typ and slow, in the work tree on d564608), a 1.2 t-delta pulse moved the strobe by no more than 4.5% of VDD, and pulses got through only from 1.3 t-delta (high) and 1.6 t-delta (low).
+
+The filter bench (`benches/filter.sp`) runs the extracted delay element and C-element with the kit's inverter at typ and slow. It measures t-delta first and then applies LOAD pulses of 0.9 and 1.2 times it, high from an idle low and low from a held high. Our spec rows `filter_blocks` and `filter_passes` ask that a 0.9 t-delta pulse moves the strobe by at most 10% of VDD and a 1.2 t-delta pulse by at least 90%.
+
+`tests/test_block.py` runs the routed netlist in Icarus Verilog 13 with our models and the kit's. A clean LOAD and a 1.2 t-delta pulse write the new word. After a 0.9 t-delta pulse the register reads xx and not the old word, because the C-element's model drives z while its inputs differ. That case is a listed miss. Icarus also treats the delay element's specify delay as inertial, so a short pulse dies inside the element there, while in the circuit it leaves the element late and the C-element blocks it. Only the filter bench shows the second case.
 
 The SDC times SCK at 50 ns and LOAD as a clock of the same period that rises half a period after SCK, which is the spacing the port's protocol asks for. OpenSTA carries no clock through the C-element's three-state arcs, so the strobe is a generated clock on the C-element output. Its source latency is stated as 0 to 2.0 ns. After each flow run, `python -m cureg.study.strobe` takes the filter's delay from OpenSTA on the routed netlist with its parasitics, and the block stage fails unless the stated latency spans it. The flow reads the kit's slow Liberty and ours, so the final timing report is at the slow corner.
 
