@@ -84,14 +84,14 @@ A flow design takes our cells through the flow's own variables, as `flow/cfgblk/
 | variable | value |
 |---|---|
 | ADDITIONAL_LEFS | `lef/cureg_*.lef` |
-| LIB_FILES | the kit's Liberty and `lib/cureg_slow.lib` (or `cureg_typ.lib`), because the flow times with LIB_FILES alone |
-| ADDITIONAL_LIBS | the same Liberty, which synthesis reads as black boxes |
+| LIB_FILES | the kit's Liberty and `lib/cureg_slow.lib` (or `cureg_typ.lib`), because synthesis and timing read LIB_FILES alone |
+| ADDITIONAL_LIBS | the same Liberty, which the flow reads only to black-box our cells under the slang front end |
 | ADDITIONAL_GDS | `build/gds/cureg_*.gds`, written by `make views` |
 | DONT_USE_CELLS | every cureg cell, added to the platform's list |
 | TAPCELL_TCL | a script that calls `tapcell -tapcell_master cureg_tap_1` |
 | DONT_BUFFER_PORTS | 1 |
 
-Our cells are instantiated in the RTL by name, as the kit's cells would be. They are listed in DONT_USE_CELLS so that synthesis never maps logic into them and the resizer never swaps them in or out. cureg_tdly_1 has the function of a buffer, and a flow that may use it would pick it to fix hold or fanout. Instances whose delay or load matters should also be marked dont_touch before the floorplan (`flow/cfgblk/preserve.tcl`). The flow's global_connect skips a dont_touch instance, so the supply pins must be connected first.
+Our cells are instantiated in the RTL by name, as the kit's cells would be. They are listed in DONT_USE_CELLS so that synthesis never maps logic into them and the resizer never picks them. cureg_tdly_1 has the function of a buffer, and a flow that may use it would pick it to fix hold or fanout. Instances whose delay or load matters should also be marked dont_touch before the floorplan (`flow/cfgblk/preserve.tcl`), so that the resizer neither resizes them nor buffers their nets. The flow's global_connect skips a dont_touch instance, so the supply pins must be connected first.
 
 cureg_tap_1 is a one-site tap slice of class CORE WELLTAP, which the flow's tap step places at the distance given. Every cureg and kit row cell ties its own wells under the rails, so the taps are not needed for latch-up in a row of our cells and the kit's.
 
