@@ -101,16 +101,19 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, and `cureg char` prints the core-minutes of its ngspice runs. The `.ci/run` on a fresh clone of commit 1d03938, on an 8-core machine, took:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 2a99b84, on an 8-core machine, took:
 
 | stage | wall time |
 |---|---|
-| install | 40 s |
+| install | 53 s |
 | views (leaf solve and drawing of three cells) | 12 s |
-| extract | 2 s |
-| char, two corners of the C-element (62 ngspice runs each, 9.3 core-minutes) and the delay element (11 runs each, 3.7 core-minutes) | 126 s |
-| unit tests | 56 s |
-| signoff run, with 30 mismatch samples of the t-delta bench and two faults | 47 s |
-| whole run | 283 s |
+| extract | 3 s |
+| char, two corners of the C-element and the delay element | 139 s |
+| block (the flow, 88 s and 2.5 core-minutes, and the strobe latency check) | 89 s |
+| unit tests, with the gate-level simulation of the routed block | 63 s |
+| signoff run, with 30 mismatch samples of the t-delta bench, the filter bench and two faults | 85 s |
+| whole run | 444 s |
+
+The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes, and the block alone uses 2.5 core-minutes and 1.5 minutes today. The routed block in that run is 53.2 by 53.2 um, with 909 um2 of cells at 49% utilisation of the core. Its worst setup slack at the slow corner is 14.05 ns (RST_N recovery at the holding register), its worst hold slack 0.07 ns (within the shift register), and its total negative slack 0, all from the flow's final report.
 
 The timing of a run pinned to two cores has not been taken yet.
