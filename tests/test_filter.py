@@ -141,7 +141,7 @@ def test_typ_log_gives_every_figure():
     (with_values(high_short_max_v="inf"), "no value for high_short_max_v"),
     (TYP_LOG + "vdd_v = 1.2\n", "vdd_v printed twice"),
     (with_values(vdd_v=0), "VDD 0.0 is not positive"),
-    (with_values(tdelta_rise_ps=-529.5), "not positive"),
+    (with_values(tdelta_rise_ps=-529.5), "not a positive"),
     (with_values(high_long_ps=600.0), "high long pulse is 600.0 ps wide"),
     (with_values(low_short_ps=476.06 * 500 / 528.9545), "low short pulse"),
     (with_values(low_short_rest_v=0.6), "0.600 V before the low short pulse"),

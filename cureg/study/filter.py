@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import spice
+from .tdelta import TdeltaError, lesser as tdelta_lesser
 
 BLOCKED_MAX_PCT = 10  # a 0.9 t-delta pulse may move the strobe by this much of VDD
 PASSED_MIN_PCT = 90   # a 1.2 t-delta pulse must move it by at least this much
@@ -42,7 +43,10 @@ def positive(name, value):
 
 def lesser(rise, fall):
     """t-delta in ps, the lesser of the two edges."""
-    return min(positive("rising t-delta", rise), positive("falling t-delta", fall))
+    try:
+        return tdelta_lesser(rise, fall)
+    except TdeltaError as error:
+        raise FilterError(str(error)) from None
 
 
 def excursion(rest, highest, lowest, vdd):
