@@ -75,7 +75,9 @@ def parse(log, expect, where="ngspice output"):
                 if name in found:
                     raise SpiceError(f"{where}: {name} printed twice")
                 found[name] = float(match.group(2))
-        failed = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=?\s*failed", line.strip(), re.I)
+        # a .control block prints a failed measure as the meas command followed by 'failed!'
+        failed = (re.match(r"^([a-z_][a-z0-9_]*)\s*=?\s*failed", line.strip(), re.I) or
+                  re.match(r"^meas\s+\w+\s+([a-z_][a-z0-9_]*)\s.*\sfailed!?$", line.strip(), re.I))
         if failed and failed.group(1).lower() in expect:
             raise SpiceError(f"{where}: measurement {failed.group(1)} failed")
     missing = [name for name in expect if name not in found]

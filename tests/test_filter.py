@@ -134,7 +134,7 @@ def test_typ_log_gives_every_figure():
     (re.sub(r"(?m)^low_long_min_v .*\n", "", TYP_LOG), "no value for low_long_min_v"),
     (re.sub(r"(?m)^high_long_max_v .*$",
             " meas tran high_long_max_v max v(strobe) from=22n to=31.9n failed!", TYP_LOG),
-     "no value for high_long_max_v"),
+     "measurement high_long_max_v failed"),
     (with_values(low_short_min_v="failed"), "low_short_min_v failed"),
     (with_values(tdelta_fall_ps="5,2883290000e+02"), "no value for tdelta_fall_ps"),
     (with_values(high_short_max_v="nan"), "no value for high_short_max_v"),

@@ -17,6 +17,7 @@ def test_parse_reads_each_figure():
 @pytest.mark.parametrize("log, says", [
     (LOG, "no value for y_11"),
     (LOG + "y_11 = failed\n", "failed"),
+    (LOG + " meas tran y_11 find v(y) at=1n failed!\n", "y_11 failed"),
     (LOG + "y_10 = 0.2\n", "twice"),
     (LOG + "y_11 = 1,2\n", "no value"),
 ])

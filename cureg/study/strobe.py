@@ -28,7 +28,9 @@ set_input_delay 0 -clock virtual [get_ports LOAD]
 set_driving_cell -lib_cell {driver} -pin {driver_pin} [get_ports LOAD]
 report_checks -unconstrained -from [get_ports LOAD] -through [get_pins {pin}]
 set pin [get_pins {pin}]
-puts "filter_delay rise [get_property $pin arrival_max_rise] fall [get_property $pin arrival_max_fall]"
+set rise [get_property $pin arrival_max_rise]
+set fall [get_property $pin arrival_max_fall]
+puts "filter_delay rise $rise fall $fall"
 """
 LINE = re.compile(r"^filter_delay rise (\S+) fall (\S+)\s*$", re.M)
 
@@ -55,7 +57,8 @@ def latency(sdc_text, clock="strobe"):
                              r"\s+(\S+)\s+\[get_clocks\s+" + re.escape(clock) + r"\]\s*$", re.M)
         values = pattern.findall(sdc_text)
         if len(values) != 1:
-            raise StrobeError(f"{len(values)} {sense} source latencies of {clock} in the SDC, not one")
+            raise StrobeError(f"{len(values)} {sense} source latencies of {clock} in the SDC, "
+                              "not one")
         found[sense] = _number(values[0], f"{sense} latency")
     if found["early"] > found["late"]:
         raise StrobeError(f"early latency {found['early']} ns is above the late {found['late']} ns")
@@ -109,8 +112,9 @@ def main():
         return 1
 
     held = spans(rise, fall, early, late)
+    verdict = "spans it" if held else "does NOT span it"
     print(f"filter delay to {PIN} at slow: rise {rise:.3f} ns, fall {fall:.3f} ns; "
-          f"stated strobe latency {early:g} to {late:g} ns: {'spans it' if held else 'does NOT span it'}")
+          f"stated strobe latency {early:g} to {late:g} ns: {verdict}")
     return 0 if held else 1
 
 
