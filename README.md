@@ -69,7 +69,7 @@ The Verilog model of the C-element drives z while A and B differ, as its three-s
 
 An 8-bit shift register of kit flops is loaded through SCK and SDI. LOAD drives a cureg_tdly_1 and input B of a cureg_celem_1, whose A input, the faster of the two, takes the delayed copy. The C-element output changes only after LOAD has held its new level for t-delta, so a LOAD pulse shorter than t-delta never writes. A kit inverter turns that output into the rising strobe that writes the shift register into the holding register. The holding register is made of kit flops until the register macro takes its place.
 
-While LOAD and its delayed copy differ, the C-element output floats and keeps its charge, for t-delta after a clean edge and for the pulse width and t-delta after a short pulse. The kit's keeper sg13g2_sighold was tried on that node and left out, because the C-element could not overturn it in time. In runs of the filter bench with the keeper (`signoff sim` at typ and slow, in the work tree on d564608), a 1.2 t-delta pulse moved the strobe by no more than 4.5% of VDD, and pulses got through only from 1.3 t-delta (high) and 1.6 t-delta (low).
+While LOAD and its delayed copy differ, the C-element output floats and keeps its charge, for t-delta after a clean edge and for the pulse width and t-delta after a short pulse. The kit's keeper sg13g2_sighold was tried on that node and left out, because the C-element could not overturn it in time. In runs of the filter bench with the keeper (`signoff sim` at typ and slow, in the work tree on d564608), a 1.2 t-delta pulse moved the strobe by no more than 4.5% of VDD. In ngspice runs of copies of those decks with wider pulses, pulses got through only from 1.3 t-delta (high) and 1.6 t-delta (low).
 
 The filter bench (`benches/filter.sp`) runs the extracted delay element and C-element with the kit's inverter at typ and slow. It measures t-delta first and then applies LOAD pulses of 0.9 and 1.2 times it, high from an idle low and low from a held high. Our spec rows `filter_blocks` and `filter_passes` ask that a 0.9 t-delta pulse moves the strobe by at most 10% of VDD and a 1.2 t-delta pulse by at least 90%.
 
