@@ -7,7 +7,8 @@ from pathlib import Path
 
 from .rules import ROOT, RuleError, Rules
 
-NETLIST = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "cfgblk" / "base" / "6_final.v"
+RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "cfgblk" / "base"
+NETLIST = RESULTS / "6_final.v"
 CELL_MODELS = [ROOT / "verilog" / "cureg_celem_1.v", ROOT / "verilog" / "cureg_tdly_1.v"]
 DELAY_MODEL = ROOT / "verilog" / "cureg_tdly_1.v"
 KIT_MODELS = ["sg13g2_udp.v", "sg13g2_stdcell.v"]

@@ -8,10 +8,11 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .. import block
 from ..rules import ROOT
 
 SDC = ROOT / "flow" / "cfgblk" / "constraint.sdc"
-RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "cfgblk" / "base"
+RESULTS = block.RESULTS
 SLOW_LIBS = ["$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
              str(ROOT / "lib" / "cureg_slow.lib")]
 PIN = "u_filter_celem/Y"
