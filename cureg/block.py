@@ -9,7 +9,10 @@ from .rules import ROOT, RuleError, Rules
 
 RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "cfgblk" / "base"
 NETLIST = RESULTS / "6_final.v"
-CELL_MODELS = [ROOT / "verilog" / "cureg_celem_1.v", ROOT / "verilog" / "cureg_tdly_1.v"]
+# The TFF slice is not characterised yet, so its hand-written model stands in, without delays.
+# The characterised model in verilog/ replaces it then.
+CELL_MODELS = [ROOT / "verilog" / "cureg_celem_1.v", ROOT / "verilog" / "cureg_tdly_1.v",
+               ROOT / "cells" / "tff" / "cureg_tff_1.v"]
 DELAY_MODEL = ROOT / "verilog" / "cureg_tdly_1.v"
 KIT_MODELS = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 TOP = "cfgblk_tb"
@@ -20,7 +23,7 @@ ICARUS = 13
 
 NUMBER = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-Load = namedtuple("Load", "shifted cfg width")   # hex words, LOAD width in ns
+Load = namedtuple("Load", "shifted cfg parity width")   # hex words, flag bit, LOAD width in ns
 
 
 class BlockError(Exception):
@@ -134,13 +137,14 @@ def read_loads(text, where="vvp output"):
                 raise BlockError(f"{where}: cannot read '{line}'")
             shifted = match.group(1)
         elif line.startswith("CFG"):
-            match = re.fullmatch(rf"CFG = ([0-9a-fxz]{{2}}) after LOAD of ({NUMBER}) ns", line,
-                                 re.I)
+            match = re.fullmatch(rf"CFG = ([0-9a-fxz]{{2}}) PARITY = ([01xz]) "
+                                 rf"after LOAD of ({NUMBER}) ns", line, re.I)
             if not match:
                 raise BlockError(f"{where}: cannot read '{line}'")
             if shifted is None:
                 raise BlockError(f"{where}: '{line}' follows no SHIFT line")
-            loads.append(Load(shifted, match.group(1).lower(), float(match.group(2))))
+            loads.append(Load(shifted, match.group(1).lower(), match.group(2).lower(),
+                              float(match.group(3))))
             shifted = None
     if not loads:
         raise BlockError(f"{where}: no CFG line")

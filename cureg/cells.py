@@ -6,7 +6,7 @@ from .rules import ROOT
 
 TABLE = ROOT / "cells" / "cells.toml"
 KINDS = ("row", "block")
-STEPS = ("leaf", "char")
+STEPS = ("leaf", "tile", "char")
 KEYS = {"short", "name", "kind", "domain", "about", "function", "three_state", "build", "solver",
         "max_sites", "sites"}
 

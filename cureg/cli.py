@@ -12,6 +12,7 @@ from .leaf.model import ModelError, NotOptimal
 from .netlist import NetlistError
 from .rules import ROOT, RuleError, Rules
 from .spice import SpiceError
+from .tile import TileError
 
 
 def leaf(args):
@@ -31,6 +32,40 @@ def leaf(args):
     for kind, path in paths.items():
         print(f"  {kind:6s} {path}")
     print(f"  time   {time.monotonic() - started:.1f} s")
+
+
+def tile(args):
+    from . import tile as tiler
+
+    rules = Rules(kit=args.kit)
+    started = time.monotonic()
+    source, sources, paths, solved = tiler.build(args.cell, rules, views=args.views, out=args.out)
+    for path in solved:
+        leaf = sources[path.name.removesuffix(".layout.json")]
+        work = ", ".join(f"{k} {v}" for k, v in leaf["work"].items())
+        print(f"{leaf['cell']}: {leaf['width_sites']} sites by {leaf['solver']} ({work})")
+    parts = " + ".join(f"{p['instance']} {p['width'] // rules.su('site_width')}"
+                       for p in source["instances"])
+    print(f"{source['cell']}: {source['width_sites']} sites ({parts}), "
+          f"{source['width_sites'] * rules.s('site_width') * rules.s('row_height'):.2f} um2, "
+          f"{len(source['routes'])} Metal3 runs")
+    for kind, path in paths.items():
+        print(f"  {kind:6s} {path}")
+    print(f"  time   {time.monotonic() - started:.1f} s")
+
+
+def spacing(args):
+    from .study import spacing as study
+
+    from .cells import find
+
+    argv = [find(args.cell)["name"]] + (["--gds", args.gds] if args.gds else [])
+    if study.main(argv) != 0:
+        raise SpacingFailed
+
+
+class SpacingFailed(Exception):
+    pass
 
 
 def char(args):
@@ -84,6 +119,18 @@ def main(argv=None):
     p.add_argument("--kit")
     p.set_defaults(run=leaf)
 
+    p = sub.add_parser("tile", help="tile a composite cell from its floorplan")
+    p.add_argument("cell")
+    p.add_argument("--views", help="folder for the layout sources and LEF (default: the repository)")
+    p.add_argument("--out", help="folder for the GDS and CDL (default: build/)")
+    p.add_argument("--kit")
+    p.set_defaults(run=tile)
+
+    p = sub.add_parser("spacing", help="least diffusion spacing of the hardening pairs on a GDS")
+    p.add_argument("cell")
+    p.add_argument("--gds", help="default: build/gds/CELL.gds")
+    p.set_defaults(run=spacing)
+
     p = sub.add_parser("char", help="characterise one cell on its extracted netlist")
     p.add_argument("cell")
     p.add_argument("--corner", choices=["typ", "slow"], required=True)
@@ -105,7 +152,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, LogicError,
+    except SpacingFailed:
+        return 1
+    except (TileError, CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, LogicError,
             MeasureError, SpiceError, OSError, ValueError) as error:
         print(f"cureg: {error}", file=sys.stderr)
         return 1

@@ -33,30 +33,34 @@ class Device:
 
 
 @dataclass
+class Instance:
+    name: str
+    nets: list
+    cell: str
+
+
+@dataclass
 class Subckt:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
     directions: dict = field(default_factory=dict)   # from *.PININFO: I, O or B
     path: str = ""
 
 
-def read(path, devices, empty=False):
-    """devices maps each of the kit's device names to its kind ("n" or "p"). A cell with no
-    devices is refused unless empty is set."""
+def read(path, devices, empty=False, name=None):
+    """One .subckt of a schematic: the file's only one, or the one named. devices maps each of
+    the kit's device names to its kind ("n" or "p"). A cell with neither devices nor instances is
+    refused unless empty is set."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such schematic")
     logical = []
-    directions = {}
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.strip()
         if line.upper().startswith("*.PININFO"):
-            for word in line.split()[1:]:
-                pin, _, kind = word.partition(":")
-                if kind not in ("I", "O", "B"):
-                    raise NetlistError(f"{path}:{number}: can't read pin '{word}'")
-                directions[pin] = kind
+            logical.append((number, line))
             continue
         if not line or line.startswith("*"):
             continue
@@ -67,41 +71,72 @@ def read(path, devices, empty=False):
             continue
         logical.append((number, line))
 
-    subckt = None
-    done = False
+    blocks = []
+    current = None
     for number, line in logical:
         where = f"{path}:{number}"
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            if subckt is not None:
-                raise NetlistError(f"{where}: a second .subckt; one cell a schematic")
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {current[0].name}")
             if len(words) < 2:
                 raise NetlistError(f"{where}: .subckt without a name")
-            subckt = Subckt(words[1], words[2:], path=str(path))
+            current = (Subckt(words[1], words[2:], path=str(path)), [], {})
         elif head == ".ends":
-            if subckt is None:
+            if current is None:
                 raise NetlistError(f"{where}: .ends without .subckt")
-            done = True
+            blocks.append(current)
+            current = None
         elif head in (".end", ".global"):
             continue
+        elif head == "*.pininfo":
+            if current is None:
+                raise NetlistError(f"{where}: *.PININFO outside a .subckt")
+            for word in words[1:]:
+                pin, _, kind = word.partition(":")
+                if kind not in ("I", "O", "B"):
+                    raise NetlistError(f"{where}: can't read pin '{word}'")
+                current[2][pin] = kind
         elif head[0] == "m":
-            if subckt is None or done:
+            if current is None:
                 raise NetlistError(f"{where}: device outside the .subckt")
-            subckt.devices.append(_device(words, where, devices))
+            current[0].devices.append(_device(words, where, devices))
+        elif head[0] == "x":
+            if current is None:
+                raise NetlistError(f"{where}: instance outside the .subckt")
+            if len(words) < 3:
+                raise NetlistError(f"{where}: an instance needs its nets and its cell: '{line}'")
+            current[0].instances.append(Instance(words[0], words[1:-1], words[-1]))
         else:
             raise NetlistError(f"{where}: can't read '{line}'")
-    if subckt is None:
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current[0].name} has no .ends")
+    if not blocks:
         raise NetlistError(f"{path}: no .subckt")
-    if not done:
-        raise NetlistError(f"{path}: .subckt {subckt.name} has no .ends")
-    if not subckt.devices and not empty:
+    if name is None:
+        if len(blocks) > 1:
+            raise NetlistError(f"{path}: a second .subckt; one cell a schematic")
+        subckt, _, directions = blocks[0]
+    else:
+        found = [b for b in blocks if b[0].name == name]
+        if not found:
+            raise NetlistError(f"{path}: no .subckt {name}; it has "
+                               f"{', '.join(b[0].name for b in blocks)}")
+        subckt, _, directions = found[0]
+    if not subckt.devices and not subckt.instances and not empty:
         raise NetlistError(f"{path}: .subckt {subckt.name} has no devices")
     unknown = set(directions) - set(subckt.ports)
     if unknown:
         raise NetlistError(f"{path}: *.PININFO names {', '.join(sorted(unknown))}, not ports")
     subckt.directions = {p: directions.get(p, "B") for p in subckt.ports}
     return subckt
+
+
+def names(path):
+    """Names of every .subckt in a schematic, in the file's order."""
+    return [line.split()[1] for line in Path(path).read_text().splitlines()
+            if line.strip().lower().startswith(".subckt") and len(line.split()) > 1]
 
 
 def _device(words, where, devices):
@@ -131,11 +166,15 @@ def _device(words, where, devices):
     return Device(name, model, devices[model], drain, gate, source, bulk, round(w, 4), round(l, 4))
 
 
-def write_cdl(subckt, path):
+def cdl_text(subckt):
     lines = [f".SUBCKT {subckt.name} {' '.join(subckt.ports)}",
              "*.PININFO " + " ".join(f"{p}:{subckt.directions[p]}" for p in subckt.ports)]
     for d in subckt.devices:
         lines.append(f"{d.name} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} "
                      f"w={d.w:g}u l={d.l:g}u")
     lines.append(".ENDS")
-    Path(path).write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def write_cdl(subckt, path):
+    Path(path).write_text(cdl_text(subckt))

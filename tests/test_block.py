@@ -23,10 +23,15 @@ endmodule
 
 OUTPUT = """\
 SHIFT = a5
-CFG = a5 after LOAD of 20.000 ns
-SHIFT = 5a
-CFG = a5 after LOAD of 0.492 ns
+CFG = a5 PARITY = 0 after LOAD of 20.000 ns
+SHIFT = 5b
+CFG = a5 PARITY = 0 after LOAD of 0.492 ns
 """
+
+
+def parity(word):
+    """XOR of the bits of a hex word, as the testbench prints PARITY."""
+    return str(bin(int(word, 16)).count("1") % 2)
 
 
 # MODEL DELAY
@@ -70,19 +75,23 @@ def test_missing_model(tmp_path):
 # OUTPUT
 
 def test_output_gives_both_loads():
-    assert block.read_loads(OUTPUT) == [block.Load("a5", "a5", 20.0),
-                                        block.Load("5a", "a5", 0.492)]
+    assert block.read_loads(OUTPUT) == [block.Load("a5", "a5", "0", 20.0),
+                                        block.Load("5b", "a5", "0", 0.492)]
 
 
 def test_unknown_word_is_read_as_such():
-    text = OUTPUT.replace("a5 after LOAD of 0.492", "xX after LOAD of 0.492")
-    assert block.read_loads(text)[1].cfg == "xx"
+    text = OUTPUT.replace("a5 PARITY = 0 after LOAD of 0.492", "xX PARITY = X after LOAD of 0.492")
+    load = block.read_loads(text)[1]
+    assert (load.cfg, load.parity) == ("xx", "x")
 
 
 @pytest.mark.parametrize("text", [
     "",
     "SHIFT = a5\nSHIFT = 5a\n",
-    OUTPUT.replace("CFG = a5 after LOAD of 20.000 ns", "CFG = a5"),
+    OUTPUT.replace("CFG = a5 PARITY = 0 after LOAD of 20.000 ns", "CFG = a5"),
+    OUTPUT.replace("a5 PARITY = 0 after LOAD of 20.000", "a5 after LOAD of 20.000"),
+    OUTPUT.replace("PARITY = 0 after LOAD of 20.000", "PARITY = 2 after LOAD of 20.000"),
+    OUTPUT.replace("PARITY = 0 after LOAD of 20.000", "PARITY = 01 after LOAD of 20.000"),
     OUTPUT.replace("20.000 ns", "twenty ns"),
     OUTPUT.replace("SHIFT = a5\n", ""),
     OUTPUT.replace("SHIFT = a5", "SHIFT = a"),
@@ -90,6 +99,17 @@ def test_unknown_word_is_read_as_such():
 def test_output_without_a_readable_cfg_line(text):
     with pytest.raises(block.BlockError):
         block.read_loads(text)
+
+
+@pytest.mark.parametrize("word, bit", [("00", "0"), ("a5", "0"), ("5b", "1"), ("80", "1"),
+                                       ("ff", "0")])
+def test_parity_of_a_word(word, bit):
+    assert parity(word) == bit
+
+
+def test_parity_of_an_unknown_word():
+    with pytest.raises(ValueError):
+        parity("xx")
 
 
 # MISSING TOOLS AND NETLIST
@@ -129,6 +149,10 @@ def test_routed_netlist_keeps_the_filter():
         assert cell in text
 
 
+def test_routed_netlist_holds_the_status_flag():
+    assert "cureg_tff_1 u_status" in block.NETLIST.read_text()
+
+
 # ROUTED BLOCK
 
 @pytest.fixture(scope="module")
@@ -143,6 +167,7 @@ def run(image, factor):
     loads = block.read_loads(block.simulate(image, width))
     assert len(loads) == 2
     assert loads[0].shifted != loads[1].shifted
+    assert parity(loads[0].shifted) != parity(loads[1].shifted)
     assert loads[1].width == pytest.approx(width, abs=0.001)
     return loads
 
@@ -151,6 +176,7 @@ def run(image, factor):
 def test_clean_load_writes_the_word(image, factor):
     clean = run(image, factor)[0]
     assert clean.cfg == clean.shifted
+    assert clean.parity == parity(clean.cfg)
 
 
 @pytest.mark.xfail(strict=True, reason="the C-element model drives z while its inputs differ, so "
@@ -164,3 +190,4 @@ def test_pulse_below_the_delay_keeps_the_old_word(image):
 def test_pulse_above_the_delay_writes_the_new_word(image):
     clean, pulse = run(image, 1.2)
     assert pulse.cfg == pulse.shifted
+    assert pulse.parity == parity(pulse.cfg)

@@ -52,6 +52,42 @@ def test_solvers_agree(rules, cell):
     assert objectives["z3"] == objectives["ortools"]
 
 
+# METAL2
+
+@pytest.mark.parametrize("solver", ["z3", "ortools"])
+def test_metal2_routes_what_metal1_cannot(rules, solver):
+    subckt = read("metal2_buffer.sp", rules)
+    leaf = LeafModel(subckt, rules, max_sites=4)
+    solution = backends.solve(leaf.model, solver, generate.LIMITS[solver])
+    source = generate.source_of(leaf, solution, subckt, "test")
+    assert source["width_sites"] == 4 and source["objective"]["metal2"] == len(source["straps"]) >= 1
+    without = LeafModel(subckt, rules, max_sites=4, metal2=False)
+    with pytest.raises(NotOptimal):
+        backends.solve(without.model, solver, generate.LIMITS[solver])
+
+
+def test_objective_takes_metal2_after_width(rules):
+    leaf = LeafModel(read("inverter.sp", rules), rules)
+    names = [name for name, _ in leaf.model.objectives]
+    assert names == ["width_sites", "metal2", "wire_length", "diffusion_span", "pin_reach"]
+
+
+def test_pins_sit_on_distinct_site_columns_inside_their_wires(rules):
+    subckt = read("metal2_buffer.sp", rules)
+    leaf, solution = generate.solve(subckt, rules, "ortools", max_sites=4)
+    source = generate.source_of(leaf, solution, subckt, "test")
+    site = rules.su("site_width")
+    columns = [pin["x"] for pin in source["pins"]]
+    assert sorted(p["net"] for p in source["pins"]) == ["A", "Y"]
+    assert len(set(columns)) == len(columns) and all(x % site == 0 for x in columns)
+    wires = {w["net"]: w for w in source["wires"]}
+    reach = rules.r("V1.a") // 2 + rules.r("V1.c1")
+    for pin in source["pins"]:
+        assert wires[pin["net"]]["x0"] + reach <= pin["x"] <= wires[pin["net"]]["x1"] - reach
+    for strap in source["straps"]:
+        assert strap["x"] % site == 0 and strap["x"] not in columns
+
+
 @pytest.mark.parametrize("order", [(3, 5), (5, 3)])
 def test_least_and_greatest_in_both_orders(order):
     model = Model("order")

@@ -22,6 +22,7 @@ def decode(leaf, solution):
 
     by_row = {row: sorted(slots, key=lambda s: v(s.pos)) for row, slots in leaf.rows.items()}
     devices, diffusion, contacts = [], [], []
+    contact_of = {}
     for row, slots in by_row.items():
         split = None
         for k, s in enumerate(slots):
@@ -60,6 +61,7 @@ def decode(leaf, solution):
                     cy0, cy1 = max(y0, ny0), min(y1, ny1)
                 contacts.append({"row": row, "x": v(x), "net": leaf._net(s, side, flip),
                                  "ys": _stack(cy0, cy1, cnt_a, cnt_b, cnt_c)})
+                contact_of[(d.name, side)] = contacts[-1]
 
     pads, poly = [], []
     columns = {}
@@ -93,6 +95,17 @@ def decode(leaf, solution):
         wires.append({"net": net, "x0": v(lo) - end, "x1": v(hi) + end, "y0": ty - wire_half,
                       "y1": ty + wire_half})
     wire_y = {w["net"]: (w["y0"], w["y1"]) for w in wires}
+
+    straps = []
+    for (net, s, side, _), up, column in leaf.straps:
+        if not v(up):
+            continue
+        c = contact_of[(s.device.name, side)]
+        c["strap"] = True
+        straps.append({"net": net, "x": v(column) * leaf.site, "contact": c["x"] + cnt_a // 2,
+                       "y0": (c["ys"][0] + c["ys"][-1] + cnt_a) // 2,
+                       "y1": tracks[v(leaf.wires[net][0])]})
+
     strip = r.su("metal1", "strip")
     for c in contacts:
         low = c["ys"][0] - m1c1
@@ -101,6 +114,8 @@ def decode(leaf, solution):
             y0, y1 = low, height
         elif c["net"] == leaf.vss:
             y0, y1 = 0, high
+        elif c.pop("strap", False):
+            y0, y1 = low, high
         elif c["row"] == "p":
             y0, y1 = wire_y[c["net"]][0], high
         else:
@@ -116,6 +131,9 @@ def decode(leaf, solution):
         "pads": pads,
         "wires": wires,
         "strips": strips,
+        "straps": straps,
+        "pins": [{"net": net, "x": v(column) * leaf.site, "y": tracks[v(leaf.wires[net][0])]}
+                 for net, column in leaf.pins.items()],
     }
 
 

@@ -1,5 +1,6 @@
 """Layout source to GDS with klayout.db, on the kit's layer numbers."""
 
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -52,8 +53,40 @@ def shapes(source, rules):
     # METAL1
     for w in source["wires"] + source["strips"]:
         out.append(("Metal1", w["x0"], w["y0"], w["x1"], w["y1"]))
+
+    # METAL2 STRAPS
+    for strap in source.get("straps", []):
+        for name, x0, y0, x1, y1 in strap_shapes(strap, rules):
+            out.append((name, x0, y0, x1, y1))
     out.append(("prBoundary", 0, 0, width, height))
     return out
+
+
+def strap_shapes(strap, rules):
+    """A Metal2 strap from a contact to its net's wire: Via1 at each end, a Metal1 patch from the
+    contact column to the via at the row end, and the strap long enough for M2.d."""
+    via = rules.r("V1.a")
+    patch_x = via // 2 + rules.r("V1.c")
+    patch_y = via // 2 + rules.r("V1.c1")
+    half = rules.r("M2.a") // 2
+    cap = via // 2 + rules.r("M2.c1")
+    x, row_y, track_y = strap["x"], strap["y0"], strap["y1"]
+    low, high = sorted((row_y, track_y))
+    low, high = low - cap, high + cap
+    need = math.ceil(rules.rule("M2.d") / (2 * half * rules.grid ** 2) - 1e-6)
+    shortfall = need - (high - low)
+    if shortfall > 0:
+        # a short strap grows at its contact end, over the diffusion that no other strap crosses
+        if row_y < track_y:
+            low -= shortfall
+        else:
+            high += shortfall
+    box = lambda cx, cy, dx, dy: (cx - dx, cy - dy, cx + dx, cy + dy)
+    return [("Via1", *box(x, row_y, via // 2, via // 2)),
+            ("Via1", *box(x, track_y, via // 2, via // 2)),
+            ("Metal1", min(x, strap["contact"]) - patch_x, row_y - patch_y,
+             max(x, strap["contact"]) + patch_x, row_y + patch_y),
+            ("Metal2", x - half, low, x + half, high)]
 
 
 def pins(source, rules):

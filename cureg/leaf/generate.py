@@ -12,7 +12,7 @@ from .layout_model import LeafModel
 from .lef import write_lef
 
 # counts that prove every current leaf with room to spare, and stop a runaway model
-LIMITS = {"z3": 200_000_000, "ortools": 2_000_000}
+LIMITS = {"z3": 400_000_000, "ortools": 2_000_000}
 
 
 def schematic_path(name):
@@ -45,7 +45,8 @@ def bare_source(subckt, sites, command, grid):
     """A cell with no devices: the slice template alone, its ties under the rails."""
     return {"generated_by": command, "cell": subckt.name, "ports": subckt.ports,
             "directions": subckt.directions, "grid_um": grid, "width_sites": sites, "devices": [],
-            "diffusion": [], "contacts": [], "poly": [], "pads": [], "wires": [], "strips": []}
+            "diffusion": [], "contacts": [], "poly": [], "pads": [], "wires": [], "strips": [],
+            "straps": [], "pins": []}
 
 
 def build(name, rules, solver=None, limit=None, views=None, out=None):

@@ -4,8 +4,9 @@ PMOS devices sit in the top diffusion row and NMOS devices in the bottom one. Ea
 slot in its row, an orientation and a gate column on the 5 nm grid; neighbours share diffusion
 where their facing terminals are one net. Gates of one net may share a column across the rows.
 Every gate gets a poly landing pad on a Metal1 track between the rows, and every signal net one
-horizontal Metal1 wire on such a track, reached by vertical strips from its diffusion contacts.
-Supply contacts run straight to their rail. Lengths are in grid steps."""
+horizontal Metal1 wire on such a track, reached from its diffusion contacts by vertical Metal1
+strips or by Metal2 straps on the site grid, with Via1 at both ends. Supply contacts run straight
+to their rail. Lengths are in grid steps."""
 
 from dataclasses import dataclass
 
@@ -32,8 +33,9 @@ class Slot:
 
 
 class LeafModel:
-    def __init__(self, subckt, rules, max_sites=8, contact_slack=None):
+    def __init__(self, subckt, rules, max_sites=8, contact_slack=None, metal2=True):
         self.subckt = subckt
+        self.metal2 = metal2
         self.rules = rules
         self.max_sites = max_sites
         self.contact_slack = rules.s("rows", "contact_slack") if contact_slack is None else contact_slack
@@ -48,6 +50,9 @@ class LeafModel:
 
     def _check(self):
         ports = set(self.subckt.ports)
+        if self.subckt.instances:
+            raise ModelError(f"{self.subckt.name}: has instances; a leaf is devices only, a "
+                             f"composite cell is tiled")
         for rail in (self.vdd, self.vss):
             if rail not in ports:
                 raise ModelError(f"{self.subckt.name}: no {rail} port")
@@ -167,6 +172,8 @@ class LeafModel:
             [self.width] + [s.pos for s in slots] + [s.flip for s in slots]
             + [col for col, _ in self.columns.values()]
             + [s.pad_side for s in slots] + [self.wires[n][0] for n in self.signal_nets]
+            + [up for _, up, _ in self.straps] + [column for _, _, column in self.straps]
+            + list(self.pins.values())
             + self.picks + self.touch + [s.gate for s in slots] + [s.contact_left for s in slots]
             + [s.contact_right for s in slots] + self.measures)
 
@@ -356,11 +363,16 @@ class LeafModel:
         self.routed = {}
         self.picks = []
         self.measures = []
+        self._straps(W)
+        self._pins(W)
+        self.spans = {}
         for net in self.signal_nets:
             track = m.int_var(f"{net}.track", 0, len(self.tracks) - 1)
             lo = m.int_var(f"{net}.lo", 0, top)
             hi = m.int_var(f"{net}.hi", 0, top)
             options = [(cond, x) for cond, x, *_ in points[net]]
+            options += [(up, column * self.site) for (name, *_), up, column in self.straps
+                        if name == net]
             on = []
             if all(cond is not None for cond, _ in options):
                 # a bare net has no wire while its two devices share diffusion
@@ -373,6 +385,14 @@ class LeafModel:
             self.picks += m.minimum(lo, options, f"{net}.lo")
             self.picks += m.maximum(hi, options, f"{net}.hi")
             self.measures += [lo, hi]
+            self.spans[net] = (lo, hi)
+            if net in self.pins:
+                # the wire reaches on to its pin column, a reach that the last objective keeps short
+                pin = self.pins[net] * self.site
+                lo, hi = m.int_var(f"{net}.wlo", 0, top), m.int_var(f"{net}.whi", 0, top)
+                self.picks += m.minimum(lo, [(None, self.spans[net][0]), (None, pin)], f"{net}.wlo")
+                self.picks += m.maximum(hi, [(None, self.spans[net][1]), (None, pin)], f"{net}.whi")
+                self.measures += [lo, hi]
             m.ge(lo - end, inset, on, tag="metal1 inset")
             m.le(hi + end + inset, W, on, tag="metal1 inset")
             for cond, x, kind, s, _ in points[net]:
@@ -381,6 +401,7 @@ class LeafModel:
             self.wires[net] = (track, lo, hi)
             self.routed[net] = on
 
+        self._strap_spacing()
         nets = self.signal_nets
         for i, a in enumerate(nets):
             ta, loa, hia = self.wires[a]
@@ -407,7 +428,7 @@ class LeafModel:
                     # the strip from the P row passes every track above its own, the N strip below
                     m.iff_ge(crossed, (tb - ta - 1) if kind == "p" else (ta - tb - 1), f"cross {a} {b}")
                     west = m.bool_var(f"{a}.{s.device.name}.{side}<{b}")
-                    on = self.routed[b]
+                    on = self.routed[b] + self.strip_of(a, s, side)
                     m.ge(lob - end - (x + half), space, [cond, crossed, west] + on, tag="M1.b")
                     m.ge(x - half - (hib + end), space, [cond, crossed, ~west] + on, tag="M1.b")
                     for cond_b, xb, kind_b, sb, side_b in points[b]:
@@ -419,8 +440,124 @@ class LeafModel:
                         meet = m.bool_var(f"{a}.{s.device.name}.{side}^{b}.{sb.device.name}.{side_b}")
                         m.iff_ge(meet, tb - ta, f"meet {a} {b}")
                         east = m.bool_var(f"{a}.{s.device.name}.{side}<{b}.{sb.device.name}.{side_b}")
-                        m.ge(xb - x - strip, space, [cond, cond_b, meet, east], tag="M1.b")
-                        m.ge(x - xb - strip, space, [cond, cond_b, meet, ~east], tag="M1.b")
+                        on = self.strip_of(a, s, side) + self.strip_of(b, sb, side_b)
+                        m.ge(xb - x - strip, space, [cond, cond_b, meet, east] + on, tag="M1.b")
+                        m.ge(x - xb - strip, space, [cond, cond_b, meet, ~east] + on, tag="M1.b")
+
+    # METAL2
+
+    def _straps(self, W):
+        """A diffusion contact of a signal net may reach its wire on a Metal2 strap instead of a
+        Metal1 strip. The strap runs on a site-grid column, and a Metal1 jog inside the row takes
+        its Via1 from the contact to the column, at most half a site away."""
+        m = self.model
+        reach = self.site // 2
+        self.straps = []
+        self.strap_index = {}
+        if not self.metal2:
+            return
+        for net in self.signal_nets:
+            for cond, x, kind, s, side in self.points[net]:
+                if kind == "pad":
+                    continue
+                name = f"{net}.{s.device.name}.{side}"
+                up = m.bool_var(f"{name}.m2")
+                column = m.int_var(f"{name}.column", 1, self.max_sites - 1)
+                m.implies(up, cond, tag="metal2")
+                m.le(column * self.site - x, reach, [up], tag="metal2 column")
+                m.le(x - column * self.site, reach, [up], tag="metal2 column")
+                m.le((column + 1) * self.site, W, [up], tag="metal2 column")
+                entry = ((net, s, side, kind), up, column)
+                self.straps.append(entry)
+                self.strap_index[(net, s.device.name, side)] = up
+
+    def _pins(self, W):
+        """Each signal port's wire covers a site-grid column of its own, where a Via1 and a
+        Metal2 drop of the level above reach it without meeting another net's Metal2."""
+        m = self.model
+        self.pins = {}
+        if not self.metal2:
+            return
+        ports = [net for net in self.subckt.ports if net in self.signal_nets]
+        for net in ports:
+            column = m.int_var(f"{net}.pin", 1, self.max_sites - 1)
+            m.le((column + 1) * self.site, W, tag="pin column")
+            self.pins[net] = column
+        for i, a in enumerate(ports):
+            for b in ports[i + 1:]:
+                east = m.bool_var(f"{a}<{b}.pin")
+                m.ge(self.pins[b] - self.pins[a], 1, [east], tag="pin column")
+                m.ge(self.pins[a] - self.pins[b], 1, [~east], tag="pin column")
+        for (net, s, side, _), up, column in self.straps:
+            for pin, pin_column in self.pins.items():
+                if pin == net:
+                    continue
+                east = m.bool_var(f"{net}.{s.device.name}.{side}<{pin}.pin")
+                m.ge(pin_column - column, 1, [up, east], tag="pin column")
+                m.ge(column - pin_column, 1, [up, ~east], tag="pin column")
+
+    def strip_of(self, net, slot, side):
+        """Literals under which a contact's Metal1 strip is drawn."""
+        up = self.strap_index.get((net, slot.device.name, side))
+        return [] if up is None else [~up]
+
+    def _strap_spacing(self):
+        """Straps of two nets never share a column, except a P strap above an N strap with a
+        track between their vias (M2.b between the endcaps)."""
+        m = self.model
+        for i, ((net_a, sa, side_a, kind_a), up_a, col_a) in enumerate(self.straps):
+            for (net_b, sb, side_b, kind_b), up_b, col_b in self.straps[i + 1:]:
+                if net_a == net_b:
+                    continue
+                tag = f"{net_a}.{sa.device.name}.{side_a}|{net_b}.{sb.device.name}.{side_b}"
+                east = m.bool_var(f"{tag}.east")
+                enforce = [up_a, up_b]
+                if kind_a != kind_b:
+                    stacked = m.bool_var(f"{tag}.stacked")
+                    enforce.append(~stacked)
+                    top, bottom = (net_a, net_b) if kind_a == "p" else (net_b, net_a)
+                    m.ge(self.wires[top][0] - self.wires[bottom][0], 2, [up_a, up_b, stacked],
+                         tag="M2.b")
+                m.ge(col_b - col_a, 1, enforce + [east], tag="M2.b")
+                m.ge(col_a - col_b, 1, enforce + [~east], tag="M2.b")
+        self._jogs()
+
+    def _jogs(self):
+        """The Metal1 patch under a strap's row via, from the contact to the column, keeps M1.b
+        from every other contact strip and patch of its row."""
+        m = self.model
+        r = self.rules
+        patch = r.r("V1.a") // 2 + r.r("V1.c")
+        strip = r.su("metal1", "strip") // 2
+        to_strip = r.r("M1.b") + patch + strip
+        to_patch = r.r("M1.b") + 2 * patch
+        contacts = [(net, entry) for net, entries in list(self.points.items())
+                    + list(self.supply_points.items()) for entry in entries if entry[2] != "pad"]
+        ups = {(net, s.device.name, side): (up, column) for (net, s, side, _), up, column in self.straps}
+        for (net_a, sa, side_a, kind), up_a, col_a in self.straps:
+            via_a = col_a * self.site
+            cond_a, x_a = next((c, x) for n, (c, x, _, s, side) in contacts
+                               if n == net_a and s is sa and side == side_a)
+            for net_b, (cond_b, x_b, kind_b, sb, side_b) in contacts:
+                if kind_b != kind or net_b == net_a or (sb is sa and side_b == side_a):
+                    continue
+                if sb is sa:
+                    east = None if side_a == "left" else False
+                else:
+                    east = self.shares[(sa.device.name, sb.device.name, "before")]
+                cases = [(east, 1), (~east, -1)] if east not in (None, False) else \
+                    [(None, 1 if east is None else -1)]
+                strapped = ups.get((net_b, sb.device.name, side_b))
+                for order, sense in cases:
+                    enforce = [up_a, cond_b] + ([order] if order is not None else [])
+                    for ours in (x_a, via_a):
+                        m.ge((x_b - ours) * sense, to_strip, enforce, tag="M1.b")
+                    if strapped is not None:
+                        up_b, col_b = strapped
+                        for ours in (x_a, via_a):
+                            for theirs in (x_b, col_b * self.site):
+                                m.ge((theirs - ours) * sense, to_patch, enforce + [up_b],
+                                     tag="M1.b")
 
     def _packed(self):
         """Something touches its west inset. Every objective term is a difference of positions, so
@@ -455,11 +592,13 @@ class LeafModel:
         cnt_a, cnt_c = r.r("Cnt.a"), r.r("Cnt.c")
         top = self.max_sites * self.site
         m.minimize("width_sites", self.width)
+        m.minimize("metal2", sum((up for _, up, _ in self.straps), 0))
 
         length = 0
         tall = r.su("row_height")
         for net in self.signal_nets:
-            track, lo, hi = self.wires[net]
+            track = self.wires[net][0]
+            lo, hi = self.spans[net]
             length = length + hi - lo
             for kind, ref in (("p", self.p_bottom), ("n", self.n_top)):
                 conds = [c for c, _, k, *_ in self.points[net] if k == kind]
@@ -488,3 +627,9 @@ class LeafModel:
                 m.eq(east, s.contact_right + cnt_a + cnt_c, [s.last], tag="span")
             span = span + east - west
         m.minimize("diffusion_span", span)
+
+        reach = 0
+        for net in self.pins:
+            _, lo, hi = self.wires[net]
+            reach = reach + (hi - self.spans[net][1]) + (self.spans[net][0] - lo)
+        m.minimize("pin_reach", reach)

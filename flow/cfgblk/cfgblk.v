@@ -5,7 +5,8 @@ module cfgblk (
   input  wire       LOAD,
   input  wire       RST_N,
   output wire       SDO,
-  output reg  [7:0] CFG
+  output reg  [7:0] CFG,
+  output wire       PARITY
 );
 
   // SHIFT REGISTER
@@ -33,4 +34,20 @@ module cfgblk (
     if (!RST_N) CFG <= 8'd0;
     else        CFG <= shift;
 
+  // STATUS FLAG
+  // The host compares PARITY with the parity of the word it sent. The slice has no reset, so
+  // PARITY is unknown until the first load.
+  cureg_tff_1 u_status (.D(^shift), .CLK(strobe), .Q(PARITY), .QN(), .QF());
+
+endmodule
+
+// Yosys has no Liberty cell for the TFF slice yet, so it is declared here as a black box.
+(* blackbox *)
+module cureg_tff_1 (
+  input  wire D,
+  input  wire CLK,
+  output wire Q,
+  output wire QN,
+  output wire QF
+);
 endmodule

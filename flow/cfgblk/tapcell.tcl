@@ -1,3 +1,4 @@
-# LU.a and LU.b allow 20 um from any device to its tie. Every kit and cureg row cell already ties
-# its wells under the rails, so the tap slices add ties at that pitch and take no part in latch-up.
-tapcell -distance 20 -tapcell_master cureg_tap_1
+# Every kit and cureg row cell ties its own wells under the rails, within LU.a and LU.b of its
+# devices, so the tap slices take no part in latch-up. They sit 50 um apart in each row (a
+# checkerboard at 25 um) to leave room for the 41.28 um TFF slice between two of them.
+tapcell -distance 25 -tapcell_master cureg_tap_1

@@ -6,7 +6,7 @@ module cfgblk_tb;
   localparam real  CLEAN_LOAD = 20.0;   // ns
   localparam real  SETTLE     = 20.0;   // ns
   localparam [7:0] FIRST      = 8'ha5;
-  localparam [7:0] SECOND     = 8'h5a;  // every bit flips
+  localparam [7:0] SECOND     = 8'h5b;  // bits 7:1 flip, and so does the parity
 
   reg        sck   = 1'b0;
   reg        sdi   = 1'b0;
@@ -14,9 +14,11 @@ module cfgblk_tb;
   reg        rst_n = 1'b0;
   wire       sdo;
   wire [7:0] cfg;
+  wire       parity;
   real       pulse;
 
-  cfgblk dut (.SCK(sck), .SDI(sdi), .LOAD(load), .RST_N(rst_n), .SDO(sdo), .CFG(cfg));
+  cfgblk dut (.SCK(sck), .SDI(sdi), .LOAD(load), .RST_N(rst_n), .SDO(sdo), .CFG(cfg),
+              .PARITY(parity));
 
   // SERIAL WORD
   task shift_in(input [7:0] word);
@@ -40,7 +42,7 @@ module cfgblk_tb;
       #(width) load = 1'b0;
       fall = $realtime;
       #(SETTLE);
-      $display("CFG = %h after LOAD of %.3f ns", cfg, fall - rise);
+      $display("CFG = %h PARITY = %b after LOAD of %.3f ns", cfg, parity, fall - rise);
     end
   endtask
 
