@@ -26,6 +26,8 @@ $(VENV)/.stamp: pyproject.toml
 views: venv
 	for cell in $$($(CELLS) --build leaf); do \
 		$(PYTHON) -m cureg.cli leaf $$cell --views build/rebuilt; done
+	for cell in $$($(CELLS) --build tile); do \
+		$(PYTHON) -m cureg.cli tile $$cell --views build/rebuilt; done
 
 extract: venv
 	signoff extract signoff/cureg.toml $$($(CELLS) --full)

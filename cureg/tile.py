@@ -40,9 +40,19 @@ def read_floorplan(path):
     unknown = set(plan) - {"place", "metal3", "leaf"}
     if unknown:
         raise TileError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    if not isinstance(plan["place"], list) or not all(isinstance(p, dict) for p in plan["place"]):
+        raise TileError(f"{path}: place must be a list of [[place]] tables")
     for place in plan["place"]:
         if set(place) - {"instance", "flip"} or "instance" not in place:
             raise TileError(f"{path}: a [[place]] takes instance and flip, not {sorted(place)}")
+        if not isinstance(place.get("flip", False), bool):
+            raise TileError(f"{path}: flip of {place['instance']} is {place['flip']!r}, not "
+                            f"true or false")
+    if not isinstance(plan["metal3"], dict) or not isinstance(plan.get("leaf", {}), dict):
+        raise TileError(f"{path}: [metal3] and [leaf] must be tables")
+    unknown = set(plan.get("leaf", {})) - {"solver", "max_sites"}
+    if unknown:
+        raise TileError(f"{path}: unknown keys in [leaf]: {', '.join(sorted(unknown))}")
     return plan
 
 
@@ -145,7 +155,8 @@ def routes(top, found, plan, rules):
     result = []
     for net in sorted(joined):
         track = tracks[net]
-        if not isinstance(track, int) or not 1 <= track <= rules.su("row_height") // pitch - 1:
+        if isinstance(track, bool) or not isinstance(track, int) or \
+                not 1 <= track <= rules.su("row_height") // pitch - 1:
             raise TileError(f"{top.name}: Metal3 track {track!r} of {net} is not inside the row")
         xs = [x for x, _, _ in found[net]]
         result.append({"net": net, "y": track * pitch, "x0": min(xs), "x1": max(xs),

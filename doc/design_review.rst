@@ -18,7 +18,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - With an inverter kept ahead of the feedback delay element, as in the thesis, the TFF hold loop has three inversions. A closed latch then rings with a period of about four t-delta.
      - high
      - The inverter is left out. MSetup drives the feedback delay element, which drives the feedback tri-state inverter, so the loop has two inversions. The QF stage is an inverter or a buffer, chosen so that CTRL = D.
-     - Logic on cureg_tff_1 at typ and slow (``plan:cell:tff``). A hold bench that keeps each latch closed for 20 t-delta and expects no transition on MHold or SHold (``plan:study:hold-loop``).
+     - The schematic run in ``tests/test_tff_schematic.py`` at typ and slow: after a write of each level, each latch is held closed for 22 ns, which the test requires to be at least 20 times the t-delta measured inside the slice, and no storage node moves by more than 10% of VDD. Logic on cureg_tff_1 at typ and slow comes with its characterisation (``cureg:logic:cureg_tff_1``), and the same hold case on the extracted slice with the hold bench (``plan:study:hold-loop``).
    * - DR2
      - ISO and the clamp's A input swing to 3.3 V. Without ``levels``, signoff drives them from the 1.2 V rail, below the trip point of an HV inverter. The clean clamp then fails logic, and the A and ISO swap fault can't be caught.
      - high
@@ -68,7 +68,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - One strike on adjacent hold and setup diffusions upsets both nodes. About one t-delta later both C-element inputs are wrong together, and the error comes back every t-delta, so the control line pulses and the latch may settle wrong. The delayed hold and feedback nodes behave the same way. Neither pair was listed for hardening spacing, so the tiler could place them side by side. Both latches are exposed.
      - high
      - Hold with setup and delayed hold with feedback are added to the TFF's pairs in ``rules/hardening.toml``, for the master and the slave. The full list has not yet been confirmed with simultaneous two-node strikes.
-     - The hardening spacing row (``plan:study:spacing``). A two-node strike study (``plan:study:seu-pairs``).
+     - The hardening_spacing row, whose figure ``cureg spacing`` measures on the drawn cureg_tff_1 with klayout.db's net extraction, over all eight pairs of ``rules/hardening.toml``. The fault ``spacing_pairs`` places the master C-element beside the tri-state inverters that drive MHold and must fail that row. Unit tests in ``tests/test_spacing.py`` and ``tests/test_tile.py``. A two-node strike study is still to come (``plan:study:seu-pairs``).
    * - DR12
      - The pulse bench fixed widths, senses and clock phases but not when the pulses arrive. A flip-flop with no filter would pass it. D pulses away from the CLK edge are never captured, and a CLK pulse with D equal to the stored bit writes the same value again. A broken filter could ship.
      - high

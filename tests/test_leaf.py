@@ -36,6 +36,7 @@ def test_inverter_optimum_equals_exhaustive(rules):
     case = tomllib.loads((CASES / "inverter.toml").read_text())
     leaf = LeafModel(read("inverter.sp", rules), rules, **case)
     exhaustive = brute.search(leaf.model, 2_000_000)
+    assert exhaustive.objective[1] >= 1      # the optimum uses a Metal2 strap
     for solver in ("z3", "ortools"):
         solution = backends.solve(leaf.model, solver, generate.LIMITS[solver])
         assert solution.objective == exhaustive.objective, solver

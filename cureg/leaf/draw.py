@@ -34,7 +34,8 @@ def shapes(source, rules):
     bottom = u(rules.s("rows", "nwell_bottom"))
     out.append(("NWell", -well, bottom, width + well, height + tap + well))
     psd = u(rules.s("rows", "psd_overhang"))
-    out.append(("pSD", -psd, bottom, width + psd, u(rules.s("tap", "psd_top"))))
+    psd_bottom = bottom if source["devices"] else u(rules.s("tap", "psd_bottom"))
+    out.append(("pSD", -psd, psd_bottom, width + psd, u(rules.s("tap", "psd_top"))))
 
     # DEVICES
     for d in source["diffusion"]:

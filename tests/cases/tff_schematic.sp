@@ -1,4 +1,4 @@
-TFF slice schematic, a write of each level with both latches then held for 18 ns
+TFF slice schematic, a write of each level with both latches then held for 22 ns
 XDUT D CLK Q QN QF VDD VSS cureg_tff_1
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -8,7 +8,7 @@ CQF QF 0 5f
 
 * STIMULUS
 * The first CLK pulse writes D = 0 over the unknown power-up state, so both writes move every node.
-.param edge=50p lead=6n window=18n capture=8n
+.param edge=50p lead=6n window=22n capture=8n
 .param clear=1n d1=8n e1={d1+lead} e2={e1+2*window} d0={e2-lead} stop={e2+2*window}
 VD D 0 PWL(0 0 {d1} 0 {d1+edge} {vdd} {d0} {vdd} {d0+edge} 0)
 VCLK CLK 0 PWL(0 0 {clear} 0 {clear+edge} {vdd} {clear+5n} {vdd} {clear+5n+edge} 0
