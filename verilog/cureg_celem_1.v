@@ -9,7 +9,7 @@ module cureg_celem_1 (A, B, Y);
 
   // specify delays in ns from cureg_typ, input slew 0.08 ns, load 0.002 pF
   specify
-    (A => Y) = (0.065, 0.058, 0.005, 0.065, 0.005, 0.058);
-    (B => Y) = (0.072, 0.063, 0.005, 0.072, 0.005, 0.063);
+    (A => Y) = (0.066, 0.058, 0.005, 0.066, 0.005, 0.058);
+    (B => Y) = (0.073, 0.064, 0.005, 0.073, 0.005, 0.064);
   endspecify
 endmodule

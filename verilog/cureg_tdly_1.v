@@ -9,6 +9,6 @@ module cureg_tdly_1 (A, Y);
 
   // specify delays in ns from cureg_typ, input slew 0.08 ns, load 0.002 pF
   specify
-    (A => Y) = (0.547, 0.546);
+    (A => Y) = (0.562, 0.561);
   endspecify
 endmodule
