@@ -34,10 +34,17 @@ The cells are listed once, in `cells/cells.toml`, which the leaf generator, the 
 | cell | function | domain | kind | size |
 |---|---|---|---|---|
 | cureg_celem_1 | inverting 2-input C-element, Y = !A while A = B, floating otherwise | 1.2 V | row | 4 sites, 1.92 by 3.78 um |
-| cureg_tdly_1 | non-inverting t-delta delay element, four inverters with 0.5 um gates | 1.2 V | row | 11 sites, 5.28 by 3.78 um |
+| cureg_tdly_1 | non-inverting t-delta delay element, four inverters with 0.5 um gates | 1.2 V | row | 10 sites, 4.80 by 3.78 um |
 | cureg_tap_1 | tap slice, VDD NWell tie and VSS substrate tie | 1.2 V | row | 1 site, 0.48 by 3.78 um |
+| cureg_tff_1 | temporal flip-flop slice, rising edge, pins D, CLK, Q, QN, QF | 1.2 V | row | 86 sites, 41.28 by 3.78 um |
 
-Each size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`.
+Each leaf size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`. cureg_tff_1 is tiled from solved sub-layouts (see below).
+
+## Leaf layouts
+
+A leaf is solved from its schematic as one model. PMOS devices sit in the top diffusion row and NMOS devices in the bottom one, and every signal net has one horizontal Metal1 wire on a track between the rows. A diffusion contact reaches its wire either on a vertical Metal1 strip or on a Metal2 strap, which runs on a site column (a multiple of 0.48 um) with Via1 at both ends and a short Metal1 jog from the contact to the column. Each signal port also gets a pin column of its own, a site column inside its wire that no other net's Metal2 uses, where a Via1 and a vertical Metal2 wire from the level above can land. The objective is lexicographic: width in sites, then the number of Metal2 straps, then wire length, then diffusion span, then the length by which wires reach out to their pin columns.
+
+With Metal2, cureg_tdly_1 is 10 sites, where it needed 11 on Metal1 alone. One contact of its third stage's output takes a strap, so the chain needs one diffusion break instead of two. cureg_celem_1 stays at 4 sites, because its three pin columns need three sites inside the cell. The unit tests hold both solvers to an exhaustive search of every placement, track, strap and pin column of a two-device inverter case, whose optimum uses one strap. A two-inverter chain (`tests/cases/metal2_buffer.sp`) has a 4-site layout with a strap and none on Metal1 alone, and the tests show both.
 
 ## Views
 
