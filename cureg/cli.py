@@ -59,7 +59,8 @@ def spacing(args):
 
     from .cells import find
 
-    argv = [find(args.cell)["name"]] + (["--gds", args.gds] if args.gds else [])
+    argv = [find(args.cell)["name"]] + (["--gds", args.gds] if args.gds else []) + \
+        (["--netlist", args.netlist] if args.netlist else [])
     if study.main(argv) != 0:
         raise SpacingFailed
 
@@ -129,6 +130,7 @@ def main(argv=None):
     p = sub.add_parser("spacing", help="least diffusion spacing of the hardening pairs on a GDS")
     p.add_argument("cell")
     p.add_argument("--gds", help="default: build/gds/CELL.gds")
+    p.add_argument("--netlist", help="extracted netlist of the same layout (default: $SIGNOFF_NETLIST)")
     p.set_defaults(run=spacing)
 
     p = sub.add_parser("char", help="characterise one cell on its extracted netlist")

@@ -286,3 +286,53 @@ def test_main_on_bad_arguments(capsys, argv, says):
 def test_shown_cuts_down_to_whole_nanometres():
     shown = [spacing.shown(value) for value in (2.995, 3.005, 2.9996, 3.0)]
     assert shown == ["2.995", "3.005", "2.999", "3.000"]
+
+
+# TIE TO THE EXTRACTED NETLIST
+
+NODES = ["MHold", "dMHold", "MSetup", "MFdbk", "SHold", "dSHold", "SSetup", "SFdbk"]
+
+
+def netlist(tmp_path, nodes, devices, cell=CELL):
+    lines = [f".subckt {cell} VDD VSS"]
+    names = [node.lower() for node in nodes] or ["vss"]
+    for k in range(devices):
+        drain, source = names[2 * k % len(names)], names[(2 * k + 1) % len(names)]
+        lines.append(f"X{k} {drain} g{k} {source} VSS sg13_lv_nmos w=0.5u l=0.13u")
+    path = tmp_path / "extracted.spice"
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
+    return path
+
+
+def test_netlist_with_every_node_and_one_device_a_gate(pairs_gds, tmp_path, rules):
+    count = spacing.gates(pairs_gds, CELL, rules)
+    assert count > 0
+    path = netlist(tmp_path, NODES, count)
+    assert spacing.tie_to_netlist(path, CELL, NODES, pairs_gds, rules) == count
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"nodes": NODES[1:]}, "no net MHold"),
+    ({"devices": -1}, "MOS devices, but the GDS has"),
+    ({"devices": +1}, "MOS devices, but the GDS has"),
+    ({"cell": "cureg_celem_1"}, "no .subckt cureg_tff_1"),
+], ids=["node missing", "device short", "device over", "other cell"])
+def test_netlist_that_is_not_this_layout(pairs_gds, tmp_path, rules, change, says):
+    count = spacing.gates(pairs_gds, CELL, rules) + change.get("devices", 0)
+    path = netlist(tmp_path, change.get("nodes", NODES), count, change.get("cell", CELL))
+    with pytest.raises(spacing.SpacingError, match=says):
+        spacing.tie_to_netlist(path, CELL, NODES, pairs_gds, rules)
+
+
+def test_missing_netlist(pairs_gds, tmp_path, rules):
+    with pytest.raises(spacing.SpacingError, match="no such netlist"):
+        spacing.tie_to_netlist(tmp_path / "none.spice", CELL, NODES, pairs_gds, rules)
+
+
+def test_command_ties_the_figure_to_the_netlist(pairs_gds, tmp_path, rules):
+    good = netlist(tmp_path, NODES, spacing.gates(pairs_gds, CELL, rules))
+    result = run(CELL, "--gds", str(pairs_gds), "--netlist", str(good))
+    assert result.returncode == 0 and "every node present" in result.stdout
+    bad = netlist(tmp_path, NODES[1:], spacing.gates(pairs_gds, CELL, rules))
+    result = run(CELL, "--gds", str(pairs_gds), "--netlist", str(bad))
+    assert result.returncode == 1 and "no net MHold" in result.stderr and not result.stdout

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -217,6 +218,55 @@ def measure(gds, cell, pairs, rules):
     return rows
 
 
+def gates(gds, cell, rules):
+    """Number of gates, Activ under GatPoly, in the cell's layout."""
+    layout, top = load(gds, cell)
+    found = []
+    for name in (DIFFUSION, GATE):
+        number, datatype = rules.layers[name]
+        index = layout.find_layer(number, datatype)
+        found.append(db.Region() if index is None else
+                     db.Region(top.begin_shapes_rec(index)))
+    return len(list((found[0] & found[1]).merged().each()))
+
+
+def tie_to_netlist(netlist, cell, nodes, gds, rules):
+    """The netlist that signoff extracted from this layout must name every node of the pairs
+    and hold one MOS device for each gate of the GDS, so the spacing is this circuit's."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SpacingError(f"{path}: no such netlist")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    header = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if not any(len(words) > 1 and words[1] == cell for words in header):
+        raise SpacingError(f"{path}: no .subckt {cell}")
+    nets = {word.lower() for words in header for word in words[2:]}
+    devices = 0
+    models = {name.lower() for name in rules.devices}
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() not in "mx":
+            continue
+        model = next((k for k, word in enumerate(words) if word.lower() in models), None)
+        if model is None:
+            continue
+        devices += 1
+        nets.update(word.lower() for word in words[1:model])
+    drawn = gates(gds, cell, rules)
+    if devices != drawn:
+        raise SpacingError(f"{path}: {devices} MOS devices, but the GDS has {drawn} gates")
+    missing = [node for node in nodes if node.lower() not in nets]
+    if missing:
+        raise SpacingError(f"{path}: no net {', '.join(missing)} in the extracted netlist")
+    return devices
+
+
 def least(rows):
     """The row of the least distance, the first one on a tie."""
     if not rows:
@@ -257,13 +307,24 @@ def main(argv=None):
     parser = Parser(prog="spacing", description="Least diffusion spacing of the hardening pairs of a cell.")
     parser.add_argument("cell")
     parser.add_argument("--gds", type=Path, help="default build/gds/CELL.gds")
+    parser.add_argument("--netlist", type=Path,
+                        help="extracted netlist of the same layout (default: $SIGNOFF_NETLIST)")
     try:
         options = parser.parse_args(argv)
         gds = options.gds or ROOT / "build" / "gds" / f"{options.cell}.gds"
+        netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST")
         pairs = pairs_for(options.cell)
-        rows = measure(gds, options.cell, pairs, Rules())
+        rules = Rules()
+        rows = measure(gds, options.cell, pairs, rules)
         lines = table(options.cell, gds, rows)
         result = least(rows)
+        if netlist:
+            nodes = list(dict.fromkeys(node for pair in pairs for node in pair))
+            count = tie_to_netlist(netlist, options.cell, nodes, gds, rules)
+            lines.append(f"netlist {netlist}: every node present, {count} MOS devices for "
+                         f"{count} gates")
+        else:
+            lines.append("netlist: none given, so the layout is not compared with one")
     except (SpacingError, RuleError) as error:
         print(f"spacing: {error}", file=sys.stderr)
         return 1

@@ -61,6 +61,47 @@ With Metal2, cureg_tdly_1 is 10 sites, where it needed 11 on Metal1 alone. One c
 
 The Verilog model of the C-element drives z while A and B differ, as its three-state Liberty view and signoff's logic check have it. A trireg output, which keeps the held value in simulation, was the first choice. signoff judges the transistors' output as floating in those states, and Icarus Verilog 13 and Verilator 5 do not read trireg, so the model uses a plain net. That the extracted C-element keeps its value while one input alone has moved is checked in ngspice by `tests/test_spice.py`.
 
+## The TFF slice
+
+cureg_tff_1 follows the temporal flip-flop thesis (Ch. IV.B), with clocked tri-state inverters in place of its transmission-gate multiplexers. Each latch has a data tri-state inverter and a feedback tri-state inverter on its hold node, a cureg_tdly_1 from the hold node to the delayed hold node, a cureg_celem_1 on those two nodes that drives the setup node, and a second cureg_tdly_1 from the setup node back to the feedback tri-state inverter. The feedback tri-state inverter inverts, so no inverter sits ahead of the feedback delay element and each hold loop keeps two inversions (design review DR1). The master is open while CLK is low and the slave while it is high, and INVBW sits between MSetup and the slave's data tri-state inverter. The schematic is `cells/tff/cureg_tff_1.sp`.
+
+| pin | direction | function |
+|---|---|---|
+| D | in | data, written on the rising edge of CLK |
+| CLK | in | clock |
+| QN | out | SHold through an inverter |
+| Q | out | QN through an inverter |
+| QF | out | SSetup through an inverter, so QF = D as written |
+| VDD, VSS | supply | Metal1 rails |
+
+SSetup moves only once SHold and its delayed copy agree, so QF, and not Q, will feed the up-shifter in the register bit. The slice has no reset.
+
+Before the layout was drawn, `tests/test_tff_schematic.py` ran the schematic at typ and slow (`tests/cases/tff_schematic.sp`). The deck writes each level on a rising edge, holds CLK high and then low for 22 ns each, and measures every storage node over each window in which its latch is closed. The test requires the window to be at least 20 times the t-delta measured inside the slice, capture on Q, QN and QF, and no node moving by more than 10% of VDD. In ngspice runs of that deck in the work tree on 217c5f0, t-delta inside the slice was 567.6 ps at typ and 893.8 ps at slow (the lesser edge, MHold to dMHold), and the largest move of a held node was 4.9% of VDD, on SHold at the CLK edges at both corners.
+
+### Tiling
+
+`cureg tile tff` reads `cells/tff/tff.floorplan.toml` and writes the layout source, GDS, CDL and LEF of the slice, as `cureg leaf` does for a leaf. The tri-state inverter (cureg_tff_tinv, 5 sites) and the inverter (cureg_tff_inv, 3 sites) are defined in the slice's schematic and solved by the leaf generator with OR-Tools. They are not listed cells. The floorplan gives the order of the sub-layouts from west to east, their flips, and a Metal3 track for every net that joins two or more of them. Each such net is reached by a Metal2 drop at each of its pin columns, with Via1 on the pin's Metal1 wire and Via2 on the run. The tiler fails on a floorplan that leaves an instance out, places one twice, gives a net no track, or lets two runs meet.
+
+| sub-layouts, west to east | sites |
+|---|---|
+| CLK inverters (XCLKN, XCLKP) | 3 + 3 |
+| master tri-state inverters (XMDATA, XMFDBK) | 5 + 5 |
+| master hold delay (XMDLY, flipped), C-element (XMCELEM), feedback delay (XMFDLY, flipped) | 10 + 4 + 10 |
+| INVBW | 3 |
+| slave tri-state inverters (XSDATA, XSFDBK) | 5 + 5 |
+| slave hold delay (XSDLY, flipped), C-element (XSCELEM), feedback delay (XSFDLY, flipped) | 10 + 4 + 10 |
+| QF, QN and Q inverters | 3 + 3 + 3 |
+
+The slice is 86 sites, 41.28 by 3.78 um, or 156.04 um2 by its outline, against the specification's 160 um2. The four delay elements take 40 of those sites. signoff's spec check measures the area as the bounding box of every drawn layer, wells included, which is 183.33 um2 for this slice, so the tff_area row is on the pending list with that reason.
+
+### Hardening spacing
+
+`cureg spacing CELL` extracts the nets of the drawn GDS with klayout.db and prints, for every pair of `rules/hardening.toml`, the least distance between a diffusion of one node and a diffusion of the other. The floorplan keeps a delay element between the nodes of each pair, and each delay element is flipped so that its output stage lies at the end away from its input node. The `spacing` bench runs the same module and gives the hardening_spacing row its figure.
+
+@@SPACING@@
+
+The fault `spacing_pairs` places the master C-element before its hold delay element, beside the tri-state inverters that drive MHold. MHold and MSetup are then 1.445 um apart and the row fails.
+
 ## Routed block
 
 `flow/cfgblk/` is an OpenROAD-flow-scripts design on the ihp-sg13g2 platform, a small serial configuration port built from the kit's cells and ours. `make block` runs the flow's own Makefile with every result, log, report and object under `build/block/`, and prints the block's area, its worst slack and the flow's wall time and core-minutes. signoff's routed check takes the final database and GDS, finds every row cell in it as now drawn, and runs the kit's DRC and LVS on it.
@@ -73,14 +114,15 @@ The Verilog model of the C-element drives z while A and B differ, as its three-s
 | LOAD | in | write strobe, active high, through the t-delta filter |
 | RST_N | in | asynchronous reset of both registers, active low |
 | CFG[7:0] | out | holding register |
+| PARITY | out | parity of the word last written, from a cureg_tff_1 |
 
-An 8-bit shift register of kit flops is loaded through SCK and SDI. LOAD drives a cureg_tdly_1 and input B of a cureg_celem_1, whose A input, the faster of the two, takes the delayed copy. The C-element output changes only after LOAD has held its new level for t-delta, so a LOAD pulse shorter than t-delta never writes. A kit inverter turns that output into the rising strobe that writes the shift register into the holding register. The holding register is made of kit flops until the register macro takes its place.
+An 8-bit shift register of kit flops is loaded through SCK and SDI. LOAD drives a cureg_tdly_1 and input B of a cureg_celem_1, whose A input, the faster of the two, takes the delayed copy. The C-element output changes only after LOAD has held its new level for t-delta, so a LOAD pulse shorter than t-delta never writes. A kit inverter turns that output into the rising strobe that writes the shift register into the holding register. The holding register is made of kit flops until the register macro takes its place. The same strobe writes the parity of the word into a cureg_tff_1, whose Q is the PARITY port, so the host can check that a write has landed. The slice has no reset, so PARITY is unknown until the first write. It has no Liberty yet either, so the RTL declares it as a black box, OpenSTA gives its pins no timing, and the flow warns that its LEF master has no Liberty cell.
 
 While LOAD and its delayed copy differ, the C-element output floats and keeps its charge, for t-delta after a clean edge and for the pulse width and t-delta after a short pulse. The kit's keeper sg13g2_sighold was tried on that node and left out, because the C-element could not overturn it in time. In runs of the filter bench with the keeper (`signoff sim` at typ and slow, in the work tree on d564608), a 1.2 t-delta pulse moved the strobe by no more than 4.5% of VDD. In ngspice runs of copies of those decks with wider pulses, pulses got through only from 1.3 t-delta (high) and 1.6 t-delta (low).
 
 The filter bench (`benches/filter.sp`) runs the extracted delay element and C-element with the kit's inverter at typ and slow. It measures t-delta first and then applies LOAD pulses of 0.9 and 1.2 times it, high from an idle low and low from a held high. Our spec rows `filter_blocks` and `filter_passes` ask that a 0.9 t-delta pulse moves the strobe by at most 10% of VDD and a 1.2 t-delta pulse by at least 90%.
 
-`tests/test_block.py` runs the routed netlist in Icarus Verilog 13 with our models and the kit's. A clean LOAD and a 1.2 t-delta pulse write the new word. After a 0.9 t-delta pulse the register reads xx and not the old word, because the C-element's model drives z while its inputs differ. That case is a listed miss. Icarus also treats the delay element's specify delay as inertial, so a short pulse dies inside the element there, while in the circuit it leaves the element late and the C-element blocks it. Only the filter bench shows the second case.
+`tests/test_block.py` runs the routed netlist in Icarus Verilog 13 with our models and the kit's, and with a behavioural model of the TFF slice (`cells/tff/cureg_tff_1.v`) until its characterised one exists. A clean LOAD and a 1.2 t-delta pulse write the new word, and PARITY follows it. After a 0.9 t-delta pulse the register reads xx and not the old word, because the C-element's model drives z while its inputs differ. That case is a listed miss. Icarus also treats the delay element's specify delay as inertial, so a short pulse dies inside the element there, while in the circuit it leaves the element late and the C-element blocks it. Only the filter bench shows the second case.
 
 The SDC times SCK at 50 ns and LOAD as a clock of the same period that rises half a period after SCK, which is the spacing the port's protocol asks for. OpenSTA carries no clock through the C-element's three-state arcs, so the strobe is a generated clock on the C-element output. Its source latency is stated as 0 to 2.0 ns. After each flow run, `python -m cureg.study.strobe` takes the filter's delay from OpenSTA on the routed netlist with its parasitics, and the block stage fails unless the stated latency spans it. The flow reads the kit's slow Liberty and ours, so the final timing report is at the slow corner.
 
@@ -100,7 +142,7 @@ A flow design takes our cells through the flow's own variables, as `flow/cfgblk/
 
 Our cells are instantiated in the RTL by name, as the kit's cells would be. They are listed in DONT_USE_CELLS so that synthesis never maps logic into them and the resizer never picks them. cureg_tdly_1 has the function of a buffer, and a flow that may use it would pick it to fix hold or fanout. Instances whose delay or load matters should also be marked dont_touch before the floorplan (`flow/cfgblk/preserve.tcl`), so that the resizer neither resizes them nor buffers their nets. The flow's global_connect skips a dont_touch instance, so the supply pins must be connected first.
 
-cureg_tap_1 is a one-site tap slice of class CORE WELLTAP, which the flow's tap step places at the distance given. Every cureg and kit row cell ties its own wells under the rails, so the taps are not needed for latch-up in a row of our cells and the kit's.
+cureg_tap_1 is a one-site tap slice of class CORE WELLTAP, which the flow's tap step places at the distance given. cfgblk places them 50 um apart in each row, so that the 41.28 um TFF slice fits between two of them. Every cureg and kit row cell ties its own wells under the rails, so the taps are not needed for latch-up in a row of our cells and the kit's.
 
 The flow buffers ports unless DONT_BUFFER_PORTS is set. The register macro's ISO and CTRL ports swing to 3.3 V, and a 1.2 V kit buffer on one of them would undo isolation. cfgblk sets it now.
 

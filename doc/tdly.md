@@ -33,7 +33,7 @@ The load is the one in the t-delta bench. A and Y drive the two inputs of one cu
 | two long stages | 8 | 10 | 315 / 321 | 488 / 506 | 315 | 1.6 |
 | four long stages | 8 | 11 | 529 / 529 | 845 / 823 | 529 | 0.0 |
 
-The table was made by `python -m cureg.study.topologies` on schematics with estimated diffusion, not on extracted netlists. The solver proves that the thesis topology has no layout within 16 sites.
+The table was made by `python -m cureg.study.topologies` on schematics with estimated diffusion, not on extracted netlists. The solver proves that the thesis topology has no layout within 16 sites. Its widths were solved on Metal1 alone, before the leaf model had Metal2 straps and pin columns. With them, the drawn cell is 10 sites.
 
 Four long stages give the longest t-delta of the four at both corners, in 11 sites and 8 devices, and their edges match at typ to the resolution of the table. The two topologies with separate capacitors reach 469 ps and 453 ps on the lesser edge at typ, but they need 20 and 12 devices, and the thesis topology does not fit at all. Two long stages are one site narrower, but their lesser edge at typ is 315 ps against 529 ps.
 
