@@ -98,7 +98,18 @@ The slice is 86 sites, 41.28 by 3.78 um, or 156.04 um2 by its outline, against t
 
 `cureg spacing CELL` extracts the nets of the drawn GDS with klayout.db and prints, for every pair of `rules/hardening.toml`, the least distance between a diffusion of one node and a diffusion of the other. The floorplan keeps a delay element between the nodes of each pair, and each delay element is flipped so that its output stage lies at the end away from its input node. The `spacing` bench runs the same module and gives the hardening_spacing row its figure.
 
-@@SPACING@@
+| pair | least spacing (um) |
+|---|---|
+| MHold, dMHold | 5.595 |
+| MSetup, MFdbk | 5.510 |
+| MHold, MSetup | 6.245 |
+| dMHold, MFdbk | 6.380 |
+| SHold, dSHold | 5.595 |
+| SSetup, SFdbk | 5.510 |
+| SHold, SSetup | 6.245 |
+| dSHold, SFdbk | 6.380 |
+
+The figures are from `cureg spacing tff` in the work tree on 68b9622, against the extracted netlist of the same layout. The least pair, MSetup with MFdbk, keeps 5.510 um against the specification's 3.0 um. All the nearest points lie in the NMOS row. The command also checks that the netlist that signoff extracted from the same layout names every node of the pairs and holds one MOS device for each gate of the GDS (68 in this slice), so the figure is that circuit's.
 
 The fault `spacing_pairs` places the master C-element before its hold delay element, beside the tri-state inverters that drive MHold. MHold and MSetup are then 1.445 um apart and the row fails.
 
