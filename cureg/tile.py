@@ -2,6 +2,7 @@
 joined by Metal2 drops and Metal3 runs."""
 
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -9,10 +10,10 @@ import klayout.db as db
 
 from . import cells, netlist
 from .leaf import backends, generate
-from .leaf.draw import shapes
+from .leaf.draw import shapes, strap_shapes
 from .leaf.layout_model import LeafModel
 from .leaf.lef import DIRECTION
-from .rules import ROOT
+from .rules import ROOT, hardening
 
 
 class TileError(Exception):
@@ -58,7 +59,7 @@ def read_floorplan(path):
 
 # SUB-LAYOUTS
 
-def sub_layouts(top, schematic, plan, rules, views, out):
+def sub_layouts(top, schematic, plan, rules, views):
     """Layout source of every cell that the top instantiates. A listed leaf comes from its own
     layout source; a sub-leaf defined in the composite's schematic is solved here."""
     local = set(netlist.names(schematic)) - {top.name}
@@ -187,7 +188,7 @@ def route_shapes(run, rules):
     cap2 = via + rules.r("M2.c1")
     half3 = rules.r("M3.a") // 2
     cap3 = via2 + rules.r("M3.c1")
-    need = round(rules.rule("M2.d") / (2 * half2 * rules.grid ** 2) + 0.4999)
+    need = math.ceil(rules.rule("M2.d") / (2 * half2 * rules.grid ** 2) - 1e-6)
     out = [("Metal3", run["x0"] - cap3, run["y"] - half3, run["x1"] + cap3, run["y"] + half3)]
     for drop in run["drops"]:
         x, y = drop["x"], drop["y"]
@@ -227,7 +228,6 @@ def net_metal(p, source, rules):
         net = p["nets"].get(item["net"])
         if net is not None:
             out.append((net, "Metal1", move(item["x0"], item["y0"], item["x1"], item["y1"])))
-    from .leaf.draw import strap_shapes
     for strap in source.get("straps", []):
         net = p["nets"].get(strap["net"])
         for layer, *box in strap_shapes(strap, rules):
@@ -402,11 +402,10 @@ def build(name, rules, views=None, out=None):
     rules.kit_root()
     plan_path = floorplan_path(cell)
     plan = read_floorplan(plan_path)
-    sources, solved = sub_layouts(top, schematic, plan, rules, views, out)
+    sources, solved = sub_layouts(top, schematic, plan, rules, views)
     placed, width = place(top, plan, sources, rules)
     site = rules.su("site_width")
     found = pins(placed, sources, rules)
-    from .rules import hardening
     nodes = sorted({node for c in hardening().get("cell", []) if c["name"] == top.name
                     for pair in c["pairs"] for node in pair})
     source = {

@@ -536,8 +536,8 @@ class LeafModel:
         ups = {(net, s.device.name, side): (up, column) for (net, s, side, _), up, column in self.straps}
         for (net_a, sa, side_a, kind), up_a, col_a in self.straps:
             via_a = col_a * self.site
-            cond_a, x_a = next((c, x) for n, (c, x, _, s, side) in contacts
-                               if n == net_a and s is sa and side == side_a)
+            x_a = next(x for n, (_, x, _, s, side) in contacts
+                       if n == net_a and s is sa and side == side_a)
             for net_b, (cond_b, x_b, kind_b, sb, side_b) in contacts:
                 if kind_b != kind or net_b == net_a or (sb is sa and side_b == side_a):
                     continue
