@@ -15,8 +15,8 @@ from cureg.study import filter as load_filter
 # wrote, on the netlists in build/extracted and the kit's sg13g2_inv_1.
 TYP_LOG = (ROOT / "tests" / "cases" / "filter_typ.log").read_text()
 
-# t-delta at typ from the tdelta bench, in "cureg_tdly_1, the t-delta delay element",
-# section "Extracted figures" (the CI run on 8558376)
+# t-delta at typ from the tdelta bench in the CI run on 8558376, on the 11-site delay element
+# that also gave tests/cases/filter_typ.log
 TDELTA_BENCH_TYP_PS = 527.3
 
 

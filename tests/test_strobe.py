@@ -10,9 +10,9 @@ set_clock_latency -source -late 2.0 [get_clocks strobe]
 """
 LOG = "Startpoint: LOAD\nfilter_delay rise 1.378020 fall 1.209800\n"
 
-# rising and falling t-delta of cureg_tdly_1 at slow, tdelta bench in the CI run on 8558376
-TDELTA_RISE_NS = 0.8488
-TDELTA_FALL_NS = 0.8261
+# rising and falling t-delta of cureg_tdly_1 at slow, tdelta bench in the CI run on 9cf047c
+TDELTA_RISE_NS = 0.8755
+TDELTA_FALL_NS = 0.8522
 
 
 # STATED LATENCY

@@ -50,9 +50,9 @@ With Metal2, cureg_tdly_1 is 10 sites, where it needed 11 on Metal1 alone. One c
 
 | view | made by | committed |
 |---|---|---|
-| layout source `cells/CELL/CELL.layout.json` | `cureg leaf CELL --solver z3` | yes |
+| layout source `cells/CELL/CELL.layout.json` | `cureg leaf CELL --solver z3`, or `cureg tile CELL` for a tiled cell | yes |
 | LEF `lef/CELL.lef` | `cureg leaf` | yes |
-| GDS and CDL under `build/` | `cureg leaf` | no |
+| GDS and CDL under `build/` | `cureg leaf` or `cureg tile` | no |
 | extracted netlist `build/extracted/CELL.spice` | `signoff extract signoff/cureg.toml CELL` | no |
 | Liberty `lib/cureg_typ.lib`, `lib/cureg_slow.lib` | `cureg char CELL --corner typ` and `--corner slow` | yes |
 | Verilog `verilog/CELL.v` with specify delays | `cureg char CELL --corner typ` | yes |
@@ -161,19 +161,19 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 2a99b84, on an 8-core machine, took:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 9cf047c, on an 8-core machine, took:
 
 | stage | wall time |
 |---|---|
-| install | 53 s |
-| views (leaf solve and drawing of three cells) | 12 s |
-| extract | 3 s |
-| char, two corners of the C-element and the delay element | 139 s |
-| block (the flow, 88 s and 2.5 core-minutes, and the strobe latency check) | 89 s |
-| unit tests, with the gate-level simulation of the routed block | 63 s |
-| signoff run, with 30 mismatch samples of the t-delta bench, the filter bench and two faults | 85 s |
-| whole run | 444 s |
+| install | 36 s |
+| views (leaf solve and drawing of three cells, with 30 s for the delay element in z3, and 2 s to tile the TFF slice) | 41 s |
+| extract | 2 s |
+| char, two corners of the C-element and the delay element | 143 s |
+| block (the flow, 97 s and 3.1 core-minutes, and the strobe latency check) | 99 s |
+| unit tests (335 passed and 3 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF and the exhaustive search of the Metal2 inverter case | 151 s |
+| signoff run, with 30 mismatch samples of the t-delta bench, the filter bench, the spacing bench and three faults | 89 s |
+| whole run | 561 s |
 
-The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes, and the block alone uses 2.5 core-minutes and 1.5 minutes today. The routed block in that run is 53.2 by 53.2 um, with 909 um2 of cells at 49% utilisation of the core. Its worst setup slack at the slow corner is 14.05 ns (RST_N recovery at the holding register), its worst hold slack 0.07 ns (within the shift register), and its total negative slack 0, all from the flow's final report.
+The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes, and the block alone uses 3.1 core-minutes and 1.7 minutes today, up from 2.5 core-minutes before the TFF slice joined it. The routed block in that run is 59.8 by 59.8 um, with 1174 um2 of cells at 50% utilisation of the core. Its worst setup slack at the slow corner is 14.07 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF slice's own pins have no timing until it has a Liberty.
 
 The timing of a run pinned to two cores has not been taken yet.

@@ -41,18 +41,18 @@ For comparison, the kit's sg13g2_dlygate4sd3_1 is 9 sites (4.32 um) wide. Its Li
 
 ## Extracted figures
 
-The figures below are from the signoff run inside `.ci/run` on a fresh clone of commit 8558376. t-delta comes from the tdelta bench on the netlist that `signoff extract` writes, with the same C-element load as above.
+The figures below are from the signoff run inside `.ci/run` on a fresh clone of commit 9cf047c, on the layout with its Metal2 strap. t-delta comes from the tdelta bench on the netlist that `signoff extract` writes, with the same C-element load as above.
 
 | figure | typ | slow |
 |---|---|---|
-| rising edge (ps) | 528.0 | 848.8 |
-| falling edge (ps) | 527.3 | 826.1 |
-| t-delta, the lesser edge (ps) | 527.3 | 826.1 |
-| edge imbalance (%) | 0.1 | 2.8 |
-| least of 30 mismatch samples (ps) | 520.0 | |
+| rising edge (ps) | 543.7 | 875.5 |
+| falling edge (ps) | 542.8 | 852.2 |
+| t-delta, the lesser edge (ps) | 542.8 | 852.2 |
+| edge imbalance (%) | 0.2 | 2.7 |
+| least of 30 mismatch samples (ps) | 536.8 | |
 
-The specification's minimum is 400 ps, so the margin is 32% at typ, the faster corner, and the least mismatch sample keeps 30% of it. The cell is 11 sites, 5.28 by 3.78 um (19.96 um2 in the same run). It is one site over our aim of 10. On Metal1 alone each stage's output column blocks every routing track, so the chain needs a diffusion break between stages, and Metal2 in the leaf model may win the site back.
+The specification's minimum is 400 ps, so the margin is 36% at typ, the faster corner, and the least mismatch sample keeps 34% of it. The cell is 10 sites, 4.80 by 3.78 um (18.14 um2 in the same run), our aim. One contact of n3 reaches its wire on a Metal2 strap, so the chain needs one diffusion break instead of the two that Metal1 alone forced (11 sites, and about 15 ps less t-delta at typ in the run on 8558376).
 
-The fault tdelta_halved cuts out the two middle stages and regenerates the layout. In the same run it gave 197.7 ps at typ and the tdelta_min row failed, as it must.
+The fault tdelta_halved cuts out the two middle stages and regenerates the layout. In the same run it gave 199.6 ps at typ and the tdelta_min row failed, as it must.
 
 The RC estimate in `tests/test_tdelta.py` (0.69 R C a stage) comes to 0.45 of the measured edges at typ, outside its 0.7 to 1.4 window. It leaves out each stage's own gate to drain coupling and the slow edges inside the chain, and it stays in the tests as a listed miss.
