@@ -106,10 +106,19 @@ def pins(source, rules):
 
 
 def draw(source, rules, path):
+    labels = [(net, "Metal1", box, True) for net, boxes in pins(source, rules).items()
+              for box in boxes]
+    return write_gds(source["cell"], shapes(source, rules), labels, rules, path)
+
+
+def write_gds(cell, boxes, labels, rules, path):
+    """One flat cell: boxes as (layer, x0, y0, x1, y1) and labels as (net, metal, box, pin) in
+    grid steps. A pin label draws its box on the metal's pin layer too; the first label of a net
+    carries its text."""
     layout = db.Layout()
     layout.dbu = 0.001
     scale = round(rules.grid / layout.dbu)
-    top = layout.create_cell(source["cell"])
+    top = layout.create_cell(cell)
     index = {}
 
     def layer(name):
@@ -118,14 +127,19 @@ def draw(source, rules, path):
             index[name] = layout.layer(number, datatype)
         return index[name]
 
-    for name, x0, y0, x1, y1 in shapes(source, rules):
-        top.shapes(layer(name)).insert(db.Box(x0 * scale, y0 * scale, x1 * scale, y1 * scale))
-    for net, boxes in pins(source, rules).items():
-        for x0, y0, x1, y1 in boxes:
-            top.shapes(layer("Metal1.pin")).insert(db.Box(x0 * scale, y0 * scale, x1 * scale, y1 * scale))
-        x0, y0, x1, y1 = boxes[0]
-        text = db.Text(net, db.Trans(db.Vector((x0 + x1) // 2 * scale, (y0 + y1) // 2 * scale)))
-        top.shapes(layer("Metal1.text")).insert(text)
+    def box(x0, y0, x1, y1):
+        return db.Box(x0 * scale, y0 * scale, x1 * scale, y1 * scale)
+
+    for name, x0, y0, x1, y1 in boxes:
+        top.shapes(layer(name)).insert(box(x0, y0, x1, y1))
+    named = set()
+    for net, metal, (x0, y0, x1, y1), pin in labels:
+        if pin:
+            top.shapes(layer(f"{metal}.pin")).insert(box(x0, y0, x1, y1))
+        if net not in named:
+            named.add(net)
+            text = db.Text(net, db.Trans(db.Vector((x0 + x1) // 2 * scale, (y0 + y1) // 2 * scale)))
+            top.shapes(layer(f"{metal}.text")).insert(text)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return path

@@ -49,6 +49,20 @@ def bare_source(subckt, sites, command, grid):
             "straps": [], "pins": []}
 
 
+def view_paths(views, out, short, name, source):
+    """Where a cell's views go; the layout source is written at once."""
+    paths = {
+        "source": views / "cells" / short / f"{name}.layout.json",
+        "lef": views / "lef" / f"{name}.lef",
+        "gds": out / "gds" / f"{name}.gds",
+        "cdl": out / "cdl" / f"{name}.cdl",
+    }
+    for path in paths.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+    paths["source"].write_text(json.dumps(source, indent=1) + "\n")
+    return paths
+
+
 def build(name, rules, solver=None, limit=None, views=None, out=None):
     """Solve, then write the layout source and LEF under views (the repository unless given),
     and the GDS and CDL under out (build/). Nothing is written unless the solver proved its
@@ -72,15 +86,7 @@ def build(name, rules, solver=None, limit=None, views=None, out=None):
         leaf, solution = solve(subckt, rules, solver, limit, max_sites=cell.get("max_sites", 8))
         source = source_of(leaf, solution, subckt, f"cureg leaf {short} --solver {solver}")
 
-    paths = {
-        "source": views / "cells" / short / f"{name}.layout.json",
-        "lef": views / "lef" / f"{name}.lef",
-        "gds": out / "gds" / f"{name}.gds",
-        "cdl": out / "cdl" / f"{name}.cdl",
-    }
-    for path in paths.values():
-        path.parent.mkdir(parents=True, exist_ok=True)
-    paths["source"].write_text(json.dumps(source, indent=1) + "\n")
+    paths = view_paths(views, out, short, name, source)
     draw(source, rules, paths["gds"])
     netlist.write_cdl(subckt, paths["cdl"])
     write_lef(source, rules, paths["lef"])

@@ -5,71 +5,67 @@ from pathlib import Path
 from .draw import pins, shapes, strap_shapes
 
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+LAYERS = ("Metal1", "Metal2", "Metal3")
 
 
 def write_lef(source, rules, path):
-    u = rules.units
-    um = rules.grid
-    width = source["width_sites"] * u(rules.s("site_width"))
-    height = u(rules.s("row_height"))
-    vdd, vss = rules.s("rail", "vdd"), rules.s("rail", "vss")
     metal = [(x0, y0, x1, y1) for name, x0, y0, x1, y1 in shapes(source, rules) if name == "Metal1"]
-    strips = {}
+    by_net = {}
+    for net, boxes in pins(source, rules).items():
+        by_net[net] = [("Metal1", box) for box in boxes]
     for item in source["wires"] + source["strips"]:
-        strips.setdefault(item["net"], []).append((item["x0"], item["y0"], item["x1"], item["y1"]))
-    pin_shapes = pins(source, rules)
-    metal2 = {}
+        if item["net"] in source["ports"]:
+            by_net.setdefault(item["net"], []).append(
+                ("Metal1", (item["x0"], item["y0"], item["x1"], item["y1"])))
+    obstruction = []
     for strap in source.get("straps", []):
         for layer, *box in strap_shapes(strap, rules):
             if layer == "Metal2":
-                metal2.setdefault(strap["net"], []).append(tuple(box))
+                target = by_net[strap["net"]] if strap["net"] in source["ports"] else obstruction
+                target.append((layer, tuple(box)))
+    covered = {box for items in by_net.values() for layer, box in items if layer == "Metal1"}
+    obstruction = [("Metal1", box) for box in metal if box not in covered] + obstruction
+    # a cell without devices is a tap slice, which the flow's tap step places by its class
+    return write_macro(source, rules, by_net, obstruction, path, welltap=not source["devices"])
+
+
+def write_macro(source, rules, by_net, obstruction, path, welltap=False):
+    """The macro of a row cell: by_net holds each port's (layer, box) shapes in grid steps."""
+    um = rules.grid
+    width = source["width_sites"] * rules.su("site_width")
+    height = rules.su("row_height")
+    vdd, vss = rules.s("rail", "vdd"), rules.s("rail", "vss")
 
     def rect(box):
         x0, y0, x1, y1 = box
         return f"        RECT {x0 * um:.3f} {y0 * um:.3f} {x1 * um:.3f} {y1 * um:.3f} ;"
 
+    def layered(items, indent):
+        lines = []
+        for name in LAYERS:
+            boxes = list(dict.fromkeys(box for layer, box in items if layer == name))
+            if boxes:
+                lines.append(f"{indent}LAYER {name} ;")
+                lines += [rect(box) for box in boxes]
+        return lines
+
     name = source["cell"]
-    # a cell without devices is a tap slice, which the flow's tap step places by its class
     lines = [f"MACRO {name}",
-             "  CLASS CORE WELLTAP ;" if not source["devices"] else "  CLASS CORE ;",
+             "  CLASS CORE WELLTAP ;" if welltap else "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {width * um:.3f} BY {height * um:.3f} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {rules.s('site')} ;"]
-    covered = set()
     for port in source["ports"]:
-        direction = DIRECTION[source["directions"][port]]
-        lines.append(f"  PIN {port}")
-        lines.append(f"    DIRECTION {direction} ;")
-        if port == vdd:
-            lines.append("    USE POWER ;")
-        elif port == vss:
-            lines.append("    USE GROUND ;")
-        else:
-            lines.append("    USE SIGNAL ;")
+        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTION[source['directions'][port]]} ;"]
+        lines.append("    USE POWER ;" if port == vdd else "    USE GROUND ;" if port == vss
+                     else "    USE SIGNAL ;")
         if port in (vdd, vss):
             lines.append("    SHAPE ABUTMENT ;")
-        lines.append("    PORT")
-        lines.append("      LAYER Metal1 ;")
-        boxes = pin_shapes.get(port, []) + strips.get(port, [])
-        for box in dict.fromkeys(boxes):
-            lines.append(rect(box))
-            covered.add(box)
-        if port in metal2:
-            lines.append("      LAYER Metal2 ;")
-            lines += [rect(box) for box in metal2[port]]
-        lines.append("    END")
-        lines.append(f"  END {port}")
-    rest = [box for box in metal if box not in covered]
-    inner = [box for net, boxes in metal2.items() if net not in source["ports"] for box in boxes]
-    if rest or inner:
-        lines.append("  OBS")
-        if rest:
-            lines += ["    LAYER Metal1 ;"] + [rect(box) for box in rest]
-        if inner:
-            lines += ["    LAYER Metal2 ;"] + [rect(box) for box in inner]
-        lines.append("  END")
+        lines += ["    PORT"] + layered(by_net.get(port, []), "      ") + ["    END", f"  END {port}"]
+    if obstruction:
+        lines += ["  OBS"] + layered(obstruction, "    ") + ["  END"]
     lines.append(f"END {name}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join([f"# Generated by {source['generated_by']}; do not edit.",
