@@ -1,8 +1,6 @@
 """The library's cell table, cells/cells.toml."""
 
-import tomllib
-
-from .rules import ROOT
+from .rules import ROOT, read_toml
 
 TABLE = ROOT / "cells" / "cells.toml"
 KINDS = ("row", "block")
@@ -16,13 +14,7 @@ class CellError(Exception):
 
 
 def load(path=TABLE):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CellError(f"{path}: missing cell table") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path}: {error}") from None
+    table = read_toml(path, CellError, "missing cell table")
     cells = table.get("cell")
     if not cells:
         raise CellError(f"{path}: no [[cell]] entries")

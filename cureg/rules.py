@@ -11,15 +11,19 @@ class RuleError(Exception):
     pass
 
 
-def _load(name):
-    path = ROOT / "rules" / name
+def read_toml(path, error, missing):
+    """A TOML file, or error(message) naming the path: missing when there is no file."""
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise RuleError(f"{path}: missing rule table") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"{path}: {error}") from None
+        raise error(f"{path}: {missing}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: {problem}") from None
+
+
+def _load(name):
+    return read_toml(ROOT / "rules" / name, RuleError, "missing rule table")
 
 
 class Rules:

@@ -3,7 +3,6 @@ joined by Metal2 drops and Metal3 runs."""
 
 import json
 import math
-import tomllib
 from pathlib import Path
 
 from . import cells, netlist
@@ -11,7 +10,7 @@ from .leaf import backends, generate
 from .leaf.draw import shapes, strap_shapes, write_gds
 from .leaf.layout_model import LeafModel
 from .leaf.lef import write_macro
-from .rules import ROOT, hardening
+from .rules import ROOT, hardening, read_toml
 
 
 class TileError(Exception):
@@ -26,13 +25,7 @@ def floorplan_path(cell):
 
 def read_floorplan(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            plan = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TileError(f"{path}: no floorplan") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TileError(f"{path}: {error}") from None
+    plan = read_toml(path, TileError, "no floorplan")
     for key in ("place", "metal3"):
         if key not in plan:
             raise TileError(f"{path}: no [{key}]")
