@@ -7,6 +7,8 @@ PYTHON = $(VENV)/bin/python
 CUREG = $(VENV)/bin/cureg
 
 CELLS = $(PYTHON) -m cureg.cli cells
+# kit cells that the pulse bench and the comparison measure beside ours
+KIT_CELLS = sg13g2_dfrbp_1
 STAGES = views extract char block unit signoff
 
 .PHONY: all venv views extract char block unit signoff pending test clean
@@ -30,7 +32,7 @@ views: venv
 		$(PYTHON) -m cureg.cli tile $$cell --views build/rebuilt; done
 
 extract: venv
-	signoff extract signoff/cureg.toml $$($(CELLS) --full)
+	signoff extract signoff/cureg.toml $$($(CELLS) --full) $(KIT_CELLS)
 
 char: venv
 	for corner in typ slow; do for cell in $$($(CELLS) --build char); do \

@@ -6,7 +6,7 @@ TABLE = ROOT / "cells" / "cells.toml"
 KINDS = ("row", "block")
 STEPS = ("leaf", "tile", "char")
 KEYS = {"short", "name", "kind", "domain", "about", "function", "three_state", "build", "solver",
-        "max_sites", "sites"}
+        "max_sites", "sites", "ff", "outputs", "ties", "tdelta_nets"}
 
 
 class CellError(Exception):
@@ -32,8 +32,10 @@ def load(path=TABLE):
         for step in cell["build"]:
             if step not in STEPS:
                 raise CellError(f"{where}: build step '{step}' is not one of {', '.join(STEPS)}")
-        if "char" in cell["build"] and "function" not in cell:
-            raise CellError(f"{where}: characterised but has no function")
+        if "char" in cell["build"] and "function" not in cell and "ff" not in cell:
+            raise CellError(f"{where}: characterised but has neither a function nor an ff table")
+        if "ff" in cell and not cell.get("outputs"):
+            raise CellError(f"{where}: an ff table needs the functions of its outputs")
         if "leaf" in cell["build"] and "solver" not in cell and "sites" not in cell:
             raise CellError(f"{where}: a leaf needs a solver, or sites when it has no devices")
         for name in (cell["short"], cell["name"]):

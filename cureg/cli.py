@@ -6,6 +6,7 @@ import time
 
 from .cells import STEPS, CellError
 from .char.char import CharError
+from .char.flop import FlopError
 from .char.logic import LogicError
 from .char.measure import MeasureError
 from .leaf.model import ModelError, NotOptimal
@@ -70,11 +71,15 @@ class SpacingFailed(Exception):
 
 
 def char(args):
+    from .cells import find
     from .char import char as characteriser
-    from .char import views
+    from .char import flop, views
 
     started = time.monotonic()
-    result = characteriser.characterise(args.cell, args.corner, workers=args.workers)
+    if "ff" in find(args.cell, "char"):
+        result = flop.characterise(args.cell, args.corner, workers=args.workers)
+    else:
+        result = characteriser.characterise(args.cell, args.corner, workers=args.workers)
     done = views.results(args.corner)
     generator = f"cureg char --corner {args.corner}"
     target = args.views or ROOT
@@ -83,8 +88,8 @@ def char(args):
           f"{result['cpu_s'] / 60:.2f} core-minutes, {time.monotonic() - started:.1f} s")
     print(f"  liberty {lib}")
     if args.corner == "typ":
-        spec = characteriser.cell_spec(args.cell)
-        source = ROOT / "cells" / spec["short"] / f"{spec['name']}.v"
+        entry = find(args.cell)
+        source = ROOT / "cells" / entry["short"] / f"{entry['name']}.v"
         print(f"  verilog {views.write_verilog(result, source, target)}")
 
 
@@ -156,7 +161,7 @@ def main(argv=None):
         args.run(args)
     except SpacingFailed:
         return 1
-    except (TileError, CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, LogicError,
+    except (TileError, CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, FlopError, LogicError,
             MeasureError, SpiceError, OSError, ValueError) as error:
         print(f"cureg: {error}", file=sys.stderr)
         return 1

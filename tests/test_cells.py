@@ -44,7 +44,7 @@ def test_find_by_short_and_full_name(tmp_path):
 @pytest.mark.parametrize("text, says", [
     (ENTRY.replace('kind = "row"', 'kind = "ring"'), "kind 'ring'"),
     (ENTRY.replace('"leaf", "char"', '"leaf", "place"'), "build step 'place'"),
-    (ENTRY.replace('function = "!A"\n', ''), "no function"),
+    (ENTRY.replace('function = "!A"\n', ''), "neither a function nor an ff table"),
     (ENTRY.replace('solver = "z3"\n', ''), "needs a solver"),
     (ENTRY.replace('domain = "1.2 V"\n', ''), "no domain"),
     (ENTRY + ENTRY, "listed twice"),

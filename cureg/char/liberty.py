@@ -23,7 +23,25 @@ def _table(name, template, table, indent):
     return lines
 
 
-def library(name, corner, cells, slews, loads, generator):
+def _template_names(slews, loads):
+    """Template names of a grid; the 5 by 5 grid keeps the library's first names."""
+    if (slews, loads) == (5, 5):
+        return {"delay": "delay_template", "energy": "energy_template",
+                "input_energy": "input_energy_template"}
+    return {"delay": f"delay_template_{slews}x{loads}", "energy": f"energy_template_{slews}x{loads}",
+            "input_energy": f"input_energy_template_{slews}"}
+
+
+def _grids(cells):
+    grids = []
+    for cell in cells:
+        grid = (tuple(cell["slews"]), tuple(cell["loads"]))
+        if grid not in grids:
+            grids.append(grid)
+    return grids
+
+
+def library(name, corner, cells, generator):
     """corner: dict with process, vdd, temp. cells: list of cell dicts as the characteriser
     builds them."""
     vdd = corner["vdd"]
@@ -60,24 +78,26 @@ def library(name, corner, cells, slews, loads, generator):
     ]
     if "vddh" in corner:
         out.append(f"  voltage_map (VDDH, {corner['vddh']:g});")
-    out += [
-        "  lu_table_template (delay_template) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_numbers(slews)}");',
-        f'    index_2 ("{_numbers(loads)}");',
-        "  }",
-        "  power_lut_template (energy_template) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_numbers(slews)}");',
-        f'    index_2 ("{_numbers(loads)}");',
-        "  }",
-        "  power_lut_template (input_energy_template) {",
-        "    variable_1 : input_transition_time;",
-        f'    index_1 ("{_numbers(slews)}");',
-        "  }",
-    ]
+    for slews, loads in _grids(cells):
+        names = _template_names(len(slews), len(loads))
+        out += [
+            f"  lu_table_template ({names['delay']}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{_numbers(slews)}");',
+            f'    index_2 ("{_numbers(loads)}");',
+            "  }",
+            f"  power_lut_template ({names['energy']}) {{",
+            "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{_numbers(slews)}");',
+            f'    index_2 ("{_numbers(loads)}");',
+            "  }",
+            f"  power_lut_template ({names['input_energy']}) {{",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{_numbers(slews)}");',
+            "  }",
+        ]
     for cell in cells:
         out += _cell(cell)
     out.append("}")
@@ -85,6 +105,7 @@ def library(name, corner, cells, slews, loads, generator):
 
 
 def _cell(cell):
+    names = _template_names(len(cell["slews"]), len(cell["loads"]))
     out = [f"  cell ({cell['name']}) {{",
            f"    area : {cell['area']:.4f};",
            f"    cell_leakage_power : {cell['leakage_mean']:.6g};"]
@@ -98,6 +119,10 @@ def _cell(cell):
         out.append(f"      direction : {pin['direction']};")
         out.append('      related_power_pin : "VDD";')
         out.append('      related_ground_pin : "VSS";')
+        if pin.get("clock"):
+            out.append("      clock : true;")
+        if "nextstate_type" in pin:
+            out.append(f"      nextstate_type : {pin['nextstate_type']};")
         if "function" in pin:
             out.append(f'      function : "{pin["function"]}";')
         if "three_state" in pin:
@@ -113,14 +138,19 @@ def _cell(cell):
         for arc in pin.get("timing", []):
             out.append("      timing () {")
             out.append(f'        related_pin : "{arc["related_pin"]}";')
-            out.append(f"        timing_sense : {arc['timing_sense']};")
+            if "timing_sense" in arc:
+                out.append(f"        timing_sense : {arc['timing_sense']};")
             out.append(f"        timing_type : {arc['timing_type']};")
             if arc.get("when"):
                 out.append(f'        when : "{arc["when"]}";')
                 out.append(f'        sdf_cond : "{arc["when"]}";')
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if key in arc:
-                    out += _table(key, "delay_template", arc[key], 8)
+                    out += _table(key, names["delay"], arc[key], 8)
+            for key in ("rise_constraint", "fall_constraint"):
+                if key in arc:
+                    out += [f"        {key} (scalar) {{", f'          values ("{arc[key]:.6g}");',
+                            "        }"]
             out.append("      }")
         for power in pin.get("internal_power", []):
             out.append("      internal_power () {")
@@ -128,11 +158,14 @@ def _cell(cell):
                 out.append(f'        related_pin : "{power["related_pin"]}";')
             if power.get("when"):
                 out.append(f'        when : "{power["when"]}";')
-            template = "energy_template" if "index_2" in power["rise_power"] else "input_energy_template"
+            template = names["energy"] if "index_2" in power["rise_power"] else names["input_energy"]
             for key in ("rise_power", "fall_power"):
                 out += _table(key, template, power[key], 8)
             out.append("      }")
         out.append("    }")
+    if "ff" in cell:
+        out += ['    ff (IQ, IQN) {', f'      clocked_on : "{cell["ff"]["clocked_on"]}";',
+                f'      next_state : "{cell["ff"]["next_state"]}";', "    }"]
     out.append("  }")
     return out
 
