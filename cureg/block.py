@@ -9,10 +9,7 @@ from .rules import ROOT, RuleError, Rules
 
 RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "cfgblk" / "base"
 NETLIST = RESULTS / "6_final.v"
-# The TFF slice is not characterised yet, so its hand-written model stands in, without delays.
-# The characterised model in verilog/ replaces it then.
-CELL_MODELS = [ROOT / "verilog" / "cureg_celem_1.v", ROOT / "verilog" / "cureg_tdly_1.v",
-               ROOT / "cells" / "tff" / "cureg_tff_1.v"]
+CELL_MODELS = [ROOT / "verilog" / f"{cell}.v" for cell in ("cureg_celem_1", "cureg_tdly_1", "cureg_tff_1")]
 DELAY_MODEL = ROOT / "verilog" / "cureg_tdly_1.v"
 KIT_MODELS = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 TOP = "cfgblk_tb"

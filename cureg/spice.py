@@ -57,7 +57,16 @@ def run(deck, folder, expect):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+    stopped(log, folder / "run.log")
     return parse(log, expect, folder / "run.log")
+
+
+def stopped(log, where="ngspice output"):
+    """A transient that ngspice gave up part way is an error even where it exits with 0, as it
+    does in some decks with .meas lines."""
+    for line in log.splitlines():
+        if re.search(r"timestep too small|simulation\(s\) aborted", line, re.I):
+            raise SpiceError(f"{where}: {line.strip()}")
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

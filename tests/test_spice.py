@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from cureg import spice
@@ -24,6 +26,19 @@ def test_parse_reads_each_figure():
 def test_parse_refuses_a_missing_or_garbled_figure(log, says):
     with pytest.raises(spice.SpiceError, match=says):
         spice.parse(log, ["y_00", "y_10", "y_11"])
+
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 2.5e-08, timestep = 2.5e-23: trouble with node "vd#branch"',
+    "tran simulation(s) aborted",
+])
+def test_a_transient_given_up_part_way_fails(line):
+    with pytest.raises(spice.SpiceError, match=re.escape(line.split(":")[0])):
+        spice.stopped(LOG + line + "\n")
+
+
+def test_a_whole_transient_passes():
+    spice.stopped(LOG + "No. of Data Rows : 1288\n")
 
 
 # HOLD OF THE EXTRACTED C-ELEMENT

@@ -40,14 +40,3 @@ module cfgblk (
   cureg_tff_1 u_status (.D(^shift), .CLK(strobe), .Q(PARITY), .QN(), .QF());
 
 endmodule
-
-// Yosys has no Liberty cell for the TFF slice yet, so it is declared here as a black box.
-(* blackbox *)
-module cureg_tff_1 (
-  input  wire D,
-  input  wire CLK,
-  output wire Q,
-  output wire QN,
-  output wire QF
-);
-endmodule

@@ -24,8 +24,6 @@ set_input_delay [expr {$sck_period / 5}] -clock sck [get_ports {SDI RST_N}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {SDI RST_N SCK LOAD}]
 
 # OUTPUTS
-# The TFF slice (u_status) has no Liberty yet and so no timing arcs. Its D setup and the PARITY
-# output stay untimed until it is characterised.
 set_output_delay [expr {$sck_period / 5}] -clock sck [get_ports SDO]
 set_output_delay [expr {$sck_period / 5}] -clock load [get_ports {CFG* PARITY}]
 set_load 0.02 [all_outputs]
