@@ -3,6 +3,7 @@ and internal energy at one corner."""
 
 import json
 import os
+import resource
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -26,7 +27,7 @@ PULL_MS = 1.0            # conductance that returns a floating output to its rai
 PULL_GAP_NS = 0.1        # the pull lets go this long before the edge
 DISABLE_PULL_MS = 0.1    # pull to the other rail on a disabled output, from the input's 50% point on
 DISABLE_MOVE = 0.1       # share of VDD that a disabled output moves under that pull, the end of its delay
-SAMPLE_PS = 1            # largest time step
+SAMPLE_PS = 5            # largest time step; 1 ps gave tables within 0.8 ps of these at 2.3 times the cost
 
 class CharError(Exception):
     pass
@@ -137,14 +138,16 @@ def instance(cell, order, k, vdd, own):
 # RUNS
 
 def _run(job):
+    """One run and the processor time that ngspice took (s)."""
     folder, text, names = job
-    started = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if isinstance(names, tuple):
         found = spice.run(text, folder, names[1])
     else:
         spice.run(text, folder, [])
         found = measure.read(Path(folder) / "waves.dat", names)
-    return found, time.monotonic() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return found, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def run_all(jobs, workers=None):
