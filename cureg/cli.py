@@ -63,11 +63,11 @@ def spacing(args):
     argv = [find(args.cell)["name"]] + (["--gds", args.gds] if args.gds else []) + \
         (["--netlist", args.netlist] if args.netlist else [])
     if study.main(argv) != 0:
-        raise SpacingFailed
+        raise StudyFailed
 
 
-class SpacingFailed(Exception):
-    pass
+class StudyFailed(Exception):
+    """A study that printed its own message and failed."""
 
 
 def char(args):
@@ -91,6 +91,15 @@ def char(args):
         entry = find(args.cell)
         source = ROOT / "cells" / entry["short"] / f"{entry['name']}.v"
         print(f"  verilog {views.write_verilog(result, source, target)}")
+
+
+def compare(args):
+    from .study import compare as study
+
+    argv = [f"--corner={c}" for c in args.corner or []] + ["--out", args.out]
+    argv += [f"--workers={args.workers}"] if args.workers else []
+    if study.main(argv) != 0:
+        raise StudyFailed
 
 
 def cell_list(args):
@@ -145,6 +154,12 @@ def main(argv=None):
     p.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
     p.set_defaults(run=char)
 
+    p = sub.add_parser("compare", help="the TFF beside sg13g2_dfrbp_1, written to doc/compare.md")
+    p.add_argument("--corner", action="append", choices=["typ", "slow"], help="default: typ and slow")
+    p.add_argument("--out", default=str(ROOT / "doc" / "compare.md"))
+    p.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
+    p.set_defaults(run=compare)
+
     p = sub.add_parser("cells", help="list the cells of the cell table")
     p.add_argument("--build", choices=STEPS, help="only the cells this step builds")
     p.add_argument("--full", action="store_true", help="full names, not short ones")
@@ -159,7 +174,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except SpacingFailed:
+    except StudyFailed:
         return 1
     except (TileError, CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, FlopError, LogicError,
             MeasureError, SpiceError, OSError, ValueError) as error:

@@ -27,7 +27,8 @@ PULL_MS = 1.0            # conductance that returns a floating output to its rai
 PULL_GAP_NS = 0.1        # the pull lets go this long before the edge
 DISABLE_PULL_MS = 0.1    # pull to the other rail on a disabled output, from the input's 50% point on
 DISABLE_MOVE = 0.1       # share of VDD that a disabled output moves under that pull, the end of its delay
-SAMPLE_PS = 5            # largest time step; 1 ps gave tables within 0.8 ps of these at 2.3 times the cost
+SAMPLE_PS = 5            # largest time step; at 1 ps the C-element's typ tables moved by at most 0.8 ps
+                         # and cost 2.3 times as much
 
 class CharError(Exception):
     pass
