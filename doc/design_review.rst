@@ -18,7 +18,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - With an inverter kept ahead of the feedback delay element, as in the thesis, the TFF hold loop has three inversions. A closed latch then rings with a period of about four t-delta.
      - high
      - The inverter is left out. MSetup drives the feedback delay element, which drives the feedback tri-state inverter, so the loop has two inversions. The QF stage is an inverter or a buffer, chosen so that CTRL = D.
-     - The schematic run in ``tests/test_tff_schematic.py`` at typ and slow: after a write of each level, each latch is held closed for 22 ns, which the test requires to be at least 20 times the t-delta measured inside the slice, and no storage node moves by more than 10% of VDD. Logic on cureg_tff_1 at typ and slow comes with its characterisation (``cureg:logic:cureg_tff_1``), and the same hold case on the extracted slice with the hold bench (``plan:study:hold-loop``).
+     - signoff logic on cureg_tff_1 at typ and slow. The ``holdloop`` bench on the extracted slice at typ and slow, with our row ``hold_loop``: after a write of each level, each latch is held closed for at least 20 t-delta measured in the same run, from 6 t-delta after the closing edge, and MHold and SHold must not cross VDD/2 (``cureg/study/holdloop.py``, tests in ``tests/test_holdloop.py``). The schematic run in ``tests/test_tff_schematic.py`` holds the same case before layout.
    * - DR2
      - ISO and the clamp's A input swing to 3.3 V. Without ``levels``, signoff drives them from the 1.2 V rail, below the trip point of an HV inverter. The clean clamp then fails logic, and the A and ISO swap fault can't be caught.
      - high
@@ -58,7 +58,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Zero-activity energy compared with the clock pin's C times V squared is off by a factor of about 8. Signoff draws energy from the cell's supplies, and the internal clock nets dominate it.
      - medium
      - Zero-activity energy is compared with the sum of C times VDD squared over the internal clock nets of the extracted netlist.
-     - A unit test of the energy report on sg13g2_dfrbp_1 and cureg_tff_1 (``plan:study:compare``).
+     - ``tests/test_energy.py`` compares, at typ, the zero-activity energy per cycle of the extracted cureg_tff_1 and sg13g2_dfrbp_1 with the sum of C times VDD squared over their internal clock nets (CN and CP, clkneg and clkpos), each net's C being its wiring, gate and diffusion capacitance, within 0.7 to 1.4. ``cureg compare`` prints both figures and their ratio in ``doc/compare.md``.
    * - DR10
      - A pulse is filtered only while it is shorter than the faster edge of the delay element. If t-delta is taken from the slower edge or the mean, a 0.95 t-delta pulse can pass the filter and upset the TFF.
      - medium
@@ -78,7 +78,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Each latch accepts new data only if it stays open for more than about one t-delta. A clock with a short high or low phase can lose a write while setup and hold still pass, and the Liberty has no limit that shows it.
      - medium
      - Minimum CLK high and low widths are characterised at both corners, judged on the final QF with D changed beforehand. They go into the Liberty of the TFF, the bit and the macro, and into the datasheet.
-     - Minimum pulse width characterisation (``plan:char:min-pulse-width``).
+     - ``cureg char tff`` finds the least CLK high and low widths at typ and slow by bisection, judged on Q, QN and QF 6 t-delta after the pulse with D moved long before, and states them as ``min_pulse_width`` in the TFF's Liberty and as ``$width`` checks in its Verilog model. signoff's arcs check finds the slice working at each width and disturbed 30% short of it. The bit, the macro and the datasheet take them when they are built (``plan:cell:bit``, ``plan:cell:reg8``, ``plan:doc:datasheet``).
    * - DR14
      - A trireg output in the C-element's Verilog shows the held value while A and B differ. The three-state Liberty view, and signoff's logic check on the transistors, take the output as floating there, so the two views disagree. Icarus Verilog 13 and Verilator 5 also refuse trireg.
      - medium

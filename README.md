@@ -57,7 +57,9 @@ With Metal2, cureg_tdly_1 is 10 sites, where it needed 11 on Metal1 alone. One c
 | Liberty `lib/cureg_typ.lib`, `lib/cureg_slow.lib` | `cureg char CELL --corner typ` and `--corner slow` | yes |
 | Verilog `verilog/CELL.v` with specify delays | `cureg char CELL --corner typ` | yes |
 
-`cureg char` runs ngspice on the extracted netlist, one run a folder and one thread a run, with as many workers as there are cores, and prints the core-minutes it used. The Liberty holds 5 by 5 delay, slew and internal energy tables over input slew (20 to 80%) and load, pin capacitances, and leakage in every input state. In CI the views are rebuilt under `build/rebuilt/` and signoff compares them with the committed ones.
+`cureg char` runs ngspice on the extracted netlist, one run a folder and one thread a run, with as many workers as there are cores, and prints the core-minutes it used (ngspice's processor time). The Liberty holds delay, slew and internal energy tables over input slew (20 to 80%) and load, pin capacitances, and leakage in every input state. The C-element and the delay element have 5 by 5 tables, the TFF 3 by 3. In CI the views are rebuilt under `build/rebuilt/` and signoff compares them with the committed ones.
+
+The largest time step is 5 ps. At 1 ps the C-element's tables at typ moved by at most 0.8 ps and its characterisation cost 2.3 times as much.
 
 The Verilog model of the C-element drives z while A and B differ, as its three-state Liberty view and signoff's logic check have it. A trireg output, which keeps the held value in simulation, was the first choice. signoff judges the transistors' output as floating in those states, and Icarus Verilog 13 and Verilator 5 do not read trireg, so the model uses a plain net. That the extracted C-element keeps its value while one input alone has moved is checked in ngspice by `tests/test_spice.py`.
 
@@ -113,6 +115,32 @@ The figures are from `cureg spacing tff` in the work tree on 68b9622, against th
 
 The fault `spacing_pairs` places the master C-element before its hold delay element, beside the tri-state inverters that drive MHold. MHold and MSetup are then 1.445 um apart and the row fails.
 
+### Characterisation
+
+`cureg char tff --corner typ|slow` characterises the extracted slice as a rising-edge flip-flop (`ff` group, next state D) and writes its Liberty cell and `verilog/cureg_tff_1.v`. Each corner starts with one run that measures t-delta inside the slice (MHold to dMHold, the lesser edge), and every window of the other runs is a multiple of it.
+
+- CLK to Q, QN and QF on a 3 by 3 grid of CLK slew (20, 150 and 600 ps) and load (1, 6 and 24 fF). Every output carries the load and is measured in the same run, which writes 0, then 1, then 0, and ends with a clock cycle in which D does not change. The same run gives the pin capacitances, the CLK energy with the outputs quiet and the D energy with the master open.
+- Setup and hold of both D edges, and the least CLK high and low widths, from bisections on the captured value. A trial passes when Q, QN and QF all hold the expected level 6 t-delta after the last input change. A width trial moves D long before the pulse, so a pulse that the slave or the master filters leaves the old value on QF. The Liberty states each constraint 10% of its own size past the last passing trial.
+- Leakage in all eight states of CLK, D and the stored bit, each held for 4 ns from an `.ic` on the storage nets. An operating point with `.nodeset` alone fell back to one stored value.
+- A write's energy, less leakage and the loads' CV2, is carried by Q alone, so a power tool that adds the outputs' energies counts a write once.
+
+The slice has no reset. signoff's logic check starts it from the state that `[[cell]] start` in `signoff/cureg.toml` gives, which stores 0. The arc runs use a 5 ps largest step, because a 20 ps step overstated the output slews at 1 fF by up to 9 ps. The searches read only final levels and use 20 ps. Every PWL corner lies on a 1 ps grid, because ngspice-45 stopped with "timestep too small" at a corner 0.1 ps off it.
+
+| figure | typ | slow |
+|---|---|---|
+| t-delta inside the slice (ps) | 615.6 | 981.4 |
+| CLK to Q, rise / fall (ps) | 543 / 638 | 840 / 1012 |
+| CLK to QN, rise / fall (ps) | 566 / 467 | 892 / 714 |
+| CLK to QF, rise / fall (ps) | 1191 / 1329 | 1895 / 2106 |
+| setup, D rise / fall (ps) | 804 / 778 | 1292 / 1261 |
+| hold, D rise / fall (ps) | -648 / -629 | -1045 / -1021 |
+| least CLK high / low width (ps) | 1029 / 987 | 1678 / 1574 |
+| CLK and D capacitance (fF) | 2.32 and 2.11 | 2.22 and 2.03 |
+| leakage, mean of eight states (nW) | 2.58 | 12.21 |
+| runs, core-minutes | 79, 2.25 | 79, 3.22 |
+
+Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree on a05343b, and signoff's logic, liberty and arcs checks passed on them at both corners. The hold is negative by about one t-delta. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than t-delta at that instant never gets through the C-element.
+
 ## Routed block
 
 `flow/cfgblk/` is an OpenROAD-flow-scripts design on the ihp-sg13g2 platform, a small serial configuration port built from the kit's cells and ours. `make block` runs the flow's own Makefile with every result, log, report and object under `build/block/`, and prints the block's area, its worst slack and the flow's wall time and core-minutes. signoff's routed check takes the final database and GDS, finds every row cell in it as now drawn, and runs the kit's DRC and LVS on it.
@@ -127,13 +155,13 @@ The fault `spacing_pairs` places the master C-element before its hold delay elem
 | CFG[7:0] | out | holding register |
 | PARITY | out | parity of the word last written, from a cureg_tff_1 |
 
-An 8-bit shift register of kit flops is loaded through SCK and SDI. LOAD drives a cureg_tdly_1 and input B of a cureg_celem_1, whose A input, the faster of the two, takes the delayed copy. The C-element output changes only after LOAD has held its new level for t-delta, so a LOAD pulse shorter than t-delta never writes. A kit inverter turns that output into the rising strobe that writes the shift register into the holding register. The holding register is made of kit flops until the register macro takes its place. The same strobe writes the parity of the word into a cureg_tff_1, whose Q is the PARITY port, so the host can check that a write has landed. The slice has no reset, so PARITY is unknown until the first write. It has no Liberty yet either, so the RTL declares it as a black box, OpenSTA gives its pins no timing, and the flow warns that its LEF master has no Liberty cell.
+An 8-bit shift register of kit flops is loaded through SCK and SDI. LOAD drives a cureg_tdly_1 and input B of a cureg_celem_1, whose A input, the faster of the two, takes the delayed copy. The C-element output changes only after LOAD has held its new level for t-delta, so a LOAD pulse shorter than t-delta never writes. A kit inverter turns that output into the rising strobe that writes the shift register into the holding register. The holding register is made of kit flops until the register macro takes its place. The same strobe writes the parity of the word into a cureg_tff_1, whose Q is the PARITY port, so the host can check that a write has landed. The slice has no reset, so PARITY is unknown until the first write. The flow reads its Liberty like that of the other cells, so its D setup and the PARITY output are timed.
 
 While LOAD and its delayed copy differ, the C-element output floats and keeps its charge, for t-delta after a clean edge and for the pulse width and t-delta after a short pulse. The kit's keeper sg13g2_sighold was tried on that node and left out, because the C-element could not overturn it in time. In runs of the filter bench with the keeper (`signoff sim` at typ and slow, in the work tree on d564608), a 1.2 t-delta pulse moved the strobe by no more than 4.5% of VDD. In ngspice runs of copies of those decks with wider pulses, pulses got through only from 1.3 t-delta (high) and 1.6 t-delta (low).
 
 The filter bench (`benches/filter.sp`) runs the extracted delay element and C-element with the kit's inverter at typ and slow. It measures t-delta first and then applies LOAD pulses of 0.9 and 1.2 times it, high from an idle low and low from a held high. Our spec rows `filter_blocks` and `filter_passes` ask that a 0.9 t-delta pulse moves the strobe by at most 10% of VDD and a 1.2 t-delta pulse by at least 90%.
 
-`tests/test_block.py` runs the routed netlist in Icarus Verilog 13 with our models and the kit's, and with a behavioural model of the TFF slice (`cells/tff/cureg_tff_1.v`) until its characterised one exists. A clean LOAD and a 1.2 t-delta pulse write the new word, and PARITY follows it. After a 0.9 t-delta pulse the register reads xx and not the old word, because the C-element's model drives z while its inputs differ. That case is a listed miss. Icarus also treats the delay element's specify delay as inertial, so a short pulse dies inside the element there, while in the circuit it leaves the element late and the C-element blocks it. Only the filter bench shows the second case.
+`tests/test_block.py` runs the routed netlist in Icarus Verilog 13 with our characterised models and the kit's. A clean LOAD and a 1.2 t-delta pulse write the new word, and PARITY follows it. After a 0.9 t-delta pulse the register reads xx and not the old word, because the C-element's model drives z while its inputs differ. That case is a listed miss. Icarus also treats the delay element's specify delay as inertial, so a short pulse dies inside the element there, while in the circuit it leaves the element late and the C-element blocks it. Only the filter bench shows the second case.
 
 The SDC times SCK at 50 ns and LOAD as a clock of the same period that rises half a period after SCK, which is the spacing the port's protocol asks for. OpenSTA carries no clock through the C-element's three-state arcs, so the strobe is a generated clock on the C-element output. Its source latency is stated as 0 to 2.0 ns. After each flow run, `python -m cureg.study.strobe` takes the filter's delay from OpenSTA on the routed netlist with its parasitics, and the block stage fails unless the stated latency spans it. The flow reads the kit's slow Liberty and ours, so the final timing report is at the slow corner.
 
@@ -174,6 +202,6 @@ Each run prints the wall time of the install, of every `make test` stage and of 
 | signoff run, with 30 mismatch samples of the t-delta bench, the filter bench, the spacing bench and three faults | 89 s |
 | whole run | 561 s |
 
-The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes, and the block alone uses 3.1 core-minutes and 1.7 minutes today, up from 2.5 core-minutes before the TFF slice joined it. The routed block in that run is 59.8 by 59.8 um, with 1174 um2 of cells at 50% utilisation of the core. Its worst setup slack at the slow corner is 14.07 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF slice's own pins have no timing until it has a Liberty.
+The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes, and the block alone uses 3.1 core-minutes and 1.7 minutes today, up from 2.5 core-minutes before the TFF slice joined it. The routed block in that run is 59.8 by 59.8 um, with 1174 um2 of cells at 50% utilisation of the core. Its worst setup slack at the slow corner is 14.07 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF slice's pins were not timed in that run, because it had no Liberty yet.
 
 The timing of a run pinned to two cores has not been taken yet.
