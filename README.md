@@ -141,6 +141,14 @@ The slice has no reset. signoff's logic check starts it from the state that `[[c
 
 Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree on a05343b, and signoff's logic, liberty and arcs checks passed on them at both corners. The hold is negative by about one t-delta. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than t-delta at that instant never gets through the C-element.
 
+### Hold loops
+
+The `holdloop` bench (`benches/holdloop.sp`, post step `cureg/study/holdloop.py`) writes each level into the extracted slice and then holds CLK high and low for 32 ns each, at least 20 t-delta at both corners. Each window starts 6 t-delta after the edge that closes its latch, and the bench measures t-delta inside the slice in the same run. Our row `hold_loop` asks that MHold and SHold never cross VDD/2 while their latch is closed. In `signoff sim` runs in the work tree on 0930fe5 the count was 0 at typ and slow, and no closed hold node moved by more than 0.43% of VDD.
+
+### Beside sg13g2_dfrbp_1
+
+`cureg compare` measures the slice and the kit's sg13g2_dfrbp_1 with the same benches on their extracted netlists at typ and slow and writes `doc/compare.md`. At typ the slice is 3.0 times the kit cell's area, its CLK to Q is 2.8 to 3.3 times as long, and it draws 2.7 times the energy per cycle with D held and 3.6 times at 40% data activity (`cureg compare` on b316e46). Most of the zero-activity energy is the charge of the local clock nets CN and CP, whose wiring is 11 fF each. `tests/test_compare.py` holds the kit cell's CLK to Q to the kit's own tables (0.86 and 0.94 of them), the leakage of both cells to their Liberty (1.13 and 0.83) and the energy of one data change to the slice's Liberty (0.89). `tests/test_energy.py` holds the zero-activity energy of both cells to the sum of C times VDD squared over their clock nets (1.28 for the slice, 1.11 for the kit cell, within 0.7 to 1.4). The ratios are from runs of those tests' measurements in the work tree on b316e46.
+
 ## Routed block
 
 `flow/cfgblk/` is an OpenROAD-flow-scripts design on the ihp-sg13g2 platform, a small serial configuration port built from the kit's cells and ours. `make block` runs the flow's own Makefile with every result, log, report and object under `build/block/`, and prints the block's area, its worst slack and the flow's wall time and core-minutes. signoff's routed check takes the final database and GDS, finds every row cell in it as now drawn, and runs the kit's DRC and LVS on it.
