@@ -147,7 +147,7 @@ The `holdloop` bench (`benches/holdloop.sp`, post step `cureg/study/holdloop.py`
 
 ### Beside sg13g2_dfrbp_1
 
-`cureg compare` measures the slice and the kit's sg13g2_dfrbp_1 with the same benches on their extracted netlists at typ and slow and writes `doc/compare.md`. At typ the slice is 3.0 times the kit cell's area, its CLK to Q is 2.8 to 3.3 times as long, and it draws 2.7 times the energy per cycle with D held and 3.6 times at 40% data activity (`cureg compare` on b316e46). Most of the zero-activity energy is the charge of the local clock nets CN and CP, whose wiring is 11 fF each. `tests/test_compare.py` holds the kit cell's CLK to Q to the kit's own tables (0.86 and 0.94 of them), the leakage of both cells to their Liberty (1.13 and 0.83) and the energy of one data change to the slice's Liberty (0.89). `tests/test_energy.py` holds the zero-activity energy of both cells to the sum of C times VDD squared over their clock nets (1.28 for the slice, 1.11 for the kit cell, within 0.7 to 1.4). The ratios are from runs of those tests' measurements in the work tree on b316e46.
+`cureg compare` measures the slice and the kit's sg13g2_dfrbp_1 with the same benches on their extracted netlists at typ and slow and writes `doc/compare.md`. At typ the slice is 3.0 times the kit cell's area, its CLK to Q is 2.8 to 3.3 times as long, and it draws 2.7 times the energy per cycle with D held and 3.6 times at 40% data activity (`cureg compare` on b316e46). Most of the zero-activity energy is the charge of the local clock nets CN and CP, whose wiring is 11 fF each. `tests/test_compare.py` holds the kit cell's CLK to Q to the kit's own tables (0.86 and 0.94 of them), the leakage of both cells to their Liberty (1.13 and 0.83) and the energy of one data change to the slice's Liberty (0.89). `tests/test_energy.py` holds the zero-activity energy of both cells to the sum of C times VDD squared over their clock nets (1.28 for the slice, 1.11 for the kit cell, within 0.7 to 1.4). The ratios are from runs of those tests' measurements in the work tree, with the code of b316e46.
 
 ## Routed block
 
