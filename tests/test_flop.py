@@ -109,7 +109,7 @@ def test_a_bracket_that_fails_at_both_ends_fails():
 def test_stated_constraint_lies_between_pass_and_a_thirty_percent_shorter_fail(boundary):
     # the cell must work at the stated value and fail 30% of it short, on either sign
     tdelta = 0.6
-    value = flop.stated("setup", boundary, tdelta)
+    value = flop.stated(boundary, tdelta)
     assert value >= boundary + flop.RESOLUTION_TDELTA * tdelta - 1e-12
     assert value - 0.3 * abs(value) < boundary
 

@@ -12,9 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import cells, spice
-from ..rules import ROOT, Rules
+from ..rules import ROOT
 from ..study.tdelta import TdeltaError, lesser
 from . import measure
+from .char import _slew, area, ports
 from .liberty import THRESHOLDS
 
 # INPUT SLEW (ns, 20 to 80%) AND LOAD (pF) INDICES, 3 BY 3
@@ -60,14 +61,6 @@ def flop_spec(name):
     return {"name": entry["name"], "short": entry["short"], "clock": ff["clocked_on"],
             "data": ff["next_state"], "outputs": outputs, "ties": dict(entry.get("ties", {})),
             "tdelta_nets": list(entry.get("tdelta_nets", []))}
-
-
-def ports(netlist, name):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise FlopError(f"{netlist}: no .subckt {name}")
 
 
 def value_of(function, state):
@@ -205,10 +198,6 @@ def arc_job(flop, netlist, corner, tdelta_ns, s, k, folder):
     return measure_arcs(found, flop, events, vdd, SLEWS[s], LOADS[k]), cpu
 
 
-def _window(events, at):
-    return at * 1e-9, (at + events["phase"] - REST_NS / 2) * 1e-9
-
-
 def measure_arcs(waves, flop, events, vdd, slew, load):
     """Delays, slews and energies of one arc run (ns, pJ), input charges (pC)."""
     t = waves["time"]
@@ -259,15 +248,6 @@ def measure_arcs(waves, flop, events, vdd, slew, load):
         out["charge"][name] = float(np.mean(charges))
     out["leakage_w"] = leakage_a * vdd
     return out
-
-
-def _slew(t, v, vdd, rising, start, stop):
-    low = THRESHOLDS["slew_lower"] / 100 * vdd
-    high = THRESHOLDS["slew_upper"] / 100 * vdd
-    first, second = (low, high) if rising else (high, low)
-    t1 = measure.crossing(t, v, first, rising, start, stop)
-    t2 = measure.crossing(t, v, second, rising, t1, stop)
-    return (t2 - t1) * 1e9
 
 
 # PASS OR FAIL SEARCHES
@@ -353,7 +333,7 @@ def search(job):
             "cpu_s": cpu, "outcome": sorted(outcome)}
 
 
-def stated(kind, pass_ns, tdelta_ns):
+def stated(pass_ns, tdelta_ns):
     """The constraint written to Liberty: past the last pass by MARGIN of its size, so that the
     cell works there with room for another simulator's edges."""
     room = max(MARGIN * abs(pass_ns), RESOLUTION_TDELTA * tdelta_ns)
@@ -469,7 +449,7 @@ def characterise(name, corner, out=None, workers=None):
     runs += len(arcs) + sum(f["runs"] for f in found) + 1
 
     grid = {(s, k): arcs[s * len(LOADS) + k][0] for s in range(len(SLEWS)) for k in range(len(LOADS))}
-    constraints = {(f["kind"], f["edge"]): stated(f["kind"], f["pass_ns"], tdelta_ns) for f in found}
+    constraints = {(f["kind"], f["edge"]): stated(f["pass_ns"], tdelta_ns) for f in found}
     result = assemble(flop, corner, grid, constraints, leak, vdd)
     result.update(tdelta_ns=tdelta_ns, searches=found, cpu_s=round(cpu, 1), runs=runs,
                   wall_s=round(time.monotonic() - started, 1))
@@ -496,12 +476,12 @@ def assemble(flop, corner, grid, constraints, leak, vdd):
     clock, data = flop["clock"], flop["data"]
     first = next(p for p, f in flop["outputs"].items() if f == "IQ")
     pins = []
-    cap = lambda key, count: _mean_over(grid, "charge", key) / vdd
+    cap = lambda key: _mean_over(grid, "charge", key) / vdd
     point = [grid[(s, POINT)] for s in range(len(SLEWS))]
     pins.append({
         "name": clock, "direction": "input", "clock": True,
-        "capacitance": (cap("clock_rise", 1) + cap("clock_fall", 1)) / 2,
-        "rise_capacitance": cap("clock_rise", 1), "fall_capacitance": cap("clock_fall", 1),
+        "capacitance": (cap("clock_rise") + cap("clock_fall")) / 2,
+        "rise_capacitance": cap("clock_rise"), "fall_capacitance": cap("clock_fall"),
         "max_transition": SLEWS[-1],
         "timing": [{"related_pin": clock, "timing_type": "min_pulse_width",
                     "rise_constraint": constraints[("width", "rise")],
@@ -513,8 +493,8 @@ def assemble(flop, corner, grid, constraints, leak, vdd):
     data_fall = [grid[(s, k)]["energy"]["data_fall"] for s in range(len(SLEWS)) for k in range(len(LOADS))]
     pins.append({
         "name": data, "direction": "input", "nextstate_type": "data",
-        "capacitance": (cap("data_rise", 1) + cap("data_fall", 1)) / 2,
-        "rise_capacitance": cap("data_rise", 1), "fall_capacitance": cap("data_fall", 1),
+        "capacitance": (cap("data_rise") + cap("data_fall")) / 2,
+        "rise_capacitance": cap("data_rise"), "fall_capacitance": cap("data_fall"),
         "max_transition": SLEWS[-1],
         "timing": [{"related_pin": clock, "timing_type": kind,
                     "rise_constraint": constraints[(name, "rise")],
@@ -542,10 +522,3 @@ def assemble(flop, corner, grid, constraints, leak, vdd):
             "leakage_mean": leakage_mean, "pins": pins, "slews": SLEWS, "loads": LOADS,
             "ff": {"clocked_on": clock, "next_state": data}, "vdd": vdd,
             "temp": spice.CORNERS[corner]["temp"]}
-
-
-def area(flop):
-    rules = Rules()
-    source = ROOT / "cells" / flop["short"] / f"{flop['name']}.layout.json"
-    width = json.loads(source.read_text())["width_sites"] * rules.s("site_width")
-    return round(width * rules.s("row_height"), 4)
