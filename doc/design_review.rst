@@ -63,7 +63,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - A pulse is filtered only while it is shorter than the faster edge of the delay element. If t-delta is taken from the slower edge or the mean, a 0.95 t-delta pulse can pass the filter and upset the TFF.
      - medium
      - t-delta is the lesser edge delay of the element as loaded in the TFF. We aim to balance the two edges within 5%.
-     - The tdelta_min row at typ and slow on the extracted cureg_tdly_1, loaded by a C-element as in the TFF. The bench prints both edges and ``cureg/study/tdelta.py`` takes the lesser, with its tests in ``tests/test_tdelta.py``. The pulse immunity bench is still to come (``plan:study:pulses``).
+     - The tdelta_min row at typ and slow on the extracted cureg_tdly_1, loaded by a C-element as in the TFF. The bench prints both edges and ``cureg/study/tdelta.py`` takes the lesser, with its tests in ``tests/test_tdelta.py``. The ``pulses`` bench takes the lesser edge inside the slice for its widths (DR12).
    * - DR11
      - One strike on adjacent hold and setup diffusions upsets both nodes. About one t-delta later both C-element inputs are wrong together, and the error comes back every t-delta, so the control line pulses and the latch may settle wrong. The delayed hold and feedback nodes behave the same way. Neither pair was listed for hardening spacing, so the tiler could place them side by side. Both latches are exposed.
      - high
@@ -73,7 +73,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - The pulse bench fixed widths, senses and clock phases but not when the pulses arrive. A flip-flop with no filter would pass it. D pulses away from the CLK edge are never captured, and a CLK pulse with D equal to the stored bit writes the same value again. A broken filter could ship.
      - high
      - The bench sweeps D pulses across the rising CLK edge. CLK pulses are applied with D opposite to the stored bit and the master settled. The same bench must fail on an unhardened flip-flop (sg13g2_dfrbp_1).
-     - The pulse immunity bench (``plan:study:pulses``).
+     - The ``pulses`` bench on the extracted cureg_tff_1 at typ and slow gives the pulse_immunity row its figure: D pulses centred from -3 to +1 t-delta around the rising CLK edge in steps of 0.25 t-delta, CLK pulses of both levels with D opposite to the stored bit, both stored bits, widths of 0.5 to 0.95 t-delta measured in the same run. The same cases run on the extracted sg13g2_dfrbp_1, and our row ``pulses_catch_dff`` asks that they upset it at least once. The design and the outcomes past t-delta are in ``doc/pulses.md``, and the judging code has its tests in ``tests/test_pulses.py``.
    * - DR13
      - Each latch accepts new data only if it stays open for more than about one t-delta. A clock with a short high or low phase can lose a write while setup and hold still pass, and the Liberty has no limit that shows it.
      - medium

@@ -145,6 +145,20 @@ Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold a
 
 The `holdloop` bench (`benches/holdloop.sp`, post step `cureg/study/holdloop.py`) writes each level into the extracted slice and then holds CLK high and low for 32 ns each, at least 20 t-delta at both corners. Each window starts 6 t-delta after the edge that closes its latch, and the bench measures t-delta inside the slice in the same run. Our row `hold_loop` asks that MHold and SHold never cross VDD/2 while their latch is closed. In `signoff sim` runs in the work tree on 0930fe5 the count was 0 at typ and slow, and no closed hold node moved by more than 0.43% of VDD.
 
+### Pulse immunity
+
+The `pulses` bench (`cureg/study/pulses.py`, a signoff command bench) measures t-delta inside the extracted slice at each corner and applies pulses of 0.5, 0.8, 0.9 and 0.95 times it, in both senses and with both stored bits: D pulses centred from -3 to +1 t-delta around a rising CLK edge in steps of 0.25 t-delta, and CLK pulses high from a low clock and low from a high one, with D opposite to the stored bit. Every case starts from a clean write and is judged 6 t-delta after its last input edge. It upsets the slice when Q or QF ends wrong or QF moves by more than 10% of VDD. The locked row `pulse_immunity` asks for no upset. The same cases run on the extracted sg13g2_dfrbp_1, and our row `pulses_catch_dff` asks that they upset it at least once, so the bench is shown able to fail. Widths of 1.05, 1.2 and 1.5 t-delta are run and listed too. The bench's design and outcomes are in `doc/pulses.md`.
+
+| figure | typ | slow |
+|---|---|---|
+| upsets of the slice below t-delta, of 152 cases | 0 | 0 |
+| upsets of sg13g2_dfrbp_1 below t-delta, of 152 cases | 42 | 42 |
+| upsets of the slice past t-delta, of 114 cases | 11 | 11 |
+| upsets of sg13g2_dfrbp_1 past t-delta, of 114 cases | 40 | 40 |
+| core-seconds | 140 | 150 |
+
+These are from `signoff sim` of the bench in the work tree on 27d08cd. Every upset of the slice past t-delta is at 1.5 t-delta. Below t-delta, QF moved by no more than 0.18% of VDD.
+
 ### Beside sg13g2_dfrbp_1
 
 `cureg compare` measures the slice and the kit's sg13g2_dfrbp_1 with the same benches on their extracted netlists at typ and slow and writes `doc/compare.md`. At typ the slice is 3.0 times the kit cell's area, its CLK to Q is 2.8 to 3.3 times as long, and it draws 2.7 times the energy per cycle with D held and 3.6 times at 40% data activity (`cureg compare` on b316e46). Most of the zero-activity energy is the charge of the local clock nets CN and CP, whose wiring is 11 fF each. `tests/test_compare.py` holds the kit cell's CLK to Q to the kit's own tables (0.86 and 0.94 of them), the leakage of both cells to their Liberty (1.13 and 0.83) and the energy of one data change to the slice's Liberty (0.89). `tests/test_energy.py` holds the zero-activity energy of both cells to the sum of C times VDD squared over their clock nets (1.28 for the slice, 1.11 for the kit cell, within 0.7 to 1.4). The ratios are from runs of those tests' measurements in the work tree, with the code of b316e46.
