@@ -1,16 +1,14 @@
-import math
-import numbers
-import os
 import re
 import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from .. import spice
 from ..char import flop
 from ..rules import ROOT, Rules
-from . import energy
+from . import energy, figure
 
 # STATED CONDITIONS
 SLEW_NS = 0.05           # CLK edge, 20 to 80%
@@ -24,6 +22,9 @@ DOC = ROOT / "doc" / "compare.md"
 
 class CompareError(ValueError):
     pass
+
+
+checked = partial(figure.finite, error=CompareError)
 
 
 def flop_of(cell):
@@ -69,14 +70,6 @@ def area(cell):
 
 
 # PICKS
-
-def checked(name, value):
-    if value is None:
-        raise CompareError(f"no {name}")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise CompareError(f"{name} {value!r} is not a finite number")
-    return float(value)
-
 
 def greater(name, rise, fall):
     """The constraint that both D edges meet: the greater of the two."""

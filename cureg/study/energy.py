@@ -1,16 +1,17 @@
 import argparse
 import math
-import numbers
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from .. import spice
 from ..netlist import SCALE
 from ..rules import ROOT, Rules
+from . import figure
 
 # CLOCKING AND LOADS
 PERIOD_NS = 10.0        # long enough for the TFF's CLK to QF of about 2 ns at slow
@@ -29,6 +30,9 @@ OUT = ROOT / "build" / "study" / "energy"
 
 class EnergyError(ValueError):
     pass
+
+
+checked = partial(figure.finite, error=EnergyError)
 
 
 @dataclass(frozen=True)
@@ -64,16 +68,6 @@ def cell_entry(cell):
     if cell not in CELLS:
         raise EnergyError(f"no pin table for {cell}; there is one for {', '.join(CELLS)}")
     return CELLS[cell]
-
-
-def checked(name, value):
-    if value is None:
-        raise EnergyError(f"no {name}")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise EnergyError(f"{name} {value!r} is not a number")
-    if not math.isfinite(value):
-        raise EnergyError(f"{name} {value} is not finite")
-    return float(value)
 
 
 def resolved(workers):

@@ -1,11 +1,10 @@
-import math
-import numbers
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 from .. import spice
-from .tdelta import TdeltaError, lesser as tdelta_lesser
+from . import figure
 
 BLOCKED_MAX_PCT = 10  # a 0.9 t-delta pulse may move the strobe by this much of VDD
 PASSED_MIN_PCT = 90   # a 1.2 t-delta pulse must move it by at least this much
@@ -24,29 +23,9 @@ class FilterError(ValueError):
     pass
 
 
-def checked(name, value):
-    if value is None:
-        raise FilterError(f"no {name}")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise FilterError(f"{name} {value!r} is not a number")
-    if not math.isfinite(value):
-        raise FilterError(f"{name} {value} is not finite")
-    return float(value)
-
-
-def positive(name, value):
-    value = checked(name, value)
-    if value <= 0:
-        raise FilterError(f"{name} {value} is not positive")
-    return value
-
-
-def lesser(rise, fall):
-    """t-delta in ps, the lesser of the two edges."""
-    try:
-        return tdelta_lesser(rise, fall)
-    except TdeltaError as error:
-        raise FilterError(str(error)) from None
+checked = partial(figure.finite, error=FilterError)
+positive = partial(figure.positive, error=FilterError)
+lesser = partial(figure.lesser_edge, error=FilterError)  # t-delta in ps, the lesser edge
 
 
 def excursion(rest, highest, lowest, vdd):

@@ -1,15 +1,14 @@
-import math
-import numbers
 import os
 import sys
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from .. import spice
 from ..char import measure
-from .tdelta import TdeltaError, lesser as tdelta_lesser
+from . import figure
 
 SETTLE = 6            # t-delta from the edge that closes a latch to the start of its window
 WINDOW_MIN = 20       # least window, in t-delta
@@ -25,6 +24,10 @@ class HoldError(ValueError):
     pass
 
 
+checked = partial(figure.finite, error=HoldError)
+lesser = partial(figure.lesser_edge, error=HoldError)  # t-delta in ps, the lesser edge
+
+
 @dataclass
 class Window:
     node: str       # mhold or shold
@@ -33,24 +36,6 @@ class Window:
     closes: float   # the CLK edge that closes the latch, s
     start: float    # s
     end: float      # s
-
-
-def checked(name, value):
-    if value is None:
-        raise HoldError(f"no {name}")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise HoldError(f"{name} {value!r} is not a number")
-    if not math.isfinite(value):
-        raise HoldError(f"{name} {value} is not finite")
-    return float(value)
-
-
-def lesser(rise, fall):
-    """t-delta in ps, the lesser of the two edges."""
-    try:
-        return tdelta_lesser(rise, fall)
-    except TdeltaError as error:
-        raise HoldError(str(error)) from None
 
 
 def holds(count):

@@ -1,15 +1,14 @@
 import argparse
-import math
-import numbers
 import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from .. import spice
-from .tdelta import TdeltaError, lesser as tdelta_lesser
+from . import figure
 
 # CASES
 BELOW = [0.5, 0.8, 0.9, 0.95]  # pulse widths in t-delta, every one must be filtered
@@ -45,6 +44,11 @@ class PulsesError(ValueError):
     pass
 
 
+checked = partial(figure.finite, error=PulsesError)
+positive = partial(figure.positive, error=PulsesError)
+lesser = partial(figure.lesser_edge, error=PulsesError)  # t-delta in ps, the lesser edge
+
+
 @dataclass(frozen=True)
 class Case:
     kind: str                    # a key of PULSES
@@ -66,33 +70,6 @@ def cases(widths=WIDTHS):
             found += [Case("data", stored, width, offset) for offset in OFFSETS]
             found += [Case(kind, stored, width) for kind in PULSES if kind != "data"]
     return found
-
-
-# NUMBERS
-
-def checked(name, value):
-    if value is None:
-        raise PulsesError(f"no {name}")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise PulsesError(f"{name} {value!r} is not a number")
-    if not math.isfinite(value):
-        raise PulsesError(f"{name} {value} is not finite")
-    return float(value)
-
-
-def positive(name, value):
-    value = checked(name, value)
-    if value <= 0:
-        raise PulsesError(f"{name} {value} is not positive")
-    return value
-
-
-def lesser(rise, fall):
-    """t-delta in ps, the lesser of the two edges."""
-    try:
-        return tdelta_lesser(rise, fall)
-    except TdeltaError as error:
-        raise PulsesError(str(error)) from None
 
 
 # STIMULUS

@@ -1,0 +1,32 @@
+"""Checks on the figures that a study reads or works out."""
+
+import math
+import numbers
+
+from .tdelta import TdeltaError, lesser
+
+
+def finite(name, value, error):
+    """The value as a float, or error(message) where it is missing, no number or not finite."""
+    if value is None:
+        raise error(f"no {name}")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise error(f"{name} {value!r} is not a number")
+    if not math.isfinite(value):
+        raise error(f"{name} {value} is not finite")
+    return float(value)
+
+
+def positive(name, value, error):
+    value = finite(name, value, error)
+    if value <= 0:
+        raise error(f"{name} {value} is not positive")
+    return value
+
+
+def lesser_edge(rise, fall, error):
+    """t-delta in ps, the lesser of the two edges, with the study's own error."""
+    try:
+        return lesser(rise, fall)
+    except TdeltaError as problem:
+        raise error(str(problem)) from None
