@@ -17,7 +17,6 @@ RAIL_PCT = 10         # D at a write, and each hold node as its latch closes, of
 WAVES = "holdloop.dat"
 COLUMNS = {"clk": "v(clk)", "d": "v(d)", "mhold": "v(x0.mhold)", "shold": "v(x0.shold)"}
 FIGURES = ["vdd_v", "tdelta_rise_ps", "tdelta_fall_ps"]
-ABORTED = ("simulation(s) aborted", "Timestep too small")
 
 
 class HoldError(ValueError):
@@ -46,9 +45,10 @@ def holds(count):
 
 def read_log(text, where="ngspice output"):
     """VDD and the two edges of t-delta inside the slice."""
-    for word in ABORTED:
-        if word in text:
-            raise HoldError(f"{where}: the transient stopped early ({word})")
+    try:
+        spice.stopped(text, where)
+    except spice.SpiceError as error:
+        raise HoldError(f"the transient stopped early: {error}") from None
     try:
         found = spice.parse(text, FIGURES, where)
     except spice.SpiceError as error:
