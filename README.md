@@ -211,19 +211,21 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 9cf047c, on an 8-core machine, took:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit a5da371, on an 8-core machine, took:
 
 | stage | wall time |
 |---|---|
-| install | 36 s |
-| views (leaf solve and drawing of three cells, with 30 s for the delay element in z3, and 2 s to tile the TFF slice) | 41 s |
-| extract | 2 s |
-| char, two corners of the C-element and the delay element | 143 s |
-| block (the flow, 97 s and 3.1 core-minutes, and the strobe latency check) | 99 s |
-| unit tests (335 passed and 3 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF and the exhaustive search of the Metal2 inverter case | 151 s |
-| signoff run, with 30 mismatch samples of the t-delta bench, the filter bench, the spacing bench and three faults | 89 s |
-| whole run | 561 s |
+| install | 30 s |
+| views (leaf solve and drawing of three cells, and the tiling of the TFF slice) | 35 s |
+| extract, our four cells and sg13g2_dfrbp_1 | 2 s |
+| char, two corners of the C-element (1.8 core-minutes), the delay element (0.6) and the TFF (6.5) | 101 s |
+| block (the flow, 51 s and 1.6 core-minutes, and the strobe latency check) | 52 s |
+| unit tests (609 passed and 3 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF and the exhaustive search of the Metal2 inverter case | 137 s |
+| signoff run, with the TFF's logic and arcs, 30 mismatch samples of the t-delta bench, the filter, hold-loop, pulse (3.1 and 3.4 core-minutes) and spacing benches, and three faults | 136 s |
+| whole run | 493 s |
 
-The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes, and the block alone uses 3.1 core-minutes and 1.7 minutes today, up from 2.5 core-minutes before the TFF slice joined it. The routed block in that run is 59.8 by 59.8 um, with 1174 um2 of cells at 50% utilisation of the core. Its worst setup slack at the slow corner is 14.07 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF slice's pins were not timed in that run, because it had no Liberty yet.
+The core-minutes of `cureg char` are ngspice's processor time, and the pulse bench prints its own. They ran beside other runs of the same stage, so they are higher than on an idle machine: the TFF's two corners took 5.5 core-minutes in work-tree runs on a05343b with nothing else running.
+
+The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes. The block's flow took 1.6 core-minutes in that run and between 1.6 and 5.4 in others, depending on what else ran. The routed block in that run is 59.8 by 59.8 um, with 1181 um2 of cells at 51% utilisation of the core. Its worst setup slack at the slow corner is 14.08 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF's paths are timed with its Liberty: from the shift register to its D, 22.55 ns of setup slack, and from its CLK to PARITY, 36.19 ns.
 
 The timing of a run pinned to two cores has not been taken yet.
