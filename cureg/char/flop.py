@@ -489,8 +489,7 @@ def assemble(flop, corner, grid, constraints, leak, vdd):
         "internal_power": [{"rise_power": {"index_1": SLEWS, "values": [p["energy"]["clock_rise"] for p in point]},
                             "fall_power": {"index_1": SLEWS, "values": [p["energy"]["clock_fall"] for p in point]}}],
     })
-    data_rise = [grid[(s, k)]["energy"]["data_rise"] for s in range(len(SLEWS)) for k in range(len(LOADS))]
-    data_fall = [grid[(s, k)]["energy"]["data_fall"] for s in range(len(SLEWS)) for k in range(len(LOADS))]
+
     pins.append({
         "name": data, "direction": "input", "nextstate_type": "data",
         "capacitance": (cap("data_rise") + cap("data_fall")) / 2,
@@ -500,8 +499,9 @@ def assemble(flop, corner, grid, constraints, leak, vdd):
                     "rise_constraint": constraints[(name, "rise")],
                     "fall_constraint": constraints[(name, "fall")]}
                    for name, kind in (("setup", "setup_rising"), ("hold", "hold_rising"))],
-        "internal_power": [{"rise_power": {"index_1": SLEWS, "values": [float(np.mean(data_rise))] * len(SLEWS)},
-                            "fall_power": {"index_1": SLEWS, "values": [float(np.mean(data_fall))] * len(SLEWS)}}],
+        # D moves at one slew in every run, so its energy is a single figure, the mean of the runs
+        "internal_power": [{"rise_power": {"values": _mean_over(grid, "energy", "data_rise")},
+                            "fall_power": {"values": _mean_over(grid, "energy", "data_fall")}}],
     })
     for pin, function in flop["outputs"].items():
         entry = {"name": pin, "direction": "output", "function": function, "max_capacitance": LOADS[-1],

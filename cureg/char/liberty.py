@@ -11,6 +11,8 @@ def _numbers(values):
 
 def _table(name, template, table, indent):
     pad = " " * indent
+    if "index_1" not in table:
+        return [f"{pad}{name} (scalar) {{", f'{pad}  values ("{_numbers([table["values"]])}");', f"{pad}}}"]
     lines = [f"{pad}{name} ({template}) {{",
              f'{pad}  index_1 ("{_numbers(table["index_1"])}");']
     if "index_2" in table:
