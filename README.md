@@ -228,4 +228,4 @@ The core-minutes of `cureg char` are ngspice's processor time, and the pulse ben
 
 The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes. The block's flow took 1.6 core-minutes in that run and between 1.6 and 5.4 in others, depending on what else ran. The routed block in that run is 59.8 by 59.8 um, with 1181 um2 of cells at 51% utilisation of the core. Its worst setup slack at the slow corner is 14.08 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF's paths are timed with its Liberty: from the shift register to its D, 22.55 ns of setup slack, and from its CLK to PARITY, 36.19 ns.
 
-The timing of a run pinned to two cores has not been taken yet.
+The same `.ci/run` on a fresh clone of 3cec731, pinned to two cores with `taskset -c 0,1`, took 856 s: install 24 s, views 22 s, extract 3 s, char 255 s, block 83 s (the flow at 1.9 core-minutes), unit tests 118 s and signoff 351 s, of which arcs took 301 s and abutment 130 s. The same commit took 433 s on eight cores. The macro and its re-simulation are not in either run.
