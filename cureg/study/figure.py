@@ -24,6 +24,17 @@ def positive(name, value, error):
     return value
 
 
+def excursion(rest, highest, lowest, vdd, error):
+    """Greatest distance of a node from its rest level, in percent of VDD."""
+    rest, highest, lowest = (finite(name, value, error) for name, value in
+                             (("rest level", rest), ("highest level", highest),
+                              ("lowest level", lowest)))
+    vdd = positive("VDD", vdd, error)
+    if highest < lowest:
+        raise error(f"highest level {highest} V is below the lowest, {lowest} V")
+    return 100 * max(highest - rest, rest - lowest) / vdd
+
+
 def lesser_edge(rise, fall, error):
     """t-delta in ps, the lesser of the two edges, with the study's own error."""
     try:

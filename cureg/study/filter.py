@@ -26,17 +26,7 @@ class FilterError(ValueError):
 checked = partial(figure.finite, error=FilterError)
 positive = partial(figure.positive, error=FilterError)
 lesser = partial(figure.lesser_edge, error=FilterError)  # t-delta in ps, the lesser edge
-
-
-def excursion(rest, highest, lowest, vdd):
-    """Greatest distance of the strobe from its rest level, in percent of VDD."""
-    rest, highest, lowest = (checked(name, value) for name, value in
-                             (("rest level", rest), ("highest level", highest),
-                              ("lowest level", lowest)))
-    vdd = positive("VDD", vdd)
-    if highest < lowest:
-        raise FilterError(f"highest level {highest} V is below the lowest, {lowest} V")
-    return 100 * max(highest - rest, rest - lowest) / vdd
+excursion = partial(figure.excursion, error=FilterError)  # from rest, in percent of VDD
 
 
 def blocked_pct(moves):

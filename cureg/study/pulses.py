@@ -47,6 +47,7 @@ class PulsesError(ValueError):
 checked = partial(figure.finite, error=PulsesError)
 positive = partial(figure.positive, error=PulsesError)
 lesser = partial(figure.lesser_edge, error=PulsesError)  # t-delta in ps, the lesser edge
+excursion = partial(figure.excursion, error=PulsesError)  # from rest, in percent of VDD
 
 
 @dataclass(frozen=True)
@@ -261,17 +262,6 @@ def read_log(text, chosen, tdelta_ps, where="ngspice output"):
 
 
 # JUDGING
-
-def excursion(rest, highest, lowest, vdd):
-    """Greatest distance from the rest level, in percent of VDD."""
-    rest, highest, lowest = (checked(name, value) for name, value in
-                             (("rest level", rest), ("highest level", highest),
-                              ("lowest level", lowest)))
-    vdd = positive("VDD", vdd)
-    if highest < lowest:
-        raise PulsesError(f"highest level {highest} V is below the lowest, {lowest} V")
-    return 100 * max(highest - rest, rest - lowest) / vdd
-
 
 def bit(level, vdd, what):
     """0 or 1 for a level inside the band of a rail. A level between the bands is undecided,
