@@ -147,11 +147,6 @@ def test_count_keeps_to_its_widths():
     assert pulses.count(outcomes, "tff", pulses.PAST) == 1
 
 
-@pytest.mark.parametrize("rise, fall", [(620, 640), (640, 620)])
-def test_tdelta_is_the_lesser_edge(rise, fall):
-    assert pulses.lesser(rise, fall) == 620
-
-
 @pytest.mark.parametrize("highest, lowest", [(0.72, 0.36), (0.84, 0.48)])
 def test_excursion_is_the_greater_direction(highest, lowest):
     assert pulses.excursion(0.6, highest, lowest, 1.2) == pytest.approx(20.0)
@@ -210,21 +205,6 @@ def test_count_refuses_a_missing_or_garbled_outcome(outcome):
 def test_missing_failed_or_garbled_measure(log, says):
     with pytest.raises(pulses.PulsesError, match=re.escape(says)):
         typ_outcomes(log)
-
-
-@pytest.mark.parametrize("log, says", [
-    ("rise_s = 6.3e-10\n", "no value for fall_s"),
-    ("rise_s = 6.3e-10\nfall_s = failed\n", "fall_s failed"),
-    ("rise_s = 6.3e-10\nfall_s = -6.2e-10\n", "not a positive"),
-])
-def test_missing_or_garbled_tdelta(log, says):
-    with pytest.raises(pulses.PulsesError, match=says):
-        pulses.read_tdelta(log)
-
-
-def test_tdelta_from_a_log_in_both_orders():
-    assert pulses.read_tdelta("rise_s = 6.3e-10\nfall_s = 6.2e-10\n") == pytest.approx(620)
-    assert pulses.read_tdelta("rise_s = 6.2e-10\nfall_s = 6.3e-10\n") == pytest.approx(620)
 
 
 # TYP LOG
@@ -394,9 +374,15 @@ def test_module_exits_non_zero_without_signoff_dir(tmp_path):
 
 def test_tdelta_inside_the_tff_at_typ(tmp_path):
     netlist = spice.extracted("cureg_tff_1")
-    pulses.run(pulses.tdelta_deck(spice.header("typ"), netlist), tmp_path, ["rise_s", "fall_s"])
-    tdelta = pulses.read_tdelta((tmp_path / "run.log").read_text())
+    tdelta = pulses.measured_tdelta(tmp_path, "typ", spice.header("typ"), netlist)
     assert 570 <= tdelta <= 620
+
+
+def test_tdelta_of_a_netlist_without_the_tff_fails(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(".subckt nokit_1 A Y VDD VSS\n.ends\n")
+    with pytest.raises(pulses.PulsesError, match="no .subckt cureg_tff_1"):
+        pulses.measured_tdelta(tmp_path / "run", "typ", spice.header("typ"), netlist)
 
 
 def test_short_run_at_typ(tmp_path):

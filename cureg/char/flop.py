@@ -89,12 +89,13 @@ def pwl(start, edges, vdd):
     return "PWL(" + " ".join(f"{t:.3f}n {v:.6g}" for t, v in points) + ")"
 
 
-def deck(flop, netlist, corner, waves, load, tstop, probes=(), title="transient", step_ps=STEP_PS):
+def deck(flop, netlist, corner, waves, load, tstop, probes=(), title="transient", step_ps=STEP_PS,
+         header=None):
     """One instance X0 with its own VDD source, every output loaded by load (pF). waves maps each
-    input to (start level, edges)."""
+    input to (start level, edges). header: model lines in place of the corner's own."""
     vdd = spice.CORNERS[corner]["vdd"]
     order = ports(netlist, flop["name"])
-    lines = [f"{flop['name']} {title}", spice.header(corner), f".include {Path(netlist).resolve()}",
+    lines = [f"{flop['name']} {title}", header or spice.header(corner), f".include {Path(netlist).resolve()}",
              "VSS VSS 0 0", f"VDD0 VDD0 0 {vdd}"]
     nodes = ["VDD0" if port == "VDD" else port for port in order]
     lines.append(f"X0 {' '.join(nodes)} {flop['name']}")
@@ -145,7 +146,7 @@ def captured(waves, flop, value, vdd, stop):
 
 # T-DELTA
 
-def tdelta(flop, netlist, corner, folder):
+def tdelta(flop, netlist, corner, folder, header=None):
     """t-delta inside the cell: the lesser edge from the first to the second of its tdelta_nets,
     after clean writes of 0 and then 1 (ns). Cells without them take None."""
     if not flop["tdelta_nets"]:
@@ -158,7 +159,8 @@ def tdelta(flop, netlist, corner, folder):
     data = [(START_NS + phase * 2.5, slew), (START_NS + phase * 4.5, slew)]
     tstop = START_NS + phase * 6
     waves = {flop["clock"]: (0, clock), flop["data"]: (0, data)}
-    text, names = deck(flop, netlist, corner, waves, LOADS[POINT], tstop, (near, far), "t-delta")
+    text, names = deck(flop, netlist, corner, waves, LOADS[POINT], tstop, (near, far), "t-delta",
+                       header=header)
     found, cpu = simulate(folder, text, names, tstop)
     t = found["time"]
     a = found[f"v(x0.{near.lower()})"]

@@ -8,6 +8,9 @@ from functools import partial
 from pathlib import Path
 
 from .. import spice
+from ..char import flop
+from ..char.char import CharError
+from ..char.measure import MeasureError
 from . import figure
 
 # CASES
@@ -23,7 +26,6 @@ WRITE_SETUP = 3     # D and CLK low ahead of the clean write
 OPEN_AFTER = 3      # CLK falls this long after the write, except while it rests high
 SETTLE = 6          # quiet after the write, after D moves and before judging
 EDGE_PS = 75        # input ramps
-TDELTA_STEP = "20p"
 # Steps of up to 100 ps take about 0.6 of the iterations of 20 ps in the case runs. The tighter
 # trtol keeps t-delta within about 1 % of a 5 ps run, where the default stretches it by 5 %.
 CASE_STEP = "100p"
@@ -46,7 +48,6 @@ class PulsesError(ValueError):
 
 checked = partial(figure.finite, error=PulsesError)
 positive = partial(figure.positive, error=PulsesError)
-lesser = partial(figure.lesser_edge, error=PulsesError)  # t-delta in ps, the lesser edge
 excursion = partial(figure.excursion, error=PulsesError)  # from rest, in percent of VDD
 
 
@@ -208,36 +209,7 @@ def deck(title, chosen, tdelta_ps, header, netlists, step=CASE_STEP):
     return "\n".join(lines) + "\n"
 
 
-def tdelta_deck(header, netlist):
-    """t-delta inside the TFF: a clean write of 0, then D up and down while the master is open."""
-    return "\n".join([
-        "t-delta inside the extracted TFF, MHold to dMHold",
-        header,
-        ".options method=gear",
-        f".include {Path(netlist).resolve()}",
-        f"XT d clk q qn qf vdd vss {CELLS['tff']}",
-        "VDD vdd 0 {vdd}",
-        "VSS vss 0 0",
-        "VC clk 0 PWL(0 0 0.5n 0 0.575n {vdd} 2.5n {vdd} 2.575n 0)",
-        "VD d 0 PWL(0 0 4n 0 4.075n {vdd} 10n {vdd} 10.075n 0)",
-        f".tran {TDELTA_STEP} 16n",
-        ".meas tran rise_s trig v(xt.mhold) val='vdd/2' td=3.5n rise=1 "
-        "targ v(xt.dmhold) val='vdd/2' td=3.5n rise=1",
-        ".meas tran fall_s trig v(xt.mhold) val='vdd/2' td=3.5n fall=1 "
-        "targ v(xt.dmhold) val='vdd/2' td=3.5n fall=1",
-        ".end"]) + "\n"
-
-
 # READING
-
-def read_tdelta(text, where="ngspice output"):
-    """t-delta in ps from the t-delta run's log."""
-    try:
-        found = spice.parse(text, ["rise_s", "fall_s"], where)
-    except spice.SpiceError as error:
-        raise PulsesError(str(error)) from None
-    return lesser(checked("rise", found["rise_s"]) * 1e12, checked("fall", found["fall_s"]) * 1e12)
-
 
 def read_log(text, chosen, tdelta_ps, where="ngspice output"):
     """VDD and the levels of each case, {case: {cell: {part: volts}}}, from one deck's log.
@@ -366,10 +338,7 @@ def groups(chosen):
 def simulate(folder, corner, header, netlist, dff, workers, step=CASE_STEP, widths=WIDTHS):
     """t-delta and the outcome of every case, from ngspice runs in folder."""
     folder = Path(folder)
-    text = tdelta_deck(header, netlist)
-    run(text, folder / "tdelta", ["rise_s", "fall_s"])
-    tdelta_ps = read_tdelta((folder / "tdelta" / "run.log").read_text(errors="replace"),
-                            str(folder / "tdelta" / "run.log"))
+    tdelta_ps = measured_tdelta(folder / "tdelta", corner, header, netlist)
 
     decks = groups(cases(widths))
 
@@ -387,6 +356,16 @@ def simulate(folder, corner, header, netlist, dff, workers, step=CASE_STEP, widt
         for found in pool.map(one, decks.items()):
             outcomes.update(found)
     return tdelta_ps, outcomes
+
+
+def measured_tdelta(folder, corner, header, netlist):
+    """t-delta inside the TFF in ps, from the characteriser's own run."""
+    try:
+        found, _ = flop.tdelta(flop.flop_spec(CELLS["tff"]), netlist, corner, folder,
+                               f"{header}\n.options method=gear")
+    except (flop.FlopError, CharError, MeasureError, spice.SpiceError) as error:
+        raise PulsesError(f"t-delta inside {CELLS['tff']}: {error}") from None
+    return found * 1e3
 
 
 def run(text, folder, expect):

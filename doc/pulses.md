@@ -19,7 +19,7 @@ The command exits non-zero when a run fails, when a measure is missing or cannot
 
 ## Cases
 
-t-delta is measured first, in a run of its own. CLK writes a 0, then D rises and falls while the master is open. Every pulse width is then a multiple of that figure, so the cases follow the corner.
+t-delta is measured first, by the same run that `cureg char tff` makes (MHold to dMHold after clean writes of 0 and 1, the lesser edge). Every pulse width is then a multiple of that figure, so the cases follow the corner.
 
 | pulse | stored bit | widths (t-delta) | where |
 |---|---|---|---|
@@ -39,7 +39,7 @@ A case upsets the TFF when Q or QF ends at the other bit, or when QF moves more 
 
 The cases of one stored bit and one width form one deck, 14 decks a corner, run in parallel with one worker a core. Within a deck the cases run one after the other on one TFF and one kit flip-flop that share D and CLK. Side by side, each instance would pay for the time steps at every other instance's edges.
 
-The t-delta run uses a 20 ps largest step. The case runs use 100 ps with trtol=1. We ran the bench's own decks at typ with the step and trtol changed. The deck of stored 1 and 0.95 t-delta took 16,068 ngspice iterations at 100 ps with trtol=1 and 27,749 at 20 ps. On the t-delta deck, a 5 ps step gave 613.4 ps and 20 ps gave 615.9 ps, while 100 ps gave 643.6 ps with the default trtol and 620.3 ps with trtol=1.
+The t-delta run uses a 20 ps largest step. The case runs use 100 ps with trtol=1. We ran the bench's own decks at typ with the step and trtol changed, when the bench still had a t-delta deck of its own. The deck of stored 1 and 0.95 t-delta took 16,068 ngspice iterations at 100 ps with trtol=1 and 27,749 at 20 ps. On the t-delta deck, a 5 ps step gave 613.4 ps and 20 ps gave 615.9 ps, while 100 ps gave 643.6 ps with the default trtol and 620.3 ps with trtol=1.
 
 We checked the step on widths 0.95 and 1.5 at typ, 76 cases on each cell, with `python -m cureg.study.pulses --corner typ --step 5p --widths 0.95,1.5 --workers 3` and a work folder of its own. Every outcome on both cells matched the 100 ps run, and the QF excursion of the TFF cases that held differed by at most 0.22 % of VDD. That check cost 278 core-seconds.
 
