@@ -178,3 +178,93 @@ def cdl_text(subckt):
 
 def write_cdl(subckt, path):
     Path(path).write_text(cdl_text(subckt))
+
+
+# EXTRACTED NETLISTS
+
+@dataclass
+class ExtractedDevice:
+    name: str
+    kind: str          # "n" or "p"
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    params: str        # as extracted, for a deck that runs the device alone
+
+
+@dataclass
+class Extracted:
+    path: Path
+    cell: str
+    ports: list
+    devices: list
+    capacitors: list   # (net, net, farads)
+
+    def nets(self):
+        found = set(self.ports)
+        for device in self.devices:
+            found |= {device.drain, device.gate, device.source, device.bulk}
+        for first, second, _ in self.capacitors:
+            found |= {first, second}
+        return found
+
+
+def farads(text, where):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([munpf]?)", text.lower())
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a capacitance")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def read_extracted(path, cell, devices):
+    """The cell's .subckt in a netlist that signoff extracted: its ports, MOS devices (the kit's
+    names in devices, each mapped to "n" or "p") and wiring capacitors. Any other line is an
+    error."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    logical = []
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+") and logical:
+            logical[-1] = (logical[-1][0], logical[-1][1] + " " + line[1:])
+        elif line and not line.startswith("*"):
+            logical.append((number, line))
+    found, inside = None, False
+    for number, line in logical:
+        where = f"{path}:{number}"
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside:
+                raise NetlistError(f"{where}: .subckt inside .subckt")
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                if found is not None:
+                    raise NetlistError(f"{where}: a second .subckt {cell}")
+                found = Extracted(path, cell, words[2:], [], [])
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head.startswith("x") and len(words) >= 6 and words[5] in devices:
+            if not all("=" in word for word in words[6:]):
+                raise NetlistError(f"{where}: can't read the parameters of '{line}'")
+            drain, gate, source, bulk = words[1:5]
+            found.devices.append(ExtractedDevice(words[0], devices[words[5]], words[5], drain, gate,
+                                                 source, bulk, " ".join(words[6:])))
+        elif head.startswith("c") and len(words) == 4:
+            found.capacitors.append((words[1], words[2], farads(words[3], where)))
+        else:
+            raise NetlistError(f"{where}: can't read '{line}'")
+    if found is None:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    if inside:
+        raise NetlistError(f"{path}: .subckt {cell} has no .ends")
+    if not found.devices:
+        raise NetlistError(f"{path}: .subckt {cell} has no MOS devices")
+    return found

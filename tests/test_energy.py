@@ -186,6 +186,14 @@ def test_state_table_that_contradicts_the_netlist_fails(monkeypatch, moved, says
         energy.state_levels("cureg_tff_1", energy.extracted_cell("cureg_tff_1"), 1, 0)
 
 
+def test_continued_lines_read_as_one(tmp_path):
+    text = netlist_text("cureg_tff_1")
+    folded = re.sub(r"(?m)^(X0 \S+ \S+ \S+ \S+ \S+) ", r"\1\n+ ", text, count=1)
+    assert folded != text
+    path = copy(tmp_path, "cureg_tff_1", folded)
+    assert len(energy.read(path, "cureg_tff_1").devices) == 68
+
+
 # NETLISTS THAT CAN'T BE USED
 
 @pytest.mark.parametrize("change, says", [

@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -9,7 +8,7 @@ from functools import partial
 from pathlib import Path
 
 from .. import spice
-from ..netlist import SCALE
+from ..netlist import NetlistError, read_extracted
 from ..rules import ROOT, Rules
 from . import figure
 
@@ -80,86 +79,12 @@ def resolved(workers):
 
 # EXTRACTED NETLIST
 
-@dataclass
-class Device:
-    name: str
-    kind: str           # n or p
-    model: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    params: str
-
-
-@dataclass
-class Extracted:
-    path: Path
-    cell: str
-    ports: list
-    devices: list
-    capacitors: list    # (net, net, farads)
-
-    def nets(self):
-        found = set(self.ports)
-        for device in self.devices:
-            found |= {device.drain, device.gate, device.source, device.bulk}
-        for first, second, _ in self.capacitors:
-            found |= {first, second}
-        return found
-
-
-def farads(text, where):
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([munpf]?)", text.lower())
-    if not match:
-        raise EnergyError(f"{where}: '{text}' is not a capacitance")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
 def read(path, cell):
-    """The cell's .subckt in an extracted netlist: its ports, MOS devices and wiring capacitors."""
-    path = Path(path)
-    if not path.is_file():
-        raise EnergyError(f"{path}: no such netlist")
-    kinds = Rules().devices
-    found, inside = None, False
-    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        where = f"{path}:{number}"
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            if inside:
-                raise EnergyError(f"{where}: .subckt inside .subckt")
-            inside = len(words) > 1 and words[1] == cell
-            if inside:
-                if found is not None:
-                    raise EnergyError(f"{where}: a second .subckt {cell}")
-                found = Extracted(path, cell, words[2:], [], [])
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if head.startswith("x") and len(words) >= 6 and words[5] in kinds:
-            if not all("=" in word for word in words[6:]):
-                raise EnergyError(f"{where}: can't read the parameters of '{raw.strip()}'")
-            drain, gate, source, bulk = words[1:5]
-            found.devices.append(Device(words[0], kinds[words[5]], words[5], drain, gate, source,
-                                        bulk, " ".join(words[6:])))
-        elif head.startswith("c") and len(words) == 4:
-            found.capacitors.append((words[1], words[2], farads(words[3], where)))
-        else:
-            raise EnergyError(f"{where}: can't read '{raw.strip()}'")
-    if found is None:
-        raise EnergyError(f"{path}: no .subckt {cell}")
-    if inside:
-        raise EnergyError(f"{path}: .subckt {cell} has no .ends")
-    if not found.devices:
-        raise EnergyError(f"{path}: .subckt {cell} has no MOS devices")
-    return found
+    """The cell's .subckt in an extracted netlist."""
+    try:
+        return read_extracted(path, cell, Rules().devices)
+    except NetlistError as error:
+        raise EnergyError(str(error)) from None
 
 
 def netlist_for(cell, netlist=None):

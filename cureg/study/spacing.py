@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..netlist import NetlistError, read_extracted
 from ..rules import ROOT, RuleError, Rules, hardening
 
 DIFFUSION = "Activ"
@@ -233,31 +234,13 @@ def gates(gds, cell, rules):
 def tie_to_netlist(netlist, cell, nodes, gds, rules):
     """The netlist that signoff extracted from this layout must name every node of the pairs
     and hold one MOS device for each gate of the GDS, so the spacing is this circuit's."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise SpacingError(f"{path}: no such netlist")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    header = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    if not any(len(words) > 1 and words[1] == cell for words in header):
-        raise SpacingError(f"{path}: no .subckt {cell}")
-    nets = {word.lower() for words in header for word in words[2:]}
-    devices = 0
-    models = {name.lower() for name in rules.devices}
-    for line in lines:
-        words = line.split()
-        if words[0][0].lower() not in "mx":
-            continue
-        model = next((k for k, word in enumerate(words) if word.lower() in models), None)
-        if model is None:
-            continue
-        devices += 1
-        nets.update(word.lower() for word in words[1:model])
+    try:
+        extracted = read_extracted(netlist, cell, rules.devices)
+    except NetlistError as error:
+        raise SpacingError(str(error)) from None
+    path = extracted.path
+    nets = {net.lower() for net in extracted.nets()}
+    devices = len(extracted.devices)
     drawn = gates(gds, cell, rules)
     if devices != drawn:
         raise SpacingError(f"{path}: {devices} MOS devices, but the GDS has {drawn} gates")
