@@ -3,6 +3,7 @@
 import math
 import numbers
 
+from .. import spice
 from .tdelta import TdeltaError, lesser
 
 
@@ -15,6 +16,15 @@ def finite(name, value, error):
     if not math.isfinite(value):
         raise error(f"{name} {value} is not finite")
     return float(value)
+
+
+def parsed(text, names, where, error):
+    """The figures that a log prints as 'name = number', each one finite."""
+    try:
+        found = spice.parse(text, names, where)
+    except spice.SpiceError as problem:
+        raise error(str(problem)) from None
+    return {name: finite(name, found[name], error) for name in names}
 
 
 def positive(name, value, error):

@@ -3,7 +3,6 @@ import sys
 from functools import partial
 from pathlib import Path
 
-from .. import spice
 from . import figure
 
 BLOCKED_MAX_PCT = 10  # a 0.9 t-delta pulse may move the strobe by this much of VDD
@@ -49,11 +48,7 @@ def passes(pct):
 
 def read_log(text, where="ngspice output"):
     """The bench's figures, each finite, with the widths and rest levels that the bench meant."""
-    try:
-        found = spice.parse(text, FIGURES, where)
-    except spice.SpiceError as error:
-        raise FilterError(str(error)) from None
-    figures = {name: checked(name, found[name]) for name in FIGURES}
+    figures = figure.parsed(text, FIGURES, where, FilterError)
     vdd = positive("VDD", figures["vdd_v"])
     tdelta = lesser(figures["tdelta_rise_ps"], figures["tdelta_fall_ps"])
 

@@ -49,11 +49,7 @@ def read_log(text, where="ngspice output"):
         spice.stopped(text, where)
     except spice.SpiceError as error:
         raise HoldError(f"the transient stopped early: {error}") from None
-    try:
-        found = spice.parse(text, FIGURES, where)
-    except spice.SpiceError as error:
-        raise HoldError(str(error)) from None
-    figures = {name: checked(name, found[name]) for name in FIGURES}
+    figures = figure.parsed(text, FIGURES, where, HoldError)
     if figures["vdd_v"] <= 0:
         raise HoldError(f"{where}: VDD {figures['vdd_v']} is not positive")
     lesser(figures["tdelta_rise_ps"], figures["tdelta_fall_ps"])

@@ -215,11 +215,7 @@ def read_log(text, chosen, tdelta_ps, where="ngspice output"):
     """VDD and the levels of each case, {case: {cell: {part: volts}}}, from one deck's log.
     A pulse that was not applied as meant is an error."""
     names = figures(len(chosen))
-    try:
-        found = spice.parse(text, names, where)
-    except spice.SpiceError as error:
-        raise PulsesError(str(error)) from None
-    values = {name: checked(name, found[name]) for name in names}
+    values = figure.parsed(text, names, where, PulsesError)
     vdd = positive("VDD", values["vdd_v"])
 
     levels = {}
