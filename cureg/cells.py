@@ -6,7 +6,7 @@ TABLE = ROOT / "cells" / "cells.toml"
 KINDS = ("row", "block")
 STEPS = ("leaf", "tile", "char")
 KEYS = {"short", "name", "kind", "domain", "about", "function", "three_state", "build", "solver",
-        "max_sites", "sites", "ff", "outputs", "ties", "tdelta_nets"}
+        "max_sites", "sites", "ff", "outputs", "ties", "tdelta_nets", "hv_pins"}
 
 
 class CellError(Exception):

@@ -21,15 +21,21 @@ def leaf(args):
 
     rules = Rules(kit=args.kit)
     started = time.monotonic()
-    source, paths = generate.build(args.cell, rules, args.solver, limit=args.limit, views=args.views,
-                                   out=args.out)
-    if "solver" in source:
+    source, paths, area = generate.build(args.cell, rules, args.solver, limit=args.limit,
+                                         views=args.views, out=args.out)
+    if "instances" in source:
+        parts = " + ".join(f"{p['instance']} {p['width'] // rules.su('site_width')}"
+                           for p in source["instances"])
+        print(f"{source['cell']}: {source['width_sites']} sites ({parts}, well gap "
+              f"{source['gap_sites']}), {len(source['routes'])} Metal3 runs")
+    elif "solver" in source:
         work = ", ".join(f"{k} {v}" for k, v in source["work"].items())
         objective = ", ".join(f"{k} {v}" for k, v in source["objective"].items())
         print(f"{source['cell']}: {source['width_sites']} sites by {source['solver']} ({work}); "
               f"{objective}")
     else:
         print(f"{source['cell']}: {source['width_sites']} sites, no devices")
+    print(area)
     for kind, path in paths.items():
         print(f"  {kind:6s} {path}")
     print(f"  time   {time.monotonic() - started:.1f} s")
@@ -117,7 +123,12 @@ def draw(args):
 
     rules = Rules(kit=args.kit)
     source = json.loads(Path(args.source).read_text())
-    path = draw_gds(source, rules, args.out)
+    if "gap_sites" in source:
+        from .leaf import split
+
+        path = split.draw_from(Path(args.source), rules, args.out)
+    else:
+        path = draw_gds(source, rules, args.out)
     print(path)
 
 

@@ -130,6 +130,14 @@ def read(path, devices, empty=False, name=None):
     if unknown:
         raise NetlistError(f"{path}: *.PININFO names {', '.join(sorted(unknown))}, not ports")
     subckt.directions = {p: directions.get(p, "B") for p in subckt.ports}
+    nets = set(subckt.ports) | {n for d in subckt.devices for n in (d.drain, d.gate, d.source, d.bulk)}
+    nets |= {n for i in subckt.instances for n in i.nets}
+    spelt = {}
+    for net in sorted(nets):
+        other = spelt.setdefault(net.lower(), net)
+        if other != net:
+            raise NetlistError(f"{path}: nets {other} and {net} differ only in case, and SPICE "
+                               f"takes them as one")
     return subckt
 
 

@@ -118,7 +118,8 @@ def pins(placed, sources, rules):
         source = sources[p["cell"]]
         marked = {pin["net"] for pin in source.get("pins", [])}
         for port in source["ports"]:
-            if port not in (rules.s("rail", "vdd"), rules.s("rail", "vss")) and port not in marked:
+            supplies = (rules.s("rail", "vdd"), rules.s("rail", "vss"), rules.s("hv", "supply"))
+            if port not in supplies and port not in marked:
                 raise TileError(f"{p['cell']}: port {port} has no pin column")
         for pin in source.get("pins", []):
             x = p["width"] - pin["x"] if p["flip"] else pin["x"]

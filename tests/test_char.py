@@ -1,12 +1,14 @@
+import itertools
 import re
+import subprocess
 
 import numpy as np
 import pytest
 
-from cureg import spice
-from cureg.char import char, logic, measure
+from cureg import cells, netlist, spice
+from cureg.char import char, liberty, logic, measure
 from cureg.char.char import REST_NS, SETTLE, WINDOW_NS
-from cureg.rules import ROOT
+from cureg.rules import ROOT, Rules
 
 CELEM = char.cell_spec("celem")
 
@@ -239,3 +241,182 @@ def test_celem_disable_against_pull_rc(corner):
         delay = disable_value(lib, f"cell_{edge}", 0, last)
         assert 0.8 < slew / (np.log(4) * rc) < 1.25, (edge, slew, rc)
         assert 0.8 < delay / (np.log(10 / 9) * rc) < 1.25, (edge, delay, rc)
+
+
+# HV CELLS
+
+LSUP = char.cell_spec("lsup")
+ISO = char.cell_spec("iso")
+TYP = spice.CORNERS["typ"]
+
+
+def test_hv_cells_take_their_supplies_from_the_schematic():
+    assert LSUP["supplies"] == ["VDD", "VDDH"] and LSUP["hv_pins"] == ["X"]
+    assert ISO["supplies"] == ["VDDH"] and ISO["hv_pins"] == ["A", "ISO", "Y"]
+    assert CELEM["supplies"] == ["VDD"] and "hv_pins" not in CELEM
+
+
+def spec_with(short, hv_pins):
+    entry = dict(cells.find(short), hv_pins=hv_pins)
+    return char.describe(entry, netlist.read(cells.schematic(entry), Rules().devices))
+
+
+@pytest.mark.parametrize("short, hv_pins, says", [
+    ("lsup", ["Z"], "hv_pins names Z, which is no input or output"),
+    ("lsup", ["X", "VDDH"], "hv_pins names VDDH, which is no input or output"),
+    ("tdly", ["Y"], "no VDDH port"),
+    ("iso", ["A", "Y"], "no VDD port, so hv_pins must name ISO too"),
+])
+def test_hv_pins_that_name_no_signal_port(short, hv_pins, says):
+    with pytest.raises(char.CharError, match=says):
+        spec_with(short, hv_pins)
+
+
+def test_hv_cell_needs_vddh():
+    with pytest.raises(char.CharError, match="needs the corner's vddh"):
+        char.levels(LSUP, 1.2)
+
+
+def deck_lines(cell, order):
+    arc = next(a for a in logic.arcs(cell) if a.edge == "rise")
+    inputs, _, end = char.stimulus(cell, arc, char.SLEWS[0], char.levels(cell, TYP["vdd"], TYP["vddh"]))
+    return inputs, char.deck(cell, "stand-in.spice", "typ", inputs, [0.001], end + 1.0, order).splitlines()
+
+
+def test_deck_drives_the_shifter_input_at_vdd_and_supplies_both_rails():
+    assert TYP["vdd"] != TYP["vddh"]
+    inputs, lines = deck_lines(LSUP, ["A", "X", "VDD", "VDDH", "VSS"])
+    assert max(v for _, v in inputs["A"]) == TYP["vdd"]
+    assert "X0 A X0 VDD0 VDDH0 VSS cureg_lsup_1" in lines
+    assert f"VDD0 VDD0 0 {TYP['vdd']}" in lines and f"VDDH0 VDDH0 0 {TYP['vddh']}" in lines
+    assert "i(VDD0) i(VDDH0)" in next(line for line in lines if line.startswith("wrdata"))
+
+
+def test_deck_drives_the_clamp_inputs_at_vddh_with_no_vdd():
+    inputs, lines = deck_lines(ISO, ["A", "ISO", "Y", "VDDH", "VSS"])
+    assert max(v for _, v in inputs["A"]) == TYP["vddh"]
+    assert all(v in (0, TYP["vddh"]) for _, v in inputs["ISO"])
+    assert "X0 A ISO Y0 VDDH0 VSS cureg_isoclamp_1" in lines
+    assert not [line for line in lines if line.startswith("VDD0")]
+
+
+def test_leakage_from_every_supply():
+    job, states = char._leakage_job(LSUP, "stand-in.spice", "typ", ["A", "X", "VDD", "VDDH", "VSS"], ROOT)
+    assert job[2] == ("op", ["leak0", "leakh0", "leak1", "leakh1"])
+    job, states = char._leakage_job(ISO, "stand-in.spice", "typ", ["A", "ISO", "Y", "VDDH", "VSS"], ROOT)
+    assert job[2][1] == [f"leakh{k}" for k in range(4)]
+    assert f"VA3 A3 0 {TYP['vddh']}" in job[1].splitlines()
+    power = {"VDD": 1.2, "VDDH": 3.3}
+    found = char._leakage({"leak0": -1e-12, "leakh0": -2e-12}, [{"A": 0}], power)
+    assert found[0][0] == "!A" and found[0][1] == pytest.approx((1.2 + 6.6) * 1e-3)
+
+
+def test_leakage_log_missing_the_vddh_figure():
+    job, _ = char._leakage_job(LSUP, "stand-in.spice", "typ", ["A", "X", "VDD", "VDDH", "VSS"], ROOT)
+    with pytest.raises(spice.SpiceError, match="no value for leakh1"):
+        spice.parse("leak0 = -1e-12\nleakh0 = -1e-12\nleak1 = -1e-12\n", job[2][1])
+
+
+SHIFT = next(a for a in logic.arcs(LSUP) if a.edge == "rise")
+
+
+def shifter_waves(vdd, vddh, end_offset=0.0, load_pf=0.0, vdd_charge=0.0):
+    """A rising at 2 ns to vdd, X a 2 ns ramp to vddh from 2 ns. VDDH delivers the load's charge and
+    VDD vdd_charge, each over 1 ns."""
+    a = np.clip((T - 1.9e-9) / 0.2e-9, 0, 1) * vdd
+    x = np.clip((T - 2e-9) / 2e-9, 0, 1) * vddh - end_offset * (T > 4e-9)
+    pulse = (T > 2.5e-9) & (T <= 3.5e-9)
+    return {"time": T, "v(A)": a, "v(X0)": x, "i(VDD0)": -vdd_charge / 1e-9 * pulse,
+            "i(VDDH0)": -load_pf * 1e-12 * vddh / 1e-9 * pulse}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_hv_output_measured_at_its_own_thresholds(corner):
+    """From A at half of VDD to X at half of VDDH, 20 to 80% of VDDH for the slew."""
+    vdd, vddh = spice.CORNERS[corner]["vdd"], spice.CORNERS[corner]["vddh"]
+    waves = shifter_waves(vdd, vddh)
+    delay, slew, _ = char.measure_arc(waves, LSUP, SHIFT, 0, vdd, 1.9, 2.1, 0.0, 0.0, vddh)
+    assert delay == pytest.approx(1.0, abs=2e-3)
+    assert slew == pytest.approx(1.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("share, fails", [(0.98, False), (1.02, True)])
+def test_hv_output_settling_scales_with_vddh(share, fails):
+    vdd, vddh = TYP["vdd"], TYP["vddh"]
+    waves = shifter_waves(vdd, vddh, end_offset=share * SETTLE * vddh)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="end of the window"):
+            char.measure_arc(waves, LSUP, SHIFT, 0, vdd, 1.9, 2.1, 0.0, 0.0, vddh)
+    else:
+        char.measure_arc(waves, LSUP, SHIFT, 0, vdd, 1.9, 2.1, 0.0, 0.0, vddh)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_hv_output_energy_takes_the_load_at_vddh(corner):
+    """VDDH gives the load exactly C VDDH squared and VDD a small charge q, so the internal energy
+    is q VDD. The load taken at VDD, or VDDH left out, is far off."""
+    vdd, vddh = spice.CORNERS[corner]["vdd"], spice.CORNERS[corner]["vddh"]
+    load_pf, charge = 0.01, 2e-15
+    waves = shifter_waves(vdd, vddh, load_pf=load_pf, vdd_charge=charge)
+    _, _, energy = char.measure_arc(waves, LSUP, SHIFT, 0, vdd, 1.9, 2.1, load_pf, 0.0, vddh)
+    assert energy == pytest.approx(charge * vdd * 1e12, rel=0.01)
+
+
+def synthetic(cell, monkeypatch):
+    """A result of the characteriser with made-up tables."""
+    monkeypatch.setattr(char, "area", lambda cell: 10.0)
+    arcs = logic.arcs(cell)
+    grid = {(s, k): (0.1 + s + k, 0.05 + s + k, 0.01) for s in range(len(char.SLEWS))
+            for k in range(len(char.LOADS))}
+    tables = {(a.related, a.kind, a.output_edge): grid for a in arcs}
+    caps = {(p, e): [0.002] for p in cell["inputs"] for e in ("rise", "fall")}
+    states = itertools.product((0, 1), repeat=len(cell["inputs"]))
+    leakage = [(char._when(dict(zip(cell["inputs"], v))), 1.0) for v in states]
+    return char.assemble(cell, "typ", arcs, tables, {}, caps, leakage, 1.0, None)
+
+
+def cell_group(text, name):
+    start = text.index(f"  cell ({name})")
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end if end > 0 else len(text)]
+
+
+def power_pins(group):
+    related = dict(re.findall(r'pin \((\w+)\) \{\s*direction : \w+;\s*related_power_pin : "(\w+)";', group))
+    return re.findall(r"pg_pin \((\w+)\)", group), related
+
+
+def hv_library(monkeypatch):
+    corner = dict(TYP, name="typ")
+    return liberty.library("hv", corner, [synthetic(LSUP, monkeypatch), synthetic(ISO, monkeypatch)], "test")
+
+
+def test_hv_liberty_power_pins(monkeypatch):
+    text = hv_library(monkeypatch)
+    assert f"voltage_map (VDDH, {TYP['vddh']:g});" in text
+    assert power_pins(cell_group(text, "cureg_lsup_1")) == (["VDD", "VDDH", "VSS"], {"A": "VDD", "X": "VDDH"})
+    assert power_pins(cell_group(text, "cureg_isoclamp_1")) == (
+        ["VDDH", "VSS"], {"A": "VDDH", "ISO": "VDDH", "Y": "VDDH"})
+
+
+def test_liberty_of_a_result_with_no_supplies_stays_at_vdd(monkeypatch):
+    """Results of the flip-flop characteriser carry neither supplies nor related power pins."""
+    result = synthetic(char.cell_spec("tdly"), monkeypatch)
+    bare = dict(result, pins=[{k: v for k, v in pin.items() if k != "related_power_pin"} for pin in result["pins"]])
+    del bare["supplies"]
+    corner = dict(TYP, name="typ")
+    text = liberty.library("lv", corner, [result], "test")
+    assert liberty.library("lv", corner, [bare], "test") == text
+    assert power_pins(cell_group(text, "cureg_tdly_1")) == (["VDD", "VSS"], {"A": "VDD", "Y": "VDD"})
+
+
+def test_hv_liberty_reads_in_opensta_without_warning(monkeypatch, tmp_path):
+    lib = tmp_path / "hv.lib"
+    lib.write_text(hv_library(monkeypatch))
+    script = tmp_path / "read.tcl"
+    script.write_text(f'read_liberty {lib}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                          text=True, timeout=60)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and "CELLS 2" in said, said
+    assert not re.search(r"(?im)^\[?(warning|error)", said), said

@@ -9,7 +9,7 @@ import pytest
 
 from cureg import cells, netlist
 from cureg.cli import main
-from cureg.leaf import backends, brute, generate
+from cureg.leaf import backends, brute, generate, split
 from cureg.leaf.layout_model import LeafModel
 from cureg.leaf.model import Model, NotOptimal
 from cureg.rules import ROOT, RuleError, Rules
@@ -46,11 +46,13 @@ def test_inverter_optimum_equals_exhaustive(rules):
                          ids=lambda c: c["short"])
 def test_solvers_agree(rules, cell):
     subckt = netlist.read(cells.schematic(cell), rules.devices)
-    objectives = {}
-    for solver in ("z3", "ortools"):
-        _, solution = generate.solve(subckt, rules, solver, max_sites=cell.get("max_sites", 8))
-        objectives[solver] = solution.objective
-    assert objectives["z3"] == objectives["ortools"]
+    mixed = len({d.model.startswith("sg13_hv") for d in subckt.devices}) > 1
+    for part in split.parts(subckt, rules).values() if mixed else [subckt]:
+        objectives = {}
+        for solver in ("z3", "ortools"):
+            _, solution = generate.solve(part, rules, solver, max_sites=cell.get("max_sites", 8))
+            objectives[solver] = solution.objective
+        assert objectives["z3"] == objectives["ortools"], part.name
 
 
 # METAL2
@@ -210,7 +212,7 @@ def test_layout_source_names_its_command(cell):
 
 
 def test_tap_has_no_devices_and_is_a_welltap(tmp_path, rules):
-    source, paths = generate.build("tap", rules, views=tmp_path, out=tmp_path / "build")
+    source, paths, _ = generate.build("tap", rules, views=tmp_path, out=tmp_path / "build")
     assert source["devices"] == [] and source["width_sites"] == 1
     assert "CLASS CORE WELLTAP ;" in paths["lef"].read_text()
 

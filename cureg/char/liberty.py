@@ -114,12 +114,14 @@ def _cell(cell):
     for when, value in cell["leakage"]:
         out += ["    leakage_power () {", f"      value : {value:.6g};", f'      when : "{when}";',
                 "    }"]
-    out += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
-            "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    for supply in cell.get("supplies", ["VDD"]):
+        out += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", "      pg_type : primary_power;",
+                "    }"]
+    out += ["    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
     for pin in cell["pins"]:
         out.append(f"    pin ({pin['name']}) {{")
         out.append(f"      direction : {pin['direction']};")
-        out.append('      related_power_pin : "VDD";')
+        out.append(f'      related_power_pin : "{pin.get("related_power_pin", "VDD")}";')
         out.append('      related_ground_pin : "VSS";')
         if pin.get("clock"):
             out.append("      clock : true;")

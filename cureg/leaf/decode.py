@@ -11,7 +11,6 @@ def decode(leaf, solution):
     end = r.su("metal1", "end")
     pad = r.su("metal1", "pad")
     m1c1 = r.r("M1.c1")
-    height = r.su("row_height")
     tracks = leaf.tracks
 
     def box_y(slot):
@@ -111,7 +110,7 @@ def decode(leaf, solution):
         low = c["ys"][0] - m1c1
         high = c["ys"][-1] + cnt_a + m1c1
         if c["net"] == leaf.vdd:
-            y0, y1 = low, height
+            y0, y1 = low, leaf.p_rail
         elif c["net"] == leaf.vss:
             y0, y1 = 0, high
         elif c.pop("strap", False):
@@ -122,7 +121,9 @@ def decode(leaf, solution):
             y0, y1 = low, wire_y[c["net"]][1]
         strips.append({"net": c["net"], "x0": c["x"], "x1": c["x"] + strip, "y0": y0, "y1": y1})
 
+    template = {"template": "hv"} if leaf.hv else {}
     return {
+        **template,
         "width_sites": v(leaf.width),
         "devices": devices,
         "diffusion": diffusion,

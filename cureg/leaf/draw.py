@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 
-def shapes(source, rules):
-    """Every rectangle of the cell as (layer name, x0, y0, x1, y1) in grid steps."""
+def lv_template(source, rules):
+    """Rails with their ties under them, the VDD NWell and the PMOS pSD of an LV leaf."""
     u = rules.units
     width = source["width_sites"] * u(rules.s("site_width"))
     height = u(rules.s("row_height"))
@@ -36,6 +36,86 @@ def shapes(source, rules):
     psd = u(rules.s("rows", "psd_overhang"))
     psd_bottom = bottom if source["devices"] else u(rules.s("tap", "psd_bottom"))
     out.append(("pSD", -psd, psd_bottom, width + psd, u(rules.s("tap", "psd_top"))))
+    return out
+
+
+def hv_template(source, rules):
+    """The HV template: the VSS rail over a substrate tie inside the ThickGateOx, a VDDH NWell whose
+    tie sits inside the cell above the PMOS row, and the VDDH stripe over that tie, joined to it
+    by stacked Via1 and Via2. The VDD rail is drawn only where VDD is a port, with no tie under it."""
+    u = rules.units
+    width = source["width_sites"] * u(rules.s("site_width"))
+    height = u(rules.s("row_height"))
+    rail = u(rules.s("rail", "width")) // 2
+    tap = u(rules.s("tap", "height")) // 2
+    site = u(rules.s("site_width"))
+    cnt = rules.r("Cnt.a")
+    enclosure = rules.r("Cnt.c")
+    hv = lambda key: u(rules.s("hv", key))
+    out = []
+
+    # VSS RAIL AND SUBSTRATE TIE
+    out.append(("Metal1", 0, -rail, width, rail))
+    if rules.s("rail", "vdd") in source["ports"]:
+        out.append(("Metal1", 0, height - rail, width, height + rail))
+    inset = hv("tgo_inset")
+    out.append(("Activ", inset, -tap, width - inset, tap))
+    for x in range(inset + enclosure, width - inset - enclosure - cnt + 1, site):
+        out.append(("Cont", x, -cnt // 2, x + cnt, cnt // 2))
+    tie_psd = u(rules.s("tap", "psd_overhang"))
+    out.append(("pSD", inset - tie_psd, -tap - tie_psd, width - inset + tie_psd, tap + tie_psd))
+
+    # VDDH TIE AND STRIPE
+    edge = hv("edge_inset")
+    bottom, top = hv("tie_bottom"), hv("tie_top")
+    out.append(("Activ", edge, bottom, width - edge, top))
+    middle = (bottom + top) // 2
+    for x in range(edge + enclosure, width - edge - enclosure - cnt + 1, site):
+        out.append(("Cont", x, middle - cnt // 2, x + cnt, middle + cnt // 2))
+    low, high = (u(y) for y in rules.s("hv", "tie_metal"))
+    out.append(("Metal1", edge, low, width - edge, high))
+    out += hv_stripe(width, rules)
+
+    # WELL, OXIDE AND IMPLANT
+    out.append(("NWell", 0, hv("nwell_bottom"), width, hv("nwell_top")))
+    out.append(("ThickGateOx", 0, hv("tgo_bottom"), width, hv("tgo_top")))
+    out.append(("pSD", 0, hv("nwell_bottom"), width, bottom - rules.r("pSD.d1")))
+    return out
+
+
+def hv_stripe(width, rules):
+    """VDDH on Metal3 over the whole HV width, reached from the tie's Metal1 through a Metal2 bar
+    and stacked vias."""
+    u = rules.units
+    edge = u(rules.s("hv", "edge_inset"))
+    low, high = (u(y) for y in rules.s("hv", "stripe"))
+    tie_low, tie_high = (u(y) for y in rules.s("hv", "tie_metal"))
+    middle = (tie_low + tie_high) // 2
+    via = rules.r("V1.a") // 2
+    via2 = rules.r("V2.a") // 2
+    half2 = rules.r("M2.a") // 2
+    cap = max(rules.r("V1.c1"), rules.r("M2.c1"), rules.r("V2.c1"))
+    first = edge + cap + via
+    last = width - edge - cap - via
+    pitch = u(rules.s("hv", "via_pitch"))
+    out = [("Metal3", 0, low, width, high),
+           ("Metal2", edge, middle - half2, width - edge, middle + half2)]
+    for x in range(first, last + 1, pitch):
+        out += [("Via1", x - via, middle - via, x + via, middle + via),
+                ("Via2", x - via2, middle - via2, x + via2, middle + via2)]
+    return out
+
+
+def shapes(source, rules):
+    """Every rectangle of the cell as (layer name, x0, y0, x1, y1) in grid steps."""
+    u = rules.units
+    width = source["width_sites"] * u(rules.s("site_width"))
+    height = u(rules.s("row_height"))
+    cnt = rules.r("Cnt.a")
+    if source.get("template") == "hv":
+        out = hv_template(source, rules)
+    else:
+        out = lv_template(source, rules)
 
     # DEVICES
     for d in source["diffusion"]:
@@ -91,23 +171,39 @@ def strap_shapes(strap, rules):
 
 
 def pins(source, rules):
-    """Pin shapes on Metal1 by net: the signal wires, and the rails."""
+    """Pin shapes by net as (layer, box): the signal wires and the rails on Metal1, and an HV
+    leaf's VDDH on its Metal3 stripe."""
     u = rules.units
     width = source["width_sites"] * u(rules.s("site_width"))
     height = u(rules.s("row_height"))
     rail = u(rules.s("rail", "width")) // 2
-    result = {rules.s("rail", "vdd"): [(0, height - rail, width, height + rail)],
-              rules.s("rail", "vss"): [(0, -rail, width, rail)]}
+    vdd = rules.s("rail", "vdd")
+    result = {rules.s("rail", "vss"): [("Metal1", (0, -rail, width, rail))]}
+    if source.get("template") != "hv" or vdd in source["ports"]:
+        result[vdd] = [("Metal1", (0, height - rail, width, height + rail))]
+    if source.get("template") == "hv":
+        low, high = (u(y) for y in rules.s("hv", "stripe"))
+        result[rules.s("hv", "supply")] = [(rules.s("hv", "vddh_layer"), (0, low, width, high))]
     ports = set(source["ports"])
     for w in source["wires"]:
         if w["net"] in ports:
-            result.setdefault(w["net"], []).append((w["x0"], w["y0"], w["x1"], w["y1"]))
+            result.setdefault(w["net"], []).append(("Metal1", (w["x0"], w["y0"], w["x1"], w["y1"])))
     return result
 
 
+def area_um2(boxes, rules):
+    """Area of the bounding box of every drawn layer, as signoff takes a block's."""
+    drawn = [b for b in boxes if b[0] != "prBoundary"]
+    x0 = min(b[1] for b in drawn)
+    y0 = min(b[2] for b in drawn)
+    x1 = max(b[3] for b in drawn)
+    y1 = max(b[4] for b in drawn)
+    return (x1 - x0) * (y1 - y0) * rules.grid ** 2
+
+
 def draw(source, rules, path):
-    labels = [(net, "Metal1", box, True) for net, boxes in pins(source, rules).items()
-              for box in boxes]
+    labels = [(net, layer, box, True) for net, items in pins(source, rules).items()
+              for layer, box in items]
     return write_gds(source["cell"], shapes(source, rules), labels, rules, path)
 
 

@@ -4,12 +4,14 @@ import json
 from pathlib import Path
 
 from .. import cells, netlist
-from ..rules import ROOT
+from ..rules import ROOT, read_toml
 from . import backends
 from .decode import decode
-from .draw import draw
-from .layout_model import LeafModel
+from .draw import area_um2, draw, shapes
+from .layout_model import LeafModel, ModelError
 from .lef import write_lef
+
+LIMITS_FILE = ROOT / "signoff" / "cureg.limits.toml"
 
 # counts that prove every current leaf with room to spare, and stop a runaway model
 LIMITS = {"z3": 400_000_000, "ortools": 2_000_000}
@@ -63,10 +65,33 @@ def view_paths(views, out, short, name, source):
     return paths
 
 
+def area_row(name, path):
+    """The locked specification row on a cell's area, as (row, max um2), or None."""
+    table = read_toml(path, ModelError, "missing limits file")
+    for row in table.get("spec", []):
+        if row.get("figure") == f"{name}.area_um2":
+            if "max" not in row:
+                raise ModelError(f"{path}: row {row.get('name')} has no max")
+            return row["name"], row["max"]
+    return None
+
+
+def check_area(name, drawn, path=None):
+    """The drawn outline's area beside its locked row; over the row, nothing may be written."""
+    row = area_row(name, path or LIMITS_FILE)
+    if row is None:
+        return f"{name}: drawn outline {drawn:.2f} um2, no area row"
+    line = f"{name}: drawn outline {drawn:.2f} um2, row {row[0]} at most {row[1]:g} um2"
+    if drawn > row[1]:
+        raise ModelError(f"{line}; over the row, so no view is written")
+    return line
+
+
 def build(name, rules, solver=None, limit=None, views=None, out=None):
     """Solve, then write the layout source and LEF under views (the repository unless given),
     and the GDS and CDL under out (build/). Nothing is written unless the solver proved its
-    optimum. The solver defaults to the one the cell table names."""
+    optimum and the drawn outline keeps the cell's locked area row. The solver defaults to the
+    one the cell table names. Returns the source, the paths and the area line."""
     views = Path(views) if views else ROOT
     out = Path(out) if out else ROOT / "build"
     cell = cells.find(name, "leaf")
@@ -83,11 +108,18 @@ def build(name, rules, solver=None, limit=None, views=None, out=None):
         source = bare_source(subckt, cell["sites"], f"cureg leaf {short}", rules.grid)
     else:
         solver = solver or cell["solver"]
+        families = {d.model.startswith("sg13_hv") for d in subckt.devices}
+        if len(families) > 1:
+            from . import split
+
+            source, _, paths, line = split.build(cell, subckt, rules, solver, limit, views, out)
+            return source, paths, line
         leaf, solution = solve(subckt, rules, solver, limit, max_sites=cell.get("max_sites", 8))
         source = source_of(leaf, solution, subckt, f"cureg leaf {short} --solver {solver}")
 
+    line = check_area(name, area_um2(shapes(source, rules), rules))
     paths = view_paths(views, out, short, name, source)
     draw(source, rules, paths["gds"])
     netlist.write_cdl(subckt, paths["cdl"])
-    write_lef(source, rules, paths["lef"])
-    return source, paths
+    write_lef(source, rules, paths["lef"], block=cell["kind"] == "block")
+    return source, paths, line

@@ -6,11 +6,25 @@ where their facing terminals are one net. Gates of one net may share a column ac
 Every gate gets a poly landing pad on a Metal1 track between the rows, and every signal net one
 horizontal Metal1 wire on such a track, reached from its diffusion contacts by vertical Metal1
 strips or by Metal2 straps on the site grid, with Via1 at both ends. Supply contacts run straight
-to their rail. Lengths are in grid steps."""
+to their rail. Lengths are in grid steps.
 
-from dataclasses import dataclass
+A leaf of sg13_hv devices takes the HV template: its row edges, insets and poly spacing from the
+[hv] table, its PMOS in a VDDH NWell whose tie, inside the cell above the PMOS row, is the P row's
+rail. Devices wider than their row are folded into equal fingers."""
+
+import math
+from dataclasses import dataclass, replace
 
 from .model import Model, ModelError
+
+
+def _family(subckt):
+    """"lv" or "hv" by the devices' models; a leaf holds one family only."""
+    found = {"hv" if d.model.startswith("sg13_hv") else "lv" for d in subckt.devices}
+    if len(found) > 1:
+        raise ModelError(f"{subckt.name}: LV and HV devices in one leaf; each family is solved "
+                         f"on its own template")
+    return found.pop() if found else "lv"
 
 
 @dataclass
@@ -40,7 +54,8 @@ class LeafModel:
         self.max_sites = max_sites
         self.contact_slack = rules.s("rows", "contact_slack") if contact_slack is None else contact_slack
         self.model = Model(subckt.name)
-        self.vdd = rules.s("rail", "vdd")
+        self.hv = _family(subckt) == "hv"
+        self.vdd = rules.s("hv", "supply") if self.hv else rules.s("rail", "vdd")
         self.vss = rules.s("rail", "vss")
         self._check()
         self._template()
@@ -66,27 +81,40 @@ class LeafModel:
                                  f"that rail")
             if d.gate in (self.vdd, self.vss):
                 raise ModelError(f"{d.name}: gate on a rail; a tie cell is not drawn yet")
-            if d.model.startswith("sg13_hv"):
-                raise ModelError(f"{d.name}: HV devices are drawn in blocks, not in the leaf rows")
+            if self.hv:
+                least = self.rules.rule("Gat.a3" if d.kind == "n" else "Gat.a4")
+                if d.l < least - 1e-9:
+                    raise ModelError(f"{d.name}: l={d.l} um, under the 3.3 V gate length of "
+                                     f"{least} um")
 
     # VERTICAL TEMPLATE
 
     def _template(self):
         r = self.rules
+        table = "hv" if self.hv else "rows"
         self.grid = r.grid
         self.site = r.su("site_width")
         self.pitch = r.su("track")
-        self.n_bottom = r.su("rows", "n_bottom")
-        self.p_top = r.su("rows", "p_top")
+        self.n_bottom = r.su(table, "n_bottom")
+        self.p_top = r.su(table, "p_top")
+        if self.hv:
+            self.insets = {"n": r.su("hv", "tgo_inset"), "p": r.su("hv", "edge_inset")}
+            self.poly_inset = r.su("hv", "poly_inset")
+            self.gate_space = r.r("Gat.b1")
+            self.p_rail = r.units(r.s("hv", "tie_metal")[1])
+        else:
+            inset = r.su("rows", "activ_inset")
+            self.insets = {"n": inset, "p": inset}
+            self.poly_inset = r.su("rows", "poly_inset")
+            self.gate_space = r.r("Gat.b")
+            self.p_rail = r.su("row_height")
+        self.devices = self._fold(r.su(table, "n_top_max") - self.n_bottom,
+                                  self.p_top - r.su(table, "p_bottom_min"))
         widths = {"n": [0], "p": [0]}
-        for d in self.subckt.devices:
+        for d in self.devices:
             widths[d.kind].append(r.units(d.w))
         self.n_top = self.n_bottom + max(widths["n"])
         self.p_bottom = self.p_top - max(widths["p"])
-        if self.n_top > r.su("rows", "n_top_max"):
-            raise ModelError(f"{self.subckt.name}: NMOS wider than the row allows")
-        if self.p_bottom < r.su("rows", "p_bottom_min"):
-            raise ModelError(f"{self.subckt.name}: PMOS wider than the row allows")
         half_wire = r.su("metal1", "wire") // 2 + r.su("metal1", "wire") % 2
         # a wire keeps M1.b to strips that end just inside the diffusion (Cnt.c less M1.c1)
         clear = half_wire + r.r("M1.b") - (r.r("Cnt.c") - r.r("M1.c1"))
@@ -97,12 +125,32 @@ class LeafModel:
         if not self.tracks:
             raise ModelError(f"{self.subckt.name}: no Metal1 track between the diffusion rows")
 
+    def _fold(self, n_room, p_room):
+        """Each device as the fewest equal fingers that fit its row, on the grid."""
+        r = self.rules
+        out = []
+        for d in self.subckt.devices:
+            room = n_room if d.kind == "n" else p_room
+            width = r.units(d.w)
+            count = math.ceil(width / room)
+            while count * (width // count) != width:
+                count += 1
+                if width // count < r.r("Act.a"):
+                    raise ModelError(f"{d.name}: w={d.w} um folds into no equal fingers on the "
+                                     f"grid that fit the row")
+            if count == 1:
+                out.append(d)
+                continue
+            finger = round(width // count * r.grid, 4)
+            out += [replace(d, name=f"{d.name}.{k}", w=finger) for k in range(count)]
+        return out
+
     # NETS
 
     def _classify(self):
         terminals = {}
         gates = {}
-        for d in self.subckt.devices:
+        for d in self.devices:
             for net in (d.drain, d.source):
                 terminals.setdefault(net, []).append(d)
             gates.setdefault(d.gate, []).append(d)
@@ -127,14 +175,14 @@ class LeafModel:
         self.width = m.int_var("width_sites", 1, self.max_sites)
         W = self.width * self.site
 
-        self.slots = [Slot(d, "p" if d.kind == "p" else "n") for d in self.subckt.devices]
+        self.slots = [Slot(d, "p" if d.kind == "p" else "n") for d in self.devices]
         rows = {"p": [s for s in self.slots if s.row == "p"], "n": [s for s in self.slots if s.row == "n"]}
         self.rows = rows
         slack = r.units(self.contact_slack)
         cnt_a, cnt_c, cnt_f = r.r("Cnt.a"), r.r("Cnt.c"), r.r("Cnt.f")
-        inset = r.su("rows", "activ_inset")
 
         for s in self.slots:
+            inset = self.insets[s.row]
             d = s.device
             n = len(rows[s.row])
             s.length = r.units(d.l)
@@ -252,8 +300,9 @@ class LeafModel:
             m.clause([s.has_left] + share_in[name])
 
     def poly_space(self, gap, enforce):
-        """GatPoly space (Gat.b) between two poly shapes, gap measured edge to edge."""
-        self.model.ge(gap, self.rules.r("Gat.b"), enforce, tag="Gat.b")
+        """GatPoly space (Gat.b, Gat.b1 between 3.3 V gates) between two poly shapes, gap measured
+        edge to edge."""
+        self.model.ge(gap, self.gate_space, enforce, tag="Gat.b")
 
     def _columns(self):
         m = self.model
@@ -263,7 +312,7 @@ class LeafModel:
             for n in self.rows["n"]:
                 tag = f"{p.device.name}|{n.device.name}"
                 col = m.bool_var(f"{tag}.col")
-                if p.device.gate != n.device.gate:
+                if p.device.gate != n.device.gate or p.length != n.length:
                     m.clause([~col])
                 m.eq(p.gate, n.gate, [col], tag="column")
                 west = m.bool_var(f"{tag}.west")
@@ -301,12 +350,17 @@ class LeafModel:
         m = self.model
         r = self.rules
         pad = r.su("metal1", "pad")
-        inset = r.su("rows", "poly_inset")
+        inset = self.poly_inset
         for s in self.slots:
             s.pad_side = m.int_var(f"{s.device.name}.pad", 0, 2)
             s.pad_track = m.int_var(f"{s.device.name}.track", 0, len(self.tracks) - 1)
             m.ge(self.pad_x(s), inset, tag="poly inset")
             m.le(self.pad_x(s) + pad + inset, W, tag="poly inset")
+            if self.hv:
+                # a 3.3 V gate is wider than its pad, which sits centred on it
+                m.eq(s.pad_side, 1, tag="pad")
+                m.ge(s.gate, inset, tag="poly inset")
+                m.le(s.gate + s.length + inset, W, tag="poly inset")
         for (p, n), (col, _) in self.columns.items():
             ps = next(s for s in self.slots if s.device.name == p)
             ns = next(s for s in self.slots if s.device.name == n)
@@ -568,10 +622,10 @@ class LeafModel:
         touch = []
         for s in self.slots:
             t = m.bool_var(f"{s.device.name}.packed")
-            m.eq(s.contact_left - cnt_c, r.su("rows", "activ_inset"), [t, s.first], tag="packed")
+            m.eq(s.contact_left - cnt_c, self.insets[s.row], [t, s.first], tag="packed")
             m.implies(t, s.first)
             p = m.bool_var(f"{s.device.name}.pad_packed")
-            m.eq(self.pad_x(s), r.su("rows", "poly_inset"), [p], tag="packed")
+            m.eq(self.pad_x(s), self.poly_inset, [p], tag="packed")
             touch += [t, p]
         for net in self.signal_nets:
             _, lo, _ = self.wires[net]

@@ -8,13 +8,13 @@ DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 LAYERS = ("Metal1", "Metal2", "Metal3")
 
 
-def write_lef(source, rules, path):
-    metal = [(x0, y0, x1, y1) for name, x0, y0, x1, y1 in shapes(source, rules) if name == "Metal1"]
-    by_net = {}
-    for net, boxes in pins(source, rules).items():
-        by_net[net] = [("Metal1", box) for box in boxes]
+def write_lef(source, rules, path, block=False):
+    drawn = shapes(source, rules)
+    metal = [(x0, y0, x1, y1) for name, x0, y0, x1, y1 in drawn if name == "Metal1"]
+    by_net = {net: list(items) for net, items in pins(source, rules).items()}
+    # VDDH's pin is its Metal3 stripe alone; its Metal1 and Metal2 are obstructions
     for item in source["wires"] + source["strips"]:
-        if item["net"] in source["ports"]:
+        if item["net"] in source["ports"] and item["net"] != rules.s("hv", "supply"):
             by_net.setdefault(item["net"], []).append(
                 ("Metal1", (item["x0"], item["y0"], item["x1"], item["y1"])))
     obstruction = []
@@ -25,12 +25,20 @@ def write_lef(source, rules, path):
                 target.append((layer, tuple(box)))
     covered = {box for items in by_net.values() for layer, box in items if layer == "Metal1"}
     obstruction = [("Metal1", box) for box in metal if box not in covered] + obstruction
+    if source.get("template") == "hv":
+        # the VDDH bar and any stripe that is not the pin
+        pinned = {(layer, box) for items in by_net.values() for layer, box in items}
+        obstruction += [(name, tuple(box)) for name, *box in drawn if name in ("Metal2", "Metal3")
+                        and (name, tuple(box)) not in pinned
+                        and not any(name == layer and tuple(box) == b for layer, b in obstruction)]
     # a cell without devices is a tap slice, which the flow's tap step places by its class
-    return write_macro(source, rules, by_net, obstruction, path, welltap=not source["devices"])
+    return write_macro(source, rules, by_net, obstruction, path, welltap=not source["devices"],
+                       block=block)
 
 
-def write_macro(source, rules, by_net, obstruction, path, welltap=False):
-    """The macro of a row cell: by_net holds each port's (layer, box) shapes in grid steps."""
+def write_macro(source, rules, by_net, obstruction, path, welltap=False, block=False):
+    """The macro of a row cell, or of a block of row height: by_net holds each port's
+    (layer, box) shapes in grid steps."""
     um = rules.grid
     width = source["width_sites"] * rules.su("site_width")
     height = rules.su("row_height")
@@ -50,16 +58,19 @@ def write_macro(source, rules, by_net, obstruction, path, welltap=False):
         return lines
 
     name = source["cell"]
+    kind = "BLOCK" if block else "CORE WELLTAP" if welltap else "CORE"
     lines = [f"MACRO {name}",
-             "  CLASS CORE WELLTAP ;" if welltap else "  CLASS CORE ;",
+             f"  CLASS {kind} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {width * um:.3f} BY {height * um:.3f} ;",
-             "  SYMMETRY X Y ;",
-             f"  SITE {rules.s('site')} ;"]
+             "  SYMMETRY X Y ;"]
+    if not block:
+        lines.append(f"  SITE {rules.s('site')} ;")
     for port in source["ports"]:
         lines += [f"  PIN {port}", f"    DIRECTION {DIRECTION[source['directions'][port]]} ;"]
-        lines.append("    USE POWER ;" if port == vdd else "    USE GROUND ;" if port == vss
+        supply = port in (vdd, rules.s("hv", "supply"))
+        lines.append("    USE POWER ;" if supply else "    USE GROUND ;" if port == vss
                      else "    USE SIGNAL ;")
         if port in (vdd, vss):
             lines.append("    SHAPE ABUTMENT ;")
