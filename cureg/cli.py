@@ -108,6 +108,16 @@ def compare(args):
         raise StudyFailed
 
 
+def rate(args):
+    from .study import rate as study
+
+    folder = args.folder or str(ROOT / "build" / "rate" / args.corner)
+    argv = ["--corner", args.corner, "--cell", args.cell, "--folder", folder]
+    argv += [f"--workers={args.workers}"] if args.workers else []
+    if study.main(argv) != 0:
+        raise StudyFailed
+
+
 def cell_list(args):
     from . import cells
 
@@ -170,6 +180,14 @@ def main(argv=None):
     p.add_argument("--out", default=str(ROOT / "doc" / "compare.md"))
     p.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
     p.set_defaults(run=compare)
+
+    p = sub.add_parser("rate", help="toggle rate of the up-shifter or of sg13g2_LevelUp, loaded "
+                                     "by the clamp")
+    p.add_argument("--cell", choices=["lsup", "levelup"], default="lsup")
+    p.add_argument("--corner", choices=["typ", "slow"], required=True)
+    p.add_argument("--folder", help="work folder (default: build/rate/CORNER)")
+    p.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
+    p.set_defaults(run=rate)
 
     p = sub.add_parser("cells", help="list the cells of the cell table")
     p.add_argument("--build", choices=STEPS, help="only the cells this step builds")

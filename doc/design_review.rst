@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff.
+The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff. Rows DR15 to DR18 come from the review of the HV cells, which worked from the plan, the kit's files and schematic simulations.
 
 Most covering tests belong to parts that are not built yet. For those, the last column names the row of the pending list that holds the part. The row stays on the list until the part is built and its test passes.
 
@@ -23,7 +23,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - ISO and the clamp's A input swing to 3.3 V. Without ``levels``, signoff drives them from the 1.2 V rail, below the trip point of an HV inverter. The clean clamp then fails logic, and the A and ISO swap fault can't be caught.
      - high
      - Every 3.3 V pin, input or output, states its swing with ``levels``. HV inputs name VDDH as their related power pin in Liberty.
-     - Logic on the clamp, the bit and the macro (``plan:cell:iso``, ``plan:cell:bit``, ``plan:cell:reg8``). The A and ISO swap fault (``plan:fault:iso_swap``).
+     - signoff logic on cureg_isoclamp_1 at typ and slow, with ``levels`` on A, ISO and Y and ``bias = {VDDH = "vddh"}`` in ``signoff/cureg.toml``, and on cureg_lsup_1 with ``levels`` on X. The fault ``iso_swap`` swaps A and ISO on the clamp's gates, regenerates its layout and is caught by that logic check. The Liberty of both cells names VDDH as the related power pin of every 3.3 V pin. The bit and the macro take the same entries when they are built (``plan:cell:bit``, ``plan:cell:reg8``).
    * - DR3
      - The flow buffers block ports by default. A 1.2 V kit buffer on ISO can't lift the clamp input to its trip point and loses power with VDD, so isolation fails exactly when it is needed. DRC and LVS of the routed block still pass.
      - high
@@ -84,3 +84,23 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - medium
      - The model drives z while A and B differ. That the extracted cell keeps its value in those states, through charge sharing with the stack's inner node, is checked in ngspice.
      - signoff logic and liberty on ``cureg_celem_1`` at typ and slow. The hold test in ``tests/test_spice.py``.
+   * - DR15
+     - With VDD at zero, A at zero and ISO high, both pull-downs of the cross-coupled shifter are off and its low node is held by nothing. It drifts to 0.78 V at typ and 1.07 V at slow in DC, so a 3.3 V inverter fed by it draws microamps, far above the specification's 100 nA a bit. A transient of microseconds reads picoamps and would pass.
+     - high
+     - The shifter's output X is its latch node, with no inverter of its own. The clamp is two NOR2 gates on ISO, N1 = NOR(A, ISO) and Y = NOR(N1, ISO), so every pull-up path is cut by a PMOS on ISO while ISO is high. VDDH current is taken from DC operating points in both stored states.
+     - The poweroff_current row at typ and slow on the extracted shifter and clamp, from DC operating points in both stored states of the shifter, each checked to be in its state (``cureg/study/poweroff.py``, tests in ``tests/test_poweroff.py``). sg13g2_LevelUp is reported beside it in the same state.
+   * - DR16
+     - The LV row keeps the lowest NMOS edge at 0.48 um. An HV NMOS gate there is 0.30 um from the substrate tie's pSD, against pSD.j1 of 0.40 um.
+     - medium
+     - HV leaves take their row edges from the ``[hv]`` table of ``rules/slice.toml``, the NMOS between 0.58 and 1.18 um. A wider device is folded into equal fingers of at most 0.60 um.
+     - signoff drc on cureg_lsup_1 and cureg_isoclamp_1. ``tests/test_hv.py`` holds every edge of the ``[hv]`` table to the kit's rules by name, and shows the shifter's 1.8 um pull-downs folded into three 0.6 um fingers.
+   * - DR17
+     - signoff takes a block's area as the bounding box of every drawn layer, wells and ThickGateOx included, not its LEF outline. The HV blocks draw about 4.5 um high, so a 28-site shifter measures 60.1 um2 and fails its 60 um2 row.
+     - medium
+     - ``cureg leaf`` takes the drawn outline's area, prints it beside the cell's locked area row, and writes no view when it is over the row.
+     - The lsup_area and isoclamp_area rows at 53.98 and 23.71 um2. ``tests/test_hv.py`` checks the area as the bounding box of the drawn layers, a case just past each row that writes nothing, and a missing or garbled row.
+   * - DR18
+     - The plan's power-off limit was 10% of VDDH, 0.33 V at typ. A line at 0.31 V passes that and fails the specification's 0.3 V.
+     - low
+     - The bench's figure is judged by the specification's row, 0.3 V at both corners.
+     - The poweroff_clamp row at typ and slow. In ``tests/test_poweroff.py`` a line at 0.31 V at typ gives a figure above the row's limit, read from the locked limits file, while lying within 10% of VDDH.

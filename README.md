@@ -37,8 +37,10 @@ The cells are listed once, in `cells/cells.toml`, which the leaf generator, the 
 | cureg_tdly_1 | non-inverting t-delta delay element, four inverters with 0.5 um gates | 1.2 V | row | 10 sites, 4.80 by 3.78 um |
 | cureg_tap_1 | tap slice, VDD NWell tie and VSS substrate tie | 1.2 V | row | 1 site, 0.48 by 3.78 um |
 | cureg_tff_1 | temporal flip-flop slice, rising edge, pins D, CLK, Q, QN, QF | 1.2 V | row | 86 sites, 41.28 by 3.78 um |
+| cureg_lsup_1 | up-shifter, X = A at VDDH, X the latch node itself | 1.2 and 3.3 V | block | 24 sites, 11.52 by 3.78 um |
+| cureg_isoclamp_1 | isolation clamp, Y = A and not ISO | 3.3 V | block | 11 sites, 5.28 by 3.78 um |
 
-Each leaf size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`. cureg_tff_1 is tiled from solved sub-layouts (see below).
+The HV cells are described under HV cells below. Each leaf size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`. cureg_tff_1 is tiled from solved sub-layouts (see below).
 
 ## Leaf layouts
 
@@ -162,6 +164,69 @@ These are from `signoff sim` of the bench in the work tree on 27d08cd. Every ups
 ### Beside sg13g2_dfrbp_1
 
 `cureg compare` measures the slice and the kit's sg13g2_dfrbp_1 with the same benches on their extracted netlists at typ and slow and writes `doc/compare.md`. At typ the slice is 3.0 times the kit cell's area, its CLK to Q is 2.8 to 3.3 times as long, and it draws 2.7 times the energy per cycle with D held and 3.6 times at 40% data activity (`cureg compare` on b316e46). Most of the zero-activity energy is the charge of the local clock nets CN and CP, whose wiring is 11 fF each. `tests/test_compare.py` holds the kit cell's CLK to Q to the kit's own tables (0.86 and 0.94 of them), the leakage of both cells to their Liberty (1.13 and 0.83) and the energy of one data change to the slice's Liberty (0.89). `tests/test_energy.py` holds the zero-activity energy of both cells to the sum of C times VDD squared over their clock nets (1.28 for the slice, 1.11 for the kit cell, within 0.7 to 1.4). The ratios are from runs of those tests' measurements in the work tree, with the code of b316e46.
+
+## HV cells
+
+The up-shifter and the isolation clamp are the 3.3 V end of every register bit. QF of the TFF drives the shifter's A at 1.2 V, the shifter's X drives the clamp's A at 3.3 V, and the clamp's Y is the control line. Both are blocks of row height, placed only in the macro's HV column.
+
+| cell | devices | build |
+|---|---|---|
+| cureg_lsup_1 | LV input inverter to AN, HV pull-downs on A and AN (1.8 um, three fingers of 0.6 um, 0.45 um gates), cross-coupled HV PMOS pair (0.3 um, 0.5 um gates) | `cureg leaf lsup --solver ortools` |
+| cureg_isoclamp_1 | N1 = NOR(A, ISO) and Y = NOR(N1, ISO), HV devices with 0.45 um gates | `cureg leaf iso --solver z3` |
+
+X is the shifter's latch node itself. With VDD off, the low node of the pair floats up to about 0.5 V at typ and 0.7 V at slow, and an HV inverter fed by it would conduct microamps. The clamp's stages are therefore NOR gates on ISO, so while ISO is high every pull-up path is cut by a PMOS on ISO and both outputs are held low by an NMOS on ISO. With pull-downs of 1.2 um the schematic shifter did not flip at slow, so they are 1.8 um.
+
+### HV template
+
+An HV leaf takes its row edges and insets from the `[hv]` table of `rules/slice.toml`, and every value there follows from the kit's rules by name (pSD.j1, NW.c1, NW.d1, NW.e1, TGO.a, Gat.b1), as `tests/test_hv.py` checks. HV NMOS lie between 0.58 and 1.18 um, so a wider device is folded into equal fingers of at most 0.60 um. The PMOS sit in a VDDH NWell from 1.80 um up, and its tie lies inside the cell above the PMOS row, between 3.15 and 3.45 um, with its Metal1 0.18 um below the VDD rail's edge. ThickGateOx covers every HV device, from 0.42 um below the row to its upper edge, so flipped copies merge. VDDH reaches the tie through stacked Via1 and Via2 from a Metal3 stripe over the whole HV width, which is the VDDH pin of the LEF. The Metal1 rails carry VDD and VSS only. The clamp has no VDD at all, and the shifter's VDD rail ends where its HV part begins, because the tie's Metal1 would run beside it closer than M1.e allows.
+
+`cureg leaf lsup` solves the shifter's LV and HV devices as two leaves on their own templates and places them in one row, the LV part to the west. Five sites between them keep the VDD NWell, which reaches 0.24 um past its part, NW.b1 (1.8 um) from the VDDH NWell. A and AN join the parts on the Metal3 tracks of `cells/lsup/lsup.floorplan.toml`. The parts' layout sources are committed beside the shifter's.
+
+signoff takes a block's area as the bounding box of every drawn layer. `cureg leaf` prints that area beside the cell's locked row and writes no view when it is over the row.
+
+| cell | sites | drawn outline | row |
+|---|---|---|---|
+| cureg_lsup_1 | 24 (LV 3, gap 5, HV 16) | 53.98 um2 | lsup_area, at most 60 um2 |
+| cureg_isoclamp_1 | 11 | 23.71 um2 | isoclamp_area, at most 40 um2 |
+
+These are from `cureg leaf lsup` and `cureg leaf iso` on 693b996. The kit's sg13g2_LevelUp, an IO cell with an output inverter, draws 95.19 um2 in its GDS.
+
+### Characterisation
+
+`cureg char lsup` and `cureg char iso` drive every pin in `hv_pins` of the cell table between 0 and VDDH and measure it at the library's thresholds of VDDH, and take energy and leakage from both supplies. The Liberty names VDDH as the related power pin of every 3.3 V pin, and signoff gets the same swing from `levels` and VDDH from the corner's `vddh` through `bias`. At an input slew of 0.08 ns and 2 fF, from `cureg char` on 693b996:
+
+| arc | typ, rise / fall | slow, rise / fall |
+|---|---|---|
+| cureg_lsup_1 A to X | 409 / 276 ps | 958 / 732 ps |
+| cureg_isoclamp_1 A to Y | 265 / 243 ps | 429 / 402 ps |
+| cureg_isoclamp_1 ISO to Y | 205 / 40 ps | 344 / 58 ps |
+
+Both cells at both corners take about 2 core-minutes.
+
+### Toggle rate
+
+The `rate` bench (`cureg/study/rate.py`, and `cureg rate --cell lsup|levelup --corner typ|slow`) drives A with a 1.2 V square wave of 125 ps ramps and finds, by ten bisections between 10 and 2500 MHz, the highest rate at which X, loaded by the clamp's A as in the bit, passes 90% and 10% of VDDH once each in every judged period. The kit's sg13g2_LevelUp is measured by the same bench with the same load, from the kit's SPICE netlist, because `signoff extract` does not extract the kit's IO cells. `tests/test_rate.py` holds the rate at typ to between 1.2 and 1.95 times 1 / (2 (delay + slew)) of X, measured at 50 MHz. The design of the bench is in `doc/rate.md`.
+
+| cell | typ | slow |
+|---|---|---|
+| cureg_lsup_1, extracted | 1233.6 MHz | 475.0 MHz |
+| sg13g2_LevelUp, kit SPICE netlist | 854.9 MHz | 370.7 MHz |
+
+The row lsup_rate asks for 100 MHz. These are from `cureg rate` runs on the extracted netlists of 693b996, and `signoff sim` of the bench gave the same.
+
+Every rising edge of A pulls X below VSS, to -0.42 V at typ and -0.38 V at slow, because AN falls through the gate to drain capacitance of the pull-down on X while that device turns off. The schematic shows the same dip, so it belongs to the circuit and not to the layout. The drain junction of that pull-down is then briefly forward biased by less than its turn-on voltage.
+
+### Power-off
+
+The `poweroff` bench (`cureg/study/poweroff.py`) runs the extracted shifter driving the extracted clamp with both stored bits. ISO is high, VDD ramps to zero in 10 ns and in 10 us, stays there for 10 us and returns with ISO still high. The row poweroff_clamp judges the highest line voltage from 10 ns before the VDD ramp on, against the specification's 0.3 V at both corners. The VDDH current of one shifter and clamp with VDD at zero is taken from DC operating points in both stored states of the shifter, each checked to be in its state, because a transient of microseconds leaves the floating node short of its DC level. sg13g2_LevelUp is reported beside it, driving the same clamp. The design of the bench is in `doc/poweroff.md`.
+
+| figure | typ | slow |
+|---|---|---|
+| highest line voltage (row at most 0.3 V) | 0.16 uV | 0.61 uV |
+| VDDH current per bit, worse state (row at most 100 nA) | 0.00036 nA | 0.046 nA |
+| sg13g2_LevelUp with the clamp, worse state | 11617 nA | 32207 nA |
+
+These are from `signoff sim signoff/cureg.toml poweroff` on 693b996 with the bench added. The line of a stored 1 falls to 10% of VDDH 0.13 ns (typ) and 0.23 ns (slow) after ISO crosses half VDDH, so VDD must not fall before that. The bench holds ISO high for 10 ns before the ramp.
 
 ## Routed block
 
