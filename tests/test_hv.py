@@ -42,6 +42,10 @@ def test_hv_row_edges_follow_the_rules(rules):
     assert hv("tgo_top") >= hv("tie_top") + rule("TGO.a")
     assert hv("poly_inset") == pytest.approx(rule("Gat.b1") / 2)
     assert hv("tgo_to_lv_nwell") + hv("tgo_nwell_inset") >= rule("NW.b1")
+    # a flipped copy's ThickGateOx meets this one at the row edge (TGO.e)
+    assert hv("tgo_top") == pytest.approx(rules.s("row_height"))
+    # the first NMOS gate sits TGO.c inside the oxide, past its contact
+    assert hv("tgo_inset") + rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f") >= rule("TGO.c")
     # the tie's Metal1 keeps M1.b to the VDD rail and holds a Via1 with V1.c
     low, high = hv("tie_metal")
     rail = rules.s("row_height") - rules.s("rail", "width") / 2
@@ -209,3 +213,13 @@ def test_garbled_area_row_fails(tmp_path, text, says):
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(ModelError, match="missing limits file"):
         generate.check_area("cureg_isoclamp_1", 10.0, tmp_path / "none.toml")
+
+
+def test_well_gap_of_the_shifter_keeps_the_lv_part_clear(rules):
+    source = json.loads((ROOT / "cells" / "lsup" / "cureg_lsup_1.layout.json").read_text())
+    gap = source["gap_sites"] * rules.s("site_width")
+    assert gap >= rules.s("tap", "nwell_overhang") + rules.rule("NW.b1")
+    assert gap >= max(rules.rule("TGO.b"), rules.rule("TGO.d"))
+    lv, hv = source["instances"]
+    assert hv["x"] - (lv["x"] + lv["width"]) == rules.units(gap)
+

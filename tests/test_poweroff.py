@@ -76,7 +76,7 @@ def test_line_just_past_the_limit_at_typ(peak, within):
 def test_line_past_the_limit_is_printed_above_it(tmp_path, monkeypatch, capsys):
     runs = typ_runs(fast=with_values(FAST_LOG, s0_rise_max_v=0.31))
     currents = poweroff.read_op(OP_LOG)
-    monkeypatch.setattr(poweroff, "simulate", lambda *args: (runs, currents, 0.132))
+    monkeypatch.setattr(poweroff, "simulate", lambda *args: (runs, currents, 0.132, {}))
     assert poweroff.main(["--corner", "typ"] + netlist_options(tmp_path)) == 0
     out = capsys.readouterr().out
     assert spice.parse(out, ["ctrl_max_v"]) == {"ctrl_max_v": 0.31}
@@ -314,7 +314,8 @@ def test_main_refuses_netlists_with_other_ports(tmp_path, capsys):
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     currents = poweroff.read_op(OP_LOG)
-    monkeypatch.setattr(poweroff, "simulate", lambda *args: (typ_runs(), currents, 0.132))
+    monkeypatch.setattr(poweroff, "simulate",
+                        lambda *args: (typ_runs(), currents, 0.132, {"fast": {0: 0.0, 1: 3.3}}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
     shifter, _ = extracted()
@@ -326,6 +327,8 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert out[2].startswith("cost_core_s = ")
     assert all(line.startswith("* ") and "=" not in line for line in out[3:])
     assert any(line.startswith("* levelup 11616.6 nA per bit, lvld high") for line in out)
+    assert "* levelup sg13g2_LevelUp output o, unclamped, highest in the fast VDD ramps of 10 ns: " \
+        "stored 0 0.000 V, stored 1 3.300 V" in out
     assert any("kit's SPICE netlist sg13g2_io.spi, not extracted" in line for line in out)
 
 
@@ -374,3 +377,32 @@ def test_a_failed_simulation(tmp_path):
     text = poweroff.transient_deck("Failed", "edge", spice.header("typ"), garbled, clamp)
     with pytest.raises(poweroff.PoweroffError, match="ngspice exited with 1"):
         poweroff.run(text, tmp_path / "edge", poweroff.transient_figures("edge"))
+
+
+# SG13G2_LEVELUP BESIDE IT
+
+def kit_log(**values):
+    lines = [f"kit{stored}_{window}_max_v = {values.get(f'kit{stored}_{window}', 0.01)}"
+             for stored in poweroff.STORED for window in poweroff.windows("fast")]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("window", ["held", "after"])
+def test_levelup_line_is_the_highest_window(window):
+    assert poweroff.kit_line(kit_log(**{f"kit1_{window}": 2.5}), "fast") == {0: 0.01, 1: 2.5}
+
+
+def test_levelup_line_missing_or_garbled_fails():
+    text = kit_log().replace("kit0_off_max_v = 0.01", "kit0_off_max_v = failed")
+    with pytest.raises(poweroff.PoweroffError, match="kit0_off_max_v"):
+        poweroff.kit_line(text, "fast")
+    with pytest.raises(poweroff.PoweroffError, match="no value for kit1_rise_max_v"):
+        poweroff.kit_line(kit_log().replace("kit1_rise_max_v = 0.01\n", ""), "fast")
+
+
+def test_ramp_deck_runs_levelup_on_the_same_a_and_the_edge_deck_does_not():
+    ramp = poweroff.transient_deck("title", "fast", "* header", "s.spice", "c.spice", "io.spi")
+    assert "XL1 vdd vddh 0 a1 o1 sg13g2_LevelUp" in ramp and "kit1_after_max_v" in ramp
+    edge = poweroff.transient_deck("title", "edge", "* header", "s.spice", "c.spice", "io.spi")
+    assert "sg13g2_LevelUp" not in edge and "io.spi" not in edge
+

@@ -63,8 +63,10 @@ def build(cell, subckt, rules, solver, limit, views, out):
     # PLACEMENT
     site = rules.su("site_width")
     lv, hv = sources[f"{name}_lv"], sources[f"{name}_hv"]
-    gap = rules.units(rules.s("tap", "nwell_overhang") + rules.s("hv", "tgo_to_lv_nwell")
-                      + rules.s("hv", "tgo_nwell_inset"))
+    # the LV part's NWell and Activ reach its east edge or past it, and the ThickGateOx begins at
+    # the HV part's west edge
+    gap = max(rules.units(rules.s("tap", "nwell_overhang") + rules.s("hv", "tgo_to_lv_nwell")
+                          + rules.s("hv", "tgo_nwell_inset")), rules.r("TGO.b"), rules.r("TGO.d"))
     if rules.s("hv", "tgo_to_lv_nwell") + rules.s("hv", "tgo_nwell_inset") < rules.rule("NW.b1"):
         raise TileError(f"{name}: the [hv] table keeps the NWells less than NW.b1 apart")
     gap_sites = math.ceil(gap / site)

@@ -103,13 +103,21 @@ def transient_figures(deck):
     return names
 
 
-def transient_deck(title, deck, header, shifter, clamp):
-    """Both stored levels side by side on one VDD and one ISO."""
+def kit_figures(deck):
+    """Highest output of sg13g2_LevelUp in each window of a ramp deck, for the report."""
+    return [f"kit{stored}_{window}_max_v" for stored in STORED for window in windows(deck)]
+
+
+def transient_deck(title, deck, header, shifter, clamp, kit_io=None):
+    """Both stored levels side by side on one VDD and one ISO. A ramp deck given the kit's IO
+    netlist also runs sg13g2_LevelUp on the same A, its output o unclamped."""
     watched = windows(deck)
     node, read_at = probe(deck)
+    kit = kit_io is not None and deck in RAMPS
     lines = [title, header, ".options method=gear",
-             f".include {Path(shifter).resolve()}", f".include {Path(clamp).resolve()}",
-             "VDDH vddh 0 {vddh}"]
+             f".include {Path(shifter).resolve()}", f".include {Path(clamp).resolve()}"]
+    lines += [f".include {Path(kit_io).resolve()}"] if kit else []
+    lines.append("VDDH vddh 0 {vddh}")
     if deck == "edge":
         stop, step = watched["edge"][1], EDGE_STEP
         lines += ["VDD vdd 0 {vdd}",
@@ -128,6 +136,9 @@ def transient_deck(title, deck, header, shifter, clamp):
                   f"XS{stored} a{stored} x{stored} vdd vddh 0 {CELLS['shifter']}",
                   f"XC{stored} x{stored} iso line{stored} vddh 0 {CELLS['clamp']}",
                   f"CL{stored} line{stored} 0 {LOAD_FF}f"]
+        if kit:
+            lines += [f"XL{stored} vdd vddh 0 a{stored} o{stored} {CELLS['levelup']}",
+                      f"CO{stored} o{stored} 0 {LOAD_FF}f"]
 
     lines.append(f".meas tran vddh_v find v(vddh) at={read_at:g}n")
     if deck == "edge":
@@ -138,6 +149,9 @@ def transient_deck(title, deck, header, shifter, clamp):
         for window, (start, end) in watched.items():
             lines.append(f".meas tran s{stored}_{window}_max_v max v(line{stored}) "
                          f"from={start:g}n to={end:g}n")
+            if kit:
+                lines.append(f".meas tran kit{stored}_{window}_max_v max v(o{stored}) "
+                             f"from={start:g}n to={end:g}n")
     lines += [f".tran {step} {stop + TAIL:g}n", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -159,6 +173,16 @@ def read_transient(text, deck, where="ngspice output"):
         highest[stored] = {window: values[f"s{stored}_{window}_max_v"]
                            for window in windows(deck)}
     return highest
+
+
+def kit_line(text, deck, where="ngspice output"):
+    """The highest unclamped output of sg13g2_LevelUp over the windows of a ramp deck, by stored
+    level, in V."""
+    values = figure.parsed(text, kit_figures(deck), where, PoweroffError)
+    return {stored: max(checked(f"{deck} levelup {stored} {window}",
+                                values[f"kit{stored}_{window}_max_v"])
+                        for window in windows(deck))
+            for stored in STORED}
 
 
 def isolate_ns(text, where="ngspice output"):
@@ -299,7 +323,7 @@ def simulate(folder, corner, header, shifter, clamp, kit_io, workers):
     def transient(deck):
         title = (f"Power-off sequence at {corner}, " +
                  ("ISO edge" if deck == "edge" else f"VDD ramps of {RAMPS[deck]:g} ns"))
-        text = transient_deck(title, deck, header, shifter, clamp)
+        text = transient_deck(title, deck, header, shifter, clamp, kit_io)
         log = run(text, folder / deck, transient_figures(deck))
         return log, read_transient(log, deck, str(folder / deck / "run.log"))
 
@@ -313,7 +337,10 @@ def simulate(folder, corner, header, shifter, clamp, kit_io, workers):
         jobs = {deck: pool.submit(transient, deck) for deck in WINDOWS}
         logs = {deck: job.result() for deck, job in jobs.items()}
         delay = isolate_ns(logs["edge"][0], str(folder / "edge" / "run.log"))
-        return {deck: found for deck, (_, found) in logs.items()}, currents.result(), delay
+        kit = {deck: kit_line(logs[deck][0], deck, str(folder / deck / "run.log"))
+               for deck in RAMPS}
+        return ({deck: found for deck, (_, found) in logs.items()}, currents.result(), delay,
+                kit)
 
 
 def core_seconds():
@@ -336,7 +363,7 @@ def ports(path, cell):
 
 # REPORT
 
-def report(runs, currents, delay, corner):
+def report(runs, currents, delay, corner, kit=None):
     lines = [f"sequence at {corner}: ISO rises in {ISO_EDGE:g} ns with VDD up, VDD falls "
              f"{SETTLE:g} ns after ISO is high, stays at zero for {OFF / 1000:g} us and returns, "
              f"with ISO high throughout and {LOAD_FF:g} fF on the line",
@@ -358,6 +385,10 @@ def report(runs, currents, delay, corner):
                          f"{(found['own'] + found['clamp']) * 1e9:.6g} nA from VDDH "
                          f"({found['own'] * 1e9:.6g} nA latch, {found['clamp'] * 1e9:.6g} nA "
                          f"clamp), {high} {found[high]:.3f} V, {low} {found[low]:.3f} V")
+    for deck, highest in (kit or {}).items():
+        shown = ", ".join(f"stored {stored} {volts:.3f} V" for stored, volts in highest.items())
+        lines.append(f"levelup {CELLS['levelup']} output o, unclamped, highest in the {deck} VDD "
+                     f"ramps of {RAMPS[deck]:g} ns: {shown}")
     lines.append(f"levelup {CELLS['levelup']} is the kit's SPICE netlist {KIT_IO.name}, not "
                  "extracted, because signoff extract does not extract the kit's IO cells")
     return lines
@@ -409,13 +440,13 @@ def main(argv=None):
         header = f".include {Path(given).resolve()}" if given else spice.header(corner)
 
         before = core_seconds()
-        runs, currents, delay = simulate(folder, corner, header, shifter, clamp, kit_io,
-                                         options.workers)
+        runs, currents, delay, kit = simulate(folder, corner, header, shifter, clamp, kit_io,
+                                              options.workers)
         cost = core_seconds() - before
         line, (deck, stored, window) = line_max(runs)
         current, state = per_bit_na(currents["ours"])
         kit_current, kit_state = per_bit_na(currents["kit"])
-        lines = report(runs, currents, delay, corner)
+        lines = report(runs, currents, delay, corner, kit)
         verdicts = {row: "within" if within(value, ROWS[row]) else "above"
                     for row, value in (("line", line), ("current", current))}
     except (PoweroffError, spice.SpiceError, RuleError, OSError) as error:
@@ -427,7 +458,7 @@ def main(argv=None):
     print(f"cost_core_s = {cost:.1f}")
 
     # Report lines start with '* ' so that signoff reads no figure in them.
-    print(f"* line at most {line * 1000:.3f} mV (deck {deck}, stored {stored}, {window} "
+    print(f"* line at most {line:.4g} V (deck {deck}, stored {stored}, {window} "
           f"window), {verdicts['line']} {limits['line']:g} V of the row {ROWS['line']}")
     print(f"* {current:.6g} nA per bit, {LATCHES['ours'][0]} {'high' if state else 'low'}, "
           f"{verdicts['current']} {limits['current']:g} nA of the row {ROWS['current']}")

@@ -225,8 +225,9 @@ The `poweroff` bench (`cureg/study/poweroff.py`) runs the extracted shifter driv
 | highest line voltage (row at most 0.3 V) | 0.16 uV | 0.61 uV |
 | VDDH current per bit, worse state (row at most 100 nA) | 0.00036 nA | 0.046 nA |
 | sg13g2_LevelUp with the clamp, worse state | 11617 nA | 32207 nA |
+| sg13g2_LevelUp's own output, unclamped, stored 1 | 3.3 V | 3.0 V |
 
-These are from `signoff sim signoff/cureg.toml poweroff` on 693b996 with the bench added. The line of a stored 1 falls to 10% of VDDH 0.13 ns (typ) and 0.23 ns (slow) after ISO crosses half VDDH, so VDD must not fall before that. The bench holds ISO high for 10 ns before the ramp.
+These are from `signoff sim signoff/cureg.toml poweroff` on 693b996 with the bench added. sg13g2_LevelUp keeps its latch through the ramps like ours, so without a clamp its output stays at the stored level. The line of a stored 1 falls to 10% of VDDH 0.13 ns (typ) and 0.23 ns (slow) after ISO crosses half VDDH, so VDD must not fall before that. The bench holds ISO high for 10 ns before the ramp.
 
 ## Routed block
 

@@ -49,7 +49,7 @@ The isolation sequence therefore waits for the line before VDD falls. The ramp d
 
 The current comes from DC operating points with VDD and A at zero and ISO at VDDH. A transient of some microseconds leaves the floating node short of its DC level and reads picoamps, while the DC current of a latch node that drives an HV inverter is microamps. Each latch is set into each state with `.nodeset`, and its VDDH and its clamp's VDDH have sources of their own. A state is confirmed when the node meant to be high is within 10 % of VDDH and the node meant to be low is below half of VDDH. An operating point outside its state stops the bench. State 1 is X high and XB low in cureg_lsup_1, and lvld high and lvld_n low in sg13g2_LevelUp. The current into ISO is a gate current shared by every bit and is not counted. The currents do not move when gmin is set from 1e-15 to 1e-10 S.
 
-sg13g2_LevelUp is run in the same deck with vdd and i at zero, iovdd at VDDH and its o driving a cureg_isoclamp_1 with ISO high. `signoff extract` does not extract the kit's IO cells, so its netlist is the kit's SPICE netlist sg13g2_io.spi and not an extracted one.
+In the ramp decks sg13g2_LevelUp runs beside each shifter on the same A, with its output o unclamped and 5 fF on it, and its highest output in the windows is reported. In the operating points, sg13g2_LevelUp is run in the same deck with vdd and i at zero, iovdd at VDDH and its o driving a cureg_isoclamp_1 with ISO high. `signoff extract` does not extract the kit's IO cells, so its netlist is the kit's SPICE netlist sg13g2_io.spi and not an extracted one.
 
 ## Results
 
@@ -67,6 +67,7 @@ The figures are from `signoff sim signoff/cureg.toml poweroff --corner typ` and 
 | sg13g2_LevelUp with the clamp, lvld high (nA) | 11617 | 32207 |
 | sg13g2_LevelUp with the clamp, lvld low (nA) | 0.00124 | 0.112 |
 | floating node of sg13g2_LevelUp (V) | 0.728 | 0.974 |
+| sg13g2_LevelUp's output o, unclamped, in the ramp decks, stored 0 / stored 1 (V) | 0.000 / 3.300 | 0.000 / 3.000 |
 | cost (core-seconds) | 8.6 | 7.7 |
 
 Both rows hold at both corners. With lvld high, lvld_n of sg13g2_LevelUp floats at 0.73 V (typ) and 0.97 V (slow) and its output inverter conducts, which gives 116 and 322 times the row's 100 nA. cureg_lsup_1 stays more than three orders of magnitude inside the row at slow.
