@@ -1,10 +1,13 @@
 """Rule tables of the kit, the slice template and the hardening pairs."""
 
+import math
+import numbers
 import os
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "cureg.limits.toml"
 
 
 class RuleError(Exception):
@@ -20,6 +23,27 @@ def read_toml(path, error, missing):
         raise error(f"{path}: {missing}") from None
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{path}: {problem}") from None
+
+
+def spec_rows(error, path=None):
+    """The [[spec]] rows of the locked limits file, or error(message) naming the file."""
+    path = path or LIMITS
+    rows = read_toml(path, error, "missing limits file").get("spec", [])
+    if not isinstance(rows, list):
+        raise error(f"{path}: spec is not a list of [[spec]] rows")
+    return rows
+
+
+def spec_bound(name, key, error, path=None):
+    """The min or max of the one [[spec]] row of that name, a finite number."""
+    path = path or LIMITS
+    rows = [row for row in spec_rows(error, path) if row.get("name") == name]
+    if len(rows) != 1:
+        raise error(f"{path}: {len(rows)} spec rows named {name}, not one")
+    value = rows[0].get(key)
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise error(f"{path}: {key} of {name} is {value!r}, not a finite number")
+    return float(value)
 
 
 def _load(name):

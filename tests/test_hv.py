@@ -10,6 +10,7 @@ from cureg.leaf import generate, split
 from cureg.leaf.draw import area_um2, shapes
 from cureg.leaf.layout_model import LeafModel
 from cureg.leaf.model import ModelError
+from cureg import rules as rules_module
 from cureg.rules import ROOT, Rules
 
 CASES = Path(__file__).parent / "cases"
@@ -194,13 +195,14 @@ def test_leaf_over_its_row_writes_no_view(tmp_path, monkeypatch):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "isoclamp_area"\nfigure = "cureg_isoclamp_1.area_um2"\n'
                       'max = 20\n')
-    monkeypatch.setattr(generate, "LIMITS_FILE", limits)
-    assert main(["leaf", "iso", "--views", str(tmp_path / "v"), "--out", str(tmp_path / "b")]) != 0
+    monkeypatch.setattr(rules_module, "LIMITS", limits)
+    assert main(["leaf", "iso", "--solver", "ortools", "--views", str(tmp_path / "v"),
+                 "--out", str(tmp_path / "b")]) != 0
     assert not (tmp_path / "v").exists() and not (tmp_path / "b").exists()
 
 
 @pytest.mark.parametrize("text, says", [
-    ('[[spec]]\nname = "isoclamp_area"\nfigure = "cureg_isoclamp_1.area_um2"\n', "has no max"),
+    ('[[spec]]\nname = "isoclamp_area"\nfigure = "cureg_isoclamp_1.area_um2"\n', "max of isoclamp_area is None"),
     ("[[spec]\n", "limits.toml"),
 ])
 def test_garbled_area_row_fails(tmp_path, text, says):

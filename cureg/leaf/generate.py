@@ -4,14 +4,13 @@ import json
 from pathlib import Path
 
 from .. import cells, netlist
-from ..rules import ROOT, read_toml
+from ..rules import ROOT, spec_bound, spec_rows
 from . import backends
 from .decode import decode
 from .draw import area_um2, draw, shapes
 from .layout_model import LeafModel, ModelError
 from .lef import write_lef
 
-LIMITS_FILE = ROOT / "signoff" / "cureg.limits.toml"
 
 # counts that prove every current leaf with room to spare, and stop a runaway model
 LIMITS = {"z3": 400_000_000, "ortools": 2_000_000}
@@ -65,20 +64,17 @@ def view_paths(views, out, short, name, source):
     return paths
 
 
-def area_row(name, path):
+def area_row(name, path=None):
     """The locked specification row on a cell's area, as (row, max um2), or None."""
-    table = read_toml(path, ModelError, "missing limits file")
-    for row in table.get("spec", []):
+    for row in spec_rows(ModelError, path):
         if row.get("figure") == f"{name}.area_um2":
-            if "max" not in row:
-                raise ModelError(f"{path}: row {row.get('name')} has no max")
-            return row["name"], row["max"]
+            return row.get("name"), spec_bound(row.get("name"), "max", ModelError, path)
     return None
 
 
 def check_area(name, drawn, path=None):
     """The drawn outline's area beside its locked row; over the row, nothing may be written."""
-    row = area_row(name, path or LIMITS_FILE)
+    row = area_row(name, path)
     if row is None:
         return f"{name}: drawn outline {drawn:.2f} um2, no area row"
     line = f"{name}: drawn outline {drawn:.2f} um2, row {row[0]} at most {row[1]:g} um2"

@@ -8,8 +8,8 @@ from pathlib import Path
 
 from .. import netlist
 from ..rules import ROOT, read_toml
-from ..tile import TileError, labels as tile_labels, net_metal, pins as tile_pins, \
-    placed_shapes, route_shapes, routes
+from ..tile import TileError, geometry as tile_geometry, labels as tile_labels, net_metal, \
+    pins as tile_pins, route_shapes, routes
 from . import backends, generate
 from .draw import area_um2, hv_stripe, write_gds
 from .layout_model import LeafModel
@@ -149,16 +149,9 @@ def stripe(source, sources, rules):
 
 
 def geometry(source, sources, rules):
-    out = []
-    for p in source["instances"]:
-        out += placed_shapes(p, sources[p["cell"]], rules)
-    for run in source["routes"]:
-        out += route_shapes(run, rules)
     # the rails cross the well gap, where neither part draws them
-    out += [(layer, *box) for layer, box in rails(source, rules).values()]
-    out.append(("prBoundary", 0, 0, source["width_sites"] * rules.su("site_width"),
-                rules.su("row_height")))
-    return out
+    return tile_geometry(source, sources, rules) + [(layer, *box) for layer, box
+                                                    in rails(source, rules).values()]
 
 
 def labels(source, sources, rules):

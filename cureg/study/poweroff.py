@@ -2,19 +2,17 @@ import argparse
 import os
 import resource
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
 
 from .. import spice
-from ..rules import ROOT, RuleError, Rules
+from ..rules import LIMITS, RuleError, Rules, spec_bound
 from . import figure
 
 CELLS = {"shifter": "cureg_lsup_1", "clamp": "cureg_isoclamp_1", "levelup": "sg13g2_LevelUp"}
 PORTS = {"shifter": ["a", "x", "vdd", "vddh", "vss"], "clamp": ["a", "iso", "y", "vddh", "vss"]}
 KIT_IO = Path("libs.ref") / "sg13g2_io" / "spice" / "sg13g2_io.spi"
-LIMITS = ROOT / "signoff" / "cureg.limits.toml"
 ROWS = {"line": "poweroff_clamp", "current": "poweroff_current"}
 
 # SEQUENCE, ns
@@ -56,15 +54,7 @@ positive = partial(figure.positive, error=PoweroffError)
 
 def limit(row, path=LIMITS):
     """The max of a row of the locked limits file."""
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PoweroffError(f"{path}: {error}") from None
-    rows = [found for found in table.get("spec", []) if found.get("name") == row]
-    if len(rows) != 1:
-        raise PoweroffError(f"{path}: {len(rows)} spec rows named {row}, not one")
-    return checked(f"{path}: max of {row}", rows[0].get("max"))
+    return spec_bound(row, "max", PoweroffError, path)
 
 
 def within(value, row, path=LIMITS):

@@ -4,14 +4,12 @@ import math
 import numbers
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 from .. import spice
-from ..rules import ROOT
+from ..rules import LIMITS, spec_bound
 
 EDGES = ["tdelta_rise_ps", "tdelta_fall_ps"]
-LIMITS = ROOT / "signoff" / "cureg.limits.toml"
 SPEC = "tdelta_min"
 
 
@@ -50,18 +48,7 @@ def read_log(text, where="ngspice output"):
 
 def minimum(path=LIMITS):
     """The specification's least t-delta in ps."""
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TdeltaError(f"{path}: {error}") from None
-    rows = [row for row in table.get("spec", []) if row.get("name") == SPEC]
-    if len(rows) != 1:
-        raise TdeltaError(f"{path}: {len(rows)} spec rows named {SPEC}, not one")
-    try:
-        return checked("least", rows[0].get("min"))
-    except TdeltaError as error:
-        raise TdeltaError(f"{path}: {SPEC} {error}") from None
+    return spec_bound(SPEC, "min", TdeltaError, path)
 
 
 def meets(tdelta, least=None):

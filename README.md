@@ -52,7 +52,7 @@ With Metal2, cureg_tdly_1 is 10 sites, where it needed 11 on Metal1 alone. One c
 
 | view | made by | committed |
 |---|---|---|
-| layout source `cells/CELL/CELL.layout.json` | `cureg leaf CELL --solver z3`, or `cureg tile CELL` for a tiled cell | yes |
+| layout source `cells/CELL/CELL.layout.json`, with the up-shifter's two parts beside it | `cureg leaf CELL --solver z3`, or `cureg tile CELL` for a tiled cell | yes |
 | LEF `lef/CELL.lef` | `cureg leaf` | yes |
 | GDS and CDL under `build/` | `cureg leaf` or `cureg tile` | no |
 | extracted netlist `build/extracted/CELL.spice` | `signoff extract signoff/cureg.toml CELL` | no |
