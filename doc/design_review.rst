@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff. Rows DR15 to DR18 come from the review of the HV cells, which worked from the plan, the kit's files and schematic simulations.
+The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff. Rows DR15 to DR18 come from the review of the HV cells, which worked from the requirements and the plan with short ngspice runs on the kit's models.
 
 Most covering tests belong to parts that are not built yet. For those, the last column names the row of the pending list that holds the part. The row stays on the list until the part is built and its test passes.
 

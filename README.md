@@ -277,21 +277,21 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit a5da371, on an 8-core machine, took:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 96738ac, on an 8-core machine, took:
 
 | stage | wall time |
 |---|---|
-| install | 30 s |
-| views (leaf solve and drawing of three cells, and the tiling of the TFF slice) | 35 s |
-| extract, our four cells and sg13g2_dfrbp_1 | 2 s |
-| char, two corners of the C-element (1.8 core-minutes), the delay element (0.6) and the TFF (6.5) | 101 s |
-| block (the flow, 51 s and 1.6 core-minutes, and the strobe latency check) | 52 s |
-| unit tests (609 passed and 3 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF and the exhaustive search of the Metal2 inverter case | 137 s |
-| signoff run, with the TFF's logic and arcs, 30 mismatch samples of the t-delta bench, the filter, hold-loop, pulse (3.1 and 3.4 core-minutes) and spacing benches, and three faults | 136 s |
-| whole run | 493 s |
+| install | 27 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, and the tiling of the TFF slice) | 58 s |
+| extract, our six cells and sg13g2_dfrbp_1 | 2 s |
+| char, two corners of the C-element (1.9 core-minutes), the delay element (0.7), the TFF (8.2), the up-shifter (0.8) and the clamp (1.4) | 139 s |
+| block (the flow, 64 s and 2.0 core-minutes, and the strobe latency check) | 66 s |
+| unit tests (805 passed and 3 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF, the exhaustive search of the Metal2 inverter case and both solvers on every leaf | 202 s |
+| signoff run, with the logic and arcs of five cells, 30 mismatch samples of the t-delta bench, the filter, hold-loop, pulse, spacing, toggle-rate and power-off benches, and five faults | 216 s |
+| whole run | 710 s |
 
-The core-minutes of `cureg char` are ngspice's processor time, and the pulse bench prints its own. They ran beside other runs of the same stage, so they are higher than on an idle machine: the TFF's two corners took 5.5 core-minutes in work-tree runs on a05343b with nothing else running.
+The core-minutes of `cureg char` are ngspice's processor time, and the pulse, toggle-rate and power-off benches print their own. They ran beside other runs of the same stage, so they are higher than on an idle machine: the TFF's two corners took 5.5 core-minutes in work-tree runs on a05343b with nothing else running, and 5.5 again in the run on 1784d7a.
 
-The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes. The block's flow took 1.6 core-minutes in that run and between 1.6 and 5.4 in others, depending on what else ran. The routed block in that run is 59.8 by 59.8 um, with 1181 um2 of cells at 51% utilisation of the core. Its worst setup slack at the slow corner is 14.08 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF's paths are timed with its Liberty: from the shift register to its D, 22.55 ns of setup slack, and from its CLK to PARITY, 36.19 ns.
+The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes. The block's flow took 2.0 core-minutes in that run and between 1.6 and 5.4 in earlier ones, depending on what else ran. The routed block in that run is 59.8 by 59.8 um, with 1181 um2 of cells at 51% utilisation of the core. Its worst setup slack at the slow corner is 14.08 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF's paths are timed with its Liberty: from the shift register to its D, 22.55 ns of setup slack, and from its CLK to PARITY, 36.19 ns.
 
-The same `.ci/run` on a fresh clone of 3cec731, pinned to two cores with `taskset -c 0,1`, took 856 s: install 24 s, views 22 s, extract 3 s, char 255 s, block 83 s (the flow at 1.9 core-minutes), unit tests 118 s and signoff 351 s, of which arcs took 301 s and abutment 130 s. The same commit took 433 s on eight cores. The macro and its re-simulation are not in either run.
+The same `.ci/run` on a fresh clone of 96738ac, pinned to two cores with `taskset -c 0,1`, took 1021 s: install 28 s, views 62 s, extract 3 s, char 276 s, block 81 s (the flow at 1.8 core-minutes), unit tests 167 s and signoff 404 s, of which arcs took 324 s and logic 179 s. The same commit took 710 s on eight cores. The macro and its re-simulation are not in either run.
