@@ -2,6 +2,9 @@
 
 import math
 import numbers
+import os
+import resource
+from pathlib import Path
 
 from .. import spice
 from .tdelta import TdeltaError, lesser
@@ -51,3 +54,32 @@ def lesser_edge(rise, fall, error):
         return lesser(rise, fall)
     except TdeltaError as problem:
         raise error(str(problem)) from None
+
+
+# COMMAND BENCHES
+
+def bench_setting(options, error):
+    """Corner, work folder and model header of a command bench, from its options or else from
+    signoff's environment."""
+    corner = options.corner or os.environ.get("SIGNOFF_CORNER")
+    folder = options.folder or os.environ.get("SIGNOFF_DIR")
+    if not corner:
+        raise error("no corner: give --corner or set SIGNOFF_CORNER")
+    if corner not in spice.CORNERS:
+        raise error(f"unknown corner {corner}; the corners are {', '.join(spice.CORNERS)}")
+    if not folder:
+        raise error("no work folder: give --folder or set SIGNOFF_DIR")
+    if options.workers < 1:
+        raise error(f"--workers {options.workers} is not a count of workers")
+    # The header from signoff carries the corner's models, temperature and supplies.
+    given = os.environ.get("SIGNOFF_HEADER")
+    header = f".include {Path(given).resolve()}" if given else spice.header(corner)
+    return corner, folder, header
+
+
+def core_seconds():
+    """Processor time of this process and the ngspice runs it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+

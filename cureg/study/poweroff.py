@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
@@ -333,11 +332,6 @@ def simulate(folder, corner, header, shifter, clamp, kit_io, workers):
                 kit)
 
 
-def core_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def ports(path, cell):
     """The ports of a cell's .subckt line, in lower case."""
@@ -401,17 +395,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     try:
         options = parser.parse_args(argv)
-        corner = options.corner or os.environ.get("SIGNOFF_CORNER")
-        folder = options.folder or os.environ.get("SIGNOFF_DIR")
-        if not corner:
-            raise PoweroffError("no corner: give --corner or set SIGNOFF_CORNER")
-        if corner not in spice.CORNERS:
-            raise PoweroffError(f"unknown corner {corner}; the corners are "
-                                f"{', '.join(spice.CORNERS)}")
-        if not folder:
-            raise PoweroffError("no work folder: give --folder or set SIGNOFF_DIR")
-        if options.workers < 1:
-            raise PoweroffError(f"--workers {options.workers} is not a count of workers")
+        corner, folder, header = figure.bench_setting(options, PoweroffError)
         shifter = options.netlist or os.environ.get("SIGNOFF_NETLIST")
         shifter = Path(shifter) if shifter else spice.extracted(CELLS["shifter"])
         clamp = options.clamp or spice.extracted(CELLS["clamp"])
@@ -425,14 +409,10 @@ def main(argv=None):
             raise PoweroffError(f"{kit_io}: missing")
         limits = {row: limit(name) for row, name in ROWS.items()}
 
-        # The header from signoff carries the corner's models, temperature and supplies.
-        given = os.environ.get("SIGNOFF_HEADER")
-        header = f".include {Path(given).resolve()}" if given else spice.header(corner)
-
-        before = core_seconds()
+        before = figure.core_seconds()
         runs, currents, delay, kit = simulate(folder, corner, header, shifter, clamp, kit_io,
                                               options.workers)
-        cost = core_seconds() - before
+        cost = figure.core_seconds() - before
         line, (deck, stored, window) = line_max(runs)
         current, state = per_bit_na(currents["ours"])
         kit_current, kit_state = per_bit_na(currents["kit"])

@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -371,11 +370,6 @@ def run(text, folder, expect):
         raise PulsesError(str(error)) from None
 
 
-def core_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 # COMMAND LINE
 
@@ -407,31 +401,17 @@ def main(argv=None):
                         help="some of the widths, in t-delta, separated by commas")
     try:
         options = parser.parse_args(argv)
-        corner = options.corner or os.environ.get("SIGNOFF_CORNER")
-        folder = options.folder or os.environ.get("SIGNOFF_DIR")
+        corner, folder, header = figure.bench_setting(options, PulsesError)
         netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST")
-        if not corner:
-            raise PulsesError("no corner: give --corner or set SIGNOFF_CORNER")
-        if corner not in spice.CORNERS:
-            raise PulsesError(f"unknown corner {corner}; the corners are "
-                              f"{', '.join(spice.CORNERS)}")
-        if not folder:
-            raise PulsesError("no work folder: give --folder or set SIGNOFF_DIR")
-        if options.workers < 1:
-            raise PulsesError(f"--workers {options.workers} is not a count of workers")
         netlist = Path(netlist) if netlist else spice.extracted(CELLS["tff"])
         if not netlist.is_file():
             raise PulsesError(f"{netlist}: missing")
-
-        # The header from signoff carries the corner's models, temperature and supply.
-        given = os.environ.get("SIGNOFF_HEADER")
-        header = f".include {Path(given).resolve()}" if given else spice.header(corner)
         dff = spice.extracted(CELLS["dff"])
 
-        before = core_seconds()
+        before = figure.core_seconds()
         tdelta_ps, outcomes = simulate(folder, corner, header, netlist, dff, options.workers,
                                        options.step, options.widths)
-        cost = core_seconds() - before
+        cost = figure.core_seconds() - before
         below = {cell: count(outcomes, cell, BELOW) for cell in CELLS}
         past = {cell: count(outcomes, cell, PAST) for cell in CELLS}
         text = report(outcomes, tdelta_ps, corner, cost)

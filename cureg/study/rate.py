@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -317,11 +316,6 @@ def measure_cell(cell, header, shifter, load, folder, workers):
     return Result(cell, mhz, failed, runner.verdicts[mhz], found, estimate(found))
 
 
-def core_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 # REPORT
 
@@ -366,17 +360,8 @@ def main(argv=None):
                              "sg13g2_LevelUp in the report)")
     try:
         options = parser.parse_args(argv)
-        corner = options.corner or os.environ.get("SIGNOFF_CORNER")
-        folder = options.folder or os.environ.get("SIGNOFF_DIR")
+        corner, folder, header = figure.bench_setting(options, RateError)
         netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST")
-        if not corner:
-            raise RateError("no corner: give --corner or set SIGNOFF_CORNER")
-        if corner not in spice.CORNERS:
-            raise RateError(f"unknown corner {corner}; the corners are {', '.join(spice.CORNERS)}")
-        if not folder:
-            raise RateError("no work folder: give --folder or set SIGNOFF_DIR")
-        if options.workers < 1:
-            raise RateError(f"--workers {options.workers} is not a count of workers")
         chosen = [options.cell] if options.cell else list(CELLS)
         netlists = {}
         if "lsup" in chosen:
@@ -388,17 +373,13 @@ def main(argv=None):
             if not path.is_file():
                 raise RateError(f"{path}: missing")
 
-        # The header from signoff carries the corner's models, temperature and supplies.
-        given = os.environ.get("SIGNOFF_HEADER")
-        header = f".include {Path(given).resolve()}" if given else spice.header(corner)
-
-        before = core_seconds()
+        before = figure.core_seconds()
         with ThreadPoolExecutor(max_workers=min(options.workers, len(chosen))) as pool:
             share = max(1, options.workers // len(chosen))
             results = dict(zip(chosen, pool.map(
                 lambda key: measure_cell(CELLS[key], header, netlists[key], load, folder, share),
                 chosen)))
-        cost = core_seconds() - before
+        cost = figure.core_seconds() - before
     except (RateError, spice.SpiceError, OSError) as error:
         print(f"rate: {error}", file=sys.stderr)
         return 1
