@@ -6,7 +6,10 @@ import os
 import resource
 from pathlib import Path
 
+import numpy as np
+
 from .. import spice
+from ..char import measure
 from .tdelta import TdeltaError, lesser
 
 
@@ -82,4 +85,18 @@ def core_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def read_waves(path, columns, error):
+    """A wrdata file's columns by key, with time, every value finite and time rising."""
+    try:
+        waves = measure.read(path, list(columns.values()))
+    except measure.MeasureError as problem:
+        raise error(str(problem)) from None
+    waves = {key: waves[column] for key, column in columns.items()} | {"time": waves["time"]}
+    if not np.all(np.isfinite(np.concatenate(list(waves.values())))):
+        raise error(f"{path}: a value that is not finite")
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise error(f"{path}: time does not rise from sample to sample")
+    return waves
 

@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
-from ..char import measure
 from . import figure
 
 SETTLE = 6            # t-delta from the edge that closes a latch to the start of its window
@@ -57,16 +56,7 @@ def read_log(text, where="ngspice output"):
 
 
 def read_waves(path):
-    try:
-        waves = measure.read(path, list(COLUMNS.values()))
-    except measure.MeasureError as error:
-        raise HoldError(str(error)) from None
-    waves = {key: waves[column] for key, column in COLUMNS.items()} | {"time": waves["time"]}
-    if not np.all(np.isfinite(np.concatenate(list(waves.values())))):
-        raise HoldError(f"{path}: a value that is not finite")
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise HoldError(f"{path}: time does not rise from sample to sample")
-    return waves
+    return figure.read_waves(path, COLUMNS, HoldError)
 
 
 # WINDOWS

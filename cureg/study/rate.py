@@ -124,16 +124,7 @@ def deck(title, cell, header, shifter, load, mhz, periods):
 # WAVEFORMS
 
 def read_waves(path):
-    try:
-        waves = measure.read(path, list(COLUMNS.values()))
-    except measure.MeasureError as error:
-        raise RateError(str(error)) from None
-    waves = {key: waves[column] for key, column in COLUMNS.items()} | {"time": waves["time"]}
-    if not np.all(np.isfinite(np.concatenate(list(waves.values())))):
-        raise RateError(f"{path}: a value that is not finite")
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise RateError(f"{path}: time does not rise from sample to sample")
-    return waves
+    return figure.read_waves(path, COLUMNS, RateError)
 
 
 def rail(waves, name):
