@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff. Rows DR15 to DR18 come from the review of the HV cells, which worked from the requirements and the plan with short ngspice runs on the kit's models.
+The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff. Rows DR15 to DR18 come from the review of the HV cells, which worked from the requirements and the plan with short ngspice runs on the kit's models. Rows DR19 to DR22 come from the review of the bit row, the macro floorplan, TFF speed and the SEU study, which worked from the requirements, the plan and the kit's files by reading.
 
 Most covering tests belong to parts that are not built yet. For those, the last column names the row of the pending list that holds the part. The row stays on the list until the part is built and its test passes.
 
@@ -104,3 +104,23 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - low
      - The bench's figure is judged by the specification's row, 0.3 V at both corners.
      - The poweroff_clamp row at typ and slow. In ``tests/test_poweroff.py`` a line at 0.31 V at typ gives a figure above the row's limit, read from the locked limits file, while lying within 10% of VDDH.
+   * - DR19
+     - The macro brought VDD, VSS and VDDH out as vertical Metal4 stripes, to be reached from TopMetal1. Both layers are vertical in this kit, and the block's TopMetal1 stripes are 2.2 um wide on a 75.6 um pitch, so a placed macro about 30 um high is left with a supply open. The flow's PDN step does not check the grid, so the open would first show in the routed LVS.
+     - high
+     - The routed block gives the macro its own grid: horizontal Metal5 straps of VDD, VSS and VDDH over the macro, joined down to its Metal4 pins and up to at least one TopMetal1 stripe of each net that crosses it. The macro leaves Metal5 free.
+     - Not built. The pending row plan:block:macro-grid holds it until signoff's routed LVS on cfgblk shows every supply pin of cureg_reg8 joined.
+   * - DR20
+     - A whole SEU sweep (every net of the TFF and of sg13g2_dfrbp_1, two states, two clock phases, two source shapes, a bisection of about seven runs) is about 6,000 transients and several hundred core-minutes, far past the CI budget.
+     - high
+     - The whole sweep is the ``cureg seu`` report outside CI, committed with its run. CI runs the ``seu`` bench on a fixed list of nets with one source shape at both corners, one ngspice session a net, and prints its core-minutes.
+     - Not built. The pending row plan:study:seu holds it until the ``seu`` bench runs in CI within its budget.
+   * - DR21
+     - With a 200 ps long-tail source, one strike of about 150 fC on MSetup keeps it wrong for longer than t-delta and upsets the latch alone. A rule that any pair upsetting below 1 pC is a hardening pair would then flag about half of all pairs, whatever the second net.
+     - medium
+     - A pair is a hardening pair only when its two-node critical charge is below half the lesser single-node critical charge of its two nets, with the same source shape. The pairs report prints the single-node figures beside each pair.
+     - Not built. The pending row plan:study:seu-pairs holds it until the ``cureg seu --pairs`` report is committed.
+   * - DR22
+     - A C times V check on the least charge per net and state passes a swapped strike sense, because on a CMOS storage net an inverted source turns the n-hit into the p-hit and leaves the least unchanged.
+     - medium
+     - Every SEU figure is reported per hit kind. The hand check takes one named sg13g2_dfrbp_1 storage net: stored high, its n-hit upsets within a stated band of C times VDD and its p-hit takes 1 pC without upset, and the reverse stored low.
+     - Not built. The pending row plan:study:seu holds it until the hand check's unit test and its sign-inverting test patch pass.

@@ -43,7 +43,7 @@ def test_missing_lef(tmp_path):
 
 
 def test_areas_of_both_cells():
-    assert compare.area("cureg_tff_1") == pytest.approx(156.04, abs=0.01)
+    assert compare.area("cureg_tff_1") == pytest.approx(157.85, abs=0.01)
     assert compare.area("sg13g2_dfrbp_1") == pytest.approx(52.6176, abs=0.001)
 
 
@@ -72,6 +72,57 @@ def test_table_leaves_no_cell_for_a_missing_output():
     lines = compare.table([{"corner": "typ", "rows": {"cureg_tff_1": tff, "sg13g2_dfrbp_1": row}}])
     assert "| CLK to QF, QF rise (ps) | 1100 |  |" in lines
     assert "| zero-activity energy over that sum | 1.25 | 1.25 |" in lines
+
+
+# TARGETS
+
+def result(q_rise=0.250, q_fall=0.254, energy_fj=31.7, area=159.9, kit_rise=0.196, kit_fall=0.195):
+    kit = {"Q_rise": kit_rise, "Q_fall": kit_fall, "energy": {a: 21.2 for a in energy.ACTIVITIES},
+           "area": 52.62}
+    tff = {"Q_rise": q_rise, "Q_fall": q_fall, "energy": {a: energy_fj for a in energy.ACTIVITIES},
+           "area": area}
+    return {"corner": "typ", "rows": {"cureg_tff_1": tff, "sg13g2_dfrbp_1": kit}}
+
+
+def met(found):
+    return [ok for _, _, _, ok in found]
+
+
+def test_targets_just_within():
+    found = compare.targets(result())
+    assert met(found) == [True, True, True]
+    assert found[0][1] == pytest.approx(0.254 / 0.196)
+    assert found[2][2] == 160
+
+
+@pytest.mark.parametrize("changes, missed", [
+    ({"q_fall": 0.2550}, 0), ({"q_rise": 0.2550, "q_fall": 0.200}, 0),
+    ({"energy_fj": 31.85}, 1), ({"area": 160.05}, 2),
+])
+def test_targets_just_past(changes, missed):
+    found = met(compare.targets(result(**changes)))
+    assert found == [k != missed for k in range(3)]
+
+
+@pytest.mark.parametrize("kit_rise, kit_fall", [(0.196, 0.150), (0.150, 0.196)])
+def test_kit_slower_edge_in_either_order(kit_rise, kit_fall):
+    found = compare.targets(result(q_rise=0.2547, q_fall=0.100, kit_rise=kit_rise, kit_fall=kit_fall))
+    assert found[0][1] == pytest.approx(0.2547 / 0.196)
+
+
+@pytest.mark.parametrize("changes", [{"q_fall": None}, {"kit_rise": float("nan")}, {"energy_fj": None}])
+def test_targets_refuse_a_missing_figure(changes):
+    with pytest.raises(compare.CompareError):
+        compare.targets(result(**changes))
+
+
+def test_targets_refuse_a_missing_area_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "cells"\n[[spec]]\nname = "lsup_area"\nmax = 60\n')
+    with pytest.raises(compare.CompareError, match="0 spec rows named tff_area"):
+        compare.targets(result(), limits)
+    with pytest.raises(compare.CompareError, match="missing limits file"):
+        compare.targets(result(), tmp_path / "none.toml")
 
 
 # SECOND SOURCES

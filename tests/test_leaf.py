@@ -11,7 +11,7 @@ from cureg import cells, netlist
 from cureg.cli import main
 from cureg.leaf import backends, brute, generate, split
 from cureg.leaf.layout_model import LeafModel
-from cureg.leaf.model import Model, NotOptimal
+from cureg.leaf.model import Model, ModelError, NotOptimal
 from cureg.rules import ROOT, RuleError, Rules
 
 CASES = Path(__file__).parent / "cases"
@@ -171,6 +171,19 @@ def test_celem_stacked_gates_sit_at_gat_b(rules, tmp_path):
 
 
 # BAD INPUT
+
+@pytest.mark.parametrize("width, refused", [(0.295, True), (0.30, False)])
+def test_device_narrower_than_a_contact_is_refused(rules, tmp_path, width, refused):
+    text = (CASES / "inverter.sp").read_text()
+    assert text.count("w=0.50u") == 1
+    (tmp_path / "inverter.sp").write_text(text.replace("w=0.50u", f"w={width}u"))
+    subckt = netlist.read(tmp_path / "inverter.sp", rules.devices)
+    if refused:
+        with pytest.raises(ModelError, match="narrower than a contact"):
+            LeafModel(subckt, rules, max_sites=4)
+    else:
+        LeafModel(subckt, rules, max_sites=4)
+
 
 def test_garbled_line(rules):
     with pytest.raises(netlist.NetlistError, match="garbled.sp:3"):

@@ -208,7 +208,7 @@ def charge_capacitance(figures, name, vdd):
     return (rise - fall) / 2 / vdd
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:test:tdelta-rc: the estimate is 0.45 of the "
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:tdelta-rc: the estimate is 0.47 of the "
                    "measured edges, because it leaves out each stage's own gate to drain coupling "
                    "and the slow input edges inside the chain")
 def test_tdly_delay_against_rc_estimate(tmp_path):

@@ -219,18 +219,18 @@ def tile_with(tmp_path, monkeypatch, rules, leaves):
     return run
 
 
-XQ = '[[place]]\ninstance = "XQ"\n'
+XOUT = '[[place]]\ninstance = "XOUT"\n'
 
 
 @pytest.mark.parametrize("edits, says", [
-    ([(XQ, "")], "XQ not placed"),
-    ([("[metal3]", XQ + "\n[metal3]")], "XQ placed twice"),
+    ([(XOUT, "")], "XOUT not placed"),
+    ([("[metal3]", XOUT + "\n[metal3]")], "XOUT placed twice"),
     ([("[metal3]", '[[place]]\ninstance = "XQB"\n\n[metal3]')], "no instance XQB"),
-    ([("QN = 4\n", "")], "no Metal3 track for QN"),
-    ([("QN = 4", "QN = 4\nD = 2")], "Metal3 track for D, which joins no two pins"),
-    ([("MSetup = 7", "MSetup = 3")], "Metal3 runs of MHold and MSetup meet on track 3"),
-    ([("QN = 4", "QN = 0")], "Metal3 track 0 of QN is not inside the row"),
-    ([("QN = 4", "QN = 9")], "Metal3 track 9 of QN is not inside the row"),
+    ([("SSetup = 6\n", "")], "no Metal3 track for SSetup"),
+    ([("SSetup = 6", "SSetup = 6\nD = 2")], "Metal3 track for D, which joins no two pins"),
+    ([("MSetup = 3", "MSetup = 6")], "Metal3 runs of MFdbk and MSetup meet on track 6"),
+    ([("SSetup = 6", "SSetup = 0")], "Metal3 track 0 of SSetup is not inside the row"),
+    ([("SSetup = 6", "SSetup = 9")], "Metal3 track 9 of SSetup is not inside the row"),
     ([("[metal3]", "[metal3")], "tff.floorplan.toml: "),
 ], ids=["left out", "twice", "unknown", "no track", "idle track", "runs meet", "track 0", "track 9",
         "garbled"])
@@ -240,15 +240,15 @@ def test_bad_floorplan(tile_with, edits, says):
 
 
 def test_edge_tracks_are_inside_the_row(tile_with, rules):
-    source, *_ = tile_with(("QN = 4", "QN = 8"), ("CN = 4", "CN = 1"))
+    source, *_ = tile_with(("MSetup = 3", "MSetup = 8"), ("CN = 2", "CN = 1"))
     tracks = {run["net"]: run["y"] // rules.su("track") for run in source["routes"]}
-    assert (tracks["QN"], tracks["CN"]) == (8, 1)
+    assert (tracks["MSetup"], tracks["CN"]) == (8, 1)
 
 
 @pytest.mark.parametrize("edits, text, says", [
     ([('instance = "XMCELEM"\n', 'instance = "XMCELEM"\nflip = "false"\n')], None, "not true or false"),
-    ([("QN = 4", "QN = true")], None, "Metal3 track True of QN"),
-    ([], "place = 3\n[metal3]\nCN = 4\n", "list of \\[\\[place\\]\\] tables"),
+    ([("SSetup = 6", "SSetup = true")], None, "Metal3 track True of SSetup"),
+    ([], "place = 3\n[metal3]\nCN = 2\n", "list of \\[\\[place\\]\\] tables"),
     ([("max_sites = 8", "max_site = 8")], None, "unknown keys in \\[leaf\\]: max_site"),
 ], ids=["flip string", "boolean track", "place number", "leaf key"])
 def test_garbled_floorplan_value(tile_with, edits, text, says):

@@ -9,6 +9,6 @@ module cureg_tdly_1 (A, Y);
 
   // specify delays in ns from cureg_typ, input slew 0.08 ns, load 0.002 pF
   specify
-    (A => Y) = (0.562, 0.561);
+    (A => Y) = (0.598, 0.597);
   endspecify
 endmodule

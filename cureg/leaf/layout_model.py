@@ -110,6 +110,12 @@ class LeafModel:
             self.p_rail = r.su("row_height")
         self.devices = self._fold(r.su(table, "n_top_max") - self.n_bottom,
                                   self.p_top - r.su(table, "p_bottom_min"))
+        # a contact column is drawn straight, without widening the diffusion around it
+        contacted = r.r("Cnt.a") + 2 * r.r("Cnt.c")
+        for d in self.devices:
+            if r.units(d.w) < contacted:
+                raise ModelError(f"{d.name}: w={d.w} um is narrower than a contact in its Activ "
+                                 f"(Cnt.a plus twice Cnt.c, {contacted * r.grid:.2f} um)")
         widths = {"n": [0], "p": [0]}
         for d in self.devices:
             widths[d.kind].append(r.units(d.w))

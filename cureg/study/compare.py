@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import spice
 from ..char import flop
-from ..rules import ROOT, Rules
+from ..rules import ROOT, Rules, spec_bound
 from . import energy, figure
 
 # STATED CONDITIONS
@@ -17,6 +17,7 @@ CELLS = ["cureg_tff_1", "sg13g2_dfrbp_1"]
 KIT_FLOP = {"name": "sg13g2_dfrbp_1", "short": "dfrbp", "clock": "CLK", "data": "D",
             "outputs": {"Q": "IQ", "Q_N": "IQN"}, "ties": {"RESET_B": 1}, "tdelta_nets": []}
 OUT = ROOT / "build" / "study" / "compare"
+TARGETS = {"clock_to_q": 1.3, "energy": 1.5}   # over the kit flop's figure in the same run
 DOC = ROOT / "doc" / "compare.md"
 
 
@@ -74,6 +75,10 @@ def area(cell):
 def greater(name, rise, fall):
     """The constraint that both D edges meet: the greater of the two."""
     return max(checked(f"{name} of the rising edge", rise), checked(f"{name} of the falling edge", fall))
+
+
+def slower(rise, fall):
+    return max(checked("rising edge", rise), checked("falling edge", fall))
 
 
 def ratio(figure, hand):
@@ -185,6 +190,33 @@ def table(results):
     return lines
 
 
+def targets(result, limits=None):
+    """Each target of the TFF at one corner as (what, figure, bound, met): CLK to Q and zero-activity
+    energy over the kit flop's, and the footprint against the locked area row."""
+    tff, kit = (result["rows"][cell] for cell in CELLS)
+    quiet = energy.ACTIVITIES[0]
+    if quiet != 0:
+        raise CompareError(f"the first activity is {quiet}, not zero")
+    area_max = spec_bound("tff_area", "max", CompareError, limits)
+    found = [
+        ("CLK to Q, the slower edge, over sg13g2_dfrbp_1's",
+         ratio(slower(tff["Q_rise"], tff["Q_fall"]), slower(kit["Q_rise"], kit["Q_fall"])),
+         TARGETS["clock_to_q"]),
+        ("energy per cycle with D held, over sg13g2_dfrbp_1's",
+         ratio(tff["energy"][quiet], kit["energy"][quiet]), TARGETS["energy"]),
+        ("footprint of cureg_tff_1 (um2)", checked("area", tff["area"]), area_max),
+    ]
+    return [(what, figure, bound, figure <= bound) for what, figure, bound in found]
+
+
+def target_lines(results):
+    lines = ["| target | figure | at most | met |", "|---|---|---|---|"]
+    for r in results:
+        for what, figure, bound, met in targets(r):
+            lines.append(f"| {what}, {r['corner']} | {figure:.2f} | {bound:g} | {'yes' if met else 'no'} |")
+    return lines
+
+
 def document(results, name):
     cost = sum(r["cpu_s"] for r in results)
     lines = [
@@ -205,6 +237,8 @@ def document(results, name):
         "",
     ]
     lines += table(results)
+    lines += ["", "The TFF's targets are judged on these figures, beside sg13g2_dfrbp_1 in the same run.", ""]
+    lines += target_lines(results)
     lines += ["", "t-delta inside the TFF, which scales every window of both cells: " +
               ", ".join(f"{1e3 * r['tdelta_ns']:.1f} ps at {r['corner']}" for r in results) + ".",
               f"The timing runs took {cost / 60:.1f} core-minutes (energy runs not counted).", ""]

@@ -34,9 +34,9 @@ The cells are listed once, in `cells/cells.toml`, which the leaf generator, the 
 | cell | function | domain | kind | size |
 |---|---|---|---|---|
 | cureg_celem_1 | inverting 2-input C-element, Y = !A while A = B, floating otherwise | 1.2 V | row | 4 sites, 1.92 by 3.78 um |
-| cureg_tdly_1 | non-inverting t-delta delay element, four inverters with 0.5 um gates | 1.2 V | row | 10 sites, 4.80 by 3.78 um |
+| cureg_tdly_1 | non-inverting t-delta delay element, a short-gate inverter and three with 0.57 um gates | 1.2 V | row | 10 sites, 4.80 by 3.78 um |
 | cureg_tap_1 | tap slice, VDD NWell tie and VSS substrate tie | 1.2 V | row | 1 site, 0.48 by 3.78 um |
-| cureg_tff_1 | temporal flip-flop slice, rising edge, pins D, CLK, Q, QN, QF | 1.2 V | row | 86 sites, 41.28 by 3.78 um |
+| cureg_tff_1 | temporal flip-flop slice, rising edge, pins D, CLK, Q, QN, QF | 1.2 V | row | 87 sites, 41.76 by 3.78 um |
 | cureg_lsup_1 | up-shifter, X = A at VDDH, X the latch node itself | 1.2 and 3.3 V | block | 24 sites, 11.52 by 3.78 um |
 | cureg_isoclamp_1 | isolation clamp, Y = A and not ISO | 3.3 V | block | 11 sites, 5.28 by 3.78 um |
 
@@ -73,8 +73,8 @@ cureg_tff_1 follows the temporal flip-flop thesis (Ch. IV.B), with clocked tri-s
 |---|---|---|
 | D | in | data, written on the rising edge of CLK |
 | CLK | in | clock |
-| QN | out | SHold through an inverter |
-| Q | out | QN through an inverter |
+| Q | out | SHold through two inverters |
+| QN | out | Q through an inverter |
 | QF | out | SSetup through an inverter, so QF = D as written |
 | VDD, VSS | supply | Metal1 rails |
 
@@ -84,19 +84,40 @@ Before the layout was drawn, `tests/test_tff_schematic.py` ran the schematic at 
 
 ### Tiling
 
-`cureg tile tff` reads `cells/tff/tff.floorplan.toml` and writes the layout source, GDS, CDL and LEF of the slice, as `cureg leaf` does for a leaf. The tri-state inverter (cureg_tff_tinv, 5 sites) and the inverter (cureg_tff_inv, 3 sites) are defined in the slice's schematic and solved by the leaf generator with OR-Tools. They are not listed cells. The floorplan gives the order of the sub-layouts from west to east, their flips, and a Metal3 track for every net that joins two or more of them. Each such net is reached by a Metal2 drop at each of its pin columns, with Via1 on the pin's Metal1 wire and Via2 on the run. The tiler fails on a floorplan that leaves an instance out, places one twice, gives a net no track, or lets two runs meet.
+`cureg tile tff` reads `cells/tff/tff.floorplan.toml` and writes the layout source, GDS, CDL and LEF of the slice, as `cureg leaf` does for a leaf. The sub-leaves in the table below that are not listed cells are defined in the slice's schematic and solved by the leaf generator with OR-Tools. The floorplan gives the order of the sub-layouts from west to east, their flips, and a Metal3 track for every net that joins two or more of them. Each such net is reached by a Metal2 drop at each of its pin columns, with Via1 on the pin's Metal1 wire and Via2 on the run. The tiler fails on a floorplan that leaves an instance out, places one twice, gives a net no track, or lets two runs meet.
 
-| sub-layouts, west to east | sites |
-|---|---|
-| CLK inverters (XCLKN, XCLKP) | 3 + 3 |
-| master tri-state inverters (XMDATA, XMFDBK) | 5 + 5 |
-| master hold delay (XMDLY, flipped), C-element (XMCELEM), feedback delay (XMFDLY, flipped) | 10 + 4 + 10 |
-| INVBW | 3 |
-| slave tri-state inverters (XSDATA, XSFDBK) | 5 + 5 |
-| slave hold delay (XSDLY, flipped), C-element (XSCELEM), feedback delay (XSFDLY, flipped) | 10 + 4 + 10 |
-| QF, QN and Q inverters | 3 + 3 + 3 |
+| sub-layouts, west to east | cell | sites |
+|---|---|---|
+| master feedback delay (XMFDLY, flipped) | cureg_tdly_1 | 10 |
+| INVBW | cureg_tff_inv, PMOS 0.75, NMOS 0.50 | 3 |
+| master C-element (XMCELEM) | cureg_celem_1 | 4 |
+| master hold delay (XMDLY, flipped) | cureg_tdly_1 | 10 |
+| master tri-state inverters (XMFDBK, XMDATA) | cureg_tff_tinv, PMOS 0.75, NMOS 0.50 | 5 + 5 |
+| local clock (XCLK), CN and CP | cureg_tff_clk, PMOS 1.40 and 1.20, NMOS 1.00 and 0.86 | 6 |
+| slave tri-state inverters (XSDATA, XSFDBK, both flipped) | cureg_tff_tinv2, PMOS and NMOS 0.90; cureg_tff_tinv | 5 + 5 |
+| output stage (XOUT), SHold to QB to Q, Q to QN | cureg_tff_out, Q PMOS 1.60, NMOS 1.00 | 7 |
+| slave hold delay (XSDLY) | cureg_tdly_1 | 10 |
+| slave C-element (XSCELEM) | cureg_celem_1 | 4 |
+| QF inverter (XQF) | cureg_tff_inv | 3 |
+| slave feedback delay (XSFDLY) | cureg_tdly_1 | 10 |
 
-The slice is 86 sites, 41.28 by 3.78 um, or 156.04 um2 by its outline, against the specification's 160 um2. The four delay elements take 40 of those sites. signoff's spec check measures the area as the bounding box of every drawn layer, wells included, which is 183.33 um2 for this slice, so the tff_area row is on the pending list with that reason.
+Widths are in um and every gate is 0.13 um long. A PMOS wider than the 1.19 um that the P row holds is folded into equal fingers by the leaf generator. A single PMOS finger of 0.9 um is the widest that keeps an inverter in three sites and a tri-state inverter in five: at 0.94 um the inverter needs four, and a tri-state inverter of 1.0 um found no layout within eight, because the taller P row leaves too few Metal1 tracks between the rows.
+
+The slice is 87 sites, 41.76 by 3.78 um, or 157.85 um2 by its outline, against the specification's 160 um2. The four delay elements take 40 of those sites. signoff's spec check measures the area as the bounding box of every drawn layer, wells included, so the tff_area row is on the pending list with that reason.
+
+### Speed and clock energy
+
+The local clock sits between the master and slave tri-state inverters, so CN and CP span those four cells alone (about 10 um), and their Metal3 runs lie five tracks apart. The slave's data tri-state inverter and the clock inverters are wider than the rest, and Q has its own inverter off SHold, so that QN's load does not sit on the Q path. QN is Q through an inverter. The delay element's first stage has 0.13 um gates (`doc/tdly.md`), so a hold or setup node carries 0.09 um2 of its gate instead of 0.76 um2. The hardening is unchanged. Every pair of `rules/hardening.toml` keeps a delay element between its nodes, and t-delta inside the slice grew by 1 to 2% (below).
+
+| figure, typ, 10 fF, 50 ps CLK edge | slice before | slice now | sg13g2_dfrbp_1 |
+|---|---|---|---|
+| CLK to Q, Q rise / fall (ps) | 549 / 644 | 246 / 242 | 196 / 194 |
+| energy per cycle, D held (fJ) | 57.3 | 30.9 | 21.2 |
+| CN, CP and SHold wiring, extracted (fF) | 11.3, 11.1 and 7.5 | 4.4, 4.3 and 4.2 | |
+| t-delta inside the slice, typ / slow (ps) | 615.6 / 981.4 | 620.2 / 997.6 | |
+| sites, outline area (um2) | 86, 156.04 | 87, 157.85 | 29, 52.62 |
+
+Before is `cureg compare --corner typ` on f5bbfa2, whose slice is that of b316e46 (its slow t-delta from the run on b316e46), and now is `cureg compare` in the work tree on f5bbfa2 with this layout. The wiring is the sum of the extracted coupling capacitances of each net in `signoff extract` of either layout. The targets were CLK to Q within 1.3 times the kit cell's slower edge and the energy with D held within 1.5 times its figure: the slice is at 1.25 and 1.46 at typ, 1.27 and 1.46 at slow (`doc/compare.md`). The price is the CLK pin, whose capacitance grew from 2.3 to 4.4 fF in the typ Liberty (2.8 fF for the kit cell), and QN, which now follows Q (327 against 276 ps in the typ Liberty at a 150 ps CLK slew and 6 fF).
 
 ### Hardening spacing
 
@@ -104,18 +125,18 @@ The slice is 86 sites, 41.28 by 3.78 um, or 156.04 um2 by its outline, against t
 
 | pair | least spacing (um) |
 |---|---|
-| MHold, dMHold | 5.595 |
-| MSetup, MFdbk | 5.510 |
-| MHold, MSetup | 6.245 |
-| dMHold, MFdbk | 6.380 |
-| SHold, dSHold | 5.595 |
-| SSetup, SFdbk | 5.510 |
-| SHold, SSetup | 6.245 |
-| dSHold, SFdbk | 6.380 |
+| MHold, dMHold | 4.275 |
+| MSetup, MFdbk | 5.715 |
+| MHold, MSetup | 6.160 |
+| dMHold, MFdbk | 7.820 |
+| SHold, dSHold | 7.635 |
+| SSetup, SFdbk | 6.765 |
+| SHold, SSetup | 8.470 |
+| dSHold, SFdbk | 7.820 |
 
-The figures are from `cureg spacing tff` in the work tree on 68b9622, against the extracted netlist of the same layout. The least pair, MSetup with MFdbk, keeps 5.510 um against the specification's 3.0 um. All the nearest points lie in the NMOS row. The command also checks that the netlist that signoff extracted from the same layout names every node of the pairs and holds one MOS device for each gate of the GDS (68 in this slice), so the figure is that circuit's.
+The figures are from `cureg spacing cureg_tff_1` in the work tree on f5bbfa2 with this layout, against the extracted netlist of the same layout. The least pair, MHold with dMHold, keeps 4.275 um against the specification's 3.0 um. The command also checks that the netlist that signoff extracted from the same layout names every node of the pairs and holds one MOS device for each gate of the GDS (75 in this slice, each folded finger a device of its own), so the figure is that circuit's.
 
-The fault `spacing_pairs` places the master C-element before its hold delay element, beside the tri-state inverters that drive MHold. MHold and MSetup are then 1.445 um apart and the row fails.
+The fault `spacing_pairs` places the master C-element after its hold delay element, beside the tri-state inverters that drive MHold. MHold and MSetup are then 1.360 um apart and the row fails.
 
 ### Characterisation
 
