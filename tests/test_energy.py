@@ -147,11 +147,15 @@ def test_device_deck_holds_each_device_off_the_net_at_its_rail():
     jobs = energy.device_jobs(extracted, ["cn"])
     deck = energy.device_deck(jobs)
     inverter = [k for k, (_, device, _) in enumerate(jobs) if device.gate == "CLK"]
-    assert len(inverter) == 2
+    assert len(inverter) == 4      # two PMOS and two NMOS fingers
     for k in inverter:
         line = next(line for line in deck.splitlines() if line.startswith(f"XD{k} "))
-        rail = "0" if jobs[k][1].kind == "n" else "vdd"
-        assert line.split()[1:5] == [rail, rail, f"s{k}", rail]
+        device = jobs[k][1]
+        rail = "0" if device.kind == "n" else "vdd"
+        on_net = [f"s{k}" if getattr(device, name) == "cn" else rail
+                  for name in ("drain", "gate", "source")]
+        assert on_net.count(f"s{k}") == 1 and on_net[1] == rail
+        assert line.split()[1:5] == on_net + [rail]
 
 
 # CLOCK NETS OF THE KIT'S FLIP-FLOP
@@ -191,14 +195,17 @@ def test_continued_lines_read_as_one(tmp_path):
     folded = re.sub(r"(?m)^(X0 \S+ \S+ \S+ \S+ \S+) ", r"\1\n+ ", text, count=1)
     assert folded != text
     path = copy(tmp_path, "cureg_tff_1", folded)
-    assert len(energy.read(path, "cureg_tff_1").devices) == 68
+    devices = energy.read(path, "cureg_tff_1").devices
+    assert len(devices) == len(re.findall(r"(?m)^X", text)) == 75
+    assert devices[0].params == energy.read(copy(tmp_path, "plain", text),
+                                            "cureg_tff_1").devices[0].params
 
 
 # NETLISTS THAT CAN'T BE USED
 
 @pytest.mark.parametrize("change, says", [
-    (lambda text: text.replace("X5 VDD D", "X5 VDD", 1), "can't read"),
-    (lambda text: text.replace("1.1988e-16", "1.19x8e-16", 1), "is not a capacitance"),
+    (lambda text: re.sub(r"(?m)^(X\S+ \S+) \S+", r"\1", text, count=1), "can't read"),
+    (lambda text: re.sub(r"(?m)^(C\S+ \S+ \S+ \d\.\d)", r"\1x", text, count=1), "is not a capacitance"),
     (lambda text: text.replace("pre_layout=0", "pre_layout", 1), "parameters"),
     (lambda text: re.sub(r"(?m)^\.ends.*$", "", text), "has no .ends"),
     (lambda text: text.replace(".subckt cureg_tff_1", ".subckt cureg_other"), "no .subckt"),

@@ -7,7 +7,7 @@ import pytest
 
 from cureg import spice
 from cureg.rules import ROOT
-from cureg.study import pulses
+from cureg.study import pulses, tdelta
 from cureg.study.pulses import Case
 
 # Figure lines of the run log of the deck stored1_width1p5 that
@@ -372,10 +372,18 @@ def test_module_exits_non_zero_without_signoff_dir(tmp_path):
 
 # NGSPICE ON THE EXTRACTED CELLS
 
-def test_tdelta_inside_the_tff_at_typ(tmp_path):
+def test_tdelta_inside_the_tff_against_the_element_alone(tmp_path):
+    """t-delta inside the slice beside the tdelta bench on the extracted delay element. Inside
+    the slice MHold's own edge is slower, so the slice's figure is up to 15% longer; a wrong net
+    or a swapped edge falls outside."""
     netlist = spice.extracted("cureg_tff_1")
-    tdelta = pulses.measured_tdelta(tmp_path, "typ", spice.header("typ"), netlist)
-    assert 570 <= tdelta <= 620
+    inside = pulses.measured_tdelta(tmp_path / "slice", "typ", spice.header("typ"), netlist)
+    bench = (ROOT / "benches" / "tdelta.sp").read_text()
+    deck = spice.compose_text(bench, "typ", includes=[spice.extracted("cureg_tdly_1"),
+                                                      spice.extracted("cureg_celem_1")])
+    found = spice.run(deck, tmp_path / "element", tdelta.EDGES)
+    alone = tdelta.lesser(*(found[edge] for edge in tdelta.EDGES))
+    assert 1.0 <= inside / alone <= 1.15, (inside, alone)
 
 
 def test_tdelta_of_a_netlist_without_the_tff_fails(tmp_path):

@@ -1,6 +1,6 @@
 import pytest
 
-from cureg import netlist
+from cureg import netlist, spice
 from cureg.rules import Rules
 from cureg.study import topologies
 
@@ -121,3 +121,29 @@ def test_missing_or_impossible_drive(tmp_path, change, says):
             currents[name] = value
     with pytest.raises(topologies.TopologyError, match=says):
         topologies.weaker_in_drive(currents, subckt)
+
+
+# SECOND SOURCE OF THE DRIVE
+# The kit's weakest NMOS discharges 1 pF from VDD with its gate at VDD. Over the first 5% of the
+# swing VDS stays near VDD, so C dV / dt gives the DC current within a few percent. With 100 fF the
+# device's own junction and overlap charge took it 12% low. A drive read at the wrong terminal or
+# at VDS = 0 would miss by far more.
+
+DISCHARGE = """Discharge of 1 pF through the kit's weakest NMOS
+VDD vdd 0 {vdd}
+XD out vdd 0 0 sg13_lv_nmos w=0.42u l=0.5u
+CL out 0 1p
+.ic v(out)={vdd}
+.tran 0.1p 2n uic
+.meas tran fall_s trig at=0 targ v(out) val='0.95*vdd' fall=1
+.end
+"""
+
+
+def test_drive_against_a_discharge(tmp_path):
+    subckt = cell(tmp_path, topologies.inverter(1, (0.30, 0.13), (0.38, 0.13)))
+    currents = topologies.drive(subckt, "typ", tmp_path / "dc")
+    vdd = spice.CORNERS["typ"]["vdd"]
+    figures = spice.run(spice.compose_text(DISCHARGE, "typ"), tmp_path / "tran", ["fall_s"])
+    discharge_ua = 1e-12 * 0.05 * vdd / figures["fall_s"] * 1e6
+    assert discharge_ua == pytest.approx(currents["kit_n"], rel=0.05), (discharge_ua, currents["kit_n"])

@@ -195,8 +195,9 @@ def energy_deck(cell, extracted, corner, activity, cycles=CYCLES):
 
 
 def inverters(extracted, supply, ground):
-    """Input net of each static inverter's output net: one NMOS from the output to the ground
-    rail and one PMOS from the supply rail, on the same gate, and no other device to a rail."""
+    """Input net of each static inverter's output net: NMOS from the output to the ground rail
+    and PMOS from the supply rail, all on one gate, and no other device to a rail. A folded
+    device is several fingers in parallel."""
     pulls = {}
     for device in extracted.devices:
         rail = ground if device.kind == "n" else supply
@@ -204,8 +205,7 @@ def inverters(extracted, supply, ground):
             output = device.source if device.drain == rail else device.drain
             pulls.setdefault(output, []).append((device.kind, device.gate))
     return {output: pull[0][1] for output, pull in pulls.items()
-            if len(pull) == 2 and {kind for kind, _ in pull} == {"n", "p"}
-            and pull[0][1] == pull[1][1]}
+            if {kind for kind, _ in pull} == {"n", "p"} and len({gate for _, gate in pull}) == 1}
 
 
 def state_levels(cell, extracted, q, clock):

@@ -151,22 +151,22 @@ The slice has no reset. signoff's logic check starts it from the state that `[[c
 
 | figure | typ | slow |
 |---|---|---|
-| t-delta inside the slice (ps) | 615.6 | 981.4 |
-| CLK to Q, rise / fall (ps) | 543 / 638 | 840 / 1012 |
-| CLK to QN, rise / fall (ps) | 566 / 467 | 892 / 714 |
-| CLK to QF, rise / fall (ps) | 1191 / 1329 | 1895 / 2106 |
-| setup, D rise / fall (ps) | 804 / 778 | 1292 / 1261 |
-| hold, D rise / fall (ps) | -648 / -629 | -1045 / -1021 |
-| least CLK high / low width (ps) | 1029 / 987 | 1678 / 1574 |
-| CLK and D capacitance (fF) | 2.32 and 2.11 | 2.22 and 2.03 |
-| leakage, mean of eight states (nW) | 2.58 | 12.21 |
-| runs, core-minutes | 79, 2.25 | 79, 3.22 |
+| t-delta inside the slice (ps) | 620.2 | 997.6 |
+| CLK to Q, rise / fall (ps) | 276 / 275 | 418 / 415 |
+| CLK to QN, rise / fall (ps) | 327 / 326 | 499 / 500 |
+| CLK to QF, rise / fall (ps) | 977 / 948 | 1544 / 1503 |
+| setup, D rise / fall (ps) | 810 / 830 | 1314 / 1346 |
+| hold, D rise / fall (ps) | -657 / -664 | -1063 / -1075 |
+| least CLK high / low width (ps) | 899 / 863 | 1446 / 1388 |
+| CLK and D capacitance (fF) | 4.39 and 2.09 | 4.24 and 2.01 |
+| leakage, mean of eight states (nW) | 2.66 | 12.42 |
+| runs, core-minutes | 79, 2.20 | 79, 3.17 |
 
-Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree on a05343b, and signoff's logic, liberty and arcs checks passed on them at both corners. The hold is negative by about one t-delta. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than t-delta at that instant never gets through the C-element.
+Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 6d91efb, and signoff's logic, liberty and arcs checks passed on them at both corners in `make signoff` on that work tree. The hold is negative by about one t-delta. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than t-delta at that instant never gets through the C-element.
 
 ### Hold loops
 
-The `holdloop` bench (`benches/holdloop.sp`, post step `cureg/study/holdloop.py`) writes each level into the extracted slice and then holds CLK high and low for 32 ns each, at least 20 t-delta at both corners. Each window starts 6 t-delta after the edge that closes its latch, and the bench measures t-delta inside the slice in the same run. Our row `hold_loop` asks that MHold and SHold never cross VDD/2 while their latch is closed. In `signoff sim` runs in the work tree on 0930fe5 the count was 0 at typ and slow, and no closed hold node moved by more than 0.43% of VDD.
+The `holdloop` bench (`benches/holdloop.sp`, post step `cureg/study/holdloop.py`) writes each level into the extracted slice and then holds CLK high and low for 32 ns each, at least 20 t-delta at both corners. Each window starts 6 t-delta after the edge that closes its latch, and the bench measures t-delta inside the slice in the same run. Our row `hold_loop` asks that MHold and SHold never cross VDD/2 while their latch is closed. In `make signoff` in the work tree that became 6d91efb the count was 0 at typ and slow, and no closed hold node moved by more than 0.47% of VDD (MHold at slow).
 
 ### Pulse immunity
 
@@ -176,11 +176,11 @@ The `pulses` bench (`cureg/study/pulses.py`, a signoff command bench) measures t
 |---|---|---|
 | upsets of the slice below t-delta, of 152 cases | 0 | 0 |
 | upsets of sg13g2_dfrbp_1 below t-delta, of 152 cases | 42 | 42 |
-| upsets of the slice past t-delta, of 114 cases | 11 | 11 |
+| upsets of the slice past t-delta, of 114 cases | 17 | 17 |
 | upsets of sg13g2_dfrbp_1 past t-delta, of 114 cases | 40 | 40 |
-| core-seconds | 140 | 150 |
+| core-seconds | 139 | 152 |
 
-These are from `signoff sim` of the bench in the work tree on 27d08cd. Every upset of the slice past t-delta is at 1.5 t-delta. Below t-delta, QF moved by no more than 0.18% of VDD.
+These are from the bench in `make signoff` in the work tree that became 6d91efb. The slice's upsets past t-delta are at 1.5 t-delta, except a CLK high pulse of 1.2 t-delta with 1 stored, which writes the slice. `doc/pulses.md` compares them with the slice before it.
 
 ### Beside sg13g2_dfrbp_1
 
@@ -290,7 +290,7 @@ A flow design takes our cells through the flow's own variables, as `flow/cfgblk/
 
 Our cells are instantiated in the RTL by name, as the kit's cells would be. They are listed in DONT_USE_CELLS so that synthesis never maps logic into them and the resizer never picks them. cureg_tdly_1 has the function of a buffer, and a flow that may use it would pick it to fix hold or fanout. Instances whose delay or load matters should also be marked dont_touch before the floorplan (`flow/cfgblk/preserve.tcl`), so that the resizer neither resizes them nor buffers their nets. The flow's global_connect skips a dont_touch instance, so the supply pins must be connected first.
 
-cureg_tap_1 is a one-site tap slice of class CORE WELLTAP, which the flow's tap step places at the distance given. cfgblk places them 50 um apart in each row, so that the 41.28 um TFF slice fits between two of them. Every cureg and kit row cell ties its own wells under the rails, so the taps are not needed for latch-up in a row of our cells and the kit's.
+cureg_tap_1 is a one-site tap slice of class CORE WELLTAP, which the flow's tap step places at the distance given. cfgblk places them 50 um apart in each row, so that the 41.76 um TFF slice fits between two of them. Every cureg and kit row cell ties its own wells under the rails, so the taps are not needed for latch-up in a row of our cells and the kit's.
 
 The flow buffers ports unless DONT_BUFFER_PORTS is set. The register macro's ISO and CTRL ports swing to 3.3 V, and a 1.2 V kit buffer on one of them would undo isolation. cfgblk sets it now.
 

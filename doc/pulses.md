@@ -76,3 +76,13 @@ Past t-delta, the outcomes at both corners were these. A D row lists the pulse c
 | CLK low from high | 1 | 1.5 | held | upset |
 
 The TFF filters every pulse up to 1.2 t-delta on this grid and takes some of 1.5 t-delta. With 0 stored, a D pulse of 1.5 t-delta is taken from centres of -1.75 to -0.5 t-delta, so even a pulse that ends 1 t-delta before the edge is captured, which the kit flip-flop ignores. This agrees with the sampling instant about 1.2 t-delta before the edge that the setup and hold searches of `cureg char tff` give: a 1.5 t-delta pulse covers it from centres of -1.95 to -0.45 t-delta. With 1 stored the window is narrower, -0.75 and -0.5 only, and we have not traced why. Note that a 0.25 t-delta grid can step over a narrow capture window, so the held rows at 1.05 and 1.2 t-delta do not show that no centre captures.
+
+## The faster slice
+
+The slice of 6d91efb (local clock between the latches, a delay element with a short first stage) was run by the bench inside `make signoff` in the work tree that became that commit. t-delta inside the slice was 620.2 ps at typ and 997.6 ps at slow, and there was again no upset below t-delta at either corner (42 of the kit flip-flop's, as before). Past t-delta the slice was upset 17 times at each corner, against 11 before:
+
+- D pulses of 1.5 t-delta are taken from centres of -1.75 to -0.5 t-delta with either bit stored. The narrower window with 1 stored that the table above shows is gone. We have not traced which change of the slice removed it.
+- A CLK high pulse of 1.2 t-delta from a low clock writes the slice with 1 stored, and a CLK low pulse of 1.5 t-delta from a high clock now writes it with either bit stored.
+- Nothing of 1.05 t-delta upsets the slice.
+
+Pulses past t-delta are not bound by the specification. The bench's pulses.md of that run lists each case. That run does not print the QF excursion of the held cases, so the 0.18% figure above is the earlier slice's.
