@@ -117,7 +117,7 @@ The local clock sits between the master and slave tri-state inverters, so CN and
 | t-delta inside the slice, typ / slow (ps) | 615.6 / 981.4 | 620.2 / 997.6 | |
 | sites, outline area (um2) | 86, 156.04 | 87, 157.85 | 29, 52.62 |
 
-Before is `cureg compare --corner typ` on f5bbfa2, whose slice is that of b316e46 (its slow t-delta from the run on b316e46), and now is `cureg compare` in the work tree on f5bbfa2 with this layout. The wiring is the sum of the extracted coupling capacitances of each net in `signoff extract` of either layout. The targets were CLK to Q within 1.3 times the kit cell's slower edge and the energy with D held within 1.5 times its figure: the slice is at 1.25 and 1.46 at typ, 1.27 and 1.46 at slow (`doc/compare.md`). The price is the CLK pin, whose capacitance grew from 2.3 to 4.4 fF in the typ Liberty (2.8 fF for the kit cell), and QN, which now follows Q (327 against 276 ps in the typ Liberty at a 150 ps CLK slew and 6 fF).
+Before is `cureg compare --corner typ` on f5bbfa2, whose slice is that of b316e46 (its slow t-delta from the run on b316e46), and now is `cureg compare` on 4840cd5. The wiring is the sum of the extracted coupling capacitances of each net in `signoff extract` of either layout. The targets were CLK to Q within 1.3 times the kit cell's slower edge and the energy with D held within 1.5 times its figure: the slice is at 1.25 and 1.46 at typ, 1.27 and 1.46 at slow (`doc/compare.md`). The price is the CLK pin, whose capacitance grew from 2.3 to 4.4 fF in the typ Liberty (2.8 fF for the kit cell), and QN, which now follows Q (327 against 276 ps in the typ Liberty at a 150 ps CLK slew and 6 fF).
 
 ### Hardening spacing
 
@@ -184,7 +184,7 @@ These are from the bench in `make signoff` in the work tree that became 6d91efb.
 
 ### Beside sg13g2_dfrbp_1
 
-`cureg compare` measures the slice and the kit's sg13g2_dfrbp_1 with the same benches on their extracted netlists at typ and slow and writes `doc/compare.md`. At typ the slice is 3.0 times the kit cell's area, its CLK to Q is 2.8 to 3.3 times as long, and it draws 2.7 times the energy per cycle with D held and 3.6 times at 40% data activity (`cureg compare` on b316e46). Most of the zero-activity energy is the charge of the local clock nets CN and CP, whose wiring is 11 fF each. `tests/test_compare.py` holds the kit cell's CLK to Q to the kit's own tables (0.86 and 0.94 of them), the leakage of both cells to their Liberty (1.13 and 0.83) and the energy of one data change to the slice's Liberty (0.89). `tests/test_energy.py` holds the zero-activity energy of both cells to the sum of C times VDD squared over their clock nets (1.28 for the slice, 1.11 for the kit cell, within 0.7 to 1.4). The ratios are from runs of those tests' measurements in the work tree, with the code of b316e46.
+`cureg compare` measures the slice and the kit's sg13g2_dfrbp_1 with the same benches on their extracted netlists at typ and slow, writes `doc/compare.md`, and judges the slice's targets there: CLK to Q within 1.3 times the kit cell's slower edge, energy per cycle with D held within 1.5 times its figure, and the footprint within the specification's area row. At typ the slice is 3.0 times the kit cell's area, its CLK to Q is 1.25 times as long, and it draws 1.46 times the energy per cycle with D held and 2.9 times at 40% data activity, where every data change runs through four delay elements (`cureg compare` on 4840cd5). `tests/test_compare.py` holds the kit cell's CLK to Q to the kit's own tables, the leakage of both cells to their Liberty and the energy of one data change to the slice's Liberty, and tests the targets just past each bound. `tests/test_energy.py` holds the zero-activity energy of both cells to the sum of C times VDD squared over their clock nets, within 0.7 to 1.4 (1.10 for the slice and 1.11 for the kit cell in the same run).
 
 ## HV cells
 
