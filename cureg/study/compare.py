@@ -73,12 +73,9 @@ def area(cell):
 # PICKS
 
 def greater(name, rise, fall):
-    """The constraint that both D edges meet: the greater of the two."""
+    """The greater of a rising and a falling figure: the constraint that both D edges meet, or
+    the slower edge."""
     return max(checked(f"{name} of the rising edge", rise), checked(f"{name} of the falling edge", fall))
-
-
-def slower(rise, fall):
-    return max(checked("rising edge", rise), checked("falling edge", fall))
 
 
 def ratio(figure, hand):
@@ -200,7 +197,8 @@ def targets(result, limits=None):
     area_max = spec_bound("tff_area", "max", CompareError, limits)
     found = [
         ("CLK to Q, the slower edge, over sg13g2_dfrbp_1's",
-         ratio(slower(tff["Q_rise"], tff["Q_fall"]), slower(kit["Q_rise"], kit["Q_fall"])),
+         ratio(greater("CLK to Q", tff["Q_rise"], tff["Q_fall"]),
+               greater("CLK to Q", kit["Q_rise"], kit["Q_fall"])),
          TARGETS["clock_to_q"]),
         ("energy per cycle with D held, over sg13g2_dfrbp_1's",
          ratio(tff["energy"][quiet], kit["energy"][quiet]), TARGETS["energy"]),

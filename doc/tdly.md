@@ -63,7 +63,7 @@ For comparison, the kit's sg13g2_dlygate4sd3_1 is 9 sites (4.32 um) wide. Its Li
 
 ## Extracted figures
 
-The figures below are from `signoff sim` on a copy of `signoff/cureg.toml`, in the work tree on f5bbfa2 with the new cureg_tdly_1, after `cureg leaf tdly` and `signoff extract signoff/cureg.toml cureg_tdly_1`. t-delta comes from the tdelta bench on that netlist, with the same C-element load as above.
+The figures below are from the tdelta bench in `make signoff` in the work tree that became 6d91efb, on the netlist that `signoff extract` writes, with the same C-element load as above. signoff's run takes the 30 mismatch samples at typ only. The least sample at slow is from `signoff sim` of the bench with `--corner slow` on a copy of `signoff/cureg.toml`, on the same delay element, before the slice was tiled again.
 
 | figure | typ | slow |
 |---|---|---|
@@ -73,7 +73,7 @@ The figures below are from `signoff sim` on a copy of `signoff/cureg.toml`, in t
 | edge imbalance (%) | 0.2 | 0.7 |
 | least of 30 mismatch samples (ps) | 564.7 | 890.7 |
 
-The specification's minimum is 400 ps, so the margin is 44% at typ, the faster corner, and the least mismatch sample keeps 41% of it. The previous element, with 0.5 um gates throughout, gave 542.8 ps at typ and 852.2 ps at slow in CI, so t-delta is 6% longer at both corners. The cell is 10 sites, 4.80 by 3.78 um (18.14 um2). One contact of n3 reaches its wire on a Metal2 strap, and on Metal1 alone the cell needs 11 sites. DRC, LVS, PEX and LEF pass on the cell with `signoff run --only drc,lvs,pex,lef` on a configuration that lists only cureg_tdly_1 and cureg_tap_1.
+The specification's minimum is 400 ps, so the margin is 44% at typ, the faster corner, and the least mismatch sample keeps 41% of it. The previous element, with 0.5 um gates throughout, gave 542.8 ps at typ and 852.2 ps at slow in CI, so t-delta is 6% longer at both corners. The cell is 10 sites, 4.80 by 3.78 um (18.14 um2). One contact of n3 reaches its wire on a Metal2 strap, and on Metal1 alone the cell needs 11 sites. signoff's drc, lvs, pex, lef, liberty and arcs checks passed on the cell in the same run.
 
 The fault tdelta_halved cuts out the two middle stages. Rebuilt with `cureg leaf tdly` on a patched copy, extracted and run on the tdelta bench, it gives 176.9 ps at typ and 271.2 ps at slow, below the tdelta_min row, as it must.
 
