@@ -51,11 +51,15 @@ def tile(args):
         leaf = sources[path.name.removesuffix(".layout.json")]
         work = ", ".join(f"{k} {v}" for k, v in leaf["work"].items())
         print(f"{leaf['cell']}: {leaf['width_sites']} sites by {leaf['solver']} ({work})")
-    parts = " + ".join(f"{p['instance']} {p['width'] // rules.su('site_width')}"
-                       for p in source["instances"])
-    print(f"{source['cell']}: {source['width_sites']} sites ({parts}), "
-          f"{source['width_sites'] * rules.s('site_width') * rules.s('row_height'):.2f} um2, "
-          f"{len(source['routes'])} Metal3 runs")
+    area = source["width_sites"] * rules.s("site_width") * rules.s("row_height") * source.get("rows", 1)
+    if "rows" in source:
+        print(f"{source['cell']}: {source['rows']} rows of {source['stack']}, flipped in turn, "
+              f"{source['width_sites']} sites wide, {area:.2f} um2")
+    else:
+        parts = " + ".join(f"{p['instance']} {p['width'] // rules.su('site_width')}"
+                           for p in source["instances"])
+        print(f"{source['cell']}: {source['width_sites']} sites ({parts}), {area:.2f} um2, "
+              f"{len(source['routes'])} Metal3 runs")
     for kind, path in paths.items():
         print(f"  {kind:6s} {path}")
     print(f"  time   {time.monotonic() - started:.1f} s")
@@ -74,6 +78,14 @@ def spacing(args):
 
 class StudyFailed(Exception):
     """A study that printed its own message and failed."""
+
+
+class CommandFailed(Exception):
+    """A command that printed its own messages and exited with a status to pass on."""
+
+    def __init__(self, status):
+        super().__init__(status)
+        self.status = status
 
 
 def char(args):
@@ -116,6 +128,14 @@ def rate(args):
     argv += [f"--workers={args.workers}"] if args.workers else []
     if study.main(argv) != 0:
         raise StudyFailed
+
+
+def check(args):
+    from .check import check as build_and_judge
+
+    status = build_and_judge()
+    if status:
+        raise CommandFailed(status)
 
 
 def cell_list(args):
@@ -189,6 +209,9 @@ def main(argv=None):
     p.add_argument("--workers", type=int, help="parallel ngspice runs (default: one a core)")
     p.set_defaults(run=rate)
 
+    p = sub.add_parser("check", help="make, then signoff run signoff/cureg.toml")
+    p.set_defaults(run=check)
+
     p = sub.add_parser("cells", help="list the cells of the cell table")
     p.add_argument("--build", choices=STEPS, help="only the cells this step builds")
     p.add_argument("--full", action="store_true", help="full names, not short ones")
@@ -205,6 +228,8 @@ def main(argv=None):
         args.run(args)
     except StudyFailed:
         return 1
+    except CommandFailed as failed:
+        return failed.status
     except (TileError, CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, FlopError, LogicError,
             MeasureError, SpiceError, OSError, ValueError) as error:
         print(f"cureg: {error}", file=sys.stderr)

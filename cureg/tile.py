@@ -3,6 +3,7 @@ joined by Metal2 drops and Metal3 runs."""
 
 import json
 import math
+import re
 from pathlib import Path
 
 from . import cells, netlist
@@ -26,6 +27,8 @@ def floorplan_path(cell):
 def read_floorplan(path):
     path = Path(path)
     plan = read_toml(path, TileError, "no floorplan")
+    if "stack" in plan:
+        return read_stack(path, plan)
     for key in ("place", "metal3"):
         if key not in plan:
             raise TileError(f"{path}: no [{key}]")
@@ -45,6 +48,16 @@ def read_floorplan(path):
     unknown = set(plan.get("leaf", {})) - {"solver", "max_sites"}
     if unknown:
         raise TileError(f"{path}: unknown keys in [leaf]: {', '.join(sorted(unknown))}")
+    return plan
+
+
+def read_stack(path, plan):
+    stack = plan["stack"]
+    if set(plan) != {"stack"} or not isinstance(stack, dict) or set(stack) != {"cell", "rows"}:
+        raise TileError(f"{path}: a stack takes [stack] with cell and rows, and nothing else")
+    rows = stack["rows"]
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 2:
+        raise TileError(f"{path}: rows = {rows!r}, not a whole number of two or more")
     return plan
 
 
@@ -70,14 +83,59 @@ def sub_layouts(top, schematic, plan, rules, views):
             solved.append(path)
         else:
             try:
-                entry = cells.find(cell, "leaf")
+                entry = cells.find(cell)
             except cells.CellError as error:
                 raise TileError(f"{top.name}: {error}") from None
             path = views / "cells" / entry["short"] / f"{cell}.layout.json"
             if not path.is_file():
-                raise TileError(f"{path}: missing; build the leaf {entry['short']} first")
+                raise TileError(f"{path}: missing; build {entry['short']} first")
             sources[cell] = json.loads(path.read_text())
+            if "instances" in sources[cell]:
+                sources[cell] = flattened(sources[cell], rules, views)
     return sources, solved
+
+
+def committed(cell, views):
+    """Layout source of a cell that a composite places, from the views it was built into."""
+    found = sorted(Path(views).glob(f"cells/*/{cell}.layout.json"))
+    if len(found) != 1:
+        raise TileError(f"{cell}: {len(found)} layout sources under {views}/cells, not one")
+    return json.loads(found[0].read_text())
+
+
+def flattened(source, rules, views):
+    """A composite (a tiled slice or a split leaf) as one sub-layout, in the form of a leaf's
+    source: its shapes, its metal by net, and a pin at every pin column of each signal port."""
+    from .leaf import split
+
+    sources = {}
+    for p in source["instances"]:
+        sources[p["cell"]] = committed(p["cell"], views)
+        if "instances" in sources[p["cell"]]:
+            sources[p["cell"]] = flattened(sources[p["cell"]], rules, views)
+    drawn = split.geometry(source, sources, rules) if "gap_sites" in source else \
+        geometry(source, sources, rules)
+    metal = [item for p in source["instances"] for item in net_metal(p, sources[p["cell"]], rules)]
+    for run in source["routes"]:
+        metal += [(run["net"], layer, tuple(box)) for layer, *box in route_shapes(run, rules)
+                  if layer.startswith("Metal")]
+    ports = set(source["ports"])
+    found = pins(source["instances"], sources, rules)
+    return {
+        "cell": source["cell"],
+        "ports": source["ports"],
+        "directions": source["directions"],
+        "width_sites": source["width_sites"],
+        "hv_from": min((p["x"] for p in source["instances"]
+                        if sources[p["cell"]].get("template") == "hv"), default=None),
+        "shapes": [box for box in drawn if box[0] != "prBoundary"],
+        "metal": [(net, layer, tuple(box)) for net, layer, box in metal],
+        "wires": [{"net": net, "x0": box[0], "y0": box[1], "x1": box[2], "y1": box[3]}
+                  for net, layer, box in metal if layer == "Metal1"],
+        "strips": [],
+        "pins": [{"net": net, "x": x, "y": y} for net, at in found.items() if net in ports
+                 for x, y, _ in at],
+    }
 
 
 # PLACEMENT AND ROUTES
@@ -111,6 +169,16 @@ def place(top, plan, sources, rules):
     return placed, x
 
 
+def unused_outputs(top, sources):
+    """Nets that only a sub-cell's output reaches, such as the TFF's QN inside the bit."""
+    reached = {}
+    for instance in top.instances:
+        source = sources[instance.cell]
+        for port, net in zip(source["ports"], instance.nets):
+            reached.setdefault(net, []).append(source["directions"][port])
+    return {net for net, kinds in reached.items() if kinds == ["O"] and net not in top.ports}
+
+
 def pins(placed, sources, rules):
     """Every sub-layout pin as (net of the composite, x, y), in grid steps."""
     found = {}
@@ -127,16 +195,17 @@ def pins(placed, sources, rules):
     return found
 
 
-def routes(top, found, plan, rules):
+def routes(top, found, plan, rules, unused=()):
     """A Metal3 run on the floorplan's track for each net with two or more pins, and a Metal2
-    drop from each pin to it. Runs that share a track keep M3.b between their endcaps."""
+    drop from each pin to it. Runs that share a track keep M3.b between their endcaps. A net
+    in unused may be left at one pin."""
     pitch = rules.su("track")
     cap = rules.r("V2.a") // 2 + rules.r("M3.c1")
     tracks = plan["metal3"]
     ports = set(top.ports)
     joined = {net for net, at in found.items() if len(at) > 1}
     for net, at in found.items():
-        if len(at) == 1 and net not in ports:
+        if len(at) == 1 and net not in ports and net not in unused:
             raise TileError(f"{top.name}: net {net} reaches only {at[0][2]}")
     unrouted = joined - set(tracks)
     if unrouted:
@@ -198,7 +267,7 @@ def route_shapes(run, rules):
 def placed_shapes(p, source, rules):
     """A sub-layout's shapes, mirrored when flipped and moved to its place; no boundary."""
     out = []
-    for name, x0, y0, x1, y1 in shapes(source, rules):
+    for name, x0, y0, x1, y1 in source["shapes"] if "shapes" in source else shapes(source, rules):
         if name == "prBoundary":
             continue
         if p["flip"]:
@@ -216,6 +285,9 @@ def net_metal(p, source, rules):
             x0, x1 = p["width"] - x1, p["width"] - x0
         return p["x"] + x0, y0, p["x"] + x1, y1
 
+    if "metal" in source:
+        return [(p["nets"][net], layer, move(*box)) for net, layer, box in source["metal"]
+                if net in p["nets"]]
     for item in source["wires"] + source["strips"]:
         net = p["nets"].get(item["net"])
         if net is not None:
@@ -239,15 +311,41 @@ def geometry(source, sources, rules):
     return out
 
 
-def labels(source, sources, rules):
-    """Port labels on the first Metal1 wire of each signal port, rails at the cell's centre,
-    and a Metal3 label on the run of each node that the hardening pairs name."""
+def hv_span(source, sources):
+    """West edge of the first HV part and east edge of the last, or None for an LV composite."""
+    spans = []
+    for p in source["instances"]:
+        sub = sources[p["cell"]]
+        if sub.get("template") == "hv":
+            spans.append((p["x"], p["x"] + p["width"]))
+        elif sub.get("hv_from") is not None:
+            if p["flip"]:
+                raise TileError(f"{source['cell']}: {p['instance']} holds an HV part and is flipped")
+            spans.append((p["x"] + sub["hv_from"], p["x"] + p["width"]))
+    return (min(a for a, _ in spans), max(b for _, b in spans)) if spans else None
+
+
+def rails(source, sources, rules):
+    """Each rail as (layer, box): VSS over the whole width, VDD to where the HV parts begin,
+    and VDDH on its Metal3 stripe over the HV parts."""
     height = rules.su("row_height")
     width = source["width_sites"] * rules.su("site_width")
-    vdd, vss = rules.s("rail", "vdd"), rules.s("rail", "vss")
     rail = rules.su("rail", "width") // 2
-    found = {vdd: ("Metal1", (0, height - rail, width, height + rail)),
-             vss: ("Metal1", (0, -rail, width, rail))}
+    span = hv_span(source, sources)
+    found = {rules.s("rail", "vdd"): ("Metal1", (0, height - rail, span[0] if span else width,
+                                                 height + rail)),
+             rules.s("rail", "vss"): ("Metal1", (0, -rail, width, rail))}
+    if span:
+        y0, y1 = (rules.units(y) for y in rules.s("hv", "stripe"))
+        found[rules.s("hv", "supply")] = (rules.s("hv", "vddh_layer"), (span[0], y0, span[1], y1))
+    return found
+
+
+def labels(source, sources, rules):
+    """Port labels on the first Metal1 wire of each signal port, the rails and the VDDH stripe on
+    their drawn extent, and a Metal3 label on the run of each node that the hardening pairs
+    name."""
+    found = {net: item for net, item in rails(source, sources, rules).items() if net in source["ports"]}
     for p in source["instances"]:
         for net, layer, box in net_metal(p, sources[p["cell"]], rules):
             if net in source["ports"] and net not in found and layer == "Metal1":
@@ -280,15 +378,14 @@ def draw(source, sources, rules, path):
 
 # LEF
 
-def write_lef(source, sources, rules, path):
-    width = source["width_sites"] * rules.su("site_width")
-    height = rules.su("row_height")
-    vdd, vss = rules.s("rail", "vdd"), rules.s("rail", "vss")
-    rail = rules.su("rail", "width") // 2
-    by_net = {vdd: [("Metal1", (0, height - rail, width, height + rail))],
-              vss: [("Metal1", (0, -rail, width, rail))]}
+def write_lef(source, sources, rules, path, block=False):
+    by_net = {net: [item] for net, item in rails(source, sources, rules).items()}
+    vddh = rules.s("hv", "supply")
     for p in source["instances"]:
         for net, layer, box in net_metal(p, sources[p["cell"]], rules):
+            # VDDH's pin is its Metal3 stripe alone; its Metal1 and Metal2 are obstructions
+            if net == vddh:
+                net = f"{vddh} inside"
             by_net.setdefault(net, []).append((layer, box))
     for run in source["routes"]:
         for layer, *box in route_shapes(run, rules):
@@ -299,27 +396,138 @@ def write_lef(source, sources, rules, path):
             if name.startswith("Metal") and (name, (x0, y0, x1, y1)) not in covered]
     inner = [item for net, items in by_net.items() if net not in source["ports"] for item in items]
     ports = {net: items for net, items in by_net.items() if net in source["ports"]}
-    return write_macro(source, rules, ports, inner + rest, path)
+    return write_macro(source, rules, ports, inner + rest, path, block=block)
 
 
 # CDL
 
-def write_cdl(top, schematic, rules, path):
-    """The composite and every cell under it, leaves first."""
+def cdl_texts(top, schematic, rules, done):
+    """The CDL of every cell under a composite, leaves first, each once, then the composite."""
     text = []
     local = set(netlist.names(schematic))
     for cell in dict.fromkeys(i.cell for i in top.instances):
+        if cell in done:
+            continue
+        done.add(cell)
         if cell in local:
-            subckt = netlist.read(schematic, rules.devices, name=cell)
+            text.append(netlist.cdl_text(netlist.read(schematic, rules.devices, name=cell)))
+            continue
+        entry = cells.find(cell)
+        below = cells.schematic(entry)
+        subckt = netlist.read(below, rules.devices, name=cell)
+        if "tile" in entry["build"]:
+            text += cdl_texts(subckt, below, rules, done)
         else:
-            subckt = netlist.read(cells.schematic(cells.find(cell, "leaf")), rules.devices)
-        text.append(netlist.cdl_text(subckt))
+            text.append(netlist.cdl_text(subckt))
     lines = [f".SUBCKT {top.name} {' '.join(top.ports)}",
              "*.PININFO " + " ".join(f"{p}:{top.directions[p]}" for p in top.ports)]
     lines += [f"{i.name} {' '.join(i.nets)} {i.cell}" for i in top.instances]
-    text.append("\n".join(lines + [".ENDS"]) + "\n")
+    return text + ["\n".join(lines + [".ENDS"]) + "\n"]
+
+
+def write_cdl(top, schematic, rules, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("".join(text))
+    Path(path).write_text("".join(cdl_texts(top, schematic, rules, set())))
+    return path
+
+
+# STACKS
+
+def row_move(k, height):
+    """Row k of a stack: odd rows are mirrored about their middle, so neighbours share a rail."""
+    def move(x0, y0, x1, y1):
+        if k % 2:
+            return x0, (k + 1) * height - y1, x1, (k + 1) * height - y0
+        return x0, y0 + k * height, x1, y1 + k * height
+    return move
+
+
+def stack(cell, top, schematic, plan, rules, views, out):
+    """Rows of one composite, flipped in turn. Each row keeps its own signal pins, named with
+    the row number after the port; the supplies keep their names and join above."""
+    below = plan["stack"]["cell"]
+    rows = plan["stack"]["rows"]
+    inner = committed(below, views)
+    flat = flattened(inner, rules, views) if "instances" in inner else inner
+    supplies = {rules.s("rail", "vdd"), rules.s("rail", "vss"), rules.s("hv", "supply")}
+    expected = [f"{port}{k}" for k in range(rows) for port in inner["ports"] if port not in supplies]
+    if [p for p in top.ports if p not in supplies] != expected or \
+            [i.cell for i in top.instances] != [below] * rows:
+        raise TileError(f"{schematic}: {top.name} must hold {rows} {below} with the ports "
+                        f"{' '.join(expected)} and the supplies")
+    height = rules.su("row_height")
+    width = inner["width_sites"] * rules.su("site_width")
+    boxes, labels, by_net = [], [], {}
+    for k in range(rows):
+        move = row_move(k, height)
+        boxes += [(name, *move(*box)) for name, *box in flat["shapes"]]
+        for label in inner["labels"]:
+            net = label["net"] if label["net"] in supplies else f"{label['net']}{k}"
+            if label["net"] not in inner["ports"]:
+                continue
+            box = move(*label["box"])
+            labels.append((net, label["layer"], box, True))
+            by_net.setdefault(net, []).append((label["layer"], box))
+    boxes.append(("prBoundary", 0, 0, width, rows * height))
+    source = {
+        "generated_by": f"cureg tile {cell['short']}",
+        "cell": top.name,
+        "floorplan": str(floorplan_path(cell).relative_to(ROOT)),
+        "grid_um": rules.grid,
+        "ports": top.ports,
+        "directions": top.directions,
+        "width_sites": inner["width_sites"],
+        "rows": rows,
+        "stack": below,
+    }
+    paths = generate.view_paths(views, out, cell["short"], top.name, source)
+    write_gds(top.name, boxes, labels, rules, paths["gds"], every=True)
+
+    # the rails' own segments lie inside their pins
+    pinned = [(layer, box) for items in by_net.values() for layer, box in items]
+
+    def covered(name, box):
+        return any(name == layer and pin[0] <= box[0] and pin[1] <= box[1] and box[2] <= pin[2]
+                   and box[3] <= pin[3] for layer, pin in pinned)
+
+    obstruction = [(name, tuple(box)) for name, *box in boxes
+                   if name.startswith("Metal") and not covered(name, box)]
+    write_macro(source, rules, by_net, obstruction, paths["lef"], block=True)
+    write_cdl(top, schematic, rules, paths["cdl"])
+    model = ROOT / "cells" / cells.find(below)["short"] / f"{below}.v"
+    paths["verilog"] = write_stack_verilog(source, inner, model, views / "verilog" / f"{top.name}.v")
+    return source, {below: flat}, paths, []
+
+
+def write_stack_verilog(source, inner, model, path):
+    """The row's own model, renamed for this stack so that it never meets the row cell's model
+    in one compile, and one instance of it a row."""
+    row = f"{source['cell']}_row"
+    text = Path(model).read_text()
+    declared = re.findall(rf"^module\s+{source['stack']}\b", text, re.M)
+    if len(declared) != 1:
+        raise TileError(f"{model}: {len(declared)} declarations of module {source['stack']}, not one")
+    body = re.sub(rf"^module\s+{source['stack']}\b", f"module {row}", text, flags=re.M)
+    body = "\n".join(line for line in body.splitlines()
+                     if not line.startswith("`timescale") and not line.startswith("// "))
+    supplies = [p for p in inner["ports"] if inner["directions"][p] == "B"]
+    signals = [p for p in inner["ports"] if p not in supplies]
+    ports = [p for p in source["ports"] if p not in supplies]
+    lines = [f"// Generated by {source['generated_by']} from {source['floorplan']} and {model.relative_to(ROOT)}; do not edit.",
+             f"// {source['rows']} rows of {source['stack']}, each with its own pins.",
+             "`timescale 1ns/1ps",
+             f"module {source['cell']} ({', '.join(ports)});"]
+    for kind, word in (("I", "input"), ("O", "output")):
+        named = [p for p in ports if source["directions"][p] == kind]
+        if named:
+            lines.append(f"  {word} {', '.join(named)};")
+    lines.append("")
+    for k in range(source["rows"]):
+        pins = ", ".join(f".{p}({p}{k})" for p in signals)
+        lines.append(f"  {row} row{k} ({pins});")
+    lines += ["endmodule", "", body.strip()]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -337,6 +545,8 @@ def build(name, rules, views=None, out=None):
     rules.kit_root()
     plan_path = floorplan_path(cell)
     plan = read_floorplan(plan_path)
+    if "stack" in plan:
+        return stack(cell, top, schematic, plan, rules, views, out)
     sources, solved = sub_layouts(top, schematic, plan, rules, views)
     placed, width = place(top, plan, sources, rules)
     site = rules.su("site_width")
@@ -352,12 +562,12 @@ def build(name, rules, views=None, out=None):
         "directions": top.directions,
         "width_sites": width // site,
         "instances": placed,
-        "routes": routes(top, found, plan, rules),
+        "routes": routes(top, found, plan, rules, unused_outputs(top, sources)),
         "nodes": nodes,
     }
     source["labels"] = labels(source, sources, rules)
     paths = generate.view_paths(views, out, cell["short"], top.name, source)
     draw(source, sources, rules, paths["gds"])
-    write_lef(source, sources, rules, paths["lef"])
+    write_lef(source, sources, rules, paths["lef"], block=cell["kind"] == "block")
     write_cdl(top, schematic, rules, paths["cdl"])
     return source, sources, paths, solved

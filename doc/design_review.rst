@@ -23,7 +23,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - ISO and the clamp's A input swing to 3.3 V. Without ``levels``, signoff drives them from the 1.2 V rail, below the trip point of an HV inverter. The clean clamp then fails logic, and the A and ISO swap fault can't be caught.
      - high
      - Every 3.3 V pin, input or output, states its swing with ``levels``. HV inputs name VDDH as their related power pin in Liberty.
-     - signoff logic on cureg_isoclamp_1 at typ and slow, with ``levels`` on A, ISO and Y and ``bias = {VDDH = "vddh"}`` in ``signoff/cureg.toml``, and on cureg_lsup_1 with ``levels`` on X. The fault ``iso_swap`` swaps A and ISO on the clamp's gates, regenerates its layout and is caught by that logic check. The Liberty of both cells names VDDH as the related power pin of every 3.3 V pin. The bit and the macro take the same entries when they are built (``plan:cell:bit``, ``plan:cell:reg8``).
+     - signoff logic on cureg_isoclamp_1 at typ and slow, with ``levels`` on A, ISO and Y and ``bias = {VDDH = "vddh"}`` in ``signoff/cureg.toml``, and on cureg_lsup_1 with ``levels`` on X. The fault ``iso_swap`` swaps A and ISO on the clamp's gates, regenerates its layout and is caught by that logic check. The Liberty of both cells names VDDH as the related power pin of every 3.3 V pin. signoff logic, liberty and arcs on cureg_bit_1 and logic on cureg_bitarray_4, at typ and slow, with ``levels`` on ISO and CTRL and the same ``bias``; the bit's Liberty names VDDH as the related power pin of ISO and CTRL. The macro takes the same entries when it is built (``plan:cell:reg8``).
    * - DR3
      - The flow buffers block ports by default. A 1.2 V kit buffer on ISO can't lift the clamp input to its trip point and loses power with VDD, so isolation fails exactly when it is needed. DRC and LVS of the routed block still pass.
      - high
@@ -88,7 +88,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - With VDD at zero, A at zero and ISO high, both pull-downs of the cross-coupled shifter are off and its low node is held by nothing. It drifts to 0.78 V at typ and 1.07 V at slow in DC, so a 3.3 V inverter fed by it draws microamps, far above the specification's 100 nA a bit. A transient of microseconds reads picoamps and would pass.
      - high
      - The shifter's output X is its latch node, with no inverter of its own. The clamp is two NOR2 gates on ISO, N1 = NOR(A, ISO) and Y = NOR(N1, ISO), so every pull-up path is cut by a PMOS on ISO while ISO is high. VDDH current is taken from DC operating points in both stored states.
-     - The poweroff_current row at typ and slow on the extracted shifter and clamp, from DC operating points in both stored states of the shifter, each checked to be in its state (``cureg/study/poweroff.py``, tests in ``tests/test_poweroff.py``). sg13g2_LevelUp is reported beside it in the same state.
+     - The poweroff_current row at typ and slow on the extracted cureg_bit_1, from DC operating points in both states of the shifter's latch, each checked to be in its state (``cureg/study/poweroff.py``, tests in ``tests/test_poweroff.py``). sg13g2_LevelUp is reported beside it, driving the same clamp, in the same state.
    * - DR16
      - The LV row keeps the lowest NMOS edge at 0.48 um. An HV NMOS gate there is 0.30 um from the substrate tie's pSD, against pSD.j1 of 0.40 um.
      - medium
@@ -103,7 +103,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - The plan's power-off limit was 10% of VDDH, 0.33 V at typ. A line at 0.31 V passes that and fails the specification's 0.3 V.
      - low
      - The bench's figure is judged by the specification's row, 0.3 V at both corners.
-     - The poweroff_clamp row at typ and slow. In ``tests/test_poweroff.py`` a line at 0.31 V at typ gives a figure above the row's limit, read from the locked limits file, while lying within 10% of VDDH.
+     - The poweroff_clamp row at typ and slow, on the extracted cureg_bit_1. In ``tests/test_poweroff.py`` a line at 0.31 V at typ gives a figure above the row's limit, read from the locked limits file, while lying within 10% of VDDH.
    * - DR19
      - The macro brought VDD, VSS and VDDH out as vertical Metal4 stripes, to be reached from TopMetal1. Both layers are vertical in this kit, and the block's TopMetal1 stripes are 2.2 um wide on a 75.6 um pitch, so a placed macro about 30 um high is left with a supply open. The flow's PDN step does not check the grid, so the open would first show in the routed LVS.
      - high

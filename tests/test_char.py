@@ -277,6 +277,13 @@ def test_hv_cell_needs_vddh():
         char.levels(LSUP, 1.2)
 
 
+def test_levels_of_a_cell_with_two_outputs():
+    bit = {"name": "cureg_bit_1", "inputs": ["D", "CLK", "ISO"], "outputs": {"Q": "IQ", "CTRL": "IQ&!ISO"},
+           "hv_pins": ["ISO", "CTRL"], "supplies": ["VDD", "VDDH"]}
+    assert char.levels(bit, 1.2, 3.3) == {"VDD": 1.2, "VDDH": 3.3, "D": 1.2, "CLK": 1.2, "ISO": 3.3, "Q": 1.2,
+                                          "CTRL": 3.3}
+
+
 def deck_lines(cell, order):
     arc = next(a for a in logic.arcs(cell) if a.edge == "rise")
     inputs, _, end = char.stimulus(cell, arc, char.SLEWS[0], char.levels(cell, TYP["vdd"], TYP["vddh"]))

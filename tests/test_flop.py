@@ -1,11 +1,13 @@
 import json
+import re
+import subprocess
 
 import numpy as np
 import pytest
 
-from cureg import cells
-from cureg.char import flop, liberty, views
-from cureg.rules import ROOT
+from cureg import cells, netlist, spice
+from cureg.char import flop, liberty, measure, views
+from cureg.rules import ROOT, Rules
 
 TFF = flop.flop_spec("tff")
 VDD = 1.2
@@ -199,3 +201,352 @@ def test_committed_liberty_holds_the_flip_flop():
 def test_template_names_by_grid():
     assert liberty._template_names(5, 5)["delay"] == "delay_template"
     assert liberty._template_names(3, 3)["energy"] == "energy_template_3x3"
+
+
+# REGISTER BIT
+
+BIT_ENTRY = '''
+[[cell]]
+short = "bit"
+name = "cureg_bit_1"
+kind = "block"
+domain = "1.2 and 3.3 V"
+build = ["tile", "char"]
+hv_pins = ["ISO", "CTRL"]
+tdelta_nets = ["MHold", "dMHold"]
+
+[cell.ff]
+clocked_on = "CLK"
+next_state = "D"
+slice_prefix = "xtff_"
+phase_tdelta = 10
+
+[cell.outputs]
+Q = "IQ"
+CTRL = "IQ&!ISO"
+'''
+TYP = spice.CORNERS["typ"]
+VDDH = TYP["vddh"]
+PORTS = ".subckt cureg_bit_1 D CLK ISO Q CTRL VDD VDDH VSS\n.ends\n"
+
+
+def bit_spec(tmp_path, text=BIT_ENTRY):
+    table = tmp_path / "cells.toml"
+    table.write_text(text)
+    entry = cells.find("bit", "char", path=table)
+    schematic = netlist.read(ROOT / "cells" / "bit" / "cureg_bit_1.sp", Rules().devices, name="cureg_bit_1")
+    return flop.describe(entry, schematic)
+
+
+@pytest.fixture
+def bit(tmp_path):
+    return bit_spec(tmp_path)
+
+
+@pytest.fixture
+def ports_only(tmp_path):
+    path = tmp_path / "cureg_bit_1.spice"
+    path.write_text(PORTS)
+    return path
+
+
+def test_bit_pins(bit):
+    assert bit["side"] == {"ISO": 0} and bit["outputs"] == {"Q": "IQ", "CTRL": "IQ&!ISO"}
+    assert bit["supplies"] == ["VDD", "VDDH"] and bit["hv_pins"] == ["ISO", "CTRL"]
+    level = flop.corner_levels(bit, "typ")
+    assert [level[p] for p in ("D", "CLK", "Q", "VDD")] == [TYP["vdd"]] * 4
+    assert [level[p] for p in ("ISO", "CTRL", "VDDH")] == [VDDH] * 3
+
+
+def test_iso_moves_ctrl_only_with_1_stored(bit):
+    assert [(e["edge"], e["stored"], e["moves"]) for e in flop.side_edges(bit)] == [
+        ("rise", 0, {}), ("fall", 0, {}), ("rise", 1, {"CTRL": "fall"}), ("fall", 1, {"CTRL": "rise"})]
+
+
+def test_tff_keeps_a_single_supply_and_no_side_input():
+    assert TFF["side"] == {} and TFF["supplies"] == ["VDD"] and TFF["hv_pins"] == []
+    assert flop.side_edges(TFF) == []
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('CTRL = "IQ&!ISO"', 'CTRL = "IQ&!ISX"', "'ISX' in 'IQ&!ISX' is no pin"),
+    ('CTRL = "IQ&!ISO"', 'CTRL = "ISO"', "no state of ISO shows the stored bit"),
+    ('CTRL = "IQ&!ISO"', 'CTRL = "IQ^ISO"', "CTRL falls after ISO in both stored states"),
+    ('CTRL = "IQ&!ISO"\n', '', "functions of Q, and the schematic's outputs are Q CTRL"),
+    ('phase_tdelta = 10', 'phase_tdelta = 5.99', "phase_tdelta 5.99 is not a number of at least 6"),
+    ('phase_tdelta = 10', 'phase_tdelta = "10"', "phase_tdelta '10' is not a number"),
+    ('phase_tdelta = 10', 'phase = 10', "unknown keys phase in its ff table"),
+    ('next_state = "D"', 'next_state = "DATA"', "DATA is no input"),
+    ('hv_pins = ["ISO", "CTRL"]', 'hv_pins = ["ISO", "X"]', "hv_pins names X, which is no input or output"),
+])
+def test_bit_entries_that_are_refused(tmp_path, old, new, says):
+    assert old in BIT_ENTRY
+    with pytest.raises(flop.FlopError, match=says):
+        bit_spec(tmp_path, BIT_ENTRY.replace(old, new))
+
+
+def test_phase_at_its_least(tmp_path):
+    assert bit_spec(tmp_path, BIT_ENTRY.replace("phase_tdelta = 10", "phase_tdelta = 6"))["phase_tdelta"] == 6
+
+
+# BIT DECKS
+
+def test_bit_deck_drives_iso_at_vddh_and_supplies_both_rails(bit, ports_only):
+    waves, events = flop.arc_plan(bit, 0.6, flop.SLEWS[1])
+    text, names = flop.deck(bit, ports_only, "typ", waves, 0.006, events["tstop"])
+    lines = text.splitlines()
+    assert "X0 D CLK ISO Q CTRL VDD0 VDDH0 VSS cureg_bit_1" in lines
+    assert f"VDD0 VDD0 0 {TYP['vdd']}" in lines and f"VDDH0 VDDH0 0 {VDDH}" in lines
+    iso = [float(v) for v in re.findall(r"n ([0-9.]+)", next(line for line in lines if line.startswith("VISO ")))]
+    assert min(iso) == 0 and max(iso) == VDDH
+    assert {"i(VDD0)", "i(VDDH0)", "v(CTRL)", "i(VISO)"} <= set(names)
+
+
+def test_search_decks_hold_iso_low(bit, ports_only):
+    waves, _, tstop = flop.trial(bit, "setup", "rise", 0.3, 0.6)
+    text, names = flop.deck(bit, ports_only, "typ", waves, 0.006, tstop)
+    assert "VISO ISO 0 0.0" in text.splitlines() and "v(CTRL)" in names
+
+
+def test_tff_arc_plan_has_no_side_edges():
+    waves, events = flop.arc_plan(TFF, 0.6, 0.15)
+    assert set(waves) == {"CLK", "D"} and "side" not in events
+    assert events["tstop"] == pytest.approx(flop.START_NS + 8 * flop.PHASE_TDELTA * 0.6)
+
+
+def test_bit_arc_plan_writes_1_between_the_iso_edges(bit):
+    tdelta, slew = 0.6, 0.6
+    waves, events = flop.arc_plan(bit, tdelta, slew)
+    at = lambda k: flop.START_NS + 10 * tdelta * k
+    side = events["side"]
+    assert [e["at"] for e in side] == pytest.approx([at(8), at(8.5), at(11), at(12)])
+    assert events["tstop"] == pytest.approx(at(13))
+    clock = [t for t, _ in waves["CLK"][1]]
+    data = [t for t, _ in waves["D"][1]]
+    assert clock[7:] == pytest.approx([at(9), at(10)]) and data[2:] == pytest.approx([at(9.5)])
+    # each edge is judged before the next input starts to move, and the run ends as if at one more
+    starts = sorted(t - flop.ramp_ns(s) / 2 for pin in waves for t, s in waves[pin][1] + [(events["tstop"], slew)])
+    for edge in side:
+        following = min(t for t in starts if t > edge["at"])
+        assert following - 0.1 < edge["stop"] < following
+
+
+# BIT JUDGING
+
+@pytest.mark.parametrize("share, holds", [(0.099, True), (0.101, False)])
+def test_ctrl_is_judged_on_its_own_swing(bit, share, holds):
+    waves = {"time": T, "v(Q)": np.full_like(T, VDD), "v(CTRL)": np.full_like(T, (1 - share) * VDDH)}
+    assert flop.captured(waves, bit, 1, VDD, 10e-9, VDDH) is holds
+
+
+def test_ctrl_at_vdd_is_no_1(bit):
+    waves = {"time": T, "v(Q)": np.full_like(T, VDD), "v(CTRL)": np.full_like(T, VDD)}
+    assert flop.captured(waves, bit, 1, VDD, 10e-9, VDDH) is False
+    with pytest.raises(flop.FlopError, match="needs the corner's vddh"):
+        flop.captured(waves, bit, 1, VDD, 10e-9)
+
+
+def ramp(at, rising, swing, width=0.2e-9):
+    share = np.clip((T - at + width / 2) / width, 0, 1)
+    return swing * (share if rising else 1 - share)
+
+
+ISO_RISE = {"pin": "ISO", "edge": "rise", "stored": 1, "moves": {"CTRL": "fall"}, "at": 2.0, "stop": 6.0}
+ISO_FALL = {"pin": "ISO", "edge": "fall", "stored": 1, "moves": {"CTRL": "rise"}, "at": 2.0, "stop": 6.0}
+
+
+def iso_waves(edge, ctrl_at, iso_current=0.0):
+    rising = edge["edge"] == "rise"
+    return {"time": T, "v(ISO)": ramp(2e-9, rising, VDDH), "v(CTRL)": ramp(ctrl_at, not rising, VDDH),
+            "v(Q)": np.full_like(T, VDD), "i(VISO)": np.full_like(T, iso_current)}
+
+
+def measured(bit, waves, edge, load=0.0, drawn=lambda start, stop: 0.0):
+    out = {"delay": {}, "transition": {}, "energy": {}, "charge": {}}
+    flop.measure_side(waves, bit, edge, flop.corner_levels(bit, "typ"), 0.15, load, drawn, out)
+    return out
+
+
+@pytest.mark.parametrize("ctrl_at", [2.3e-9, 1.9e-9])
+def test_iso_to_ctrl_at_half_vddh_and_before_the_input_midpoint(bit, ctrl_at):
+    out = measured(bit, iso_waves(ISO_RISE, ctrl_at), ISO_RISE)
+    assert out["delay"][("CTRL", "fall", "ISO")] == pytest.approx((ctrl_at - 2e-9) * 1e9, abs=1e-3)
+    assert out["transition"][("CTRL", "fall", "ISO")] == pytest.approx(0.12, abs=1e-3)
+
+
+@pytest.mark.parametrize("late, fails", [(-0.05, False), (0.05, True)])
+def test_ctrl_just_past_its_rest_window(bit, late, fails):
+    # CTRL's ramp ends 0.1 ns after its midpoint, and the rest window starts REST_NS before stop
+    ctrl_at = (ISO_FALL["stop"] - flop.REST_NS - 0.1 + late) * 1e-9
+    waves = iso_waves(ISO_FALL, ctrl_at)
+    if fails:
+        with pytest.raises(flop.FlopError, match="CTRL did not settle at 1 after ISO fall"):
+            measured(bit, waves, ISO_FALL)
+    else:
+        measured(bit, waves, ISO_FALL)
+
+
+def test_iso_edge_energy_takes_the_load_at_vddh(bit):
+    load = 0.01
+    rise = measured(bit, iso_waves(ISO_FALL, 2.3e-9), ISO_FALL, load, lambda start, stop: 0.5e-12)
+    fall = measured(bit, iso_waves(ISO_RISE, 2.3e-9), ISO_RISE, load, lambda start, stop: 0.5e-12)
+    assert rise["energy"][("ISO", "fall", 1)] == pytest.approx(0.5 - load * VDDH ** 2)
+    assert fall["energy"][("ISO", "rise", 1)] == pytest.approx(0.5)
+
+
+def test_iso_charge_over_its_window(bit):
+    out = measured(bit, iso_waves(ISO_RISE, 2.3e-9, iso_current=-1e-6), ISO_RISE)
+    window = ISO_RISE["stop"] - (ISO_RISE["at"] - flop.ramp_ns(0.15))
+    assert out["charge"][("ISO", "rise", 1)] == pytest.approx(1e-6 * window * 1e-9 * 1e12, rel=1e-3)
+
+
+def test_iso_that_never_moves_fails(bit):
+    waves = iso_waves(ISO_RISE, 2.3e-9)
+    waves["v(ISO)"] = np.zeros_like(T)
+    with pytest.raises(measure.MeasureError, match="no rising crossing"):
+        measured(bit, waves, ISO_RISE)
+
+
+def test_waves_without_the_vddh_current_fail(bit, ports_only, tmp_path):
+    waves, events = flop.arc_plan(bit, 0.6, 0.15)
+    _, names = flop.deck(bit, ports_only, "typ", waves, 0.006, events["tstop"])
+    kept = [n for n in names if n != "i(VDDH0)"]
+    path = tmp_path / "waves.dat"
+    path.write_text(" time " + " ".join(kept) + "\n" + "\n".join(
+        " ".join(["%g" % t] + ["0"] * len(kept)) for t in (0, 1e-9)) + "\n")
+    with pytest.raises(measure.MeasureError, match=r"no column i\(VDDH0\)"):
+        measure.read(path, names)
+
+
+# BIT LEAKAGE
+
+def test_bit_leakage_states_take_iso_both_ways(bit, ports_only):
+    text, states, names = flop.leakage_job(bit, ports_only, "typ")
+    lines = text.splitlines()
+    assert len(states) == 16 and states[2] == (0, 0, {"ISO": 1}, 0)
+    assert f"VISO_2 ISO_2 0 {VDDH}" in lines and f"VDDH_2 VDDH_2 0 {VDDH}" in lines
+    assert "X2 D_2 CLK_2 ISO_2 Q_2 CTRL_2 VDD_2 VDDH_2 VSS cureg_bit_1" in lines
+    assert f"v(x2.xtff_mhold)={TYP['vdd']}" in next(line for line in lines if line.startswith(".ic v(x2."))
+    assert names[:4] == ["i(VDD_0)", "i(VDDH_0)", "v(Q_0)", "v(CTRL_0)"]
+
+
+def fake_leakage(states, ctrl_high=()):
+    t = np.arange(0, flop.LEAK_NS + 0.1, 0.1) * 1e-9
+
+    def fake(folder, text, names, tstop):
+        waves = {"time": t}
+        for k, (_, _, side_state, stored) in enumerate(states):
+            waves[f"i(VDD_{k})"] = np.full_like(t, -1e-9)
+            waves[f"i(VDDH_{k})"] = np.full_like(t, -2e-9)
+            waves[f"v(Q_{k})"] = np.full_like(t, stored * VDD)
+            ctrl = stored and not side_state["ISO"] or k in ctrl_high
+            waves[f"v(CTRL_{k})"] = np.full_like(t, ctrl * VDDH)
+        return waves, 0.0
+    return fake
+
+
+def test_bit_leakage_from_both_supplies(bit, ports_only, monkeypatch, tmp_path):
+    states = flop.leakage_states(bit)
+    monkeypatch.setattr(flop, "simulate", fake_leakage(states))
+    found, _ = flop.leakage(bit, ports_only, "typ", tmp_path)
+    assert found[3] == ("!CLK&!D&ISO&Q", pytest.approx(TYP["vdd"] + 2 * VDDH, rel=1e-6))
+
+
+def test_bit_leakage_refuses_ctrl_high_with_iso_high(bit, ports_only, monkeypatch, tmp_path):
+    states = flop.leakage_states(bit)
+    monkeypatch.setattr(flop, "simulate", fake_leakage(states, ctrl_high=(3,)))
+    with pytest.raises(flop.FlopError, match=r"state 3 \(CLK 0, D 0, ISO 1, stored 1\): CTRL does not hold 0"):
+        flop.leakage(bit, ports_only, "typ", tmp_path)
+
+
+# BIT VIEWS
+
+def synthetic_grid(cell):
+    grid = {}
+    for s in range(len(flop.SLEWS)):
+        for k in range(len(flop.LOADS)):
+            part = {"delay": {}, "transition": {}, "charge": {},
+                    "energy": dict.fromkeys(["write_rise", "write_fall", "clock_rise", "clock_fall", "data_rise",
+                                             "data_fall"], 0.1)}
+            part["charge"] = dict.fromkeys(["clock_rise", "clock_fall", "data_rise", "data_fall"], 0.0024)
+            for pin in cell["outputs"]:
+                for edge in ("rise", "fall"):
+                    part["delay"][(pin, edge)] = 0.3 + s + k
+                    part["transition"][(pin, edge)] = 0.05
+            for edge in flop.side_edges(cell):
+                key = (edge["pin"], edge["edge"], edge["stored"])
+                part["energy"][key] = 0.03 if edge["moves"] else 0.01
+                part["charge"][key] = 0.0132
+                for out, moved in edge["moves"].items():
+                    part["delay"][(out, moved, edge["pin"])] = 0.1 + s + (0.2 if moved == "rise" else 0)
+                    part["transition"][(out, moved, edge["pin"])] = 0.2
+            grid[(s, k)] = part
+    return grid
+
+
+def bit_result(bit, monkeypatch):
+    monkeypatch.setattr(flop, "area", lambda cell: 200.0)
+    constraints = {(kind, edge): 0.5 for kind in ("setup", "hold", "width") for edge in ("rise", "fall")}
+    leak = [("!CLK&!D&!ISO&!Q", 2.0), ("CLK&D&ISO&Q", 3.0)]
+    return flop.assemble(bit, "typ", synthetic_grid(bit), constraints, leak, TYP["vdd"])
+
+
+def test_bit_iso_arc_is_negative_unate(bit, monkeypatch):
+    pins = {p["name"]: p for p in bit_result(bit, monkeypatch)["pins"]}
+    assert list(pins) == ["CLK", "D", "ISO", "Q", "CTRL"]
+    arc = next(a for a in pins["CTRL"]["timing"] if a["related_pin"] == "ISO")
+    assert arc["timing_type"] == "combinational" and arc["timing_sense"] == "negative_unate"
+    assert arc["cell_rise"]["values"][0][0] == pytest.approx(0.3)
+    assert arc["cell_fall"]["values"][0][0] == pytest.approx(0.1)
+    power = next(p for p in pins["CTRL"]["internal_power"] if p["related_pin"] == "ISO")
+    assert power["rise_power"]["values"][1][1] == 0.03
+    assert not [a for a in pins["Q"]["timing"] if a["related_pin"] == "ISO"]
+
+
+def test_bit_iso_pin_on_vddh(bit, monkeypatch):
+    pins = {p["name"]: p for p in bit_result(bit, monkeypatch)["pins"]}
+    assert pins["ISO"]["capacitance"] == pytest.approx(0.0132 / VDDH)
+    assert pins["ISO"]["internal_power"][0]["rise_power"]["values"] == [0.01] * 3
+    assert pins["CLK"]["capacitance"] == pytest.approx(0.0024 / TYP["vdd"])
+
+
+def test_bit_liberty_power_pins_read_in_opensta(bit, monkeypatch, tmp_path):
+    corner = dict(TYP, name="typ")
+    text = liberty.library("bit", corner, [bit_result(bit, monkeypatch)], "test")
+    group = text[text.index("cell (cureg_bit_1)"):]
+    assert re.findall(r"pg_pin \((\w+)\)", group) == ["VDD", "VDDH", "VSS"]
+    related = dict(re.findall(r'pin \((\w+)\) \{\s*direction : \w+;\s*related_power_pin : "(\w+)";', group))
+    assert related == {"CLK": "VDD", "D": "VDD", "ISO": "VDDH", "Q": "VDD", "CTRL": "VDDH"}
+    assert 'function : "IQ&!ISO";' in group and "timing_sense : negative_unate;" in group
+    lib = tmp_path / "bit.lib"
+    lib.write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(f'read_liberty {lib}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                          text=True, timeout=60)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and "CELLS 1" in said, said
+    assert not re.search(r"(?im)^\[?(warning|error)", said), said
+
+
+def test_bit_specify_paths(bit, monkeypatch):
+    lines = views.flop_specify(bit_result(bit, monkeypatch))
+    assert "    (posedge CLK => (CTRL +: D)) = (2.300, 2.300);" in lines
+    assert "    (ISO => CTRL) = (1.300, 1.100);" in lines
+
+
+def test_tff_result_stays_on_vdd(monkeypatch):
+    monkeypatch.setattr(flop, "area", lambda cell: 150.0)
+    constraints = {(kind, edge): 0.5 for kind in ("setup", "hold", "width") for edge in ("rise", "fall")}
+    result = flop.assemble(TFF, "typ", synthetic_grid(TFF), constraints, [("s", 1.0)], TYP["vdd"])
+    assert result["supplies"] == ["VDD"] and result["side"] == {}
+    assert {p["related_power_pin"] for p in result["pins"]} == {"VDD"}
+    assert [p["name"] for p in result["pins"]] == ["CLK", "D", "Q", "QN", "QF"]
+
+
+def test_bit_specify_takes_no_negative_iso_delay(bit, monkeypatch):
+    result = bit_result(bit, monkeypatch)
+    ctrl = next(p for p in result["pins"] if p["name"] == "CTRL")
+    arc = next(a for a in ctrl["timing"] if a["related_pin"] == "ISO")
+    arc["cell_fall"] = {"values": [[-0.05] * 3] * 3}
+    assert "    (ISO => CTRL) = (1.300, 0.000);" in views.flop_specify(result)

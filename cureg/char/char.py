@@ -48,25 +48,11 @@ def cell_spec(name):
 
 
 def describe(entry, subckt):
-    inputs = [p for p in subckt.ports if subckt.directions[p] == "I"]
-    outputs = [p for p in subckt.ports if subckt.directions[p] == "O"]
+    inputs, outputs = signals(subckt)
     if not inputs or len(outputs) != 1:
         raise CharError(f"{entry['name']}: the characteriser takes inputs and exactly one output, "
                         f"the schematic has {', '.join(outputs) or 'no output'}")
-    supplies = [p for p in SUPPLIES if p in subckt.ports]
-    if not supplies:
-        raise CharError(f"{entry['name']}: the schematic has no {' or '.join(SUPPLIES)} port")
-    hv_pins = entry.get("hv_pins", [])
-    stray = [p for p in hv_pins if p not in inputs + outputs]
-    if stray:
-        raise CharError(f"{entry['name']}: hv_pins names {', '.join(stray)}, which is no input or output of "
-                        f"{subckt.path or 'the schematic'} (it has {' '.join(inputs + outputs)})")
-    if hv_pins and "VDDH" not in supplies:
-        raise CharError(f"{entry['name']}: hv_pins is given but the schematic has no VDDH port")
-    low = [p for p in inputs + outputs if p not in hv_pins]
-    if low and "VDD" not in supplies:
-        raise CharError(f"{entry['name']}: the schematic has no VDD port, so hv_pins must name "
-                        f"{', '.join(low)} too")
+    supplies, hv_pins = power_pins(entry, subckt, inputs + outputs)
     spec = {key: entry[key] for key in ("name", "short", "function") if key in entry}
     if "three_state" in entry:
         spec["three_state"] = entry["three_state"]
@@ -75,15 +61,42 @@ def describe(entry, subckt):
     return dict(spec, inputs=inputs, output=outputs[0], supplies=supplies)
 
 
+def signals(subckt):
+    """Inputs and outputs of a schematic, in port order."""
+    return ([p for p in subckt.ports if subckt.directions[p] == "I"],
+            [p for p in subckt.ports if subckt.directions[p] == "O"])
+
+
+def power_pins(entry, subckt, pins):
+    """The schematic's supplies and the entry's hv_pins. Each hv pin must be one of pins, with a
+    VDDH port for them and a VDD port for the other pins."""
+    supplies = [p for p in SUPPLIES if p in subckt.ports]
+    if not supplies:
+        raise CharError(f"{entry['name']}: the schematic has no {' or '.join(SUPPLIES)} port")
+    hv_pins = entry.get("hv_pins", [])
+    stray = [p for p in hv_pins if p not in pins]
+    if stray:
+        raise CharError(f"{entry['name']}: hv_pins names {', '.join(stray)}, which is no input or output of "
+                        f"{subckt.path or 'the schematic'} (it has {' '.join(pins)})")
+    if hv_pins and "VDDH" not in supplies:
+        raise CharError(f"{entry['name']}: hv_pins is given but the schematic has no VDDH port")
+    low = [p for p in pins if p not in hv_pins]
+    if low and "VDD" not in supplies:
+        raise CharError(f"{entry['name']}: the schematic has no VDD port, so hv_pins must name "
+                        f"{', '.join(low)} too")
+    return supplies, list(hv_pins)
+
+
 def levels(cell, vdd, vddh=None):
     """Volts of each supply port of the cell and the swing of each of its pins: VDDH for a pin in
-    hv_pins, VDD for the others."""
+    hv_pins, VDD for the others. A cell of several outputs lists them under outputs."""
     hv_pins = cell.get("hv_pins", [])
     if vddh is None and (hv_pins or "VDDH" in cell.get("supplies", [])):
         raise CharError(f"{cell['name']}: a cell with a VDDH port needs the corner's vddh")
     rails = {"VDD": vdd, "VDDH": vddh}
     found = {s: rails[s] for s in cell.get("supplies", ["VDD"])}
-    for pin in cell["inputs"] + [cell["output"]]:
+    outputs = list(cell["outputs"]) if "outputs" in cell else [cell["output"]]
+    for pin in list(cell["inputs"]) + outputs:
         found[pin] = vddh if pin in hv_pins else vdd
     return found
 

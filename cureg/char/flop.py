@@ -1,7 +1,9 @@
 """Characterisation of a rising-edge flip-flop on its extracted netlist: CLK to output tables,
 setup, hold and CLK pulse widths from pass or fail searches, pin capacitances, leakage and
-internal energy at one corner."""
+internal energy at one corner. An output may also follow a side input (ISO) of its own, and a pin
+may swing to VDDH."""
 
+import itertools
 import json
 import os
 import resource
@@ -12,10 +14,13 @@ from pathlib import Path
 import numpy as np
 
 from .. import cells, spice
-from ..rules import ROOT
+from ..netlist import NetlistError
+from ..netlist import read as read_schematic
+from ..rules import ROOT, Rules
 from ..study.tdelta import TdeltaError, lesser
-from . import measure
-from .char import _slew, area, ports
+from . import logic, measure
+from .char import CharError, _slew, area, ports, power_pins, signals, supply_volts
+from .char import levels as pin_levels
 from .liberty import THRESHOLDS
 
 # INPUT SLEW (ns, 20 to 80%) AND LOAD (pF) INDICES, 3 BY 3
@@ -26,7 +31,7 @@ POINT = 1                 # slew index of the data edges, the searches and the s
 STEP_PS = 20              # largest time step of the searches, which read only final levels
 ARC_STEP_PS = 5           # and of the arc runs, whose output slews a 20 ps step overstates by 8 ps
 SETTLE_TDELTA = 6         # an output is judged this many t-delta after the last input change
-PHASE_TDELTA = 6          # each clock phase of the arc runs
+PHASE_TDELTA = 6          # each clock phase of the arc runs, unless the ff table gives phase_tdelta
 RESOLUTION_TDELTA = 0.01  # a search stops when its bracket is this narrow
 RANGES = {                # search brackets in t-delta, the passing end last
     "setup": (-1.0, 4.0),
@@ -38,6 +43,7 @@ MARGIN = 0.1              # a constraint is stated this share of its own size pa
 LEVEL = 0.1               # share of VDD: an output within this of its rail holds that value
 REST_NS = 0.2             # and stays there over the last REST_NS of the run
 START_NS = 0.5            # quiet lead before the first edge
+FF_KEYS = ("clocked_on", "next_state", "slice_prefix", "phase_tdelta")
 
 
 class FlopError(Exception):
@@ -47,24 +53,114 @@ class FlopError(Exception):
 # THE CELL
 
 def flop_spec(name):
-    """The cell table's entry of a flip-flop with its pins."""
+    """The cell table's entry of a flip-flop with the pins and supplies of its schematic."""
     try:
         entry = cells.find(name, "char")
     except cells.CellError as error:
         raise FlopError(str(error)) from None
     if "ff" not in entry:
         raise FlopError(f"{entry['name']} has no ff table in the cell table")
+    try:
+        subckt = read_schematic(cells.schematic(entry), Rules().devices, name=entry["name"])
+    except NetlistError as error:
+        raise FlopError(str(error)) from None
+    return describe(entry, subckt)
+
+
+def describe(entry, subckt):
+    """An input that is neither the clock, the data nor a tie is a side input. The arc runs and the
+    searches hold it where every output shows the stored bit or its inverse."""
+    name = entry["name"]
     ff = entry["ff"]
-    outputs = dict(entry.get("outputs", {}))
-    if not outputs or set(outputs.values()) - {"IQ", "IQN"}:
-        raise FlopError(f"{entry['name']}: every output must be IQ or IQN")
-    return {"name": entry["name"], "short": entry["short"], "clock": ff["clocked_on"],
-            "data": ff["next_state"], "outputs": outputs, "ties": dict(entry.get("ties", {})),
-            "tdelta_nets": list(entry.get("tdelta_nets", []))}
+    unknown = sorted(set(ff) - set(FF_KEYS))
+    if unknown:
+        raise FlopError(f"{name}: unknown keys {', '.join(unknown)} in its ff table")
+    missing = [key for key in FF_KEYS[:2] if key not in ff]
+    if missing:
+        raise FlopError(f"{name}: its ff table has no {' or '.join(missing)}")
+    inputs, outputs = signals(subckt)
+    functions = dict(entry.get("outputs", {}))
+    if sorted(functions) != sorted(outputs):
+        raise FlopError(f"{name}: the cell table gives functions of {' '.join(functions) or 'no output'}, "
+                        f"and the schematic's outputs are {' '.join(outputs) or 'none'}")
+    clock, data, ties = ff["clocked_on"], ff["next_state"], dict(entry.get("ties", {}))
+    for pin in [clock, data, *ties]:
+        if pin not in inputs:
+            raise FlopError(f"{name}: {pin} is no input of {subckt.path or 'the schematic'}")
+    try:
+        supplies, hv_pins = power_pins(entry, subckt, inputs + outputs)
+    except CharError as error:
+        raise FlopError(str(error)) from None
+    phase = ff.get("phase_tdelta", PHASE_TDELTA)
+    if isinstance(phase, bool) or not isinstance(phase, (int, float)) or phase < PHASE_TDELTA:
+        raise FlopError(f"{name}: phase_tdelta {phase!r} is not a number of at least {PHASE_TDELTA}")
+    flop = {"name": name, "short": entry["short"], "clock": clock, "data": data, "outputs": functions,
+            "ties": ties, "tdelta_nets": list(entry.get("tdelta_nets", [])), "inputs": inputs,
+            "supplies": supplies, "hv_pins": hv_pins, "slice_prefix": ff.get("slice_prefix", ""),
+            "phase_tdelta": phase}
+    flop["side"] = enabled(flop, [p for p in inputs if p not in (clock, data, *ties)])
+    side_edges(flop)
+    return flop
 
 
-def value_of(function, state):
-    return state if function == "IQ" else 1 - state
+def value_of(function, state, side=None):
+    """An output's value with state stored and the side inputs at side."""
+    try:
+        return int(logic.evaluate(function, {"IQ": state, "IQN": 1 - state, **(side or {})}))
+    except logic.LogicError as error:
+        raise FlopError(f"output function: {error}") from None
+
+
+def enabled(flop, side_pins):
+    """The first state of the side inputs in which every output is the stored bit or its inverse."""
+    for values in itertools.product((0, 1), repeat=len(side_pins)):
+        side = dict(zip(side_pins, values))
+        if all(value_of(f, 0, side) != value_of(f, 1, side) for f in flop["outputs"].values()):
+            return side
+    if not side_pins:
+        raise FlopError(f"{flop['name']}: every output must be IQ or IQN")
+    raise FlopError(f"{flop['name']}: no state of {', '.join(side_pins)} shows the stored bit on "
+                    f"every output")
+
+
+def side_edges(flop):
+    """Each side input leaves its enabled value and returns, with 0 and then 1 stored; the outputs
+    that each edge moves, and how. An output edge that follows a side input in two stored states
+    is refused, since its table would hold only one of them."""
+    side = flop.get("side", {})
+    found, seen = [], set()
+    for pin, rest in side.items():
+        for stored in (0, 1):
+            for value in (1 - rest, rest):
+                before, after = {**side, pin: 1 - value}, {**side, pin: value}
+                moves = {}
+                for out, function in flop["outputs"].items():
+                    start, end = value_of(function, stored, before), value_of(function, stored, after)
+                    if start != end:
+                        moves[out] = "rise" if end else "fall"
+                        if (out, moves[out], pin) in seen:
+                            raise FlopError(f"{flop['name']}: {out} {'rises' if end else 'falls'} after "
+                                            f"{pin} in both stored states")
+                        seen.add((out, moves[out], pin))
+                found.append({"pin": pin, "edge": "rise" if value else "fall", "stored": stored,
+                              "moves": moves})
+    return found
+
+
+def levels(flop, vdd, vddh=None):
+    """Volts of each supply and the swing of each pin, VDDH for those in hv_pins."""
+    view = {"name": flop["name"], "outputs": list(flop["outputs"]), "hv_pins": flop.get("hv_pins", []),
+            "inputs": flop.get("inputs") or [flop["clock"], flop["data"], *flop["ties"]],
+            "supplies": flop.get("supplies", ["VDD"])}
+    try:
+        return pin_levels(view, vdd, vddh)
+    except CharError as error:
+        raise FlopError(str(error)) from None
+
+
+def corner_levels(flop, corner):
+    c = spice.CORNERS[corner]
+    return levels(flop, c["vdd"], c["vddh"])
 
 
 # STIMULUS
@@ -91,22 +187,25 @@ def pwl(start, edges, vdd):
 
 def deck(flop, netlist, corner, waves, load, tstop, probes=(), title="transient", step_ps=STEP_PS,
          header=None):
-    """One instance X0 with its own VDD source, every output loaded by load (pF). waves maps each
-    input to (start level, edges). header: model lines in place of the corner's own."""
-    vdd = spice.CORNERS[corner]["vdd"]
+    """One instance X0 with its own source on each supply, every output loaded by load (pF). waves
+    maps each input to (start level, edges); ties and side inputs that it leaves out are held.
+    header: model lines in place of the corner's own."""
+    level = corner_levels(flop, corner)
+    power = supply_volts(flop, level)
     order = ports(netlist, flop["name"])
     lines = [f"{flop['name']} {title}", header or spice.header(corner), f".include {Path(netlist).resolve()}",
-             "VSS VSS 0 0", f"VDD0 VDD0 0 {vdd}"]
-    nodes = ["VDD0" if port == "VDD" else port for port in order]
+             "VSS VSS 0 0"] + [f"{s}0 {s}0 0 {v}" for s, v in power.items()]
+    nodes = [f"{port}0" if port in power else port for port in order]
     lines.append(f"X0 {' '.join(nodes)} {flop['name']}")
-    for pin, level in flop["ties"].items():
-        lines.append(f"V{pin} {pin} 0 {level * vdd}")
+    for pin, value in {**flop["ties"], **flop.get("side", {})}.items():
+        if pin not in waves:
+            lines.append(f"V{pin} {pin} 0 {value * level[pin]}")
     for pin, (start, edges) in waves.items():
-        lines.append(f"V{pin} {pin} 0 {pwl(start, edges, vdd)}")
+        lines.append(f"V{pin} {pin} 0 {pwl(start, edges, level[pin])}")
     for pin in flop["outputs"]:
         lines.append(f"C{pin} {pin} 0 {load}p")
     save = [f"v({p})" for p in waves] + [f"v({p})" for p in flop["outputs"]]
-    save += [f"v(x0.{n.lower()})" for n in probes] + ["i(VDD0)"] + [f"i(V{p})" for p in waves]
+    save += [f"v(x0.{n.lower()})" for n in probes] + [f"i({s}0)" for s in power] + [f"i(V{p})" for p in waves]
     # A stop time on the step grid makes ngspice-45 end with 'timestep too small'.
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step_ps}p {tstop + step_ps * 0.37e-3:.6g}n",
@@ -128,19 +227,22 @@ def simulate(folder, text, names, tstop):
 
 # JUDGING
 
-def holds(t, v, value, vdd, stop):
-    """The output sits within LEVEL of VDD of the value's rail over the last REST_NS before stop."""
+def holds(t, v, value, swing, stop):
+    """The output sits within LEVEL of its swing of the value's rail over the last REST_NS before
+    stop."""
     inside = (t >= stop - REST_NS * 1e-9) & (t <= stop)
     if not inside.any():
         raise FlopError(f"no samples before {stop:.4g} s")
-    rail = value * vdd
-    return bool(np.max(np.abs(v[inside] - rail)) <= LEVEL * vdd)
+    rail = value * swing
+    return bool(np.max(np.abs(v[inside] - rail)) <= LEVEL * swing)
 
 
-def captured(waves, flop, value, vdd, stop):
-    """Every output shows the stored value at stop."""
+def captured(waves, flop, value, vdd, stop, vddh=None):
+    """Every output shows the stored value at stop, with the side inputs enabled."""
     t = waves["time"]
-    return all(holds(t, waves[f"v({pin})"], value_of(function, value), vdd, stop)
+    level = levels(flop, vdd, vddh)
+    side = flop.get("side", {})
+    return all(holds(t, waves[f"v({pin})"], value_of(function, value, side), level[pin], stop)
                for pin, function in flop["outputs"].items())
 
 
@@ -148,11 +250,12 @@ def captured(waves, flop, value, vdd, stop):
 
 def tdelta(flop, netlist, corner, folder, header=None):
     """t-delta inside the cell: the lesser edge from the first to the second of its tdelta_nets,
-    after clean writes of 0 and then 1 (ns). Cells without them take None."""
+    each under the slice's prefix, after clean writes of 0 and then 1 (ns). Cells without them
+    take None."""
     if not flop["tdelta_nets"]:
         return None, 0.0
     vdd = spice.CORNERS[corner]["vdd"]
-    near, far = flop["tdelta_nets"]
+    near, far = (flop.get("slice_prefix", "") + net for net in flop["tdelta_nets"])
     phase = 8.0
     slew = SLEWS[POINT]
     clock = [(START_NS + phase * k, slew) for k in (1, 2, 3, 4, 5)]
@@ -181,66 +284,95 @@ def tdelta(flop, netlist, corner, folder, header=None):
 
 def arc_plan(flop, tdelta_ns, slew):
     """Clock and data edges of an arc run: write 0, write 1 (outputs move), write 0 (outputs move),
-    then a clock cycle with D unchanged (outputs quiet)."""
-    phase = PHASE_TDELTA * tdelta_ns
+    then a clock cycle with D unchanged (outputs quiet). The edges of side_edges follow at the
+    run's slew, each a phase after the last event where outputs move and half a phase where they
+    don't, with a write of 1 between those with 0 and those with 1 stored."""
+    phase = flop.get("phase_tdelta", PHASE_TDELTA) * tdelta_ns
     at = lambda k: START_NS + phase * k
     clock = [(at(k), slew) for k in range(1, 8)]
     data = [(at(2.5), SLEWS[POINT]), (at(4.5), SLEWS[POINT])]
     events = {"write_rise": at(3), "write_fall": at(5), "clock_fall": [at(2), at(4), at(6)],
               "quiet_rise": at(7), "data_rise": at(2.5), "data_fall": at(4.5), "phase": phase,
               "tstop": at(8)}
-    return {flop["clock"]: (0, clock), flop["data"]: (0, data)}, events
+    waves = {flop["clock"]: (0, clock), flop["data"]: (0, data)}
+    side = flop.get("side", {})
+    if not side:
+        return waves, events
+
+    # each side edge is judged just before the next edge of the run starts to move
+    k, gap, stored, found = 7.0, 1.0, 0, []
+    for edge in side_edges(flop):
+        if edge["stored"] != stored:
+            clock.append((at(k + gap), slew))
+            data.append((at(k + gap + 0.5), SLEWS[POINT]))
+            k, gap, stored = k + gap + 1.0, 1.0, edge["stored"]
+            clock.append((at(k), slew))
+        k += gap
+        gap = 1.0 if edge["moves"] else 0.5
+        waves.setdefault(edge["pin"], (side[edge["pin"]], []))[1].append((at(k), slew))
+        found.append(dict(edge, at=at(k), stop=at(k + gap) - ramp_ns(slew) / 2 - 0.05))
+    events.update(side=found, tstop=at(k + gap))
+    return waves, events
 
 
 def arc_job(flop, netlist, corner, tdelta_ns, s, k, folder):
     waves, events = arc_plan(flop, tdelta_ns, SLEWS[s])
     text, names = deck(flop, netlist, corner, waves, LOADS[k], events["tstop"], step_ps=ARC_STEP_PS)
     found, cpu = simulate(folder, text, names, events["tstop"])
-    vdd = spice.CORNERS[corner]["vdd"]
-    return measure_arcs(found, flop, events, vdd, SLEWS[s], LOADS[k]), cpu
+    c = spice.CORNERS[corner]
+    return measure_arcs(found, flop, events, c["vdd"], SLEWS[s], LOADS[k], c["vddh"]), cpu
 
 
-def measure_arcs(waves, flop, events, vdd, slew, load):
-    """Delays, slews and energies of one arc run (ns, pJ), input charges (pC)."""
+def measure_arcs(waves, flop, events, vdd, slew, load, vddh=None):
+    """Delays, slews and energies of one arc run (ns, pJ), input charges (pC). Energy is drawn
+    from every supply, and each pin is measured at the thresholds of its own swing."""
     t = waves["time"]
+    level = levels(flop, vdd, vddh)
+    power = supply_volts(flop, level)
     clock = waves[f"v({flop['clock']})"]
-    half = THRESHOLDS["delay"] / 100 * vdd
+    half = THRESHOLDS["delay"] / 100 * level[flop["clock"]]
     out = {"delay": {}, "transition": {}, "energy": {}, "charge": {}}
-    supply = -waves["i(VDD0)"]
+    supply = {s: -waves[f"i({s}0)"] for s in power}
     quiet = (events["quiet_rise"] - events["phase"] / 2, events["quiet_rise"] - ramp_ns(slew) - 0.05)
-    leakage_a = measure.integral(t, supply, quiet[0] * 1e-9, quiet[1] * 1e-9) / ((quiet[1] - quiet[0]) * 1e-9)
+    leakage_a = {s: measure.integral(t, supply[s], quiet[0] * 1e-9, quiet[1] * 1e-9) / ((quiet[1] - quiet[0]) * 1e-9)
+                 for s in power}
+
+    def drawn(start, stop):
+        """Energy from every supply, less leakage (J)."""
+        return sum(measure.integral(t, supply[s], start, stop) * v - leakage_a[s] * v * (stop - start)
+                   for s, v in power.items())
+
     for name, state in (("write_rise", 1), ("write_fall", 0)):
         at = events[name]
         ramp = ramp_ns(slew)
         start, stop = (at - ramp) * 1e-9, (at + events["phase"] - REST_NS) * 1e-9
-        if not captured(waves, flop, state, vdd, stop):
+        if not captured(waves, flop, state, vdd, stop, vddh):
             raise FlopError(f"the write of {state} at {at:.4g} ns did not reach every output")
         t_in = measure.crossing(t, clock, half, True, start, stop)
-        energy = measure.integral(t, supply, start, stop) * vdd - leakage_a * vdd * (stop - start)
-        out["energy"][name] = energy * 1e12
+        out["energy"][name] = drawn(start, stop) * 1e12
         for pin, function in flop["outputs"].items():
             v = waves[f"v({pin})"]
-            rising = value_of(function, state) == 1
-            t_out = measure.crossing(t, v, half, rising, t_in, stop)
+            rising = value_of(function, state, flop.get("side")) == 1
+            t_out = measure.crossing(t, v, THRESHOLDS["delay"] / 100 * level[pin], rising, t_in, stop)
             edge = "rise" if rising else "fall"
             out["delay"][(pin, edge)] = (t_out - t_in) * 1e9
-            out["transition"][(pin, edge)] = _slew(t, v, vdd, rising, t_in, stop)
+            out["transition"][(pin, edge)] = _slew(t, v, level[pin], rising, t_in, stop)
             if rising:
-                out["energy"][name] -= load * vdd * vdd
+                out["energy"][name] -= load * level[pin] * level[pin]
     for name, at_list in (("clock_rise", [events["quiet_rise"]]), ("clock_fall", events["clock_fall"])):
         values = []
         for at in at_list:
             start, stop = (at - ramp_ns(slew)) * 1e-9, (at + events["phase"] / 2) * 1e-9
-            values.append((measure.integral(t, supply, start, stop) * vdd
-                           - leakage_a * vdd * (stop - start)) * 1e12)
+            values.append(drawn(start, stop) * 1e12)
         out["energy"][name] = float(np.mean(values))
     for name in ("data_rise", "data_fall"):
         at = events[name]
         start, stop = (at - ramp_ns(SLEWS[POINT])) * 1e-9, (at + events["phase"] / 2 - 0.05) * 1e-9
-        out["energy"][name] = (measure.integral(t, supply, start, stop) * vdd
-                               - leakage_a * vdd * (stop - start)) * 1e12
+        out["energy"][name] = drawn(start, stop) * 1e12
         charge = measure.integral(t, waves[f"i(V{flop['data']})"], start, stop)
         out["charge"][name] = abs(charge) * 1e12
+    for edge in events.get("side", []):
+        measure_side(waves, flop, edge, level, slew, load, drawn, out)
     for name, at_list in (("clock_rise", [events["write_rise"], events["write_fall"], events["quiet_rise"]]),
                           ("clock_fall", events["clock_fall"])):
         charges = []
@@ -248,8 +380,39 @@ def measure_arcs(waves, flop, events, vdd, slew, load):
             start, stop = (at - ramp_ns(slew)) * 1e-9, (at + ramp_ns(slew) + 0.3) * 1e-9
             charges.append(abs(measure.integral(t, waves[f"i(V{flop['clock']})"], start, stop)) * 1e12)
         out["charge"][name] = float(np.mean(charges))
-    out["leakage_w"] = leakage_a * vdd
+    out["leakage_w"] = sum(leakage_a[s] * v for s, v in power.items())
     return out
+
+
+def measure_side(waves, flop, edge, level, slew, load, drawn, out):
+    """Delays and slews of the outputs that a side input's edge moves, its energy less the CV2 of
+    the loads it charges, and the input's charge, into out under (pin, edge, stored)."""
+    t = waves["time"]
+    pin, stored = edge["pin"], edge["stored"]
+    key = (pin, edge["edge"], stored)
+    start, stop = (edge["at"] - ramp_ns(slew)) * 1e-9, edge["stop"] * 1e-9
+    after = {**flop["side"], pin: 1 if edge["edge"] == "rise" else 0}
+    for name, function in flop["outputs"].items():
+        value = value_of(function, stored, after)
+        if not holds(t, waves[f"v({name})"], value, level[name], stop):
+            raise FlopError(f"{name} did not settle at {value} after {pin} {edge['edge']} at "
+                            f"{edge['at']:.4g} ns with {stored} stored")
+    out["energy"][key] = drawn(start, stop) * 1e12
+    if edge["moves"]:
+        rising_in = edge["edge"] == "rise"
+        t_in = measure.crossing(t, waves[f"v({pin})"], THRESHOLDS["delay"] / 100 * level[pin], rising_in,
+                                start, stop)
+        for name, moved in edge["moves"].items():
+            # from the start of the input's ramp, since a slow edge can move the output before
+            # the input's 50% point
+            v = waves[f"v({name})"]
+            rising = moved == "rise"
+            t_out = measure.crossing(t, v, THRESHOLDS["delay"] / 100 * level[name], rising, start, stop)
+            out["delay"][(name, moved, pin)] = (t_out - t_in) * 1e9
+            out["transition"][(name, moved, pin)] = _slew(t, v, level[name], rising, start, stop)
+            if rising:
+                out["energy"][key] -= load * level[name] * level[name]
+    out["charge"][key] = abs(measure.integral(t, waves[f"i(V{pin})"], start, stop)) * 1e12
 
 
 # PASS OR FAIL SEARCHES
@@ -313,7 +476,7 @@ def bisect(passes, fail, good, resolution):
 def search(job):
     """One constraint's boundary (ns), each trial judged on every output at its end."""
     flop, netlist, corner, kind, edge, tdelta_ns, folder = job
-    vdd = spice.CORNERS[corner]["vdd"]
+    c = spice.CORNERS[corner]
     fail, good = (x * tdelta_ns for x in RANGES[kind])
     cpu = 0.0
     outcome = []
@@ -324,7 +487,7 @@ def search(job):
         text, names = deck(flop, netlist, corner, waves, LOADS[POINT], tstop, title=f"{kind} {edge}")
         found, seconds = simulate(Path(folder) / f"run{len(outcome)}", text, names, tstop)
         cpu += seconds
-        outcome.append((offset, captured(found, flop, expect, vdd, tstop * 1e-9)))
+        outcome.append((offset, captured(found, flop, expect, c["vdd"], tstop * 1e-9, c["vddh"])))
         return outcome[-1][1]
 
     try:
@@ -360,50 +523,66 @@ LEAK_NS = 4.0      # each leakage state is held this long from its .ic point
 LEAK_TAIL_NS = 1.0  # and its supply current averaged over the end
 
 
+def leakage_states(flop):
+    """Every state of CLK, D, the side inputs and the stored bit: (clock, data, side, stored)."""
+    side_pins = list(flop.get("side", {}))
+    return [(c, d, dict(zip(side_pins, values)), q) for c in (0, 1) for d in (0, 1)
+            for values in itertools.product((0, 1), repeat=len(side_pins)) for q in (0, 1)]
+
+
 def leakage_job(flop, netlist, corner):
-    """Every state of CLK, D and the stored bit, one instance each, started by .ic on the storage
-    nets and left to settle. An operating point with .nodeset alone falls back to one stored value
-    of the latches."""
+    """Every leakage state, one instance each, started by .ic on the slice's storage nets and left
+    to settle. An operating point with .nodeset alone falls back to one stored value of the
+    latches."""
     vdd = spice.CORNERS[corner]["vdd"]
+    level = corner_levels(flop, corner)
+    power = supply_volts(flop, level)
     order = ports(netlist, flop["name"])
+    prefix = flop.get("slice_prefix", "")
     lines = [f"{flop['name']} leakage", spice.header(corner), f".include {Path(netlist).resolve()}",
              "VSS VSS 0 0"]
-    states = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    states = leakage_states(flop)
     names = []
-    for k, (c, d, q) in enumerate(states):
-        own = {flop["clock"]: c, flop["data"]: d, **flop["ties"]}
-        nodes = [f"{port}_{k}" if port in own or port in flop["outputs"] or port == "VDD" else port
+    for k, (c, d, side, q) in enumerate(states):
+        own = {flop["clock"]: c, flop["data"]: d, **side, **flop["ties"]}
+        nodes = [f"{port}_{k}" if port in own or port in flop["outputs"] or port in power else port
                  for port in order]
         lines.append(f"X{k} {' '.join(nodes)} {flop['name']}")
-        lines.append(f"VDD_{k} VDD_{k} 0 {vdd}")
-        for pin, level in own.items():
-            lines.append(f"V{pin}_{k} {pin}_{k} 0 {level * vdd}")
-        sets = [f"v(x{k}.{net.lower()})={level * vdd}" for net, level in state_nets(flop, c, d, q).items()]
+        lines += [f"{s}_{k} {s}_{k} 0 {v}" for s, v in power.items()]
+        for pin, value in own.items():
+            lines.append(f"V{pin}_{k} {pin}_{k} 0 {value * level[pin]}")
+        sets = [f"v(x{k}.{prefix}{net.lower()})={value * vdd}"
+                for net, value in state_nets(flop, c, d, q).items()]
         lines.append(".ic " + " ".join(sets))
-        names += [f"i(VDD_{k})"] + [f"v({pin}_{k})" for pin in flop["outputs"]]
+        names += [f"i({s}_{k})" for s in power] + [f"v({pin}_{k})" for pin in flop["outputs"]]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1n {LEAK_NS + 0.0137}n",
               f"wrdata waves.dat {' '.join(names)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", states, names
 
 
 def leakage(flop, netlist, corner, folder):
-    """Leakage power of every state (nW), with its Liberty condition."""
-    vdd = spice.CORNERS[corner]["vdd"]
+    """Leakage power of every state from every supply (nW), with its Liberty condition."""
+    level = corner_levels(flop, corner)
+    power = supply_volts(flop, level)
     text, states, names = leakage_job(flop, netlist, corner)
     waves, cpu = simulate(folder, text, names, LEAK_NS)
     t = waves["time"]
     start, stop = (LEAK_NS - LEAK_TAIL_NS) * 1e-9, LEAK_NS * 1e-9
     result = []
-    for k, (c, d, q) in enumerate(states):
+    for k, (c, d, side, q) in enumerate(states):
         for pin, function in flop["outputs"].items():
-            if not holds(t, waves[f"v({pin}_{k})"], value_of(function, q), vdd, stop):
-                raise FlopError(f"leakage state {k} (CLK {c}, D {d}, stored {q}): {pin} does not hold "
-                                f"{value_of(function, q)}")
-        current = -measure.integral(t, waves[f"i(VDD_{k})"], start, stop) / (stop - start)
+            value = value_of(function, q, side)
+            if not holds(t, waves[f"v({pin}_{k})"], value, level[pin], stop):
+                held = "".join(f", {p} {v}" for p, v in side.items())
+                raise FlopError(f"leakage state {k} (CLK {c}, D {d}{held}, stored {q}): {pin} does not "
+                                f"hold {value}")
+        watts = sum(-measure.integral(t, waves[f"i({s}_{k})"], start, stop) / (stop - start) * v
+                    for s, v in power.items())
         when = "&".join([flop["clock"] if c else f"!{flop['clock']}",
                          flop["data"] if d else f"!{flop['data']}",
+                         *(p if v else f"!{p}" for p, v in side.items()),
                          _stored_pin(flop, q)])
-        result.append((when, current * vdd * 1e9))
+        result.append((when, watts * 1e9))
     return result, cpu
 
 
@@ -422,11 +601,13 @@ def _arc(job):
     return arc_job(*job)
 
 
-def characterise(name, corner, out=None, workers=None):
+def characterise(name, corner, out=None, workers=None, netlist=None):
+    """netlist: another netlist of the cell in place of the extracted one."""
     flop = flop_spec(name)
-    netlist = spice.extracted(flop["name"])
+    netlist = Path(netlist) if netlist else spice.extracted(flop["name"])
     order = ports(netlist, flop["name"])
-    for pin in [flop["clock"], flop["data"], *flop["outputs"], *flop["ties"], "VDD", "VSS"]:
+    for pin in [flop["clock"], flop["data"], *flop["outputs"], *flop["ties"], *flop["side"],
+                *flop["supplies"], "VSS"]:
         if pin not in order:
             raise FlopError(f"{netlist}: {flop['name']} has no port {pin}")
     out = Path(out) if out else ROOT / "build" / "char" / corner / flop["name"]
@@ -474,17 +655,21 @@ def _mean_over(grid, part, key):
 def assemble(flop, corner, grid, constraints, leak, vdd):
     """Liberty contents of one flip-flop. A write's energy, less leakage and the CV2 of the loads it
     charges, is carried by the IQ output that the ff group names first; the other outputs carry
-    none of it, so that a tool that adds every output's energy counts the write once."""
+    none of it, so that a tool that adds every output's energy counts the write once. A side
+    input's edge is carried in the same way by the first output that it moves."""
     clock, data = flop["clock"], flop["data"]
+    side = flop.get("side", {})
+    level = levels(flop, vdd, spice.CORNERS[corner]["vddh"])
+    power_pin = lambda pin: "VDDH" if pin in flop.get("hv_pins", []) else "VDD"
     first = next(p for p, f in flop["outputs"].items() if f == "IQ")
     pins = []
-    cap = lambda key: _mean_over(grid, "charge", key) / vdd
+    cap = lambda key, pin: _mean_over(grid, "charge", key) / level[pin]
     point = [grid[(s, POINT)] for s in range(len(SLEWS))]
     pins.append({
         "name": clock, "direction": "input", "clock": True,
-        "capacitance": (cap("clock_rise") + cap("clock_fall")) / 2,
-        "rise_capacitance": cap("clock_rise"), "fall_capacitance": cap("clock_fall"),
-        "max_transition": SLEWS[-1],
+        "capacitance": (cap("clock_rise", clock) + cap("clock_fall", clock)) / 2,
+        "rise_capacitance": cap("clock_rise", clock), "fall_capacitance": cap("clock_fall", clock),
+        "max_transition": SLEWS[-1], "related_power_pin": power_pin(clock),
         "timing": [{"related_pin": clock, "timing_type": "min_pulse_width",
                     "rise_constraint": constraints[("width", "rise")],
                     "fall_constraint": constraints[("width", "fall")]}],
@@ -494,9 +679,9 @@ def assemble(flop, corner, grid, constraints, leak, vdd):
 
     pins.append({
         "name": data, "direction": "input", "nextstate_type": "data",
-        "capacitance": (cap("data_rise") + cap("data_fall")) / 2,
-        "rise_capacitance": cap("data_rise"), "fall_capacitance": cap("data_fall"),
-        "max_transition": SLEWS[-1],
+        "capacitance": (cap("data_rise", data) + cap("data_fall", data)) / 2,
+        "rise_capacitance": cap("data_rise", data), "fall_capacitance": cap("data_fall", data),
+        "max_transition": SLEWS[-1], "related_power_pin": power_pin(data),
         "timing": [{"related_pin": clock, "timing_type": kind,
                     "rise_constraint": constraints[(name, "rise")],
                     "fall_constraint": constraints[(name, "fall")]}
@@ -505,22 +690,73 @@ def assemble(flop, corner, grid, constraints, leak, vdd):
         "internal_power": [{"rise_power": {"values": _mean_over(grid, "energy", "data_rise")},
                             "fall_power": {"values": _mean_over(grid, "energy", "data_fall")}}],
     })
+    edges = side_edges(flop)
+    for pin in side:
+        pins.append(_side_pin(grid, pin, [e for e in edges if e["pin"] == pin], level[pin], power_pin(pin)))
+
     for pin, function in flop["outputs"].items():
         entry = {"name": pin, "direction": "output", "function": function, "max_capacitance": LOADS[-1],
+                 "related_power_pin": power_pin(pin),
                  "timing": [{"related_pin": clock, "timing_type": "rising_edge", "timing_sense": "non_unate",
                              "cell_rise": _grid(grid, "delay", (pin, "rise")),
                              "rise_transition": _grid(grid, "transition", (pin, "rise")),
                              "cell_fall": _grid(grid, "delay", (pin, "fall")),
                              "fall_transition": _grid(grid, "transition", (pin, "fall"))}],
                  "internal_power": []}
-        rise_event, fall_event = ("write_rise", "write_fall") if function == "IQ" else ("write_fall", "write_rise")
         if pin == first:
+            rise_event, fall_event = ("write_rise", "write_fall") if value_of(function, 1, side) else \
+                ("write_fall", "write_rise")
             entry["internal_power"].append({"related_pin": clock,
                                             "rise_power": _grid(grid, "energy", rise_event),
                                             "fall_power": _grid(grid, "energy", fall_event)})
+        for related in side:
+            _side_arc(grid, entry, related, [e for e in edges if e["pin"] == related])
         pins.append(entry)
     leakage_mean = float(np.mean([v for _, v in leak]))
     return {"name": flop["name"], "corner": corner, "area": area(flop), "leakage": leak,
             "leakage_mean": leakage_mean, "pins": pins, "slews": SLEWS, "loads": LOADS,
             "ff": {"clocked_on": clock, "next_state": data}, "vdd": vdd,
-            "temp": spice.CORNERS[corner]["temp"]}
+            "temp": spice.CORNERS[corner]["temp"], "supplies": list(flop.get("supplies", ["VDD"])),
+            "side": dict(side)}
+
+
+def _side_pin(grid, pin, edges, swing, power_pin):
+    """A side input: its capacitance over every edge of the runs, and its own energy over the edges
+    that leave every output still, at the middle load."""
+    def mean(part, edge, chosen, loads):
+        keys = [(pin, edge, e["stored"]) for e in chosen if e["edge"] == edge]
+        return float(np.mean([grid[(s, k)][part][key] for key in keys for s in range(len(SLEWS)) for k in loads]))
+
+    every = range(len(LOADS))
+    rise, fall = (mean("charge", edge, edges, every) / swing for edge in ("rise", "fall"))
+    entry = {"name": pin, "direction": "input", "capacitance": (rise + fall) / 2, "rise_capacitance": rise,
+             "fall_capacitance": fall, "max_transition": SLEWS[-1], "related_power_pin": power_pin}
+    still = [e for e in edges if not e["moves"]]
+    if {e["edge"] for e in still} == {"rise", "fall"}:
+        energy = lambda edge: [float(np.mean([grid[(s, POINT)]["energy"][(pin, edge, e["stored"])]
+                                              for e in still if e["edge"] == edge])) for s in range(len(SLEWS))]
+        entry["internal_power"] = [{"rise_power": {"index_1": SLEWS, "values": energy("rise")},
+                                    "fall_power": {"index_1": SLEWS, "values": energy("fall")}}]
+    return entry
+
+
+def _side_arc(grid, entry, related, edges):
+    """The combinational arc from a side input to the output of entry, and the energy of its edges
+    where this output is the first that they move."""
+    name = entry["name"]
+    moving = [e for e in edges if name in e["moves"]]
+    if not moving:
+        return
+    arcs = [logic.Arc(related, e["edge"], {}, int(e["moves"][name] == "fall"), int(e["moves"][name] == "rise"),
+                      "combinational") for e in moving]
+    timing = {"related_pin": related, "timing_type": "combinational", "timing_sense": logic.sense(arcs)}
+    power = {"related_pin": related}
+    for e in moving:
+        moved = e["moves"][name]
+        timing[f"cell_{moved}"] = _grid(grid, "delay", (name, moved, related))
+        timing[f"{moved}_transition"] = _grid(grid, "transition", (name, moved, related))
+        if next(iter(e["moves"])) == name:
+            power[f"{moved}_power"] = _grid(grid, "energy", (related, e["edge"], e["stored"]))
+    entry["timing"].append(timing)
+    if "rise_power" in power and "fall_power" in power:
+        entry["internal_power"].append(power)

@@ -6,6 +6,7 @@ from pathlib import Path
 from .. import spice
 from ..rules import ROOT
 from . import liberty
+from .flop import value_of
 
 
 def library_name(corner):
@@ -50,20 +51,26 @@ def specify(result):
 
 
 def flop_specify(result):
-    """Edge paths of every output at SPECIFY_POINT, and the setup, hold and width checks. Where the
-    rising and falling data constraints differ, the greater is taken."""
+    """Edge paths of every output and paths from its side inputs at SPECIFY_POINT, and the setup,
+    hold and width checks. Where the rising and falling data constraints differ, the greater is
+    taken."""
     s, k = SPECIFY_POINT
     clock = result["ff"]["clocked_on"]
     data = result["ff"]["next_state"]
+    side = result.get("side", {})
     lines = ["  specify"]
     constraints = {}
     for pin in result["pins"]:
         for arc in pin.get("timing", []):
-            if arc["timing_type"] == "rising_edge":
+            if arc["timing_type"] in ("rising_edge", "combinational"):
                 delays = (arc["cell_rise"]["values"][s][k], arc["cell_fall"]["values"][s][k])
-                polarity = "+" if pin["function"] == "IQ" else "-"
+            if arc["timing_type"] == "rising_edge":
+                polarity = "+" if value_of(pin["function"], 1, side) else "-"
                 lines.append(f"    (posedge {clock} => ({pin['name']} {polarity}: {data})) = "
                              f"({delays[0]:.3f}, {delays[1]:.3f});")
+            elif arc["timing_type"] == "combinational":
+                lines.append(f"    ({arc['related_pin']} => {pin['name']}) = "
+                             f"({max(delays[0], 0.0):.3f}, {max(delays[1], 0.0):.3f});")
             elif arc["timing_type"] == "min_pulse_width":
                 constraints["high"], constraints["low"] = arc["rise_constraint"], arc["fall_constraint"]
             elif "rise_constraint" in arc:

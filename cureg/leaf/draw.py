@@ -207,10 +207,10 @@ def draw(source, rules, path):
     return write_gds(source["cell"], shapes(source, rules), labels, rules, path)
 
 
-def write_gds(cell, boxes, labels, rules, path):
+def write_gds(cell, boxes, labels, rules, path, every=False):
     """One flat cell: boxes as (layer, x0, y0, x1, y1) and labels as (net, metal, box, pin) in
     grid steps. A pin label draws its box on the metal's pin layer too; the first label of a net
-    carries its text."""
+    carries its text, or every label where a net comes in pieces that the level above joins."""
     layout = db.Layout()
     layout.dbu = 0.001
     scale = round(rules.grid / layout.dbu)
@@ -232,7 +232,7 @@ def write_gds(cell, boxes, labels, rules, path):
     for net, metal, (x0, y0, x1, y1), pin in labels:
         if pin:
             top.shapes(layer(f"{metal}.pin")).insert(box(x0, y0, x1, y1))
-        if net not in named:
+        if every or net not in named:
             named.add(net)
             text = db.Text(net, db.Trans(db.Vector((x0 + x1) // 2 * scale, (y0 + y1) // 2 * scale)))
             top.shapes(layer(f"{metal}.text")).insert(text)

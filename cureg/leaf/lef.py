@@ -37,11 +37,11 @@ def write_lef(source, rules, path, block=False):
 
 
 def write_macro(source, rules, by_net, obstruction, path, welltap=False, block=False):
-    """The macro of a row cell, or of a block of row height: by_net holds each port's
+    """The macro of a row cell, or of a block of one or more rows: by_net holds each port's
     (layer, box) shapes in grid steps."""
     um = rules.grid
     width = source["width_sites"] * rules.su("site_width")
-    height = rules.su("row_height")
+    height = source.get("rows", 1) * rules.su("row_height")
     vdd, vss = rules.s("rail", "vdd"), rules.s("rail", "vss")
 
     def rect(box):

@@ -23,6 +23,8 @@ Every Python package the project uses (z3-solver, ortools, klayout, numpy and py
 
 The last line of `signoff run signoff/cureg.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which holds one row for each item not yet met. `make signoff` fails on any other verdict.
 
+`cureg check` is the user's last command. It runs `make`, which rebuilds the views, and then `signoff run signoff/cureg.toml` as it is, with the virtual environment first on PATH. signoff's output is printed unchanged and `cureg check` exits with its status, or with make's where make fails.
+
 ## CI
 
 CI runs `.ci/run` in a fresh clone. The script checks that the tools above are on PATH, creates the virtual environment inside the clone and runs `make test`. It prints `signoff/pending` at the end whatever the result and exits with the status of `make test`.
@@ -39,8 +41,10 @@ The cells are listed once, in `cells/cells.toml`, which the leaf generator, the 
 | cureg_tff_1 | temporal flip-flop slice, rising edge, pins D, CLK, Q, QN, QF | 1.2 V | row | 87 sites, 41.76 by 3.78 um |
 | cureg_lsup_1 | up-shifter, X = A at VDDH, X the latch node itself | 1.2 and 3.3 V | block | 24 sites, 11.52 by 3.78 um |
 | cureg_isoclamp_1 | isolation clamp, Y = A and not ISO | 3.3 V | block | 11 sites, 5.28 by 3.78 um |
+| cureg_bit_1 | register bit, CTRL = D as written while ISO is low | 1.2 and 3.3 V | block | 122 sites, 58.56 by 3.78 um |
+| cureg_bitarray_4 | four register bits in rows, flipped in turn, for DRC of the rows' junctions | 1.2 and 3.3 V | block | 122 sites by 4 rows, 58.56 by 15.12 um |
 
-The HV cells are described under HV cells below. Each leaf size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`. cureg_tff_1 is tiled from solved sub-layouts (see below).
+The HV cells are described under HV cells below. Each leaf size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`. cureg_tff_1 is tiled from solved sub-layouts (see below), and the register bit and its stack are tiled from the listed cells.
 
 ## Leaf layouts
 
@@ -239,16 +243,50 @@ Every rising edge of A pulls X below VSS, to -0.42 V at typ and -0.38 V at slow,
 
 ### Power-off
 
-The `poweroff` bench (`cureg/study/poweroff.py`) runs the extracted shifter driving the extracted clamp with both stored bits. ISO is high, VDD ramps to zero in 10 ns and in 10 us, stays there for 10 us and returns with ISO still high. The row poweroff_clamp judges the highest line voltage from 10 ns before the VDD ramp on, against the specification's 0.3 V at both corners. The VDDH current of one shifter and clamp with VDD at zero is taken from DC operating points in both stored states of the shifter, each checked to be in its state, because a transient of microseconds leaves the floating node short of its DC level. sg13g2_LevelUp is reported beside it, driving the same clamp. The design of the bench is in `doc/poweroff.md`.
+The `poweroff` bench (`cureg/study/poweroff.py`) runs on the extracted register bit, cureg_bit_1, with both stored bits side by side. ISO is high, VDD ramps to zero in 10 ns and in 10 us, stays there for 10 us and returns with ISO still high. The bit is then written with the level opposite to the one it stored and ISO is released, and CTRL must follow D within 10% of VDDH or the bench fails. The row poweroff_clamp judges the highest CTRL while ISO is high, from the first write through both ramps and the write after them, against the specification's 0.3 V at both corners. The VDDH current of one bit with VDD at zero is taken from DC operating points in both states of the shifter's latch, each checked to be in its state, because a transient of microseconds leaves the floating node short of its DC level. sg13g2_LevelUp is reported beside it, driving the same clamp. The design of the bench is in `doc/poweroff.md`.
 
 | figure | typ | slow |
 |---|---|---|
-| highest line voltage (row at most 0.3 V) | 0.16 uV | 0.61 uV |
+| highest CTRL while ISO is high (row at most 0.3 V) | 204 uV | 108 uV |
 | VDDH current per bit, worse state (row at most 100 nA) | 0.00036 nA | 0.046 nA |
-| sg13g2_LevelUp with the clamp, worse state | 11617 nA | 32207 nA |
-| sg13g2_LevelUp's own output, unclamped, stored 1 | 3.3 V | 3.0 V |
+| CTRL after the release, D = 1 / D = 0 | 3.300 / 0.000 V | 3.000 / 0.000 V |
+| core-seconds | 18.2 | 16.1 |
 
-These are from `signoff sim signoff/cureg.toml poweroff` on 693b996 with the bench added. sg13g2_LevelUp keeps its latch through the ramps like ours, so without a clamp its output stays at the stored level. The line of a stored 1 falls to 10% of VDDH 0.13 ns (typ) and 0.23 ns (slow) after ISO crosses half VDDH, so VDD must not fall before that. The bench holds ISO high for 10 ns before the ramp.
+These are from the bench in `make signoff` in the work tree on a8e2703 with the bit (the core-seconds from a run of the bench alone, on an idler machine). At both corners the highest CTRL falls in the window after VDD is back, which holds the bit's write: where X flips under a high ISO it couples into CTRL for about a nanosecond. A bit that stored 0 came back storing 1 after some ramps (`doc/poweroff.md`), which is why the bit is written before ISO is released. A test deck (`tests/cases/poweroff_release_first.sp`) releases ISO before the write, with D opposite to the level the bit powered up in, and the check fails on it. The line of a stored 1 falls to 10% of VDDH within 0.13 ns (typ) and 0.23 ns (slow) after ISO crosses half VDDH in the runs on the shifter and clamp alone (693b996), so VDD must not fall before that. The bench holds ISO high for 20 ns before the ramp.
+
+## The register bit
+
+cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a hardened state, and a 3.3 V control line CTRL that holds its level through a 1.2 V power-off while ISO is high. Its schematic, `cells/bit/cureg_bit_1.sp`, places cureg_tff_1, cureg_lsup_1 and cureg_isoclamp_1 in one row. QF drives the shifter's A, so CTRL moves only once the slave's hold node and its delayed copy agree, the shifter's X drives the clamp's A, and the clamp's Y is CTRL. QN of the slice is left open.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| D | in | 1.2 V | data, written on the rising CLK edge |
+| CLK | in | 1.2 V | clock |
+| ISO | in | 3.3 V | isolation, CTRL low while high |
+| Q | out | 1.2 V | readback, the stored bit |
+| CTRL | out | 3.3 V | control line, the stored bit while ISO is low |
+| VDD, VSS | supply | | Metal1 rails, VDD over the 1.2 V part only |
+| VDDH | supply | 3.3 V | Metal3 stripe over the HV part |
+
+`cureg tile bit` tiles the three cells from `cells/bit/bit.floorplan.toml` with the slice's tiler, which takes a tiled slice or a split leaf as a sub-layout by flattening its committed layout sources. QF and X run on Metal3 tracks 5 and 6, which the cells leave free there, below the VDDH stripe. The bit is a block (LEF CLASS BLOCK), because its HV NWell must never meet a kit cell's VDD NWell. It is 122 sites, 58.56 by 3.78 um, 221.36 um2 by its outline, exactly the sum of the three cells' outlines (87 + 24 + 11 sites); signoff's bounding box of every drawn layer is 269.89 um2.
+
+cureg_bitarray_4 stacks four bits, flipped in turn (`cureg tile bitarray` from `cells/bitarray/bitarray.floorplan.toml`), so that a bit meets a flipped copy above and below it as it will in the macro. Each row keeps its own pins, named with the row number, and the supplies' pieces are joined a level above. The stack's Verilog model is generated from the bit's. Its only purpose is to put every junction of the macro's rows through signoff's drc, lvs and logic.
+
+`cureg char bit --corner typ|slow` characterises the bit with the slice's flip-flop characteriser, which now takes pins on VDDH (the cell table's `hv_pins`), draws energy and leakage from both supplies, and measures an output that also follows a side input (ISO). The arc runs hold ISO low, then add ISO edges with 0 and with 1 stored, and the leakage has the slice's eight states with ISO low and high.
+
+| figure | typ | slow |
+|---|---|---|
+| CLK to Q, rise / fall (ps) | 276 / 275 | 418 / 415 |
+| CLK to CTRL, rise / fall (ps) | 2003 / 1731 | 3546 / 3221 |
+| ISO to CTRL, CTRL rise / fall (ps) | 401 / 77 | 667 / 110 |
+| setup, D rise / fall (ps) | 817 / 830 | 1325 / 1346 |
+| hold, D rise / fall (ps) | -657 / -664 | -1063 / -1069 |
+| least CLK high / low width (ps) | 911 / 863 | 1475 / 1397 |
+| CLK, D and ISO capacitance (fF) | 4.39, 2.09 and 4.16 | 4.24, 2.02 and 4.02 |
+| leakage, mean of sixteen states (nW) | 2.70 | 12.71 |
+| runs, core-minutes | 79, 4.54 | 79, 6.97 |
+
+Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree on a8e2703 with the bit. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
 
 ## Routed block
 
