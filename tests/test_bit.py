@@ -154,3 +154,28 @@ def test_stack_schematic_must_match_its_rows(tmp_path, rules, built):
     plan = {"stack": {"cell": "cureg_bit_1", "rows": 4}}
     with pytest.raises(tile.TileError, match="must hold 4 cureg_bit_1"):
         tile.stack(cell, top, schematic, plan, rules, built.views, tmp_path / "out")
+
+
+# THE STACK'S MODEL
+
+def test_stack_model_renames_the_row_model(built):
+    text = (built.views / "verilog" / "cureg_bitarray_4.v").read_text()
+    assert "module cureg_bit_1" not in text
+    assert text.count("module cureg_bitarray_4_row (D, CLK, ISO, Q, CTRL);") == 1
+    rows = [line.split()[1] for line in text.splitlines() if line.strip().startswith("cureg_bitarray_4_row row")]
+    assert rows == ["row0", "row1", "row2", "row3"]
+    assert "cureg_bitarray_4_row row3 (.D(D3), .CLK(CLK3), .ISO(ISO3), .Q(Q3), .CTRL(CTRL3));" in text
+
+
+@pytest.mark.parametrize("model, says", [
+    ("module other (A);\nendmodule\n", "0 declarations of module cureg_bit_1"),
+    ("module cureg_bit_1 (A);\nendmodule\nmodule cureg_bit_1 (A);\nendmodule\n",
+     "2 declarations of module cureg_bit_1"),
+])
+def test_stack_model_needs_one_row_module(tmp_path, built, model, says):
+    source = json.loads((built.views / "cells" / "bitarray" / "cureg_bitarray_4.layout.json").read_text())
+    inner = json.loads((built.views / "cells" / "bit" / "cureg_bit_1.layout.json").read_text())
+    path = tmp_path / "cureg_bit_1.v"
+    path.write_text(model)
+    with pytest.raises(tile.TileError, match=says):
+        tile.write_stack_verilog(source, inner, path, tmp_path / "out.v")
