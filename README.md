@@ -252,7 +252,7 @@ The `poweroff` bench (`cureg/study/poweroff.py`) runs on the extracted register 
 | CTRL after the release, D = 1 / D = 0 | 3.300 / 0.000 V | 3.000 / 0.000 V |
 | core-seconds | 18.2 | 16.1 |
 
-These are from the bench in `make signoff` in the work tree on a8e2703 with the bit (the core-seconds from a run of the bench alone, on an idler machine). At both corners the highest CTRL falls in the window after VDD is back, which holds the bit's write: where X flips under a high ISO it couples into CTRL for about a nanosecond. A bit that stored 0 came back storing 1 after some ramps (`doc/poweroff.md`), which is why the bit is written before ISO is released. A test deck (`tests/cases/poweroff_release_first.sp`) releases ISO before the write, with D opposite to the level the bit powered up in, and the check fails on it. The line of a stored 1 falls to 10% of VDDH within 0.13 ns (typ) and 0.23 ns (slow) after ISO crosses half VDDH in the runs on the shifter and clamp alone (693b996), so VDD must not fall before that. The bench holds ISO high for 20 ns before the ramp.
+These are from the bench in `make signoff` in the work tree on a8e2703 with the bit (the core-seconds from a run of the bench alone, on an idler machine). The highest CTRL comes where X flips under a high ISO and couples into CTRL for about a nanosecond: at typ in the write once VDD is back, at slow as a bit that stored 0 powers up storing 1 (`doc/poweroff.md`). Since a bit may come back in either level, it is written before ISO is released. A test deck (`tests/cases/poweroff_release_first.sp`) releases ISO before the write, with D opposite to the level the bit powered up in, and the check fails on it. The line of a stored 1 falls to 10% of VDDH within 0.13 ns (typ) and 0.23 ns (slow) after ISO crosses half VDDH in the runs on the shifter and clamp alone (693b996), so VDD must not fall before that. The bench holds ISO high for 20 ns before the ramp.
 
 ## The register bit
 
@@ -336,21 +336,21 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 96738ac, on an 8-core machine, took:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 5ae7722, on an 8-core machine with nothing else running, took:
 
 | stage | wall time |
 |---|---|
-| install | 27 s |
-| views (leaf solve and drawing of five cells, the up-shifter in two parts, and the tiling of the TFF slice) | 58 s |
-| extract, our six cells and sg13g2_dfrbp_1 | 2 s |
-| char, two corners of the C-element (1.9 core-minutes), the delay element (0.7), the TFF (8.2), the up-shifter (0.8) and the clamp (1.4) | 139 s |
-| block (the flow, 64 s and 2.0 core-minutes, and the strobe latency check) | 66 s |
-| unit tests (805 passed and 3 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF, the exhaustive search of the Metal2 inverter case and both solvers on every leaf | 202 s |
-| signoff run, with the logic and arcs of five cells, 30 mismatch samples of the t-delta bench, the filter, hold-loop, pulse, spacing, toggle-rate and power-off benches, and five faults | 216 s |
-| whole run | 710 s |
+| install | 28 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, and the tiling of the TFF slice, the bit and the four-bit stack) | 66 s |
+| extract, our eight cells and sg13g2_dfrbp_1 | 2 s |
+| char, two corners of the C-element (1.5 core-minutes), the delay element (0.5), the TFF (7.0), the up-shifter (0.8), the clamp (1.1) and the bit (15.3) | 290 s |
+| block (the flow, 62 s and 1.9 core-minutes, and the strobe latency check) | 63 s |
+| unit tests (962 passed and 3 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF, the exhaustive search of the Metal2 inverter case and both solvers on every leaf | 214 s |
+| signoff run, with the logic of seven cells (474 s) and the arcs of six, 30 mismatch samples of the t-delta bench, the filter, hold-loop, pulse, spacing, toggle-rate and power-off benches, and five faults | 505 s |
+| whole run | 1168 s |
 
 The core-minutes of `cureg char` are ngspice's processor time, and the pulse, toggle-rate and power-off benches print their own. They ran beside other runs of the same stage, so they are higher than on an idle machine: the TFF's two corners took 5.5 core-minutes in work-tree runs on a05343b with nothing else running, and 5.5 again in the run on 1784d7a.
 
 The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes. The block's flow took 2.0 core-minutes in that run and between 1.6 and 5.4 in earlier ones, depending on what else ran. The routed block in that run is 59.8 by 59.8 um, with 1181 um2 of cells at 51% utilisation of the core. Its worst setup slack at the slow corner is 14.08 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF's paths are timed with its Liberty: from the shift register to its D, 22.55 ns of setup slack, and from its CLK to PARITY, 36.19 ns.
 
-The same `.ci/run` on a fresh clone of 96738ac, pinned to two cores with `taskset -c 0,1`, took 1021 s: install 28 s, views 62 s, extract 3 s, char 276 s, block 81 s (the flow at 1.8 core-minutes), unit tests 167 s and signoff 404 s, of which arcs took 324 s and logic 179 s. The same commit took 710 s on eight cores. The macro and its re-simulation are not in either run.
+The same `.ci/run` on a fresh clone of 53e0fe8 (5ae7722 with two more unit tests), pinned to two cores with `taskset -c 0,1`, took 2058 s: install 24 s, views 64 s, extract 3 s, char 706 s (the bit's two corners 12.8 core-minutes of it), block 71 s (the flow at 1.6 core-minutes), unit tests 206 s and signoff 984 s, in which the logic check took 781 s and the arcs check 912 s side by side. The macro and its re-simulation are not in either run.
