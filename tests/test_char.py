@@ -1,6 +1,5 @@
 import itertools
 import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -9,6 +8,7 @@ from cureg import cells, netlist, spice
 from cureg.char import char, liberty, logic, measure
 from cureg.char.char import REST_NS, SETTLE, WINDOW_NS
 from cureg.rules import ROOT, Rules
+from opensta import reads_cleanly
 
 CELEM = char.cell_spec("celem")
 
@@ -420,10 +420,4 @@ def test_liberty_of_a_result_with_no_supplies_stays_at_vdd(monkeypatch):
 def test_hv_liberty_reads_in_opensta_without_warning(monkeypatch, tmp_path):
     lib = tmp_path / "hv.lib"
     lib.write_text(hv_library(monkeypatch))
-    script = tmp_path / "read.tcl"
-    script.write_text(f'read_liberty {lib}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                          text=True, timeout=60)
-    said = done.stdout + done.stderr
-    assert done.returncode == 0 and "CELLS 2" in said, said
-    assert not re.search(r"(?im)^\[?(warning|error)", said), said
+    reads_cleanly(lib, 2, tmp_path)

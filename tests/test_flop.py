@@ -1,6 +1,4 @@
-import json
 import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -8,6 +6,7 @@ import pytest
 from cureg import cells, netlist, spice
 from cureg.char import flop, liberty, measure, views
 from cureg.rules import ROOT, Rules
+from opensta import reads_cleanly
 
 TFF = flop.flop_spec("tff")
 VDD = 1.2
@@ -520,13 +519,7 @@ def test_bit_liberty_power_pins_read_in_opensta(bit, monkeypatch, tmp_path):
     assert 'function : "IQ&!ISO";' in group and "timing_sense : negative_unate;" in group
     lib = tmp_path / "bit.lib"
     lib.write_text(text)
-    script = tmp_path / "read.tcl"
-    script.write_text(f'read_liberty {lib}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                          text=True, timeout=60)
-    said = done.stdout + done.stderr
-    assert done.returncode == 0 and "CELLS 1" in said, said
-    assert not re.search(r"(?im)^\[?(warning|error)", said), said
+    reads_cleanly(lib, 1, tmp_path)
 
 
 def test_bit_specify_paths(bit, monkeypatch):
