@@ -462,9 +462,9 @@ def stack(cell, top, schematic, plan, rules, views, out):
         move = row_move(k, height)
         boxes += [(name, *move(*box)) for name, *box in flat["shapes"]]
         for label in inner["labels"]:
-            net = label["net"] if label["net"] in supplies else f"{label['net']}{k}"
             if label["net"] not in inner["ports"]:
                 continue
+            net = label["net"] if label["net"] in supplies else f"{label['net']}{k}"
             box = move(*label["box"])
             labels.append((net, label["layer"], box, True))
             by_net.setdefault(net, []).append((label["layer"], box))

@@ -9,9 +9,9 @@ from pathlib import Path
 from .. import netlist
 from ..rules import ROOT, read_toml
 from ..tile import TileError, geometry as tile_geometry, labels as tile_labels, net_metal, \
-    pins as tile_pins, route_shapes, routes
+    pins as tile_pins, rails, route_shapes, routes
 from . import backends, generate
-from .draw import area_um2, hv_stripe, write_gds
+from .draw import area_um2, write_gds
 from .layout_model import LeafModel
 from .lef import write_macro
 
@@ -128,46 +128,28 @@ def draw_from(path, rules, out):
     return draw(source, sources, rules, out)
 
 
-def rails(source, rules):
-    """VSS over the whole width; VDD ends where the HV part begins, because the VDDH tie's Metal1
-    runs parallel to it there, closer than M1.e allows beside a wide rail."""
-    width = source["width_sites"] * rules.su("site_width")
-    height = rules.su("row_height")
-    half = rules.su("rail", "width") // 2
-    hv = source["instances"][-1]["x"]
-    return {rules.s("rail", "vdd"): ("Metal1", (0, height - half, hv, height + half)),
-            rules.s("rail", "vss"): ("Metal1", (0, -half, width, half))}
-
-
-def stripe(source, sources, rules):
-    """The HV part's VDDH stripe, where the composite takes its VDDH pin."""
-    part = next(p for p in source["instances"] if sources[p["cell"]].get("template") == "hv")
-    for name, x0, y0, x1, y1 in hv_stripe(part["width"], rules):
-        if name == rules.s("hv", "vddh_layer"):
-            return name, (part["x"] + x0, y0, part["x"] + x1, y1)
-    raise TileError(f"{source['cell']}: no VDDH stripe")
-
-
 def geometry(source, sources, rules):
-    # the rails cross the well gap, where neither part draws them
+    # The rails cross the well gap, where neither part draws them. VDD ends where the HV part
+    # begins, because the VDDH tie's Metal1 runs parallel to it there, closer than M1.e allows
+    # beside a wide rail.
     return tile_geometry(source, sources, rules) + [(layer, *box) for layer, box
-                                                    in rails(source, rules).values()]
+                                                    in rails(source, sources, rules).values()
+                                                    if layer == "Metal1"]
 
 
 def labels(source, sources, rules):
     vddh = rules.s("hv", "supply")
     signal = dict(source, ports=[p for p in source["ports"] if p != vddh])
-    drawn = rails(source, rules)
+    drawn = rails(source, sources, rules)
     out = [label if label["net"] not in drawn else
            {"net": label["net"], "layer": drawn[label["net"]][0], "box": list(drawn[label["net"]][1])}
            for label in tile_labels(signal, sources, rules)]
-    layer, box = stripe(source, sources, rules)
+    layer, box = drawn[vddh]
     return out + [{"net": vddh, "layer": layer, "box": list(box)}]
 
 
 def write_lef(source, sources, rules, path):
-    by_net = {net: [item] for net, item in rails(source, rules).items()}
-    by_net[rules.s("hv", "supply")] = [stripe(source, sources, rules)]
+    by_net = {net: [item] for net, item in rails(source, sources, rules).items()}
     # VDDH's pin is its Metal3 stripe alone; its Metal1 and Metal2 are obstructions
     for p in source["instances"]:
         for net, layer, box in net_metal(p, sources[p["cell"]], rules):
