@@ -17,12 +17,12 @@ from .tile import TileError
 
 
 def leaf(args):
-    from .leaf import generate
+    from . import tile as tiler
 
     rules = Rules(kit=args.kit)
     started = time.monotonic()
-    source, paths, area = generate.build(args.cell, rules, args.solver, limit=args.limit,
-                                         views=args.views, out=args.out)
+    source, paths, area = tiler.build_leaf(args.cell, rules, args.solver, limit=args.limit,
+                                           views=args.views, out=args.out)
     if "instances" in source:
         parts = " + ".join(f"{p['instance']} {p['width'] // rules.su('site_width')}"
                            for p in source["instances"])
@@ -154,9 +154,9 @@ def draw(args):
     rules = Rules(kit=args.kit)
     source = json.loads(Path(args.source).read_text())
     if "gap_sites" in source:
-        from .leaf import split
+        from .tile import draw_split_from
 
-        path = split.draw_from(Path(args.source), rules, args.out)
+        path = draw_split_from(Path(args.source), rules, args.out)
     else:
         path = draw_gds(source, rules, args.out)
     print(path)

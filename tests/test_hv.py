@@ -4,9 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cureg import cells, netlist
+from cureg import cells, netlist, tile
 from cureg.cli import main
-from cureg.leaf import generate, split
+from cureg.leaf import generate
 from cureg.leaf.draw import area_um2, shapes
 from cureg.leaf.layout_model import LeafModel
 from cureg.leaf.model import ModelError
@@ -57,7 +57,7 @@ def test_hv_row_edges_follow_the_rules(rules):
 
 def test_hv_nmos_folds_into_fingers_that_fit(rules):
     subckt = netlist.read(cells.schematic(cells.find("lsup")), rules.devices)
-    hv = split.parts(subckt, rules)["hv"]
+    hv = tile.split_parts(subckt, rules)["hv"]
     leaf = LeafModel(hv, rules, max_sites=20)
     fingers = {d.name: d.w for d in leaf.devices if d.kind == "n"}
     assert fingers == {f"MN{k}.{f}": 0.6 for k in (1, 2) for f in range(3)}
@@ -89,7 +89,7 @@ def test_mixed_leaf_is_refused_by_one_template(rules):
 
 def test_split_parts_share_only_their_common_nets(rules):
     subckt = netlist.read(cells.schematic(cells.find("lsup")), rules.devices)
-    parts = split.parts(subckt, rules)
+    parts = tile.split_parts(subckt, rules)
     assert parts["lv"].ports == ["A", "AN", "VDD", "VSS"]
     assert parts["hv"].ports == ["A", "X", "AN", "VDDH", "VSS"]
 

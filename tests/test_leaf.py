@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from cureg import cells, netlist
+from cureg import cells, netlist, tile
 from cureg.cli import main
-from cureg.leaf import backends, brute, generate, split
+from cureg.leaf import backends, brute, generate
 from cureg.leaf.layout_model import LeafModel
 from cureg.leaf.model import Model, ModelError, NotOptimal
 from cureg.rules import ROOT, RuleError, Rules
@@ -47,7 +47,7 @@ def test_inverter_optimum_equals_exhaustive(rules):
 def test_solvers_agree(rules, cell):
     subckt = netlist.read(cells.schematic(cell), rules.devices)
     mixed = len({d.model.startswith("sg13_hv") for d in subckt.devices}) > 1
-    for part in split.parts(subckt, rules).values() if mixed else [subckt]:
+    for part in tile.split_parts(subckt, rules).values() if mixed else [subckt]:
         objectives = {}
         for solver in ("z3", "ortools"):
             _, solution = generate.solve(part, rules, solver, max_sites=cell.get("max_sites", 8))

@@ -17,11 +17,11 @@ from .. import cells, spice
 from ..netlist import NetlistError
 from ..netlist import read as read_schematic
 from ..rules import ROOT, Rules
-from ..study.tdelta import TdeltaError, lesser
 from . import logic, measure
 from .char import CharError, _slew, area, ports, power_pins, signals, supply_volts
 from .char import levels as pin_levels
 from .liberty import THRESHOLDS
+from .measure import TdeltaError, lesser
 
 # INPUT SLEW (ns, 20 to 80%) AND LOAD (pF) INDICES, 3 BY 3
 SLEWS = [0.02, 0.15, 0.6]

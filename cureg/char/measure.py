@@ -1,11 +1,17 @@
 """Waveform measurements on ngspice's wrdata output."""
 
+import math
+import numbers
 from pathlib import Path
 
 import numpy as np
 
 
 class MeasureError(Exception):
+    pass
+
+
+class TdeltaError(ValueError):
     pass
 
 
@@ -80,3 +86,20 @@ def integral(t, y, start, stop):
     if inside.sum() < 2:
         raise MeasureError(f"no samples to integrate between {start:.4g} and {stop:.4g} s")
     return float(np.trapezoid(y[inside], t[inside]))
+
+
+# T-DELTA
+
+def checked_delay(edge, value):
+    if value is None:
+        raise TdeltaError(f"no {edge} delay")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TdeltaError(f"{edge} delay {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise TdeltaError(f"{edge} delay {value} ps is not a positive, finite delay")
+    return float(value)
+
+
+def lesser(rise, fall):
+    """The t-delta: the lesser of the two delays, in ps."""
+    return min(checked_delay("rise", rise), checked_delay("fall", fall))

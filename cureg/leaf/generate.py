@@ -83,6 +83,21 @@ def check_area(name, drawn, path=None):
     return line
 
 
+def read_leaf(name, rules):
+    """The cell table's entry of a leaf and its schematic."""
+    cell = cells.find(name, "leaf")
+    path = cells.schematic(cell)
+    subckt = netlist.read(path, rules.devices, empty="sites" in cell)
+    if subckt.name != cell["name"]:
+        raise netlist.NetlistError(f"{path}: .subckt {subckt.name}, expected {cell['name']}")
+    return cell, subckt
+
+
+def is_split(subckt):
+    """True for a leaf of both LV and HV devices, which the tiler assembles from two parts."""
+    return len({d.model.startswith("sg13_hv") for d in subckt.devices}) > 1
+
+
 def build(name, rules, solver=None, limit=None, views=None, out=None):
     """Solve, then write the layout source and LEF under views (the repository unless given),
     and the GDS and CDL under out (build/). Nothing is written unless the solver proved its
@@ -90,26 +105,19 @@ def build(name, rules, solver=None, limit=None, views=None, out=None):
     one the cell table names. Returns the source, the paths and the area line."""
     views = Path(views) if views else ROOT
     out = Path(out) if out else ROOT / "build"
-    cell = cells.find(name, "leaf")
+    cell, subckt = read_leaf(name, rules)
     name, short = cell["name"], cell["short"]
     path = cells.schematic(cell)
-    bare = "sites" in cell
-    subckt = netlist.read(path, rules.devices, empty=bare)
-    if subckt.name != name:
-        raise netlist.NetlistError(f"{path}: .subckt {subckt.name}, expected {name}")
     rules.kit_root()
-    if bare:
+    if "sites" in cell:
         if subckt.devices:
             raise netlist.NetlistError(f"{path}: {name} is drawn without devices, but has some")
         source = bare_source(subckt, cell["sites"], f"cureg leaf {short}", rules.grid)
     else:
+        if is_split(subckt):
+            raise ModelError(f"{name}: a leaf of LV and HV devices is two leaves, which the "
+                             f"tiler places (cureg leaf {short})")
         solver = solver or cell["solver"]
-        families = {d.model.startswith("sg13_hv") for d in subckt.devices}
-        if len(families) > 1:
-            from . import split
-
-            source, _, paths, line = split.build(cell, subckt, rules, solver, limit, views, out)
-            return source, paths, line
         leaf, solution = solve(subckt, rules, solver, limit, max_sites=cell.get("max_sites", 8))
         source = source_of(leaf, solution, subckt, f"cureg leaf {short} --solver {solver}")
 

@@ -10,7 +10,6 @@ import numpy as np
 
 from .. import spice
 from ..char import measure
-from .tdelta import TdeltaError, lesser
 
 
 def finite(name, value, error):
@@ -54,8 +53,8 @@ def excursion(rest, highest, lowest, vdd, error):
 def lesser_edge(rise, fall, error):
     """t-delta in ps, the lesser of the two edges, with the study's own error."""
     try:
-        return lesser(rise, fall)
-    except TdeltaError as problem:
+        return measure.lesser(rise, fall)
+    except measure.TdeltaError as problem:
         raise error(str(problem)) from None
 
 

@@ -1,35 +1,15 @@
 """t-delta of the delay element from the tdelta bench, judged against the specification."""
 
-import math
-import numbers
 import os
 import sys
 from pathlib import Path
 
 from .. import spice
+from ..char.measure import TdeltaError, checked_delay, lesser
 from ..rules import LIMITS, spec_bound
 
 EDGES = ["tdelta_rise_ps", "tdelta_fall_ps"]
 SPEC = "tdelta_min"
-
-
-class TdeltaError(ValueError):
-    pass
-
-
-def checked(edge, value):
-    if value is None:
-        raise TdeltaError(f"no {edge} delay")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise TdeltaError(f"{edge} delay {value!r} is not a number")
-    if not math.isfinite(value) or value <= 0:
-        raise TdeltaError(f"{edge} delay {value} ps is not a positive, finite delay")
-    return float(value)
-
-
-def lesser(rise, fall):
-    """The t-delta: the lesser of the two delays, in ps."""
-    return min(checked("rise", rise), checked("fall", fall))
 
 
 def imbalance(rise, fall):
@@ -43,7 +23,8 @@ def read_log(text, where="ngspice output"):
         found = spice.parse(text, EDGES, where)
     except spice.SpiceError as error:
         raise TdeltaError(str(error)) from None
-    return checked("rise", found["tdelta_rise_ps"]), checked("fall", found["tdelta_fall_ps"])
+    return (checked_delay("rise", found["tdelta_rise_ps"]),
+            checked_delay("fall", found["tdelta_fall_ps"]))
 
 
 def minimum(path=LIMITS):
@@ -53,7 +34,7 @@ def minimum(path=LIMITS):
 
 def meets(tdelta, least=None):
     least = minimum() if least is None else least
-    return checked("t-delta", tdelta) >= least
+    return checked_delay("t-delta", tdelta) >= least
 
 
 def report(rise, fall, least=None):
