@@ -60,9 +60,9 @@ def lef_pins(path, pin):
 def test_bit_is_the_three_cells_side_by_side(built):
     source = json.loads((built.views / "cells" / "bit" / "cureg_bit_1.layout.json").read_text())
     assert [(p["instance"], p["width"] // 96) for p in source["instances"]] == \
-        [("XTFF", 87), ("XLSUP", 24), ("XISO", 11)]
-    assert source["width_sites"] == 122
-    assert "cureg_bit_1: 122 sites (XTFF 87 + XLSUP 24 + XISO 11), 221.36 um2, 2 Metal3 runs" \
+        [("XTFF", 87), ("XLSUP", 25), ("XISO", 11)]
+    assert source["width_sites"] == 123
+    assert "cureg_bit_1: 123 sites (XTFF 87 + XLSUP 25 + XISO 11), 223.17 um2, 2 Metal3 runs" \
         in built.stdout["bit"]
     assert {run["net"] for run in source["routes"]} == {"QF", "X"}
 
@@ -71,13 +71,13 @@ def test_bit_lef_is_a_block_with_its_rails_where_drawn(built):
     lef = built.views / "lef" / "cureg_bit_1.lef"
     text = lef.read_text()
     assert "CLASS BLOCK ;" in text and "SITE" not in text
-    assert "SIZE 58.560 BY 3.780 ;" in text
-    # VDD ends where the shifter's HV part begins, 87 + 8 sites in
+    assert "SIZE 59.040 BY 3.780 ;" in text
+    # VDD ends where the shifter's HV part begins, 87 + 9 sites in
     vdd = lef_pins(lef, "VDD")
-    assert vdd[0] == ("Metal1", (0.0, 3.56, 45.6, 4.0))
-    assert max(box[2] for _, box in vdd) <= 45.6
-    assert lef_pins(lef, "VSS")[0] == ("Metal1", (0.0, -0.22, 58.56, 0.22))
-    assert lef_pins(lef, "VDDH") == [("Metal3", (45.6, 3.12, 58.56, 3.38))]
+    assert vdd[0] == ("Metal1", (0.0, 3.56, 46.08, 4.0))
+    assert max(box[2] for _, box in vdd) <= 46.08
+    assert lef_pins(lef, "VSS")[0] == ("Metal1", (0.0, -0.22, 59.04, 0.22))
+    assert lef_pins(lef, "VDDH") == [("Metal3", (46.08, 3.12, 59.04, 3.38))]
 
 
 def test_unused_output_is_left_at_one_pin(rules):
@@ -118,7 +118,7 @@ def test_bit_cdl_holds_each_cell_once_leaves_first(built):
 def test_stack_of_four_flipped_rows(built):
     lef = built.views / "lef" / "cureg_bitarray_4.lef"
     text = lef.read_text()
-    assert "SIZE 58.560 BY 15.120 ;" in text and "CLASS BLOCK ;" in text
+    assert "SIZE 59.040 BY 15.120 ;" in text and "CLASS BLOCK ;" in text
     # rows 0 and 1 share the VDD rail at one row height, rows 1 and 2 the VSS rail at two
     vdd = sorted(box for _, box in lef_pins(lef, "VDD"))
     vss = sorted(box for _, box in lef_pins(lef, "VSS"))

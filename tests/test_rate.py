@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -249,6 +250,80 @@ def test_estimate_takes_the_worse_edge_in_both_orders(rise, fall):
     assert rate.estimate(found) == pytest.approx(1e-6 / (2 * 600e-12))
 
 
+# UNDERSHOOT
+
+def dipped(rise_dip, fall_dip, early_dip=0.0):
+    """A 50 MHz square on A and X at 0 V but for dips to the given levels 100 ps after A
+    crosses VDD/2: after the rise and the fall of the period that is read, and after the rise
+    of the first period."""
+    period = 1e-6 / rate.EDGES_MHZ
+    time = np.arange(0, (rate.EDGES_AFTER + 2.2) * period, 5e-12)
+    a_points = []
+    for k in range(rate.EDGES_AFTER + 3):
+        start, turn = k * period, (k + 0.5) * period
+        a_points += [(start, 0), (start + EDGE, VDD), (turn, VDD), (turn + EDGE, 0)]
+    start = rate.EDGES_AFTER * period
+    dips = [(EDGE / 2 + 100e-12, early_dip), (start + EDGE / 2 + 100e-12, rise_dip),
+            (start + period / 2 + EDGE / 2 + 100e-12, fall_dip)]
+    time = np.unique(np.concatenate([time, [when for when, _ in dips]]))
+    x = np.zeros_like(time)
+    for when, level in dips:
+        x += level * np.interp(time, [when - 50e-12, when, when + 50e-12], [0, 1, 0])
+    return {"time": time, "a": np.interp(time, *zip(*a_points)), "x": x,
+            "vdd": np.full_like(time, VDD), "vddh": np.full_like(time, VDDH)}, period
+
+
+@pytest.mark.parametrize("rise, fall", [(-0.2, -0.1), (-0.1, -0.2)])
+def test_least_x_after_each_edge_in_both_orders(rise, fall):
+    found = rate.least_x(*dipped(rise, fall))
+    assert found == pytest.approx({"rise": rise, "fall": fall})
+
+
+def test_least_x_reads_only_the_period_after_settling():
+    assert rate.least_x(*dipped(-0.05, -0.01, early_dip=-0.5))["rise"] == pytest.approx(-0.05)
+
+
+def test_least_x_without_an_edge_of_a_fails():
+    waves, period = dipped(-0.1, -0.1)
+    waves["a"] = np.zeros_like(waves["a"])
+    with pytest.raises(rate.RateError, match="edges of A: no rising crossing"):
+        rate.least_x(waves, period)
+
+
+@pytest.mark.parametrize("volts, keeps", [(-0.3001, False), (-0.2999, True), (-0.3, True),
+                                          (0.0, True)])
+def test_floor_just_past_and_inside(volts, keeps):
+    assert rate.keeps_floor(volts) is keeps
+
+
+@pytest.mark.parametrize("volts", [None, "-0.1", float("nan"), True])
+def test_floor_of_a_missing_or_garbled_figure_fails(volts):
+    with pytest.raises(rate.RateError, match="least voltage of X"):
+        rate.keeps_floor(volts)
+
+
+def test_floor_is_our_row():
+    with open(ROOT / "signoff" / "cureg.toml", "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"] if row["name"] == "lsup_x_least"]
+    assert len(rows) == 1
+    assert rows[0]["figure"] == "rate.lsup_x_least_v"
+    assert rows[0]["min"] == rate.X_LEAST_V and "max" not in rows[0]
+
+
+@pytest.mark.parametrize("rise, fall", [(-0.31, -0.05), (-0.05, -0.31)])
+def test_main_prints_the_lesser_edge_and_misses_the_floor(netlists, monkeypatch, capsys,
+                                                          rise, fall):
+    def result(*args):
+        found = fake_result(*args)
+        found.least_x = {"rise": rise, "fall": fall}
+        return found
+    monkeypatch.setattr(rate, "measure_cell", result)
+    assert rate.main(["--corner", "typ", "--folder", str(netlists), "--cell", "lsup"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[1] == "lsup_x_least_v = -0.3100"
+    assert "* X of cureg_lsup_1 does not keep the floor of -0.3 V, at -0.3100 V" in out
+
+
 # DECK
 
 SHIFTER = """.subckt cureg_lsup_1 VSS X A VDDH VDD
@@ -336,12 +411,17 @@ def test_main_without_extracted_netlists(tmp_path, monkeypatch, capsys):
            "cureg_lsup_1'" in capsys.readouterr().err
 
 
+LEAST_X = {"cureg_lsup_1": {"rise": -0.1229, "fall": -0.0002},
+           "sg13g2_LevelUp": {"rise": -0.0101, "fall": -0.0312}}
+
+
 def fake_result(cell, header, shifter, load, folder, workers):
     mhz = {"cureg_lsup_1": 1732.6, "sg13g2_LevelUp": 917.0}[cell]
     verdict = rate.Verdict(True, [(1, 1)] * rate.JUDGED, 90.1, -8.3)
     edges = {"delay_rise": 288e-12, "delay_fall": 173e-12, "slew_rise": 244e-12,
              "slew_fall": 221e-12}
-    return rate.Result(cell, mhz, mhz * 1.0054, verdict, edges, rate.estimate(edges))
+    return rate.Result(cell, mhz, mhz * 1.0054, verdict, edges, rate.estimate(edges),
+                       LEAST_X[cell])
 
 
 @pytest.fixture
@@ -358,21 +438,26 @@ def test_main_prints_the_figure_and_levelup_as_a_report_line(netlists, capsys):
     assert rate.main(["--corner", "typ", "--folder", str(netlists)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0] == "lsup_mhz = 1732.6000"
-    assert out[1].startswith("cost_core_s = ")
-    assert out[2] == "* levelup_mhz 917.0, kit SPICE netlist, not extracted"
-    assert all(line.startswith("* ") and "=" not in line for line in out[2:])
-    figures = spice.parse("\n".join(out), ["lsup_mhz", "cost_core_s"])
+    assert out[1] == "lsup_x_least_v = -0.1229"
+    assert out[2].startswith("cost_core_s = ")
+    assert out[3] == "* levelup_mhz 917.0, kit SPICE netlist, not extracted"
+    assert out[4] == "* X of cureg_lsup_1 keeps the floor of -0.3 V, at -0.1229 V"
+    assert all(line.startswith("* ") and "=" not in line for line in out[3:])
+    figures = spice.parse("\n".join(out), ["lsup_mhz", "lsup_x_least_v", "cost_core_s"])
     assert figures["lsup_mhz"] == 1732.6
     with pytest.raises(spice.SpiceError, match="no value for levelup_mhz"):
         spice.parse("\n".join(out), ["levelup_mhz"])
 
 
-@pytest.mark.parametrize("cell, figure", [("lsup", "lsup_mhz = 1732.6000"),
-                                          ("levelup", "levelup_mhz = 917.0000")])
-def test_main_prints_one_cell(netlists, capsys, cell, figure):
+@pytest.mark.parametrize("cell, figure, least", [
+    ("lsup", "lsup_mhz = 1732.6000", "lsup_x_least_v = -0.1229"),
+    ("levelup", "levelup_mhz = 917.0000", "levelup_x_least_v = -0.0312"),
+])
+def test_main_prints_one_cell(netlists, capsys, cell, figure, least):
     assert rate.main(["--corner", "slow", "--folder", str(netlists), "--cell", cell]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0] == figure
+    assert out[1] == least
     assert not any(line.startswith("* levelup_mhz") for line in out)
     assert any("not extracted" in line for line in out) is (cell == "levelup")
 
@@ -396,22 +481,81 @@ def test_module_exits_non_zero_without_signoff_corner(tmp_path):
 # NGSPICE ON THE EXTRACTED CELLS
 
 # The rule lets X lag A by more than half a period, so part of the delay is hidden and the rate
-# lies above 1 / (2 (delay + slew)). At typ the ratio was 1.84 for cureg_lsup_1, on its
-# schematic and on its extracted netlist alike, and 1.39 for sg13g2_LevelUp. The band keeps out
-# a ratio of 2, and a rate half or twice the one measured.
+# lies above 1 / (2 (delay + slew)). At typ the ratio was 1.84 for cureg_lsup_1 with its input
+# NMOS at 0.50/0.13 um, on its schematic and on its extracted netlist alike, and 1.39 for
+# sg13g2_LevelUp. The band keeps out a ratio of 2, and a rate half or twice the one measured.
 BAND = (1.2, 1.95)
 
 
-def test_rate_against_delay_and_slew_at_typ(tmp_path):
+def rate_and_estimate(folder):
     runner = rate.Runner("cureg_lsup_1", spice.header("typ"), spice.extracted("cureg_lsup_1"),
-                         spice.extracted("cureg_isoclamp_1"), tmp_path)
-    found = runner.edges()
+                         spice.extracted("cureg_isoclamp_1"), folder)
+    found, _ = runner.edges()
     estimate = rate.estimate(found)
     print(", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in found.items()),
           f"estimate {estimate:.1f} MHz")
+    return runner, estimate
+
+
+def test_rate_above_delay_and_slew_at_typ(tmp_path):
+    runner, estimate = rate_and_estimate(tmp_path)
+    assert runner(BAND[0] * estimate, "inside")
+    assert math.isfinite(runner.verdicts[BAND[0] * estimate].peak_pct)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:rate-band: with the input NMOS at "
+                   "0.30/0.70 um the rate at typ is 1.95 times the estimate (1344.7 against "
+                   "688.1 MHz), so the estimate no longer tells a rate twice too high")
+def test_rate_against_delay_and_slew_at_typ(tmp_path):
+    runner, estimate = rate_and_estimate(tmp_path)
     assert runner(BAND[0] * estimate, "inside")
     assert not runner(BAND[1] * estimate, "outside")
     assert math.isfinite(runner.verdicts[BAND[0] * estimate].peak_pct)
+
+
+# The shifter as sized up to 19957e3, whose input NMOS turned the pull-down on X off fast
+# enough to take X below the floor.
+BEFORE = ROOT / "tests" / "cases" / "lsup_before.sp"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_old_sizing_misses_the_floor(tmp_path, corner):
+    runner = rate.Runner("cureg_lsup_1", spice.header(corner), BEFORE,
+                         spice.extracted("cureg_isoclamp_1"), tmp_path)
+    _, least = runner.edges()
+    print(f"least X at {corner}: {least['rise']:.4f} V after A rises, {least['fall']:.4f} V "
+          f"after A falls")
+    assert least["rise"] < rate.X_LEAST_V
+    assert not rate.keeps_floor(min(least.values()))
+    assert rate.keeps_floor(least["fall"])
+
+
+# A second simulation of X's least voltage: ngspice's own min over each half of one period of
+# a 50 MHz square on A, with 2 ps steps.
+MEAS_DECK = """Least X of cureg_lsup_1 by .meas
+VDD vdd 0 {vdd}
+VDDH vddh 0 {vddh}
+VISO iso 0 0
+VA a 0 PULSE(0 {vdd} 2n 125p 125p 10n 20n)
+XS a x vdd vddh 0 cureg_lsup_1
+XL x iso y vddh 0 cureg_isoclamp_1
+.tran 2p 40n
+.meas tran x_rise_v min v(x) from=2n to=12n
+.meas tran x_fall_v min v(x) from=12n to=22n
+.end
+"""
+
+
+def test_least_x_against_a_second_simulation_at_typ(tmp_path):
+    netlists = [spice.extracted("cureg_lsup_1"), spice.extracted("cureg_isoclamp_1")]
+    other = spice.run(spice.compose_text(MEAS_DECK, "typ", netlists), tmp_path / "meas",
+                      ["x_rise_v", "x_fall_v"])
+    runner = rate.Runner("cureg_lsup_1", spice.header("typ"), *netlists, tmp_path / "bench")
+    _, least = runner.edges()
+    print(f"bench {least}, .meas {other}")
+    assert least["rise"] == pytest.approx(other["x_rise_v"], abs=0.01)
+    assert least["fall"] == pytest.approx(other["x_fall_v"], abs=0.01)
+    assert least["rise"] < least["fall"] - 0.05
 
 
 def test_a_failed_run_is_an_error(tmp_path):

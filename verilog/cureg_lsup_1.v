@@ -9,6 +9,6 @@ module cureg_lsup_1 (A, X);
 
   // specify delays in ns from cureg_typ, input slew 0.08 ns, load 0.002 pF
   specify
-    (A => X) = (0.409, 0.276);
+    (A => X) = (0.377, 0.280);
   endspecify
 endmodule

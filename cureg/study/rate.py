@@ -41,6 +41,14 @@ RESOLUTION_PCT = 100 * ((HIGH_MHZ / LOW_MHZ) ** (1 / 2 ** STEPS) - 1)
 # ESTIMATE FROM ONE SLOW SQUARE
 EDGES_MHZ = 50
 EDGES_AFTER = 2         # periods before the one whose edges are read
+# X's least voltage needs small steps: 8 ps reads within 1 mV of 1 ps. Steps of 2 and 10 ps
+# stop ngspice at a corner of A with 'timestep too small'.
+EDGES_STEP_PS = 8
+
+# UNDERSHOOT
+# As AN turns the pull-down on X off, it couples into X through that device's gate to drain
+# capacitance, so X dips below VSS after A rises. Our row lsup_x_least holds it to this floor.
+X_LEAST_V = -0.3
 
 CELLS = {"lsup": "cureg_lsup_1", "levelup": "sg13g2_LevelUp"}
 LOAD = "cureg_isoclamp_1"
@@ -97,15 +105,16 @@ def kit_netlist():
 
 # DECKS
 
-def deck(title, cell, header, shifter, load, mhz, periods):
+def deck(title, cell, header, shifter, load, mhz, periods, max_step=None):
     """A square wave of mhz on A, X loaded by one clamp with ISO low, waveforms to WAVES. The
     run ends halfway through the flat high part after the given periods, clear of every corner
-    of A."""
+    of A. Steps are at most a share of the period, or max_step seconds where given."""
     period = 1e-6 / positive("frequency", mhz)
     edge = EDGE_PS * 1e-12
     if period / 2 <= edge:
         raise RateError(f"{mhz:g} MHz leaves no flat part between the {EDGE_PS} ps ramps of A")
     stop = periods * period + edge + (period / 2 - edge) / 2
+    step = period / STEPS_PER_PERIOD if max_step is None else positive("largest step", max_step)
     lines = [title, header, ".options method=gear",
              f".include {Path(shifter).resolve()}",
              f".include {Path(load).resolve()}",
@@ -114,7 +123,7 @@ def deck(title, cell, header, shifter, load, mhz, periods):
              f"{period:.6g})",
              instance("S", shifter, cell),
              instance("L", load, LOAD),
-             f".tran {period / STEPS_PER_PERIOD:.6g} {stop:.6g}",
+             f".tran {step:.6g} {stop:.6g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {WAVES} {' '.join(COLUMNS.values())}",
              ".endc", ".end"]
@@ -252,6 +261,32 @@ def edges(waves, period):
     return {name: positive(name.replace("_", " "), value) for name, value in found.items()}
 
 
+def least_x(waves, period):
+    """X's least voltage after each edge of A, {"rise": V, "fall": V}, each from A's crossing
+    of VDD/2 to its next one, in the period after EDGES_AFTER ones."""
+    time, x, a = waves["time"], waves["x"], waves["a"]
+    half = rail(waves, "vdd") / 2
+    start = EDGES_AFTER * period
+    try:
+        rise = measure.crossing(time, a, half, True, start, start + period)
+        fall = measure.crossing(time, a, half, False, rise, start + period)
+        again = measure.crossing(time, a, half, True, fall, start + 2 * period)
+    except measure.MeasureError as error:
+        raise RateError(f"edges of A: {error}") from None
+    found = {}
+    for edge, (begin, end) in {"rise": (rise, fall), "fall": (fall, again)}.items():
+        inside = (time >= begin) & (time < end)
+        if not inside.any():
+            raise RateError(f"no sample of X after the {edge} of A")
+        found[edge] = float(np.min(x[inside]))
+    return found
+
+
+def keeps_floor(volts):
+    """True when X's least voltage is at X_LEAST_V or above."""
+    return figure.finite("least voltage of X", volts, RateError) >= X_LEAST_V
+
+
 def estimate(found):
     """1 / (2 (delay + slew)) in MHz, from the worse edge of each."""
     delay = max(found["delay_rise"], found["delay_fall"])
@@ -269,13 +304,13 @@ class Runner:
         self.folder = Path(folder)
         self.verdicts = {}
 
-    def waves(self, mhz, name, periods):
+    def waves(self, mhz, name, periods, max_step=None):
         where = self.folder / name
         (where / WAVES).unlink(missing_ok=True)
         title = f"Toggle rate of {self.cell} at {mhz:.4f} MHz"
         try:
-            spice.run(deck(title, self.cell, self.header, self.shifter, self.load, mhz, periods),
-                      where, [])
+            spice.run(deck(title, self.cell, self.header, self.shifter, self.load, mhz, periods,
+                           max_step), where, [])
         except spice.SpiceError as error:
             raise RateError(str(error)) from None
         return read_waves(where / WAVES)
@@ -286,8 +321,10 @@ class Runner:
         return verdict.passed
 
     def edges(self):
+        """Delays and slews of X, and its least voltage after each edge of A, from one run."""
         # The falling edge of X gets a whole half period before the run ends.
-        return edges(self.waves(EDGES_MHZ, "edges", EDGES_AFTER + 2), 1e-6 / EDGES_MHZ)
+        waves = self.waves(EDGES_MHZ, "edges", EDGES_AFTER + 2, EDGES_STEP_PS * 1e-12)
+        return edges(waves, 1e-6 / EDGES_MHZ), least_x(waves, 1e-6 / EDGES_MHZ)
 
 
 @dataclass
@@ -298,13 +335,14 @@ class Result:
     verdict: Verdict    # at mhz
     edges: dict
     estimate_mhz: float
+    least_x: dict       # X's least voltage after each edge of A
 
 
 def measure_cell(cell, header, shifter, load, folder, workers):
     runner = Runner(cell, header, shifter, load, Path(folder) / cell)
     mhz, failed = search(runner, workers=workers)
-    found = runner.edges()
-    return Result(cell, mhz, failed, runner.verdicts[mhz], found, estimate(found))
+    found, least = runner.edges()
+    return Result(cell, mhz, failed, runner.verdicts[mhz], found, estimate(found), least)
 
 
 
@@ -319,7 +357,9 @@ def report(result, source):
             f"{result.cell} at {EDGES_MHZ} MHz: delay {found['delay_rise']:.1f} ps rising, "
             f"{found['delay_fall']:.1f} ps falling, slew {found['slew_rise']:.1f} ps rising, "
             f"{found['slew_fall']:.1f} ps falling, so 1 / (2 (delay + slew)) is "
-            f"{result.estimate_mhz:.1f} MHz, {result.mhz / result.estimate_mhz:.2f} of the rate"]
+            f"{result.estimate_mhz:.1f} MHz, {result.mhz / result.estimate_mhz:.2f} of the rate",
+            f"{result.cell} at {EDGES_MHZ} MHz: X's least voltage {result.least_x['rise']:.4f} V "
+            f"after A rises and {result.least_x['fall']:.4f} V after A falls"]
 
 
 def conditions():
@@ -375,7 +415,10 @@ def main(argv=None):
         print(f"rate: {error}", file=sys.stderr)
         return 1
 
-    print(f"{options.cell or 'lsup'}_mhz = {results[options.cell or 'lsup'].mhz:.4f}")
+    key = options.cell or "lsup"
+    least = min(results[key].least_x.values())
+    print(f"{key}_mhz = {results[key].mhz:.4f}")
+    print(f"{key}_x_least_v = {least:.4f}")
     print(f"cost_core_s = {cost:.1f}")
 
     # Report lines start with '* ' so that signoff reads no figure in them.
@@ -384,6 +427,8 @@ def main(argv=None):
                           "kit's IO cells out"}
     if options.cell is None:
         print(f"* levelup_mhz {results['levelup'].mhz:.1f}, kit SPICE netlist, not extracted")
+    verdict = "keeps" if keeps_floor(least) else "does not keep"
+    print(f"* X of {CELLS[key]} {verdict} the floor of {X_LEAST_V:g} V, at {least:.4f} V")
     for key in chosen:
         for line in report(results[key], sources[key]):
             print(f"* {line}")
