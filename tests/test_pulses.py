@@ -147,6 +147,56 @@ def test_count_keeps_to_its_widths():
     assert pulses.count(outcomes, "tff", pulses.PAST) == 1
 
 
+@pytest.mark.parametrize("first, second", [(0.18, 0.25), (0.25, 0.18)])
+def test_held_move_is_the_greatest_in_both_orders(first, second):
+    one, two = Case("data", 0, 0.8, -1.0), Case("clock_high", 1, 0.8)
+    outcomes = {(one, "tff"): False, (two, "tff"): False, (one, "dff"): True, (two, "dff"): True}
+    pct, case = pulses.held_move({one: first, two: second}, outcomes)
+    assert pct == 0.25 and case == (one if first > second else two)
+
+
+def test_held_move_leaves_out_upsets_and_cases_past_tdelta():
+    held, upset, past = Case("data", 0, 0.9, 0.0), Case("data", 0, 0.9, 0.25), \
+        Case("clock_high", 1, 1.5)
+    outcomes = {(held, "tff"): False, (upset, "tff"): True, (past, "tff"): False}
+    moves = {held: 0.21, upset: 80.0, past: 4.0}
+    assert pulses.held_move(moves, outcomes) == (0.21, held)
+    assert pulses.held_move(moves, outcomes, pulses.PAST) == (4.0, past)
+
+
+def test_held_move_without_a_held_case_fails():
+    case = Case("data", 0, 0.9, 0.0)
+    with pytest.raises(pulses.PulsesError, match="held no case"):
+        pulses.held_move({case: 60.0}, {(case, "tff"): True})
+
+
+@pytest.mark.parametrize("moves", [{}, {"nan": float("nan")}, {"text": "0.2"}])
+def test_held_move_of_a_missing_or_garbled_figure_fails(moves):
+    case = Case("data", 1, 0.5, 0.5)
+    found = {case: value for value in moves.values()}
+    with pytest.raises(pulses.PulsesError, match="QF move of"):
+        pulses.held_move(found, {(case, "tff"): False})
+
+
+def test_qf_moves_of_the_typ_log():
+    vdd, levels = pulses.read_log(TYP_LOG, TYP_CASES, TYP_TDELTA_PS)
+    moves = pulses.qf_moves(levels, vdd)
+    assert set(moves) == set(TYP_CASES)
+    for case in TYP_CASES:
+        tff = levels[case]["tff"]
+        rest = tff["qf_rest"]
+        assert moves[case] == pytest.approx(100 * max(tff["qf_max"] - rest, rest - tff["qf_min"])
+                                            / vdd)
+
+
+def test_qf_moves_without_a_level_fails():
+    case = Case("data", 1, 0.5, 0.5)
+    levels = {case: {"tff": rails("tff", 1), "dff": rails("dff", 1)}}
+    del levels[case]["tff"]["qf_min"]
+    with pytest.raises(pulses.PulsesError, match="no qf_min of the TFF"):
+        pulses.qf_moves(levels, VDD)
+
+
 @pytest.mark.parametrize("highest, lowest", [(0.72, 0.36), (0.84, 0.48)])
 def test_excursion_is_the_greater_direction(highest, lowest):
     assert pulses.excursion(0.6, highest, lowest, 1.2) == pytest.approx(20.0)
@@ -329,26 +379,39 @@ def fake_outcomes(dff_upset):
     return outcomes
 
 
+def fake_run(dff_upset):
+    """What simulate returns: QF moves by 0.12 % in every case but one."""
+    outcomes = fake_outcomes(dff_upset)
+    moves = {case: 0.12 for case, cell in outcomes if cell == "tff"}
+    moves[Case("clock_high", 0, 0.8)] = 0.2345
+    return 600.0, outcomes, moves
+
+
 def test_main_prints_the_figures_and_the_report(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spice, "extracted", lambda cell: tmp_path / f"{cell}.spice")
-    monkeypatch.setattr(pulses, "simulate", lambda *args: (600.0, fake_outcomes(True)))
+    monkeypatch.setattr(pulses, "simulate", lambda *args: fake_run(True))
     (tmp_path / "cureg_tff_1.spice").write_text("")
     assert pulses.main(["--corner", "slow", "--folder", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
     figures = spice.parse("\n".join(out), ["tdelta_ps", "upsets_below_tdelta",
                                            "dff_upsets_below_tdelta", "upsets_past_tdelta",
-                                           "dff_upsets_past_tdelta", "cost_core_s"])
+                                           "dff_upsets_past_tdelta", "qf_held_move_pct",
+                                           "cost_core_s"])
     assert figures["upsets_below_tdelta"] == 0 and figures["dff_upsets_below_tdelta"] == 16
     assert figures["upsets_past_tdelta"] == 2 and figures["dff_upsets_past_tdelta"] == 12
-    assert all(line.startswith("* ") and "=" not in line for line in out[6:])
+    assert figures["qf_held_move_pct"] == 0.2345
+    assert all(line.startswith("* ") and "=" not in line for line in out[7:])
+    assert "* below t-delta, QF of cureg_tff_1 moved by at most 0.234 % of VDD in the cases it " \
+           "held, under a CLK high from low pulse of 0.8 t-delta, stored 0" in out
     report = (tmp_path / "pulses.md").read_text()
     assert report.count("| D | ") == 2 * 3 * len(pulses.OFFSETS)
     assert "| 1.05, 1.2, 1.5 | 114 | 2 | 12 |" in report
+    assert "moved by at most 0.234 % of VDD" in report
 
 
 def test_main_fails_when_the_kit_flip_flop_holds(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spice, "extracted", lambda cell: tmp_path / f"{cell}.spice")
-    monkeypatch.setattr(pulses, "simulate", lambda *args: (600.0, fake_outcomes(False)))
+    monkeypatch.setattr(pulses, "simulate", lambda *args: fake_run(False))
     (tmp_path / "cureg_tff_1.spice").write_text("")
     assert pulses.main(["--corner", "typ", "--folder", str(tmp_path)]) == 1
     assert "shows no upset below t-delta" in capsys.readouterr().err

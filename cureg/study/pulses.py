@@ -288,10 +288,39 @@ def judge(levels, vdd):
             for case, found in levels.items() for cell in CELLS}
 
 
+def qf_moves(levels, vdd):
+    """QF's greatest distance from rest in each case, in percent of VDD, {case: pct}."""
+    moves = {}
+    for case, found in levels.items():
+        tff = found.get("tff", {})
+        missing = [part for part in ("qf_rest", "qf_max", "qf_min") if part not in tff]
+        if missing:
+            raise PulsesError(f"{case.name}: no {', '.join(missing)} of the TFF")
+        moves[case] = excursion(tff["qf_rest"], tff["qf_max"], tff["qf_min"], vdd)
+    return moves
+
+
+def held_move(moves, outcomes, widths=BELOW):
+    """The greatest QF move over the cases of these widths that the TFF held, in percent of
+    VDD, and its case."""
+    held = sorted((case for (case, cell), upset in outcomes.items()
+                   if cell == "tff" and case.width in widths and upset is False),
+                  key=lambda case: case.name)
+    if not held:
+        raise PulsesError(f"the TFF held no case of {', '.join(f'{w:g}' for w in widths)} "
+                          f"t-delta, so no QF move of a held case")
+    missing = [case.name for case in held if case not in moves]
+    if missing:
+        raise PulsesError(f"no QF move of {missing[0]}")
+    worst = max(held, key=lambda case: checked(f"QF move of {case.name}", moves[case]))
+    return moves[worst], worst
+
+
 # REPORT
 
-def report(outcomes, tdelta_ps, corner, cost):
-    """The pulses.md of a run: every case past t-delta and the totals."""
+def report(outcomes, tdelta_ps, corner, cost, held):
+    """The pulses.md of a run: every case past t-delta, the totals and the greatest QF move of
+    a held case below t-delta, held = (pct, case)."""
     tff, dff = CELLS.values()
     lines = [f"# Pulse immunity at {corner}", "",
              f"t-delta inside {tff} is {tdelta_ps:.1f} ps. A case upsets {tff} when Q or QF "
@@ -314,7 +343,9 @@ def report(outcomes, tdelta_ps, corner, cost):
         total = sum(1 for case, cell in outcomes if cell == "tff" and case.width in widths)
         lines.append(f"| {', '.join(f'{width:g}' for width in widths)} | {total} | "
                      f"{count(outcomes, 'tff', widths)} | {count(outcomes, 'dff', widths)} |")
-    lines += ["", f"The runs took {cost:.1f} core-seconds."]
+    lines += ["", f"Below t-delta, QF of {tff} moved by at most {held[0]:.3f} % of VDD in the "
+                  f"cases it held, under a {held[1].name}.",
+              "", f"The runs took {cost:.1f} core-seconds."]
     return "\n".join(lines) + "\n"
 
 
@@ -331,7 +362,7 @@ def groups(chosen):
 
 
 def simulate(folder, corner, header, netlist, dff, workers, step=CASE_STEP, widths=WIDTHS):
-    """t-delta and the outcome of every case, from ngspice runs in folder."""
+    """t-delta, the outcome of every case and QF's move in each, from ngspice runs in folder."""
     folder = Path(folder)
     tdelta_ps = measured_tdelta(folder / "tdelta", corner, header, netlist)
 
@@ -344,13 +375,14 @@ def simulate(folder, corner, header, netlist, dff, workers, step=CASE_STEP, widt
         run(text, folder / key, figures(len(chosen)))
         log = folder / key / "run.log"
         vdd, levels = read_log(log.read_text(errors="replace"), chosen, tdelta_ps, str(log))
-        return judge(levels, vdd)
+        return judge(levels, vdd), qf_moves(levels, vdd)
 
-    outcomes = {}
+    outcomes, moves = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for found in pool.map(one, decks.items()):
+        for found, moved in pool.map(one, decks.items()):
             outcomes.update(found)
-    return tdelta_ps, outcomes
+            moves.update(moved)
+    return tdelta_ps, outcomes, moves
 
 
 def measured_tdelta(folder, corner, header, netlist):
@@ -409,12 +441,13 @@ def main(argv=None):
         dff = spice.extracted(CELLS["dff"])
 
         before = figure.core_seconds()
-        tdelta_ps, outcomes = simulate(folder, corner, header, netlist, dff, options.workers,
-                                       options.step, options.widths)
+        tdelta_ps, outcomes, moves = simulate(folder, corner, header, netlist, dff,
+                                              options.workers, options.step, options.widths)
         cost = figure.core_seconds() - before
         below = {cell: count(outcomes, cell, BELOW) for cell in CELLS}
         past = {cell: count(outcomes, cell, PAST) for cell in CELLS}
-        text = report(outcomes, tdelta_ps, corner, cost)
+        held = held_move(moves, outcomes)
+        text = report(outcomes, tdelta_ps, corner, cost, held)
         (Path(folder) / "pulses.md").write_text(text)
     except (PulsesError, spice.SpiceError, OSError) as error:
         print(f"pulses: {error}", file=sys.stderr)
@@ -426,6 +459,7 @@ def main(argv=None):
     print(f"dff_upsets_below_tdelta = {below['dff']}")
     print(f"upsets_past_tdelta = {past['tff']}")
     print(f"dff_upsets_past_tdelta = {past['dff']}")
+    print(f"qf_held_move_pct = {held[0]:.4f}")
     print(f"cost_core_s = {cost:.1f}")
 
     # Report lines start with '* ' so that signoff reads no figure in them.
@@ -435,6 +469,8 @@ def main(argv=None):
           f"and {below['dff']} of {CELLS['dff']}")
     print(f"* past t-delta, {past['tff']} upsets of {CELLS['tff']} "
           f"and {past['dff']} of {CELLS['dff']}")
+    print(f"* below t-delta, QF of {CELLS['tff']} moved by at most {held[0]:.3f} % of VDD in "
+          f"the cases it held, under a {held[1].name}")
     print(f"* every case past t-delta is listed in {Path(folder) / 'pulses.md'}")
     if below["dff"] == 0:
         print(f"pulses: {CELLS['dff']} shows no upset below t-delta, so the bench can't be "
