@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff. Rows DR15 to DR18 come from the review of the HV cells, which worked from the requirements and the plan with short ngspice runs on the kit's models. Rows DR19 to DR22 come from the review of the bit row, the macro floorplan, TFF speed and the SEU study, which worked from the requirements, the plan and the kit's files by reading.
+The table below lists every failing case found in two reviews of the cureg plan, with the change to the design that answers it and the test that covers it. Rows DR1 to DR10 come from the design review. Rows DR11 to DR13 come from the second review of the plan, which worked from the plan and the specification without simulation. Row DR14 was found when the C-element's models were first run through signoff. Rows DR15 to DR18 come from the review of the HV cells, which worked from the requirements and the plan with short ngspice runs on the kit's models. Rows DR19 to DR22 come from the review of the bit row, the macro floorplan, TFF speed and the SEU study, which worked from the requirements, the plan and the kit's files by reading. Rows DR23 to DR27 come from the review of the cells after the macro, the shifter's undershoot, the package's imports, the CI budget with the macro and the datasheet, which worked from the requirements, the plan, the thesis, the kit's files and the landed project by reading and one short synthesis probe.
 
 Most covering tests belong to parts that are not built yet. For those, the last column names the row of the pending list that holds the part. The row stays on the list until the part is built and its test passes.
 
@@ -124,3 +124,28 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - medium
      - Every SEU figure is reported per hit kind. The hand check takes one named sg13g2_dfrbp_1 storage net: stored high, its n-hit upsets within a stated band of C times VDD and its p-hit takes 1 pC without upset, and the reverse stored low.
      - Not built. The pending row plan:study:seu holds it until the hand check's unit test and its sign-inverting test patch pass.
+   * - DR23
+     - signoff's logic check runs one transient a corner. The four-row stack's took 708 s of the 749 s signoff stage on 19957e3, and cureg_reg8 has about twice its devices, so about 20 minutes a corner. With the macro's arcs, the SEU bench and four more cells the two-core run comes to about 100 minutes against the 60 allowed.
+     - high
+     - The budget is kept in core-minutes with serial lines. The stack leaves the library when the macro is listed. The macro's logic is timed at one corner first, and over 5 minutes a corner it takes a designed ``vectors`` sequence (each bit written both ways with its neighbours opposite, ISO asserted and released with each pattern) while the listed bit keeps signoff's full default. Our own bench then checks the macro's setup and hold, which signoff notes as not simulated.
+     - Not built. The pending row plan:ci:macro-logic holds the macro's logic time and its setup and hold bench, and plan:ci:two-core the two-core run with the macro.
+   * - DR24
+     - cureg_ctdff_1 was a row cell with no work in the routed block. signoff's routed check needs every row cell in the block, so it would fail on every landing from the change that lists the CTDFF.
+     - high
+     - The CTDFF captures the voted status flag in cfgblk.
+     - Not built. The pending row plan:cell:ctdff holds it until signoff's routed check passes with cureg_ctdff_1 in cfgblk.
+   * - DR25
+     - The CTDFF was to be tiled from the TFF's sub-leaves, which hold no DICE latch. Its master loop of two C-elements and our inverting feedback tri-state inverter has three inversions, so a closed master rings with a period near four t-delta, as in DR1.
+     - high
+     - The CTDFF has a DICE leaf of its own, solved like every leaf, and an inverter between the feedback C-element and the feedback tri-state inverter. Its DICE pairs go into ``rules/hardening.toml``, and its pulse upsets are a figure of its own, never part of pulse_immunity.
+     - Not built. The pending row plan:cell:ctdff holds it until the hold-loop and spacing benches pass on cureg_ctdff_1.
+   * - DR26
+     - The tri-state inverter's kit cell was sg13g2_einvn_1, which the kit does not have (sg13g2_einvn_2 is its smallest, enable active low). Its work was a readback line with several drivers, and two three-state drivers on one net stop the flow's synthesis at ``check -assert``, so the block build fails.
+     - high
+     - sg13g2_einvn_2 stands beside it. The tri-state inverter drives the block's three-state readback port alone, enabled by a read strobe, with a mux ahead of it.
+     - Not built. The pending row plan:cell:tinv holds it until the block stage and signoff's routed check pass with cureg_tinv_1 in cfgblk.
+   * - DR27
+     - The import rule (leaf never imports the tiler, char never imports a study) was false on 19957e3. ``leaf/split.py`` imported the tiler, which imported it back, and ``char/flop.py`` imported ``study/tdelta.py``.
+     - medium
+     - The split shifter's assembly is part of the tiler, ``cureg leaf`` reaches it through the tiler, and the t-delta measure (the lesser edge and its error) lives in ``cureg/char/measure.py``, where the characteriser and the studies take it.
+     - ``tests/test_imports.py`` reads every import of the package with ``ast``, at any depth of the code, and fails on an import up the layers (cli and check, then tile and study, then leaf and char, then cells, spice and block, then netlist and rules) and on any module that reaches itself. Its planted cases add an import of the tiler to a leaf module and of a study to a char module in a copy of the package, and each must fail; so must a planted circle, a file that does not parse and a module in no layer.
