@@ -189,15 +189,11 @@ def test_a_module_in_no_layer_fails(copy):
         upward(copy)
 
 
-def test_a_file_that_does_not_parse_fails(copy):
-    plant(copy, "leaf/lef.py", "def broken(:")
-    with pytest.raises(ImportRuleError, match="does not parse"):
-        upward(copy)
-
-
-def test_a_relative_import_above_the_package_fails(copy):
-    plant(copy, "leaf/lef.py", "from ... import elsewhere")
-    with pytest.raises(ImportRuleError, match="above the package"):
+@pytest.mark.parametrize("line, says", [("def broken(:", "does not parse"),
+                                        ("from ... import elsewhere", "above the package")])
+def test_a_garbled_file_fails(copy, line, says):
+    plant(copy, "leaf/lef.py", line)
+    with pytest.raises(ImportRuleError, match=says):
         upward(copy)
 
 
