@@ -7,9 +7,8 @@ import re
 from pathlib import Path
 
 from . import cells, netlist
-from .leaf import backends, generate
+from .leaf import generate
 from .leaf.draw import area_um2, shapes, strap_shapes, write_gds
-from .leaf.layout_model import LeafModel
 from .leaf.lef import write_macro
 from .rules import ROOT, hardening, read_toml
 
@@ -73,8 +72,8 @@ def sub_layouts(top, schematic, plan, rules, views):
         if cell in local:
             subckt = netlist.read(schematic, rules.devices, name=cell)
             solver = leaf.get("solver", "z3")
-            model = LeafModel(subckt, rules, max_sites=leaf.get("max_sites", 8))
-            solution = backends.solve(model.model, solver, generate.LIMITS[solver])
+            model, solution = generate.solve(subckt, rules, solver,
+                                             max_sites=leaf.get("max_sites", 8))
             command = f"cureg tile {Path(schematic).parent.name} --solver {solver}"
             sources[cell] = generate.source_of(model, solution, subckt, command)
             path = views / "cells" / Path(schematic).parent.name / f"{cell}.layout.json"
@@ -615,9 +614,7 @@ def build_split(cell, subckt, rules, solver, limit, views, out):
     plan_path, plan = split_floorplan(short)
     sources = {}
     for kind, part in split_parts(subckt, rules).items():
-        leaf = LeafModel(part, rules, max_sites=cell.get("max_sites", 8))
-        solution = backends.solve(leaf.model, solver,
-                                  generate.LIMITS[solver] if limit is None else limit)
+        leaf, solution = generate.solve(part, rules, solver, limit, cell.get("max_sites", 8))
         sources[part.name] = generate.source_of(leaf, solution, part, command)
 
     # PLACEMENT

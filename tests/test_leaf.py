@@ -10,7 +10,8 @@ import pytest
 from cureg import cells, netlist, tile
 from cureg.cli import main
 from cureg.leaf import backends, brute, generate
-from cureg.leaf.layout_model import LeafModel
+from cureg.leaf.draw import least_metal1_um2, shapes
+from cureg.leaf.layout_model import LeafModel, least_jog
 from cureg.leaf.model import Model, ModelError, NotOptimal
 from cureg.rules import ROOT, RuleError, Rules
 
@@ -53,6 +54,86 @@ def test_solvers_agree(rules, cell):
             _, solution = generate.solve(part, rules, solver, max_sites=cell.get("max_sites", 8))
             objectives[solver] = solution.objective
         assert objectives["z3"] == objectives["ortools"], part.name
+
+
+# METAL1 UNDER STRAPS
+
+def shifter_input(rules):
+    """The up-shifter's LV part: its 0.30 um NMOS has a lone contact on AN."""
+    subckt = netlist.read(cells.schematic(cells.find("lsup")), rules.devices)
+    return tile.split_parts(subckt, rules)["lv"]
+
+
+def least_metal1(leaf, solution, subckt, rules):
+    return least_metal1_um2(shapes(generate.source_of(leaf, solution, subckt, "test"), rules),
+                            rules)
+
+
+def test_strap_over_a_lone_contact_falls_under_m1_d_without_jogs(rules):
+    part = shifter_input(rules)
+    leaf = LeafModel(part, rules, max_sites=20)
+    solution = backends.solve(leaf.model, "ortools", generate.LIMITS["ortools"])
+    assert generate.source_of(leaf, solution, part, "test")["straps"]
+    assert least_metal1(leaf, solution, part, rules) < rules.rule("M1.d")
+
+
+@pytest.mark.parametrize("solver", ["z3", "ortools"])
+def test_leaf_is_solved_again_with_jogs_to_m1_d(rules, solver):
+    part = shifter_input(rules)
+    leaf, solution = generate.solve(part, rules, solver, max_sites=20)
+    assert leaf.strap_jogs
+    assert least_metal1(leaf, solution, part, rules) >= rules.rule("M1.d")
+    strap = generate.source_of(leaf, solution, part, "test")["straps"][0]
+    assert abs(strap["x"] - strap["contact"]) >= least_jog(rules.units(0.30), rules)
+
+
+def test_leaf_with_enough_metal1_is_solved_once(rules):
+    leaf, _ = generate.solve(celem(rules), rules, "z3")
+    assert not leaf.strap_jogs
+
+
+def test_metal1_still_under_m1_d_is_refused(rules, monkeypatch):
+    monkeypatch.setattr(generate, "least_metal1_um2", lambda boxes, rules: 0.0899)
+    with pytest.raises(ModelError, match="0.0899 um2 is under M1.d"):
+        generate.solve(celem(rules), rules, "z3")
+
+
+@pytest.mark.parametrize("width, jogs", [(0.30, True), (0.63, True), (0.64, False)])
+def test_least_jog_by_contacts_in_the_column(rules, width, jogs):
+    # 0.63 um holds one contact and 0.64 um two (Cnt.a, Cnt.b and Cnt.c)
+    assert (least_jog(rules.units(width), rules) > 0) is jogs
+
+
+def test_least_jog_is_just_enough_for_m1_d(rules):
+    jog = least_jog(rules.units(0.30), rules)
+    patch_x = rules.r("V1.a") // 2 + rules.r("V1.c")
+    patch_y = rules.r("V1.a") // 2 + rules.r("V1.c1")
+    area = lambda j: (j + 2 * patch_x) * 2 * patch_y * rules.grid ** 2
+    assert area(jog) >= rules.rule("M1.d") > area(jog - 1)
+
+
+def test_least_metal1_of_merged_and_separate_pieces(rules):
+    boxes = [("Metal1", 0, 0, 10, 10), ("Metal1", 5, 0, 20, 10), ("Metal1", 40, 0, 44, 10),
+             ("Metal2", 100, 0, 101, 1)]
+    assert least_metal1_um2(boxes, rules) == pytest.approx(40 * rules.grid ** 2)
+    assert least_metal1_um2(boxes[:2], rules) == pytest.approx(200 * rules.grid ** 2)
+    assert least_metal1_um2(boxes[3:], rules) is None
+
+
+SOLVED = [path for path in sorted(ROOT.glob("cells/*/*.layout.json"))
+          if json.loads(path.read_text()).get("devices")]
+
+
+def test_every_solved_leaf_is_listed_below():
+    assert {path.stem.removesuffix(".layout") for path in SOLVED} >= {
+        "cureg_celem_1", "cureg_tdly_1", "cureg_isoclamp_1", "cureg_lsup_1_lv", "cureg_lsup_1_hv",
+        "cureg_tff_clk", "cureg_tff_inv", "cureg_tff_out", "cureg_tff_tinv", "cureg_tff_tinv2"}
+
+
+@pytest.mark.parametrize("path", SOLVED, ids=lambda p: p.name)
+def test_committed_leaves_keep_m1_d(rules, path):
+    source = json.loads(path.read_text())
+    assert least_metal1_um2(shapes(source, rules), rules) >= rules.rule("M1.d")
 
 
 # METAL2

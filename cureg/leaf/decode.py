@@ -138,10 +138,15 @@ def decode(leaf, solution):
     }
 
 
+def contact_count(width, size, space, enclosure):
+    """Contacts in a column across diffusion of this width."""
+    return max(1, (width - 2 * enclosure + space) // (size + space))
+
+
 def _stack(y0, y1, size, space, enclosure):
     """y of each contact in a column, centred in the diffusion between y0 and y1."""
     room = y1 - y0 - 2 * enclosure
-    count = max(1, (room + space) // (size + space))
+    count = contact_count(y1 - y0, size, space, enclosure)
     total = count * size + (count - 1) * space
     start = y0 + enclosure + (room - total) // 2
     return [start + k * (size + space) for k in range(count)]

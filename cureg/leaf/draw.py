@@ -201,6 +201,16 @@ def area_um2(boxes, rules):
     return (x1 - x0) * (y1 - y0) * rules.grid ** 2
 
 
+def least_metal1_um2(boxes, rules):
+    """Area of the smallest piece of merged Metal1, or None where there is no Metal1."""
+    region = db.Region()
+    for name, x0, y0, x1, y1 in boxes:
+        if name == "Metal1":
+            region.insert(db.Box(x0, y0, x1, y1))
+    areas = [polygon.area() for polygon in region.merged().each()]
+    return min(areas) * rules.grid ** 2 if areas else None
+
+
 def draw(source, rules, path):
     labels = [(net, layer, box, True) for net, items in pins(source, rules).items()
               for layer, box in items]

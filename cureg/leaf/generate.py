@@ -7,7 +7,7 @@ from .. import cells, netlist
 from ..rules import ROOT, spec_bound, spec_rows
 from . import backends
 from .decode import decode
-from .draw import area_um2, draw, shapes
+from .draw import area_um2, draw, least_metal1_um2, shapes
 from .layout_model import LeafModel, ModelError
 from .lef import write_lef
 
@@ -21,9 +21,19 @@ def schematic_path(name):
 
 
 def solve(subckt, rules, solver, limit=None, max_sites=8, contact_slack=None):
-    leaf = LeafModel(subckt, rules, max_sites=max_sites, contact_slack=contact_slack)
-    solution = backends.solve(leaf.model, solver, LIMITS[solver] if limit is None else limit)
-    return leaf, solution
+    """The leaf's model and its proven optimum. Where a piece of Metal1 comes out under M1.d,
+    which the patch under a strap's row via can do over a lone contact, the leaf is solved
+    again with the least jogs that give that patch M1.d."""
+    limit = LIMITS[solver] if limit is None else limit
+    for strap_jogs in (False, True):
+        leaf = LeafModel(subckt, rules, max_sites=max_sites, contact_slack=contact_slack,
+                         strap_jogs=strap_jogs)
+        solution = backends.solve(leaf.model, solver, limit)
+        least = least_metal1_um2(shapes(source_of(leaf, solution, subckt, ""), rules), rules)
+        if least is None or least >= rules.rule("M1.d") - 1e-9:
+            return leaf, solution
+    raise ModelError(f"{subckt.name}: a piece of Metal1 of {least:.4f} um2 is under M1.d "
+                     f"({rules.rule('M1.d')} um2) even with jogs under the straps")
 
 
 def source_of(leaf, solution, subckt, command):

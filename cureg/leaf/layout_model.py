@@ -15,6 +15,7 @@ rail. Devices wider than their row are folded into equal fingers."""
 import math
 from dataclasses import dataclass, replace
 
+from .decode import contact_count
 from .model import Model, ModelError
 
 
@@ -25,6 +26,23 @@ def _family(subckt):
         raise ModelError(f"{subckt.name}: LV and HV devices in one leaf; each family is solved "
                          f"on its own template")
     return found.pop() if found else "lv"
+
+
+def least_jog(width, rules):
+    """Least distance in grid steps from a strapped contact to its strap's column, across
+    diffusion of this width. The Metal1 under the strap's row via is the contact's strip and the
+    patch from it to the column, and over a lone contact the patch covers the strip, so only a
+    jog gives it M1.d. Zero or less where the strip alone is enough."""
+    strip = rules.su("metal1", "strip")
+    patch_x = rules.r("V1.a") // 2 + rules.r("V1.c")
+    patch_y = rules.r("V1.a") // 2 + rules.r("V1.c1")
+    if 2 * patch_x < strip:
+        raise ModelError("a strap's Metal1 patch is narrower than a contact strip")
+    least = math.ceil(rules.rule("M1.d") / rules.grid ** 2 - 1e-6)
+    count = contact_count(width, rules.r("Cnt.a"), rules.r("Cnt.b"), rules.r("Cnt.c"))
+    height = count * rules.r("Cnt.a") + (count - 1) * rules.r("Cnt.b") + 2 * rules.r("M1.c1")
+    shortfall = least - strip * height + strip * min(height, 2 * patch_y)
+    return math.ceil(shortfall / (2 * patch_y)) - 2 * patch_x
 
 
 @dataclass
@@ -47,9 +65,11 @@ class Slot:
 
 
 class LeafModel:
-    def __init__(self, subckt, rules, max_sites=8, contact_slack=None, metal2=True):
+    def __init__(self, subckt, rules, max_sites=8, contact_slack=None, metal2=True,
+                 strap_jogs=False):
         self.subckt = subckt
         self.metal2 = metal2
+        self.strap_jogs = strap_jogs
         self.rules = rules
         self.max_sites = max_sites
         self.contact_slack = rules.s("rows", "contact_slack") if contact_slack is None else contact_slack
@@ -527,9 +547,30 @@ class LeafModel:
                 m.le(column * self.site - x, reach, [up], tag="metal2 column")
                 m.le(x - column * self.site, reach, [up], tag="metal2 column")
                 m.le((column + 1) * self.site, W, [up], tag="metal2 column")
+                for extra, jog in self._least_jogs(s, side) if self.strap_jogs else []:
+                    if jog > reach:
+                        m.clause([~up] + [~literal for literal in extra], tag="M1.d")
+                    elif jog > 0:
+                        east = m.bool_var(f"{name}.jog{len(extra)}")
+                        m.ge(column * self.site - x, jog, [up, east] + extra, tag="M1.d")
+                        m.ge(x - column * self.site, jog, [up, ~east] + extra, tag="M1.d")
                 entry = ((net, s, side, kind), up, column)
                 self.straps.append(entry)
                 self.strap_index[(net, s.device.name, side)] = up
+
+    def _least_jogs(self, slot, side):
+        """(literals, least jog) for the contact alone and, on the east side, for each narrower
+        neighbour whose diffusion it may share, which cuts the contact column short."""
+        r = self.rules
+        width = r.units(slot.device.w)
+        found = [([], least_jog(width, r))]
+        if side == "right":
+            for other in self.rows[slot.row]:
+                narrower = r.units(other.device.w)
+                if other is not slot and narrower < width:
+                    shared, _ = self.shares[(slot.device.name, other.device.name)]
+                    found.append(([shared], least_jog(narrower, r)))
+        return found
 
     def _pins(self, W):
         """Each signal port's wire covers a site-grid column of its own, where a Via1 and a

@@ -39,10 +39,10 @@ The cells are listed once, in `cells/cells.toml`, which the leaf generator, the 
 | cureg_tdly_1 | non-inverting t-delta delay element, a short-gate inverter and three with 0.57 um gates | 1.2 V | row | 10 sites, 4.80 by 3.78 um |
 | cureg_tap_1 | tap slice, VDD NWell tie and VSS substrate tie | 1.2 V | row | 1 site, 0.48 by 3.78 um |
 | cureg_tff_1 | temporal flip-flop slice, rising edge, pins D, CLK, Q, QN, QF | 1.2 V | row | 87 sites, 41.76 by 3.78 um |
-| cureg_lsup_1 | up-shifter, X = A at VDDH, X the latch node itself | 1.2 and 3.3 V | block | 24 sites, 11.52 by 3.78 um |
+| cureg_lsup_1 | up-shifter, X = A at VDDH, X the latch node itself | 1.2 and 3.3 V | block | 25 sites, 12.00 by 3.78 um |
 | cureg_isoclamp_1 | isolation clamp, Y = A and not ISO | 3.3 V | block | 11 sites, 5.28 by 3.78 um |
-| cureg_bit_1 | register bit, CTRL = D as written while ISO is low | 1.2 and 3.3 V | block | 122 sites, 58.56 by 3.78 um |
-| cureg_bitarray_4 | four register bits in rows, flipped in turn, for DRC of the rows' junctions | 1.2 and 3.3 V | block | 122 sites by 4 rows, 58.56 by 15.12 um |
+| cureg_bit_1 | register bit, CTRL = D as written while ISO is low | 1.2 and 3.3 V | block | 123 sites, 59.04 by 3.78 um |
+| cureg_bitarray_4 | four register bits in rows, flipped in turn, for DRC of the rows' junctions | 1.2 and 3.3 V | block | 123 sites by 4 rows, 59.04 by 15.12 um |
 
 The HV cells are described under HV cells below. Each leaf size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`. cureg_tff_1 is tiled from solved sub-layouts (see below), and the register bit and its stack are tiled from the listed cells.
 
@@ -51,6 +51,8 @@ The HV cells are described under HV cells below. Each leaf size is the optimum t
 A leaf is solved from its schematic as one model. PMOS devices sit in the top diffusion row and NMOS devices in the bottom one, and every signal net has one horizontal Metal1 wire on a track between the rows. A diffusion contact reaches its wire either on a vertical Metal1 strip or on a Metal2 strap, which runs on a site column (a multiple of 0.48 um) with Via1 at both ends and a short Metal1 jog from the contact to the column. Each signal port also gets a pin column of its own, a site column inside its wire that no other net's Metal2 uses, where a Via1 and a vertical Metal2 wire from the level above can land. The objective is lexicographic: width in sites, then the number of Metal2 straps, then wire length, then diffusion span, then the length by which wires reach out to their pin columns.
 
 With Metal2, cureg_tdly_1 is 10 sites, where it needed 11 on Metal1 alone. One contact of its third stage's output takes a strap, so the chain needs one diffusion break instead of two. cureg_celem_1 stays at 4 sites, because its three pin columns need three sites inside the cell. The unit tests hold both solvers to an exhaustive search of every placement, track, strap and pin column of a two-device inverter case, whose optimum uses one strap. A two-inverter chain (`tests/cases/metal2_buffer.sp`) has a 4-site layout with a strap and none on Metal1 alone, and the tests show both.
+
+Over a lone contact (a device narrower than 0.64 um) the Metal1 patch under a strap's row via covers the contact's strip, so a strap with a short jog leaves a piece of Metal1 under M1.d (0.09 um2). The model leaves that rule out, because adding it to every leaf changes the optimum that the solvers pick among equal layouts of cells that never meet it. Instead, each solved leaf is drawn and its smallest piece of Metal1 measured. Where it is under M1.d, the leaf is solved again with a least jog for every strap candidate (21 grid steps, 0.105 um, over a lone contact), and a leaf still under M1.d is refused. Of the listed leaves only the up-shifter's input inverter is solved twice, with its 0.30 um NMOS 0.02 um further east than its first optimum.
 
 ## Views
 
@@ -182,9 +184,10 @@ The `pulses` bench (`cureg/study/pulses.py`, a signoff command bench) measures t
 | upsets of sg13g2_dfrbp_1 below t-delta, of 152 cases | 42 | 42 |
 | upsets of the slice past t-delta, of 114 cases | 17 | 17 |
 | upsets of sg13g2_dfrbp_1 past t-delta, of 114 cases | 40 | 40 |
+| greatest QF move in a held case below t-delta, % of VDD | 0.277 | 0.244 |
 | core-seconds | 139 | 152 |
 
-These are from the bench in `make signoff` in the work tree that became 6d91efb. The slice's upsets past t-delta are at 1.5 t-delta, except a CLK high pulse of 1.2 t-delta with 1 stored, which writes the slice. `doc/pulses.md` compares them with the slice before it.
+These are from the bench in `make signoff` in the work tree that became 6d91efb, and the QF move from the same bench in `make signoff` in the work tree of c1089d2, with the same counts. The slice's upsets past t-delta are at 1.5 t-delta, except a CLK high pulse of 1.2 t-delta with 1 stored, which writes the slice. `doc/pulses.md` compares them with the slice before it.
 
 ### Beside sg13g2_dfrbp_1
 
@@ -196,7 +199,7 @@ The up-shifter and the isolation clamp are the 3.3 V end of every register bit. 
 
 | cell | devices | build |
 |---|---|---|
-| cureg_lsup_1 | LV input inverter to AN, HV pull-downs on A and AN (1.8 um, three fingers of 0.6 um, 0.45 um gates), cross-coupled HV PMOS pair (0.3 um, 0.5 um gates) | `cureg leaf lsup --solver ortools` |
+| cureg_lsup_1 | LV input inverter to AN (PMOS 0.75/0.13 um, NMOS 0.30/0.70 um), HV pull-downs on A and AN (1.8 um, three fingers of 0.6 um, 0.45 um gates), cross-coupled HV PMOS pair (0.3 um, 0.5 um gates) | `cureg leaf lsup --solver ortools` |
 | cureg_isoclamp_1 | N1 = NOR(A, ISO) and Y = NOR(N1, ISO), HV devices with 0.45 um gates | `cureg leaf iso --solver z3` |
 
 X is the shifter's latch node itself. With VDD off, the low node of the pair floats up to about 0.5 V at typ and 0.7 V at slow, and an HV inverter fed by it would conduct microamps. The clamp's stages are therefore NOR gates on ISO, so while ISO is high every pull-up path is cut by a PMOS on ISO and both outputs are held low by an NMOS on ISO. With pull-downs of 1.2 um the schematic shifter did not flip at slow, so they are 1.8 um.
@@ -211,20 +214,22 @@ signoff takes a block's area as the bounding box of every drawn layer. `cureg le
 
 | cell | sites | drawn outline | row |
 |---|---|---|---|
-| cureg_lsup_1 | 24 (LV 3, gap 5, HV 16) | 53.98 um2 | lsup_area, at most 60 um2 |
+| cureg_lsup_1 | 25 (LV 4, gap 5, HV 16) | 56.18 um2 | lsup_area, at most 60 um2 |
 | cureg_isoclamp_1 | 11 | 23.71 um2 | isoclamp_area, at most 40 um2 |
 
-These are from `cureg leaf lsup` and `cureg leaf iso` on 693b996. The kit's sg13g2_LevelUp, an IO cell with an output inverter, draws 95.19 um2 in its GDS.
+These are from `cureg leaf lsup` on COMMIT and `cureg leaf iso` on 693b996. The kit's sg13g2_LevelUp, an IO cell with an output inverter, draws 95.19 um2 in its GDS.
 
 ### Characterisation
 
-`cureg char lsup` and `cureg char iso` drive every pin in `hv_pins` of the cell table between 0 and VDDH and measure it at the library's thresholds of VDDH, and take energy and leakage from both supplies. The Liberty names VDDH as the related power pin of every 3.3 V pin, and signoff gets the same swing from `levels` and VDDH from the corner's `vddh` through `bias`. At an input slew of 0.08 ns and 2 fF, from `cureg char` on 693b996:
+`cureg char lsup` and `cureg char iso` drive every pin in `hv_pins` of the cell table between 0 and VDDH and measure it at the library's thresholds of VDDH, and take energy and leakage from both supplies. The Liberty names VDDH as the related power pin of every 3.3 V pin, and signoff gets the same swing from `levels` and VDDH from the corner's `vddh` through `bias`. At an input slew of 0.08 ns and 2 fF, from `cureg char lsup` in the work tree that became COMMIT and `cureg char iso` on 693b996:
 
 | arc | typ, rise / fall | slow, rise / fall |
 |---|---|---|
-| cureg_lsup_1 A to X | 409 / 276 ps | 958 / 732 ps |
+| cureg_lsup_1 A to X | 377 / 280 ps | 850 / 739 ps |
 | cureg_isoclamp_1 A to Y | 265 / 243 ps | 429 / 402 ps |
 | cureg_isoclamp_1 ISO to Y | 205 / 40 ps | 344 / 58 ps |
+
+The shifter's A is 11.9 fF at typ and its leakage 0.07 nW (0.64 nW at slow). With the first input NMOS (0.50/0.13 um, see Toggle rate) they were 10.0 fF and 0.03 nW (0.27 nW), and A to X took 409 / 276 ps at typ and 958 / 732 ps at slow.
 
 Both cells at both corners take about 2 core-minutes.
 
@@ -232,14 +237,15 @@ Both cells at both corners take about 2 core-minutes.
 
 The `rate` bench (`cureg/study/rate.py`, and `cureg rate --cell lsup|levelup --corner typ|slow`) drives A with a 1.2 V square wave of 125 ps ramps and finds, by ten bisections between 10 and 2500 MHz, the highest rate at which X, loaded by the clamp's A as in the bit, passes 90% and 10% of VDDH once each in every judged period. The kit's sg13g2_LevelUp is measured by the same bench with the same load, from the kit's SPICE netlist, because `signoff extract` does not extract the kit's IO cells. `tests/test_rate.py` holds the rate at typ to between 1.2 and 1.95 times 1 / (2 (delay + slew)) of X, measured at 50 MHz. The design of the bench is in `doc/rate.md`.
 
-| cell | typ | slow |
+| figure | typ | slow |
 |---|---|---|
-| cureg_lsup_1, extracted | 1233.6 MHz | 475.0 MHz |
+| cureg_lsup_1, extracted (row lsup_rate, at least 100 MHz) | 1344.7 MHz | 493.3 MHz |
 | sg13g2_LevelUp, kit SPICE netlist | 854.9 MHz | 370.7 MHz |
+| least voltage of X after either edge of A (row lsup_x_least, at least -0.3 V) | -0.123 V | -0.148 V |
 
-The row lsup_rate asks for 100 MHz. These are from `cureg rate` runs on the extracted netlists of 693b996, and `signoff sim` of the bench gave the same.
+These are from `python -m cureg.study.rate` on the extracted netlists of the work tree that became COMMIT.
 
-Every rising edge of A pulls X below VSS, to -0.42 V at typ and -0.38 V at slow, because AN falls through the gate to drain capacitance of the pull-down on X while that device turns off. The schematic shows the same dip, so it belongs to the circuit and not to the layout. The drain junction of that pull-down is then briefly forward biased by less than its turn-on voltage.
+As A rises, AN falls and turns off the pull-down on X, and couples into X through that device's gate to drain capacitance, so X dips below VSS and the pull-down's drain junction is forward biased. Our row lsup_x_least holds X at -0.3 V or above at both corners, and the bench prints X's least voltage from the same 50 MHz run as its delays and slews. The first shifter, with a 0.50/0.13 um input NMOS, took X to -0.42 V at typ and -0.38 V at slow (`tests/cases/lsup_before.sp` keeps it as a case that misses the row). The input NMOS is now 0.30/0.70 um, so AN falls slowly and the pull-down turns off once MP2 already pulls X up. That costs one site and 2.2 um2 of drawn outline, raised the rate at both corners, and moved the bit's CLK to CTRL by at most 33 ps (1.2%). The sizing study is in `doc/rate.md`.
 
 ### Power-off
 
@@ -268,7 +274,7 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | VDD, VSS | supply | | Metal1 rails, VDD over the 1.2 V part only |
 | VDDH | supply | 3.3 V | Metal3 stripe over the HV part |
 
-`cureg tile bit` tiles the three cells from `cells/bit/bit.floorplan.toml` with the slice's tiler, which takes a tiled slice or a split leaf as a sub-layout by flattening its committed layout sources. QF and X run on Metal3 tracks 5 and 6, which the cells leave free there, below the VDDH stripe. The bit is a block (LEF CLASS BLOCK), because its HV NWell must never meet a kit cell's VDD NWell. It is 122 sites, 58.56 by 3.78 um, 221.36 um2 by its outline, exactly the sum of the three cells' outlines (87 + 24 + 11 sites); signoff's bounding box of every drawn layer is 269.89 um2.
+`cureg tile bit` tiles the three cells from `cells/bit/bit.floorplan.toml` with the slice's tiler, which takes a tiled slice or a split leaf as a sub-layout by flattening its committed layout sources. QF and X run on Metal3 tracks 5 and 6, which the cells leave free there, below the VDDH stripe. The bit is a block (LEF CLASS BLOCK), because its HV NWell must never meet a kit cell's VDD NWell. It is 123 sites, 59.04 by 3.78 um, 223.17 um2 by its outline, exactly the sum of the three cells' outlines (87 + 25 + 11 sites); signoff's bounding box of every drawn layer is 272.10 um2.
 
 cureg_bitarray_4 stacks four bits, flipped in turn (`cureg tile bitarray` from `cells/bitarray/bitarray.floorplan.toml`), so that a bit meets a flipped copy above and below it as it will in the macro. Each row keeps its own pins, named with the row number, and the supplies' pieces are joined a level above. The stack's Verilog model is generated from the bit's. Its only purpose is to put every junction of the macro's rows through signoff's drc, lvs and logic.
 
@@ -277,16 +283,16 @@ cureg_bitarray_4 stacks four bits, flipped in turn (`cureg tile bitarray` from `
 | figure | typ | slow |
 |---|---|---|
 | CLK to Q, rise / fall (ps) | 276 / 275 | 418 / 415 |
-| CLK to CTRL, rise / fall (ps) | 2003 / 1731 | 3546 / 3221 |
+| CLK to CTRL, rise / fall (ps) | 1997 / 1752 | 3551 / 3254 |
 | ISO to CTRL, CTRL rise / fall (ps) | 401 / 77 | 667 / 110 |
 | setup, D rise / fall (ps) | 817 / 830 | 1325 / 1346 |
 | hold, D rise / fall (ps) | -657 / -664 | -1063 / -1069 |
 | least CLK high / low width (ps) | 911 / 863 | 1475 / 1397 |
 | CLK, D and ISO capacitance (fF) | 4.39, 2.09 and 4.16 | 4.24, 2.02 and 4.02 |
-| leakage, mean of sixteen states (nW) | 2.70 | 12.71 |
-| runs, core-minutes | 79, 4.54 | 79, 6.97 |
+| leakage, mean of sixteen states (nW) | 2.80 | 13.05 |
+| runs, core-minutes | 79, 8.03 | 79, 14.63 |
 
-Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree on a8e2703 with the bit. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became COMMIT. Its core-minutes were taken while rate runs shared the machine; alone on a8e2703 they were 4.54 and 6.97. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
 
 ## Routed block
 

@@ -13,9 +13,10 @@ The bench is a signoff command bench, `python -m cureg.study.pulses`. It runs on
 | dff_upsets_below_tdelta | the same count for sg13g2_dfrbp_1 |
 | upsets_past_tdelta | cases of 1.05, 1.2 and 1.5 t-delta that upset the TFF |
 | dff_upsets_past_tdelta | the same count for sg13g2_dfrbp_1 |
+| qf_held_move_pct | the greatest move of QF from rest, in percent of VDD, over the cases below t-delta that the TFF held |
 | cost_core_s | CPU time of the bench and its ngspice runs |
 
-The command exits non-zero when a run fails, when a measure is missing or cannot be read, when a level is at neither rail, and when sg13g2_dfrbp_1 shows no upset below t-delta. It also writes pulses.md in its work folder, which lists every case past t-delta with its outcome on both cells, and the totals.
+The command exits non-zero when a run fails, when a measure is missing or cannot be read, when a level is at neither rail, when the TFF held no case below t-delta, and when sg13g2_dfrbp_1 shows no upset below t-delta. It also writes pulses.md in its work folder, which lists every case past t-delta with its outcome on both cells, the totals, and the held case below t-delta in which QF moved most.
 
 ## Cases
 
@@ -85,4 +86,6 @@ The slice of 6d91efb (local clock between the latches, a delay element with a sh
 - A CLK high pulse of 1.2 t-delta from a low clock writes the slice with 1 stored, and a CLK low pulse of 1.5 t-delta from a high clock now writes it with either bit stored.
 - Nothing of 1.05 t-delta upsets the slice.
 
-Pulses past t-delta are not bound by the specification. The bench's pulses.md of that run lists each case. That run does not print the QF excursion of the held cases, so the 0.18% figure above is the earlier slice's.
+Pulses past t-delta are not bound by the specification. The bench's pulses.md of that run lists each case.
+
+The bench now prints the greatest move of QF over the cases below t-delta that the TFF held, as qf_held_move_pct. On the faster slice, in `make signoff` in the work tree of c1089d2, QF moved by at most 0.277 % of VDD at typ, under a CLK high pulse of 0.95 t-delta with 1 stored, and 0.244 % at slow, under a CLK high pulse of 0.5 t-delta with 1 stored. The 0.18 % above is the earlier slice's. The same run gave the counts of the faster slice again: no upset below t-delta, 17 past it, and 42 and 40 of the kit flip-flop's.
