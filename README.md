@@ -217,11 +217,11 @@ signoff takes a block's area as the bounding box of every drawn layer. `cureg le
 | cureg_lsup_1 | 25 (LV 4, gap 5, HV 16) | 56.18 um2 | lsup_area, at most 60 um2 |
 | cureg_isoclamp_1 | 11 | 23.71 um2 | isoclamp_area, at most 40 um2 |
 
-These are from `cureg leaf lsup` on COMMIT and `cureg leaf iso` on 693b996. The kit's sg13g2_LevelUp, an IO cell with an output inverter, draws 95.19 um2 in its GDS.
+These are from `cureg leaf lsup` on a925c7a and `cureg leaf iso` on 693b996. The kit's sg13g2_LevelUp, an IO cell with an output inverter, draws 95.19 um2 in its GDS.
 
 ### Characterisation
 
-`cureg char lsup` and `cureg char iso` drive every pin in `hv_pins` of the cell table between 0 and VDDH and measure it at the library's thresholds of VDDH, and take energy and leakage from both supplies. The Liberty names VDDH as the related power pin of every 3.3 V pin, and signoff gets the same swing from `levels` and VDDH from the corner's `vddh` through `bias`. At an input slew of 0.08 ns and 2 fF, from `cureg char lsup` in the work tree that became COMMIT and `cureg char iso` on 693b996:
+`cureg char lsup` and `cureg char iso` drive every pin in `hv_pins` of the cell table between 0 and VDDH and measure it at the library's thresholds of VDDH, and take energy and leakage from both supplies. The Liberty names VDDH as the related power pin of every 3.3 V pin, and signoff gets the same swing from `levels` and VDDH from the corner's `vddh` through `bias`. At an input slew of 0.08 ns and 2 fF, from `cureg char lsup` in the work tree that became a925c7a and `cureg char iso` on 693b996:
 
 | arc | typ, rise / fall | slow, rise / fall |
 |---|---|---|
@@ -243,7 +243,7 @@ The `rate` bench (`cureg/study/rate.py`, and `cureg rate --cell lsup|levelup --c
 | sg13g2_LevelUp, kit SPICE netlist | 854.9 MHz | 370.7 MHz |
 | least voltage of X after either edge of A (row lsup_x_least, at least -0.3 V) | -0.123 V | -0.148 V |
 
-These are from `python -m cureg.study.rate` on the extracted netlists of the work tree that became COMMIT.
+These are from `python -m cureg.study.rate` on the extracted netlists of the work tree that became a925c7a.
 
 As A rises, AN falls and turns off the pull-down on X, and couples into X through that device's gate to drain capacitance, so X dips below VSS and the pull-down's drain junction is forward biased. Our row lsup_x_least holds X at -0.3 V or above at both corners, and the bench prints X's least voltage from the same 50 MHz run as its delays and slews. The first shifter, with a 0.50/0.13 um input NMOS, took X to -0.42 V at typ and -0.38 V at slow (`tests/cases/lsup_before.sp` keeps it as a case that misses the row). The input NMOS is now 0.30/0.70 um, so AN falls slowly and the pull-down turns off once MP2 already pulls X up. That costs one site and 2.2 um2 of drawn outline, raised the rate at both corners, and moved the bit's CLK to CTRL by at most 33 ps (1.2%). The sizing study is in `doc/rate.md`.
 
@@ -292,7 +292,7 @@ cureg_bitarray_4 stacks four bits, flipped in turn (`cureg tile bitarray` from `
 | leakage, mean of sixteen states (nW) | 2.80 | 13.05 |
 | runs, core-minutes | 79, 8.03 | 79, 14.63 |
 
-Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became COMMIT. Its core-minutes were taken while rate runs shared the machine; alone on a8e2703 they were 4.54 and 6.97. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became a925c7a. Its core-minutes were taken while rate runs shared the machine; alone on a8e2703 they were 4.54 and 6.97. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
 
 ## Routed block
 

@@ -63,7 +63,7 @@ The first shifter had an input inverter of 0.75/0.13 um PMOS and 0.50/0.13 um NM
 | 0.50/0.13 um, first | -0.423 V | -0.377 V | 3 sites | 53.98 um2 |
 | 0.30/0.70 um, now | -0.123 V | -0.148 V | 4 sites | 56.18 um2 |
 
-The first row is from the rate bench's 50 MHz run on the extracted netlist of 201838b's layout, the second from `python -m cureg.study.rate` on the extracted netlists of the work tree that became COMMIT. Schematic runs with 2 ps steps gave -0.42 and -0.38 V for the first NMOS, and -0.24, -0.18, -0.13 and -0.09 V at typ for lengths of 0.5, 0.6, 0.7 and 0.8 um at 0.30 um width. 0.8 um takes a second site.
+The first row is from the rate bench's 50 MHz run on the extracted netlist of 201838b's layout, the second from `python -m cureg.study.rate` on the extracted netlists of the work tree that became a925c7a. Schematic runs with 2 ps steps gave -0.42 and -0.38 V for the first NMOS, and -0.24, -0.18, -0.13 and -0.09 V at typ for lengths of 0.5, 0.6, 0.7 and 0.8 um at 0.30 um width. 0.8 um takes a second site.
 
 ## Results
 
@@ -91,7 +91,7 @@ With the extracted netlists, X fell to -0.48 V at typ and -0.38 V at slow just a
 
 ### The shifter with its long input NMOS
 
-With the input NMOS at 0.30/0.70 um, `python -m cureg.study.rate --corner typ` and `--corner slow` with `--workers 2` on the extracted netlists of the work tree that became COMMIT gave these, with the 50 MHz run at 8 ps steps:
+With the input NMOS at 0.30/0.70 um, `python -m cureg.study.rate --corner typ` and `--corner slow` with `--workers 2` on the extracted netlists of the work tree that became a925c7a gave these, with the 50 MHz run at 8 ps steps:
 
 | cell | typ (MHz) | slow (MHz) | ratio to 1 / (2 (delay + slew)), typ / slow |
 |---|---|---|---|
