@@ -104,6 +104,24 @@ def test_least_jog_by_contacts_in_the_column(rules, width, jogs):
     assert (least_jog(rules.units(width), rules) > 0) is jogs
 
 
+def test_east_contact_takes_the_jog_of_a_narrower_neighbour(rules, tmp_path):
+    path = tmp_path / "steps.sp"
+    path.write_text(".subckt case_steps A B Y VDD VSS\n*.PININFO A:I B:I Y:O VDD:B VSS:B\n"
+                    "MN1 n1 A VSS VSS sg13_lv_nmos w=0.70u l=0.13u\n"
+                    "MN2 Y B n1 VSS sg13_lv_nmos w=0.30u l=0.13u\n.ends\n")
+    leaf = LeafModel(netlist.read(path, rules.devices), rules, strap_jogs=True)
+    wide, narrow = (next(slot for slot in leaf.slots if slot.device.name == name)
+                    for name in ("MN1", "MN2"))
+    lone = least_jog(rules.units(0.70), rules)
+    assert lone <= 0
+    found = leaf._least_jogs(wide, "right")
+    assert [(suffix, jog) for suffix, _, jog in found] == \
+        [("", lone), (".MN2", least_jog(rules.units(0.30), rules))]
+    assert found[1][1] == [leaf.shares[("MN1", "MN2")][0]]
+    assert [suffix for suffix, *_ in leaf._least_jogs(wide, "left")] == [""]
+    assert [suffix for suffix, *_ in leaf._least_jogs(narrow, "right")] == [""]
+
+
 def test_least_jog_is_just_enough_for_m1_d(rules):
     jog = least_jog(rules.units(0.30), rules)
     patch_x = rules.r("V1.a") // 2 + rules.r("V1.c")

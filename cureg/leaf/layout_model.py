@@ -547,11 +547,11 @@ class LeafModel:
                 m.le(column * self.site - x, reach, [up], tag="metal2 column")
                 m.le(x - column * self.site, reach, [up], tag="metal2 column")
                 m.le((column + 1) * self.site, W, [up], tag="metal2 column")
-                for extra, jog in self._least_jogs(s, side) if self.strap_jogs else []:
+                for beside, extra, jog in self._least_jogs(s, side) if self.strap_jogs else []:
                     if jog > reach:
                         m.clause([~up] + [~literal for literal in extra], tag="M1.d")
                     elif jog > 0:
-                        east = m.bool_var(f"{name}.jog{len(extra)}")
+                        east = m.bool_var(f"{name}.jog{beside}")
                         m.ge(column * self.site - x, jog, [up, east] + extra, tag="M1.d")
                         m.ge(x - column * self.site, jog, [up, ~east] + extra, tag="M1.d")
                 entry = ((net, s, side, kind), up, column)
@@ -559,17 +559,18 @@ class LeafModel:
                 self.strap_index[(net, s.device.name, side)] = up
 
     def _least_jogs(self, slot, side):
-        """(literals, least jog) for the contact alone and, on the east side, for each narrower
-        neighbour whose diffusion it may share, which cuts the contact column short."""
+        """(name suffix, literals, least jog) for the contact alone and, on the east side, for
+        each narrower neighbour whose diffusion it may share, which cuts the contact column
+        short."""
         r = self.rules
         width = r.units(slot.device.w)
-        found = [([], least_jog(width, r))]
+        found = [("", [], least_jog(width, r))]
         if side == "right":
             for other in self.rows[slot.row]:
                 narrower = r.units(other.device.w)
                 if other is not slot and narrower < width:
                     shared, _ = self.shares[(slot.device.name, other.device.name)]
-                    found.append(([shared], least_jog(narrower, r)))
+                    found.append((f".{other.device.name}", [shared], least_jog(narrower, r)))
         return found
 
     def _pins(self, W):
