@@ -411,12 +411,13 @@ def main(argv=None):
                 lambda key: measure_cell(CELLS[key], header, netlists[key], load, folder, share),
                 chosen)))
         cost = figure.core_seconds() - before
+        key = options.cell or "lsup"
+        least = min(results[key].least_x.values())
+        verdict = "keeps" if keeps_floor(least) else "does not keep"
     except (RateError, spice.SpiceError, OSError) as error:
         print(f"rate: {error}", file=sys.stderr)
         return 1
 
-    key = options.cell or "lsup"
-    least = min(results[key].least_x.values())
     print(f"{key}_mhz = {results[key].mhz:.4f}")
     print(f"{key}_x_least_v = {least:.4f}")
     print(f"cost_core_s = {cost:.1f}")
@@ -427,7 +428,6 @@ def main(argv=None):
                           "kit's IO cells out"}
     if options.cell is None:
         print(f"* levelup_mhz {results['levelup'].mhz:.1f}, kit SPICE netlist, not extracted")
-    verdict = "keeps" if keeps_floor(least) else "does not keep"
     print(f"* X of {CELLS[key]} {verdict} the floor of {X_LEAST_V:g} V, at {least:.4f} V")
     for key in chosen:
         for line in report(results[key], sources[key]):
