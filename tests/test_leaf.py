@@ -88,14 +88,14 @@ def test_leaf_is_solved_again_with_jogs_to_m1_d(rules, solver):
 
 
 def test_leaf_with_enough_metal1_is_solved_once(rules):
-    leaf, _ = generate.solve(celem(rules), rules, "z3")
+    leaf, _ = generate.solve(celem(rules), rules, "ortools")
     assert not leaf.strap_jogs
 
 
 def test_metal1_still_under_m1_d_is_refused(rules, monkeypatch):
     monkeypatch.setattr(generate, "least_metal1_um2", lambda boxes, rules: 0.0899)
     with pytest.raises(ModelError, match="0.0899 um2 is under M1.d"):
-        generate.solve(celem(rules), rules, "z3")
+        generate.solve(shifter_input(rules), rules, "ortools", max_sites=20)
 
 
 @pytest.mark.parametrize("width, jogs", [(0.30, True), (0.63, True), (0.64, False)])
