@@ -537,8 +537,7 @@ VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 VISO iso 0 0
 VA a 0 PULSE(0 {vdd} 2n 125p 125p 10n 20n)
-XS a x vdd vddh 0 cureg_lsup_1
-XL x iso y vddh 0 cureg_isoclamp_1
+INSTANCES
 .tran 2p 40n
 .meas tran x_rise_v min v(x) from=2n to=12n
 .meas tran x_fall_v min v(x) from=12n to=22n
@@ -548,7 +547,11 @@ XL x iso y vddh 0 cureg_isoclamp_1
 
 def test_least_x_against_a_second_simulation_at_typ(tmp_path):
     netlists = [spice.extracted("cureg_lsup_1"), spice.extracted("cureg_isoclamp_1")]
-    other = spice.run(spice.compose_text(MEAS_DECK, "typ", netlists), tmp_path / "meas",
+    # the bench's own instance lines, which follow each netlist's port order
+    instances = "\n".join([rate.instance("S", netlists[0], "cureg_lsup_1"),
+                           rate.instance("L", netlists[1], rate.LOAD)])
+    deck = MEAS_DECK.replace("INSTANCES", instances)
+    other = spice.run(spice.compose_text(deck, "typ", netlists), tmp_path / "meas",
                       ["x_rise_v", "x_fall_v"])
     runner = rate.Runner("cureg_lsup_1", spice.header("typ"), *netlists, tmp_path / "bench")
     _, least = runner.edges()
