@@ -342,21 +342,23 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 5ae7722, on an 8-core machine with nothing else running, took:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 39575d6, on an 8-core machine with nothing else running, took:
 
 | stage | wall time |
 |---|---|
-| install | 28 s |
-| views (leaf solve and drawing of five cells, the up-shifter in two parts, and the tiling of the TFF slice, the bit and the four-bit stack) | 66 s |
-| extract, our eight cells and sg13g2_dfrbp_1 | 2 s |
-| char, two corners of the C-element (1.5 core-minutes), the delay element (0.5), the TFF (7.0), the up-shifter (0.8), the clamp (1.1) and the bit (15.3) | 290 s |
-| block (the flow, 62 s and 1.9 core-minutes, and the strobe latency check) | 63 s |
-| unit tests (962 passed and 3 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF, the exhaustive search of the Metal2 inverter case and both solvers on every leaf | 214 s |
-| signoff run, with the logic of seven cells (474 s) and the arcs of six, 30 mismatch samples of the t-delta bench, the filter, hold-loop, pulse, spacing, toggle-rate and power-off benches, and five faults | 505 s |
-| whole run | 1168 s |
+| install | 48 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, and the tiling of the TFF slice, the bit and the four-bit stack) | 129 s |
+| extract, our eight cells and sg13g2_dfrbp_1 | 4 s |
+| char, two corners of the C-element (2.5 core-minutes), the delay element (0.9), the TFF (12.0), the up-shifter (1.3), the clamp (2.1) and the bit (23.5) | 471 s |
+| block (the flow, 96 s and 3.2 core-minutes, and the strobe latency check) | 98 s |
+| unit tests (1029 passed and 4 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF, the exhaustive search of the Metal2 inverter case and both solvers on every leaf | 496 s |
+| signoff run, with the logic of seven cells (909 s) and the arcs of six (368 s), 30 mismatch samples of the t-delta bench, the filter, hold-loop, pulse, spacing, toggle-rate and power-off benches, and five faults | 964 s |
+| whole run | 2210 s |
+
+This machine is slower than the one of the runs before: on 5ae7722 the same stages took 1168 s in all (char 290 s with the TFF at 7.0 core-minutes and the bit at 15.3, unit tests 214 s, signoff 505 s with logic 474 s), and the stages that the changes since then did not touch take 1.6 to 2.3 times as long here.
 
 The core-minutes of `cureg char` are ngspice's processor time, and the pulse, toggle-rate and power-off benches print their own. They ran beside other runs of the same stage, so they are higher than on an idle machine: the TFF's two corners took 5.5 core-minutes in work-tree runs on a05343b with nothing else running, and 5.5 again in the run on 1784d7a.
 
-The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes. The block's flow took 2.0 core-minutes in that run and between 1.6 and 5.4 in earlier ones, depending on what else ran. The routed block in that run is 59.8 by 59.8 um, with 1181 um2 of cells at 51% utilisation of the core. Its worst setup slack at the slow corner is 14.08 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and its total negative slack 0, all from the flow's final report. The TFF's paths are timed with its Liberty: from the shift register to its D, 22.55 ns of setup slack, and from its CLK to PARITY, 36.19 ns.
+The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes. The block's flow took 3.2 core-minutes in the run on 39575d6, 2.0 on 5ae7722 and between 1.6 and 5.4 in earlier ones, depending on what else ran and on the machine. In the run on 39575d6 the routed block has 1176 um2 of cells at 50% utilisation of the core, a worst setup slack of 14.06 ns at the slow corner and a total negative slack of 0, from the flow's final report. On 5ae7722 it was 59.8 by 59.8 um with 1181 um2 of cells, its worst setup slack 14.08 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and the TFF's paths, timed with its Liberty, had 22.55 ns of setup slack from the shift register to its D and 36.19 ns from its CLK to PARITY.
 
-The same `.ci/run` on a fresh clone of 53e0fe8 (5ae7722 with two more unit tests), pinned to two cores with `taskset -c 0,1`, took 2058 s: install 24 s, views 64 s, extract 3 s, char 706 s (the bit's two corners 12.8 core-minutes of it), block 71 s (the flow at 1.6 core-minutes), unit tests 206 s and signoff 984 s, in which the logic check took 781 s and the arcs check 912 s side by side. The macro and its re-simulation are not in either run.
+The same `.ci/run` on a fresh clone of 39575d6, pinned to two cores with `taskset -c 0,1`, took 4289 s, over the 60 minutes allowed: install 45 s, views 110 s, extract 5 s, char 1432 s, block 125 s, unit tests 568 s and signoff 2004 s, in which the logic check took 1601 s and the arcs check 1854 s side by side. On 53e0fe8, on the machine of the runs before, it took 2058 s. The pending row plan:ci:two-core holds the breach. The macro and its re-simulation are not in either run.
