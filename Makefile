@@ -9,11 +9,11 @@ CUREG = $(VENV)/bin/cureg
 CELLS = $(PYTHON) -m cureg.cli cells
 # kit cells that the pulse bench and the comparison measure beside ours
 KIT_CELLS = sg13g2_dfrbp_1
-STAGES = views extract char block unit signoff
+STAGES = views extract char macro block unit signoff
 
-.PHONY: all venv views extract char block unit signoff pending test clean
+.PHONY: all venv views extract char macro block unit signoff pending test clean
 
-all: venv views extract char block
+all: venv views extract char macro block
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.stamp
@@ -32,11 +32,20 @@ views: venv
 		$(PYTHON) -m cureg.cli tile $$cell --views build/rebuilt; done
 
 extract: venv
-	signoff extract signoff/cureg.toml $$($(CELLS) --full) $(KIT_CELLS)
+	signoff extract signoff/cureg.toml $$($(CELLS) --build leaf --full) \
+		$$($(CELLS) --build tile --full) $(KIT_CELLS)
 
 char: venv
 	for corner in typ slow; do for cell in $$($(CELLS) --build char); do \
 		$(PYTHON) -m cureg.cli char $$cell --corner $$corner --views build/rebuilt; done; done
+
+# REGISTER MACRO
+# Its Liberty is summed from the bit's characterisation, so it follows char, and the sums are
+# compared with one whole-macro run at typ.
+macro: venv
+	$(PYTHON) -m cureg.cli macro --bits 8 --out build --views build/rebuilt
+	signoff extract signoff/cureg.toml $$($(CELLS) --build macro --full)
+	$(PYTHON) -m cureg.study.macrosum --lib build/rebuilt/lib/cureg_reg8_typ.lib
 
 # ROUTED BLOCK
 # The flow writes every result, log, report and object under build/block, none under FLOW_HOME.

@@ -4,7 +4,7 @@ from .rules import ROOT, read_toml
 
 TABLE = ROOT / "cells" / "cells.toml"
 KINDS = ("row", "block")
-STEPS = ("leaf", "tile", "char")
+STEPS = ("leaf", "tile", "char", "macro")
 KEYS = {"short", "name", "kind", "domain", "about", "function", "three_state", "build", "solver",
         "max_sites", "sites", "ff", "outputs", "ties", "tdelta_nets", "hv_pins"}
 

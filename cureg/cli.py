@@ -13,6 +13,7 @@ from .leaf.model import ModelError, NotOptimal
 from .netlist import NetlistError
 from .rules import ROOT, RuleError, Rules
 from .spice import SpiceError
+from .macro import MacroError
 from .tile import TileError
 
 
@@ -51,18 +52,29 @@ def tile(args):
         leaf = sources[path.name.removesuffix(".layout.json")]
         work = ", ".join(f"{k} {v}" for k, v in leaf["work"].items())
         print(f"{leaf['cell']}: {leaf['width_sites']} sites by {leaf['solver']} ({work})")
-    area = source["width_sites"] * rules.s("site_width") * rules.s("row_height") * source.get("rows", 1)
-    if "rows" in source:
-        print(f"{source['cell']}: {source['rows']} rows of {source['stack']}, flipped in turn, "
-              f"{source['width_sites']} sites wide, {area:.2f} um2")
-    else:
-        parts = " + ".join(f"{p['instance']} {p['width'] // rules.su('site_width')}"
-                           for p in source["instances"])
-        print(f"{source['cell']}: {source['width_sites']} sites ({parts}), {area:.2f} um2, "
-              f"{len(source['routes'])} Metal3 runs")
+    area = source["width_sites"] * rules.s("site_width") * rules.s("row_height")
+    parts = " + ".join(f"{p['instance']} {p['width'] // rules.su('site_width')}"
+                       for p in source["instances"])
+    print(f"{source['cell']}: {source['width_sites']} sites ({parts}), {area:.2f} um2, "
+          f"{len(source['routes'])} Metal3 runs")
     for kind, path in paths.items():
         print(f"  {kind:6s} {path}")
     print(f"  time   {time.monotonic() - started:.1f} s")
+
+
+def macro(args):
+    from . import macro as builder
+
+    rules = Rules(kit=args.kit)
+    started = time.monotonic()
+    source, paths, area = builder.build(args.bits, rules, views_root=args.views, out=args.out,
+                                        char_root=args.char)
+    width, height = (v * rules.grid for v in source["size"])
+    print(f"{source['cell']}: {source['rows']} rows of {source['row']}, flipped in turn, "
+          f"{width:.2f} by {height:.2f} um, {area:.2f} um2")
+    for kind, path in paths.items():
+        print(f"  {kind:9s} {path}")
+    print(f"  time      {time.monotonic() - started:.1f} s")
 
 
 def spacing(args):
@@ -182,6 +194,15 @@ def main(argv=None):
     p.add_argument("--kit")
     p.set_defaults(run=tile)
 
+    p = sub.add_parser("macro", help="tile the register macro and write its block views")
+    p.add_argument("--bits", type=int, required=True)
+    p.add_argument("--out", help="folder for the GDS and CDL (default: build/)")
+    p.add_argument("--views", help="folder for the layout source, LEF, Liberty and Verilog "
+                                   "(default: the repository)")
+    p.add_argument("--char", help="characterisation results of the bit (default: build/char)")
+    p.add_argument("--kit")
+    p.set_defaults(run=macro)
+
     p = sub.add_parser("spacing", help="least diffusion spacing of the hardening pairs on a GDS")
     p.add_argument("cell")
     p.add_argument("--gds", help="default: build/gds/CELL.gds")
@@ -230,7 +251,7 @@ def main(argv=None):
         return 1
     except CommandFailed as failed:
         return failed.status
-    except (TileError, CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, FlopError, LogicError,
+    except (MacroError, TileError, CellError, ModelError, NotOptimal, NetlistError, RuleError, CharError, FlopError, LogicError,
             MeasureError, SpiceError, OSError, ValueError) as error:
         print(f"cureg: {error}", file=sys.stderr)
         return 1

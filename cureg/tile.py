@@ -3,7 +3,6 @@ joined by Metal2 drops and Metal3 runs."""
 
 import json
 import math
-import re
 from pathlib import Path
 
 from . import cells, netlist
@@ -26,8 +25,6 @@ def floorplan_path(cell):
 def read_floorplan(path):
     path = Path(path)
     plan = read_toml(path, TileError, "no floorplan")
-    if "stack" in plan:
-        return read_stack(path, plan)
     for key in ("place", "metal3"):
         if key not in plan:
             raise TileError(f"{path}: no [{key}]")
@@ -47,16 +44,6 @@ def read_floorplan(path):
     unknown = set(plan.get("leaf", {})) - {"solver", "max_sites"}
     if unknown:
         raise TileError(f"{path}: unknown keys in [leaf]: {', '.join(sorted(unknown))}")
-    return plan
-
-
-def read_stack(path, plan):
-    stack = plan["stack"]
-    if set(plan) != {"stack"} or not isinstance(stack, dict) or set(stack) != {"cell", "rows"}:
-        raise TileError(f"{path}: a stack takes [stack] with cell and rows, and nothing else")
-    rows = stack["rows"]
-    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 2:
-        raise TileError(f"{path}: rows = {rows!r}, not a whole number of two or more")
     return plan
 
 
@@ -428,104 +415,16 @@ def write_cdl(top, schematic, rules, path):
     return path
 
 
-# STACKS
+# ROWS
 
 def row_move(k, height):
-    """Row k of a stack: odd rows are mirrored about their middle, so neighbours share a rail."""
+    """Row k of a stack of rows: odd rows are mirrored about their middle, so neighbours share a
+    rail."""
     def move(x0, y0, x1, y1):
         if k % 2:
             return x0, (k + 1) * height - y1, x1, (k + 1) * height - y0
         return x0, y0 + k * height, x1, y1 + k * height
     return move
-
-
-def stack(cell, top, schematic, plan, rules, views, out):
-    """Rows of one composite, flipped in turn. Each row keeps its own signal pins, named with
-    the row number after the port; the supplies keep their names and join above."""
-    below = plan["stack"]["cell"]
-    rows = plan["stack"]["rows"]
-    inner = committed(below, views)
-    flat = flattened(inner, rules, views) if "instances" in inner else inner
-    supplies = {rules.s("rail", "vdd"), rules.s("rail", "vss"), rules.s("hv", "supply")}
-    expected = [f"{port}{k}" for k in range(rows) for port in inner["ports"] if port not in supplies]
-    if [p for p in top.ports if p not in supplies] != expected or \
-            [i.cell for i in top.instances] != [below] * rows:
-        raise TileError(f"{schematic}: {top.name} must hold {rows} {below} with the ports "
-                        f"{' '.join(expected)} and the supplies")
-    height = rules.su("row_height")
-    width = inner["width_sites"] * rules.su("site_width")
-    boxes, labels, by_net = [], [], {}
-    for k in range(rows):
-        move = row_move(k, height)
-        boxes += [(name, *move(*box)) for name, *box in flat["shapes"]]
-        for label in inner["labels"]:
-            if label["net"] not in inner["ports"]:
-                continue
-            net = label["net"] if label["net"] in supplies else f"{label['net']}{k}"
-            box = move(*label["box"])
-            labels.append((net, label["layer"], box, True))
-            by_net.setdefault(net, []).append((label["layer"], box))
-    boxes.append(("prBoundary", 0, 0, width, rows * height))
-    source = {
-        "generated_by": f"cureg tile {cell['short']}",
-        "cell": top.name,
-        "floorplan": str(floorplan_path(cell).relative_to(ROOT)),
-        "grid_um": rules.grid,
-        "ports": top.ports,
-        "directions": top.directions,
-        "width_sites": inner["width_sites"],
-        "rows": rows,
-        "stack": below,
-    }
-    paths = generate.view_paths(views, out, cell["short"], top.name, source)
-    write_gds(top.name, boxes, labels, rules, paths["gds"], every=True)
-
-    # the rails' own segments lie inside their pins
-    pinned = [(layer, box) for items in by_net.values() for layer, box in items]
-
-    def covered(name, box):
-        return any(name == layer and pin[0] <= box[0] and pin[1] <= box[1] and box[2] <= pin[2]
-                   and box[3] <= pin[3] for layer, pin in pinned)
-
-    obstruction = [(name, tuple(box)) for name, *box in boxes
-                   if name.startswith("Metal") and not covered(name, box)]
-    write_macro(source, rules, by_net, obstruction, paths["lef"], block=True)
-    write_cdl(top, schematic, rules, paths["cdl"])
-    model = ROOT / "cells" / cells.find(below)["short"] / f"{below}.v"
-    paths["verilog"] = write_stack_verilog(source, inner, model, views / "verilog" / f"{top.name}.v")
-    return source, {below: flat}, paths, []
-
-
-def write_stack_verilog(source, inner, model, path):
-    """The row's own model, renamed for this stack so that it never meets the row cell's model
-    in one compile, and one instance of it a row."""
-    row = f"{source['cell']}_row"
-    text = Path(model).read_text()
-    declared = re.findall(rf"^module\s+{source['stack']}\b", text, re.M)
-    if len(declared) != 1:
-        raise TileError(f"{model}: {len(declared)} declarations of module {source['stack']}, not one")
-    body = re.sub(rf"^module\s+{source['stack']}\b", f"module {row}", text, flags=re.M)
-    body = "\n".join(line for line in body.splitlines()
-                     if not line.startswith("`timescale") and not line.startswith("// "))
-    supplies = [p for p in inner["ports"] if inner["directions"][p] == "B"]
-    signals = [p for p in inner["ports"] if p not in supplies]
-    ports = [p for p in source["ports"] if p not in supplies]
-    lines = [f"// Generated by {source['generated_by']} from {source['floorplan']} and {model.relative_to(ROOT)}; do not edit.",
-             f"// {source['rows']} rows of {source['stack']}, each with its own pins.",
-             "`timescale 1ns/1ps",
-             f"module {source['cell']} ({', '.join(ports)});"]
-    for kind, word in (("I", "input"), ("O", "output")):
-        named = [p for p in ports if source["directions"][p] == kind]
-        if named:
-            lines.append(f"  {word} {', '.join(named)};")
-    lines.append("")
-    for k in range(source["rows"]):
-        pins = ", ".join(f".{p}({p}{k})" for p in signals)
-        lines.append(f"  {row} row{k} ({pins});")
-    lines += ["endmodule", "", body.strip()]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # COMMAND
@@ -542,8 +441,6 @@ def build(name, rules, views=None, out=None):
     rules.kit_root()
     plan_path = floorplan_path(cell)
     plan = read_floorplan(plan_path)
-    if "stack" in plan:
-        return stack(cell, top, schematic, plan, rules, views, out)
     sources, solved = sub_layouts(top, schematic, plan, rules, views)
     placed, width = place(top, plan, sources, rules)
     site = rules.su("site_width")

@@ -26,13 +26,12 @@ def tile_command(cell, views, out):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """The bit and the four-bit stack, tiled from the committed sub-layouts into a folder of their
-    own, the slice first."""
+    """The bit, tiled from the committed sub-layouts into a folder of its own, the slice first."""
     folder = tmp_path_factory.mktemp("bit")
     views, out = folder / "views", folder / "build"
     shutil.copytree(ROOT / "cells", views / "cells")
     found = {}
-    for cell in ("tff", "bit", "bitarray"):
+    for cell in ("tff", "bit"):
         result = tile_command(cell, views, out)
         assert result.returncode == 0, result.stderr
         found[cell] = result.stdout
@@ -111,71 +110,3 @@ def test_bit_cdl_holds_each_cell_once_leaves_first(built):
     for below, above in (("cureg_tdly_1", "cureg_tff_1"), ("cureg_tff_1", "cureg_bit_1"),
                          ("cureg_lsup_1", "cureg_bit_1"), ("cureg_isoclamp_1", "cureg_bit_1")):
         assert names.index(below) < names.index(above)
-
-
-# THE STACK
-
-def test_stack_of_four_flipped_rows(built):
-    lef = built.views / "lef" / "cureg_bitarray_4.lef"
-    text = lef.read_text()
-    assert "SIZE 59.040 BY 15.120 ;" in text and "CLASS BLOCK ;" in text
-    # rows 0 and 1 share the VDD rail at one row height, rows 1 and 2 the VSS rail at two
-    vdd = sorted(box for _, box in lef_pins(lef, "VDD"))
-    vss = sorted(box for _, box in lef_pins(lef, "VSS"))
-    assert sorted({round(box[1] + 0.22, 3) for box in vdd}) == [ROW_UM, 3 * ROW_UM]
-    assert sorted({round(box[1] + 0.22, 3) for box in vss}) == [0.0, 2 * ROW_UM, 4 * ROW_UM]
-    assert [pin for pin in ("D0", "CTRL3", "ISO2") if lef_pins(lef, pin)] == ["D0", "CTRL3", "ISO2"]
-    # row 1 is row 0 mirrored about the shared VDD rail
-    [(_, d0)] = lef_pins(lef, "D0")
-    [(_, d1)] = lef_pins(lef, "D1")
-    assert d1[0] == d0[0] and d1[1] == pytest.approx(2 * ROW_UM - d0[3])
-    assert "cureg_bitarray_4: 4 rows of cureg_bit_1, flipped in turn" in built.stdout["bitarray"]
-
-
-@pytest.mark.parametrize("text, says", [
-    ("[stack]\ncell = \"cureg_bit_1\"\nrows = 1\n", "rows = 1, not a whole number of two or more"),
-    ("[stack]\ncell = \"cureg_bit_1\"\nrows = true\n", "rows = True"),
-    ("[stack]\ncell = \"cureg_bit_1\"\n", "takes \\[stack\\] with cell and rows"),
-    ("[stack]\ncell = \"cureg_bit_1\"\nrows = 4\n[metal3]\nQF = 5\n", "and nothing else"),
-])
-def test_garbled_stack(tmp_path, text, says):
-    path = tmp_path / "bitarray.floorplan.toml"
-    path.write_text(text)
-    with pytest.raises(tile.TileError, match=says):
-        tile.read_floorplan(path)
-
-
-def test_stack_schematic_must_match_its_rows(tmp_path, rules, built):
-    schematic = tmp_path / "cureg_bitarray_4.sp"
-    text = (ROOT / "cells" / "bitarray" / "cureg_bitarray_4.sp").read_text()
-    schematic.write_text(text.replace("XB3 D3 CLK3 ISO3 Q3 CTRL3 VDD VDDH VSS cureg_bit_1\n", ""))
-    top = netlist.read(schematic, rules.devices, name="cureg_bitarray_4")
-    cell = {"short": "bitarray", "name": "cureg_bitarray_4"}
-    plan = {"stack": {"cell": "cureg_bit_1", "rows": 4}}
-    with pytest.raises(tile.TileError, match="must hold 4 cureg_bit_1"):
-        tile.stack(cell, top, schematic, plan, rules, built.views, tmp_path / "out")
-
-
-# THE STACK'S MODEL
-
-def test_stack_model_renames_the_row_model(built):
-    text = (built.views / "verilog" / "cureg_bitarray_4.v").read_text()
-    assert "module cureg_bit_1" not in text
-    assert text.count("module cureg_bitarray_4_row (D, CLK, ISO, Q, CTRL);") == 1
-    rows = [line.split()[1] for line in text.splitlines() if line.strip().startswith("cureg_bitarray_4_row row")]
-    assert rows == ["row0", "row1", "row2", "row3"]
-    assert "cureg_bitarray_4_row row3 (.D(D3), .CLK(CLK3), .ISO(ISO3), .Q(Q3), .CTRL(CTRL3));" in text
-
-
-@pytest.mark.parametrize("model, says", [
-    ("module other (A);\nendmodule\n", "0 declarations of module cureg_bit_1"),
-    ("module cureg_bit_1 (A);\nendmodule\nmodule cureg_bit_1 (A);\nendmodule\n",
-     "2 declarations of module cureg_bit_1"),
-])
-def test_stack_model_needs_one_row_module(tmp_path, built, model, says):
-    source = json.loads((built.views / "cells" / "bitarray" / "cureg_bitarray_4.layout.json").read_text())
-    inner = json.loads((built.views / "cells" / "bit" / "cureg_bit_1.layout.json").read_text())
-    path = tmp_path / "cureg_bit_1.v"
-    path.write_text(model)
-    with pytest.raises(tile.TileError, match=says):
-        tile.write_stack_verilog(source, inner, path, tmp_path / "out.v")

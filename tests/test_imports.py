@@ -11,7 +11,7 @@ PACKAGE = ROOT / "cureg"
 # Imports run down this list: a unit may import its own layer's units and those below.
 LAYERS = [
     {"cli", "check"},
-    {"tile", "study"},
+    {"tile", "study", "macro"},
     {"leaf", "char"},
     {"cells", "spice", "block"},
     {"netlist", "rules"},

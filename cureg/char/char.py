@@ -209,8 +209,9 @@ def _run(job):
 
 
 def run_all(jobs, workers=None):
-    """Each job in its own folder, one ngspice thread each, as many workers as cores."""
-    workers = workers or os.cpu_count() or 1
+    """Each job in its own folder, one ngspice thread each, one worker a core that this process
+    may run on."""
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     with ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(_run, jobs))
     return [r[0] for r in results], sum(r[1] for r in results)

@@ -5,7 +5,7 @@ from pathlib import Path
 from .draw import pins, shapes, strap_shapes
 
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
-LAYERS = ("Metal1", "Metal2", "Metal3")
+LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 
 def write_lef(source, rules, path, block=False):
@@ -40,8 +40,11 @@ def write_macro(source, rules, by_net, obstruction, path, welltap=False, block=F
     """The macro of a row cell, or of a block of one or more rows: by_net holds each port's
     (layer, box) shapes in grid steps."""
     um = rules.grid
-    width = source["width_sites"] * rules.su("site_width")
-    height = source.get("rows", 1) * rules.su("row_height")
+    if "size" in source:
+        width, height = source["size"]
+    else:
+        width = source["width_sites"] * rules.su("site_width")
+        height = source.get("rows", 1) * rules.su("row_height")
     vdd, vss = rules.s("rail", "vdd"), rules.s("rail", "vss")
 
     def rect(box):

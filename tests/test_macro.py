@@ -1,0 +1,211 @@
+import copy
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from cureg import macro, netlist, tile
+from cureg.rules import ROOT, Rules
+
+BIT_NETLIST = ROOT / "build" / "extracted" / "cureg_bit_1.spice"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Rules()
+
+
+def macro_command(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "cureg.cli", "macro", *args], cwd=cwd,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The macro from the committed layout sources and the bit's characterisation under build/."""
+    folder = tmp_path_factory.mktemp("reg8")
+    views, out = folder / "views", folder / "build"
+    shutil.copytree(ROOT / "cells", views / "cells")
+    result = macro_command("--bits", "8", "--views", str(views), "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    return SimpleNamespace(views=views, out=out, stdout=result.stdout)
+
+
+@pytest.fixture(scope="module")
+def parts(rules):
+    plan = macro.read_plan(macro.plan_path("reg8"))
+    layout = json.loads((ROOT / "cells" / "bit" / "cureg_bit_1.layout.json").read_text())
+    bit = tile.flattened(layout, rules, ROOT)
+    tap = tile.committed("cureg_tap_1", ROOT)
+    top = netlist.read(ROOT / "cells" / "reg8" / "cureg_reg8.sp", rules.devices, name="cureg_reg8")
+    return SimpleNamespace(plan=plan, bit=bit, tap=tap, top=top)
+
+
+def lef_pins(path, pin):
+    shapes, inside, layer = [], False, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["PIN", pin]:
+            inside = True
+        elif inside and words[:2] == ["END", pin]:
+            break
+        elif inside and words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif inside and words[:1] == ["RECT"]:
+            shapes.append((layer, tuple(float(w) for w in words[1:5])))
+    return shapes
+
+
+# BIT COUNTS
+
+@pytest.mark.parametrize("bits", ["4", "16", "0"])
+def test_other_bit_counts_are_refused(bits):
+    result = macro_command("--bits", bits, "--out", "/nonexistent")
+    assert result.returncode == 1
+    assert f"{bits} bits is not signed off; the signed-off bit counts are 8" in result.stderr
+
+
+def test_schematic_must_hold_the_bits(tmp_path, rules, monkeypatch):
+    text = (ROOT / "cells" / "reg8" / "cureg_reg8.sp").read_text()
+    schematic = tmp_path / "cureg_reg8.sp"
+    schematic.write_text(text.replace("XB7 D[7] CLK ISO Q[7] CTRL[7] VDD VDDH VSS cureg_bit_1\n", ""))
+    monkeypatch.setattr(macro.cells, "schematic", lambda entry: schematic)
+    with pytest.raises(macro.MacroError, match="must hold 8 cureg_bit_1 and nothing else"):
+        macro.build(8, rules, views_root=tmp_path, out=tmp_path / "out")
+
+
+# BIT VIEWS
+
+def char_copy(tmp_path):
+    folder = tmp_path / "char"
+    for corner in ("typ", "slow"):
+        found = ROOT / "build" / "char" / corner / "cureg_bit_1" / "result.json"
+        (folder / corner / "cureg_bit_1").mkdir(parents=True)
+        shutil.copy(found, folder / corner / "cureg_bit_1" / "result.json")
+    return folder
+
+
+def test_missing_bit_characterisation_is_named(tmp_path):
+    folder = char_copy(tmp_path)
+    (folder / "slow" / "cureg_bit_1" / "result.json").unlink()
+    plan = macro.read_plan(macro.plan_path("reg8"))
+    with pytest.raises(macro.MacroError, match=r"missing bit view .*slow/cureg_bit_1/result.json; "
+                                               r"run cureg char bit --corner slow"):
+        macro.bit_results(plan, ROOT, folder)
+
+
+def test_missing_bit_layout_is_named(tmp_path):
+    plan = macro.read_plan(macro.plan_path("reg8"))
+    with pytest.raises(macro.MacroError, match="missing bit view .*cells/bit/cureg_bit_1.layout.json"):
+        macro.bit_results(plan, tmp_path, char_copy(tmp_path))
+
+
+def test_characterisation_older_than_the_netlist_is_stale(tmp_path):
+    folder = char_copy(tmp_path)
+    older = BIT_NETLIST.stat().st_mtime - 60
+    os.utime(folder / "typ" / "cureg_bit_1" / "result.json", (older, older))
+    plan = macro.read_plan(macro.plan_path("reg8"))
+    with pytest.raises(macro.MacroError, match=r"stale bit view .*typ/cureg_bit_1/result.json: "
+                                               r"older than .*cureg_bit_1.spice"):
+        macro.bit_results(plan, ROOT, folder)
+
+
+def test_characterisation_of_another_layout_is_stale(tmp_path, rules):
+    plan = macro.read_plan(macro.plan_path("reg8"))
+    layout, results = macro.bit_results(plan, ROOT, char_copy(tmp_path))
+    macro.check_area(layout, results, rules)
+    results["slow"] = dict(results["slow"], area=results["slow"]["area"] + 0.48 * 3.78)
+    with pytest.raises(macro.MacroError, match="stale bit view build/char/slow/cureg_bit_1"):
+        macro.check_area(layout, results, rules)
+
+
+# CLEARANCE
+
+def test_floorplan_keeps_clear(parts, rules):
+    drawn, joins, labels, size = macro.build_geometry(parts.plan, parts.top, parts.bit, parts.tap,
+                                                      rules, 8)
+    macro.check_clearance(drawn, joins, rules)
+    assert size == (12096, 6216)
+
+
+@pytest.mark.parametrize("table, net, value, says", [
+    ("column", "CLK", 5, "CLK: Metal3 at .* of the rows' Metal3"),
+    ("edge", "Q", ["west", 2], r"Q\[0\]: Metal3 at .* of the rows' Metal3"),
+    ("stripes", "VSS", [10.0], "VDD and VSS: Metal4"),
+    ("stripes", "VDD", [55.0], "VDD: Via1 at .* lands on no Metal1"),
+])
+def test_floorplan_faults_are_caught(parts, rules, table, net, value, says):
+    plan = copy.deepcopy(parts.plan)
+    plan[table][net] = value
+    drawn, joins, labels, size = macro.build_geometry(plan, parts.top, parts.bit, parts.tap, rules, 8)
+    with pytest.raises(macro.MacroError, match=says):
+        macro.check_clearance(drawn, joins, rules)
+
+
+def test_subtract_leaves_the_holes_out():
+    boxes = macro.subtract((0, 0, 10, 10), [(2, 2, 4, 4), (6, -1, 11, 3)])
+    area = sum((b[2] - b[0]) * (b[3] - b[1]) for b in boxes)
+    assert area == 100 - 4 - 12
+    for hole in [(2, 2, 4, 4), (6, 0, 10, 3)]:
+        assert not any(macro.close(hole, box, 0) for box in boxes)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("[macro]\nrow = \"cureg_bit_1\"\n", r"no \[edge\] table"),
+    ("[macro]\nrow = 1\n[edge]\n[column]\n[stripes]\n", "takes row, tap, signed_off and margin"),
+    ("[macro]\nrow = \"a\"\ntap = \"b\"\nsigned_off = [8]\nmargin = [0, 0]\n[edge]\nD = [\"north\", 1]\n"
+     "[column]\n[stripes]\n", "edge of D is"),
+    ("[macro]\nrow = \"a\"\ntap = \"b\"\nsigned_off = [8]\nmargin = [0, 0]\n[edge]\n"
+     "[column]\nCLK = true\n[stripes]\n", "column of CLK is True"),
+])
+def test_garbled_floorplan(tmp_path, text, says):
+    path = tmp_path / "reg8.floorplan.toml"
+    path.write_text(text)
+    with pytest.raises(macro.MacroError, match=says):
+        macro.read_plan(path)
+
+
+# VIEWS
+
+def test_pins_on_their_edges(built):
+    lef = built.views / "lef" / "cureg_reg8.lef"
+    text = lef.read_text()
+    assert "CLASS BLOCK ;" in text and "SIZE 60.480 BY 31.080 ;" in text
+    for k in range(8):
+        [(layer, d)] = lef_pins(lef, f"D[{k}]")
+        [(_, q)] = lef_pins(lef, f"Q[{k}]")
+        [(_, ctrl)] = lef_pins(lef, f"CTRL[{k}]")
+        assert layer == "Metal3" and d[0] == q[0] == 0.0 and ctrl[2] == 60.48
+    for pin in ("CLK", "ISO"):
+        [(layer, box)] = lef_pins(lef, pin)
+        assert layer == "Metal4" and box[1] == 0.0
+    for pin in ("VDD", "VSS", "VDDH"):
+        stripes = lef_pins(lef, pin)
+        assert len(stripes) == 2 and {layer for layer, _ in stripes} == {"Metal4"}
+        assert all(box[1] == 0.0 and box[3] == 31.08 for _, box in stripes)
+    # row 1 is row 0 mirrored about their VDD rail
+    [(_, d0)] = lef_pins(lef, "D[0]")
+    [(_, d1)] = lef_pins(lef, "D[1]")
+    assert d1[1] == pytest.approx(2 * (0.42 + 3.78) - d0[3])
+
+
+def test_obstructions_cover_four_metals_and_leave_metal5_free(built):
+    text = (built.views / "lef" / "cureg_reg8.lef").read_text()
+    obs = text[text.index("  OBS"):]
+    assert [layer for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+            if f"LAYER {layer} ;" in obs] == ["Metal1", "Metal2", "Metal3", "Metal4"]
+    layout = db.Layout()
+    layout.read(str(built.out / "gds" / "cureg_reg8.gds"))
+    used = {(info.layer, info.datatype) for info in layout.layer_infos()}
+    assert (67, 0) not in used and (50, 0) in used
+
+
+def test_command_prints_size_and_area(built):
+    assert "cureg_reg8: 8 rows of cureg_bit_1, flipped in turn, 60.48 by 31.08 um, 1879.72 um2" \
+        in built.stdout

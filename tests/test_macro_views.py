@@ -1,0 +1,225 @@
+import json
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from cureg import spice
+from cureg.char import liberty, macro, views
+from cureg.rules import ROOT
+from opensta import reads_cleanly
+
+CASE = ROOT / "tests" / "cases" / "reg8_bit_result.json"
+TYP = dict(spice.CORNERS["typ"], name="typ")
+BITS = 8
+AREA = 1900.5
+
+
+@pytest.fixture
+def bit():
+    return json.loads(CASE.read_text())
+
+
+def pin_of(bit, name):
+    return next(pin for pin in bit["pins"] if pin["name"] == name)
+
+
+def group(text, opening):
+    """The text of the first group that starts with opening, up to its closing brace."""
+    start, depth = text.index(opening), 0
+    for index in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if text[index] == "}" and depth == 0:
+            return text[start:index + 1]
+    raise AssertionError(f"{opening} is not closed")
+
+
+def figure(text, key):
+    return float(re.search(rf"^\s*{key} : ([^;]+);", text, re.M).group(1))
+
+
+def tool(name):
+    found = shutil.which(name)
+    assert found, f"{name} is not on PATH"
+    return found
+
+
+# LIBERTY
+
+def test_shared_inputs_sum_over_the_bits(bit):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+    clock, iso = pin_of(bit, "CLK"), pin_of(bit, "ISO")
+    assert clock["capacitance"] != pytest.approx(iso["capacitance"], rel=1e-4)
+    for name, pin in (("CLK", clock), ("ISO", iso)):
+        found = group(text, f"pin ({name}) {{")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert figure(found, key) == pytest.approx(BITS * pin[key], rel=1e-5), (name, key)
+        energy = group(found, "fall_power (")
+        values = [float(v) for v in re.search(r'values \("([^"]+)"', energy).group(1).split(",")]
+        assert values == pytest.approx([BITS * v for v in pin["internal_power"][0]["fall_power"]["values"]],
+                                       rel=1e-5)
+    assert "timing ()" not in group(text, "pin (ISO) {")
+
+
+def test_data_pins_are_the_bits(bit):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+    data = group(text, "bus (D) {")
+    assert figure(data, "capacitance") == pytest.approx(pin_of(bit, "D")["capacitance"], rel=1e-5)
+    assert "setup_rising" in data and "hold_rising" in data
+    assert "bit_from : 7;" in text and 'ff_bank (IQ, IQN, 8)' in text
+
+
+def test_leakage_is_the_bits_alone(bit):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+    assert figure(text, "cell_leakage_power") == pytest.approx(BITS * bit["leakage_mean"], rel=1e-5)
+    assert "leakage_power ()" not in text
+
+
+def test_q_arc_and_energy_are_the_bits(bit):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+    single = liberty.library("cureg_typ", TYP, [bit], "test")
+    for opening in ("timing () {", "internal_power () {"):
+        assert group(group(text, "bus (Q) {"), opening) == group(group(single, "pin (Q) {"), opening)
+
+
+def test_ctrl_has_a_direction_only(bit):
+    found = group(macro.liberty_text(bit, BITS, AREA, TYP, "test"), "bus (CTRL) {")
+    assert 'related_power_pin : "VDDH"' in found
+    assert not re.search(r"timing|function|internal_power", found)
+
+
+def test_header_is_the_library_header(bit):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+    single = liberty.library("cureg_reg8_typ", TYP, [bit], "test")
+    assert text[:text.index("  type (")] == single[:single.index("  cell (")]
+
+    # the committed library, from units to voltage maps
+    committed = (ROOT / "lib" / "cureg_typ.lib").read_text().splitlines()
+    end = next(index for index, line in enumerate(committed) if line.startswith("  voltage_map (VDDH"))
+    assert text.splitlines()[2:end + 1] == committed[2:end + 1]
+
+
+def test_tools_read_the_liberty(bit, tmp_path):
+    lib = macro.write_liberty(bit, BITS, AREA, "typ", tmp_path, "test")
+    assert lib == tmp_path / "lib" / "cureg_reg8_typ.lib"
+    reads_cleanly(lib, 1, tmp_path)
+    done = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {lib}"], capture_output=True,
+                          text=True, timeout=60)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?i)warning|error", said), said
+
+
+# REFUSALS
+
+def no_clock(bit):
+    bit["pins"] = [pin for pin in bit["pins"] if pin["name"] != "CLK"]
+
+
+def no_setup(bit):
+    data = pin_of(bit, "D")
+    data["timing"] = [arc for arc in data["timing"] if arc["timing_type"] != "setup_rising"]
+
+
+def garbled_capacitance(bit):
+    pin_of(bit, "ISO")["capacitance"] = "n/a"
+
+
+def garbled_delay(bit):
+    pin_of(bit, "Q")["timing"][0]["cell_rise"]["values"][1][1] = "fast"
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (no_clock, "0 pins named CLK"),
+    (no_setup, "0 setup_rising arcs"),
+    (garbled_capacitance, "ISO capacitance is 'n/a', not a finite number"),
+    (garbled_delay, r"cell_rise values\[1\]\[1\] is 'fast'"),
+])
+def test_a_spoilt_bit_result_is_refused(bit, spoil, message):
+    spoil(bit)
+    with pytest.raises(macro.MacroViewError, match=message):
+        macro.liberty_text(bit, BITS, AREA, TYP, "test")
+    if spoil is not garbled_capacitance:
+        with pytest.raises(macro.MacroViewError, match=message):
+            macro.verilog_text(bit, BITS, "test")
+
+
+@pytest.mark.parametrize("bits", [0, -8, "8", 2.0])
+def test_bits_must_be_a_positive_integer(bit, bits):
+    with pytest.raises(macro.MacroViewError, match="not a positive integer"):
+        macro.liberty_text(bit, bits, AREA, TYP, "test")
+    with pytest.raises(macro.MacroViewError, match="not a positive integer"):
+        macro.verilog_text(bit, bits, "test")
+
+
+# VERILOG
+
+def test_specify_follows_the_bit(bit):
+    text = macro.verilog_text(bit, BITS, "cureg macro reg8")
+    assert text.startswith("// Generated by cureg macro reg8; do not edit.\n")
+    specify = text[text.index("  specify\n"):text.index("  endspecify")]
+    single = views.flop_specify(bit)
+    edge = next(line for line in single if "posedge CLK => (Q " in line)
+    check = next(line for line in single if "$setuphold" in line)
+    assert edge.replace("=>", "*>") in specify
+    for index in range(BITS):
+        assert check.replace(" D,", f" D[{index}],") in specify
+    assert "CTRL" not in specify and specify.count("$width") == 2
+
+
+STEPS = [            # CLK, ISO, D
+    ("0", "0", "00000000"),
+    ("1", "0", "10100101"),
+    ("0", "1", "11110000"),
+    ("1", "1", "11110000"),
+    ("0", "0", "0x1x0x1x"),
+    ("x", "0", "0111xx01"),
+    ("1", "0", "00110011"),
+    ("0", "x", "00110011"),
+    ("x", "0", "00110011"),
+    ("0", "0", "01010101"),
+]
+
+
+def test_verilog_behaves_as_eight_bits(bit, tmp_path):
+    model = macro.write_verilog(bit, BITS, tmp_path, "test")
+    assert model == tmp_path / "verilog" / "cureg_reg8.v"
+    # D and ISO settle before CLK moves, to avoid a race at the ports
+    steps = "\n".join(f"    iso = 1'b{iso}; d = 8'b{data}; #1 clk = 1'b{clock}; #4 compare;"
+                      for clock, iso, data in STEPS)
+    bench = tmp_path / "bench.v"
+    bench.write_text(f"""`timescale 1ns/1ps
+module bench;
+  reg [7:0] d;
+  reg clk, iso;
+  wire [7:0] q, ctrl, q_bits, ctrl_bits;
+  cureg_reg8 macro (.D(d), .CLK(clk), .ISO(iso), .Q(q), .CTRL(ctrl));
+  cureg_bit_1 bits [7:0] (.D(d), .CLK(clk), .ISO(iso), .Q(q_bits), .CTRL(ctrl_bits));
+  task compare;
+    $display("STEP %b %b %b %b %b", q, ctrl, q_bits, ctrl_bits, (q === q_bits) && (ctrl === ctrl_bits));
+  endtask
+  initial begin
+{steps}
+    $finish;
+  end
+endmodule
+""")
+    for options in (["-g2012"], []):
+        image = tmp_path / "bench.vvp"
+        compiled = subprocess.run([tool("iverilog"), *options, "-o", str(image), str(model),
+                                   str(ROOT / "verilog" / "cureg_bit_1.v"), str(bench)],
+                                  capture_output=True, text=True, timeout=60)
+        assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+        run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=60)
+        rows = re.findall(r"^STEP (\S+) (\S+) \S+ \S+ (\d)$", run.stdout, re.M)
+        assert len(rows) == len(STEPS), run.stdout + run.stderr
+        assert all(same == "1" for *_, same in rows), run.stdout
+        assert rows[1][:2] == ("10100101", "10100101") and rows[2][1] == "00000000"
+
+
+def test_yosys_reads_the_verilog(bit, tmp_path):
+    model = macro.write_verilog(bit, BITS, tmp_path, "test")
+    done = subprocess.run([tool("yosys"), "-p", f"read_verilog {model}"], capture_output=True,
+                          text=True, timeout=60)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?i)warning|error", said), said
