@@ -68,7 +68,7 @@ def macro(args):
     rules = Rules(kit=args.kit)
     started = time.monotonic()
     source, paths, area = builder.build(args.bits, rules, views_root=args.views, out=args.out,
-                                        char_root=args.char)
+                                        char_root=args.char, extracted=args.netlist)
     width, height = (v * rules.grid for v in source["size"])
     print(f"{source['cell']}: {source['rows']} rows of {source['row']}, flipped in turn, "
           f"{width:.2f} by {height:.2f} um, {area:.2f} um2")
@@ -200,6 +200,8 @@ def main(argv=None):
     p.add_argument("--views", help="folder for the layout source, LEF, Liberty and Verilog "
                                    "(default: the repository)")
     p.add_argument("--char", help="characterisation results of the bit (default: build/char)")
+    p.add_argument("--netlist", help="the macro's extracted netlist, for its own wiring on CLK and "
+                                     "ISO (default: signoff extract of build/gds)")
     p.add_argument("--kit")
     p.set_defaults(run=macro)
 

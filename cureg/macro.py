@@ -3,6 +3,9 @@ each, their shared nets on Metal4, and its GDS, block LEF, CDL, Verilog model an
 
 import json
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 from . import cells, netlist, tile
@@ -35,13 +38,19 @@ def read_plan(path):
     if set(macro) != {"row", "tap", "signed_off", "margin"}:
         raise MacroError(f"{path}: [macro] takes row, tap, signed_off and margin")
     for net, edge in plan["edge"].items():
-        if not (isinstance(edge, list) and len(edge) == 2 and edge[0] in ("west", "east")
-                and isinstance(edge[1], int) and not isinstance(edge[1], bool)):
-            raise MacroError(f"{path}: edge of {net} is {edge!r}, not [\"west\" or \"east\", track]")
+        if not (isinstance(edge, list) and len(edge) in (2, 3) and edge[0] in ("west", "east")
+                and all(is_track(track) for track in edge[1:])):
+            raise MacroError(f"{path}: edge of {net} is {edge!r}, not [\"west\" or \"east\", "
+                             f"track] or [side, track, track of the run]")
     for net, track in plan["column"].items():
-        if isinstance(track, bool) or not isinstance(track, int):
+        if not is_track(track):
             raise MacroError(f"{path}: column of {net} is {track!r}, not a track number")
     return plan
+
+
+def is_track(value):
+    """A whole or half track: a run may lie midway between two, away from both tracks' runs."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and float(value * 2).is_integer()
 
 
 def signed_off(plan):
@@ -159,22 +168,30 @@ def build_geometry(plan, top, bit, tap, rules, bits):
         drawn += [(name, *move(*box)) for name, *box in row_shapes]
 
         # edge pins, each row's own
-        for net, (side, track) in plan["edge"].items():
+        for net, (side, track, *along) in plan["edge"].items():
             x, y = pins[net][0]
             name = f"{net}[{k}]"
-            shapes = drop(x, y, track * pitch, rules)
+            level = round(track * pitch)
+            shapes = drop(x, y, level, rules)
+            height_run = round(along[0] * pitch) if along else level
+            if height_run != level:
+                # one block over the landing and the run's end, as wide as the via's endcaps, so
+                # that no notch is left between them
+                low, high = sorted((level, height_run))
+                shapes.append(("Metal3", x - via2, low - m3, x + via2, high + m3))
             x0, x1 = (-west, x + via2) if side == "west" else (x - via2, bit_width + tap_width + west)
-            run = ("Metal3", x0, track * pitch - m3, x1, track * pitch + m3)
+            run = ("Metal3", x0, height_run - m3, x1, height_run + m3)
             joins += [(name, layer, move(*box)) for layer, *box in shapes + [run]]
             labels.append((name, "Metal3", move(*run[1:])))
 
         # shared columns, a pad a row
         for net, track in plan["column"].items():
             x, y = pins[net][0]
-            shapes = drop(x, y, track * pitch, rules)
-            shapes.append(pad(x, track * pitch, "Metal3", rules))
+            level = round(track * pitch)
+            shapes = drop(x, y, level, rules)
+            shapes.append(pad(x, level, "Metal3", rules))
             via3 = rules.r("V3.a") // 2
-            shapes.append(("Via3", *box_at(x, track * pitch, via3, via3)))
+            shapes.append(("Via3", *box_at(x, level, via3, via3)))
             joins += [(net, layer, move(*box)) for layer, *box in shapes]
 
     # Metal4 columns over the whole height
@@ -227,16 +244,22 @@ def close(a, b, space):
 
 def check_clearance(drawn, joins, rules):
     """Every added shape keeps its layer's spacing from the rows' own shapes and from added shapes
-    of other nets, and every Via1 lands on Metal1. Spacing is taken on both axes, which is never
+    of other nets, and every via lands on metal below it. Spacing is taken on both axes, which is never
     less strict than the kit's corner to corner measure."""
     um = rules.grid
     by_layer = {}
     for name, *box in drawn:
         by_layer.setdefault(name, []).append(box)
+    own = {}
     for net, layer, box in joins:
-        if layer == "Via1" and not any(m[0] <= box[0] and m[1] <= box[1] and box[2] <= m[2] and
-                                       box[3] <= m[3] for m in by_layer.get("Metal1", [])):
-            raise MacroError(f"{net}: Via1 at ({box[0] * um:.3f}, {box[1] * um:.3f}) um lands on no Metal1")
+        own.setdefault((net, layer), []).append(box)
+    for net, layer, box in joins:
+        if layer.startswith("Via"):
+            below = f"Metal{layer[-1]}"
+            if not any(m[0] <= box[0] and m[1] <= box[1] and box[2] <= m[2] and box[3] <= m[3]
+                       for m in by_layer.get(below, []) + own.get((net, below), [])):
+                raise MacroError(f"{net}: {layer} at ({box[0] * um:.3f}, {box[1] * um:.3f}) um "
+                                 f"lands on no {below}")
         if layer not in SPACE:
             continue
         space = rules.r(SPACE[layer])
@@ -288,9 +311,81 @@ def obstructions(size, pins, rules):
     return found
 
 
+# SHARED WIRING
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+def farads(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnuma]?)F?", text)
+    if not match:
+        raise MacroError(f"{where}: capacitance {text!r} does not parse")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read_extracted(path):
+    """Ports, MOS device count and the capacitance touching each net of a flat extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MacroError(f"{path}: missing")
+    ports, devices, caps = None, 0, {}
+    lines = path.read_text().replace("\n+", " ").splitlines()
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = words[2:]
+        elif head.startswith("x") and len(words) > 5 and words[5].startswith("sg13_"):
+            devices += 1
+        elif head.startswith("c"):
+            if len(words) < 4:
+                raise MacroError(f"{path}:{number}: capacitor line does not parse")
+            value = farads(words[3], f"{path}:{number}")
+            for net in set(words[1:3]):
+                caps[net] = caps.get(net, 0.0) + value
+    if ports is None:
+        raise MacroError(f"{path}: no .subckt line")
+    return ports, devices, caps
+
+
+def shared_wiring(macro_netlist, bit_netlist, top, nets, bits):
+    """pF on each shared net of the macro beyond the bits' own wiring of it, from the extracted
+    netlists of both. The bit's Liberty capacitance already holds the bit's own wiring."""
+    ports, devices, caps = read_extracted(macro_netlist)
+    _, bit_devices, bit_caps = read_extracted(bit_netlist)
+    if ports != top.ports:
+        raise MacroError(f"{macro_netlist}: ports {' '.join(ports)} are not those of {top.name}")
+    if devices != bits * bit_devices:
+        raise MacroError(f"{macro_netlist}: {devices} devices, not {bits} times the bit's {bit_devices}; "
+                         f"extract the macro again")
+    found = {}
+    for net in nets:
+        if net not in caps or net not in bit_caps:
+            raise MacroError(f"no capacitance on {net} in {macro_netlist} or {bit_netlist}")
+        found[net] = (caps[net] - bits * bit_caps[net]) * 1e12
+        if found[net] < 0:
+            raise MacroError(f"{macro_netlist}: {net} holds {caps[net] * 1e15:.2f} fF, less than "
+                             f"{bits} bits' own {bits * bit_caps[net] * 1e15:.2f} fF")
+    return found
+
+
+def extract(name):
+    """The macro's extraction by signoff, of the GDS under build/ that its configuration reads."""
+    if shutil.which("signoff") is None:
+        raise MacroError("signoff is not on PATH; it extracts the macro for its Liberty")
+    result = subprocess.run(["signoff", "extract", "signoff/cureg.toml", name], cwd=ROOT,
+                            capture_output=True, text=True)
+    path = ROOT / "build" / "extracted" / f"{name}.spice"
+    if result.returncode != 0 or not path.is_file():
+        raise MacroError(f"signoff extract of {name} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
+    return path
+
+
 # COMMAND
 
-def build(bits, rules, views_root=None, out=None, char_root=None):
+def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None):
     views_root = Path(views_root) if views_root else ROOT
     out = Path(out) if out else ROOT / "build"
     char_root = Path(char_root) if char_root else ROOT / "build" / "char"
@@ -342,8 +437,19 @@ def build(bits, rules, views_root=None, out=None, char_root=None):
     tile.write_cdl(top, schematic, rules, paths["cdl"])
     area = size[0] * size[1] * rules.grid ** 2
     from .char import macro as views
+
+    # the Liberty's shared pins add the macro's own wiring, from the extraction of this layout
+    if extracted is None:
+        if out.resolve() != (ROOT / "build").resolve():
+            raise MacroError(f"signoff extracts the GDS under build/, not {out}; give --netlist")
+        extracted = extract(top.name)
+    bit_netlist = ROOT / "build" / "extracted" / f"{row}.spice"
+    wiring = shared_wiring(extracted, bit_netlist, top, list(plan["column"]), bits)
+    source["wiring_pf"] = {net: round(value, 6) for net, value in wiring.items()}
+    paths["source"].write_text(json.dumps(source, indent=1) + "\n")
     generator = f"cureg macro --bits {bits}"
     for corner, result in results.items():
-        paths[f"lib {corner}"] = views.write_liberty(result, bits, area, corner, views_root, generator)
+        paths[f"lib {corner}"] = views.write_liberty(result, bits, area, corner, views_root,
+                                                     generator, wiring)
     paths["verilog"] = views.write_verilog(results["typ"], bits, views_root, generator)
     return source, paths, area

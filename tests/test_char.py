@@ -421,3 +421,31 @@ def test_hv_liberty_reads_in_opensta_without_warning(monkeypatch, tmp_path):
     lib = tmp_path / "hv.lib"
     lib.write_text(hv_library(monkeypatch))
     reads_cleanly(lib, 2, tmp_path)
+
+
+# WINDOW INTEGRAL
+
+def test_integral_counts_a_window_between_samples_whole():
+    # 3 nW of leakage sampled every 0.08 ns: the 1 ns window from 3 to 4 ns holds samples from 3.04
+    # to 3.92 ns only, and the whole window must still count
+    t = np.arange(0, 6e-9, 0.08e-9)
+    y = np.full_like(t, 3e-9)
+    assert measure.integral(t, y, 3e-9, 4e-9) == pytest.approx(3e-18, rel=1e-9)
+
+
+def test_integral_interpolates_a_ramp_at_both_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.integral(t, y, 0.5, 2.5) == pytest.approx((2.5 ** 2 - 0.5 ** 2) / 2)
+
+
+def test_integral_stops_at_the_last_sample():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.integral(t, np.ones(4), 2.5, 3.5) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("start, stop", [(3.5, 4.0), (-2.0, -1.0), (2.0, 1.0), (1.0, 1.0)])
+def test_integral_outside_the_samples_fails(start, stop):
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError, match="no samples to integrate"):
+        measure.integral(t, t, start, stop)

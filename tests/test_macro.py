@@ -137,7 +137,8 @@ def test_floorplan_keeps_clear(parts, rules):
 @pytest.mark.parametrize("table, net, value, says", [
     ("column", "CLK", 5, "CLK: Metal3 at .* of the rows' Metal3"),
     ("edge", "Q", ["west", 2], r"Q\[0\]: Metal3 at .* of the rows' Metal3"),
-    ("stripes", "VSS", [10.0], "VDD and VSS: Metal4"),
+    ("stripes", "VDD", [29.76], "VDD and VSS: Metal4"),
+    ("stripes", "VDDH", [20.0], "VDDH: Via3 at .* lands on no Metal3"),
     ("stripes", "VDD", [55.0], "VDD: Via1 at .* lands on no Metal1"),
 ])
 def test_floorplan_faults_are_caught(parts, rules, table, net, value, says):

@@ -136,11 +136,12 @@ def _bus_type(name, bits):
             "    downto : true;", "  }"]
 
 
-def _macro_pins(bit, bits, bus_type):
+def _macro_pins(bit, bits, bus_type, wiring=None):
     """Pin dicts of D, CLK, ISO, Q and CTRL for liberty.pin_group. Only the 1.2 V interface has
     arcs. ISO and CTRL get no timing, because signoff re-simulates every macro arc bit by bit and
     the bit's own Liberty already carries the VDDH arcs."""
     clock, data, iso, out = (_pin(bit, name) for name in ("CLK", "D", "ISO", "Q"))
+    wiring = wiring or {}
     _pin(bit, "CTRL")
     where = _label(bit)
 
@@ -151,12 +152,14 @@ def _macro_pins(bit, bits, bus_type):
 
     # shared inputs, summed over the bits
     clock_pin = {"name": "CLK", "direction": "input", "related_power_pin": "VDD", "clock": True,
-                 **{key: bits * value for key, value in _capacitances(bit, clock).items()},
+                 **{key: bits * value + _wire(wiring, "CLK")
+                    for key, value in _capacitances(bit, clock).items()},
                  "max_transition": _figure(clock, "max_transition", f"{where} CLK"),
                  "timing": [_arc(bit, clock, "min_pulse_width", ("rise_constraint", "fall_constraint"))],
                  "internal_power": [_scaled_power(power, bits) for power in _powers(bit, clock)]}
     iso_pin = {"name": "ISO", "direction": "input", "related_power_pin": "VDDH",
-               **{key: bits * value for key, value in _capacitances(bit, iso).items()},
+               **{key: bits * value + _wire(wiring, "ISO")
+                  for key, value in _capacitances(bit, iso).items()},
                "max_transition": _figure(iso, "max_transition", f"{where} ISO"),
                "internal_power": [_scaled_power(power, bits) for power in _powers(bit, iso)]}
 
@@ -177,9 +180,17 @@ def _macro_pins(bit, bits, bus_type):
     return [data_bus, clock_pin, iso_pin, out_bus, control_bus]
 
 
-def liberty_text(bit, bits, area_um2, corner, generator):
+def _wire(wiring, pin):
+    value = _number(wiring.get(pin, 0.0), f"macro wiring of {pin}")
+    if value < 0:
+        raise MacroViewError(f"macro wiring of {pin} is {value!r} pF, below zero")
+    return value
+
+
+def liberty_text(bit, bits, area_um2, corner, generator, wiring=None):
     """The macro's library at one corner. corner: dict with process, vdd, temp, vddh and name, as
-    views.write_liberty builds it."""
+    views.write_liberty builds it. wiring: pF of the macro's own wiring on a shared pin, beyond
+    the bits' own, added to the bits' sum."""
     bits = _count(bits)
     area = _number(area_um2, "macro area")
     if area <= 0:
@@ -191,7 +202,7 @@ def liberty_text(bit, bits, area_um2, corner, generator):
     _numbers(bit.get("loads"), f"{_label(bit)} loads")
     leakage = bits * _figure(bit, "leakage_mean", _label(bit)) + TAP_LEAKAGE
     bus_type = f"cureg_bus_{bits}"
-    pins = _macro_pins(bit, bits, bus_type)
+    pins = _macro_pins(bit, bits, bus_type, wiring)
     names = liberty._template_names(len(bit["slews"]), len(bit["loads"]))
 
     out = liberty.header(library_name(bits, corner["name"]), corner, [bit], generator)
@@ -211,11 +222,11 @@ def liberty_text(bit, bits, area_um2, corner, generator):
     return "\n".join(out) + "\n"
 
 
-def write_liberty(bit, bits, area_um2, corner_name, views, generator):
+def write_liberty(bit, bits, area_um2, corner_name, views, generator, wiring=None):
     if corner_name not in spice.CORNERS:
         raise MacroViewError(f"unknown corner {corner_name!r}")
     corner = dict(spice.CORNERS[corner_name], name=corner_name)
-    text = liberty_text(bit, bits, area_um2, corner, generator)
+    text = liberty_text(bit, bits, area_um2, corner, generator, wiring)
     return liberty.write(Path(views) / "lib" / f"{library_name(bits, corner_name)}.lib", text)
 
 

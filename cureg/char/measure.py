@@ -80,12 +80,19 @@ def settled(t, v, target, tolerance, start, stop, what):
 
 
 def integral(t, y, start, stop):
-    t = np.asarray(t)
-    y = np.asarray(y)
-    inside = (t >= start) & (t <= stop)
-    if inside.sum() < 2:
+    """Trapezoids over [start, stop], with the waveform interpolated at both ends, so a window
+    that falls between samples is counted whole. A window that runs past the simulated time is
+    cut at its end."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size >= 2:
+        start, stop = max(start, t[0]), min(stop, t[-1])
+    if t.size < 2 or not stop > start:
         raise MeasureError(f"no samples to integrate between {start:.4g} and {stop:.4g} s")
-    return float(np.trapezoid(y[inside], t[inside]))
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.trapezoid(values, times))
 
 
 # T-DELTA

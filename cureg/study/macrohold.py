@@ -1,0 +1,483 @@
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import spice
+from ..char import flop
+from ..rules import ROOT, RuleError, read_toml
+from . import figure
+
+CELL = "cureg_reg8"
+BITS = 8
+FAR_BIT = 7               # row 7, the farthest from the CLK pin
+PORTS = ([f"D[{k}]" for k in range(BITS)] + ["CLK", "ISO"] + [f"Q[{k}]" for k in range(BITS)] +
+         [f"CTRL[{k}]" for k in range(BITS)] + ["VDD", "VDDH", "VSS"])
+SIGNOFF = ROOT / "signoff" / "cureg.toml"
+PREFIX = "xb{bit}_"       # a bit's nets in the flat extracted macro
+QF_NET = "qf"
+
+# TIMING
+# t-delta of the bit's slice, rounded up from its characterisation (620 and 998 ps), so that no
+# settling time below is shorter than its count of t-delta.
+TDELTA_NS = {"typ": 0.63, "slow": 1.0}
+LEAD_TDELTA = 2           # from the .ic point to the first edge
+WRITE_TDELTA = flop.SETTLE_TDELTA   # a hold case moves D to the value to capture this long ahead
+SETTLE_TDELTA = flop.SETTLE_TDELTA  # judged this long after the last change
+SLEW_NS = flop.SLEWS[flop.POINT]    # D and CLK, 20 to 80 %, as in the characterisation
+STEP_PS = flop.STEP_PS              # largest time step
+LOAD_PF = flop.LOADS[flop.POINT]    # on every Q
+# Short of a constraint means toward its failing side by 30 % of its size, value - 0.3 |value|,
+# the convention of the characterisation's margin: a setup of 0.82 ns is tried at 0.57 ns, and
+# a hold of -0.66 ns at -0.85 ns, where D leaves the value to capture that much earlier.
+SHORT = 0.3
+
+# JUDGEMENT
+LEVEL = flop.LEVEL        # share of VDD within which Q and QF sit at a rail
+REST_NS = flop.REST_NS    # over the end of the run
+
+KINDS = {"setup": "setup_rising", "hold": "hold_rising"}
+SENSES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+MARGINS = ["works", "short"]
+NODES = ["q", "qf"]
+FIGURES = ["vdd_v"] + [f"{node}_{end}" for node in NODES for end in ("min", "max")]
+
+
+class MacroholdError(ValueError):
+    pass
+
+
+# LIBERTY
+
+def tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = text.replace("\\\n", " ")
+    return re.findall(r'"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+', text)
+
+
+def parse_liberty(text, where):
+    """Liberty groups as {"kind", "args", "simple", "complex", "groups"}; the top one holds the
+    library group."""
+    words = tokens(text)
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(words):
+            raise MacroholdError(f"{where}: ends inside a group")
+        word = words[position]
+        if expected and word != expected:
+            raise MacroholdError(f"{where}: '{expected}' expected, found '{word}'")
+        position += 1
+        return word
+
+    def following():
+        return words[position] if position < len(words) else None
+
+    def body(kind, args):
+        group = {"kind": kind, "args": args, "simple": {}, "complex": {}, "groups": []}
+        while True:
+            if kind is None and position == len(words):
+                return group
+            name = take()
+            if name == "}":
+                if kind is None:
+                    raise MacroholdError(f"{where}: '}}' with no group open")
+                return group
+            if following() == ":":
+                take(":")
+                value = []
+                while following() != ";":
+                    value.append(take().strip('"'))
+                take(";")
+                group["simple"][name] = " ".join(value)
+                continue
+            take("(")
+            arguments = []
+            while (word := take()) != ")":
+                if word != ",":
+                    arguments.append(word.strip('"'))
+            if following() == "{":
+                take("{")
+                group["groups"].append(body(name, arguments))
+            else:
+                if following() == ";":
+                    take(";")
+                group["complex"][name] = arguments
+
+    return body(None, [])
+
+
+def children(group, kind, name=None):
+    return [found for found in group["groups"]
+            if found["kind"] == kind and (name is None or found["args"] == [name])]
+
+
+def only(group, kind, name, where):
+    found = children(group, kind, name)
+    what = f"{kind} ({name})" if name else kind
+    if len(found) != 1:
+        raise MacroholdError(f"{where}: {len(found)} groups {what}, not one")
+    return found[0]
+
+
+def scalar(group, what, where):
+    """The one value of a scalar constraint table, in ns."""
+    if "index_1" in group["complex"]:
+        raise MacroholdError(f"{where}: {what} is a table, not a scalar")
+    values = group["complex"].get("values")
+    if values is None:
+        raise MacroholdError(f"{where}: {what} has no values")
+    words = [word.strip() for value in values for word in value.split(",") if word.strip()]
+    if len(words) != 1:
+        raise MacroholdError(f"{where}: {what} has {len(words)} values, not one")
+    if not re.fullmatch(spice.NUMBER, words[0]) or not math.isfinite(float(words[0])):
+        raise MacroholdError(f"{where}: {what} '{words[0]}' is not a number")
+    return float(words[0])
+
+
+def bus_width(library, cell, bus, where):
+    """The bit indices of a bus, from its type in the cell or the library."""
+    name = bus["simple"].get("bus_type")
+    if not name:
+        raise MacroholdError(f"{where}: bus ({bus['args'][0]}) has no bus_type")
+    found = children(cell, "type", name) + children(library, "type", name)
+    if not found:
+        raise MacroholdError(f"{where}: no type ({name})")
+    ends = []
+    for key in ("bit_from", "bit_to"):
+        value = found[0]["simple"].get(key, "")
+        if not re.fullmatch(r"\d+", value):
+            raise MacroholdError(f"{where}: {key} of type ({name}) is '{value}'")
+        ends.append(int(value))
+    return range(min(ends), max(ends) + 1)
+
+
+def read_constraints(path, bit=FAR_BIT, cell_name=CELL):
+    """Setup and hold of D[bit] against CLK, {(kind, sense): ns}. A pin group of the bit inside
+    the bus D takes the place of the bus's own timing."""
+    path = Path(path)
+    where = str(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MacroholdError(f"{where}: {error.strerror}") from None
+    library = only(parse_liberty(text, where), "library", None, where)
+    unit = library["simple"].get("time_unit")
+    if unit != "1ns":
+        raise MacroholdError(f"{where}: time_unit is {unit!r}, not '1ns'")
+    cell = only(library, "cell", cell_name, where)
+    inside = f"{where}, cell {cell_name}"
+    bus = only(cell, "bus", "D", inside)
+    if bit not in bus_width(library, cell, bus, inside):
+        raise MacroholdError(f"{inside}: bus D has no bit {bit}")
+    own = children(bus, "pin", f"D[{bit}]")
+    if len(own) > 1:
+        raise MacroholdError(f"{inside}: {len(own)} groups pin (D[{bit}]) in bus D")
+
+    found = {}
+    for kind, timing_type in KINDS.items():
+        timings = []
+        for group in own + [bus]:
+            timings = [t for t in children(group, "timing")
+                       if t["simple"].get("timing_type") == timing_type
+                       and t["simple"].get("related_pin") == "CLK"]
+            if timings:
+                break
+        if len(timings) != 1:
+            raise MacroholdError(f"{inside}: {len(timings)} {timing_type} groups of D[{bit}] "
+                                 f"against CLK, not one")
+        for sense, table in SENSES.items():
+            what = f"{timing_type} {table} of D[{bit}]"
+            found[(kind, sense)] = scalar(only(timings[0], table, None, f"{inside}, {what}"),
+                                          what, inside)
+    return found
+
+
+# CASES
+
+@dataclass(frozen=True)
+class Case:
+    kind: str       # setup or hold
+    sense: str      # D's constrained edge: rise or fall
+    margin: str     # works, at the constraint, or short of it
+    constraint: float   # ns, from the Liberty
+    tdelta: float       # ns
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.sense}_{self.margin}"
+
+    @property
+    def offset(self):
+        """setup: D's edge this long before CLK rises; hold: D leaves the captured value this long
+        after it (ns)."""
+        if self.margin == "short":
+            return self.constraint - SHORT * abs(self.constraint)
+        return self.constraint
+
+    @property
+    def new(self):
+        """The value the bit must capture. A hold case captures the level that D's constrained
+        edge leaves."""
+        rising = self.sense == "rise"
+        return int(rising) if self.kind == "setup" else int(not rising)
+
+    @property
+    def stored(self):
+        return 1 - self.new
+
+    @property
+    def expected(self):
+        return "captured" if self.margin == "works" else "disturbed"
+
+
+def cases(constraints, tdelta):
+    return [Case(kind, sense, margin, constraints[(kind, sense)], tdelta)
+            for kind in KINDS for sense in SENSES for margin in MARGINS]
+
+
+def timeline(case):
+    """CLK's rising edge, D's edges (50 % points) and the stop time, in ns. D starts at the stored
+    level."""
+    lead, tdelta = LEAD_TDELTA * case.tdelta, case.tdelta
+    if case.kind == "setup":
+        edge = lead + max(case.offset, 0.0)
+        changes = [edge - case.offset]
+    else:
+        edge = lead + WRITE_TDELTA * tdelta
+        changes = [lead, edge + case.offset]
+    if any(later - earlier < flop.ramp_ns(SLEW_NS) for earlier, later in zip(changes, changes[1:])):
+        raise MacroholdError(f"{case.name}: D's edges at {changes[0]:.4g} and {changes[1]:.4g} ns "
+                             f"overlap")
+    stop = max(edge, *changes) + SETTLE_TDELTA * tdelta
+    return {"edge": edge, "changes": changes, "stop": stop}
+
+
+# DECKS
+
+def pwl(start, edges):
+    """A logic source that rests at start and changes at each 50 % time (ns), on VDD."""
+    half = flop.ramp_ns(SLEW_NS) / 2
+    level = start
+    points = [(0.0, level)]
+    for at in edges:
+        points += [(at - half, level), (at + half, 1 - level)]
+        level = 1 - level
+    # corners on a 1 ps grid, as ngspice-45 stops with 'timestep too small' on a corner off it
+    return "PWL(" + " ".join(f"{at:.3f}n {'{vdd}' if value else '0'}" for at, value in points) + ")"
+
+
+def start_line(path=SIGNOFF, cell=CELL):
+    """The macro's start nets from signoff's table, {net: 0 or 1 (VDD)}."""
+    table = read_toml(path, MacroholdError, "missing signoff table")
+    rows = [row for row in table.get("cell", []) if row.get("name") == cell]
+    if len(rows) != 1 or not isinstance(rows[0].get("start"), dict) or not rows[0]["start"]:
+        raise MacroholdError(f"{path}: no start line of {cell}")
+    levels = {}
+    for net, value in rows[0]["start"].items():
+        value = str(value).strip().lower()
+        if value not in ("0", "vdd"):
+            raise MacroholdError(f"{path}: start of {net} is '{value}', neither 0 nor vdd")
+        levels[net.lower()] = int(value == "vdd")
+    return levels
+
+
+def initial(start, bit, stored):
+    """Start levels of every slice with bit holding stored. The start line stores 0 with D and
+    CLK low, and its complement stores 1 with D high."""
+    prefix = PREFIX.format(bit=bit)
+    if not any(net.startswith(prefix) for net in start):
+        raise MacroholdError(f"the start line sets no net of bit {bit} ({prefix}*)")
+    return {net: (1 - level if stored and net.startswith(prefix) else level)
+            for net, level in start.items()}
+
+
+def netlist_check(path, bit, start):
+    """The macro's ports in PORTS order, and every start net and the bit's QF in its body."""
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").lower().splitlines()
+    except OSError as error:
+        raise MacroholdError(f"{path}: {error.strerror}") from None
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    heads = [line.split() for line in joined if line.split()[:2] == [".subckt", CELL]]
+    if len(heads) != 1:
+        raise MacroholdError(f"{path}: {len(heads)} .subckt {CELL}, not one")
+    ports = [word for word in heads[0][2:] if "=" not in word]
+    if ports != [port.lower() for port in PORTS]:
+        raise MacroholdError(f"{path}: the ports of {CELL} are {' '.join(ports)}, not "
+                             f"{' '.join(PORTS)}")
+    words = set(" ".join(joined).split())
+    wanted = list(start) + [PREFIX.format(bit=bit) + QF_NET]
+    missing = [net for net in wanted if net not in words]
+    if missing:
+        raise MacroholdError(f"{path}: no net {', '.join(missing[:4])}"
+                             f"{' and more' if len(missing) > 4 else ''}")
+
+
+def deck(case, header, netlist, bit, levels):
+    times = timeline(case)
+    wiring = {"CLK": "clk", "ISO": "0", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
+    for k in range(BITS):
+        wiring.update({f"D[{k}]": "d" if k == bit else "0", f"Q[{k}]": f"q{k}",
+                       f"CTRL[{k}]": f"ctrl{k}"})
+    window = f"from={times['stop'] - REST_NS:.4f}n to={times['stop']:.4f}n"
+    qf = f"x0.{PREFIX.format(bit=bit)}{QF_NET}"
+    starts = [f"v(x0.{net})={'{vdd}' if level else 0}" for net, level in sorted(levels.items())]
+    lines = [f"{CELL} {case.name} on bit {bit}, {case.offset:.4f} ns", header,
+             ".options method=gear", f".include {Path(netlist).resolve()}",
+             "VDD vdd 0 {vdd}", "VDDH vddh 0 {vddh}",
+             f"VCLK clk 0 {pwl(0, [times['edge']])}",
+             f"VD d 0 {pwl(case.stored, times['changes'])}",
+             f"X0 {' '.join(wiring[port] for port in PORTS)} {CELL}"]
+    lines += [f"C{k} q{k} 0 {LOAD_PF}p" for k in range(BITS)]
+    lines += [".ic " + " ".join(starts[k:k + 8]) for k in range(0, len(starts), 8)]
+    lines += [f".meas tran vdd_v avg v(vdd) {window}",
+              f".meas tran q_min min v(q{bit}) {window}",
+              f".meas tran q_max max v(q{bit}) {window}",
+              f".meas tran qf_min min v({qf}) {window}",
+              f".meas tran qf_max max v({qf}) {window}",
+              # a stop time on the step grid makes ngspice-45 end with 'timestep too small'
+              f".tran {STEP_PS}p {times['stop'] + STEP_PS * 0.37e-3:.4f}n 0 {STEP_PS}p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# JUDGEMENT
+
+def levels_of(log, where):
+    return figure.parsed(log, FIGURES, where, MacroholdError)
+
+
+def outcome(found, new):
+    """'captured' when Q and QF both stay within LEVEL of VDD of the new value's rail over the end
+    of the run, 'kept' when both stay at the old value's, else 'wrong'. A level between the rails
+    is 'wrong', which fails a case at its constraint and counts as disturbed short of it."""
+    vdd = figure.positive("VDD", found.get("vdd_v"), MacroholdError)
+
+    def at(value):
+        return all(abs(figure.finite(name, found.get(name), MacroholdError) - value * vdd)
+                   <= LEVEL * vdd for name in FIGURES[1:])
+
+    if at(new):
+        return "captured"
+    return "kept" if at(1 - new) else "wrong"
+
+
+def missed(case, result):
+    if case.expected == "captured":
+        return result != "captured"
+    return result == "captured"
+
+
+# RUNS
+
+def run_case(case, header, netlist, bit, levels, folder):
+    where = Path(folder) / case.name
+    started = time.monotonic()
+    try:
+        spice.run(deck(case, header, netlist, bit, levels), where, [])
+        log = (where / "run.log").read_text(errors="replace")
+    except (spice.SpiceError, RuleError, OSError) as error:
+        raise MacroholdError(f"{case.name}: {error}") from None
+    found = levels_of(log, str(where / "run.log"))
+    return found, outcome(found, case.new), time.monotonic() - started
+
+
+def simulate(all_cases, header, netlist, bit, start, folder, workers):
+    """Every case in its own run, at most workers at a time; results in case order and the
+    processor time of the runs (s)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(all_cases)))) as pool:
+        results = list(pool.map(
+            lambda case: run_case(case, header, netlist, bit, initial(start, bit, case.stored),
+                                  folder), all_cases))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return results, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+# REPORT
+
+def describe(case, found, result):
+    edge = "D" if case.kind == "setup" else "D leaves the value"
+    where = "before" if case.kind == "setup" else "after"
+    verdict = "as expected" if not missed(case, result) else "MISS"
+    return (f"{case.name}: writes {case.new} over {case.stored}, {edge} {case.offset:+.4f} ns "
+            f"{where} CLK (Liberty {case.constraint:+.4f}), {result}, expected {case.expected}, "
+            f"{verdict}; Q {found['q_min']:.3f} to {found['q_max']:.3f} V, "
+            f"QF {found['qf_min']:.3f} to {found['qf_max']:.3f} V")
+
+
+# COMMAND LINE
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MacroholdError(message)
+
+
+def main(argv=None):
+    parser = Parser(prog="macrohold", description=f"Setup and hold of one bit of {CELL} on the "
+                                                  "whole extracted macro.")
+    parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
+    parser.add_argument("--netlist", type=Path,
+                        help="the macro (default: $SIGNOFF_NETLIST, else its extracted netlist)")
+    parser.add_argument("--lib", type=Path, help=f"default: lib/{CELL}_CORNER.lib")
+    parser.add_argument("--folder", type=Path,
+                        help="work folder (default: $SIGNOFF_DIR, else build/macrohold/CORNER)")
+    parser.add_argument("--bit", type=int, default=FAR_BIT)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    try:
+        options = parser.parse_args(argv)
+        corner = options.corner or os.environ.get("SIGNOFF_CORNER")
+        if corner and not options.folder and not os.environ.get("SIGNOFF_DIR"):
+            options.folder = ROOT / "build" / "macrohold" / corner
+        corner, folder, header = figure.bench_setting(options, MacroholdError)
+        if corner not in TDELTA_NS:
+            raise MacroholdError(f"no t-delta for the corner {corner}")
+        if not 0 <= options.bit < BITS:
+            raise MacroholdError(f"--bit {options.bit} is not a bit of {CELL}")
+        netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST")
+        netlist = Path(netlist) if netlist else spice.extracted(CELL)
+        lib = options.lib or ROOT / "lib" / f"{CELL}_{corner}.lib"
+        constraints = read_constraints(lib, options.bit)
+        start = start_line()
+        netlist_check(netlist, options.bit, start)
+        all_cases = cases(constraints, TDELTA_NS[corner])
+        for case in all_cases:
+            timeline(case)
+
+        started = time.monotonic()
+        results, cost = simulate(all_cases, header, netlist, options.bit, start, folder,
+                                 options.workers)
+        wall = time.monotonic() - started
+    except (MacroholdError, spice.SpiceError, RuleError, OSError) as error:
+        print(f"macrohold: {error}", file=sys.stderr)
+        return 1
+
+    misses = sum(missed(case, result) for case, (_, result, _) in zip(all_cases, results))
+    print(f"misses = {misses}")
+    print(f"core_s = {cost:.1f}")
+
+    # Report lines start with '* ' so that signoff reads no figure in them.
+    print(f"* bit {options.bit} of {netlist} at {corner}, constraints from {lib}")
+    for case, (found, result, _) in zip(all_cases, results):
+        print(f"* {describe(case, found, result)}")
+    print(f"* {len(all_cases)} runs, largest step {STEP_PS} ps, judged {SETTLE_TDELTA} t-delta of "
+          f"{TDELTA_NS[corner]} ns after the last change, {cost:.1f} core-seconds, "
+          f"{wall:.1f} s wall on {max(1, min(options.workers, len(all_cases)))} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from cureg import spice
+from cureg.char import flop
+from cureg.rules import ROOT
+from cureg.study import macrohold
+
+CASES = ROOT / "tests" / "cases"
+LIB = CASES / "macrohold_reg8.lib"
+# Measurement lines of the hold_rise_short run of
+#   python -m cureg.study.macrohold --corner typ --workers 2
+# on build/extracted/cureg_reg8.spice, where bit 7 kept its stored 1.
+LOG = (CASES / "macrohold_typ.log").read_text()
+VDD = 1.2
+
+
+def levels(q, qf=None, spread=0.0):
+    qf = q if qf is None else qf
+    return {"vdd_v": VDD, "q_min": q - spread, "q_max": q + spread,
+            "qf_min": qf - spread, "qf_max": qf + spread}
+
+
+def case(kind="setup", sense="rise", margin="works", constraint=0.8):
+    return macrohold.Case(kind, sense, margin, constraint, 0.63)
+
+
+# JUDGEMENT
+
+@pytest.mark.parametrize("new, found, result", [
+    (1, levels(1.2), "captured"), (1, levels(0.0), "kept"),
+    (0, levels(0.0), "captured"), (0, levels(1.2), "kept"),
+    (1, levels(1.2, qf=0.0), "wrong"), (0, levels(0.0, qf=1.2), "wrong"),
+    (1, levels(0.6), "wrong"), (0, levels(0.6), "wrong")])
+def test_outcome_of_made_up_levels(new, found, result):
+    assert macrohold.outcome(found, new) == result
+
+
+@pytest.mark.parametrize("low, result", [(0.9 * VDD + 1e-4, "captured"),
+                                         (0.9 * VDD - 1e-4, "wrong")])
+def test_q_just_past_its_band(low, result):
+    found = levels(1.2) | {"q_min": low}
+    assert macrohold.outcome(found, 1) == result
+
+
+# A level between the rails fails a case at its constraint and is a disturbed cell short of it.
+@pytest.mark.parametrize("margin, result, miss", [
+    ("works", "captured", False), ("works", "kept", True), ("works", "wrong", True),
+    ("short", "captured", True), ("short", "kept", False), ("short", "wrong", False)])
+def test_misses(margin, result, miss):
+    assert macrohold.missed(case(margin=margin), result) is miss
+
+
+def test_outcome_without_a_level():
+    with pytest.raises(macrohold.MacroholdError, match="no qf_max"):
+        macrohold.outcome({key: value for key, value in levels(1.2).items() if key != "qf_max"}, 1)
+
+
+# CASES
+
+@pytest.mark.parametrize("kind, constraint, short", [("setup", 0.8, 0.56), ("hold", -0.66, -0.858),
+                                                     ("setup", -0.1, -0.13)])
+def test_short_is_toward_the_failing_side(kind, constraint, short):
+    assert case(kind, margin="short", constraint=constraint).offset == pytest.approx(short)
+
+
+@pytest.mark.parametrize("boundary", [0.74, -0.73, 1.2, -1.18])
+def test_short_of_a_stated_constraint_lies_past_its_boundary(boundary):
+    stated = flop.stated(boundary, 0.62)
+    assert case(constraint=stated).offset >= boundary
+    assert case(margin="short", constraint=stated).offset < boundary
+
+
+@pytest.mark.parametrize("kind, sense, new", [("setup", "rise", 1), ("setup", "fall", 0),
+                                              ("hold", "rise", 0), ("hold", "fall", 1)])
+def test_each_case_writes_over_the_other_level(kind, sense, new):
+    found = case(kind, sense)
+    assert (found.new, found.stored) == (new, 1 - new)
+
+
+def test_timelines():
+    tdelta = 0.63
+    setup = macrohold.timeline(case("setup", margin="short", constraint=0.8))
+    assert setup["edge"] - setup["changes"][0] == pytest.approx(0.56)
+    hold = macrohold.timeline(case("hold", constraint=-0.66))
+    assert hold["edge"] - hold["changes"][0] == pytest.approx(6 * tdelta)
+    assert hold["changes"][1] - hold["edge"] == pytest.approx(-0.66)
+    for times in (setup, hold):
+        assert times["changes"][0] >= 2 * tdelta
+        assert times["stop"] == pytest.approx(max(times["edge"], *times["changes"]) + 6 * tdelta)
+    with pytest.raises(macrohold.MacroholdError, match="overlap"):
+        macrohold.timeline(case("hold", constraint=-6 * tdelta))
+
+
+def test_cases_take_each_sense_its_own_constraint():
+    constraints = macrohold.read_constraints(LIB)
+    found = {(c.kind, c.sense, c.margin): c.constraint for c in macrohold.cases(constraints, 0.63)}
+    assert len(found) == 8
+    assert found[("setup", "fall", "short")] == 0.93 and found[("hold", "rise", "works")] == -0.61
+
+
+# LIBERTY
+
+def test_liberty_case():
+    assert macrohold.read_constraints(LIB) == {("setup", "rise"): 0.81, ("setup", "fall"): 0.93,
+                                               ("hold", "rise"): -0.61, ("hold", "fall"): -0.72}
+
+
+def test_a_pin_group_of_the_bit_takes_the_place_of_the_bus(tmp_path):
+    pin = ('pin (D[7]) { timing () { related_pin : "CLK"; timing_type : hold_rising; '
+           'rise_constraint (scalar) { values ("-0.5"); } '
+           'fall_constraint (scalar) { values ("-0.4"); } } }')
+    text = LIB.read_text().replace("direction : input;", f"direction : input;\n{pin}", 1)
+    (tmp_path / "pin.lib").write_text(text)
+    found = macrohold.read_constraints(tmp_path / "pin.lib", 7)
+    assert found[("hold", "rise")] == -0.5 and found[("setup", "fall")] == 0.93
+    assert macrohold.read_constraints(tmp_path / "pin.lib", 3)[("hold", "rise")] == -0.61
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("timing_type : hold_rising;", "timing_type : hold_falling;", "0 hold_rising groups of D"),
+    ('values ("0.81");', 'values ("0.8l");', "setup_rising rise_constraint of D[7] '0.8l' is not"),
+    ('values ("0.93");', 'values ("0.93, 0.95");', "fall_constraint of D[7] has 2 values"),
+    ('values ("0.93");', "", "fall_constraint of D[7] has no values"),
+    ('"1ns"', '"1ps"', "time_unit is '1ps'"),
+    ("bit_from : 7;", "bit_from : 5;", "bus D has no bit 7"),
+    ("cell (cureg_reg8)", "cell (cureg_reg4)", "0 groups cell (cureg_reg8)"),
+    ("  }\n}", "  }\n", "ends inside a group")])
+def test_missing_or_garbled_liberty(tmp_path, old, new, says):
+    text = LIB.read_text()
+    assert old in text
+    (tmp_path / "bad.lib").write_text(text.replace(old, new))
+    with pytest.raises(macrohold.MacroholdError, match=re.escape(says)):
+        macrohold.read_constraints(tmp_path / "bad.lib")
+
+
+# LOGS
+
+def test_log_of_the_typ_run():
+    found = macrohold.levels_of(LOG, "typ log")
+    assert found == levels(1.2)
+    assert macrohold.outcome(found, 0) == "kept"
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("qf_min   ", "qf_min = failed\n", "measurement qf_min failed"),
+    ("q_max               =  1.200000e+00", "q_max = 1.2O0000e+00", "no value for q_max"),
+    ("vdd_v               =  1.200000e+00", "", "no value for vdd_v"),
+    ("q_min   ", "q_min = 1.2\nq_min   ", "q_min printed twice")])
+def test_garbled_log(old, new, says):
+    with pytest.raises(macrohold.MacroholdError, match=says):
+        macrohold.levels_of(LOG.replace(old, new), "log")
+
+
+# START AND DECK
+
+def test_start_line_and_its_complement_for_stored_1():
+    start = macrohold.start_line()
+    assert start["xb7_xtff_mhold"] == 1 and start["xb7_xtff_shold"] == 0
+    one = macrohold.initial(start, 7, 1)
+    assert one["xb7_xtff_mhold"] == 0 and one["xb7_xtff_shold"] == 1
+    assert one["xb6_xtff_mhold"] == 1 and one["xb6_xtff_shold"] == 0
+    assert macrohold.initial(start, 7, 0) == start
+
+
+def test_deck_drives_one_d_and_reads_its_bit():
+    start = macrohold.start_line()
+    text = macrohold.deck(case("hold", "fall"), "* header", "macro.spice", 7,
+                          macrohold.initial(start, 7, 0))
+    assert "X0 0 0 0 0 0 0 0 d clk 0 q0 " in text
+    assert "max v(x0.xb7_qf)" in text and "min v(q7)" in text
+    assert "v(x0.xb7_xtff_mhold)={vdd}" in text and "v(x0.xb0_xtff_shold)=0" in text
+    assert f".tran {flop.STEP_PS}p " in text
+
+
+# COMMAND LINE
+
+def fake_macro(tmp_path, drop=None):
+    nets = [net for net in macrohold.start_line() if net != drop] + ["xb7_qf"]
+    lines = [f".subckt cureg_reg8 {' '.join(macrohold.PORTS)}"]
+    lines += [f"C{k} {net} VSS 1f" for k, net in enumerate(nets)] + [".ends"]
+    path = tmp_path / "macro.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return ["--corner", "typ", "--folder", str(tmp_path), "--netlist", str(path)]
+
+
+def runs(log):
+    def run(text, folder, expect):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "run.log").write_text(log(text))
+        return {}
+    return run
+
+
+def test_main_prints_misses(tmp_path, monkeypatch, capsys):
+    # every run keeps the stored level, so the four cases at the constraints miss
+    def kept(text):
+        title = text.splitlines()[0]
+        if "setup_fall" in title or "hold_rise" in title:
+            return LOG
+        return LOG.replace("1.200000e+00 at", "0.000000e+00 at")
+    monkeypatch.setattr(spice, "run", runs(kept))
+    assert macrohold.main(fake_macro(tmp_path) + ["--lib", str(LIB), "--workers", "2"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "misses = 4" and out[1].startswith("core_s = ")
+    assert all(line.startswith("* ") for line in out[2:])
+    assert [line.split(":")[0] for line in out if "MISS" in line] == [
+        "* setup_rise_works", "* setup_fall_works", "* hold_rise_works", "* hold_fall_works"]
+
+
+@pytest.mark.parametrize("log, says", [
+    (lambda text: LOG.replace("qf_max ", "qf_maximum "), "no value for qf_max"),
+    (lambda text: "", "no value for vdd_v")])
+def test_main_fails_on_an_unparsed_log(tmp_path, monkeypatch, capsys, log, says):
+    monkeypatch.setattr(spice, "run", runs(log))
+    assert macrohold.main(fake_macro(tmp_path) + ["--lib", str(LIB)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and says in captured.err
+
+
+def test_main_fails_on_a_failed_run(tmp_path, monkeypatch, capsys):
+    def failed(text, folder, expect):
+        raise spice.SpiceError("ngspice exited with 1; see run.log")
+    monkeypatch.setattr(spice, "run", failed)
+    assert macrohold.main(fake_macro(tmp_path) + ["--lib", str(LIB)]) == 1
+    assert "ngspice exited with 1" in capsys.readouterr().err
+
+
+def test_main_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", None)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(LIB.read_text().replace('values ("-0.72");', ""))
+    assert macrohold.main(fake_macro(tmp_path) + ["--lib", str(bad)]) == 1
+    assert "hold_rising fall_constraint of D[7] has no values" in capsys.readouterr().err
+    assert macrohold.main(fake_macro(tmp_path, drop="xb7_xtff_dshold") + ["--lib", str(LIB)]) == 1
+    assert "no net xb7_xtff_dshold" in capsys.readouterr().err
+    assert macrohold.main(fake_macro(tmp_path) + ["--lib", str(LIB), "--bit", "8"]) == 1
+    assert "--bit 8 is not a bit" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert macrohold.main([]) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err

@@ -42,9 +42,9 @@ The cells are listed once, in `cells/cells.toml`, which the leaf generator, the 
 | cureg_lsup_1 | up-shifter, X = A at VDDH, X the latch node itself | 1.2 and 3.3 V | block | 25 sites, 12.00 by 3.78 um |
 | cureg_isoclamp_1 | isolation clamp, Y = A and not ISO | 3.3 V | block | 11 sites, 5.28 by 3.78 um |
 | cureg_bit_1 | register bit, CTRL = D as written while ISO is low | 1.2 and 3.3 V | block | 123 sites, 59.04 by 3.78 um |
-| cureg_bitarray_4 | four register bits in rows, flipped in turn, for DRC of the rows' junctions | 1.2 and 3.3 V | block | 123 sites by 4 rows, 59.04 by 15.12 um |
+| cureg_reg8 | register macro, eight bits in rows flipped in turn, CLK, ISO and the supplies shared | 1.2 and 3.3 V | block | 60.48 by 31.08 um |
 
-The HV cells are described under HV cells below. Each leaf size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`. cureg_tff_1 is tiled from solved sub-layouts (see below), and the register bit and its stack are tiled from the listed cells.
+The HV cells are described under HV cells below, and the macro under The register macro. Each leaf size is the optimum that both solvers prove (`cureg leaf CELL --solver z3` and `--solver ortools` give the same objective). The kit's sg13g2_nand2_1 is also 4 sites, and its sg13g2_dlygate4sd3_1 is 9 sites with a shorter delay. The tap has no devices and is drawn from the slice template alone. The delay element's design and its t-delta are in `doc/tdly.md`. cureg_tff_1 is tiled from solved sub-layouts (see below), the register bit is tiled from the listed cells, and `cureg macro` stacks the bit's rows into the macro.
 
 ## Leaf layouts
 
@@ -275,8 +275,6 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | VDDH | supply | 3.3 V | Metal3 stripe over the HV part |
 
 `cureg tile bit` tiles the three cells from `cells/bit/bit.floorplan.toml` with the slice's tiler, which takes a tiled slice or a split leaf as a sub-layout by flattening its committed layout sources. QF and X run on Metal3 tracks 5 and 6, which the cells leave free there, below the VDDH stripe. The bit is a block (LEF CLASS BLOCK), because its HV NWell must never meet a kit cell's VDD NWell. It is 123 sites, 59.04 by 3.78 um, 223.17 um2 by its outline, exactly the sum of the three cells' outlines (87 + 25 + 11 sites); signoff's bounding box of every drawn layer is 272.10 um2.
-
-cureg_bitarray_4 stacks four bits, flipped in turn (`cureg tile bitarray` from `cells/bitarray/bitarray.floorplan.toml`), so that a bit meets a flipped copy above and below it as it will in the macro. Each row keeps its own pins, named with the row number, and the supplies' pieces are joined a level above. The stack's Verilog model is generated from the bit's. Its only purpose is to put every junction of the macro's rows through signoff's drc, lvs and logic.
 
 `cureg char bit --corner typ|slow` characterises the bit with the slice's flip-flop characteriser, which now takes pins on VDDH (the cell table's `hv_pins`), draws energy and leakage from both supplies, and measures an output that also follows a side input (ISO). The arc runs hold ISO low, then add ISO edges with 0 and with 1 stored, and the leakage has the slice's eight states with ISO low and high.
 
