@@ -40,11 +40,10 @@ char: venv
 		$(PYTHON) -m cureg.cli char $$cell --corner $$corner --views build/rebuilt; done; done
 
 # REGISTER MACRO
-# Its Liberty is summed from the bit's characterisation, so it follows char, and the sums are
-# compared with one whole-macro run at typ.
+# Its Liberty is summed from the bit's characterisation and the macro's own extraction, so it
+# follows char, and the sums are compared with one whole-macro run at typ.
 macro: venv
 	$(PYTHON) -m cureg.cli macro --bits 8 --out build --views build/rebuilt
-	signoff extract signoff/cureg.toml $$($(CELLS) --build macro --full)
 	$(PYTHON) -m cureg.study.macrosum --lib build/rebuilt/lib/cureg_reg8_typ.lib
 
 # ROUTED BLOCK
@@ -68,8 +67,10 @@ block: venv
 	$(PYTHON) -m cureg.study.strobe
 
 # TESTS
+# one worker a CPU that make may run on (nproc follows taskset), each test file on one worker so
+# that its module fixtures are built once
 unit: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $$(nproc) --dist loadfile tests
 
 signoff: venv
 	mkdir -p build

@@ -14,6 +14,7 @@ from cureg import macro, netlist, tile
 from cureg.rules import ROOT, Rules
 
 BIT_NETLIST = ROOT / "build" / "extracted" / "cureg_bit_1.spice"
+MACRO_NETLIST = ROOT / "build" / "extracted" / "cureg_reg8.spice"
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +33,8 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reg8")
     views, out = folder / "views", folder / "build"
     shutil.copytree(ROOT / "cells", views / "cells")
-    result = macro_command("--bits", "8", "--views", str(views), "--out", str(out))
+    result = macro_command("--bits", "8", "--views", str(views), "--out", str(out), "--netlist",
+                           str(MACRO_NETLIST))
     assert result.returncode == 0, result.stderr
     return SimpleNamespace(views=views, out=out, stdout=result.stdout)
 
@@ -210,3 +212,59 @@ def test_obstructions_cover_four_metals_and_leave_metal5_free(built):
 def test_command_prints_size_and_area(built):
     assert "cureg_reg8: 8 rows of cureg_bit_1, flipped in turn, 60.48 by 31.08 um, 1879.72 um2" \
         in built.stdout
+
+
+# SHARED WIRING
+
+def extracted(path, ports, devices, caps):
+    lines = [f".subckt cell {' '.join(ports)}"]
+    lines += [f"X{k} a b c VSS sg13_lv_nmos w=1u l=0.13u" for k in range(devices)]
+    lines += [f"C{k} {a} {b} {value}" for k, (a, b, value) in enumerate(caps)]
+    path.write_text("\n".join(lines + [".ends", ""]))
+    return path
+
+
+def test_wiring_beyond_the_bits(tmp_path, parts):
+    bit = extracted(tmp_path / "bit.spice", ["D", "CLK"], 3, [("CLK", "VSS", "1e-15"), ("CLK", "n1", "0.5f")])
+    whole = extracted(tmp_path / "macro.spice", parts.top.ports, 24,
+                      [("CLK", "VSS", "20e-15"), ("n2", "CLK", "2f"), ("ISO", "VSS", "1f")])
+    found = macro.shared_wiring(whole, bit, parts.top, ["CLK"], 8)
+    assert found["CLK"] == pytest.approx((22 - 8 * 1.5) * 1e-3)
+
+
+@pytest.mark.parametrize("devices, ports, value, says", [
+    (23, None, "20f", "23 devices, not 8 times the bit's 3"),
+    (24, ["CLK"], "20f", "ports CLK are not those of cureg_reg8"),
+    (24, None, "2O.0f", "capacitance '2O.0f' does not parse"),
+    (24, None, "10f", "holds 10.00 fF, less than 8 bits' own 12.00 fF"),
+])
+def test_wiring_refusals(tmp_path, parts, devices, ports, value, says):
+    bit = extracted(tmp_path / "bit.spice", ["D", "CLK"], 3, [("CLK", "VSS", "1.5f")])
+    whole = extracted(tmp_path / "macro.spice", ports or parts.top.ports, devices, [("CLK", "VSS", value)])
+    with pytest.raises(macro.MacroError, match=says):
+        macro.shared_wiring(whole, bit, parts.top, ["CLK"], 8)
+
+
+def test_wiring_of_a_net_the_netlist_lacks(tmp_path, parts):
+    bit = extracted(tmp_path / "bit.spice", ["D", "CLK"], 3, [("CLK", "VSS", "1.5f")])
+    whole = extracted(tmp_path / "macro.spice", parts.top.ports, 24, [("CLK", "VSS", "20f")])
+    with pytest.raises(macro.MacroError, match="no capacitance on ISO"):
+        macro.shared_wiring(whole, bit, parts.top, ["CLK", "ISO"], 8)
+
+
+def test_other_output_folder_needs_a_netlist(tmp_path):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    result = macro_command("--bits", "8", "--views", str(tmp_path), "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "signoff extracts the GDS under build/, not" in result.stderr
+
+
+def test_liberty_clock_capacitance_holds_the_wiring(built):
+    source = json.loads((built.views / "cells" / "reg8" / "cureg_reg8.layout.json").read_text())
+    bit = json.loads((ROOT / "build" / "char" / "typ" / "cureg_bit_1" / "result.json").read_text())
+    clock = next(pin for pin in bit["pins"] if pin["name"] == "CLK")
+    text = (built.views / "lib" / "cureg_reg8_typ.lib").read_text()
+    block = text[text.index("pin (CLK)"):]
+    stated = float(block[block.index("capacitance :") + 13:].split(";")[0])
+    assert source["wiring_pf"]["CLK"] > 0
+    assert stated == pytest.approx(8 * float(clock["capacitance"]) + source["wiring_pf"]["CLK"], rel=1e-5)

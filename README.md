@@ -17,7 +17,7 @@ The kit is found under `$PDK_ROOT/ihp-sg13g2`, and OpenROAD-flow-scripts under `
 
 On a fresh machine we run `make` and then `make test`. `make` installs the package and its dependencies into `.venv` and builds every cell view that exists so far. `make test` runs the unit tests, rebuilds the views, runs the whole signoff run and then prints `signoff/pending`. It fails when signoff fails.
 
-Every Python package the project uses (z3-solver, ortools, klayout, numpy and pytest) is served by PyPI at the version pinned in `pyproject.toml`, and `make` installs it from there.
+Every Python package the project uses (z3-solver, ortools, klayout, numpy, pytest and pytest-xdist) is served by PyPI at the version pinned in `pyproject.toml`, and `make` installs it from there.
 
 ## Sign-off
 
@@ -64,8 +64,9 @@ Over a lone contact (a device narrower than 0.64 um) the Metal1 patch under a st
 | extracted netlist `build/extracted/CELL.spice` | `signoff extract signoff/cureg.toml CELL` | no |
 | Liberty `lib/cureg_typ.lib`, `lib/cureg_slow.lib` | `cureg char CELL --corner typ` and `--corner slow` | yes |
 | Verilog `verilog/CELL.v` with specify delays | `cureg char CELL --corner typ` | yes |
+| the macro's layout source, LEF, Liberty (`lib/cureg_reg8_typ.lib`, `lib/cureg_reg8_slow.lib`) and Verilog, and its GDS and CDL under `build/` | `cureg macro --bits 8 --out build/` | all but the GDS and CDL |
 
-`cureg char` runs ngspice on the extracted netlist, one run a folder and one thread a run, with as many workers as there are cores, and prints the core-minutes it used (ngspice's processor time). The Liberty holds delay, slew and internal energy tables over input slew (20 to 80%) and load, pin capacitances, and leakage in every input state. The C-element and the delay element have 5 by 5 tables, the TFF 3 by 3. In CI the views are rebuilt under `build/rebuilt/` and signoff compares them with the committed ones.
+`cureg char` runs ngspice on the extracted netlist, one run a folder and one thread a run, with one worker for each CPU that the process may run on (so `taskset` limits it), and prints the core-minutes it used (ngspice's processor time). The Liberty holds delay, slew and internal energy tables over input slew (20 to 80%) and load, pin capacitances, and leakage in every input state. The C-element and the delay element have 5 by 5 tables, the TFF 3 by 3. In CI the views are rebuilt under `build/rebuilt/` and signoff compares them with the committed ones.
 
 The largest time step is 5 ps. At 1 ps the C-element's tables at typ moved by at most 0.8 ps and its characterisation cost 2.3 times as much.
 
@@ -291,6 +292,38 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | runs, core-minutes | 79, 8.03 | 79, 14.63 |
 
 Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became a925c7a. Its core-minutes were taken while rate runs shared the machine; alone on a8e2703 they were 4.54 and 6.97. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+
+## The register macro
+
+cureg_reg8 is the product: eight register bits that share CLK, ISO and the supplies, each with its own D, Q and CTRL. `cureg macro --bits 8 --out build/` stacks eight cureg_bit_1 rows, flipped in turn so that neighbours share a rail, with a cureg_tap_1 at the west end of each row, and writes the GDS, the block LEF, the CDL, the Verilog model and the Liberty at typ and slow. Its schematic, `cells/reg8/cureg_reg8.sp`, is written by hand. Only 8 bits are signed off, and any other count is refused with a message that names the signed-off counts. The command also refuses a bit view that is missing (the bit's layout source, its extracted netlist or its characterisation at either corner) or stale (a characterisation older than the netlist it was run on, or of another area), and names it. `make` builds the macro after the characterisation.
+
+| pin | direction | domain | where |
+|---|---|---|---|
+| D[7:0] | in | 1.2 V | west edge, Metal3, one a row |
+| Q[7:0] | out | 1.2 V | west edge, Metal3, one a row |
+| CTRL[7:0] | out | 3.3 V | east edge, Metal3, one a row |
+| CLK | in | 1.2 V | south edge, a Metal4 column over every row |
+| ISO | in | 3.3 V | south edge, a Metal4 column over every row |
+| VDD, VSS | supply | | two Metal4 stripes each, joined to every rail of their net |
+| VDDH | supply | 3.3 V | two Metal4 stripes over the HV column, joined to each row's Metal3 stripe |
+
+The floorplan is `cells/reg8/reg8.floorplan.toml`. Each row's D and Q leave their pin columns on a Metal2 drop and run west on Metal3 half a track off the slice's own tracks, midway to the next row's run. On whole tracks they ran beside the slice's CN and CP runs, and the coupling (2.2 fF from Q to CN in every bit) put the macro's energy per CLK cycle 11.5% above the sum of its bits. CLK and ISO land on a Metal3 pad in every row and rise to a Metal4 column. The supply stripes are 1 um wide, VDD at 24.96 and 43.68 um, VSS at 30.72 and 48.96 um and VDDH at 50.88 and 53.76 um from the west edge, with stacked Via1 to Via3 on each rail that they cross. Metal5 is left free, so that the routed block can strap the supply pins to its TopMetal1 stripes (DR19). Before it writes, `cureg macro` checks every shape that it adds against the rows' own shapes and the other nets' added shapes with the kit's spacing rules, and that each via lands on metal. The whole macro's DRC is signoff's.
+
+The macro is 60.48 by 31.08 um, 1879.72 um2 by its outline. The rows take 124 sites by 8 rows (1799.9 um2), and margins of 0.48 um west and east and 0.42 um south and north hold the tap slice's NWell and the HV column's ThickGateOx, which reach past the rows. The LEF is CLASS BLOCK, with obstructions over all of Metal1 and Metal2 and over Metal3 and Metal4 except around the pins.
+
+### The macro's Liberty
+
+The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, each as the bit's Liberty states them, with D, Q and CTRL as buses and an `ff_bank` of eight bits. CTRL and ISO have a direction, VDDH as their related power pin and no arcs. Their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7). The capacitance of CLK and of ISO is the sum of the bits' plus the macro's own wiring on that net beyond the bits' own, which `cureg macro` takes from `signoff extract` of the macro: 6.73 fF on CLK and 3.17 fF on ISO, mostly the Metal4 columns over the rails. The Verilog model holds the eight bits with one CLK to Q path for the whole bus and a setup, hold and width check for each bit.
+
+`python -m cureg.study.macrosum` compares the summed figures with one ngspice run of the whole extracted macro at typ, with every bit storing 0 and D held, and fails beyond 10%. The make stage of the macro runs it.
+
+| figure at typ | Liberty's sum | whole macro | error |
+|---|---|---|---|
+| CLK capacitance (fF) | 41.87 | 42.27 | +0.96% |
+| leakage with every bit storing 0 (nW) | 25.34 | 24.94 | -1.57% |
+| energy per CLK cycle with D held (fJ) | 253.87 | 266.82 | +5.10% |
+
+The figures are from the command in the work tree that became COMMIT. Without the wiring term the summed CLK capacitance was 20.3% below the run. The first run of the comparison also found the bits' leakage 11.5% low in the Liberty, because the characteriser's window integral left out the part of each window between its ends and the nearest samples. The integral now interpolates at both ends, and every cell was characterised again.
 
 ## Routed block
 
