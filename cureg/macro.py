@@ -350,9 +350,10 @@ def read_extracted(path):
     return ports, devices, caps
 
 
-def shared_wiring(macro_netlist, bit_netlist, top, nets, bits):
-    """pF on each shared net of the macro beyond the bits' own wiring of it, from the extracted
-    netlists of both. The bit's Liberty capacitance already holds the bit's own wiring."""
+def macro_wiring(macro_netlist, bit_netlist, top, shared, bits):
+    """pF on each signal pin of the macro beyond the bits' own wiring of it, from the extracted
+    netlists of both: on a shared net what the bits' sum leaves out, and on a row's own pin its
+    run to the edge. The bit's Liberty already holds the bit's own wiring."""
     ports, devices, caps = read_extracted(macro_netlist)
     _, bit_devices, bit_caps = read_extracted(bit_netlist)
     if ports != top.ports:
@@ -361,13 +362,15 @@ def shared_wiring(macro_netlist, bit_netlist, top, nets, bits):
         raise MacroError(f"{macro_netlist}: {devices} devices, not {bits} times the bit's {bit_devices}; "
                          f"extract the macro again")
     found = {}
-    for net in nets:
-        if net not in caps or net not in bit_caps:
-            raise MacroError(f"no capacitance on {net} in {macro_netlist} or {bit_netlist}")
-        found[net] = (caps[net] - bits * bit_caps[net]) * 1e12
+    for net in (port for port in top.ports if top.directions[port] != "B"):
+        base = net.split("[")[0]
+        if net not in caps or base not in bit_caps:
+            raise MacroError(f"no capacitance on {net} in {macro_netlist} or on {base} in {bit_netlist}")
+        own = (bits if net in shared else 1) * bit_caps[base]
+        found[net] = (caps[net] - own) * 1e12
         if found[net] < 0:
             raise MacroError(f"{macro_netlist}: {net} holds {caps[net] * 1e15:.2f} fF, less than "
-                             f"{bits} bits' own {bits * bit_caps[net] * 1e15:.2f} fF")
+                             f"the bits' own {own * 1e15:.2f} fF")
     return found
 
 
@@ -438,13 +441,13 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
     area = size[0] * size[1] * rules.grid ** 2
     from .char import macro as views
 
-    # the Liberty's shared pins add the macro's own wiring, from the extraction of this layout
+    # the Liberty adds the macro's own wiring on every pin, from the extraction of this layout
     if extracted is None:
         if out.resolve() != (ROOT / "build").resolve():
             raise MacroError(f"signoff extracts the GDS under build/, not {out}; give --netlist")
         extracted = extract(top.name)
     bit_netlist = ROOT / "build" / "extracted" / f"{row}.spice"
-    wiring = shared_wiring(extracted, bit_netlist, top, list(plan["column"]), bits)
+    wiring = macro_wiring(extracted, bit_netlist, top, list(plan["column"]), bits)
     source["wiring_pf"] = {net: round(value, 6) for net, value in wiring.items()}
     paths["source"].write_text(json.dumps(source, indent=1) + "\n")
     generator = f"cureg macro --bits {bits}"

@@ -33,7 +33,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Signoff re-simulates the macro's arcs bit by bit on about 1,050 devices. With the 3.3 V arcs included, that is about 256 transients over two corners, near four core-hours.
      - high
      - The macro's Liberty carries only the 1.2 V interface (CLK to Q, D setup and hold). CTRL and ISO carry a direction, a related power pin and levels, and the bit keeps every arc. The macro is extracted C-only, and its re-simulation has its own budget line.
-     - Stage times in the CI log and the measured macro line in the README (``plan:cell:reg8``, ``plan:ci:macro-resim``).
+     - The macro's Liberty (``lib/cureg_reg8_typ.lib``, ``lib/cureg_reg8_slow.lib``) has arcs on CLK, D and Q only, and signoff's liberty and arcs checks run on it at both corners. The extraction is signoff's default, C-only. The macro's arcs, timed alone at both corners in the work tree of 18e2594, ran one deck of eleven transients a corner at about a minute each on its 672 devices. The stage times are in the README's CI time (``plan:ci:macro-resim``).
    * - DR5
      - A budget stated for 8 cores hides the cost on fewer cores. Characterisation alone takes about 32 minutes on two cores, and the whole CI run then exceeds 60 minutes there.
      - high
@@ -48,7 +48,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Macro energy and leakage copied from one bit are about 8 times too low, far outside the tolerance of signoff on these figures.
      - medium
      - Energy, leakage and the capacitance of shared pins are summed over the N bits and the tap slices. The assembled figures are compared once with a whole-macro ngspice run at typ.
-     - Arcs on cureg_reg8 and the whole-macro comparison (``plan:check:macro-sum``).
+     - signoff's arcs on cureg_reg8, and ``python -m cureg.study.macrosum``, which the macro's make stage runs and which fails beyond 10%. In the work tree that became da901c9 the sums were within 0.96% (CLK capacitance), 1.57% (leakage with every bit storing 0) and 5.10% (energy per CLK cycle with D held) of one whole-macro run at typ. The first comparison found the summed CLK capacitance 20% low, because the macro's own CLK wiring (6.73 fF) was in no bit, and the bits' leakage 11.5% low in their Liberty. The Liberty now adds the macro's wiring on CLK and ISO from its extraction, and the characteriser's window integral interpolates at the window's ends.
    * - DR8
      - A tap slice spanning both domains would need its VDDH NWell about 2 um inside the cell, so it could not merge with the HV column. The routed block has no VDDH in its rows either.
      - medium
@@ -128,7 +128,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - signoff's logic check runs one transient a corner. The four-row stack's took 708 s of the 749 s signoff stage on 19957e3, and cureg_reg8 has about twice its devices, so about 20 minutes a corner. With the macro's arcs, the SEU bench and four more cells the two-core run comes to about 100 minutes against the 60 allowed.
      - high
      - The budget is kept in core-minutes with serial lines. The stack leaves the library when the macro is listed. The macro's logic is timed at one corner first, and over 5 minutes a corner it takes a designed ``vectors`` sequence (each bit written both ways with its neighbours opposite, ISO asserted and released with each pattern) while the listed bit keeps signoff's full default. Our own bench then checks the macro's setup and hold, which signoff notes as not simulated.
-     - Not built. The pending row plan:ci:macro-logic holds the macro's logic time and its setup and hold bench, and plan:ci:two-core the two-core run with the macro.
+     - cureg_bitarray_4 has left the library. signoff's own sequence for cureg_reg8 came to a 4.5 us transient a corner, which was stopped after about 5 minutes in a timing run in the work tree of eda811f, against the 157 s that both corners of the designed sequence took side by side there. ``signoff/cureg.toml`` gives the macro that sequence, 16 vectors of 2 ns, which both corners ran in 141 s side by side in the work tree of da901c9. The ``macrohold`` bench and our row ``macro_setup_hold`` check setup and hold of bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, at both corners. The two-core time is in the README's CI time (``plan:ci:two-core``).
    * - DR24
      - cureg_ctdff_1 was a row cell with no work in the routed block. signoff's routed check needs every row cell in the block, so it would fail on every landing from the change that lists the CTDFF.
      - high

@@ -214,7 +214,7 @@ def test_command_prints_size_and_area(built):
         in built.stdout
 
 
-# SHARED WIRING
+# WIRING
 
 def extracted(path, ports, devices, caps):
     lines = [f".subckt cell {' '.join(ports)}"]
@@ -224,32 +224,39 @@ def extracted(path, ports, devices, caps):
     return path
 
 
+def bit_netlist(folder):
+    """Each pin of the bit with 1.5 fF of its own, CLK in two pieces."""
+    caps = [(pin, "VSS", "1.5f") for pin in ("D", "ISO", "Q", "CTRL")]
+    return extracted(folder / "bit.spice", ["D", "CLK", "ISO", "Q", "CTRL", "VDD", "VDDH", "VSS"], 3,
+                     caps + [("CLK", "VSS", "1e-15"), ("CLK", "n1", "0.5f")])
+
+
+def macro_netlist(folder, top, devices=24, clock="20f", ports=None, leave=()):
+    caps = [(pin, "VSS", "2f") for pin in top.ports if top.directions[pin] != "B" and pin not in leave]
+    caps = [(a, b, clock if a == "CLK" else "13f" if a == "ISO" else value) for a, b, value in caps]
+    return extracted(folder / "macro.spice", ports or top.ports, devices, caps + [("n2", "CLK", "2f")])
+
+
 def test_wiring_beyond_the_bits(tmp_path, parts):
-    bit = extracted(tmp_path / "bit.spice", ["D", "CLK"], 3, [("CLK", "VSS", "1e-15"), ("CLK", "n1", "0.5f")])
-    whole = extracted(tmp_path / "macro.spice", parts.top.ports, 24,
-                      [("CLK", "VSS", "20e-15"), ("n2", "CLK", "2f"), ("ISO", "VSS", "1f")])
-    found = macro.shared_wiring(whole, bit, parts.top, ["CLK"], 8)
+    found = macro.macro_wiring(macro_netlist(tmp_path, parts.top), bit_netlist(tmp_path), parts.top,
+                               ["CLK", "ISO"], 8)
     assert found["CLK"] == pytest.approx((22 - 8 * 1.5) * 1e-3)
+    assert found["ISO"] == pytest.approx((13 - 8 * 1.5) * 1e-3)
+    assert found["Q[3]"] == pytest.approx(0.5e-3) and found["D[0]"] == pytest.approx(0.5e-3)
 
 
-@pytest.mark.parametrize("devices, ports, value, says", [
-    (23, None, "20f", "23 devices, not 8 times the bit's 3"),
-    (24, ["CLK"], "20f", "ports CLK are not those of cureg_reg8"),
-    (24, None, "2O.0f", "capacitance '2O.0f' does not parse"),
-    (24, None, "10f", "holds 10.00 fF, less than 8 bits' own 12.00 fF"),
+@pytest.mark.parametrize("change, says", [
+    ({"devices": 23}, "23 devices, not 8 times the bit's 3"),
+    ({"ports": ["CLK"]}, "ports CLK are not those of cureg_reg8"),
+    ({"clock": "2O.0f"}, "capacitance '2O.0f' does not parse"),
+    ({"clock": "9f"}, "CLK holds 11.00 fF, less than the bits' own 12.00 fF"),
+    ({"leave": ("Q[5]",)}, r"no capacitance on Q\[5\]"),
 ])
-def test_wiring_refusals(tmp_path, parts, devices, ports, value, says):
-    bit = extracted(tmp_path / "bit.spice", ["D", "CLK"], 3, [("CLK", "VSS", "1.5f")])
-    whole = extracted(tmp_path / "macro.spice", ports or parts.top.ports, devices, [("CLK", "VSS", value)])
+def test_wiring_refusals(tmp_path, parts, change, says):
+    bit = bit_netlist(tmp_path)
+    whole = macro_netlist(tmp_path, parts.top, **change)
     with pytest.raises(macro.MacroError, match=says):
-        macro.shared_wiring(whole, bit, parts.top, ["CLK"], 8)
-
-
-def test_wiring_of_a_net_the_netlist_lacks(tmp_path, parts):
-    bit = extracted(tmp_path / "bit.spice", ["D", "CLK"], 3, [("CLK", "VSS", "1.5f")])
-    whole = extracted(tmp_path / "macro.spice", parts.top.ports, 24, [("CLK", "VSS", "20f")])
-    with pytest.raises(macro.MacroError, match="no capacitance on ISO"):
-        macro.shared_wiring(whole, bit, parts.top, ["CLK", "ISO"], 8)
+        macro.macro_wiring(whole, bit, parts.top, ["CLK", "ISO"], 8)
 
 
 def test_other_output_folder_needs_a_netlist(tmp_path):

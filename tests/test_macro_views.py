@@ -65,9 +65,19 @@ def test_shared_inputs_sum_over_the_bits(bit):
 def test_data_pins_are_the_bits(bit):
     text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
     data = group(text, "bus (D) {")
-    assert figure(data, "capacitance") == pytest.approx(pin_of(bit, "D")["capacitance"], rel=1e-5)
+    for k in range(BITS):
+        member = group(data, f"pin (D[{k}]) {{")
+        assert figure(member, "capacitance") == pytest.approx(pin_of(bit, "D")["capacitance"], rel=1e-5)
     assert "setup_rising" in data and "hold_rising" in data
     assert "bit_from : 7;" in text and 'ff_bank (IQ, IQN, 8)' in text
+
+
+def test_each_data_pin_adds_its_own_run(bit):
+    wiring = {"D[2]": 0.004, "D[5]": 0.001}
+    data = group(macro.liberty_text(bit, BITS, AREA, TYP, "test", wiring), "bus (D) {")
+    own = pin_of(bit, "D")["capacitance"]
+    for k, extra in ((0, 0.0), (2, 0.004), (5, 0.001)):
+        assert figure(group(data, f"pin (D[{k}]) {{"), "capacitance") == pytest.approx(own + extra, rel=1e-5)
 
 
 def test_leakage_is_the_bits_alone(bit):
@@ -79,8 +89,44 @@ def test_leakage_is_the_bits_alone(bit):
 def test_q_arc_and_energy_are_the_bits(bit):
     text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
     single = liberty.library("cureg_typ", TYP, [bit], "test")
-    for opening in ("timing () {", "internal_power () {"):
-        assert group(group(text, "bus (Q) {"), opening) == group(group(single, "pin (Q) {"), opening)
+    out = group(text, "bus (Q) {")
+    assert group(out, "internal_power () {") == group(group(single, "pin (Q) {"), "internal_power () {")
+    for k in range(BITS):
+        member = group(out, f"pin (Q[{k}]) {{")
+        assert group(member, "timing () {").replace("\n  ", "\n") == \
+            group(group(single, "pin (Q) {"), "timing () {")
+
+
+def test_shifted_table_on_a_straight_load_line():
+    # 100 ps plus 2 ps/fF: 3 fF more moves every entry by 6 ps, past the last point too
+    table = {"index_1": [0.02, 0.15], "index_2": [0.001, 0.006, 0.024],
+             "values": [[0.102, 0.112, 0.148], [0.202, 0.212, 0.248]]}
+    shifted = macro._shifted(table, 0.003)
+    assert shifted["values"] == [pytest.approx([0.108, 0.118, 0.154]), pytest.approx([0.208, 0.218, 0.254])]
+
+
+def test_shifted_table_follows_each_segment():
+    table = {"index_1": [0.02], "index_2": [0.0, 0.01, 0.02], "values": [[0.0, 0.1, 0.5]]}
+    assert macro._shifted(table, 0.005)["values"][0] == pytest.approx([0.05, 0.3, 0.7])
+
+
+def test_q_pins_take_their_runs_as_load(bit):
+    wiring = {"Q[1]": 0.008, "Q[6]": 0.003}
+    out = group(macro.liberty_text(bit, BITS, AREA, TYP, "test", wiring), "bus (Q) {")
+    edge = next(arc for arc in pin_of(bit, "Q")["timing"] if arc["timing_type"] == "rising_edge")
+    for k, extra in ((0, 0.0), (1, 0.008), (6, 0.003)):
+        member = group(out, f"pin (Q[{k}]) {{")
+        assert figure(member, "max_capacitance") == pytest.approx(0.024 - extra, rel=1e-5)
+        rows = re.search(r"cell_rise \(\w+\) \{.*?values \((.*?)\);", member, re.S).group(1)
+        middle = [float(x) for x in re.findall(r"[-\d.e]+", rows)][4]
+        assert middle == pytest.approx(macro._shifted(edge["cell_rise"], extra)["values"][1][1], rel=1e-5)
+    assert figure(group(out, "pin (Q[1]) {"), "max_capacitance") < figure(group(out, "pin (Q[6]) {"),
+                                                                           "max_capacitance")
+
+
+def test_wiring_past_the_pin_range_is_refused(bit):
+    with pytest.raises(macro.MacroViewError, match="leaves no room under its max_capacitance"):
+        macro.liberty_text(bit, BITS, AREA, TYP, "test", {"Q[3]": 0.03})
 
 
 def test_ctrl_has_a_direction_only(bit):

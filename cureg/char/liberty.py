@@ -186,6 +186,8 @@ def pin_group(pin, names):
         for key in ("rise_power", "fall_power"):
             out += _table(key, template, power[key], 8)
         out.append("      }")
+    for member in pin.get("members", []):
+        out += ["  " + line for line in pin_group(member, names)]
     out.append("    }")
     return out
 

@@ -128,6 +128,36 @@ def _scaled_power(power, factor):
                 fall_power=_scaled(power["fall_power"], factor))
 
 
+def _shifted(table, extra):
+    """A delay or slew table whose load index keeps its values while each entry takes the bit's
+    value at that load plus extra pF, linear between the index points and past the last two."""
+    loads = table["index_2"]
+    rows = []
+    for row in table["values"]:
+        shifted = []
+        for load in loads:
+            at = load + extra
+            k = next((i for i in range(len(loads) - 1) if at <= loads[i + 1]), len(loads) - 2)
+            slope = (row[k + 1] - row[k]) / (loads[k + 1] - loads[k])
+            shifted.append(row[k] + slope * (at - loads[k]))
+        rows.append(shifted)
+    return dict(table, values=rows)
+
+
+def _room(pin, extra, where):
+    """The load that a macro pin may take, so that the bit's own pin stays within its range."""
+    room = _figure(pin, "max_capacitance", f"{where} {pin['name']}") - extra
+    if room <= 0:
+        raise MacroViewError(f"{where} {pin['name']}: the macro's wiring of {extra * 1e3:.2f} fF "
+                             f"leaves no room under its max_capacitance")
+    return room
+
+
+def _loaded_edge(edge, extra):
+    return dict(edge, **{key: _shifted(edge[key], extra)
+                         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")})
+
+
 def _bus_type(name, bits):
     """Buses run from bit bits - 1 down to 0, as the Verilog ports do. OpenSTA orders a bus by
     bit_from and bit_to and ignores downto, and Yosys orders it by downto, so both are set."""
@@ -163,18 +193,26 @@ def _macro_pins(bit, bits, bus_type, wiring=None):
                "max_transition": _figure(iso, "max_transition", f"{where} ISO"),
                "internal_power": [_scaled_power(power, bits) for power in _powers(bit, iso)]}
 
-    # one bus bit as one register bit
+    # one bus bit as one register bit, each with the wiring of its own run to the edge
     constraints = ("rise_constraint", "fall_constraint")
     data_bus = {"name": "D", "bus_type": bus_type, "direction": "input", "related_power_pin": "VDD",
-                "nextstate_type": "data", **_capacitances(bit, data),
+                "nextstate_type": "data",
                 "max_transition": _figure(data, "max_transition", f"{where} D"),
                 "timing": [_arc(bit, data, "setup_rising", constraints),
                            _arc(bit, data, "hold_rising", constraints)],
-                "internal_power": _powers(bit, data)}
+                "internal_power": _powers(bit, data),
+                "members": [{"name": f"D[{k}]", "direction": "input", "related_power_pin": "VDD",
+                             **{key: value + _wire(wiring, f"D[{k}]")
+                                for key, value in _capacitances(bit, data).items()}}
+                            for k in range(bits)]}
     edge = _arc(bit, out, "rising_edge", ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
     out_bus = {"name": "Q", "bus_type": bus_type, "direction": "output", "related_power_pin": "VDD",
                "function": "IQ", "max_capacitance": _figure(out, "max_capacitance", f"{where} Q"),
-               "timing": [edge], "internal_power": _powers(bit, out, "CLK")}
+               "internal_power": _powers(bit, out, "CLK"),
+               "members": [{"name": f"Q[{k}]", "direction": "output", "related_power_pin": "VDD",
+                            "max_capacitance": _room(out, _wire(wiring, f"Q[{k}]"), where),
+                            "timing": [_loaded_edge(edge, _wire(wiring, f"Q[{k}]"))]}
+                           for k in range(bits)]}
     control_bus = {"name": "CTRL", "bus_type": bus_type, "direction": "output",
                    "related_power_pin": "VDDH"}
     return [data_bus, clock_pin, iso_pin, out_bus, control_bus]

@@ -166,10 +166,10 @@ The slice has no reset. signoff's logic check starts it from the state that `[[c
 | hold, D rise / fall (ps) | -657 / -664 | -1063 / -1075 |
 | least CLK high / low width (ps) | 899 / 863 | 1446 / 1388 |
 | CLK and D capacitance (fF) | 4.39 and 2.09 | 4.24 and 2.01 |
-| leakage, mean of eight states (nW) | 2.66 | 12.42 |
+| leakage, mean of eight states (nW) | 3.02 | 14.06 |
 | runs, core-minutes | 79, 2.20 | 79, 3.17 |
 
-Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 6d91efb, and signoff's logic, liberty and arcs checks passed on them at both corners in `make signoff` on that work tree. The hold is negative by about one t-delta. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than t-delta at that instant never gets through the C-element.
+Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 6d91efb, and the leakage from `cureg char tff` in the work tree that became da901c9, after the window integral was mended (see The register macro), and signoff's logic, liberty and arcs checks passed on them at both corners in `make signoff` on that work tree. The hold is negative by about one t-delta. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than t-delta at that instant never gets through the C-element.
 
 ### Hold loops
 
@@ -288,10 +288,10 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | hold, D rise / fall (ps) | -657 / -664 | -1063 / -1069 |
 | least CLK high / low width (ps) | 911 / 863 | 1475 / 1397 |
 | CLK, D and ISO capacitance (fF) | 4.39, 2.09 and 4.16 | 4.24, 2.02 and 4.02 |
-| leakage, mean of sixteen states (nW) | 2.80 | 13.05 |
+| leakage, mean of sixteen states (nW) | 3.17 | 14.78 |
 | runs, core-minutes | 79, 8.03 | 79, 14.63 |
 
-Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became a925c7a. Its core-minutes were taken while rate runs shared the machine; alone on a8e2703 they were 4.54 and 6.97. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became a925c7a, and the leakage from the run in the work tree that became da901c9. Its core-minutes were taken while rate runs shared the machine; alone on a8e2703 they were 4.54 and 6.97. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
 
 ## The register macro
 
@@ -313,7 +313,7 @@ The macro is 60.48 by 31.08 um, 1879.72 um2 by its outline. The rows take 124 si
 
 ### The macro's Liberty
 
-The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, each as the bit's Liberty states them, with D, Q and CTRL as buses and an `ff_bank` of eight bits. CTRL and ISO have a direction, VDDH as their related power pin and no arcs. Their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7). The capacitance of CLK and of ISO is the sum of the bits' plus the macro's own wiring on that net beyond the bits' own, which `cureg macro` takes from `signoff extract` of the macro: 6.73 fF on CLK and 3.17 fF on ISO, mostly the Metal4 columns over the rails. The Verilog model holds the eight bits with one CLK to Q path for the whole bus and a setup, hold and width check for each bit.
+The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, each as the bit's Liberty states them, with D, Q and CTRL as buses and an `ff_bank` of eight bits. CTRL and ISO have a direction, VDDH as their related power pin and no arcs. Their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7). Every pin also carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. On CLK (6.73 fF) and ISO (3.17 fF) it is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (5.41 fF) it is added to the bit's capacitance. On Q[i] it is load that the bit drives before the pin, 3.13 fF on the outer rows and 8.04 fF on the inner ones, whose runs lie beside their neighbours' for 27 um. Each Q[i] therefore has its own CLK to Q tables, the bit's taken at the pin's load plus its wiring (linear along the load index, and past its last point), and a max_capacitance that is the bit's less its wiring. The Verilog model holds the eight bits with one CLK to Q path for the whole bus and a setup, hold and width check for each bit.
 
 `python -m cureg.study.macrosum` compares the summed figures with one ngspice run of the whole extracted macro at typ, with every bit storing 0 and D held, and fails beyond 10%. The make stage of the macro runs it.
 
@@ -323,7 +323,7 @@ The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold 
 | leakage with every bit storing 0 (nW) | 25.34 | 24.94 | -1.57% |
 | energy per CLK cycle with D held (fJ) | 253.87 | 266.82 | +5.10% |
 
-The figures are from the command in the work tree that became COMMIT. Without the wiring term the summed CLK capacitance was 20.3% below the run. The first run of the comparison also found the bits' leakage 11.5% low in the Liberty, because the characteriser's window integral left out the part of each window between its ends and the nearest samples. The integral now interpolates at both ends, and every cell was characterised again.
+The figures are from the command in the work tree that became da901c9. Without the wiring term the summed CLK capacitance was 20.3% below the run. The first run of the comparison also found the bits' leakage 11.5% low in the Liberty, because the characteriser's window integral left out the part of each window between its ends and the nearest samples. The integral now interpolates at both ends, and every cell was characterised again.
 
 ## Routed block
 
