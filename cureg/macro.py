@@ -454,5 +454,5 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
     for corner, result in results.items():
         paths[f"lib {corner}"] = views.write_liberty(result, bits, area, corner, views_root,
                                                      generator, wiring)
-    paths["verilog"] = views.write_verilog(results["typ"], bits, views_root, generator)
+    paths["verilog"] = views.write_verilog(results["typ"], bits, views_root, generator, wiring)
     return source, paths, area

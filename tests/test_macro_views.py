@@ -93,8 +93,7 @@ def test_q_arc_and_energy_are_the_bits(bit):
     assert group(out, "internal_power () {") == group(group(single, "pin (Q) {"), "internal_power () {")
     for k in range(BITS):
         member = group(out, f"pin (Q[{k}]) {{")
-        assert group(member, "timing () {").replace("\n  ", "\n") == \
-            group(group(single, "pin (Q) {"), "timing () {")
+        assert group(member, "timing () {").split() == group(group(single, "pin (Q) {"), "timing () {").split()
 
 
 def test_shifted_table_on_a_straight_load_line():
@@ -122,6 +121,14 @@ def test_q_pins_take_their_runs_as_load(bit):
         assert middle == pytest.approx(macro._shifted(edge["cell_rise"], extra)["values"][1][1], rel=1e-5)
     assert figure(group(out, "pin (Q[1]) {"), "max_capacitance") < figure(group(out, "pin (Q[6]) {"),
                                                                            "max_capacitance")
+
+
+def test_specify_takes_the_most_loaded_bit(bit):
+    edge = next(arc for arc in pin_of(bit, "Q")["timing"] if arc["timing_type"] == "rising_edge")
+    text = macro.verilog_text(bit, BITS, "test", {"Q[2]": 0.008, "Q[5]": 0.003})
+    rise = macro._shifted(edge["cell_rise"], 0.008)["values"][1][1]
+    fall = macro._shifted(edge["cell_fall"], 0.008)["values"][1][1]
+    assert f"(posedge CLK *> (Q +: D)) = ({rise:.3f}, {fall:.3f});" in text
 
 
 def test_wiring_past_the_pin_range_is_refused(bit):
