@@ -328,7 +328,7 @@ def read_extracted(path):
     path = Path(path)
     if not path.is_file():
         raise MacroError(f"{path}: missing")
-    ports, devices, caps = None, 0, {}
+    ports, devices, caps, between = None, 0, {}, {}
     lines = path.read_text().replace("\n+", " ").splitlines()
     for number, line in enumerate(lines, 1):
         words = line.split()
@@ -345,17 +345,21 @@ def read_extracted(path):
             value = farads(words[3], f"{path}:{number}")
             for net in set(words[1:3]):
                 caps[net] = caps.get(net, 0.0) + value
+            pair = tuple(sorted(words[1:3]))
+            between[pair] = between.get(pair, 0.0) + value
     if ports is None:
         raise MacroError(f"{path}: no .subckt line")
-    return ports, devices, caps
+    return ports, devices, caps, between
 
 
 def macro_wiring(macro_netlist, bit_netlist, top, shared, bits):
     """pF on each signal pin of the macro beyond the bits' own wiring of it, from the extracted
     netlists of both: on a shared net what the bits' sum leaves out, and on a row's own pin its
-    run to the edge. The bit's Liberty already holds the bit's own wiring."""
-    ports, devices, caps = read_extracted(macro_netlist)
-    _, bit_devices, bit_caps = read_extracted(bit_netlist)
+    run to the edge. The bit's Liberty already holds the bit's own wiring. Coupling between two
+    outputs counts twice, because neighbouring rows' outputs may move in opposite directions on
+    the same CLK edge."""
+    ports, devices, caps, between = read_extracted(macro_netlist)
+    _, bit_devices, bit_caps, _ = read_extracted(bit_netlist)
     if ports != top.ports:
         raise MacroError(f"{macro_netlist}: ports {' '.join(ports)} are not those of {top.name}")
     if devices != bits * bit_devices:
@@ -367,7 +371,9 @@ def macro_wiring(macro_netlist, bit_netlist, top, shared, bits):
         if net not in caps or base not in bit_caps:
             raise MacroError(f"no capacitance on {net} in {macro_netlist} or on {base} in {bit_netlist}")
         own = (bits if net in shared else 1) * bit_caps[base]
-        found[net] = (caps[net] - own) * 1e12
+        opposite = sum(value for pair, value in between.items() if net in pair and
+                       all(top.directions.get(other) == "O" for other in pair))
+        found[net] = (caps[net] - own + (opposite if top.directions[net] == "O" else 0.0)) * 1e12
         if found[net] < 0:
             raise MacroError(f"{macro_netlist}: {net} holds {caps[net] * 1e15:.2f} fF, less than "
                              f"the bits' own {own * 1e15:.2f} fF")

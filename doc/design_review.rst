@@ -23,12 +23,12 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - ISO and the clamp's A input swing to 3.3 V. Without ``levels``, signoff drives them from the 1.2 V rail, below the trip point of an HV inverter. The clean clamp then fails logic, and the A and ISO swap fault can't be caught.
      - high
      - Every 3.3 V pin, input or output, states its swing with ``levels``. HV inputs name VDDH as their related power pin in Liberty.
-     - signoff logic on cureg_isoclamp_1 at typ and slow, with ``levels`` on A, ISO and Y and ``bias = {VDDH = "vddh"}`` in ``signoff/cureg.toml``, and on cureg_lsup_1 with ``levels`` on X. The fault ``iso_swap`` swaps A and ISO on the clamp's gates, regenerates its layout and is caught by that logic check. The Liberty of both cells names VDDH as the related power pin of every 3.3 V pin. signoff logic, liberty and arcs on cureg_bit_1 and logic on cureg_bitarray_4, at typ and slow, with ``levels`` on ISO and CTRL and the same ``bias``; the bit's Liberty names VDDH as the related power pin of ISO and CTRL. The macro takes the same entries when it is built (``plan:cell:reg8``).
+     - signoff logic on cureg_isoclamp_1 at typ and slow, with ``levels`` on A, ISO and Y and ``bias = {VDDH = "vddh"}`` in ``signoff/cureg.toml``, and on cureg_lsup_1 with ``levels`` on X. The fault ``iso_swap`` swaps A and ISO on the clamp's gates, regenerates its layout and is caught by that logic check. The Liberty of both cells names VDDH as the related power pin of every 3.3 V pin. signoff logic, liberty and arcs on cureg_bit_1 and cureg_reg8, at typ and slow, with ``levels`` on ISO and CTRL and the same ``bias``; the Liberty of both names VDDH as the related power pin of ISO and CTRL.
    * - DR3
      - The flow buffers block ports by default. A 1.2 V kit buffer on ISO can't lift the clamp input to its trip point and loses power with VDD, so isolation fails exactly when it is needed. DRC and LVS of the routed block still pass.
      - high
      - The block sets DONT_BUFFER_PORTS and keeps the ISO and CTRL nets dont_touch. Our domain check fails the final database if a kit cell pin sits on a net that reaches a 3.3 V pin of the macro.
-     - The routed block cfgblk sets DONT_BUFFER_PORTS in ``flow/cfgblk/config.mk``. Note that the resizer can still buffer a port net for fanout, as it does on RST_N. The dont_touch on ISO and CTRL and the domain check, with a test case that puts a buffer on ISO and must fail, come with the macro (``plan:cell:reg8``, ``plan:check:domain``).
+     - The routed block cfgblk sets DONT_BUFFER_PORTS in ``flow/cfgblk/config.mk``. Note that the resizer can still buffer a port net for fanout, as it does on RST_N. The dont_touch on ISO and CTRL and the domain check, with a test case that puts a buffer on ISO and must fail, come with the macro in the routed block (``plan:block:macro-grid``, ``plan:check:domain``).
    * - DR4
      - Signoff re-simulates the macro's arcs bit by bit on about 1,050 devices. With the 3.3 V arcs included, that is about 256 transients over two corners, near four core-hours.
      - high
@@ -53,7 +53,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - A tap slice spanning both domains would need its VDDH NWell about 2 um inside the cell, so it could not merge with the HV column. The routed block has no VDDH in its rows either.
      - medium
      - cureg_tap_1 is a 1.2 V row cell with a VDD NWell tie and a VSS substrate tie. Each HV block ties its own VDDH NWell and substrate.
-     - signoff drc, lvs, lef and abutment on cureg_tap_1, which abuts itself, every other row cell and the kit's cells. DRC on the HV blocks and the macro comes with those cells (``plan:cell:lsup``, ``plan:cell:iso``, ``plan:cell:reg8``).
+     - signoff drc, lvs, lef and abutment on cureg_tap_1, which abuts itself, every other row cell and the kit's cells. signoff drc on the HV blocks and on cureg_reg8, whose eight flipped rows hold every junction of the bit's rows and a tap slice at the west end of each.
    * - DR9
      - Zero-activity energy compared with the clock pin's C times V squared is off by a factor of about 8. Signoff draws energy from the cell's supplies, and the internal clock nets dominate it.
      - medium
@@ -78,7 +78,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Each latch accepts new data only if it stays open for more than about one t-delta. A clock with a short high or low phase can lose a write while setup and hold still pass, and the Liberty has no limit that shows it.
      - medium
      - Minimum CLK high and low widths are characterised at both corners, judged on the final QF with D changed beforehand. They go into the Liberty of the TFF, the bit and the macro, and into the datasheet.
-     - ``cureg char tff`` finds the least CLK high and low widths at typ and slow by bisection, judged on Q, QN and QF 6 t-delta after the pulse with D moved long before, and states them as ``min_pulse_width`` in the TFF's Liberty and as ``$width`` checks in its Verilog model. signoff's arcs check finds the slice working at each width and disturbed 30% short of it. The bit, the macro and the datasheet take them when they are built (``plan:cell:bit``, ``plan:cell:reg8``, ``plan:doc:datasheet``).
+     - ``cureg char tff`` finds the least CLK high and low widths at typ and slow by bisection, judged on Q, QN and QF 6 t-delta after the pulse with D moved long before, and states them as ``min_pulse_width`` in the TFF's Liberty and as ``$width`` checks in its Verilog model. signoff's arcs check finds the slice working at each width and disturbed 30% short of it. The bit and the macro state them too, and the datasheet takes them when it is written (``plan:doc:datasheet``).
    * - DR14
      - A trireg output in the C-element's Verilog shows the held value while A and B differ. The three-state Liberty view, and signoff's logic check on the transistors, take the output as floating there, so the two views disagree. Icarus Verilog 13 and Verilator 5 also refuse trireg.
      - medium

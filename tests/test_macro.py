@@ -245,6 +245,17 @@ def test_wiring_beyond_the_bits(tmp_path, parts):
     assert found["Q[3]"] == pytest.approx(0.5e-3) and found["D[0]"] == pytest.approx(0.5e-3)
 
 
+def test_coupling_between_outputs_counts_twice(tmp_path, parts):
+    whole = macro_netlist(tmp_path, parts.top)
+    text = whole.read_text().replace(".ends", "Cq Q[1] Q[2] 3f\nCd D[1] D[2] 3f\nCm Q[1] D[1] 1f\n.ends")
+    whole.write_text(text)
+    found = macro.macro_wiring(whole, bit_netlist(tmp_path), parts.top, ["CLK", "ISO"], 8)
+    assert found["Q[1]"] == pytest.approx((2 - 1.5 + 2 * 3 + 1) * 1e-3)
+    assert found["Q[2]"] == pytest.approx((2 - 1.5 + 2 * 3) * 1e-3)
+    assert found["D[1]"] == pytest.approx((2 - 1.5 + 3 + 1) * 1e-3)
+    assert found["Q[0]"] == pytest.approx(0.5e-3)
+
+
 @pytest.mark.parametrize("change, says", [
     ({"devices": 23}, "23 devices, not 8 times the bit's 3"),
     ({"ports": ["CLK"]}, "ports CLK are not those of cureg_reg8"),
