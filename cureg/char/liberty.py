@@ -1,6 +1,11 @@
 """NLDM Liberty writer. Times in ns, capacitance in pF, energy in pJ, leakage in nW."""
 
+import re
 from pathlib import Path
+
+class LibertyError(Exception):
+    pass
+
 
 THRESHOLDS = {"delay": 50, "slew_lower": 20, "slew_upper": 80}
 
@@ -196,3 +201,62 @@ def write(path, text):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     return path
+
+
+# READING
+
+def _tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    text = text.replace("\\\n", " ")
+    return re.findall(r'"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+', text)
+
+
+def parse(text, where):
+    """Groups of a Liberty file as {"kind", "args", "simple", "complex", "groups"}; the top one
+    holds the library group."""
+    tokens = _tokens(text)
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(tokens):
+            raise LibertyError(f"{where}: ends inside a group")
+        token = tokens[position]
+        if expected and token != expected:
+            raise LibertyError(f"{where}: '{expected}' expected, found '{token}'")
+        position += 1
+        return token
+
+    def body(kind, args):
+        group = {"kind": kind, "args": args, "simple": {}, "complex": {}, "groups": []}
+        while True:
+            if kind is None and position == len(tokens):
+                return group
+            name = take()
+            if name == "}":
+                if kind is None:
+                    raise LibertyError(f"{where}: '}}' with no group open")
+                return group
+            if tokens[position:position + 1] == [":"]:
+                take(":")
+                value = []
+                while tokens[position:position + 1] != [";"]:
+                    value.append(take().strip('"'))
+                take(";")
+                group["simple"][name] = " ".join(value)
+                continue
+            take("(")
+            arguments = []
+            while (token := take()) != ")":
+                if token != ",":
+                    arguments.append(token.strip('"'))
+            if tokens[position:position + 1] == ["{"]:
+                take("{")
+                group["groups"].append(body(name, arguments))
+            else:
+                if tokens[position:position + 1] == [";"]:
+                    take(";")
+                group["complex"][name] = arguments
+
+    return body(None, [])

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .. import spice
 from ..char import flop
+from ..char.liberty import LibertyError, parse as parse_library
 from ..rules import ROOT, RuleError, read_toml
 from . import figure
 
@@ -55,63 +56,11 @@ class MacroholdError(ValueError):
 
 # LIBERTY
 
-def tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = text.replace("\\\n", " ")
-    return re.findall(r'"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+', text)
-
-
 def parse_liberty(text, where):
-    """Liberty groups as {"kind", "args", "simple", "complex", "groups"}; the top one holds the
-    library group."""
-    words = tokens(text)
-    position = 0
-
-    def take(expected=None):
-        nonlocal position
-        if position >= len(words):
-            raise MacroholdError(f"{where}: ends inside a group")
-        word = words[position]
-        if expected and word != expected:
-            raise MacroholdError(f"{where}: '{expected}' expected, found '{word}'")
-        position += 1
-        return word
-
-    def following():
-        return words[position] if position < len(words) else None
-
-    def body(kind, args):
-        group = {"kind": kind, "args": args, "simple": {}, "complex": {}, "groups": []}
-        while True:
-            if kind is None and position == len(words):
-                return group
-            name = take()
-            if name == "}":
-                if kind is None:
-                    raise MacroholdError(f"{where}: '}}' with no group open")
-                return group
-            if following() == ":":
-                take(":")
-                value = []
-                while following() != ";":
-                    value.append(take().strip('"'))
-                take(";")
-                group["simple"][name] = " ".join(value)
-                continue
-            take("(")
-            arguments = []
-            while (word := take()) != ")":
-                if word != ",":
-                    arguments.append(word.strip('"'))
-            if following() == "{":
-                take("{")
-                group["groups"].append(body(name, arguments))
-            else:
-                if following() == ";":
-                    take(";")
-                group["complex"][name] = arguments
-
-    return body(None, [])
+    try:
+        return parse_library(text, where)
+    except LibertyError as error:
+        raise MacroholdError(str(error)) from None
 
 
 def children(group, kind, name=None):

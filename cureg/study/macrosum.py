@@ -8,6 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import spice
+from ..char.liberty import LibertyError, parse as parse_library
 from ..rules import ROOT, RuleError, read_toml
 from . import figure
 
@@ -49,61 +50,11 @@ class MacrosumError(Exception):
 
 # LIBERTY
 
-def _tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    text = text.replace("\\\n", " ")
-    return re.findall(r'"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+', text)
-
-
 def parse_liberty(text, where):
-    """Groups of a Liberty file as {"kind", "args", "simple", "complex", "groups"}; the top one
-    holds the library group."""
-    tokens = _tokens(text)
-    position = 0
-
-    def take(expected=None):
-        nonlocal position
-        if position >= len(tokens):
-            raise MacrosumError(f"{where}: ends inside a group")
-        token = tokens[position]
-        if expected and token != expected:
-            raise MacrosumError(f"{where}: '{expected}' expected, found '{token}'")
-        position += 1
-        return token
-
-    def body(kind, args):
-        group = {"kind": kind, "args": args, "simple": {}, "complex": {}, "groups": []}
-        while True:
-            if kind is None and position == len(tokens):
-                return group
-            name = take()
-            if name == "}":
-                if kind is None:
-                    raise MacrosumError(f"{where}: '}}' with no group open")
-                return group
-            if tokens[position:position + 1] == [":"]:
-                take(":")
-                value = []
-                while tokens[position:position + 1] != [";"]:
-                    value.append(take().strip('"'))
-                take(";")
-                group["simple"][name] = " ".join(value)
-                continue
-            take("(")
-            arguments = []
-            while (token := take()) != ")":
-                if token != ",":
-                    arguments.append(token.strip('"'))
-            if tokens[position:position + 1] == ["{"]:
-                take("{")
-                group["groups"].append(body(name, arguments))
-            else:
-                if tokens[position:position + 1] == [";"]:
-                    take(";")
-                group["complex"][name] = arguments
-
-    return body(None, [])
+    try:
+        return parse_library(text, where)
+    except LibertyError as error:
+        raise MacrosumError(str(error)) from None
 
 
 def child(group, kind, name, where):
