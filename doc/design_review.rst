@@ -33,12 +33,12 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Signoff re-simulates the macro's arcs bit by bit on about 1,050 devices. With the 3.3 V arcs included, that is about 256 transients over two corners, near four core-hours.
      - high
      - The macro's Liberty carries only the 1.2 V interface (CLK to Q, D setup and hold). CTRL and ISO carry a direction, a related power pin and levels, and the bit keeps every arc. The macro is extracted C-only, and its re-simulation has its own budget line.
-     - The macro's Liberty (``lib/cureg_reg8_typ.lib``, ``lib/cureg_reg8_slow.lib``) has arcs on CLK, D and Q only, and signoff's liberty and arcs checks run on it at both corners. The extraction is signoff's default, C-only. The macro's arcs, timed alone at both corners in the work tree of 18e2594, ran one deck of eleven transients a corner at about a minute each on its 672 devices. The stage times are in the README's CI time (``plan:ci:macro-resim``).
+     - The macro's Liberty (``lib/cureg_reg8_typ.lib``, ``lib/cureg_reg8_slow.lib``) has arcs on CLK, D and Q only, and signoff's liberty and arcs checks run on it at both corners. The extraction is signoff's default, C-only. In the 6-core CI run on 34e0b95 the macro's arcs ran one deck of 7 transients at typ and decks of 21, 1 and 2 at slow, each transient replaying the vectors from power-up on the 672 devices in about a minute at slow, and the arcs check took 2255 s. Four groups of its items stand on the pending list (``cureg:arcs:cureg_reg8/...``), and the stage times are in the README's CI time (``plan:ci:macro-resim``).
    * - DR5
      - A budget stated for 8 cores hides the cost on fewer cores. Characterisation alone takes about 32 minutes on two cores, and the whole CI run then exceeds 60 minutes there.
      - high
      - The budget is kept in core-minutes and must fit in 40 minutes on 8 cores. The TFF and the bit use 3 by 3 grids with every output loaded in one run. One run pinned to two cores is timed and its time kept in the README. A breach stays on the pending list with its measured time.
-     - CI stage times, printed by every run. ``.ci/run`` pinned to two cores took 856 s on 3cec731 without the macro, against 433 s on eight cores. The two-core run with the macro is still to come (``plan:ci:two-core``).
+     - CI stage times, printed by every run, and the README's CI time. ``cureg char`` and the unit tests count their workers from the CPUs that the process may run on. With the macro, ``.ci/run`` took 3507 s on 6 cores on a fresh clone of 34e0b95, and the two-core run of the same commit beside it was stopped after 6297 s, still in signoff's arcs, so both are over budget (``plan:ci:eight-core``, ``plan:ci:two-core``).
    * - DR6
      - Cell width in whole sites does not force stacked gates to Gat.b, so a model without Gat.b may return the same layout and the poly spacing fault is not caught. Where gates are pulled together, two gates at zero gap merge into one that Gat.b never measures.
      - medium

@@ -295,7 +295,7 @@ Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg ch
 
 ## The register macro
 
-cureg_reg8 is the product: eight register bits that share CLK, ISO and the supplies, each with its own D, Q and CTRL. `cureg macro --bits 8 --out build/` stacks eight cureg_bit_1 rows, flipped in turn so that neighbours share a rail, with a cureg_tap_1 at the west end of each row, and writes the GDS, the block LEF, the CDL, the Verilog model and the Liberty at typ and slow. Its schematic, `cells/reg8/cureg_reg8.sp`, is written by hand. Only 8 bits are signed off, and any other count is refused with a message that names the signed-off counts. The command also refuses a bit view that is missing (the bit's layout source, its extracted netlist or its characterisation at either corner) or stale (a characterisation older than the netlist it was run on, or of another area), and names it. `make` builds the macro after the characterisation.
+cureg_reg8 is the product: eight register bits that share CLK, ISO and the supplies, each with its own D, Q and CTRL. `cureg macro --bits 8 --out build/` stacks eight cureg_bit_1 rows, flipped in turn so that neighbours share a rail, with a cureg_tap_1 at the west end of each row, and writes the GDS, the block LEF, the CDL, the Verilog model and the Liberty at typ and slow. Its schematic, `cells/reg8/cureg_reg8.sp`, is committed as it is, not generated. Only 8 bits are signed off, and any other count is refused with a message that names the signed-off counts. The command also refuses a bit view that is missing (the bit's layout source, its extracted netlist or its characterisation at either corner) or stale (a characterisation older than the netlist it was run on, or of another area), and names it. `make` builds the macro after the characterisation.
 
 | pin | direction | domain | where |
 |---|---|---|---|
@@ -313,7 +313,23 @@ The macro is 60.48 by 31.08 um, 1879.72 um2 by its outline. The rows take 124 si
 
 ### The macro's Liberty
 
-The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, each as the bit's Liberty states them, with D, Q and CTRL as buses and an `ff_bank` of eight bits. CTRL and ISO have a direction, VDDH as their related power pin and no arcs. Their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7). Every pin also carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. On CLK (6.73 fF) and ISO (3.17 fF) it is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (5.41 fF) it is added to the bit's capacitance. On Q[i] it is load that the bit drives before the pin, 3.13 fF on the outer rows and 8.04 fF on the inner ones, whose runs lie beside their neighbours' for 27 um. Each Q[i] therefore has its own CLK to Q tables, the bit's taken at the pin's load plus its wiring (linear along the load index, and past its last point), and a max_capacitance that is the bit's less its wiring. The Verilog model holds the eight bits with one CLK to Q path for the whole bus and a setup, hold and width check for each bit.
+The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, each as the bit's Liberty states them, with D, Q and CTRL as buses and an `ff_bank` of eight bits. CTRL and ISO have a direction, VDDH as their related power pin and no arcs. Their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7). Every pin also carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. On CLK (6.73 fF) and ISO (3.17 fF) it is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (5.41 fF) it is added to the bit's capacitance. On Q[i] it is load that the bit drives before the pin, and the coupling to another output counts twice, because two neighbouring rows may switch in opposite directions on one CLK edge. That is 3.14 fF on the outer rows and 13.84 fF on the inner ones, whose runs lie beside their neighbours' for 27 um with 5.78 fF between them. Each Q[i] therefore has its own CLK to Q tables, the bit's taken at the pin's load plus its wiring (linear along the load index, and past its last point), and a max_capacitance that is the bit's less its wiring.
+
+| CLK to Q at 150 ps and 6 fF (ps) | Liberty | ngspice, the bit alone switching | ngspice, all bits switching |
+|---|---|---|---|
+| Q[1] rise, typ | 303.8 | 297.3 | 313.5 |
+| Q[0] fall, typ | 280.5 | 287.5 | 287.6 |
+| Q[1] rise, slow | 460.9 | 450.5 | 474.7 |
+| Q[2] fall, slow | 456.5 | | 465.9 |
+| Q[0] fall, slow | 424.4 | 435.2 | |
+
+The runs are ngspice decks on the extracted macro in the work tree of c9b7d81, with the eight bits storing 0x55 and D moved long before the CLK edge, either to 0xAA or on one bit alone. The Liberty column is that of 34e0b95. In the CI run on c9b7d81, whose Q[i] tables counted the wiring once (443.0 ps for Q[1] rise at slow, and 418.1 ps in the bit's own table), signoff's arcs check at slow went on to a second and a third deck of the macro with the other outputs unloaded, which it runs only while a table misses, and that run was stopped before its report. The Verilog model holds the eight bits with one CLK to Q path for the whole bus and a setup, hold and width check for each bit.
+
+### Sign-off of the macro
+
+cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 16 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level, with ISO asserted over each stored pattern and released as the next is set up. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
+
+In the 6-core run on 34e0b95 the macro passed drc, lvs, pex, lef, original, logic, liberty and rebuilt at both corners, and 301 of the 322 items of arcs passed across all cells. The macro's CLK and ISO capacitance and its leakage agreed with ngspice within 1%. These items of the macro's arcs failed and stand on the pending list with their reasons: D[i] capacitance (10.0 to 11.2 fF in ngspice against 7.5 fF, because the coupling between neighbouring D runs is counted once), CLK to Q[0] falling at slow (383.9 ps against 364.5 ps at 20 ps and 6 fF, 5.1% where 5% is allowed; the other Q delays at slow were 4 to 5% above their tables), the energy of a Q write at slow (negative in ngspice) and, at typ, no delay found to simulate from the designed vectors.
 
 `python -m cureg.study.macrosum` compares the summed figures with one ngspice run of the whole extracted macro at typ, with every bit storing 0 and D held, and fails beyond 10%. The make stage of the macro runs it.
 
@@ -373,23 +389,22 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `.ci/run` on a fresh clone of commit 39575d6, on an 8-core machine with nothing else running, took:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `cureg char` workers and the unit tests' pytest-xdist workers are counted from the CPUs that the process may run on, so `taskset` limits them. Three runs on fresh clones measured the stages with the macro:
 
-| stage | wall time |
-|---|---|
-| install | 48 s |
-| views (leaf solve and drawing of five cells, the up-shifter in two parts, and the tiling of the TFF slice, the bit and the four-bit stack) | 129 s |
-| extract, our eight cells and sg13g2_dfrbp_1 | 4 s |
-| char, two corners of the C-element (2.5 core-minutes), the delay element (0.9), the TFF (12.0), the up-shifter (1.3), the clamp (2.1) and the bit (23.5) | 471 s |
-| block (the flow, 96 s and 3.2 core-minutes, and the strobe latency check) | 98 s |
-| unit tests (1029 passed and 4 listed misses), with the gate-level simulation of the routed block, two schematic runs of the TFF, the exhaustive search of the Metal2 inverter case and both solvers on every leaf | 496 s |
-| signoff run, with the logic of seven cells (909 s) and the arcs of six (368 s), 30 mismatch samples of the t-delta bench, the filter, hold-loop, pulse, spacing, toggle-rate and power-off benches, and five faults | 964 s |
-| whole run | 2210 s |
+| stage | 8 cores, c9b7d81 | 6 cores, 34e0b95 | 2 cores, 34e0b95 |
+|---|---|---|---|
+| install | 30 s | 48 s | 48 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 82 s | 146 s | 143 s |
+| extract, our seven cells and sg13g2_dfrbp_1 | 3 s | 4 s | 7 s |
+| char, two corners of six cells | 359 s | 573 s | 1260 s |
+| macro (`cureg macro`, its extraction and the whole-macro comparison) | 35 s | 40 s | 41 s |
+| block (the flow and the strobe latency check) | 88 s | 102 s | 136 s |
+| unit tests (1179 passed and 4 listed misses) | 266 s | 269 s | 317 s |
+| signoff run | stopped | 2325 s | stopped after 4345 s |
+| whole run | | 3507 s | stopped after 6297 s |
 
-This machine is slower than the one of the runs before: on 5ae7722 the same stages took 1168 s in all (char 290 s with the TFF at 7.0 core-minutes and the bit at 15.3, unit tests 214 s, signoff 505 s with logic 474 s), and the stages that the changes since then did not touch take 1.6 to 2.3 times as long here.
+The run on 8 cores was stopped in its signoff stage, when the macro's arcs at slow had gone on to their retries (see The register macro). The two-core run was stopped at the end of the session, when its signoff stage had finished logic (1221 s) and spec (2319 s) and was still in the arcs of the macro, whose deck at slow takes about half an hour of one core. The runs on 6 and on 2 cores ran side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other somewhat. In the two-core run the characterisation took 38.3 core-minutes (the TFF 5.0 and 6.4 at typ and slow, the bit 8.9 and 12.1), against 41.4 in the 6-core run. Before the workers were counted from the CPUs allowed, the two-core run on 39575d6 started eight workers on two cores, and its characterisation stage took 1432 s.
 
-The core-minutes of `cureg char` are ngspice's processor time, and the pulse, toggle-rate and power-off benches print their own. They ran beside other runs of the same stage, so they are higher than on an idle machine: the TFF's two corners took 5.5 core-minutes in work-tree runs on a05343b with nothing else running, and 5.5 again in the run on 1784d7a.
+In the signoff stage of the 6-core run, the logic of every cell took 437 s, and the arcs 2255 s, most of it one ngspice process a corner on the macro: at typ one deck of 7 transients, and at slow a deck of 21, one of 1 and a retry of 2. Every arc transient of the macro replays the designed vectors from power-up on its 672 devices, so it costs about a minute at slow, however short the step. The macro's logic took about 150 s a corner.
 
-The budget for the macro and the routed block is about 4 core-minutes and 5 serial minutes. The block's flow took 3.2 core-minutes in the run on 39575d6, 2.0 on 5ae7722 and between 1.6 and 5.4 in earlier ones, depending on what else ran and on the machine. In the run on 39575d6 the routed block has 1176 um2 of cells at 50% utilisation of the core, a worst setup slack of 14.06 ns at the slow corner and a total negative slack of 0, from the flow's final report. On 5ae7722 it was 59.8 by 59.8 um with 1181 um2 of cells, its worst setup slack 14.08 ns (RST_N recovery at the holding register), its worst hold slack 0.10 ns (within the shift register), and the TFF's paths, timed with its Liberty, had 22.55 ns of setup slack from the shift register to its D and 36.19 ns from its CLK to PARITY.
-
-The same `.ci/run` on a fresh clone of 39575d6, pinned to two cores with `taskset -c 0,1`, took 4289 s, over the 60 minutes allowed: install 45 s, views 110 s, extract 5 s, char 1432 s, block 125 s, unit tests 568 s and signoff 2004 s, in which the logic check took 1601 s and the arcs check 1854 s side by side. On 53e0fe8, on the machine of the runs before, it took 2058 s. The pending row plan:ci:two-core holds the breach. The macro and its re-simulation are not in either run.
+The routed block in these runs has 1176 um2 of cells at 50% utilisation of the core and a worst setup slack of about 14 ns at the slow corner, from the flow's final report. The budgets of the plan are 40 minutes on 8 cores and 60 minutes on two, and the pending rows plan:ci:eight-core, plan:ci:two-core and plan:ci:macro-resim hold what these runs took.
