@@ -3,12 +3,12 @@ each, their shared nets on Metal4, and its GDS, block LEF, CDL, Verilog model an
 
 import json
 import math
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 from . import cells, netlist, tile
+from .char import macro as views
 from .leaf.draw import shapes as leaf_shapes, write_gds
 from .leaf.generate import view_paths
 from .leaf.lef import write_macro
@@ -313,57 +313,34 @@ def obstructions(size, pins, rules):
 
 # SHARED WIRING
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+def read_extracted(path, cell, devices):
+    """Ports, MOS device count, the capacitance touching each net and that between each pair of
+    nets, of a cell that signoff extracted."""
+    try:
+        found = netlist.read_extracted(path, cell, devices)
+    except netlist.NetlistError as error:
+        raise MacroError(str(error)) from None
+    caps, between = {}, {}
+    for first, second, value in found.capacitors:
+        for net in {first, second}:
+            caps[net] = caps.get(net, 0.0) + value
+        pair = tuple(sorted((first, second)))
+        between[pair] = between.get(pair, 0.0) + value
+    return found.ports, len(found.devices), caps, between
 
 
-def farads(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnuma]?)F?", text)
-    if not match:
-        raise MacroError(f"{where}: capacitance {text!r} does not parse")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def read_extracted(path):
-    """Ports, MOS device count and the capacitance touching each net of a flat extracted netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise MacroError(f"{path}: missing")
-    ports, devices, caps, between = None, 0, {}, {}
-    lines = path.read_text().replace("\n+", " ").splitlines()
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            ports = words[2:]
-        elif head.startswith("x") and len(words) > 5 and words[5].startswith("sg13_"):
-            devices += 1
-        elif head.startswith("c"):
-            if len(words) < 4:
-                raise MacroError(f"{path}:{number}: capacitor line does not parse")
-            value = farads(words[3], f"{path}:{number}")
-            for net in set(words[1:3]):
-                caps[net] = caps.get(net, 0.0) + value
-            pair = tuple(sorted(words[1:3]))
-            between[pair] = between.get(pair, 0.0) + value
-    if ports is None:
-        raise MacroError(f"{path}: no .subckt line")
-    return ports, devices, caps, between
-
-
-def macro_wiring(macro_netlist, bit_netlist, top, shared, bits):
+def macro_wiring(macro_netlist, bit_netlist, top, shared, bits, devices):
     """pF on each signal pin of the macro beyond the bits' own wiring of it, from the extracted
     netlists of both: on a shared net what the bits' sum leaves out, and on a row's own pin its
     run to the edge. The bit's Liberty already holds the bit's own wiring. Coupling between two
     outputs counts twice, because neighbouring rows' outputs may move in opposite directions on
     the same CLK edge."""
-    ports, devices, caps, between = read_extracted(macro_netlist)
-    _, bit_devices, bit_caps, _ = read_extracted(bit_netlist)
+    ports, count, caps, between = read_extracted(macro_netlist, top.name, devices)
+    _, bit_count, bit_caps, _ = read_extracted(bit_netlist, top.instances[0].cell, devices)
     if ports != top.ports:
         raise MacroError(f"{macro_netlist}: ports {' '.join(ports)} are not those of {top.name}")
-    if devices != bits * bit_devices:
-        raise MacroError(f"{macro_netlist}: {devices} devices, not {bits} times the bit's {bit_devices}; "
+    if count != bits * bit_count:
+        raise MacroError(f"{macro_netlist}: {count} devices, not {bits} times the bit's {bit_count}; "
                          f"extract the macro again")
     found = {}
     for net in (port for port in top.ports if top.directions[port] != "B"):
@@ -445,7 +422,6 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
     write_macro(source, rules, pins, obstructions(size, pins, rules), paths["lef"], block=True)
     tile.write_cdl(top, schematic, rules, paths["cdl"])
     area = size[0] * size[1] * rules.grid ** 2
-    from .char import macro as views
 
     # the Liberty adds the macro's own wiring on every pin, from the extraction of this layout
     if extracted is None:
@@ -453,7 +429,7 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
             raise MacroError(f"signoff extracts the GDS under build/, not {out}; give --netlist")
         extracted = extract(top.name)
     bit_netlist = ROOT / "build" / "extracted" / f"{row}.spice"
-    wiring = macro_wiring(extracted, bit_netlist, top, list(plan["column"]), bits)
+    wiring = macro_wiring(extracted, bit_netlist, top, list(plan["column"]), bits, rules.devices)
     source["wiring_pf"] = {net: round(value, 6) for net, value in wiring.items()}
     paths["source"].write_text(json.dumps(source, indent=1) + "\n")
     generator = f"cureg macro --bits {bits}"

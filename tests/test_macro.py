@@ -14,6 +14,7 @@ from cureg import macro, netlist, tile
 from cureg.rules import ROOT, Rules
 
 BIT_NETLIST = ROOT / "build" / "extracted" / "cureg_bit_1.spice"
+RULES = Rules()
 MACRO_NETLIST = ROOT / "build" / "extracted" / "cureg_reg8.spice"
 
 
@@ -216,8 +217,8 @@ def test_command_prints_size_and_area(built):
 
 # WIRING
 
-def extracted(path, ports, devices, caps):
-    lines = [f".subckt cell {' '.join(ports)}"]
+def extracted(path, ports, devices, caps, cell="cureg_reg8"):
+    lines = [f".subckt {cell} {' '.join(ports)}"]
     lines += [f"X{k} a b c VSS sg13_lv_nmos w=1u l=0.13u" for k in range(devices)]
     lines += [f"C{k} {a} {b} {value}" for k, (a, b, value) in enumerate(caps)]
     path.write_text("\n".join(lines + [".ends", ""]))
@@ -228,7 +229,7 @@ def bit_netlist(folder):
     """Each pin of the bit with 1.5 fF of its own, CLK in two pieces."""
     caps = [(pin, "VSS", "1.5f") for pin in ("D", "ISO", "Q", "CTRL")]
     return extracted(folder / "bit.spice", ["D", "CLK", "ISO", "Q", "CTRL", "VDD", "VDDH", "VSS"], 3,
-                     caps + [("CLK", "VSS", "1e-15"), ("CLK", "n1", "0.5f")])
+                     caps + [("CLK", "VSS", "1e-15"), ("CLK", "n1", "0.5f")], cell="cureg_bit_1")
 
 
 def macro_netlist(folder, top, devices=24, clock="20f", ports=None, leave=()):
@@ -239,7 +240,7 @@ def macro_netlist(folder, top, devices=24, clock="20f", ports=None, leave=()):
 
 def test_wiring_beyond_the_bits(tmp_path, parts):
     found = macro.macro_wiring(macro_netlist(tmp_path, parts.top), bit_netlist(tmp_path), parts.top,
-                               ["CLK", "ISO"], 8)
+                               ["CLK", "ISO"], 8, RULES.devices)
     assert found["CLK"] == pytest.approx((22 - 8 * 1.5) * 1e-3)
     assert found["ISO"] == pytest.approx((13 - 8 * 1.5) * 1e-3)
     assert found["Q[3]"] == pytest.approx(0.5e-3) and found["D[0]"] == pytest.approx(0.5e-3)
@@ -249,7 +250,7 @@ def test_coupling_between_outputs_counts_twice(tmp_path, parts):
     whole = macro_netlist(tmp_path, parts.top)
     text = whole.read_text().replace(".ends", "Cq Q[1] Q[2] 3f\nCd D[1] D[2] 3f\nCm Q[1] D[1] 1f\n.ends")
     whole.write_text(text)
-    found = macro.macro_wiring(whole, bit_netlist(tmp_path), parts.top, ["CLK", "ISO"], 8)
+    found = macro.macro_wiring(whole, bit_netlist(tmp_path), parts.top, ["CLK", "ISO"], 8, RULES.devices)
     assert found["Q[1]"] == pytest.approx((2 - 1.5 + 2 * 3 + 1) * 1e-3)
     assert found["Q[2]"] == pytest.approx((2 - 1.5 + 2 * 3) * 1e-3)
     assert found["D[1]"] == pytest.approx((2 - 1.5 + 3 + 1) * 1e-3)
@@ -259,7 +260,7 @@ def test_coupling_between_outputs_counts_twice(tmp_path, parts):
 @pytest.mark.parametrize("change, says", [
     ({"devices": 23}, "23 devices, not 8 times the bit's 3"),
     ({"ports": ["CLK"]}, "ports CLK are not those of cureg_reg8"),
-    ({"clock": "2O.0f"}, "capacitance '2O.0f' does not parse"),
+    ({"clock": "2O.0f"}, "'2O.0f' is not a capacitance"),
     ({"clock": "9f"}, "CLK holds 11.00 fF, less than the bits' own 12.00 fF"),
     ({"leave": ("Q[5]",)}, r"no capacitance on Q\[5\]"),
 ])
@@ -267,7 +268,7 @@ def test_wiring_refusals(tmp_path, parts, change, says):
     bit = bit_netlist(tmp_path)
     whole = macro_netlist(tmp_path, parts.top, **change)
     with pytest.raises(macro.MacroError, match=says):
-        macro.macro_wiring(whole, bit, parts.top, ["CLK", "ISO"], 8)
+        macro.macro_wiring(whole, bit, parts.top, ["CLK", "ISO"], 8, RULES.devices)
 
 
 def test_other_output_folder_needs_a_netlist(tmp_path):
