@@ -199,7 +199,8 @@ def main(argv=None):
     p.add_argument("--out", help="folder for the GDS and CDL (default: build/)")
     p.add_argument("--views", help="folder for the layout source, LEF, Liberty and Verilog "
                                    "(default: the repository)")
-    p.add_argument("--char", help="characterisation results of the bit (default: build/char)")
+    p.add_argument("--char", help="characterisation results of the bit, and of the macro's own CLK to Q "
+                                  "runs (default: build/char)")
     p.add_argument("--netlist", help="the macro's extracted netlist, for its own wiring on CLK and "
                                      "ISO (default: signoff extract of build/gds)")
     p.add_argument("--kit")

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import cells, netlist, tile
 from .char import macro as views
+from .char import macroq
 from .leaf.draw import shapes as leaf_shapes, write_gds
 from .leaf.generate import view_paths
 from .leaf.lef import write_macro
@@ -333,8 +334,8 @@ def macro_wiring(macro_netlist, bit_netlist, top, shared, bits, devices):
     """pF on each signal pin of the macro beyond the bits' own wiring of it, from the extracted
     netlists of both: on a shared net what the bits' sum leaves out, and on a row's own pin its
     run to the edge. The bit's Liberty already holds the bit's own wiring. Coupling between two
-    outputs counts twice, because neighbouring rows' outputs may move in opposite directions on
-    the same CLK edge."""
+    signal pins counts twice, because both may move at once in opposite directions: neighbouring
+    rows' outputs on the same CLK edge, and their inputs as a new word is set up."""
     ports, count, caps, between = read_extracted(macro_netlist, top.name, devices)
     _, bit_count, bit_caps, _ = read_extracted(bit_netlist, top.instances[0].cell, devices)
     if ports != top.ports:
@@ -349,8 +350,8 @@ def macro_wiring(macro_netlist, bit_netlist, top, shared, bits, devices):
             raise MacroError(f"no capacitance on {net} in {macro_netlist} or on {base} in {bit_netlist}")
         own = (bits if net in shared else 1) * bit_caps[base]
         opposite = sum(value for pair, value in between.items() if net in pair and
-                       all(top.directions.get(other) == "O" for other in pair))
-        found[net] = (caps[net] - own + (opposite if top.directions[net] == "O" else 0.0)) * 1e12
+                       all(top.directions.get(other, "B") != "B" for other in pair))
+        found[net] = (caps[net] - own + opposite) * 1e12
         if found[net] < 0:
             raise MacroError(f"{macro_netlist}: {net} holds {caps[net] * 1e15:.2f} fF, less than "
                              f"the bits' own {own * 1e15:.2f} fF")
@@ -432,9 +433,43 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
     wiring = macro_wiring(extracted, bit_netlist, top, list(plan["column"]), bits, rules.devices)
     source["wiring_pf"] = {net: round(value, 6) for net, value in wiring.items()}
     paths["source"].write_text(json.dumps(source, indent=1) + "\n")
+    arcs = macro_arcs(extracted, top.name, results, char_root)
     generator = f"cureg macro --bits {bits}"
     for corner, result in results.items():
         paths[f"lib {corner}"] = views.write_liberty(result, bits, area, corner, views_root,
-                                                     generator, wiring)
-    paths["verilog"] = views.write_verilog(results["typ"], bits, views_root, generator, wiring)
+                                                     generator, arcs[corner], wiring)
+    paths["verilog"] = views.write_verilog(results["typ"], bits, views_root, generator, arcs["typ"])
     return source, paths, area
+
+
+def macro_arcs(extracted, name, results, char_root):
+    """Each bit's CLK to Q tables at each corner: the bit's own, moved by what the macro's
+    extraction shows at the middle load, simulated unless char_root holds that run for this very
+    netlist."""
+    found, missing = {}, {}
+    for corner, result in results.items():
+        path = char_root / corner / name / "result.json"
+        found[corner] = macroq.cached(path, extracted, corner)
+        if found[corner] is None:
+            missing[corner] = result["tdelta_ns"]
+    if missing:
+        try:
+            fresh = macroq.characterise(extracted, name, missing, char_root / "macroq")
+        except macroq.MacroArcError as error:
+            raise MacroError(str(error)) from None
+        for corner, result in fresh.items():
+            path = char_root / corner / name / "result.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1) + "\n")
+            print(f"{name} at {corner}: CLK to Q on its extraction, {result['runs']} ngspice runs, "
+                  f"{result['cpu_s'] / 60:.2f} core-minutes")
+            found[corner] = result
+    tables = {}
+    for corner, result in results.items():
+        q = next((pin for pin in result.get("pins", []) if pin.get("name") == "Q"), {})
+        edge = next((arc for arc in q.get("timing", []) if arc.get("timing_type") == "rising_edge"), {})
+        try:
+            tables[corner] = macroq.tables(edge, found[corner]["bits"])
+        except macroq.MacroArcError as error:
+            raise MacroError(f"{corner}: {error}") from None
+    return tables

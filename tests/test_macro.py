@@ -246,14 +246,17 @@ def test_wiring_beyond_the_bits(tmp_path, parts):
     assert found["Q[3]"] == pytest.approx(0.5e-3) and found["D[0]"] == pytest.approx(0.5e-3)
 
 
-def test_coupling_between_outputs_counts_twice(tmp_path, parts):
+def test_coupling_between_signal_pins_counts_twice(tmp_path, parts):
     whole = macro_netlist(tmp_path, parts.top)
-    text = whole.read_text().replace(".ends", "Cq Q[1] Q[2] 3f\nCd D[1] D[2] 3f\nCm Q[1] D[1] 1f\n.ends")
+    text = whole.read_text().replace(
+        ".ends", "Cq Q[1] Q[2] 3f\nCd D[1] D[2] 3f\nCm Q[1] D[1] 1f\nCs D[3] VDD 4f\n.ends")
     whole.write_text(text)
     found = macro.macro_wiring(whole, bit_netlist(tmp_path), parts.top, ["CLK", "ISO"], 8, RULES.devices)
-    assert found["Q[1]"] == pytest.approx((2 - 1.5 + 2 * 3 + 1) * 1e-3)
+    assert found["Q[1]"] == pytest.approx((2 - 1.5 + 2 * 3 + 2 * 1) * 1e-3)
     assert found["Q[2]"] == pytest.approx((2 - 1.5 + 2 * 3) * 1e-3)
-    assert found["D[1]"] == pytest.approx((2 - 1.5 + 3 + 1) * 1e-3)
+    assert found["D[1]"] == pytest.approx((2 - 1.5 + 2 * 3 + 2 * 1) * 1e-3)
+    assert found["D[2]"] == pytest.approx((2 - 1.5 + 2 * 3) * 1e-3)
+    assert found["D[3]"] == pytest.approx((2 - 1.5 + 4) * 1e-3)
     assert found["Q[0]"] == pytest.approx(0.5e-3)
 
 

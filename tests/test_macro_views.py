@@ -21,6 +21,19 @@ def bit():
     return json.loads(CASE.read_text())
 
 
+def measured_arcs(bit, scale=lambda k: 1.0 + 0.01 * k):
+    """CLK to Q tables of each bit as macroq writes them: the bit's own, bit k's scaled."""
+    edge = next(arc for arc in pin_of(bit, "Q")["timing"] if arc["timing_type"] == "rising_edge")
+    return [{key: dict(edge[key], values=[[value * scale(k) for value in row] for row in edge[key]["values"]])
+             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+            for k in range(BITS)]
+
+
+@pytest.fixture
+def arcs(bit):
+    return measured_arcs(bit)
+
+
 def pin_of(bit, name):
     return next(pin for pin in bit["pins"] if pin["name"] == name)
 
@@ -47,8 +60,8 @@ def tool(name):
 
 # LIBERTY
 
-def test_shared_inputs_sum_over_the_bits(bit):
-    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+def test_shared_inputs_sum_over_the_bits(bit, arcs):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
     clock, iso = pin_of(bit, "CLK"), pin_of(bit, "ISO")
     assert clock["capacitance"] != pytest.approx(iso["capacitance"], rel=1e-4)
     for name, pin in (("CLK", clock), ("ISO", iso)):
@@ -62,8 +75,8 @@ def test_shared_inputs_sum_over_the_bits(bit):
     assert "timing ()" not in group(text, "pin (ISO) {")
 
 
-def test_data_pins_are_the_bits(bit):
-    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+def test_data_pins_are_the_bits(bit, arcs):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
     data = group(text, "bus (D) {")
     for k in range(BITS):
         member = group(data, f"pin (D[{k}]) {{")
@@ -72,78 +85,101 @@ def test_data_pins_are_the_bits(bit):
     assert "bit_from : 7;" in text and 'ff_bank (IQ, IQN, 8)' in text
 
 
-def test_each_data_pin_adds_its_own_run(bit):
+def test_each_data_pin_adds_its_own_run(bit, arcs):
     wiring = {"D[2]": 0.004, "D[5]": 0.001}
-    data = group(macro.liberty_text(bit, BITS, AREA, TYP, "test", wiring), "bus (D) {")
+    data = group(macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs, wiring), "bus (D) {")
     own = pin_of(bit, "D")["capacitance"]
     for k, extra in ((0, 0.0), (2, 0.004), (5, 0.001)):
         assert figure(group(data, f"pin (D[{k}]) {{"), "capacitance") == pytest.approx(own + extra, rel=1e-5)
 
 
-def test_leakage_is_the_bits_alone(bit):
-    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+def test_leakage_is_the_bits_alone(bit, arcs):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
     assert figure(text, "cell_leakage_power") == pytest.approx(BITS * bit["leakage_mean"], rel=1e-5)
     assert "leakage_power ()" not in text
 
 
-def test_q_arc_and_energy_are_the_bits(bit):
-    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+def rows_of(member, key):
+    found = re.search(rf"{key} \(\w+\) \{{.*?values \((.*?)\);", member, re.S).group(1)
+    return [float(x) for x in re.findall(r"[-\d.e]+", found)]
+
+
+def test_q_energy_is_the_bits_and_its_arcs_are_measured(bit, arcs):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
     single = liberty.library("cureg_typ", TYP, [bit], "test")
     out = group(text, "bus (Q) {")
     assert group(out, "internal_power () {") == group(group(single, "pin (Q) {"), "internal_power () {")
-    for k in range(BITS):
+    for k in (0, 3, 7):
         member = group(out, f"pin (Q[{k}]) {{")
-        assert group(member, "timing () {").split() == group(group(single, "pin (Q) {"), "timing () {").split()
+        assert 'related_pin : "CLK"' in member and "timing_type : rising_edge" in member
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            assert rows_of(member, key) == pytest.approx(sum(arcs[k][key]["values"], []), rel=1e-5)
+    assert rows_of(group(out, "pin (Q[7]) {"), "cell_rise") != rows_of(group(out, "pin (Q[0]) {"), "cell_rise")
 
 
-def test_shifted_table_on_a_straight_load_line():
-    # 100 ps plus 2 ps/fF: 3 fF more moves every entry by 6 ps, past the last point too
-    table = {"index_1": [0.02, 0.15], "index_2": [0.001, 0.006, 0.024],
-             "values": [[0.102, 0.112, 0.148], [0.202, 0.212, 0.248]]}
-    shifted = macro._shifted(table, 0.003)
-    assert shifted["values"] == [pytest.approx([0.108, 0.118, 0.154]), pytest.approx([0.208, 0.218, 0.254])]
-
-
-def test_shifted_table_follows_each_segment():
-    table = {"index_1": [0.02], "index_2": [0.0, 0.01, 0.02], "values": [[0.0, 0.1, 0.5]]}
-    assert macro._shifted(table, 0.005)["values"][0] == pytest.approx([0.05, 0.3, 0.7])
-
-
-def test_q_pins_take_their_runs_as_load(bit):
+def test_q_pins_keep_room_for_their_runs(bit, arcs):
     wiring = {"Q[1]": 0.008, "Q[6]": 0.003}
-    out = group(macro.liberty_text(bit, BITS, AREA, TYP, "test", wiring), "bus (Q) {")
-    edge = next(arc for arc in pin_of(bit, "Q")["timing"] if arc["timing_type"] == "rising_edge")
+    out = group(macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs, wiring), "bus (Q) {")
     for k, extra in ((0, 0.0), (1, 0.008), (6, 0.003)):
         member = group(out, f"pin (Q[{k}]) {{")
         assert figure(member, "max_capacitance") == pytest.approx(0.024 - extra, rel=1e-5)
-        rows = re.search(r"cell_rise \(\w+\) \{.*?values \((.*?)\);", member, re.S).group(1)
-        middle = [float(x) for x in re.findall(r"[-\d.e]+", rows)][4]
-        assert middle == pytest.approx(macro._shifted(edge["cell_rise"], extra)["values"][1][1], rel=1e-5)
-    assert figure(group(out, "pin (Q[1]) {"), "max_capacitance") < figure(group(out, "pin (Q[6]) {"),
-                                                                           "max_capacitance")
 
 
-def test_specify_takes_the_most_loaded_bit(bit):
-    edge = next(arc for arc in pin_of(bit, "Q")["timing"] if arc["timing_type"] == "rising_edge")
-    text = macro.verilog_text(bit, BITS, "test", {"Q[2]": 0.008, "Q[5]": 0.003})
-    rise = macro._shifted(edge["cell_rise"], 0.008)["values"][1][1]
-    fall = macro._shifted(edge["cell_fall"], 0.008)["values"][1][1]
-    assert f"(posedge CLK *> (Q +: D)) = ({rise:.3f}, {fall:.3f});" in text
+@pytest.mark.parametrize("rise_bit, fall_bit", [(2, 5), (5, 2)])
+def test_specify_takes_the_slowest_bit_on_each_edge(bit, rise_bit, fall_bit):
+    arcs = measured_arcs(bit, lambda k: 1.0)
+    arcs[rise_bit]["cell_rise"]["values"][1][1] = 0.9
+    arcs[fall_bit]["cell_fall"]["values"][1][1] = 0.8
+    arcs[fall_bit]["cell_rise"]["values"][1][1] = 0.85
+    text = macro.verilog_text(bit, BITS, "test", arcs)
+    assert "(posedge CLK *> (Q +: D)) = (0.900, 0.800);" in text
 
 
-def test_wiring_past_the_pin_range_is_refused(bit):
+def test_wiring_past_the_pin_range_is_refused(bit, arcs):
     with pytest.raises(macro.MacroViewError, match="leaves no room under its max_capacitance"):
-        macro.liberty_text(bit, BITS, AREA, TYP, "test", {"Q[3]": 0.03})
+        macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs, {"Q[3]": 0.03})
 
 
-def test_ctrl_has_a_direction_only(bit):
-    found = group(macro.liberty_text(bit, BITS, AREA, TYP, "test"), "bus (CTRL) {")
+def fewer(arcs):
+    return arcs[:-1]
+
+
+def other_index(arcs):
+    arcs[4]["cell_fall"] = dict(arcs[4]["cell_fall"], index_2=[0.001, 0.006, 0.03])
+
+
+def not_positive(arcs):
+    arcs[6]["rise_transition"]["values"][2][0] = 0.0
+
+
+def no_table(arcs):
+    del arcs[1]["fall_transition"]
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (fewer, "7 sets of tables for 8 bits"),
+    (other_index, r"Q\[4\] cell_fall: its indices are not the bit's"),
+    (not_positive, r"Q\[6\] rise_transition: a value is not above zero"),
+    (no_table, r"Q\[1\] has no fall_transition table"),
+])
+def test_spoilt_macro_arcs_are_refused(bit, arcs, spoil, message):
+    arcs = fewer(arcs) if spoil is fewer else arcs
+    if spoil is not fewer:
+        spoil(arcs)
+    with pytest.raises(macro.MacroViewError, match=message):
+        macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
+    with pytest.raises(macro.MacroViewError, match=message):
+        macro.verilog_text(bit, BITS, "test", arcs)
+
+
+def test_ctrl_has_a_direction_only(bit, arcs):
+    found = group(macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs), "bus (CTRL) {")
     assert 'related_power_pin : "VDDH"' in found
     assert not re.search(r"timing|function|internal_power", found)
 
 
-def test_header_is_the_library_header(bit):
-    text = macro.liberty_text(bit, BITS, AREA, TYP, "test")
+def test_header_is_the_library_header(bit, arcs):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
     single = liberty.library("cureg_reg8_typ", TYP, [bit], "test")
     assert text[:text.index("  type (")] == single[:single.index("  cell (")]
 
@@ -153,8 +189,8 @@ def test_header_is_the_library_header(bit):
     assert text.splitlines()[2:end + 1] == committed[2:end + 1]
 
 
-def test_tools_read_the_liberty(bit, tmp_path):
-    lib = macro.write_liberty(bit, BITS, AREA, "typ", tmp_path, "test")
+def test_tools_read_the_liberty(bit, tmp_path, arcs):
+    lib = macro.write_liberty(bit, BITS, AREA, "typ", tmp_path, "test", arcs)
     assert lib == tmp_path / "lib" / "cureg_reg8_typ.lib"
     reads_cleanly(lib, 1, tmp_path)
     done = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {lib}"], capture_output=True,
@@ -188,27 +224,27 @@ def garbled_delay(bit):
     (garbled_capacitance, "ISO capacitance is 'n/a', not a finite number"),
     (garbled_delay, r"cell_rise values\[1\]\[1\] is 'fast'"),
 ])
-def test_a_spoilt_bit_result_is_refused(bit, spoil, message):
+def test_a_spoilt_bit_result_is_refused(bit, spoil, message, arcs):
     spoil(bit)
     with pytest.raises(macro.MacroViewError, match=message):
-        macro.liberty_text(bit, BITS, AREA, TYP, "test")
-    if spoil is not garbled_capacitance:
+        macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
+    if spoil in (no_clock, no_setup):
         with pytest.raises(macro.MacroViewError, match=message):
-            macro.verilog_text(bit, BITS, "test")
+            macro.verilog_text(bit, BITS, "test", arcs)
 
 
 @pytest.mark.parametrize("bits", [0, -8, "8", 2.0])
 def test_bits_must_be_a_positive_integer(bit, bits):
     with pytest.raises(macro.MacroViewError, match="not a positive integer"):
-        macro.liberty_text(bit, bits, AREA, TYP, "test")
+        macro.liberty_text(bit, bits, AREA, TYP, "test", measured_arcs(bit))
     with pytest.raises(macro.MacroViewError, match="not a positive integer"):
-        macro.verilog_text(bit, bits, "test")
+        macro.verilog_text(bit, bits, "test", measured_arcs(bit))
 
 
 # VERILOG
 
 def test_specify_follows_the_bit(bit):
-    text = macro.verilog_text(bit, BITS, "cureg macro reg8")
+    text = macro.verilog_text(bit, BITS, "cureg macro reg8", measured_arcs(bit, lambda k: 1.0))
     assert text.startswith("// Generated by cureg macro reg8; do not edit.\n")
     specify = text[text.index("  specify\n"):text.index("  endspecify")]
     single = views.flop_specify(bit)
@@ -234,8 +270,8 @@ STEPS = [            # CLK, ISO, D
 ]
 
 
-def test_verilog_behaves_as_eight_bits(bit, tmp_path):
-    model = macro.write_verilog(bit, BITS, tmp_path, "test")
+def test_verilog_behaves_as_eight_bits(bit, tmp_path, arcs):
+    model = macro.write_verilog(bit, BITS, tmp_path, "test", arcs)
     assert model == tmp_path / "verilog" / "cureg_reg8.v"
     # D and ISO settle before CLK moves, to avoid a race at the ports
     steps = "\n".join(f"    iso = 1'b{iso}; d = 8'b{data}; #1 clk = 1'b{clock}; #4 compare;"
@@ -270,8 +306,8 @@ endmodule
         assert rows[1][:2] == ("10100101", "10100101") and rows[2][1] == "00000000"
 
 
-def test_yosys_reads_the_verilog(bit, tmp_path):
-    model = macro.write_verilog(bit, BITS, tmp_path, "test")
+def test_yosys_reads_the_verilog(bit, tmp_path, arcs):
+    model = macro.write_verilog(bit, BITS, tmp_path, "test", arcs)
     done = subprocess.run([tool("yosys"), "-p", f"read_verilog {model}"], capture_output=True,
                           text=True, timeout=60)
     said = done.stdout + done.stderr

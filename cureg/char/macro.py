@@ -128,20 +128,22 @@ def _scaled_power(power, factor):
                 fall_power=_scaled(power["fall_power"], factor))
 
 
-def _shifted(table, extra):
-    """A delay or slew table whose load index keeps its values while each entry takes the bit's
-    value at that load plus extra pF, linear between the index points and past the last two."""
-    loads = table["index_2"]
-    rows = []
-    for row in table["values"]:
-        shifted = []
-        for load in loads:
-            at = load + extra
-            k = next((i for i in range(len(loads) - 1) if at <= loads[i + 1]), len(loads) - 2)
-            slope = (row[k + 1] - row[k]) / (loads[k + 1] - loads[k])
-            shifted.append(row[k] + slope * (at - loads[k]))
-        rows.append(shifted)
-    return dict(table, values=rows)
+def _measured(arcs, bit, bits):
+    """The macro's own CLK to Q tables, one set a bit, on the bit's slew and load indices."""
+    where = "macro CLK to Q"
+    if not isinstance(arcs, list) or len(arcs) != bits:
+        raise MacroViewError(f"{where}: {len(arcs) if isinstance(arcs, list) else 'no'} sets of tables "
+                             f"for {bits} bits")
+    slews, loads = bit["slews"], bit["loads"]
+    for index, arc in enumerate(arcs):
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            table = _table(arc if isinstance(arc, dict) else {}, key, f"{where} of Q[{index}]")
+            if table.get("index_1") != slews or table.get("index_2") != loads:
+                raise MacroViewError(f"{where} of Q[{index}] {key}: its indices are not the bit's "
+                                     f"{slews} by {loads}")
+            if min(min(row) for row in table["values"]) <= 0:
+                raise MacroViewError(f"{where} of Q[{index}] {key}: a value is not above zero")
+    return arcs
 
 
 def _room(pin, extra, where):
@@ -153,11 +155,6 @@ def _room(pin, extra, where):
     return room
 
 
-def _loaded_edge(edge, extra):
-    return dict(edge, **{key: _shifted(edge[key], extra)
-                         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")})
-
-
 def _bus_type(name, bits):
     """Buses run from bit bits - 1 down to 0, as the Verilog ports do. OpenSTA orders a bus by
     bit_from and bit_to and ignores downto, and Yosys orders it by downto, so both are set."""
@@ -166,10 +163,11 @@ def _bus_type(name, bits):
             "    downto : true;", "  }"]
 
 
-def _macro_pins(bit, bits, bus_type, wiring=None):
+def _macro_pins(bit, bits, bus_type, arcs, wiring=None):
     """Pin dicts of D, CLK, ISO, Q and CTRL for liberty.pin_group. Only the 1.2 V interface has
     arcs. ISO and CTRL get no timing, because signoff re-simulates every macro arc bit by bit and
-    the bit's own Liberty already carries the VDDH arcs."""
+    the bit's own Liberty already carries the VDDH arcs. arcs: each bit's CLK to Q tables,
+    measured on the macro (macroq)."""
     clock, data, iso, out = (_pin(bit, name) for name in ("CLK", "D", "ISO", "Q"))
     wiring = wiring or {}
     _pin(bit, "CTRL")
@@ -206,12 +204,15 @@ def _macro_pins(bit, bits, bus_type, wiring=None):
                                 for key, value in _capacitances(bit, data).items()}}
                             for k in range(bits)]}
     edge = _arc(bit, out, "rising_edge", ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
+    arcs = _measured(arcs, bit, bits)
     out_bus = {"name": "Q", "bus_type": bus_type, "direction": "output", "related_power_pin": "VDD",
                "function": "IQ", "max_capacitance": _figure(out, "max_capacitance", f"{where} Q"),
                "internal_power": _powers(bit, out, "CLK"),
                "members": [{"name": f"Q[{k}]", "direction": "output", "related_power_pin": "VDD",
                             "max_capacitance": _room(out, _wire(wiring, f"Q[{k}]"), where),
-                            "timing": [_loaded_edge(edge, _wire(wiring, f"Q[{k}]"))]}
+                            "timing": [dict(edge, **{key: arcs[k][key] for key in
+                                                     ("cell_rise", "rise_transition", "cell_fall",
+                                                      "fall_transition")})]}
                            for k in range(bits)]}
     control_bus = {"name": "CTRL", "bus_type": bus_type, "direction": "output",
                    "related_power_pin": "VDDH"}
@@ -225,10 +226,10 @@ def _wire(wiring, pin):
     return value
 
 
-def liberty_text(bit, bits, area_um2, corner, generator, wiring=None):
+def liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring=None):
     """The macro's library at one corner. corner: dict with process, vdd, temp, vddh and name, as
-    views.write_liberty builds it. wiring: pF of the macro's own wiring on a shared pin, beyond
-    the bits' own, added to the bits' sum."""
+    views.write_liberty builds it. arcs: each bit's CLK to Q tables at that corner. wiring: pF of
+    the macro's own wiring on each pin beyond the bits' own, added to the bits' capacitance."""
     bits = _count(bits)
     area = _number(area_um2, "macro area")
     if area <= 0:
@@ -240,7 +241,7 @@ def liberty_text(bit, bits, area_um2, corner, generator, wiring=None):
     _numbers(bit.get("loads"), f"{_label(bit)} loads")
     leakage = bits * _figure(bit, "leakage_mean", _label(bit)) + TAP_LEAKAGE
     bus_type = f"cureg_bus_{bits}"
-    pins = _macro_pins(bit, bits, bus_type, wiring)
+    pins = _macro_pins(bit, bits, bus_type, arcs, wiring)
     names = liberty._template_names(len(bit["slews"]), len(bit["loads"]))
 
     out = liberty.header(library_name(bits, corner["name"]), corner, [bit], generator)
@@ -260,33 +261,32 @@ def liberty_text(bit, bits, area_um2, corner, generator, wiring=None):
     return "\n".join(out) + "\n"
 
 
-def write_liberty(bit, bits, area_um2, corner_name, views, generator, wiring=None):
+def write_liberty(bit, bits, area_um2, corner_name, views, generator, arcs, wiring=None):
     if corner_name not in spice.CORNERS:
         raise MacroViewError(f"unknown corner {corner_name!r}")
     corner = dict(spice.CORNERS[corner_name], name=corner_name)
-    text = liberty_text(bit, bits, area_um2, corner, generator, wiring)
+    text = liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring)
     return liberty.write(Path(views) / "lib" / f"{library_name(bits, corner_name)}.lib", text)
 
 
 # VERILOG
 
-def _specify(bit, bits, wiring=None):
+def _specify(bit, bits, arcs):
     s, k = SPECIFY_POINT
     where = _label(bit)
     constraints = ("rise_constraint", "fall_constraint")
-    edge = _arc(bit, _pin(bit, "Q"), "rising_edge", ("cell_rise", "cell_fall"))
-    heaviest = max(_wire(wiring or {}, f"Q[{index}]") for index in range(bits))
-    edge = dict(edge, **{key: _shifted(edge[key], heaviest) for key in ("cell_rise", "cell_fall")})
+    arcs = _measured(arcs, bit, bits)
     setup = _arc(bit, _pin(bit, "D"), "setup_rising", constraints)
     hold = _arc(bit, _pin(bit, "D"), "hold_rising", constraints)
     width = _arc(bit, _pin(bit, "CLK"), "min_pulse_width", constraints)
     try:
-        rise, fall = edge["cell_rise"]["values"][s][k], edge["cell_fall"]["values"][s][k]
+        rise = max(arc["cell_rise"]["values"][s][k] for arc in arcs)
+        fall = max(arc["cell_fall"]["values"][s][k] for arc in arcs)
     except (IndexError, TypeError):
         raise MacroViewError(f"{where} Q rising_edge: no delay at slew {s}, load {k}") from None
 
-    # One full path for the whole bus, with the delay of its most loaded bit: Icarus's -gspecify
-    # refuses a parallel path on bit selects.
+    # One full path for the whole bus, with the delay of its slowest bit on each edge: Icarus's
+    # -gspecify refuses a parallel path on bit selects.
     lines = ["  specify", f"    (posedge CLK *> (Q +: D)) = ({rise:.3f}, {fall:.3f});"]
     lines += [f"    $setuphold(posedge CLK, D[{index}], {max(setup[key] for key in constraints):.3f}, "
               f"{max(hold[key] for key in constraints):.3f});" for index in range(bits)]
@@ -296,7 +296,7 @@ def _specify(bit, bits, wiring=None):
     return lines
 
 
-def verilog_text(bit, bits, generator, wiring=None):
+def verilog_text(bit, bits, generator, arcs):
     bits = _count(bits)
     if bit.get("corner") != "typ":
         raise MacroViewError(f"{_label(bit)}: the specify delays must come from the typ result, "
@@ -306,7 +306,7 @@ def verilog_text(bit, bits, generator, wiring=None):
     loads = _numbers(bit.get("loads"), f"{_label(bit)} loads")
     if s >= len(slews) or k >= len(loads):
         raise MacroViewError(f"{_label(bit)}: no grid point at slew {s}, load {k}")
-    specify = _specify(bit, bits, wiring)
+    specify = _specify(bit, bits, arcs)
     name, top = macro_name(bits), bits - 1
     return "\n".join([
         f"// Generated by {generator}; do not edit.",
@@ -345,8 +345,8 @@ def verilog_text(bit, bits, generator, wiring=None):
     ]) + "\n"
 
 
-def write_verilog(bit, bits, views, generator, wiring=None):
-    text = verilog_text(bit, bits, generator, wiring)
+def write_verilog(bit, bits, views, generator, arcs):
+    text = verilog_text(bit, bits, generator, arcs)
     path = Path(views) / "verilog" / f"{macro_name(_count(bits))}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -1,0 +1,249 @@
+"""CLK to Q tables of every bit of the register macro, from its own extracted netlist at one
+corner. Every Q carries the same load, as a user's block and signoff's arcs give them, and every
+write moves each bit opposite to its neighbours (0x55 and 0xAA in turn), so that the coupling
+between the rows' runs slows each edge as much as a new word can. One run a slew measures every
+bit at one CLK slew and the middle load; each bit's tables are the bit's own moved by what the
+macro adds at that load, since the macro's wiring adds a delay that the load hardly changes."""
+
+import hashlib
+import json
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .. import spice
+from . import flop, measure
+from .char import _slew
+from .liberty import THRESHOLDS
+
+SLEWS, LOADS = flop.SLEWS, flop.LOADS
+MIDDLE = 1                           # the load index of the run
+DATA_SLEW = flop.SLEWS[flop.POINT]   # D's edges, as in the bit's characterisation
+STEP_PS = flop.ARC_STEP_PS           # largest time step
+START_NS = flop.START_NS             # quiet lead before the first edge
+# CLK is high for HIGH_TDELTA and low for LOW_TDELTA of the bit's t-delta, and D moves as CLK
+# falls. Both are longer than the bit's pulse widths and setup (1.4 and 1.2 t-delta at slow), and
+# CLK high holds until CTRL has followed (about 3.2 t-delta), so each write starts from rest.
+HIGH_TDELTA = 4
+LOW_TDELTA = 2
+LEVEL = flop.LEVEL                   # Q within this share of VDD of its rail by the next CLK fall
+KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class MacroArcError(Exception):
+    pass
+
+
+# THE NETLIST
+
+def ports(netlist, cell):
+    """The port order of the cell's .subckt line in the extracted netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise MacroArcError(f"{path}: missing; run 'signoff extract signoff/cureg.toml {cell}'")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise MacroArcError(f"{path}: no .subckt {cell}")
+
+
+def digest(netlist):
+    return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+
+
+def bus(order, name):
+    """Bits of a bus in the port order, checked to run 0 to n - 1."""
+    found = [port for port in order if port.startswith(f"{name}[")]
+    if not found or found != [f"{name}[{k}]" for k in range(len(found))]:
+        raise MacroArcError(f"the ports {' '.join(order)} hold no bus {name}[0] to {name}[n-1]")
+    return found
+
+
+def node(port):
+    return port.lower().replace("[", "_").replace("]", "")
+
+
+# THE RUN
+
+def word(bits, odd):
+    """0x55 (odd False) or 0xAA (odd True) of a bus of bits."""
+    return [int((k % 2 == 1) == odd) for k in range(bits)]
+
+
+def plan(tdelta_ns, bits, slews=SLEWS):
+    """CLK and D edges of one run, (50% time ns, slew ns) each, and the writes that are
+    measured, {at, slew, word, stop}. A first write of 0x55 sets every bit from its power-up
+    state; then 0xAA and 0x55 are written at each CLK slew in turn."""
+    high, low = HIGH_TDELTA * tdelta_ns, LOW_TDELTA * tdelta_ns
+    rise = START_NS + low
+    clock = [(rise, DATA_SLEW)]
+    data = {k: [] for k in range(bits)}
+    writes, stored = [], word(bits, False)
+    for slew in slews:
+        for odd in (True, False):
+            fall = rise + high
+            clock.append((fall, clock[-1][1]))
+            new = word(bits, odd)
+            data.update({k: data[k] + [(fall, DATA_SLEW)] for k in range(bits) if new[k] != stored[k]})
+            rise = fall + low
+            clock.append((rise, slew))
+            writes.append({"at": rise, "slew": slew, "word": new, "stop": rise + high})
+            stored = new
+    return {"clock": clock, "data": data, "writes": writes, "start": word(bits, False),
+            "tstop": writes[-1]["stop"]}
+
+
+def deck(netlist, cell, order, corner, run, load):
+    """The macro as X0, its own supplies, CLK and every D driven, ISO held low, every Q loaded by
+    load (pF)."""
+    c = spice.CORNERS[corner]
+    vdd, vddh = c["vdd"], c["vddh"]
+    data, controls = bus(order, "D"), bus(order, "CTRL")
+    outputs = bus(order, "Q")
+    wiring = {"CLK": "clk", "ISO": "0", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
+    wiring.update({port: node(port) for port in data + outputs + controls})
+    missing = [port for port in order if port not in wiring]
+    if missing:
+        raise MacroArcError(f"{cell}: no source or load for port {' '.join(missing)}")
+    lines = [f"{cell} CLK to Q, load {load} pF", spice.header(corner), f".include {Path(netlist).resolve()}",
+             f"VDD vdd 0 {vdd}", f"VDDH vddh 0 {vddh}",
+             f"X0 {' '.join(wiring[port] for port in order)} {cell}",
+             f"VCLK clk 0 {flop.pwl(0, run['clock'], vdd)}"]
+    for k, port in enumerate(data):
+        lines.append(f"V{node(port)} {node(port)} 0 {flop.pwl(run['start'][k], run['data'][k], vdd)}")
+    lines += [f"C{node(port)} {node(port)} 0 {load}p" for port in outputs]
+    save = ["v(clk)"] + [f"v({node(port)})" for port in outputs]
+    # A stop time on the step grid makes ngspice-45 end with 'timestep too small'.
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP_PS}p {run['tstop'] + STEP_PS * 0.37e-3:.6g}n",
+              f"wrdata waves.dat {' '.join(save)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", save
+
+
+# MEASURING
+
+def measure_run(waves, run, bits, vdd):
+    """Delay and slew of every Q at every measured write (ns), {(bit, slew, edge): (delay,
+    slew)}. Each Q must reach its new level within LEVEL of VDD before CLK falls."""
+    missing = [name for name in ["time", "v(clk)"] + [f"v(q_{k})" for k in range(bits)] if name not in waves]
+    if missing:
+        raise MacroArcError(f"the run has no {', '.join(missing)}")
+    t = waves["time"]
+    clock = waves["v(clk)"]
+    half = THRESHOLDS["delay"] / 100 * vdd
+    found = {}
+    for write in run["writes"]:
+        ramp = flop.ramp_ns(write["slew"])
+        start, stop = (write["at"] - ramp) * 1e-9, (write["stop"] - ramp) * 1e-9
+        try:
+            t_in = measure.crossing(t, clock, half, True, start, stop)
+        except measure.MeasureError as error:
+            raise MacroArcError(f"CLK of the write at {write['at']:.4g} ns: {error}") from None
+        for k in range(bits):
+            v = waves[f"v(q_{k})"]
+            rising = write["word"][k] == 1
+            if not flop.holds(t, v, write["word"][k], vdd, stop):
+                raise MacroArcError(f"Q[{k}] did not settle at {write['word'][k]} after the write at "
+                                    f"{write['at']:.4g} ns")
+            try:
+                t_out = measure.crossing(t, v, half, rising, t_in, stop)
+                transition = _slew(t, v, vdd, rising, t_in, stop)
+            except measure.MeasureError as error:
+                raise MacroArcError(f"Q[{k}] after the write at {write['at']:.4g} ns: {error}") from None
+            found[(k, write["slew"], "rise" if rising else "fall")] = ((t_out - t_in) * 1e9, transition)
+    return found
+
+
+def summary(found, bits):
+    """Per bit, {edge: {"delay": [ns a slew], "transition": [ns a slew]}}."""
+    out = []
+    for k in range(bits):
+        entry = {}
+        for edge in ("rise", "fall"):
+            missing = [slew for slew in SLEWS if (k, slew, edge) not in found]
+            if missing:
+                raise MacroArcError(f"Q[{k}] {edge} at slew {missing[0]} ns was not measured")
+            entry[edge] = {"delay": [found[(k, slew, edge)][0] for slew in SLEWS],
+                           "transition": [found[(k, slew, edge)][1] for slew in SLEWS]}
+        out.append(entry)
+    return out
+
+
+def tables(edge, measured):
+    """Each bit's four tables: the bit's own Q tables (edge, its rising_edge arc), each row moved
+    by the macro's figure at that slew and the middle load less the bit's there."""
+    out = []
+    for k, bit in enumerate(measured):
+        arc = {}
+        for sense in ("rise", "fall"):
+            for key, part in ((f"cell_{sense}", "delay"), (f"{sense}_transition", "transition")):
+                table = edge.get(key)
+                if not isinstance(table, dict) or table.get("index_1") != list(SLEWS) or \
+                        table.get("index_2") != list(LOADS):
+                    raise MacroArcError(f"the bit's Q {key} is not on the slews {SLEWS} by the loads {LOADS}")
+                try:
+                    values = bit[sense][part]
+                except (KeyError, TypeError):
+                    raise MacroArcError(f"no {sense} {part} of Q[{k}] in the macro's result") from None
+                if len(values) != len(SLEWS):
+                    raise MacroArcError(f"Q[{k}] {sense} {part}: {len(values)} values for {len(SLEWS)} slews")
+                rows = [[value + values[s] - row[MIDDLE] for value in row]
+                        for s, row in enumerate(table["values"])]
+                arc[key] = {"index_1": list(SLEWS), "index_2": list(LOADS), "values": rows}
+        out.append(arc)
+    return out
+
+
+# ALL RUNS
+
+def _job(job):
+    netlist, cell, order, corner, run, load, bits, folder = job
+    text, names = deck(netlist, cell, order, corner, run, load)
+    try:
+        waves, cpu = flop.simulate(folder, text, names, run["tstop"])
+    except (flop.FlopError, measure.MeasureError, spice.SpiceError) as error:
+        raise MacroArcError(f"{folder}: {error}") from None
+    return load, measure_run(waves, run, bits, spice.CORNERS[corner]["vdd"]), cpu
+
+
+def characterise(netlist, cell, tdeltas, folder, workers=None):
+    """The macro's Q delays and slews at the middle load at each corner of tdeltas, {corner:
+    t-delta of the bit (ns)}: one run a corner and CLK slew, each in a worker of its own, {corner:
+    result}."""
+    order = ports(netlist, cell)
+    bits = len(bus(order, "Q"))
+    jobs = []
+    for corner, tdelta_ns in tdeltas.items():
+        if corner not in spice.CORNERS:
+            raise MacroArcError(f"unknown corner {corner!r}")
+        if isinstance(tdelta_ns, bool) or not isinstance(tdelta_ns, (int, float)) or not 0 < tdelta_ns < 10:
+            raise MacroArcError(f"t-delta of {tdelta_ns!r} ns at {corner} is not a bit's t-delta")
+        jobs += [(netlist, cell, order, corner, plan(tdelta_ns, bits, [slew]), LOADS[MIDDLE], bits,
+                  Path(folder) / corner / f"slew{s}") for s, slew in enumerate(SLEWS)]
+    workers = workers or len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        done = list(pool.map(_job, jobs))
+    found, cpu = {}, {}
+    for job, (_, measured, seconds) in zip(jobs, done):
+        found.setdefault(job[3], {}).update(measured)
+        cpu[job[3]] = cpu.get(job[3], 0.0) + seconds
+    sha = digest(netlist)
+    return {corner: {"cell": cell, "corner": corner, "netlist_sha256": sha, "tdelta_ns": tdeltas[corner],
+                     "slews": list(SLEWS), "load": LOADS[MIDDLE], "bits": summary(found[corner], bits),
+                     "runs": len(SLEWS), "cpu_s": round(cpu[corner], 1)}
+            for corner in found}
+
+
+def cached(path, netlist, corner):
+    """A result written for this very netlist and corner, else None."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError:
+        return None
+    if result.get("netlist_sha256") != digest(netlist) or result.get("corner") != corner:
+        return None
+    return result
