@@ -442,6 +442,15 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
     return source, paths, area
 
 
+def bits_write(result, bits):
+    """What the bit's Liberty gives a write of bits bits, half rising and half falling, at the
+    middle slew and load (pJ): its Q energy related to CLK, which holds the whole write."""
+    q = next(pin for pin in result["pins"] if pin["name"] == "Q")
+    power = next(p for p in q["internal_power"] if p.get("related_pin") == "CLK")
+    middle = lambda key: power[key]["values"][macroq.MIDDLE][macroq.MIDDLE]
+    return bits / 2 * (middle("rise_power") + middle("fall_power"))
+
+
 def macro_arcs(extracted, name, results, char_root):
     """Each bit's CLK to Q tables at each corner: the bit's own, moved by what the macro's
     extraction shows at the middle load, simulated unless char_root holds that run for this very
@@ -464,6 +473,10 @@ def macro_arcs(extracted, name, results, char_root):
             print(f"{name} at {corner}: CLK to Q on its extraction, {result['runs']} ngspice runs, "
                   f"{result['cpu_s'] / 60:.2f} core-minutes")
             found[corner] = result
+    for corner, result in results.items():
+        print(f"{name} at {corner}: a write of 0x55 over 0xAA or back, middle slew and load, draws "
+              f"{found[corner]['write_energy_pj'][1] * 1e3:.1f} fJ; the Liberty's eight bits "
+              f"{bits_write(result, len(found[corner]['bits'])) * 1e3:.1f} fJ")
     tables = {}
     for corner, result in results.items():
         q = next((pin for pin in result.get("pins", []) if pin.get("name") == "Q"), {})

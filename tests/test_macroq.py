@@ -7,6 +7,8 @@ from cureg.char import flop, macroq
 
 BITS = 8
 VDD = 1.2
+VDDH = 3.3
+LOAD = 0.006
 TDELTA = 1.0
 
 
@@ -29,7 +31,8 @@ def hand_waves(run, delays, transition_ns=0.05, top=1.0):
     """CLK from the plan, and each Q a straight ramp that crosses 50% delays[k] after CLK's 50%,
     with 20 to 80% in transition_ns, ending at top times VDD when it rises."""
     t = np.arange(0, run["tstop"] + 0.001, 0.001)
-    waves = {"time": t * 1e-9, "v(clk)": pwl_wave(t, edges_to_points(0, run["clock"], VDD))}
+    waves = {"time": t * 1e-9, "v(clk)": pwl_wave(t, edges_to_points(0, run["clock"], VDD)),
+             "i(VDD)": np.full(len(t), -2e-6), "i(VDDH)": np.full(len(t), -1e-6)}
     full = transition_ns / 0.6
     for k in range(BITS):
         level, points = run["start"][k], [(0.0, run["start"][k] * VDD)]
@@ -67,8 +70,16 @@ def test_every_bit_moves_at_every_write_at_each_slew(run):
 
 def test_delays_and_slews_of_hand_made_waves(run):
     delays = [0.25 + 0.01 * k for k in range(BITS)]
-    found = macroq.measure_run(hand_waves(run, delays), run, BITS, VDD)
-    assert len(found) == BITS * len(macroq.SLEWS) * 2
+    found = macroq.measure_run(hand_waves(run, delays), run, BITS, VDD, VDDH, LOAD)
+    energies = {key: value for key, value in found.items() if key[0] == "energy"}
+    assert len(found) - len(energies) == BITS * len(macroq.SLEWS) * 2
+    # 2 uA from VDD and 1 uA from VDDH over CLK's high phase less its ramp, less four Q loads
+    for (_, slew, word), value in energies.items():
+        window = macroq.HIGH_TDELTA * TDELTA * 1e-9
+        assert sum(word) == 4
+        assert value == pytest.approx((2e-6 * VDD + 1e-6 * VDDH) * window * 1e12 - 4 * LOAD * VDD ** 2, rel=1e-3)
+    assert macroq.write_energy(energies) == pytest.approx([list(energies.values())[0]] * 3)
+    found = {key: value for key, value in found.items() if key[0] != "energy"}
     for (k, slew, edge), (delay, transition) in found.items():
         assert delay == pytest.approx(delays[k], abs=2e-3), (k, slew, edge)
         assert transition == pytest.approx(0.05, abs=2e-3)
@@ -78,24 +89,29 @@ def test_delays_and_slews_of_hand_made_waves(run):
 def test_a_q_short_of_its_rail_fails(run, top, settles):
     waves = hand_waves(run, [0.3] * BITS, top=top)
     if settles:
-        macroq.measure_run(waves, run, BITS, VDD)
+        macroq.measure_run(waves, run, BITS, VDD, VDDH, LOAD)
     else:
-        with pytest.raises(macroq.MacroArcError, match=r"Q\[1\] did not settle at 1 after the write at 8.5 ns"):
-            macroq.measure_run(waves, run, BITS, VDD)
+        with pytest.raises(macroq.MacroArcError, match=rf"Q\[1\] did not settle at 1 after the write at {run['writes'][0]['at']:.4g} ns"):
+            macroq.measure_run(waves, run, BITS, VDD, VDDH, LOAD)
+
+
+def test_write_energy_needs_every_slew():
+    with pytest.raises(macroq.MacroArcError, match="no write energy at slew 0.6 ns"):
+        macroq.write_energy({("energy", 0.02, (1, 0)): 1.0, ("energy", 0.15, (1, 0)): 1.0})
 
 
 def test_a_missing_column_fails(run):
     waves = hand_waves(run, [0.3] * BITS)
-    del waves["v(q_5)"]
-    with pytest.raises(macroq.MacroArcError, match=r"no v\(q_5\)"):
-        macroq.measure_run(waves, run, BITS, VDD)
+    del waves["v(q_5)"], waves["i(VDDH)"]
+    with pytest.raises(macroq.MacroArcError, match=r"no i\(VDDH\), v\(q_5\)"):
+        macroq.measure_run(waves, run, BITS, VDD, VDDH, LOAD)
 
 
 def test_a_q_that_never_moves_fails(run):
     waves = hand_waves(run, [0.3] * BITS)
     waves["v(q_2)"] = np.zeros_like(waves["time"])
-    with pytest.raises(macroq.MacroArcError, match=r"Q\[2\] after the write at 8.5 ns: no falling crossing"):
-        macroq.measure_run(waves, run, BITS, VDD)
+    with pytest.raises(macroq.MacroArcError, match=rf"Q\[2\] after the write at {run['writes'][0]['at']:.4g} ns: no falling crossing"):
+        macroq.measure_run(waves, run, BITS, VDD, VDDH, LOAD)
 
 
 # TABLES
@@ -145,6 +161,7 @@ def test_tables_refuse_another_grid_or_a_short_result():
 
 def test_summary_needs_every_edge_at_every_slew():
     found = {(k, s, e): (0.3, 0.04) for k in range(BITS) for s in macroq.SLEWS for e in ("rise", "fall")}
+    found[("energy", 0.02, (1, 0) * 4)] = 2.1
     assert macroq.summary(found, BITS)[7]["fall"]["delay"] == [0.3] * 3
     del found[(7, 0.6, "rise")]
     with pytest.raises(macroq.MacroArcError, match=r"Q\[7\] rise at slew 0.6 ns was not measured"):
@@ -172,7 +189,10 @@ def test_a_cached_result_serves_only_its_own_netlist_and_corner(tmp_path):
     netlist.write_text(".subckt cureg_reg8 Q[0]\n.ends\n")
     path = tmp_path / "result.json"
     assert macroq.cached(path, netlist, "typ") is None
-    path.write_text(json.dumps({"netlist_sha256": macroq.digest(netlist), "corner": "typ"}))
+    mine = {"netlist_sha256": macroq.digest(netlist), "corner": "typ", "code_sha256": macroq.digest(macroq.__file__)}
+    path.write_text(json.dumps(dict(mine, code_sha256="0" * 64)))
+    assert macroq.cached(path, netlist, "typ") is None
+    path.write_text(json.dumps(mine))
     assert macroq.cached(path, netlist, "typ") is not None
     assert macroq.cached(path, netlist, "slow") is None
     netlist.write_text(".subckt cureg_reg8 Q[0] Q[1]\n.ends\n")

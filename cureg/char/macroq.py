@@ -1,10 +1,3 @@
-"""CLK to Q tables of every bit of the register macro, from its own extracted netlist at one
-corner. Every Q carries the same load, as a user's block and signoff's arcs give them, and every
-write moves each bit opposite to its neighbours (0x55 and 0xAA in turn), so that the coupling
-between the rows' runs slows each edge as much as a new word can. One run a slew measures every
-bit at one CLK slew and the middle load; each bit's tables are the bit's own moved by what the
-macro adds at that load, since the macro's wiring adds a delay that the load hardly changes."""
-
 import hashlib
 import json
 import os
@@ -22,12 +15,12 @@ DATA_SLEW = flop.SLEWS[flop.POINT]   # D's edges, as in the bit's characterisati
 STEP_PS = flop.ARC_STEP_PS           # largest time step
 START_NS = flop.START_NS             # quiet lead before the first edge
 # CLK is high for HIGH_TDELTA and low for LOW_TDELTA of the bit's t-delta, and D moves as CLK
-# falls. Both are longer than the bit's pulse widths and setup (1.4 and 1.2 t-delta at slow), and
-# CLK high holds until CTRL has followed (about 3.2 t-delta), so each write starts from rest.
+# falls. Both are longer than the bit's pulse widths and setup (1.4 and 1.2 t-delta at slow). CLK
+# high holds until CTRL has followed (about 3.2 t-delta), and D moves 3 t-delta ahead of CLK, as
+# in the bit's own arc runs, so that D's own energy has been drawn before the write's window.
 HIGH_TDELTA = 4
-LOW_TDELTA = 2
+LOW_TDELTA = 3
 LEVEL = flop.LEVEL                   # Q within this share of VDD of its rail by the next CLK fall
-KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class MacroArcError(Exception):
@@ -48,8 +41,8 @@ def ports(netlist, cell):
     raise MacroArcError(f"{path}: no .subckt {cell}")
 
 
-def digest(netlist):
-    return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def bus(order, name):
@@ -71,6 +64,9 @@ def word(bits, odd):
     return [int((k % 2 == 1) == odd) for k in range(bits)]
 
 
+# Every Q carries the same load, as a block and signoff's arcs give them, and each write moves
+# every bit opposite to its neighbours (0x55 and 0xAA in turn), so that the coupling between the
+# rows' runs slows each edge as much as a new word can.
 def plan(tdelta_ns, bits, slews=SLEWS):
     """CLK and D edges of one run, (50% time ns, slew ns) each, and the writes that are
     measured, {at, slew, word, stop}. A first write of 0x55 sets every bit from its power-up
@@ -113,7 +109,7 @@ def deck(netlist, cell, order, corner, run, load):
     for k, port in enumerate(data):
         lines.append(f"V{node(port)} {node(port)} 0 {flop.pwl(run['start'][k], run['data'][k], vdd)}")
     lines += [f"C{node(port)} {node(port)} 0 {load}p" for port in outputs]
-    save = ["v(clk)"] + [f"v({node(port)})" for port in outputs]
+    save = ["v(clk)"] + [f"v({node(port)})" for port in outputs] + ["i(VDD)", "i(VDDH)"]
     # A stop time on the step grid makes ngspice-45 end with 'timestep too small'.
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP_PS}p {run['tstop'] + STEP_PS * 0.37e-3:.6g}n",
@@ -123,10 +119,14 @@ def deck(netlist, cell, order, corner, run, load):
 
 # MEASURING
 
-def measure_run(waves, run, bits, vdd):
+def measure_run(waves, run, bits, vdd, vddh, load):
     """Delay and slew of every Q at every measured write (ns), {(bit, slew, edge): (delay,
-    slew)}. Each Q must reach its new level within LEVEL of VDD before CLK falls."""
-    missing = [name for name in ["time", "v(clk)"] + [f"v(q_{k})" for k in range(bits)] if name not in waves]
+    slew)}, and the energy that the supplies give each write, less the CV2 of the Q loads that
+    it charges (pJ), under ("energy", slew, the word written). The window of a write runs from
+    the start of its CLK ramp to the start of CLK's fall, over which CTRL follows too. Each Q must
+    reach its new level within LEVEL of VDD before CLK falls."""
+    missing = [name for name in ["time", "v(clk)", "i(VDD)", "i(VDDH)"] + [f"v(q_{k})" for k in range(bits)]
+               if name not in waves]
     if missing:
         raise MacroArcError(f"the run has no {', '.join(missing)}")
     t = waves["time"]
@@ -152,7 +152,22 @@ def measure_run(waves, run, bits, vdd):
             except measure.MeasureError as error:
                 raise MacroArcError(f"Q[{k}] after the write at {write['at']:.4g} ns: {error}") from None
             found[(k, write["slew"], "rise" if rising else "fall")] = ((t_out - t_in) * 1e9, transition)
+        drawn = -(measure.integral(t, waves["i(VDD)"], start, stop) * vdd +
+                  measure.integral(t, waves["i(VDDH)"], start, stop) * vddh)
+        charged = sum(write["word"]) * load * 1e-12 * vdd * vdd
+        found[("energy", write["slew"], tuple(write["word"]))] = (drawn - charged) * 1e12
     return found
+
+
+def write_energy(found):
+    """The mean energy of the writes at each slew (pJ)."""
+    out = []
+    for slew in SLEWS:
+        values = [value for key, value in found.items() if key[0] == "energy" and key[1] == slew]
+        if not values:
+            raise MacroArcError(f"no write energy at slew {slew} ns")
+        out.append(sum(values) / len(values))
+    return out
 
 
 def summary(found, bits):
@@ -172,7 +187,8 @@ def summary(found, bits):
 
 def tables(edge, measured):
     """Each bit's four tables: the bit's own Q tables (edge, its rising_edge arc), each row moved
-    by the macro's figure at that slew and the middle load less the bit's there."""
+    by the macro's figure at that slew and the middle load less the bit's there. The macro's
+    wiring adds a delay that the load hardly changes."""
     out = []
     for k, bit in enumerate(measured):
         arc = {}
@@ -204,7 +220,8 @@ def _job(job):
         waves, cpu = flop.simulate(folder, text, names, run["tstop"])
     except (flop.FlopError, measure.MeasureError, spice.SpiceError) as error:
         raise MacroArcError(f"{folder}: {error}") from None
-    return load, measure_run(waves, run, bits, spice.CORNERS[corner]["vdd"]), cpu
+    c = spice.CORNERS[corner]
+    return load, measure_run(waves, run, bits, c["vdd"], c["vddh"], load), cpu
 
 
 def characterise(netlist, cell, tdeltas, folder, workers=None):
@@ -229,14 +246,16 @@ def characterise(netlist, cell, tdeltas, folder, workers=None):
         found.setdefault(job[3], {}).update(measured)
         cpu[job[3]] = cpu.get(job[3], 0.0) + seconds
     sha = digest(netlist)
-    return {corner: {"cell": cell, "corner": corner, "netlist_sha256": sha, "tdelta_ns": tdeltas[corner],
+    return {corner: {"cell": cell, "corner": corner, "netlist_sha256": sha, "code_sha256": digest(__file__),
+                     "tdelta_ns": tdeltas[corner],
                      "slews": list(SLEWS), "load": LOADS[MIDDLE], "bits": summary(found[corner], bits),
+                     "write_energy_pj": write_energy(found[corner]),
                      "runs": len(SLEWS), "cpu_s": round(cpu[corner], 1)}
             for corner in found}
 
 
 def cached(path, netlist, corner):
-    """A result written for this very netlist and corner, else None."""
+    """A result written for this very netlist and corner by this very module, else None."""
     path = Path(path)
     if not path.is_file():
         return None
@@ -244,6 +263,7 @@ def cached(path, netlist, corner):
         result = json.loads(path.read_text())
     except json.JSONDecodeError:
         return None
-    if result.get("netlist_sha256") != digest(netlist) or result.get("corner") != corner:
+    if result.get("netlist_sha256") != digest(netlist) or result.get("corner") != corner or \
+            result.get("code_sha256") != digest(__file__):
         return None
     return result
