@@ -475,7 +475,7 @@ def macro_arcs(extracted, name, results, char_root):
             found[corner] = result
     for corner, result in results.items():
         print(f"{name} at {corner}: a write of 0x55 over 0xAA or back, middle slew and load, draws "
-              f"{found[corner]['write_energy_pj'][1] * 1e3:.1f} fJ; the Liberty's eight bits "
+              f"{found[corner]['write_energy_pj'] * 1e3:.1f} fJ; the Liberty's eight bits "
               f"{bits_write(result, len(found[corner]['bits'])) * 1e3:.1f} fJ")
     tables = {}
     for corner, result in results.items():

@@ -73,12 +73,14 @@ def test_delays_and_slews_of_hand_made_waves(run):
     found = macroq.measure_run(hand_waves(run, delays), run, BITS, VDD, VDDH, LOAD)
     energies = {key: value for key, value in found.items() if key[0] == "energy"}
     assert len(found) - len(energies) == BITS * len(macroq.SLEWS) * 2
-    # 2 uA from VDD and 1 uA from VDDH over CLK's high phase less its ramp, less four Q loads
+    # 2 uA from VDD and 1 uA from VDDH over CLK's high phase and half of each ramp, less four
+    # Q loads
     for (_, slew, word), value in energies.items():
-        window = macroq.HIGH_TDELTA * TDELTA * 1e-9
+        window = (macroq.HIGH_TDELTA * TDELTA + flop.ramp_ns(slew) / 2) * 1e-9
         assert sum(word) == 4
         assert value == pytest.approx((2e-6 * VDD + 1e-6 * VDDH) * window * 1e12 - 4 * LOAD * VDD ** 2, rel=1e-3)
-    assert macroq.write_energy(energies) == pytest.approx([list(energies.values())[0]] * 3)
+    middle = [value for key, value in energies.items() if key[1] == macroq.SLEWS[macroq.MIDDLE]]
+    assert macroq.write_energy(energies) == pytest.approx(middle[0])
     found = {key: value for key, value in found.items() if key[0] != "energy"}
     for (k, slew, edge), (delay, transition) in found.items():
         assert delay == pytest.approx(delays[k], abs=2e-3), (k, slew, edge)
@@ -95,9 +97,10 @@ def test_a_q_short_of_its_rail_fails(run, top, settles):
             macroq.measure_run(waves, run, BITS, VDD, VDDH, LOAD)
 
 
-def test_write_energy_needs_every_slew():
-    with pytest.raises(macroq.MacroArcError, match="no write energy at slew 0.6 ns"):
-        macroq.write_energy({("energy", 0.02, (1, 0)): 1.0, ("energy", 0.15, (1, 0)): 1.0})
+def test_write_energy_is_the_middle_slews():
+    assert macroq.write_energy({("energy", 0.15, (1, 0)): 1.0, ("energy", 0.15, (0, 1)): 2.0}) == 1.5
+    with pytest.raises(macroq.MacroArcError, match="no write energy at slew 0.15 ns"):
+        macroq.write_energy({("energy", 0.02, (1, 0)): 1.0, ("energy", 0.6, (1, 0)): 1.0})
 
 
 def test_a_missing_column_fails(run):

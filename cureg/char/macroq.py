@@ -123,8 +123,8 @@ def measure_run(waves, run, bits, vdd, vddh, load):
     """Delay and slew of every Q at every measured write (ns), {(bit, slew, edge): (delay,
     slew)}, and the energy that the supplies give each write, less the CV2 of the Q loads that
     it charges (pJ), under ("energy", slew, the word written). The window of a write runs from
-    the start of its CLK ramp to the start of CLK's fall, over which CTRL follows too. Each Q must
-    reach its new level within LEVEL of VDD before CLK falls."""
+    the start of its CLK ramp to the start of CLK's fall. Each Q must reach its new level within
+    LEVEL of VDD before CLK falls."""
     missing = [name for name in ["time", "v(clk)", "i(VDD)", "i(VDDH)"] + [f"v(q_{k})" for k in range(bits)]
                if name not in waves]
     if missing:
@@ -152,22 +152,21 @@ def measure_run(waves, run, bits, vdd, vddh, load):
             except measure.MeasureError as error:
                 raise MacroArcError(f"Q[{k}] after the write at {write['at']:.4g} ns: {error}") from None
             found[(k, write["slew"], "rise" if rising else "fall")] = ((t_out - t_in) * 1e9, transition)
-        drawn = -(measure.integral(t, waves["i(VDD)"], start, stop) * vdd +
-                  measure.integral(t, waves["i(VDDH)"], start, stop) * vddh)
+        end = (write["stop"] - ramp / 2) * 1e-9
+        drawn = -(measure.integral(t, waves["i(VDD)"], start, end) * vdd +
+                  measure.integral(t, waves["i(VDDH)"], start, end) * vddh)
         charged = sum(write["word"]) * load * 1e-12 * vdd * vdd
         found[("energy", write["slew"], tuple(write["word"]))] = (drawn - charged) * 1e12
     return found
 
 
 def write_energy(found):
-    """The mean energy of the writes at each slew (pJ)."""
-    out = []
-    for slew in SLEWS:
-        values = [value for key, value in found.items() if key[0] == "energy" and key[1] == slew]
-        if not values:
-            raise MacroArcError(f"no write energy at slew {slew} ns")
-        out.append(sum(values) / len(values))
-    return out
+    """The mean energy of the writes at the middle slew (pJ). At the slowest CLK the window ends
+    before CTRL has followed at typ, so only the middle slew is stated."""
+    values = [value for key, value in found.items() if key[0] == "energy" and key[1] == SLEWS[MIDDLE]]
+    if not values:
+        raise MacroArcError(f"no write energy at slew {SLEWS[MIDDLE]} ns")
+    return sum(values) / len(values)
 
 
 def summary(found, bits):
