@@ -313,21 +313,26 @@ The macro is 60.48 by 31.08 um, 1879.72 um2 by its outline. The rows take 124 si
 
 ### The macro's Liberty
 
-The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, each as the bit's Liberty states them, with D, Q and CTRL as buses and an `ff_bank` of eight bits. CTRL and ISO have a direction, VDDH as their related power pin and no arcs. Their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7). Every pin also carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. On CLK (6.73 fF) and ISO (3.17 fF) it is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (5.41 fF) it is added to the bit's capacitance. On Q[i] it is load that the bit drives before the pin, and the coupling to another output counts twice, because two neighbouring rows may switch in opposite directions on one CLK edge. That is 3.14 fF on the outer rows and 13.84 fF on the inner ones, whose runs lie beside their neighbours' for 27 um with 5.78 fF between them. Each Q[i] therefore has its own CLK to Q tables, the bit's taken at the pin's load plus its wiring (linear along the load index, and past its last point), and a max_capacitance that is the bit's less its wiring.
+The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, with D, Q and CTRL as buses and an `ff_bank` of eight bits. Setup, hold and the pulse widths are the bit's. CTRL and ISO have a direction, VDDH as their related power pin and no arcs, and their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7).
 
-| CLK to Q at 150 ps and 6 fF (ps) | Liberty | ngspice, the bit alone switching | ngspice, all bits switching |
+Every input pin carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. The coupling between two signal pins counts twice, because both may move at once in opposite directions: neighbouring rows' D as a new word is set up, and their Q on one CLK edge. On CLK (8.17 fF) and ISO (4.10 fF) the wiring is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (9.44 fF) it is added to the bit's capacitance, and 3.87 fF of it lies between the D runs of rows 0 and 1, 2 and 3, and so on. Each Q[i] has a max_capacitance that is the bit's less its own wiring (3.18 fF on the outer rows and 13.88 fF on the inner ones, whose runs lie beside their neighbours' for 27 um with 5.78 fF between them).
+
+Each Q[i] has CLK to Q tables of its own, measured by `cureg macro` on the macro's extraction (`cureg/char/macroq.py`). One ngspice run a corner and CLK slew writes 0x55, 0xAA and 0x55 with 6 fF on every Q, so that every bit moves opposite to its neighbours, and measures every bit's delay and slew. CLK is high for 4 t-delta of the bit and low for 3, and D moves as CLK falls. Each bit's tables are then the bit's own, each row moved by what the macro adds at that slew and 6 fF. The runs are kept under `build/char/CORNER/cureg_reg8/` for the netlist and the code that made them. To check the move along the load index, two such runs at typ with D moved 2 t-delta ahead, in the work tree that became 3ab6306, measured every bit at 6 and at 24 fF. The 24 fF delays were within 0.65%, and the slews within 1.84%, of the bit's tables at 24 fF moved by the macro's figures at 6 fF. The six runs take about 14 core-minutes (5.5 at typ and 8.8 at slow in the work tree of ce9de4b), three minutes on 8 cores.
+
+| CLK to Q at 150 ps and 6 fF (ps) | bit's table | Q[0] and Q[7] | Q[1] to Q[6] |
 |---|---|---|---|
-| Q[1] rise, typ | 303.8 | 297.3 | 313.5 |
-| Q[0] fall, typ | 280.5 | 287.5 | 287.6 |
-| Q[1] rise, slow | 460.9 | 450.5 | 474.7 |
-| Q[2] fall, slow | 456.5 | | 465.9 |
-| Q[0] fall, slow | 424.4 | 435.2 | |
+| typ, rise | 276.4 | 289.8 | 313.3 |
+| typ, fall | 274.8 | 288.1 | 305.8 |
+| slow, rise | 418.1 | 438.5 | 474.3 |
+| slow, fall | 415.0 | 435.7 | 466.1 |
 
-The runs are ngspice decks on the extracted macro in the work tree of c9b7d81, with the eight bits storing 0x55 and D moved long before the CLK edge, either to 0xAA or on one bit alone. The Liberty column is that of 34e0b95. In the CI run on c9b7d81, whose Q[i] tables counted the wiring once (443.0 ps for Q[1] rise at slow, and 418.1 ps in the bit's own table), signoff's arcs check at slow went on to a second and a third deck of the macro with the other outputs unloaded, which it runs only while a table misses, and that run was stopped before its report. The Verilog model holds the eight bits with one CLK to Q path for the whole bus and a setup, hold and width check for each bit.
+The columns of the macro are from `cureg macro` in the work tree of ce9de4b. The Verilog model holds the eight bits with one CLK to Q path for the whole bus, at the slowest bit's delay of each edge, and a setup, hold and width check for each bit. Before the tables were measured, the bit's tables were taken at the pin's load plus its wiring, and signoff's arcs found the macro 4 to 5% slower than those at slow in the 6-core CI run on 34e0b95 (Q[0] fall at 20 ps and 6 fF 383.9 ps in ngspice, 380.9 ps in the measured table).
+
+The same runs give the energy of a write at the middle slew and load, which `cureg macro` prints beside eight times the bit's write energy from its Liberty. A write of 0x55 over 0xAA, or back, drew 2592.5 fJ at typ and 2260.9 fJ at slow, against 2409.2 and 2139.1 fJ (+7.6% and +5.7%), in the work tree of ce9de4b. With D moved only 2 t-delta ahead of CLK, part of D's own energy fell in the write's window and the comparison gave +34% and +27%.
 
 ### Sign-off of the macro
 
-cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 16 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level, with ISO asserted over each stored pattern and released as the next is set up. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
+cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 12 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level, with ISO asserted over 0xAA and over the last 0x55. CTRL follows QF about 3.2 t-delta after CLK at slow, so CLK stays high for one step that is not judged before Q and CTRL are. In a run of signoff's logic alone on the macro in the work tree of acde5ea, the sequence passed at both corners in 138 s, and the 16 vectors before it, with ISO asserted after every write, took about 150 s a corner. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
 
 In the 6-core run on 34e0b95 the macro passed drc, lvs, pex, lef, original, logic, liberty and rebuilt at both corners, and 301 of the 322 items of arcs passed across all cells. The macro's CLK and ISO capacitance and its leakage agreed with ngspice within 1%. These items of the macro's arcs failed and stand on the pending list with their reasons: D[i] capacitance (10.0 to 11.2 fF in ngspice against 7.5 fF, because the coupling between neighbouring D runs is counted once), CLK to Q[0] falling at slow (383.9 ps against 364.5 ps at 20 ps and 6 fF, 5.1% where 5% is allowed; the other Q delays at slow were 4 to 5% above their tables), the energy of a Q write at slow (negative in ngspice) and, at typ, no delay found to simulate from the designed vectors.
 
