@@ -201,8 +201,8 @@ def main(argv=None):
                                    "(default: the repository)")
     p.add_argument("--char", help="characterisation results of the bit, and of the macro's own CLK to Q "
                                   "runs (default: build/char)")
-    p.add_argument("--netlist", help="the macro's extracted netlist, for its own wiring on CLK and "
-                                     "ISO (default: signoff extract of build/gds)")
+    p.add_argument("--netlist", help="the macro's extracted netlist, for its own wiring and CLK to Q "
+                                     "runs (default: signoff extract of build/gds)")
     p.add_argument("--kit")
     p.set_defaults(run=macro)
 

@@ -445,10 +445,14 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
 def bits_write(result, bits):
     """What the bit's Liberty gives a write of bits bits, half rising and half falling, at the
     middle slew and load (pJ): its Q energy related to CLK, which holds the whole write."""
-    q = next(pin for pin in result["pins"] if pin["name"] == "Q")
-    power = next(p for p in q["internal_power"] if p.get("related_pin") == "CLK")
-    middle = lambda key: power[key]["values"][macroq.MIDDLE][macroq.MIDDLE]
-    return bits / 2 * (middle("rise_power") + middle("fall_power"))
+    q = next((pin for pin in result.get("pins", []) if pin.get("name") == "Q"), {})
+    powers = [p for p in q.get("internal_power", []) if p.get("related_pin") == "CLK"]
+    try:
+        values = [powers[0][key]["values"][macroq.MIDDLE][macroq.MIDDLE] for key in ("rise_power", "fall_power")]
+    except (IndexError, KeyError, TypeError):
+        raise MacroError(f"{result.get('name')} at {result.get('corner')}: no Q energy related to CLK "
+                         "at the middle slew and load") from None
+    return bits / 2 * sum(values)
 
 
 def macro_arcs(extracted, name, results, char_root):

@@ -290,3 +290,25 @@ def test_liberty_clock_capacitance_holds_the_wiring(built):
     stated = float(block[block.index("capacitance :") + 13:].split(";")[0])
     assert source["wiring_pf"]["CLK"] > 0
     assert stated == pytest.approx(8 * float(clock["capacitance"]) + source["wiring_pf"]["CLK"], rel=1e-5)
+
+
+# WRITE ENERGY
+
+def bit_energy(rise, fall):
+    table = lambda middle: {"values": [[0.0] * 3, [0.0, middle, 0.0], [0.0] * 3]}
+    return {"name": "cureg_bit_1", "corner": "typ",
+            "pins": [{"name": "Q", "internal_power": [{"related_pin": "CLK", "rise_power": table(rise),
+                                                         "fall_power": table(fall)}]}]}
+
+
+def test_eight_bits_write_half_rising_and_half_falling():
+    # 4 x 0.25 + 4 x 0.31 pJ
+    assert macro.bits_write(bit_energy(0.25, 0.31), 8) == pytest.approx(2.24)
+    assert macro.bits_write(bit_energy(0.31, 0.25), 8) == pytest.approx(2.24)
+
+
+def test_a_bit_without_q_energy_is_refused():
+    result = bit_energy(0.25, 0.31)
+    result["pins"][0]["internal_power"][0]["related_pin"] = "ISO"
+    with pytest.raises(macro.MacroError, match="cureg_bit_1 at typ: no Q energy related to CLK"):
+        macro.bits_write(result, 8)
