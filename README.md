@@ -326,13 +326,13 @@ Each Q[i] has CLK to Q tables of its own, measured by `cureg macro` on the macro
 | slow, rise | 418.1 | 438.5 | 474.3 |
 | slow, fall | 415.0 | 435.7 | 466.1 |
 
-The columns of the macro are from `cureg macro` in the work tree of ce9de4b. The Verilog model holds the eight bits with one CLK to Q path for the whole bus, at the slowest bit's delay of each edge, and a setup, hold and width check for each bit. Before the tables were measured, the bit's tables were taken at the pin's load plus its wiring, and signoff's arcs found the macro 4 to 5% slower than those at slow in the 6-core CI run on 34e0b95 (Q[0] fall at 20 ps and 6 fF 383.9 ps in ngspice, 380.9 ps in the measured table).
+The columns of the macro are from `cureg macro` in the work tree of ce9de4b. The Verilog model holds the eight bits with one CLK to Q path for the whole bus, at the slowest bit's delay of each edge, and a setup, hold and width check for each bit. Before the tables were measured, the bit's tables were taken at the pin's load plus its wiring, and signoff's arcs found the macro 4 to 5% slower than those at slow in the 6-core CI run on 34e0b95 (Q[0] fall at 20 ps and 6 fF 383.9 ps in ngspice against 364.5 ps). With the measured tables, in a run of signoff's logic and arcs on the macro alone in the work tree of 9d09a83, every CLK to Q delay and slew at slow passed, the delays 1.1 to 2.3% above their tables (Q[0] fall there 384.0 ps against 376.3 ps), and so did every D capacitance (11.46 fF against 10.1 to 11.5 fF in ngspice).
 
 The same runs give the energy of a write at the middle slew and load, which `cureg macro` prints beside eight times the bit's write energy from its Liberty. A write of 0x55 over 0xAA, or back, drew 2592.5 fJ at typ and 2260.9 fJ at slow, against 2409.2 and 2139.1 fJ (+7.6% and +5.7%), in the work tree of ce9de4b. With D moved only 2 t-delta ahead of CLK, part of D's own energy fell in the write's window and the comparison gave +34% and +27%.
 
 ### Sign-off of the macro
 
-cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 12 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level, with ISO asserted over 0xAA and over the last 0x55. CTRL follows QF about 3.2 t-delta after CLK at slow, so CLK stays high for one step that is not judged before Q and CTRL are. In a run of signoff's logic alone on the macro in the work tree of acde5ea, the sequence passed at both corners in 138 s, and the 16 vectors before it, with ISO asserted after every write, took about 150 s a corner. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
+cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 10 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level. ISO is asserted over each CLK edge and released after the second and third writes, and CTRL is judged in the second step after ISO falls. CTRL follows QF about 3.2 t-delta after CLK, 2 ns at typ and 3.2 ns at slow. With ISO low over the CLK edges, CTRL was still moving at the end of the step in which Q moved at typ, and signoff found no CLK to Q delay to simulate there, while at slow, where CTRL had not yet started, it found them all. With ISO held over every edge (12 vectors, released after each write) it found them at both corners, in a run of logic and arcs on the macro alone in the work tree of 9d09a83. The 10 vectors keep ISO asserted through the second write, which shortens the later arcs' runs by 4 ns, and passed signoff's logic at both corners in 111 s in the work tree that became the commit after 9d09a83. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
 
 In the 6-core run on 34e0b95 the macro passed drc, lvs, pex, lef, original, logic, liberty and rebuilt at both corners, and 301 of the 322 items of arcs passed across all cells. The macro's CLK and ISO capacitance and its leakage agreed with ngspice within 1%. These items of the macro's arcs failed and stand on the pending list with their reasons: D[i] capacitance (10.0 to 11.2 fF in ngspice against 7.5 fF, because the coupling between neighbouring D runs is counted once), CLK to Q[0] falling at slow (383.9 ps against 364.5 ps at 20 ps and 6 fF, 5.1% where 5% is allowed; the other Q delays at slow were 4 to 5% above their tables), the energy of a Q write at slow (negative in ngspice) and, at typ, no delay found to simulate from the designed vectors.
 
@@ -340,11 +340,11 @@ In the 6-core run on 34e0b95 the macro passed drc, lvs, pex, lef, original, logi
 
 | figure at typ | Liberty's sum | whole macro | error |
 |---|---|---|---|
-| CLK capacitance (fF) | 41.87 | 42.27 | +0.96% |
+| CLK capacitance (fF) | 43.30 | 42.27 | -2.38% |
 | leakage with every bit storing 0 (nW) | 25.34 | 24.94 | -1.57% |
 | energy per CLK cycle with D held (fJ) | 253.87 | 266.82 | +5.10% |
 
-The figures are from the command in the work tree that became da901c9. Without the wiring term the summed CLK capacitance was 20.3% below the run. The first run of the comparison also found the bits' leakage 11.5% low in the Liberty, because the characteriser's window integral left out the part of each window between its ends and the nearest samples. The integral now interpolates at both ends, and every cell was characterised again.
+The figures are from the macro stage of the CI run on fc26348. The summed CLK capacitance was +0.96% off the run while the coupling between CLK and each D run counted once (in the work tree that became da901c9), and 20.3% below it without the wiring term. The first run of the comparison also found the bits' leakage 11.5% low in the Liberty, because the characteriser's window integral left out the part of each window between its ends and the nearest samples. The integral now interpolates at both ends, and every cell was characterised again.
 
 ## Routed block
 
