@@ -332,7 +332,7 @@ The same runs give the energy of a write at the middle slew and load, which `cur
 
 ### Sign-off of the macro
 
-cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 10 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level. ISO is asserted over each CLK edge and released after the second and third writes, and CTRL is judged in the second step after ISO falls. CTRL follows QF about 3.2 t-delta after CLK, 2 ns at typ and 3.2 ns at slow. With ISO low over the CLK edges, CTRL was still moving at the end of the step in which Q moved at typ, and signoff found no CLK to Q delay to simulate there, while at slow, where CTRL had not yet started, it found them all. With ISO held over every edge (12 vectors, released after each write) it found them at both corners, in a run of logic and arcs on the macro alone in the work tree of 9d09a83. The 10 vectors keep ISO asserted through the second write, which shortens the later arcs' runs by 4 ns, and passed signoff's logic at both corners in 111 s in the work tree that became the commit after 9d09a83. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
+cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 10 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level. ISO is asserted over each CLK edge and released after the second and third writes, and CTRL is judged in the second step after ISO falls. CTRL follows QF about 3.2 t-delta after CLK, 2 ns at typ and 3.2 ns at slow. With ISO low over the CLK edges, CTRL was still moving at the end of the step in which Q moved at typ, and signoff found no CLK to Q delay to simulate there, while at slow, where CTRL had not yet started, it found them all. With ISO held over every edge (12 vectors, released after each write) it found them at both corners, in a run of logic and arcs on the macro alone in the work tree of 9d09a83. The 10 vectors keep ISO asserted through the second write, which shortens the later arcs' runs by 4 ns, and passed signoff's logic at both corners in 111 s in the work tree that became 6a60927. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
 
 In the 6-core run on 34e0b95 the macro passed drc, lvs, pex, lef, original, logic, liberty and rebuilt at both corners, and 301 of the 322 items of arcs passed across all cells. The macro's CLK and ISO capacitance and its leakage agreed with ngspice within 1%. These items of the macro's arcs failed and stand on the pending list with their reasons: D[i] capacitance (10.0 to 11.2 fF in ngspice against 7.5 fF, because the coupling between neighbouring D runs is counted once), CLK to Q[0] falling at slow (383.9 ps against 364.5 ps at 20 ps and 6 fF, 5.1% where 5% is allowed; the other Q delays at slow were 4 to 5% above their tables), the energy of a Q write at slow (negative in ngspice) and, at typ, no delay found to simulate from the designed vectors.
 
