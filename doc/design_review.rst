@@ -33,7 +33,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Signoff re-simulates the macro's arcs bit by bit on about 1,050 devices. With the 3.3 V arcs included, that is about 256 transients over two corners, near four core-hours.
      - high
      - The macro's Liberty carries only the 1.2 V interface (CLK to Q, D setup and hold). CTRL and ISO carry a direction, a related power pin and levels, and the bit keeps every arc. The macro is extracted C-only, and its re-simulation has its own budget line.
-     - The macro's Liberty (``lib/cureg_reg8_typ.lib``, ``lib/cureg_reg8_slow.lib``) has arcs on CLK, D and Q only, and signoff's liberty and arcs checks run on it at both corners. The extraction is signoff's default, C-only. Each Q[i] has CLK to Q tables measured on that extraction by ``cureg macro`` (``cureg/char/macroq.py``), the bit's own moved by what six runs of the whole macro show at the middle load. In the 6-core CI run on 34e0b95 the macro's arcs ran one deck of 7 transients at typ and decks of 21, 1 and 2 at slow, each transient replaying the vectors from power-up on the 672 devices in about a minute at slow, and the arcs check took 2255 s. The deck of 21 transients at slow took 1335 s of one core when run alone in the work tree that became 3ab6306. Its items that fail stand on the pending list (``cureg:arcs:cureg_reg8/...``), and the stage times are in the README's CI time (``plan:ci:macro-resim``).
+     - The macro's Liberty (``lib/cureg_reg8_typ.lib``, ``lib/cureg_reg8_slow.lib``) has arcs on CLK, D and Q only, and signoff's liberty and arcs checks run on it at both corners. The extraction is signoff's default, C-only. Each Q[i] has CLK to Q tables measured on that extraction by ``cureg macro`` (``cureg/char/macroq.py``), measured at 1 and 6 fF in twelve runs of the whole macro, and at 24 fF the bit's own moved by what the macro adds at 6 fF. In the 6-core CI run on 34e0b95 the macro's arcs ran one deck of 7 transients at typ and decks of 21, 1 and 2 at slow, each transient replaying the vectors from power-up on the 744 devices in about a minute at slow, and the arcs check took 2255 s. The deck of 21 transients at slow took 1335 s of one core when run alone in the work tree that became 3ab6306. Its items that fail stand on the pending list (``cureg:arcs:cureg_reg8/...``), and the stage times are in the README's CI time (``plan:ci:macro-resim``).
    * - DR5
      - A budget stated for 8 cores hides the cost on fewer cores. Characterisation alone takes about 32 minutes on two cores, and the whole CI run then exceeds 60 minutes there.
      - high
@@ -48,7 +48,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Macro energy and leakage copied from one bit are about 8 times too low, far outside the tolerance of signoff on these figures.
      - medium
      - Energy, leakage and the capacitance of shared pins are summed over the N bits and the tap slices. The assembled figures are compared once with a whole-macro ngspice run at typ.
-     - signoff's arcs on cureg_reg8, and ``python -m cureg.study.macrosum``, which the macro's make stage runs and which fails beyond 10%. In the work tree that became da901c9 the sums were within 0.96% (CLK capacitance), 1.57% (leakage with every bit storing 0) and 5.10% (energy per CLK cycle with D held) of one whole-macro run at typ. The first comparison found the summed CLK capacitance 20% low, because the macro's own CLK wiring (6.73 fF) was in no bit, and the bits' leakage 11.5% low in their Liberty. The Liberty now adds the macro's wiring on CLK and ISO from its extraction, and the characteriser's window integral interpolates at the window's ends. The six runs behind the macro's CLK to Q tables also give the energy of a write of every bit, which ``cureg macro`` prints beside eight times the bit's, and which was 7.6% above it at typ and 5.7% at slow in the work tree of ce9de4b.
+     - signoff's arcs on cureg_reg8, and ``python -m cureg.study.macrosum``, which the macro's make stage runs and which fails beyond 10%. In the work tree that became da901c9 the sums were within 0.96% (CLK capacitance), 1.57% (leakage with every bit storing 0) and 5.10% (energy per CLK cycle with D held) of one whole-macro run at typ. The first comparison found the summed CLK capacitance 20% low, because the macro's own CLK wiring (6.73 fF) was in no bit, and the bits' leakage 11.5% low in their Liberty. The Liberty now adds the macro's wiring on CLK and ISO from its extraction, and the characteriser's window integral interpolates at the window's ends. The runs behind the macro's CLK to Q tables also give the energy of a write of every bit, which ``cureg macro`` prints beside eight times the bit's, and which was 7.6% above it at typ and 5.7% at slow in the work tree of ce9de4b.
    * - DR8
      - A tap slice spanning both domains would need its VDDH NWell about 2 um inside the cell, so it could not merge with the HV column. The routed block has no VDDH in its rows either.
      - medium

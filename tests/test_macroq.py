@@ -80,7 +80,7 @@ def test_delays_and_slews_of_hand_made_waves(run):
         assert sum(word) == 4
         assert value == pytest.approx((2e-6 * VDD + 1e-6 * VDDH) * window * 1e12 - 4 * LOAD * VDD ** 2, rel=1e-3)
     middle = [value for key, value in energies.items() if key[1] == macroq.SLEWS[macroq.MIDDLE]]
-    assert macroq.write_energy(energies) == pytest.approx(middle[0])
+    assert macroq.write_energy({LOAD: energies}) == pytest.approx(middle[0])
     found = {key: value for key, value in found.items() if key[0] != "energy"}
     for (k, slew, edge), (delay, transition) in found.items():
         assert delay == pytest.approx(delays[k], abs=2e-3), (k, slew, edge)
@@ -98,9 +98,11 @@ def test_a_q_short_of_its_rail_fails(run, top, settles):
 
 
 def test_write_energy_is_the_middle_slews():
-    assert macroq.write_energy({("energy", 0.15, (1, 0)): 1.0, ("energy", 0.15, (0, 1)): 2.0}) == 1.5
-    with pytest.raises(macroq.MacroArcError, match="no write energy at slew 0.15 ns"):
-        macroq.write_energy({("energy", 0.02, (1, 0)): 1.0, ("energy", 0.6, (1, 0)): 1.0})
+    assert macroq.write_energy({0.006: {("energy", 0.15, (1, 0)): 1.0, ("energy", 0.15, (0, 1)): 2.0},
+                                0.001: {("energy", 0.15, (1, 0)): 5.0}}) == 1.5
+    with pytest.raises(macroq.MacroArcError, match="no write energy at slew 0.15 ns and load 0.006 pF"):
+        macroq.write_energy({0.006: {("energy", 0.02, (1, 0)): 1.0, ("energy", 0.6, (1, 0)): 1.0},
+                             0.001: {("energy", 0.15, (1, 0)): 1.0}})
 
 
 def test_a_missing_column_fails(run):
@@ -126,25 +128,29 @@ def bit_edge():
                               ("fall_transition", 0.03))}
 
 
-def measured(offset=0.02):
+def measured(offset=0.02, light=0.03):
+    """The macro's figures: the bit's at the middle load plus offset, and at the lightest load
+    plus light."""
     edge = bit_edge()
-    middle = lambda key: [row[macroq.MIDDLE] + offset for row in edge[key]["values"]]
-    return [{"rise": {"delay": middle("cell_rise"), "transition": middle("rise_transition")},
-             "fall": {"delay": middle("cell_fall"), "transition": middle("fall_transition")}}
+    rows = lambda key: [[row[0] + light, row[macroq.MIDDLE] + offset] for row in edge[key]["values"]]
+    return [{"rise": {"delay": rows("cell_rise"), "transition": rows("rise_transition")},
+             "fall": {"delay": rows("cell_fall"), "transition": rows("fall_transition")}}
             for _ in range(BITS)]
 
 
-def test_tables_move_each_row_by_the_macros_offset():
-    found = macroq.tables(bit_edge(), measured(0.02))
-    assert len(found) == BITS
+def test_tables_take_the_measured_loads_and_move_the_last_by_the_middle():
     edge = bit_edge()
+    found = macroq.tables(edge, measured(0.02, 0.03))
+    assert len(found) == BITS
     for key in edge:
-        assert found[3][key]["values"] == [pytest.approx([v + 0.02 for v in row]) for row in edge[key]["values"]]
-    rows = measured(0.0)
-    rows[6]["fall"]["delay"][2] += 0.05
+        assert found[3][key]["values"] == [pytest.approx([row[0] + 0.03, row[1] + 0.02, row[2] + 0.02])
+                                           for row in edge[key]["values"]]
+    rows = measured(0.0, 0.0)
+    rows[6]["fall"]["delay"][2][1] += 0.05
     table = macroq.tables(edge, rows)[6]["cell_fall"]["values"]
-    assert table[2] == pytest.approx([v + 0.05 for v in edge["cell_fall"]["values"][2]])
-    assert table[0] == pytest.approx(edge["cell_fall"]["values"][0])
+    bit = edge["cell_fall"]["values"]
+    assert table[2] == pytest.approx([bit[2][0], bit[2][1] + 0.05, bit[2][2] + 0.05])
+    assert table[0] == pytest.approx(bit[0])
 
 
 def test_tables_refuse_another_grid_or_a_short_result():
@@ -154,7 +160,11 @@ def test_tables_refuse_another_grid_or_a_short_result():
         macroq.tables(edge, measured())
     rows = measured()
     rows[2]["rise"]["delay"] = rows[2]["rise"]["delay"][:2]
-    with pytest.raises(macroq.MacroArcError, match=r"Q\[2\] rise delay: 2 values for 3 slews"):
+    with pytest.raises(macroq.MacroArcError, match=r"Q\[2\] rise delay: not 2 loads by 3 slews"):
+        macroq.tables(bit_edge(), rows)
+    rows = measured()
+    rows[5]["fall"]["transition"][1] = [0.05]
+    with pytest.raises(macroq.MacroArcError, match=r"Q\[5\] fall transition: not 2 loads by 3 slews"):
         macroq.tables(bit_edge(), rows)
     rows = measured()
     del rows[4]["fall"]
@@ -162,12 +172,13 @@ def test_tables_refuse_another_grid_or_a_short_result():
         macroq.tables(bit_edge(), rows)
 
 
-def test_summary_needs_every_edge_at_every_slew():
-    found = {(k, s, e): (0.3, 0.04) for k in range(BITS) for s in macroq.SLEWS for e in ("rise", "fall")}
-    found[("energy", 0.02, (1, 0) * 4)] = 2.1
-    assert macroq.summary(found, BITS)[7]["fall"]["delay"] == [0.3] * 3
-    del found[(7, 0.6, "rise")]
-    with pytest.raises(macroq.MacroArcError, match=r"Q\[7\] rise at slew 0.6 ns was not measured"):
+def test_summary_needs_every_edge_at_every_slew_and_load():
+    one = lambda value: {(k, s, e): (value, 0.04) for k in range(BITS) for s in macroq.SLEWS for e in ("rise", "fall")}
+    found = {0.001: one(0.28), 0.006: one(0.3)}
+    found[0.006][("energy", 0.15, (1, 0) * 4)] = 2.1
+    assert macroq.summary(found, BITS)[7]["fall"]["delay"] == [[0.28, 0.3]] * 3
+    del found[0.001][(7, 0.6, "rise")]
+    with pytest.raises(macroq.MacroArcError, match=r"Q\[7\] rise at slew 0.6 ns and load 0.001 pF was not measured"):
         macroq.summary(found, BITS)
 
 

@@ -10,7 +10,8 @@ from .char import _slew
 from .liberty import THRESHOLDS
 
 SLEWS, LOADS = flop.SLEWS, flop.LOADS
-MIDDLE = 1                           # the load index of the run
+MIDDLE = 1                           # the middle index of slews and loads
+MEASURED = (0, 1)                    # load indices that are run; the last follows the bit from the middle
 DATA_SLEW = flop.SLEWS[flop.POINT]   # D's edges, as in the bit's characterisation
 STEP_PS = flop.ARC_STEP_PS           # largest time step
 START_NS = flop.START_NS             # quiet lead before the first edge
@@ -161,33 +162,40 @@ def measure_run(waves, run, bits, vdd, vddh, load):
 
 
 def write_energy(found):
-    """The mean energy of the writes at the middle slew (pJ). At the slowest CLK the window ends
-    before CTRL has followed at typ, so only the middle slew is stated."""
-    values = [value for key, value in found.items() if key[0] == "energy" and key[1] == SLEWS[MIDDLE]]
+    """The mean energy of the writes at the middle slew (pJ), from the runs at the middle load. At
+    the slowest CLK the window ends before CTRL has followed at typ, so only the middle slew is
+    stated."""
+    values = [value for key, value in found.get(LOADS[MIDDLE], {}).items()
+              if key[0] == "energy" and key[1] == SLEWS[MIDDLE]]
     if not values:
-        raise MacroArcError(f"no write energy at slew {SLEWS[MIDDLE]} ns")
+        raise MacroArcError(f"no write energy at slew {SLEWS[MIDDLE]} ns and load {LOADS[MIDDLE]} pF")
     return sum(values) / len(values)
 
 
 def summary(found, bits):
-    """Per bit, {edge: {"delay": [ns a slew], "transition": [ns a slew]}}."""
+    """Per bit, {edge: {"delay": rows, "transition": rows}}, a row a slew with a value (ns) for each
+    measured load. found maps each load to the measurements of its runs."""
     out = []
     for k in range(bits):
         entry = {}
         for edge in ("rise", "fall"):
-            missing = [slew for slew in SLEWS if (k, slew, edge) not in found]
-            if missing:
-                raise MacroArcError(f"Q[{k}] {edge} at slew {missing[0]} ns was not measured")
-            entry[edge] = {"delay": [found[(k, slew, edge)][0] for slew in SLEWS],
-                           "transition": [found[(k, slew, edge)][1] for slew in SLEWS]}
+            for index in MEASURED:
+                missing = [slew for slew in SLEWS if (k, slew, edge) not in found.get(LOADS[index], {})]
+                if missing:
+                    raise MacroArcError(f"Q[{k}] {edge} at slew {missing[0]} ns and load {LOADS[index]} pF "
+                                        "was not measured")
+            entry[edge] = {part: [[found[LOADS[index]][(k, slew, edge)][n] for index in MEASURED]
+                                  for slew in SLEWS]
+                           for n, part in enumerate(("delay", "transition"))}
         out.append(entry)
     return out
 
 
 def tables(edge, measured):
-    """Each bit's four tables: the bit's own Q tables (edge, its rising_edge arc), each row moved
-    by the macro's figure at that slew and the middle load less the bit's there. The macro's
-    wiring adds a delay that the load hardly changes."""
+    """Each bit's four tables: at the measured loads the macro's own figures, and past them the
+    bit's own Q tables (edge, its rising_edge arc) moved by the macro's figure at the middle load
+    less the bit's there. Along the load, the macro's wiring adds a delay that the load hardly
+    changes, but at light loads the inner rows' slews fall faster than the bit's."""
     out = []
     for k, bit in enumerate(measured):
         arc = {}
@@ -198,14 +206,18 @@ def tables(edge, measured):
                         table.get("index_2") != list(LOADS):
                     raise MacroArcError(f"the bit's Q {key} is not on the slews {SLEWS} by the loads {LOADS}")
                 try:
-                    values = bit[sense][part]
+                    rows = bit[sense][part]
                 except (KeyError, TypeError):
                     raise MacroArcError(f"no {sense} {part} of Q[{k}] in the macro's result") from None
-                if len(values) != len(SLEWS):
-                    raise MacroArcError(f"Q[{k}] {sense} {part}: {len(values)} values for {len(SLEWS)} slews")
-                rows = [[value + values[s] - row[MIDDLE] for value in row]
-                        for s, row in enumerate(table["values"])]
-                arc[key] = {"index_1": list(SLEWS), "index_2": list(LOADS), "values": rows}
+                if len(rows) != len(SLEWS) or any(len(row) != len(MEASURED) for row in rows):
+                    raise MacroArcError(f"Q[{k}] {sense} {part}: not {len(MEASURED)} loads by "
+                                        f"{len(SLEWS)} slews")
+                middle = MEASURED.index(MIDDLE)
+                values = []
+                for s, row in enumerate(table["values"]):
+                    values.append([rows[s][MEASURED.index(j)] if j in MEASURED else
+                                   row[j] + rows[s][middle] - row[MIDDLE] for j in range(len(LOADS))])
+                arc[key] = {"index_1": list(SLEWS), "index_2": list(LOADS), "values": values}
         out.append(arc)
     return out
 
@@ -224,9 +236,9 @@ def _job(job):
 
 
 def characterise(netlist, cell, tdeltas, folder, workers=None):
-    """The macro's Q delays and slews at the middle load at each corner of tdeltas, {corner:
-    t-delta of the bit (ns)}: one run a corner and CLK slew, each in a worker of its own, {corner:
-    result}."""
+    """The macro's Q delays and slews at the measured loads at each corner of tdeltas, {corner:
+    t-delta of the bit (ns)}: one run a corner, CLK slew and load, each in a worker of its own,
+    {corner: result}."""
     order = ports(netlist, cell)
     bits = len(bus(order, "Q"))
     jobs = []
@@ -235,21 +247,21 @@ def characterise(netlist, cell, tdeltas, folder, workers=None):
             raise MacroArcError(f"unknown corner {corner!r}")
         if isinstance(tdelta_ns, bool) or not isinstance(tdelta_ns, (int, float)) or not 0 < tdelta_ns < 10:
             raise MacroArcError(f"t-delta of {tdelta_ns!r} ns at {corner} is not a bit's t-delta")
-        jobs += [(netlist, cell, order, corner, plan(tdelta_ns, bits, [slew]), LOADS[MIDDLE], bits,
-                  Path(folder) / corner / f"slew{s}") for s, slew in enumerate(SLEWS)]
+        jobs += [(netlist, cell, order, corner, plan(tdelta_ns, bits, [slew]), LOADS[j], bits,
+                  Path(folder) / corner / f"slew{s}_load{j}") for s, slew in enumerate(SLEWS) for j in MEASURED]
     workers = workers or len(os.sched_getaffinity(0))
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         done = list(pool.map(_job, jobs))
     found, cpu = {}, {}
-    for job, (_, measured, seconds) in zip(jobs, done):
-        found.setdefault(job[3], {}).update(measured)
+    for job, (load, measured, seconds) in zip(jobs, done):
+        found.setdefault(job[3], {}).setdefault(load, {}).update(measured)
         cpu[job[3]] = cpu.get(job[3], 0.0) + seconds
     sha = digest(netlist)
     return {corner: {"cell": cell, "corner": corner, "netlist_sha256": sha, "code_sha256": digest(__file__),
-                     "tdelta_ns": tdeltas[corner],
-                     "slews": list(SLEWS), "load": LOADS[MIDDLE], "bits": summary(found[corner], bits),
+                     "tdelta_ns": tdeltas[corner], "slews": list(SLEWS),
+                     "loads": [LOADS[j] for j in MEASURED], "bits": summary(found[corner], bits),
                      "write_energy_pj": write_energy(found[corner]),
-                     "runs": len(SLEWS), "cpu_s": round(cpu[corner], 1)}
+                     "runs": len(SLEWS) * len(MEASURED), "cpu_s": round(cpu[corner], 1)}
             for corner in found}
 
 
