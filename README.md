@@ -317,7 +317,7 @@ The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold 
 
 Every input pin carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. The coupling between two signal pins counts twice, because both may move at once in opposite directions: neighbouring rows' D as a new word is set up, and their Q on one CLK edge. On CLK (8.17 fF) and ISO (4.10 fF) the wiring is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (9.44 fF) it is added to the bit's capacitance, and 3.87 fF of it lies between the D runs of rows 0 and 1, 2 and 3, and so on. Each Q[i] has a max_capacitance that is the bit's less its own wiring (3.18 fF on the outer rows and 13.88 fF on the inner ones, whose runs lie beside their neighbours' for 27 um with 5.78 fF between them).
 
-Each Q[i] has CLK to Q tables of its own, measured by `cureg macro` on the macro's extraction (`cureg/char/macroq.py`). One ngspice run a corner, CLK slew and load writes 0x55, 0xAA and 0x55 with the same load on every Q, so that every bit moves opposite to its neighbours, and measures every bit's delay and slew. CLK is high for 4 t-delta of the bit and low for 3, and D moves as CLK falls. The runs at 1 and 6 fF give those columns of the tables, and the 24 fF column is the bit's own moved by what the macro adds at 6 fF. The runs are kept under `build/char/CORNER/cureg_reg8/` for the netlist and the code that made them, and the twelve of them took 23.7 core-minutes in the work tree of the commit that made them two loads (9.1 at typ and 14.6 at slow). To check the move along the load index, two runs at typ with D moved 2 t-delta ahead, in the work tree that became 3ab6306, measured every bit at 6 and at 24 fF. The 24 fF delays were within 0.65%, and the slews within 1.84%, of the bit's tables at 24 fF moved by the macro's figures at 6 fF. Toward the light end the move fails for the inner rows' slews: with the 1 fF column so moved, signoff's arcs at typ gave 57.9 ps in ngspice for the rise slew of Q[1] at 150 ps and 1 fF, and the table 61.6 ps, 6.3% above it (in a run of the macro alone in the work tree of a19ff71), so that column is measured too.
+Each Q[i] has CLK to Q tables of its own, measured by `cureg macro` on the macro's extraction (`cureg/char/macroq.py`). One ngspice run a corner, CLK slew and load writes 0x55, 0xAA and 0x55 with the same load on every Q, so that every bit moves opposite to its neighbours, and measures every bit's delay and slew. CLK is high for 4 t-delta of the bit and low for 3, and D moves as CLK falls. The runs at 1 and 6 fF give those columns of the tables, and the 24 fF column is the bit's own moved by what the macro adds at 6 fF. The runs are kept under `build/char/CORNER/cureg_reg8/` for the netlist and the code that made them, and the twelve of them took 23.7 core-minutes in the work tree of b93d03c (9.1 at typ and 14.6 at slow). To check the move along the load index, two runs at typ with D moved 2 t-delta ahead, in the work tree that became 3ab6306, measured every bit at 6 and at 24 fF. The 24 fF delays were within 0.65%, and the slews within 1.84%, of the bit's tables at 24 fF moved by the macro's figures at 6 fF. Toward the light end the move fails for the inner rows' slews: with the 1 fF column so moved, signoff's arcs at typ gave 57.9 ps in ngspice for the rise slew of Q[1] at 150 ps and 1 fF, and the table 61.6 ps, 6.3% above it (in a run of the macro alone in the work tree of a19ff71), so that column is measured too.
 
 | CLK to Q at 150 ps and 6 fF (ps) | bit's table | Q[0] and Q[7] | Q[1] to Q[6] |
 |---|---|---|---|
