@@ -394,22 +394,22 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` prints the core-minutes of its ngspice runs, and the block stage prints those of the flow. The `cureg char` workers and the unit tests' pytest-xdist workers are counted from the CPUs that the process may run on, so `taskset` limits them. Three runs on fresh clones measured the stages with the macro:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two runs on fresh clones of fc26348 measured the stages, side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other somewhat:
 
-| stage | 8 cores, c9b7d81 | 6 cores, 34e0b95 | 2 cores, 34e0b95 |
-|---|---|---|---|
-| install | 30 s | 48 s | 48 s |
-| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 82 s | 146 s | 143 s |
-| extract, our seven cells and sg13g2_dfrbp_1 | 3 s | 4 s | 7 s |
-| char, two corners of six cells | 359 s | 573 s | 1260 s |
-| macro (`cureg macro`, its extraction and the whole-macro comparison) | 35 s | 40 s | 41 s |
-| block (the flow and the strobe latency check) | 88 s | 102 s | 136 s |
-| unit tests (1179 passed and 4 listed misses) | 266 s | 269 s | 317 s |
-| signoff run | stopped | 2325 s | stopped after 4345 s |
-| whole run | | 3507 s | stopped after 6297 s |
+| stage | 6 cores, fc26348 | 2 cores, fc26348 |
+|---|---|---|
+| install | 47 s | 48 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 134 s | 129 s |
+| extract, our seven cells and sg13g2_dfrbp_1 | 5 s | 6 s |
+| char, two corners of six cells | 750 s | 1438 s |
+| macro (`cureg macro` with its six CLK to Q runs, its extraction and the whole-macro comparison) | 263 s | 483 s |
+| block (the flow and the strobe latency check) | 133 s | 134 s |
+| unit tests (1198 passed and 4 listed misses) | 322 s | 350 s |
+| signoff run | 2039 s | 2501 s |
+| whole run | 3693 s | 5089 s |
 
-The run on 8 cores was stopped in its signoff stage, when the macro's arcs at slow had gone on to their retries (see The register macro). The two-core run was stopped at the end of the session, when its signoff stage had finished logic (1221 s) and spec (2319 s) and was still in the arcs of the macro, whose deck at slow takes about half an hour of one core. The runs on 6 and on 2 cores ran side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other somewhat. In the two-core run the characterisation took 38.3 core-minutes (the TFF 5.0 and 6.4 at typ and slow, the bit 8.9 and 12.1), against 41.4 in the 6-core run. Before the workers were counted from the CPUs allowed, the two-core run on 39575d6 started eight workers on two cores, and its characterisation stage took 1432 s.
+Both ended SIGNOFF OPEN. The 6-core run also shared its cores with a run of signoff on the macro alone for part of its characterisation, which took 750 s against 359 s on 8 cores of c9b7d81. In the two-core run the characterisation took 43.5 core-minutes (the TFF 4.9 and 7.0 at typ and slow, the bit 11.1 and 13.4), and the macro's six CLK to Q runs 13.2. Since fc26348 the macro's CLK to Q runs are twelve (23.7 core-minutes in the work tree of b93d03c), and its vectors are 10 instead of 12, with CLK to Q found at typ too.
 
-In the signoff stage of the 6-core run, the logic of every cell took 437 s, and the arcs 2255 s, most of it one ngspice process a corner on the macro: at typ one deck of 7 transients, and at slow a deck of 21, one of 1 and a retry of 2. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices, so it costs about a minute at slow, however short the step. The macro's logic took about 150 s a corner.
+In the signoff stage of the two-core run, the logic of every cell took 981 s, the spec rows 1841 s and the arcs 2416 s, the checks running side by side. In the 6-core run the arcs took 1985 s, most of it one ngspice process a corner on the macro: at typ a deck of 7 transients, and at slow a deck of 21. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices. That deck of 21 transients at slow (257 ns simulated in all) took 1335 s of one core when run alone in the work tree that became 3ab6306. A process monitor that read /proc every 2 s beside the 6-core run counted at least 132 core-minutes of ngspice in it, 40 of them the macro's arcs and 24 the bit's characterisation.
 
 The routed block in these runs has 1176 um2 of cells at 50% utilisation of the core and a worst setup slack of about 14 ns at the slow corner, from the flow's final report. The budgets of the plan are 40 minutes on 8 cores and 60 minutes on two, and the pending rows plan:ci:eight-core, plan:ci:two-core and plan:ci:macro-resim hold what these runs took.
