@@ -334,7 +334,7 @@ The same runs give the energy of a write at the middle slew and load, which `cur
 
 cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 10 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level. ISO is asserted over each CLK edge and released after the second and third writes, and CTRL is judged in the second step after ISO falls. CTRL follows QF about 3.2 t-delta after CLK, 2 ns at typ and 3.2 ns at slow. With ISO low over the CLK edges, CTRL was still moving at the end of the step in which Q moved at typ, and signoff found no CLK to Q delay to simulate there, while at slow, where CTRL had not yet started, it found them all. With ISO held over every edge (12 vectors, released after each write) it found them at both corners, in a run of logic and arcs on the macro alone in the work tree of 9d09a83. The 10 vectors keep ISO asserted through the second write, which shortens the later arcs' runs by 4 ns, and passed signoff's logic at both corners in 111 s in the work tree that became 6a60927. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
 
-In the 6-core run on 34e0b95 the macro passed drc, lvs, pex, lef, original, logic, liberty and rebuilt at both corners, and 301 of the 322 items of arcs passed across all cells. The macro's CLK and ISO capacitance and its leakage agreed with ngspice within 1%. These items of the macro's arcs failed and stand on the pending list with their reasons: D[i] capacitance (10.0 to 11.2 fF in ngspice against 7.5 fF, because the coupling between neighbouring D runs is counted once), CLK to Q[0] falling at slow (383.9 ps against 364.5 ps at 20 ps and 6 fF, 5.1% where 5% is allowed; the other Q delays at slow were 4 to 5% above their tables), the energy of a Q write at slow (negative in ngspice) and, at typ, no delay found to simulate from the designed vectors.
+In the CI run on 6 cores of caed1e3 the macro passed drc, lvs, pex, lef, original, logic, liberty and rebuilt at both corners, and every one of its 51 items of arcs at typ. Of the arcs at slow, only the energy of a Q write failed (negative in ngspice, -2133 to -953 fJ), and it stands on the pending list with its reason: with vectors, signoff reads a write's energy over the 2 ns step after CLK, and the up-shifter and CTRL move about 3.2 ns after CLK at slow. In the 6-core run on 34e0b95, before the macro's own tables and the present vectors, its D capacitance, its CLK to Q at slow and its delays at typ had failed or gone unsimulated as well.
 
 `python -m cureg.study.macrosum` compares the summed figures with one ngspice run of the whole extracted macro at typ, with every bit storing 0 and D held, and fails beyond 10%. The make stage of the macro runs it.
 
@@ -394,21 +394,21 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two runs on fresh clones of fc26348 measured the stages, side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other somewhat:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two pairs of runs on fresh clones measured the stages, each pair side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each run slowed the other somewhat:
 
-| stage | 6 cores, fc26348 | 2 cores, fc26348 |
-|---|---|---|
-| install | 47 s | 48 s |
-| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 134 s | 129 s |
-| extract, our seven cells and sg13g2_dfrbp_1 | 5 s | 6 s |
-| char, two corners of six cells | 750 s | 1438 s |
-| macro (`cureg macro` with its six CLK to Q runs, its extraction and the whole-macro comparison) | 263 s | 483 s |
-| block (the flow and the strobe latency check) | 133 s | 134 s |
-| unit tests (1198 passed and 4 listed misses) | 322 s | 350 s |
-| signoff run | 2039 s | 2501 s |
-| whole run | 3693 s | 5089 s |
+| stage | 6 cores, fc26348 | 2 cores, fc26348 | 6 cores, caed1e3 | 2 cores, caed1e3 |
+|---|---|---|---|---|
+| install | 47 s | 48 s | 31 s | 31 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 134 s | 129 s | 78 s | 77 s |
+| extract, our seven cells and sg13g2_dfrbp_1 | 5 s | 6 s | 4 s | 5 s |
+| char, two corners of six cells | 750 s | 1438 s | 410 s | 987 s |
+| macro (`cureg macro` with its CLK to Q runs, its extraction and the whole-macro comparison) | 263 s | 483 s | 256 s | 663 s |
+| block (the flow and the strobe latency check) | 133 s | 134 s | 86 s | 89 s |
+| unit tests | 322 s | 350 s | 207 s | 230 s |
+| signoff run | 2039 s | 2501 s | 1608 s | 2660 s |
+| whole run | 3693 s | 5089 s | 2680 s | 4742 s |
 
-Both ended SIGNOFF OPEN. The 6-core run also shared its cores with a run of signoff on the macro alone for part of its characterisation, which took 750 s against 359 s on 8 cores of c9b7d81. In the two-core run the characterisation took 43.5 core-minutes (the TFF 4.9 and 7.0 at typ and slow, the bit 11.1 and 13.4), and the macro's six CLK to Q runs 13.2. Since fc26348 the macro's CLK to Q runs are twelve (23.7 core-minutes in the work tree of b93d03c), and its vectors are 10 instead of 12, with CLK to Q found at typ too.
+Every one of these runs ended SIGNOFF OPEN. The 6-core run of fc26348 also shared its cores with a run of signoff on the macro alone for part of its characterisation. In the two-core run of fc26348 the characterisation took 43.5 core-minutes (the TFF 4.9 and 7.0 at typ and slow, the bit 11.1 and 13.4) and the macro's six CLK to Q runs 13.2. In that of caed1e3 the characterisation took 29.8 core-minutes and the macro's twelve CLK to Q runs 20.7, and signoff's macro decks of arcs took 19.3 minutes at slow and 22.6 at typ, each under signoff's time-out of 30 minutes. Since fc26348 the macro's vectors are 10 instead of 12, with CLK to Q found at typ too, which gives its arcs at typ 20 transients instead of 7.
 
 In the signoff stage of the two-core run, the logic of every cell took 981 s, the spec rows 1841 s and the arcs 2416 s, the checks running side by side. In the 6-core run the arcs took 1985 s, most of it one ngspice process a corner on the macro: at typ a deck of 7 transients, and at slow a deck of 21. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices. That deck of 21 transients at slow (257 ns simulated in all) took 1335 s of one core when run alone in the work tree that became 3ab6306. A process monitor that read /proc every 2 s beside the 6-core run counted at least 132 core-minutes of ngspice in it, 40 of them the macro's arcs and 24 the bit's characterisation.
 
