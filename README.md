@@ -410,6 +410,6 @@ Each run prints the wall time of the install, of every `make test` stage and of 
 
 Every one of these runs ended SIGNOFF OPEN. The 6-core run of fc26348 also shared its cores with a run of signoff on the macro alone for part of its characterisation. In the two-core run of fc26348 the characterisation took 43.5 core-minutes (the TFF 4.9 and 7.0 at typ and slow, the bit 11.1 and 13.4) and the macro's six CLK to Q runs 13.2. In that of caed1e3 the characterisation took 29.8 core-minutes and the macro's twelve CLK to Q runs 20.7, and signoff's macro decks of arcs took 19.3 minutes at slow and 22.6 at typ, each under signoff's time-out of 30 minutes. Since fc26348 the macro's vectors are 10 instead of 12, with CLK to Q found at typ too, which gives its arcs at typ 20 transients instead of 7.
 
-In the signoff stage of the two-core run, the logic of every cell took 981 s, the spec rows 1841 s and the arcs 2416 s, the checks running side by side. In the 6-core run the arcs took 1985 s, most of it one ngspice process a corner on the macro: at typ a deck of 7 transients, and at slow a deck of 21. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices. That deck of 21 transients at slow (257 ns simulated in all) took 1335 s of one core when run alone in the work tree that became 3ab6306. A process monitor that read /proc every 2 s beside the 6-core run counted at least 132 core-minutes of ngspice in it, 40 of them the macro's arcs and 24 the bit's characterisation.
+In the signoff stage of the two-core run of fc26348, the logic of every cell took 981 s, the spec rows 1841 s and the arcs 2416 s, the checks running side by side. In the 6-core run of fc26348 the arcs took 1985 s, most of it one ngspice process a corner on the macro: at typ a deck of 7 transients, and at slow a deck of 21. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices. That deck of 21 transients at slow (257 ns simulated in all) took 1335 s of one core when run alone in the work tree that became 3ab6306. A process monitor that read /proc every 2 s beside the 6-core run counted at least 132 core-minutes of ngspice in it, 40 of them the macro's arcs and 24 the bit's characterisation.
 
 The routed block in these runs has 1176 um2 of cells at 50% utilisation of the core and a worst setup slack of about 14 ns at the slow corner, from the flow's final report. The budgets of the plan are 40 minutes on 8 cores and 60 minutes on two, and the pending rows plan:ci:eight-core, plan:ci:two-core and plan:ci:macro-resim hold what these runs took.
