@@ -433,7 +433,7 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
     wiring = macro_wiring(extracted, bit_netlist, top, list(plan["column"]), bits, rules.devices)
     source["wiring_pf"] = {net: round(value, 6) for net, value in wiring.items()}
     paths["source"].write_text(json.dumps(source, indent=1) + "\n")
-    arcs = macro_arcs(extracted, top.name, results, char_root)
+    arcs = macro_arcs(extracted, top, results, char_root)
     generator = f"cureg macro --bits {bits}"
     for corner, result in results.items():
         paths[f"lib {corner}"] = views.write_liberty(result, bits, area, corner, views_root,
@@ -455,10 +455,12 @@ def bits_write(result, bits):
     return bits / 2 * sum(values)
 
 
-def macro_arcs(extracted, name, results, char_root):
-    """Each bit's CLK to Q tables at each corner: the bit's own, moved by what the macro's
-    extraction shows at the middle load, simulated unless char_root holds that run for this very
-    netlist."""
+def macro_arcs(extracted, top, results, char_root):
+    """Each bit's CLK to Q tables at each corner: the macro's own at the measured loads and past
+    them the bit's own moved by the macro's at the middle load, simulated unless char_root holds
+    that run for this very netlist and code. top: the macro's schematic, whose ports macro_wiring
+    has found to be the extraction's."""
+    name = top.name
     found, missing = {}, {}
     for corner, result in results.items():
         path = char_root / corner / name / "result.json"
@@ -467,7 +469,7 @@ def macro_arcs(extracted, name, results, char_root):
             missing[corner] = result["tdelta_ns"]
     if missing:
         try:
-            fresh = macroq.characterise(extracted, name, missing, char_root / "macroq")
+            fresh = macroq.characterise(extracted, name, top.ports, missing, char_root / "macroq")
         except macroq.MacroArcError as error:
             raise MacroError(str(error)) from None
         for corner, result in fresh.items():
@@ -478,9 +480,10 @@ def macro_arcs(extracted, name, results, char_root):
                   f"{result['cpu_s'] / 60:.2f} core-minutes")
             found[corner] = result
     for corner, result in results.items():
+        bits = len(found[corner]["bits"])
         print(f"{name} at {corner}: a write of 0x55 over 0xAA or back, middle slew and load, draws "
-              f"{found[corner]['write_energy_pj'] * 1e3:.1f} fJ; the Liberty's eight bits "
-              f"{bits_write(result, len(found[corner]['bits'])) * 1e3:.1f} fJ")
+              f"{found[corner]['write_energy_pj'] * 1e3:.1f} fJ; the Liberty's {bits} bits "
+              f"{bits_write(result, bits) * 1e3:.1f} fJ")
     tables = {}
     for corner, result in results.items():
         q = next((pin for pin in result.get("pins", []) if pin.get("name") == "Q"), {})

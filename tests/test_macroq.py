@@ -184,15 +184,8 @@ def test_summary_needs_every_edge_at_every_slew_and_load():
 
 # INPUTS
 
-def test_ports_of_a_netlist(tmp_path):
-    path = tmp_path / "m.spice"
-    with pytest.raises(macroq.MacroArcError, match="missing"):
-        macroq.ports(path, "cureg_reg8")
-    path.write_text(".subckt other A B\n.ends\n")
-    with pytest.raises(macroq.MacroArcError, match="no .subckt cureg_reg8"):
-        macroq.ports(path, "cureg_reg8")
-    path.write_text(".subckt cureg_reg8 D[0] D[2] CLK Q[0] VDD\n.ends\n")
-    order = macroq.ports(path, "cureg_reg8")
+def test_a_bus_runs_from_0_to_n_1():
+    order = ["D[0]", "D[2]", "CLK", "Q[0]", "VDD"]
     assert macroq.bus(order, "Q") == ["Q[0]"]
     with pytest.raises(macroq.MacroArcError, match="no bus D"):
         macroq.bus(order, "D")
@@ -224,4 +217,5 @@ def test_characterise_refuses_a_corner_or_t_delta(tmp_path, tdeltas, says):
     netlist = tmp_path / "m.spice"
     netlist.write_text(".subckt cureg_reg8 D[0] CLK Q[0] CTRL[0] VDD\n.ends\n")
     with pytest.raises(macroq.MacroArcError, match=says):
-        macroq.characterise(netlist, "cureg_reg8", tdeltas, tmp_path / "runs")
+        macroq.characterise(netlist, "cureg_reg8", ["D[0]", "CLK", "Q[0]", "CTRL[0]", "VDD"], tdeltas,
+                            tmp_path / "runs")

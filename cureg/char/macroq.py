@@ -30,18 +30,6 @@ class MacroArcError(Exception):
 
 # THE NETLIST
 
-def ports(netlist, cell):
-    """The port order of the cell's .subckt line in the extracted netlist."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise MacroArcError(f"{path}: missing; run 'signoff extract signoff/cureg.toml {cell}'")
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise MacroArcError(f"{path}: no .subckt {cell}")
-
-
 def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
@@ -235,11 +223,11 @@ def _job(job):
     return load, measure_run(waves, run, bits, c["vdd"], c["vddh"], load), cpu
 
 
-def characterise(netlist, cell, tdeltas, folder, workers=None):
+def characterise(netlist, cell, order, tdeltas, folder, workers=None):
     """The macro's Q delays and slews at the measured loads at each corner of tdeltas, {corner:
     t-delta of the bit (ns)}: one run a corner, CLK slew and load, each in a worker of its own,
-    {corner: result}."""
-    order = ports(netlist, cell)
+    {corner: result}. order: the ports of the cell's .subckt in the extracted netlist, as
+    netlist.read_extracted reads them."""
     bits = len(bus(order, "Q"))
     jobs = []
     for corner, tdelta_ns in tdeltas.items():
