@@ -417,11 +417,11 @@ def measure_side(waves, flop, edge, level, slew, load, drawn, out):
 
 # PASS OR FAIL SEARCHES
 
-def trial(flop, kind, edge, offset, tdelta_ns):
+def trial(flop, kind, edge, offset, tdelta_ns, arrive=None, data_slew=SLEWS[POINT]):
     """Input waves and the expected stored value of one search trial, and its judging time (ns).
-    setup: D moves to the new value offset before the edge. hold: D holds the value to capture and
-    leaves it offset after the edge. width: a CLK pulse of that width, high or low, with D moved to
-    the new value long before."""
+    setup: D moves to the new value offset before the edge. hold: D moves to the value to capture
+    arrive before the edge (default: long before) and leaves it offset after the edge. width: a CLK
+    pulse of that width, high or low, with D moved to the new value long before."""
     settle = SETTLE_TDELTA * tdelta_ns
     slew = SLEWS[POINT]
     at = lambda k: START_NS + settle * k
@@ -438,7 +438,8 @@ def trial(flop, kind, edge, offset, tdelta_ns):
         capture, leave = (0, 1) if edge == "rise" else (1, 0)
         edge_at = at(3)
         clock = [(at(1), slew), (at(2), slew), (edge_at, slew)]
-        data = (leave, [(at(2.1), slew), (edge_at + offset, slew)])
+        arrive_at = at(2.1) if arrive is None else edge_at - arrive
+        data = (leave, [(arrive_at, data_slew), (edge_at + offset, data_slew)])
         last = max(edge_at, edge_at + offset)
         expect = capture
     elif kind == "width":
@@ -760,3 +761,8 @@ def _side_arc(grid, entry, related, edges):
     entry["timing"].append(timing)
     if "rise_power" in power and "fall_power" in power:
         entry["internal_power"].append(power)
+
+
+def arrival_edge(edge):
+    """The D edge whose setup brings the value that a hold of edge keeps: the opposite one."""
+    return "fall" if edge == "rise" else "rise"

@@ -1,0 +1,167 @@
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import spice
+from ..char import flop
+from ..rules import ROOT, RuleError
+from . import figure
+from .macrohold import MacroholdError, TDELTA_NS, children, only, parse_liberty, scalar
+
+CELLS = {"cureg_tff_1": None, "cureg_bit_1": "qf"}   # each cell and its QF net, where inner
+BENCH_CELL = "cureg_tff_1"                                # the netlist that signoff hands over
+DATA_SLEW = flop.SLEWS[0]  # D, so that the narrowest stated window still reaches both rails
+KINDS = {"setup": "setup_rising", "hold": "hold_rising"}
+SENSES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+
+
+class WindowError(ValueError):
+    pass
+
+
+# LIBERTY
+
+def read_constraints(path, cell):
+    """Setup and hold of D against CLK, {(kind, sense): ns}."""
+    path = Path(path)
+    where = str(path)
+    try:
+        text = path.read_text()
+        library = only(parse_liberty(text, where), "library", None, where)
+        unit = library["simple"].get("time_unit")
+        if unit != "1ns":
+            raise WindowError(f"{where}: time_unit is {unit!r}, not '1ns'")
+        inside = f"{where}, cell {cell}"
+        pin = only(only(library, "cell", cell, where), "pin", "D", inside)
+        found = {}
+        for kind, timing_type in KINDS.items():
+            timings = [t for t in children(pin, "timing")
+                       if t["simple"].get("timing_type") == timing_type
+                       and t["simple"].get("related_pin") == "CLK"]
+            if len(timings) != 1:
+                raise WindowError(f"{inside}: {len(timings)} {timing_type} groups of D against "
+                                  f"CLK, not one")
+            for sense, table in SENSES.items():
+                what = f"{timing_type} {table} of D"
+                found[(kind, sense)] = scalar(only(timings[0], table, None, f"{inside}, {what}"),
+                                              what, inside)
+    except OSError as error:
+        raise WindowError(f"{where}: {error.strerror}") from None
+    except MacroholdError as error:
+        raise WindowError(str(error)) from None
+    return found
+
+
+# CASES
+
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    new: int          # the value written over its complement
+    setup: float      # ns before the CLK edge that D takes the new value
+    hold: float       # ns after the edge that D leaves it, negative before
+
+    @property
+    def name(self):
+        return f"{self.cell}_write{self.new}"
+
+    @property
+    def leaving(self):
+        """The sense of D's edge that leaves the new value, which names its hold."""
+        return "fall" if self.new else "rise"
+
+
+def cases(cell, constraints):
+    """A write of 1 takes D's rising setup and falling hold, a write of 0 the other two."""
+    return [Case(cell, new, constraints[("setup", "rise" if new else "fall")],
+                 constraints[("hold", "fall" if new else "rise")]) for new in (1, 0)]
+
+
+# RUNS
+
+def run_case(case, spec, netlist, corner, header, folder):
+    """Whether every output and QF show the new value, judged SETTLE_TDELTA after the last change,
+    and the processor time (s). The first CLK edge stores the complement."""
+    tdelta = TDELTA_NS[corner]
+    c = spice.CORNERS[corner]
+    waves, expect, tstop = flop.trial(spec, "hold", case.leaving, case.hold, tdelta,
+                                      arrive=case.setup, data_slew=DATA_SLEW)
+    if expect != case.new:
+        raise WindowError(f"{case.name}: the trial captures {expect}, not {case.new}")
+    probes = [CELLS[case.cell]] if CELLS[case.cell] else []
+    text, names = flop.deck(spec, netlist, corner, waves, flop.LOADS[flop.POINT], tstop, probes,
+                            title=case.name, header=header)
+    found, cpu = flop.simulate(Path(folder) / case.name, text, names, tstop)
+    stop = tstop * 1e-9
+    written = flop.captured(found, spec, case.new, c["vdd"], stop, c["vddh"])
+    for net in probes:
+        written &= flop.holds(found["time"], found[f"v(x0.{net})"], case.new, c["vdd"], stop)
+    return written, cpu
+
+
+def outcome_text(case, written):
+    verdict = "written" if written else "MISS, the new value not on every output and QF"
+    return (f"{case.name}: D at {case.new} from {case.setup:.4f} ns before the CLK edge until "
+            f"{case.hold:+.4f} ns after it, {case.setup + case.hold:.4f} ns, {verdict}")
+
+
+# COMMAND LINE
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise WindowError(message)
+
+
+def main(argv=None):
+    parser = Parser(prog="window", description="D held at a new value only from the Liberty's "
+                                               "setup time to its hold time.")
+    parser.add_argument("--corner", help="default: $SIGNOFF_CORNER")
+    parser.add_argument("--netlist", type=Path,
+                        help=f"{BENCH_CELL} (default: $SIGNOFF_NETLIST, else its extracted netlist)")
+    parser.add_argument("--lib", type=Path, help="default: lib/cureg_CORNER.lib")
+    parser.add_argument("--folder", type=Path, help="work folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    try:
+        options = parser.parse_args(argv)
+        corner, folder, header = figure.bench_setting(options, WindowError)
+        if corner not in TDELTA_NS:
+            raise WindowError(f"no t-delta for the corner {corner}")
+        given = options.netlist or os.environ.get("SIGNOFF_NETLIST")
+        netlists = {cell: Path(given) if given and cell == BENCH_CELL else spice.extracted(cell)
+                    for cell in CELLS}
+        for path in netlists.values():
+            if not path.is_file():
+                raise WindowError(f"{path}: missing")
+        lib = options.lib or ROOT / "lib" / f"cureg_{corner}.lib"
+        specs = {cell: flop.flop_spec(cell) for cell in CELLS}
+        all_cases = [case for cell in CELLS for case in cases(cell, read_constraints(lib, cell))]
+
+        started = time.monotonic()
+        before = figure.core_seconds()
+        with ThreadPoolExecutor(max_workers=max(1, min(options.workers, len(all_cases)))) as pool:
+            results = list(pool.map(lambda case: run_case(case, specs[case.cell],
+                                                          netlists[case.cell], corner, header,
+                                                          folder), all_cases))
+        cost = figure.core_seconds() - before
+    except (WindowError, flop.FlopError, spice.SpiceError, RuleError, OSError) as error:
+        print(f"window: {error}", file=sys.stderr)
+        return 1
+
+    print(f"misses = {sum(not written for written, _ in results)}")
+    print(f"core_s = {cost:.1f}")
+    # Report lines start with '* ' so that signoff reads no figure in them.
+    print(f"* {corner}, constraints from {lib}, D edges {DATA_SLEW * 1e3:.0f} ps, CLK "
+          f"{flop.SLEWS[flop.POINT] * 1e3:.0f} ps")
+    for case, (written, _) in zip(all_cases, results):
+        print(f"* {outcome_text(case, written)}")
+    print(f"* {len(all_cases)} runs, {cost:.1f} core-seconds, "
+          f"{time.monotonic() - started:.1f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+import re
+
+import numpy as np
+import pytest
+
+from cureg import spice
+from cureg.char import flop
+from cureg.rules import ROOT
+from cureg.study import window
+
+LIB = ROOT / "tests" / "cases" / "window_cells.lib"
+PORTS = {"cureg_tff_1": "D CLK Q QN QF VDD VSS", "cureg_bit_1": "D CLK ISO Q CTRL VDD VDDH VSS"}
+TYP = spice.CORNERS["typ"]
+
+
+@pytest.fixture(scope="module")
+def specs():
+    return {cell: flop.flop_spec(cell) for cell in window.CELLS}
+
+
+@pytest.fixture
+def netlists(tmp_path, monkeypatch):
+    paths = {}
+    for cell, ports in PORTS.items():
+        paths[cell] = tmp_path / f"{cell}.spice"
+        paths[cell].write_text(f".subckt {cell} {ports}\n.ends\n")
+    monkeypatch.setattr(spice, "extracted", lambda cell: paths[cell])
+    return paths
+
+
+# LIBERTY
+
+def test_liberty_case():
+    assert window.read_constraints(LIB, "cureg_tff_1") == {
+        ("setup", "rise"): 0.81, ("setup", "fall"): 0.83, ("hold", "rise"): -0.05, ("hold", "fall"): -0.07}
+    assert window.read_constraints(LIB, "cureg_bit_1")[("hold", "fall")] == -0.06
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("timing_type : hold_rising;", "timing_type : hold_falling;", "0 hold_rising groups of D"),
+    ('values ("0.81");', 'values ("0.8l");', "rise_constraint of D '0.8l' is not a number"),
+    ('values ("-0.07");', "", "hold_rising fall_constraint of D has no values"),
+    ('"1ns"', '"1ps"', "time_unit is '1ps'"),
+    ("cell (cureg_tff_1)", "cell (cureg_tff_2)", "0 groups cell (cureg_tff_1)"),
+    ("pin (D)", "pin (DN)", "0 groups pin (D)"),
+    ("  }\n}", "  }\n", "ends inside a group")])
+def test_missing_or_garbled_liberty(tmp_path, old, new, says):
+    text = LIB.read_text()
+    assert old in text
+    (tmp_path / "bad.lib").write_text(text.replace(old, new, 1))
+    with pytest.raises(window.WindowError, match=re.escape(says)):
+        window.read_constraints(tmp_path / "bad.lib", "cureg_tff_1")
+
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(window.WindowError, match="No such file"):
+        window.read_constraints(tmp_path / "none.lib", "cureg_tff_1")
+
+
+# CASES
+
+@pytest.mark.parametrize("cell, one, zero", [
+    ("cureg_tff_1", (0.81, -0.07), (0.83, -0.05)), ("cureg_bit_1", (0.82, -0.06), (0.84, -0.04))])
+def test_each_write_takes_the_setup_that_brings_it_and_the_hold_that_leaves_it(cell, one, zero):
+    found = {case.new: (case.setup, case.hold) for case in window.cases(cell, window.read_constraints(LIB, cell))}
+    assert found == {1: one, 0: zero}
+
+
+@pytest.mark.parametrize("new, leaving", [(1, "fall"), (0, "rise")])
+def test_the_hold_search_pairs_as_the_window_does(new, leaving):
+    case = window.Case("cureg_tff_1", new, 0.8, -0.05)
+    assert case.leaving == leaving
+    assert flop.arrival_edge(leaving) == ("rise" if new else "fall")
+
+
+def test_trial_holds_d_only_between_the_setup_and_the_hold(specs):
+    waves, expect, tstop = flop.trial(specs["cureg_tff_1"], "hold", "fall", -0.07, 0.62, arrive=0.81,
+                                      data_slew=window.DATA_SLEW)
+    start, edges = waves["D"]
+    clock = waves["CLK"][1]
+    edge = clock[-1][0]
+    assert (start, expect) == (0, 1)
+    assert [at - edge for at, _ in edges] == pytest.approx([-0.81, -0.07])
+    assert {slew for _, slew in edges} == {window.DATA_SLEW}
+    assert len(clock) == 3 and clock[0][0] < edges[0][0]
+    assert tstop == pytest.approx(edge + flop.SETTLE_TDELTA * 0.62)
+
+
+# RUNS
+
+def fake_runs(monkeypatch, level_of):
+    """Waves that sit at level_of(name, case) from start to stop."""
+    def simulate(folder, text, names, tstop):
+        title = text.splitlines()[0].split()[1]
+        t = np.linspace(0, tstop * 1e-9, 400)
+        return {"time": t, **{name: np.full_like(t, level_of(name, title)) for name in names}}, 0.5
+    monkeypatch.setattr(flop, "simulate", simulate)
+
+
+def written_levels(offset=0.0, qf_offset=None):
+    """Every output at the value written, QF of the bit off its rail by qf_offset of VDD."""
+    vdd, vddh = TYP["vdd"], TYP["vddh"]
+
+    def level(name, title):
+        new = int(title.endswith("write1"))
+        if name == "v(QN)":
+            return (1 - new) * vdd
+        if name == "v(CTRL)":
+            return new * vddh
+        if name == "v(x0.qf)":
+            shift = offset if qf_offset is None else qf_offset
+            return new * vdd + (-shift if new else shift) * vdd
+        return new * vdd + (-offset if new else offset) * vdd
+    return level
+
+
+@pytest.mark.parametrize("offset, written", [(flop.LEVEL - 1e-3, True), (flop.LEVEL + 1e-3, False)])
+def test_outputs_just_past_their_band(monkeypatch, specs, netlists, tmp_path, offset, written):
+    fake_runs(monkeypatch, written_levels(offset))
+    for cell in window.CELLS:
+        for case in window.cases(cell, window.read_constraints(LIB, cell)):
+            assert window.run_case(case, specs[cell], netlists[cell], "typ", "* header", tmp_path)[0] is written
+
+
+def test_qf_of_the_bit_left_behind_is_a_miss(monkeypatch, specs, netlists, tmp_path):
+    fake_runs(monkeypatch, written_levels(0.0, qf_offset=1.0))
+    case = window.cases("cureg_bit_1", window.read_constraints(LIB, "cureg_bit_1"))[0]
+    assert window.run_case(case, specs["cureg_bit_1"], netlists["cureg_bit_1"], "typ", "* header",
+                           tmp_path)[0] is False
+
+
+# COMMAND LINE
+
+def test_main_counts_misses(monkeypatch, netlists, tmp_path, capsys):
+    def level(name, title):
+        good = written_levels()(name, title)
+        return good if title.startswith("cureg_tff_1") else TYP["vdd"] - good if name != "v(CTRL)" else 0.0
+    fake_runs(monkeypatch, level)
+    assert window.main(["--corner", "typ", "--folder", str(tmp_path), "--lib", str(LIB)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "misses = 2" and out[1].startswith("core_s = ")
+    assert all(line.startswith("* ") for line in out[2:])
+    assert [line.split(":")[0] for line in out if "MISS" in line] == ["* cureg_bit_1_write1", "* cureg_bit_1_write0"]
+
+
+def test_main_fails_on_a_failed_run(monkeypatch, netlists, tmp_path, capsys):
+    def failed(folder, text, names, tstop):
+        raise spice.SpiceError("ngspice exited with 1; see run.log")
+    monkeypatch.setattr(flop, "simulate", failed)
+    assert window.main(["--corner", "typ", "--folder", str(tmp_path), "--lib", str(LIB)]) == 1
+    assert "ngspice exited with 1" in capsys.readouterr().err
+
+
+def test_main_fails_before_any_run(monkeypatch, netlists, tmp_path, capsys):
+    monkeypatch.setattr(flop, "simulate", None)
+    options = ["--folder", str(tmp_path)]
+    assert window.main(options + ["--corner", "typ", "--lib", str(tmp_path / "none.lib")]) == 1
+    assert "none.lib" in capsys.readouterr().err
+    assert window.main(options + ["--corner", "nocorner", "--lib", str(LIB)]) == 1
+    assert "unknown corner nocorner" in capsys.readouterr().err
+    assert window.main(options + ["--corner", "typ", "--lib", str(LIB), "--netlist", str(tmp_path / "none.spice")]) == 1
+    assert "none.spice: missing" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert window.main(["--folder", str(tmp_path)]) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
