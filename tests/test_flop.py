@@ -130,6 +130,67 @@ def test_unknown_search():
         flop.trial(TFF, "recovery", "rise", 0.1, 0.6)
 
 
+def fake_search_runs(monkeypatch, boundary):
+    """Every trial's (offset, arrival of D, D slew), each passing from boundary[D slew] on."""
+    tried = []
+
+    def trial(spec, kind, edge, offset, tdelta_ns, arrive=None, data_slew=flop.SLEWS[flop.POINT]):
+        tried.append((offset, arrive, data_slew))
+        return {}, 1, 1.0
+    monkeypatch.setattr(flop, "trial", trial)
+    monkeypatch.setattr(flop, "deck", lambda *args, **kwargs: ("", []))
+    monkeypatch.setattr(flop, "simulate", lambda *args: ({}, 0.1))
+    monkeypatch.setattr(flop, "captured", lambda *args: tried[-1][0] >= boundary[tried[-1][2]])
+    return tried
+
+
+# the later of the two holds is stated, whichever D slew needs it
+@pytest.mark.parametrize("sharp, middle", [(-0.03, -0.05), (-0.05, -0.03)])
+def test_hold_search_with_an_arrival_takes_the_later_pass_of_both_slews(monkeypatch, tmp_path, sharp, middle):
+    tdelta, arrive = 0.62, 0.83
+    slews = flop.HOLD_SLEWS
+    tried = fake_search_runs(monkeypatch, {slews[0]: sharp, slews[1]: middle})
+    found = flop.search((TFF, "net.spice", "typ", "hold", "rise", tdelta, tmp_path, arrive))
+    shortest = flop.ramp_ns(max(slews)) + flop.RESOLUTION_TDELTA * tdelta - arrive
+    assert tried[:2] == [(pytest.approx(3 * tdelta), arrive, slews[0]), (pytest.approx(shortest), arrive, slews[0])]
+    assert {a for _, a, _ in tried} == {arrive} and {s for _, _, s in tried} == set(slews)
+    assert found["arrive_ns"] == arrive and found["data_slew_ns"] == slews[sharp < middle]
+    assert found["fail_ns"] < max(sharp, middle) <= found["pass_ns"]
+    assert found["pass_ns"] - found["fail_ns"] <= flop.RESOLUTION_TDELTA * tdelta
+
+
+def test_hold_search_without_an_arrival_keeps_its_bracket_and_slew(monkeypatch, tmp_path):
+    tried = fake_search_runs(monkeypatch, {flop.SLEWS[flop.POINT]: -0.7})
+    found = flop.search((TFF, "net.spice", "typ", "hold", "fall", 0.62, tmp_path))
+    assert tried[1] == (pytest.approx(-4 * 0.62), None, flop.SLEWS[flop.POINT]) and found["arrive_ns"] is None
+    assert {s for _, _, s in tried} == {flop.SLEWS[flop.POINT]}
+
+
+def test_only_a_hold_search_takes_an_arrival(monkeypatch, tmp_path):
+    fake_search_runs(monkeypatch, {flop.SLEWS[flop.POINT]: 0.7})
+    with pytest.raises(flop.FlopError, match="a setup search takes no arrival"):
+        flop.search((TFF, "net.spice", "typ", "setup", "rise", 0.62, tmp_path, 0.8))
+
+
+def test_hold_searches_take_the_arrival_of_their_own_edge(tmp_path):
+    jobs = flop.submit_searches(lambda function, job: job, TFF, "net.spice", "typ", 0.62, tmp_path,
+                                ("setup", "hold"), {"rise": 0.93, "fall": 0.81})
+    assert [job[7:] for job in jobs.values()] == [(), (), (0.93,), (0.81,)]
+    assert [key for key in jobs] == [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+
+
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_a_hold_starts_from_the_setup_of_the_other_edge(edge, other):
+    assert flop.arrival_edge(edge) == other
+
+
+def test_trial_with_an_arrival_moves_d_there():
+    waves, expect, tstop = flop.trial(TFF, "hold", "rise", -0.05, 0.6, arrive=0.83)
+    (start, edges), edge = waves["D"], waves["CLK"][1][-1][0]
+    assert (start, expect) == (1, 0)
+    assert [at - edge for at, _ in edges] == pytest.approx([-0.83, -0.05])
+
+
 # LEAKAGE
 
 def test_leakage_refuses_a_state_that_did_not_hold(monkeypatch, tmp_path):

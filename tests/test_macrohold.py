@@ -23,8 +23,10 @@ def levels(q, qf=None, spread=0.0):
             "qf_min": qf - spread, "qf_max": qf + spread}
 
 
-def case(kind="setup", sense="rise", margin="works", constraint=0.8):
-    return macrohold.Case(kind, sense, margin, constraint, 0.63)
+def case(kind="setup", sense="rise", margin="works", constraint=0.8, arrive=None):
+    if kind == "hold" and arrive is None:
+        arrive = 0.81
+    return macrohold.Case(kind, sense, margin, constraint, 0.63, arrive)
 
 
 # JUDGEMENT
@@ -60,13 +62,15 @@ def test_outcome_without_a_level():
 
 # CASES
 
-@pytest.mark.parametrize("kind, constraint, short", [("setup", 0.8, 0.56), ("hold", -0.66, -0.858),
-                                                     ("setup", -0.1, -0.13)])
+# 30% of the size, or 0.05 t-delta (31.5 ps) where that is more
+@pytest.mark.parametrize("kind, constraint, short", [("setup", 0.8, 0.56), ("hold", -0.06, -0.0915),
+                                                     ("hold", 0.05, 0.0185), ("setup", -0.11, -0.143),
+                                                     ("setup", -0.1, -0.1315)])
 def test_short_is_toward_the_failing_side(kind, constraint, short):
     assert case(kind, margin="short", constraint=constraint).offset == pytest.approx(short)
 
 
-@pytest.mark.parametrize("boundary", [0.74, -0.73, 1.2, -1.18])
+@pytest.mark.parametrize("boundary", [0.74, -0.73, 1.2, -1.18, -0.06, 0.04])
 def test_short_of_a_stated_constraint_lies_past_its_boundary(boundary):
     stated = flop.stated(boundary, 0.62)
     assert case(constraint=stated).offset >= boundary
@@ -84,28 +88,38 @@ def test_timelines():
     tdelta = 0.63
     setup = macrohold.timeline(case("setup", margin="short", constraint=0.8))
     assert setup["edge"] - setup["changes"][0] == pytest.approx(0.56)
-    hold = macrohold.timeline(case("hold", constraint=-0.66))
-    assert hold["edge"] - hold["changes"][0] == pytest.approx(6 * tdelta)
-    assert hold["changes"][1] - hold["edge"] == pytest.approx(-0.66)
+    hold = macrohold.timeline(case("hold", constraint=-0.06, arrive=0.83))
+    assert hold["edge"] - hold["changes"][0] == pytest.approx(0.83)
+    assert hold["changes"][1] - hold["edge"] == pytest.approx(-0.06)
     for times in (setup, hold):
-        assert times["changes"][0] >= 2 * tdelta
+        assert times["changes"][0] >= 2 * tdelta - 1e-9
         assert times["stop"] == pytest.approx(max(times["edge"], *times["changes"]) + 6 * tdelta)
     with pytest.raises(macrohold.MacroholdError, match="overlap"):
-        macrohold.timeline(case("hold", constraint=-6 * tdelta))
+        macrohold.timeline(case("hold", constraint=-0.7, arrive=0.83))
+    with pytest.raises(macrohold.MacroholdError, match="no arrival of D"):
+        macrohold.timeline(macrohold.Case("hold", "rise", "works", -0.06, tdelta))
 
 
 def test_cases_take_each_sense_its_own_constraint():
     constraints = macrohold.read_constraints(LIB)
     found = {(c.kind, c.sense, c.margin): c.constraint for c in macrohold.cases(constraints, 0.63)}
     assert len(found) == 8
-    assert found[("setup", "fall", "short")] == 0.93 and found[("hold", "rise", "works")] == -0.61
+    assert found[("setup", "fall", "short")] == 0.93 and found[("hold", "rise", "works")] == -0.06
+
+
+# A hold that D's rise ends keeps a 0, which D's fall brought, and the other way round.
+@pytest.mark.parametrize("sense, arrive", [("rise", 0.93), ("fall", 0.81)])
+def test_hold_cases_have_d_arrive_at_the_setup_of_the_other_edge(sense, arrive):
+    found = [c for c in macrohold.cases(macrohold.read_constraints(LIB), 0.63) if c.kind == "hold" and c.sense == sense]
+    assert len(found) == 2 and {c.arrive for c in found} == {arrive}
+    assert all(c.arrive is None for c in macrohold.cases(macrohold.read_constraints(LIB), 0.63) if c.kind == "setup")
 
 
 # LIBERTY
 
 def test_liberty_case():
     assert macrohold.read_constraints(LIB) == {("setup", "rise"): 0.81, ("setup", "fall"): 0.93,
-                                               ("hold", "rise"): -0.61, ("hold", "fall"): -0.72}
+                                               ("hold", "rise"): -0.06, ("hold", "fall"): -0.07}
 
 
 def test_a_pin_group_of_the_bit_takes_the_place_of_the_bus(tmp_path):
@@ -116,7 +130,7 @@ def test_a_pin_group_of_the_bit_takes_the_place_of_the_bus(tmp_path):
     (tmp_path / "pin.lib").write_text(text)
     found = macrohold.read_constraints(tmp_path / "pin.lib", 7)
     assert found[("hold", "rise")] == -0.5 and found[("setup", "fall")] == 0.93
-    assert macrohold.read_constraints(tmp_path / "pin.lib", 3)[("hold", "rise")] == -0.61
+    assert macrohold.read_constraints(tmp_path / "pin.lib", 3)[("hold", "rise")] == -0.06
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -231,7 +245,7 @@ def test_main_fails_on_a_failed_run(tmp_path, monkeypatch, capsys):
 def test_main_fails_before_any_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spice, "run", None)
     bad = tmp_path / "bad.lib"
-    bad.write_text(LIB.read_text().replace('values ("-0.72");', ""))
+    bad.write_text(LIB.read_text().replace('values ("-0.07");', ""))
     assert macrohold.main(fake_macro(tmp_path) + ["--lib", str(bad)]) == 1
     assert "hold_rising fall_constraint of D[7] has no values" in capsys.readouterr().err
     assert macrohold.main(fake_macro(tmp_path, drop="xb7_xtff_dshold") + ["--lib", str(LIB)]) == 1

@@ -11,6 +11,7 @@ from cureg.study import window
 LIB = ROOT / "tests" / "cases" / "window_cells.lib"
 PORTS = {"cureg_tff_1": "D CLK Q QN QF VDD VSS", "cureg_bit_1": "D CLK ISO Q CTRL VDD VDDH VSS"}
 TYP = spice.CORNERS["typ"]
+TDELTA = 0.63
 
 
 @pytest.fixture(scope="module")
@@ -59,29 +60,53 @@ def test_missing_liberty(tmp_path):
 
 # CASES
 
+def cases_of(cell):
+    return window.cases(cell, window.read_constraints(LIB, cell), TDELTA)
+
+
 @pytest.mark.parametrize("cell, one, zero", [
     ("cureg_tff_1", (0.81, -0.07), (0.83, -0.05)), ("cureg_bit_1", (0.82, -0.06), (0.84, -0.04))])
 def test_each_write_takes_the_setup_that_brings_it_and_the_hold_that_leaves_it(cell, one, zero):
-    found = {case.new: (case.setup, case.hold) for case in window.cases(cell, window.read_constraints(LIB, cell))}
-    assert found == {1: one, 0: zero}
+    found = cases_of(cell)
+    assert {(case.new, case.slew, case.short): (case.setup, case.hold) for case in found} == {
+        (new, slew, short): pair for new, pair in ((1, one), (0, zero)) for slew in window.DATA_SLEWS
+        for short in (False, True)}
+    assert len(found) == 8 and len({case.name for case in found}) == 8
+
+
+# 30% of the hold, or 0.05 t-delta where that is more, in either order
+@pytest.mark.parametrize("hold, leave", [(-0.05, -0.0815), (-0.2, -0.26)])
+def test_short_cases_leave_before_the_hold(hold, leave):
+    case = window.cases("cureg_tff_1", {("setup", "rise"): 0.8, ("setup", "fall"): 0.8,
+                                        ("hold", "rise"): hold, ("hold", "fall"): hold}, TDELTA)
+    assert [c.leave for c in case if c.short] == pytest.approx([leave] * 4)
+    assert {c.leave for c in case if not c.short} == {hold}
+
+
+@pytest.mark.parametrize("short, written, miss", [(False, True, False), (False, False, True),
+                                                  (True, False, False), (True, True, True)])
+def test_misses(short, written, miss):
+    case = window.Case("cureg_tff_1", 1, 0.8, -0.05, 0.15, -0.09 if short else -0.05)
+    assert case.short is short and window.missed(case, written) is miss
+    assert window.outcome_text(case, written).endswith(", MISS") is miss
 
 
 @pytest.mark.parametrize("new, leaving", [(1, "fall"), (0, "rise")])
 def test_the_hold_search_pairs_as_the_window_does(new, leaving):
-    case = window.Case("cureg_tff_1", new, 0.8, -0.05)
+    case = window.Case("cureg_tff_1", new, 0.8, -0.05, 0.15, -0.05)
     assert case.leaving == leaving
     assert flop.arrival_edge(leaving) == ("rise" if new else "fall")
 
 
 def test_trial_holds_d_only_between_the_setup_and_the_hold(specs):
     waves, expect, tstop = flop.trial(specs["cureg_tff_1"], "hold", "fall", -0.07, 0.62, arrive=0.81,
-                                      data_slew=window.DATA_SLEW)
+                                      data_slew=window.DATA_SLEWS[0])
     start, edges = waves["D"]
     clock = waves["CLK"][1]
     edge = clock[-1][0]
     assert (start, expect) == (0, 1)
     assert [at - edge for at, _ in edges] == pytest.approx([-0.81, -0.07])
-    assert {slew for _, slew in edges} == {window.DATA_SLEW}
+    assert {slew for _, slew in edges} == {window.DATA_SLEWS[0]}
     assert len(clock) == 3 and clock[0][0] < edges[0][0]
     assert tstop == pytest.approx(edge + flop.SETTLE_TDELTA * 0.62)
 
@@ -102,7 +127,7 @@ def written_levels(offset=0.0, qf_offset=None):
     vdd, vddh = TYP["vdd"], TYP["vddh"]
 
     def level(name, title):
-        new = int(title.endswith("write1"))
+        new = int("_write1_" in title)
         if name == "v(QN)":
             return (1 - new) * vdd
         if name == "v(CTRL)":
@@ -118,13 +143,27 @@ def written_levels(offset=0.0, qf_offset=None):
 def test_outputs_just_past_their_band(monkeypatch, specs, netlists, tmp_path, offset, written):
     fake_runs(monkeypatch, written_levels(offset))
     for cell in window.CELLS:
-        for case in window.cases(cell, window.read_constraints(LIB, cell)):
+        for case in cases_of(cell):
             assert window.run_case(case, specs[cell], netlists[cell], "typ", "* header", tmp_path)[0] is written
+
+
+# a window just longer than D's ramps is run, one just shorter is a miss without a run
+@pytest.mark.parametrize("extra, runs", [(1e-3, 1), (-1e-3, 0)])
+def test_a_window_shorter_than_the_ramps_of_d(monkeypatch, specs, netlists, tmp_path, extra, runs):
+    fake_runs(monkeypatch, written_levels())
+    ran = []
+    simulate = flop.simulate
+    monkeypatch.setattr(flop, "simulate", lambda *args: ran.append(1) or simulate(*args))
+    ramp = flop.ramp_ns(0.15)
+    case = window.Case("cureg_tff_1", 1, 0.8, ramp - 0.8 + extra, 0.15, ramp - 0.8 + extra)
+    written, _ = window.run_case(case, specs["cureg_tff_1"], netlists["cureg_tff_1"], "typ", "* header", tmp_path)
+    assert (written, len(ran)) == (bool(runs), runs)
+    assert ("shorter than D's ramps" in window.outcome_text(case, written)) is not bool(runs)
 
 
 def test_qf_of_the_bit_left_behind_is_a_miss(monkeypatch, specs, netlists, tmp_path):
     fake_runs(monkeypatch, written_levels(0.0, qf_offset=1.0))
-    case = window.cases("cureg_bit_1", window.read_constraints(LIB, "cureg_bit_1"))[0]
+    case = cases_of("cureg_bit_1")[0]
     assert window.run_case(case, specs["cureg_bit_1"], netlists["cureg_bit_1"], "typ", "* header",
                            tmp_path)[0] is False
 
@@ -138,9 +177,13 @@ def test_main_counts_misses(monkeypatch, netlists, tmp_path, capsys):
     fake_runs(monkeypatch, level)
     assert window.main(["--corner", "typ", "--folder", str(tmp_path), "--lib", str(LIB)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[0] == "misses = 2" and out[1].startswith("core_s = ")
-    assert all(line.startswith("* ") for line in out[2:])
-    assert [line.split(":")[0] for line in out if "MISS" in line] == ["* cureg_bit_1_write1", "* cureg_bit_1_write0"]
+    assert out[:2] == ["misses = 4", "short_writes = 4"] and out[2].startswith("core_s = ")
+    assert all(line.startswith("* ") for line in out[3:])
+    assert [line.split(":")[0] for line in out if "MISS" in line] == [
+        "* cureg_tff_1_write1_20ps_short", "* cureg_tff_1_write1_150ps_short",
+        "* cureg_tff_1_write0_20ps_short", "* cureg_tff_1_write0_150ps_short",
+        "* cureg_bit_1_write1_20ps", "* cureg_bit_1_write1_150ps",
+        "* cureg_bit_1_write0_20ps", "* cureg_bit_1_write0_150ps"]
 
 
 def test_main_fails_on_a_failed_run(monkeypatch, netlists, tmp_path, capsys):

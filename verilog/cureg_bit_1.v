@@ -25,7 +25,7 @@ module cureg_bit_1 (D, CLK, ISO, Q, CTRL);
     (posedge CLK => (Q +: D)) = (0.276, 0.275);
     (posedge CLK => (CTRL +: D)) = (1.997, 1.752);
     (ISO => CTRL) = (0.401, 0.077);
-    $setuphold(posedge CLK, D, 0.830, -0.657);
+    $setuphold(posedge CLK, D, 0.830, -0.021);
     $width(posedge CLK, 0.911);
     $width(negedge CLK, 0.863);
   endspecify

@@ -30,14 +30,14 @@ module cureg_reg8 (D, CLK, ISO, Q, CTRL);
   // CTRL has no path here because its timing is in the Liberty of cureg_bit_1.
   specify
     (posedge CLK *> (Q +: D)) = (0.313, 0.306);
-    $setuphold(posedge CLK, D[0], 0.830, -0.657);
-    $setuphold(posedge CLK, D[1], 0.830, -0.657);
-    $setuphold(posedge CLK, D[2], 0.830, -0.657);
-    $setuphold(posedge CLK, D[3], 0.830, -0.657);
-    $setuphold(posedge CLK, D[4], 0.830, -0.657);
-    $setuphold(posedge CLK, D[5], 0.830, -0.657);
-    $setuphold(posedge CLK, D[6], 0.830, -0.657);
-    $setuphold(posedge CLK, D[7], 0.830, -0.657);
+    $setuphold(posedge CLK, D[0], 0.830, -0.021);
+    $setuphold(posedge CLK, D[1], 0.830, -0.021);
+    $setuphold(posedge CLK, D[2], 0.830, -0.021);
+    $setuphold(posedge CLK, D[3], 0.830, -0.021);
+    $setuphold(posedge CLK, D[4], 0.830, -0.021);
+    $setuphold(posedge CLK, D[5], 0.830, -0.021);
+    $setuphold(posedge CLK, D[6], 0.830, -0.021);
+    $setuphold(posedge CLK, D[7], 0.830, -0.021);
     $width(posedge CLK, 0.911);
     $width(negedge CLK, 0.863);
   endspecify

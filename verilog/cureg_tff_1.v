@@ -23,7 +23,7 @@ module cureg_tff_1 (D, CLK, Q, QN, QF);
     (posedge CLK => (Q +: D)) = (0.276, 0.275);
     (posedge CLK => (QN -: D)) = (0.327, 0.326);
     (posedge CLK => (QF +: D)) = (0.977, 0.948);
-    $setuphold(posedge CLK, D, 0.830, -0.657);
+    $setuphold(posedge CLK, D, 0.830, -0.021);
     $width(posedge CLK, 0.899);
     $width(negedge CLK, 0.863);
   endspecify

@@ -38,6 +38,8 @@ RANGES = {                # search brackets in t-delta, the passing end last
     "hold": (-4.0, 3.0),
     "width": (0.5, 5.0),
 }
+HOLD_SLEWS = (SLEWS[0], SLEWS[POINT])   # D slews of a hold search from a stated setup, a few ps
+                                        # apart, one way for each edge
 MARGIN = 0.1              # a constraint is stated this share of its own size past the last pass,
                           # at least RESOLUTION_TDELTA of t-delta
 LEVEL = 0.1               # share of VDD: an output within this of its rail holds that value
@@ -475,28 +477,62 @@ def bisect(passes, fail, good, resolution):
 
 
 def search(job):
-    """One constraint's boundary (ns), each trial judged on every output at its end."""
-    flop, netlist, corner, kind, edge, tdelta_ns, folder = job
+    """One constraint's boundary (ns), each trial judged on every output at its end. A hold search
+    may take the time before the edge at which D arrives (arrive, ns). It then starts from a D
+    pulse only just longer than its own ramps, is bisected at each of HOLD_SLEWS, and takes the
+    latest pass."""
+    flop, netlist, corner, kind, edge, tdelta_ns, folder, *rest = job
+    arrive = rest[0] if rest else None
     c = spice.CORNERS[corner]
     fail, good = (x * tdelta_ns for x in RANGES[kind])
+    slews = [SLEWS[POINT]]
+    if arrive is not None:
+        if kind != "hold":
+            raise FlopError(f"a {kind} search takes no arrival of D")
+        fail = max(fail, ramp_ns(max(HOLD_SLEWS)) + RESOLUTION_TDELTA * tdelta_ns - arrive)
+        slews = list(HOLD_SLEWS)
     cpu = 0.0
     outcome = []
 
-    def passes(offset):
+    def passes(offset, slew):
         nonlocal cpu
-        waves, expect, tstop = trial(flop, kind, edge, offset, tdelta_ns)
+        waves, expect, tstop = trial(flop, kind, edge, offset, tdelta_ns, arrive, slew)
         text, names = deck(flop, netlist, corner, waves, LOADS[POINT], tstop, title=f"{kind} {edge}")
         found, seconds = simulate(Path(folder) / f"run{len(outcome)}", text, names, tstop)
         cpu += seconds
-        outcome.append((offset, captured(found, flop, expect, c["vdd"], tstop * 1e-9, c["vddh"])))
-        return outcome[-1][1]
+        outcome.append((offset, slew, captured(found, flop, expect, c["vdd"], tstop * 1e-9, c["vddh"])))
+        return outcome[-1][2]
 
-    try:
-        good, fail = bisect(passes, fail, good, RESOLUTION_TDELTA * tdelta_ns)
-    except FlopError as error:
-        raise FlopError(f"{flop['name']} {corner} {kind} {edge}: {error}") from None
-    return {"kind": kind, "edge": edge, "pass_ns": good, "fail_ns": fail, "runs": len(outcome),
-            "cpu_s": cpu, "outcome": sorted(outcome)}
+    brackets = {}
+    for slew in slews:
+        try:
+            brackets[slew] = bisect(lambda offset: passes(offset, slew), fail, good,
+                                    RESOLUTION_TDELTA * tdelta_ns)
+        except FlopError as error:
+            raise FlopError(f"{flop['name']} {corner} {kind} {edge}, D slew {slew * 1e3:g} ps: "
+                            f"{error}") from None
+    slew = max(brackets, key=lambda s: brackets[s][0])   # every bracket passes at its greater end
+    good, fail = brackets[slew]
+    return {"kind": kind, "edge": edge, "pass_ns": good, "fail_ns": fail, "arrive_ns": arrive,
+            "data_slew_ns": slew, "passes_ns": {str(s): b[0] for s, b in brackets.items()},
+            "runs": len(outcome), "cpu_s": cpu, "outcome": sorted(outcome)}
+
+
+def arrival_edge(edge):
+    """The D edge whose setup a hold search of edge starts from: the opposite one, which brings
+    the value that this hold keeps. A D pulse that spans only the setup and the hold then still
+    writes, which each search alone, with the other edge far away, would not promise, as the hold
+    loops drop a pulse shorter than about t-delta."""
+    return "fall" if edge == "rise" else "rise"
+
+
+def submit_searches(submit, flop, netlist, corner, tdelta_ns, folder, kinds, arrivals=None):
+    """Futures of the searches of kinds for both D edges. arrivals: D's arrival of each hold
+    search by its edge."""
+    return {(kind, edge): submit(search, (flop, netlist, corner, kind, edge, tdelta_ns,
+                                          Path(folder) / f"{kind}_{edge}",
+                                          *([arrivals[edge]] if kind == "hold" and arrivals else [])))
+            for kind in kinds for edge in ("rise", "fall")}
 
 
 def stated(pass_ns, tdelta_ns):
@@ -622,12 +658,16 @@ def characterise(name, corner, out=None, workers=None, netlist=None):
 
     arc_jobs = [(flop, netlist, corner, tdelta_ns, s, k, out / f"arc_{s}_{k}")
                 for s in range(len(SLEWS)) for k in range(len(LOADS))]
-    searches = [(flop, netlist, corner, kind, edge, tdelta_ns, out / f"{kind}_{edge}")
-                for kind in ("setup", "hold", "width") for edge in ("rise", "fall")]
     with ProcessPoolExecutor(max_workers=workers_count(workers)) as pool:
-        pending_searches = [pool.submit(search, job) for job in searches]
-        arcs = list(pool.map(_arc, arc_jobs))
-        found = [f.result() for f in pending_searches]
+        pending = submit_searches(pool.submit, flop, netlist, corner, tdelta_ns, out, ("setup", "width"))
+        pending_arcs = [pool.submit(_arc, job) for job in arc_jobs]
+        setups = {edge: stated(pending[("setup", edge)].result()["pass_ns"], tdelta_ns)
+                  for edge in ("rise", "fall")}
+        pending |= submit_searches(pool.submit, flop, netlist, corner, tdelta_ns, out, ("hold",),
+                                   {edge: setups[arrival_edge(edge)] for edge in ("rise", "fall")})
+        arcs = [f.result() for f in pending_arcs]
+        found = [pending[(kind, edge)].result() for kind in ("setup", "hold", "width")
+                 for edge in ("rise", "fall")]
     leak, seconds = leakage(flop, netlist, corner, out / "leakage")
     cpu += seconds + sum(c for _, c in arcs) + sum(f["cpu_s"] for f in found)
     runs += len(arcs) + sum(f["runs"] for f in found) + 1
@@ -761,8 +801,3 @@ def _side_arc(grid, entry, related, edges):
     entry["timing"].append(timing)
     if "rise_power" in power and "fall_power" in power:
         entry["internal_power"].append(power)
-
-
-def arrival_edge(edge):
-    """The D edge whose setup brings the value that a hold of edge keeps: the opposite one."""
-    return "fall" if edge == "rise" else "rise"

@@ -224,9 +224,10 @@ def document(results, name):
         "",
         "Both cells are measured by the same benches on the netlists that `signoff extract` writes. "
         f"CLK to Q is taken at a CLK slew of {1e3 * SLEW_NS:g} ps (20 to 80%) with {1e3 * LOAD_PF:g} fF "
-        "on every output. Setup and hold are the last passing offsets of a pass or fail search on the "
-        f"captured value, with D and CLK slews of {1e3 * flop.SLEWS[flop.POINT]:g} ps, taken over both D "
-        "edges, without the margin that the Liberty adds. Energy is drawn from the cell's own VDD "
+        "on every output. Setup and hold are the last passing offsets of pass or fail searches on the "
+        "captured value, each with D's other edge far away, with D and CLK slews of "
+        f"{1e3 * flop.SLEWS[flop.POINT]:g} ps, taken over both D edges. The Liberty adds a margin to both "
+        "and searches its hold with D arriving at its setup. Energy is drawn from the cell's own VDD "
         f"over {energy.CYCLES} cycles of a {energy.PERIOD_NS:g} ns clock with {energy.LOAD_FF:g} fF on "
         "every output. At activity a, D changes in a share a of the cycles, in the same pattern for "
         "both cells. The sum of C VDD2 takes each internal clock net's wiring, gate and diffusion "

@@ -29,15 +29,18 @@ QF_NET = "qf"
 # settling time below is shorter than its count of t-delta.
 TDELTA_NS = {"typ": 0.63, "slow": 1.0}
 LEAD_TDELTA = 2           # from the .ic point to the first edge
-WRITE_TDELTA = flop.SETTLE_TDELTA   # a hold case moves D to the value to capture this long ahead
 SETTLE_TDELTA = flop.SETTLE_TDELTA  # judged this long after the last change
 SLEW_NS = flop.SLEWS[flop.POINT]    # D and CLK, 20 to 80 %, as in the characterisation
 STEP_PS = flop.STEP_PS              # largest time step
 LOAD_PF = flop.LOADS[flop.POINT]    # on every Q
 # Short of a constraint means toward its failing side by 30 % of its size, value - 0.3 |value|,
-# the convention of the characterisation's margin: a setup of 0.82 ns is tried at 0.57 ns, and
-# a hold of -0.66 ns at -0.85 ns, where D leaves the value to capture that much earlier.
+# the convention of the characterisation's margin, and by at least SHORT_TDELTA: a setup of
+# 0.82 ns is tried at 0.57 ns. A hold lies near zero, and is the later of the holds that two D
+# slews need, so at this bench's slew it may sit 0.03 t-delta past its boundary. A hold of
+# -0.03 ns at typ is tried at -0.0615 ns, where D leaves the value to capture that much earlier.
+# A hold case has D arrive at the setup that brings the value, as the hold search does.
 SHORT = 0.3
+SHORT_TDELTA = 0.05
 
 # JUDGEMENT
 LEVEL = flop.LEVEL        # share of VDD within which Q and QF sit at a rail
@@ -151,6 +154,11 @@ def read_constraints(path, bit=FAR_BIT, cell_name=CELL):
 
 # CASES
 
+def short_of(value, tdelta):
+    """A constraint moved toward its failing side, by SHORT of its size or SHORT_TDELTA (ns)."""
+    return value - max(SHORT * abs(value), SHORT_TDELTA * tdelta)
+
+
 @dataclass(frozen=True)
 class Case:
     kind: str       # setup or hold
@@ -158,6 +166,7 @@ class Case:
     margin: str     # works, at the constraint, or short of it
     constraint: float   # ns, from the Liberty
     tdelta: float       # ns
+    arrive: float = None    # hold: D takes the value to capture this long before CLK (ns)
 
     @property
     def name(self):
@@ -167,9 +176,7 @@ class Case:
     def offset(self):
         """setup: D's edge this long before CLK rises; hold: D leaves the captured value this long
         after it (ns)."""
-        if self.margin == "short":
-            return self.constraint - SHORT * abs(self.constraint)
-        return self.constraint
+        return short_of(self.constraint, self.tdelta) if self.margin == "short" else self.constraint
 
     @property
     def new(self):
@@ -188,7 +195,9 @@ class Case:
 
 
 def cases(constraints, tdelta):
-    return [Case(kind, sense, margin, constraints[(kind, sense)], tdelta)
+    arrive = {sense: constraints[("setup", flop.arrival_edge(sense))] for sense in SENSES}
+    return [Case(kind, sense, margin, constraints[(kind, sense)], tdelta,
+                 arrive[sense] if kind == "hold" else None)
             for kind in KINDS for sense in SENSES for margin in MARGINS]
 
 
@@ -199,9 +208,11 @@ def timeline(case):
     if case.kind == "setup":
         edge = lead + max(case.offset, 0.0)
         changes = [edge - case.offset]
+    elif case.arrive is None:
+        raise MacroholdError(f"{case.name}: a hold case with no arrival of D")
     else:
-        edge = lead + WRITE_TDELTA * tdelta
-        changes = [lead, edge + case.offset]
+        edge = lead + max(case.arrive, 0.0)
+        changes = [edge - case.arrive, edge + case.offset]
     if any(later - earlier < flop.ramp_ns(SLEW_NS) for earlier, later in zip(changes, changes[1:])):
         raise MacroholdError(f"{case.name}: D's edges at {changes[0]:.4g} and {changes[1]:.4g} ns "
                              f"overlap")
@@ -359,7 +370,7 @@ def simulate(all_cases, header, netlist, bit, start, folder, workers):
 # REPORT
 
 def describe(case, found, result):
-    edge = "D" if case.kind == "setup" else "D leaves the value"
+    edge = "D" if case.kind == "setup" else f"D arrives {case.arrive:.4f} ns before CLK and leaves"
     where = "before" if case.kind == "setup" else "after"
     verdict = "as expected" if not missed(case, result) else "MISS"
     return (f"{case.name}: writes {case.new} over {case.stored}, {edge} {case.offset:+.4f} ns "

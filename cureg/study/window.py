@@ -10,11 +10,11 @@ from .. import spice
 from ..char import flop
 from ..rules import ROOT, RuleError
 from . import figure
-from .macrohold import MacroholdError, TDELTA_NS, children, only, parse_liberty, scalar
+from .macrohold import MacroholdError, TDELTA_NS, children, only, parse_liberty, scalar, short_of
 
 CELLS = {"cureg_tff_1": None, "cureg_bit_1": "qf"}   # each cell and its QF net, where inner
 BENCH_CELL = "cureg_tff_1"                                # the netlist that signoff hands over
-DATA_SLEW = flop.SLEWS[0]  # D, so that the narrowest stated window still reaches both rails
+DATA_SLEWS = flop.HOLD_SLEWS   # D's, as the hold searches take them; CLK's is the searches' own
 KINDS = {"setup": "setup_rising", "hold": "hold_rising"}
 SENSES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
@@ -64,10 +64,20 @@ class Case:
     new: int          # the value written over its complement
     setup: float      # ns before the CLK edge that D takes the new value
     hold: float       # ns after the edge that D leaves it, negative before
+    slew: float       # D's, ns
+    leave: float      # ns after the edge that D leaves in this case: the hold, or short of it
+
+    @property
+    def short(self):
+        return self.leave < self.hold
 
     @property
     def name(self):
-        return f"{self.cell}_write{self.new}"
+        return f"{self.cell}_write{self.new}_{self.slew * 1e3:.0f}ps" + "_short" * self.short
+
+    @property
+    def width(self):
+        return self.setup + self.leave
 
     @property
     def leaving(self):
@@ -75,21 +85,31 @@ class Case:
         return "fall" if self.new else "rise"
 
 
-def cases(cell, constraints):
-    """A write of 1 takes D's rising setup and falling hold, a write of 0 the other two."""
-    return [Case(cell, new, constraints[("setup", "rise" if new else "fall")],
-                 constraints[("hold", "fall" if new else "rise")]) for new in (1, 0)]
+def cases(cell, constraints, tdelta):
+    """A write of 1 takes D's rising setup and falling hold, a write of 0 the other two. Each is
+    tried with D leaving at the hold, where it must be written, and short of it, where it must
+    not, so that a hold stated far too late shows as well."""
+    found = []
+    for new in (1, 0):
+        setup = constraints[("setup", "rise" if new else "fall")]
+        hold = constraints[("hold", "fall" if new else "rise")]
+        found += [Case(cell, new, setup, hold, slew, leave) for leave in (hold, short_of(hold, tdelta))
+                  for slew in DATA_SLEWS]
+    return found
 
 
 # RUNS
 
 def run_case(case, spec, netlist, corner, header, folder):
     """Whether every output and QF show the new value, judged SETTLE_TDELTA after the last change,
-    and the processor time (s). The first CLK edge stores the complement."""
+    and the processor time (s). The first CLK edge stores the complement. A window no longer than
+    D's own ramps is written by no D of that slew, and is not run."""
+    if case.width <= flop.ramp_ns(case.slew):
+        return False, 0.0
     tdelta = TDELTA_NS[corner]
     c = spice.CORNERS[corner]
-    waves, expect, tstop = flop.trial(spec, "hold", case.leaving, case.hold, tdelta,
-                                      arrive=case.setup, data_slew=DATA_SLEW)
+    waves, expect, tstop = flop.trial(spec, "hold", case.leaving, case.leave, tdelta,
+                                      arrive=case.setup, data_slew=case.slew)
     if expect != case.new:
         raise WindowError(f"{case.name}: the trial captures {expect}, not {case.new}")
     probes = [CELLS[case.cell]] if CELLS[case.cell] else []
@@ -103,10 +123,21 @@ def run_case(case, spec, netlist, corner, header, folder):
     return written, cpu
 
 
+def missed(case, written):
+    return written == case.short
+
+
 def outcome_text(case, written):
-    verdict = "written" if written else "MISS, the new value not on every output and QF"
+    if written:
+        verdict = "written"
+    elif case.width <= flop.ramp_ns(case.slew):
+        verdict = "not written, shorter than D's ramps"
+    else:
+        verdict = "not written"
+    expected = "not written" if case.short else "written"
     return (f"{case.name}: D at {case.new} from {case.setup:.4f} ns before the CLK edge until "
-            f"{case.hold:+.4f} ns after it, {case.setup + case.hold:.4f} ns, {verdict}")
+            f"{case.leave:+.4f} ns after it (hold {case.hold:+.4f}), {case.width:.4f} ns, {verdict}, "
+            f"expected {expected}{', MISS' if missed(case, written) else ''}")
 
 
 # COMMAND LINE
@@ -138,7 +169,8 @@ def main(argv=None):
                 raise WindowError(f"{path}: missing")
         lib = options.lib or ROOT / "lib" / f"cureg_{corner}.lib"
         specs = {cell: flop.flop_spec(cell) for cell in CELLS}
-        all_cases = [case for cell in CELLS for case in cases(cell, read_constraints(lib, cell))]
+        all_cases = [case for cell in CELLS
+                     for case in cases(cell, read_constraints(lib, cell), TDELTA_NS[corner])]
 
         started = time.monotonic()
         before = figure.core_seconds()
@@ -151,11 +183,11 @@ def main(argv=None):
         print(f"window: {error}", file=sys.stderr)
         return 1
 
-    print(f"misses = {sum(not written for written, _ in results)}")
+    print(f"misses = {sum(not written for case, (written, _) in zip(all_cases, results) if not case.short)}")
+    print(f"short_writes = {sum(written for case, (written, _) in zip(all_cases, results) if case.short)}")
     print(f"core_s = {cost:.1f}")
     # Report lines start with '* ' so that signoff reads no figure in them.
-    print(f"* {corner}, constraints from {lib}, D edges {DATA_SLEW * 1e3:.0f} ps, CLK "
-          f"{flop.SLEWS[flop.POINT] * 1e3:.0f} ps")
+    print(f"* {corner}, constraints from {lib}, CLK edges {flop.SLEWS[flop.POINT] * 1e3:.0f} ps")
     for case, (written, _) in zip(all_cases, results):
         print(f"* {outcome_text(case, written)}")
     print(f"* {len(all_cases)} runs, {cost:.1f} core-seconds, "

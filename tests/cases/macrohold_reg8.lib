@@ -28,10 +28,10 @@ library (macrohold_case) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("-0.61");
+          values ("-0.06");
         }
         fall_constraint (scalar) {
-          values ("-0.72");
+          values ("-0.07");
         }
       }
     }
