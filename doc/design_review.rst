@@ -128,7 +128,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - signoff's logic check runs one transient a corner. The four-row stack's took 708 s of the 749 s signoff stage on 19957e3, and cureg_reg8 has about twice its devices, so about 20 minutes a corner. With the macro's arcs, the SEU bench and four more cells the two-core run comes to about 100 minutes against the 60 allowed.
      - high
      - The budget is kept in core-minutes with serial lines. The stack leaves the library when the macro is listed. The macro's logic is timed at one corner first, and over 5 minutes a corner it takes a designed ``vectors`` sequence (each bit written both ways with its neighbours opposite, ISO asserted and released with each pattern) while the listed bit keeps signoff's full default. Our own bench then checks the macro's setup and hold, which signoff notes as not simulated.
-     - cureg_bitarray_4 has left the library. signoff's own sequence for cureg_reg8 came to a 4.5 us transient a corner, which was stopped after about 5 minutes in a timing run in the work tree of eda811f, against the 157 s that both corners of the designed sequence took side by side there. ``signoff/cureg.toml`` gives the macro such a sequence. Its first form, 16 vectors of 2 ns, ran at both corners in 141 s side by side in the work tree of da901c9, and the present one, 10 vectors with ISO held over every CLK edge, in 111 s in the work tree that became 6a60927. The ``macrohold`` bench and our row ``macro_setup_hold`` check setup and hold of bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, at both corners. The two-core time is in the README's CI time (``plan:ci:two-core``).
+     - cureg_bitarray_4 has left the library. signoff's own sequence for cureg_reg8 came to a 4.5 us transient a corner, which was stopped after about 5 minutes in a timing run in the work tree of eda811f, against the 157 s that both corners of the designed sequence took side by side there. ``signoff/cureg.toml`` gives the macro such a sequence. Its first form, 16 vectors of 2 ns, ran at both corners in 141 s side by side in the work tree of da901c9, and the present one, 10 vectors with ISO held over every CLK edge, in 111 s in the work tree that became 6a60927. The ``macrohold`` bench and our row ``macro_setup_hold`` check setup and hold of bit 7, farthest from the CLK pin, at the Liberty's values and short of them, at both corners, with D arriving at the stated setup in the hold cases. The two-core time is in the README's CI time (``plan:ci:two-core``).
    * - DR24
      - cureg_ctdff_1 was a row cell with no work in the routed block. signoff's routed check needs every row cell in the block, so it would fail on every landing from the change that lists the CTDFF.
      - high
@@ -149,3 +149,8 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - medium
      - The split shifter's assembly is part of the tiler, ``cureg leaf`` reaches it through the tiler, and the t-delta measure (the lesser edge and its error) lives in ``cureg/char/measure.py``, where the characteriser and the studies take it.
      - ``tests/test_imports.py`` reads every import of the package with ``ast``, at any depth of the code, and fails on an import up the layers (cli and check, then tile and study, then leaf and char, then cells, spice and block, then netlist and rules) and on any module that reaches itself. Its planted cases add an import of the tiler to a leaf module and of a study to a char module in a copy of the package, and each must fail; so must a planted circle, a file that does not parse and a module in no layer.
+   * - DR28
+     - Setup and hold, each searched alone, left D at a new value for 146 to 283 ps, which the hold loops drop.
+     - high
+     - Holds are searched with D arriving at the stated setup.
+     - The ``window`` bench, row ``setup_hold_window``.

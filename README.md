@@ -150,7 +150,7 @@ The fault `spacing_pairs` places the master C-element after its hold delay eleme
 `cureg char tff --corner typ|slow` characterises the extracted slice as a rising-edge flip-flop (`ff` group, next state D) and writes its Liberty cell and `verilog/cureg_tff_1.v`. Each corner starts with one run that measures t-delta inside the slice (MHold to dMHold, the lesser edge), and every window of the other runs is a multiple of it.
 
 - CLK to Q, QN and QF on a 3 by 3 grid of CLK slew (20, 150 and 600 ps) and load (1, 6 and 24 fF). Every output carries the load and is measured in the same run, which writes 0, then 1, then 0, and ends with a clock cycle in which D does not change. The same run gives the pin capacitances, the CLK energy with the outputs quiet and the D energy with the master open.
-- Setup and hold of both D edges, and the least CLK high and low widths, from bisections on the captured value. A trial passes when Q, QN and QF all hold the expected level 6 t-delta after the last input change. A width trial moves D long before the pulse, so a pulse that the slave or the master filters leaves the old value on QF. The Liberty states each constraint 10% of its own size past the last passing trial.
+- Setup and hold of both D edges, and the least CLK high and low widths, from bisections on the captured value. A trial passes when Q, QN and QF all hold the expected level 6 t-delta after the last input change. A setup trial keeps D at the new value after the edge. A hold trial has D arrive at the stated setup of the other D edge, the one that brings the value the hold keeps, and is bisected with D edges of 20 and 150 ps, of which the later pass is taken. A width trial moves D long before the pulse, so a pulse that the slave or the master filters leaves the old value on QF. The Liberty states each constraint 10% of its own size past the last passing trial, and at least 0.01 t-delta.
 - Leakage in all eight states of CLK, D and the stored bit, each held for 4 ns from an `.ic` on the storage nets. An operating point with `.nodeset` alone fell back to one stored value.
 - A write's energy, less leakage and the loads' CV2, is carried by Q alone, so a power tool that adds the outputs' energies counts a write once.
 
@@ -163,13 +163,17 @@ The slice has no reset. signoff's logic check starts it from the state that `[[c
 | CLK to QN, rise / fall (ps) | 327 / 326 | 499 / 500 |
 | CLK to QF, rise / fall (ps) | 977 / 948 | 1544 / 1503 |
 | setup, D rise / fall (ps) | 810 / 830 | 1314 / 1346 |
-| hold, D rise / fall (ps) | -657 / -664 | -1063 / -1075 |
+| hold, D rise / fall (ps) | -21 / -24 | -40 / -48 |
 | least CLK high / low width (ps) | 899 / 863 | 1446 / 1388 |
 | CLK and D capacitance (fF) | 4.39 and 2.09 | 4.24 and 2.01 |
 | leakage, mean of eight states (nW) | 3.02 | 14.06 |
-| runs, core-minutes | 79, 2.20 | 79, 3.17 |
+| runs, core-minutes | 99, 2.51 | 99, 3.17 |
 
-Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 6d91efb, and the leakage from `cureg char tff` in the work tree that became da901c9, after the window integral was mended (see The register macro), and signoff's logic, liberty and arcs checks passed on them at both corners in `make signoff` on that work tree. The hold is negative by about one t-delta. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than t-delta at that instant never gets through the C-element.
+Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. The delays and widths come from `cureg char tff` in the work tree that became 6d91efb, the leakage from the run in the work tree that became da901c9, after the window integral was mended (see The register macro), and the setup, hold, runs and core-minutes from `cureg char tff` in the work tree that became 0d0bd7a. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than about 1.2 t-delta never gets through the hold loops, so D must hold the new value for about that long whatever the edge. Searched alone, with D's other edge far away, the hold would be about -1.2 t-delta (-730 ps at typ in `doc/compare.md`), and D held only from the setup to such a hold is not written. The stated hold is therefore the one that D arriving at the stated setup needs.
+
+The `window` bench (`cureg/study/window.py`) writes each level into the extracted cureg_tff_1 and cureg_bit_1 with D at the new value only from the Liberty's setup time before the CLK edge to its hold time, with D edges of 20 and 150 ps and CLK edges of 150 ps. Our row `setup_hold_window` asks that Q, QF and every other output take the new value in all eight such cases at each corner. The same writes with D leaving 30% of the hold, or at least 0.05 t-delta, earlier must not land (row `setup_hold_window_short`), so a hold stated far too late shows too. In runs of the bench on the Liberty of the work tree that became 0d0bd7a every case ended as stated at typ and slow, in 17 and 23 core-seconds. With 20 ps D edges a write of 0 needed a hold 14 ps later than with 150 ps edges at typ, and a write of 1 a hold 14 ps earlier.
+
+signoff's arcs check judges a hold with D at the value to capture from the vector before, and asks that the cell be disturbed short of the hold. With D that early the slice still writes when D leaves about 1.2 t-delta before the edge, so signoff finds every stated hold of cureg_tff_1 and cureg_bit_1 too late at both corners (at typ it found the slice writing with D leaving at -114 and -111 ps against the stated -24 and -21 ps). Those eight items stand on the pending list with a reason that starts with 'tool:', and the window bench stands in for them.
 
 ### Hold loops
 
@@ -285,13 +289,13 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | CLK to CTRL, rise / fall (ps) | 1997 / 1752 | 3551 / 3254 |
 | ISO to CTRL, CTRL rise / fall (ps) | 401 / 77 | 667 / 110 |
 | setup, D rise / fall (ps) | 817 / 830 | 1325 / 1346 |
-| hold, D rise / fall (ps) | -657 / -664 | -1063 / -1069 |
+| hold, D rise / fall (ps) | -21 / -29 | -40 / -56 |
 | least CLK high / low width (ps) | 911 / 863 | 1475 / 1397 |
 | CLK, D and ISO capacitance (fF) | 4.39, 2.09 and 4.16 | 4.24, 2.02 and 4.02 |
 | leakage, mean of sixteen states (nW) | 3.17 | 14.78 |
-| runs, core-minutes | 79, 8.03 | 79, 14.63 |
+| runs, core-minutes | 99, 4.46 | 99, 6.71 |
 
-Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became a925c7a, and the leakage from the run in the work tree that became da901c9. Its core-minutes were taken while rate runs shared the machine; alone on a8e2703 they were 4.54 and 6.97. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became a925c7a, the leakage from the run in the work tree that became da901c9, and the setup, hold, runs and core-minutes from the run in the work tree that became 0d0bd7a. The setup and hold are found as the slice's are. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
 
 ## The register macro
 
@@ -332,7 +336,7 @@ The same runs give the energy of a write at the middle slew and load, which `cur
 
 ### Sign-off of the macro
 
-cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 10 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level. ISO is asserted over each CLK edge and released after the second and third writes, and CTRL is judged in the second step after ISO falls. CTRL follows QF about 3.2 t-delta after CLK, 2 ns at typ and 3.2 ns at slow. With ISO low over the CLK edges, CTRL was still moving at the end of the step in which Q moved at typ, and signoff found no CLK to Q delay to simulate there, while at slow, where CTRL had not yet started, it found them all. With ISO held over every edge (12 vectors, released after each write) it found them at both corners, in a run of logic and arcs on the macro alone in the work tree of 9d09a83. The 10 vectors keep ISO asserted through the second write, which shortens the later arcs' runs by 4 ns, and passed signoff's logic at both corners in 111 s in the work tree that became 6a60927. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and 30% short of them, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. The row passed at both corners in the 6-core CI run on 34e0b95. In a run of the bench alone in the work tree of eda811f all eight cases ended as stated at both corners, in 154 core-seconds at typ and 245 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
+cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 10 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level. ISO is asserted over each CLK edge and released after the second and third writes, and CTRL is judged in the second step after ISO falls. CTRL follows QF about 3.2 t-delta after CLK, 2 ns at typ and 3.2 ns at slow. With ISO low over the CLK edges, CTRL was still moving at the end of the step in which Q moved at typ, and signoff found no CLK to Q delay to simulate there, while at slow, where CTRL had not yet started, it found them all. With ISO held over every edge (12 vectors, released after each write) it found them at both corners, in a run of logic and arcs on the macro alone in the work tree of 9d09a83. The 10 vectors keep ISO asserted through the second write, which shortens the later arcs' runs by 4 ns, and passed signoff's logic at both corners in 111 s in the work tree that became 6a60927. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and short of them by 30% of their size or at least 0.05 t-delta, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. Its hold cases have D arrive at the stated setup, as the characterisation's hold search does. In a run of the bench alone on the macro's Liberty of the work tree that became 0d0bd7a all eight cases ended as stated at both corners, in 48 core-seconds at typ and 72 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
 
 In the CI run on 6 cores of caed1e3 the macro passed drc, lvs, pex, lef, original, logic, liberty and rebuilt at both corners, and every one of its 51 items of arcs at typ. Of the arcs at slow, only the energy of a Q write failed (negative in ngspice, -2133 to -953 fJ), and it stands on the pending list with its reason: with vectors, signoff reads a write's energy over the 2 ns step after CLK, and the up-shifter and CTRL move about 3.2 ns after CLK at slow. In the 6-core run on 34e0b95, before the macro's own tables and the present vectors, its D capacitance, its CLK to Q at slow and its delays at typ had failed or gone unsimulated as well.
 

@@ -28,7 +28,7 @@ t-delta is measured first, by the same run that `cureg char tff` makes (MHold to
 | CLK high while it rests low | 0 and 1 | 0.5 to 1.5 | D opposite to the stored bit, master settled |
 | CLK low while it rests high, ending with a rising edge | 0 and 1 | 0.5 to 1.5 | D opposite to the stored bit, master closed |
 
-The widths are 0.5, 0.8, 0.9, 0.95, 1.05, 1.2 and 1.5 t-delta. Each width has 17 D cases and 2 CLK cases for each stored bit, so a corner has 266 cases on each cell. The D sweep covers both clock phases. Its 0.25 t-delta steps put several pulse centres around the instant, about 1.2 t-delta before the edge, at which the TFF samples D (its setup is about 1.2 t-delta and its hold about -1.2 t-delta, from `cureg char tff`), and several more across the edge, where the kit flip-flop captures.
+The widths are 0.5, 0.8, 0.9, 0.95, 1.05, 1.2 and 1.5 t-delta. Each width has 17 D cases and 2 CLK cases for each stored bit, so a corner has 266 cases on each cell. The D sweep covers both clock phases. Its 0.25 t-delta steps put several pulse centres around the instant, about 1.2 t-delta before the edge, at which the TFF samples D (its setup is about 1.2 t-delta, from `cureg char tff`, and its hold searched alone about -1.2 t-delta, from `cureg compare`), and several more across the edge, where the kit flip-flop captures.
 
 Every case starts with a clean write. D goes to the stored bit with CLK low, CLK rises 3 t-delta later, and nothing else moves for 6 t-delta. The master gets 3 t-delta because the case before may have left it holding the other bit. Outside the CLK pulse cases, CLK falls 3 t-delta after the write. In a D case the earlier of the pulse and the test edge comes first. In a CLK case D moves to the other bit first, and the CLK pulse starts 6 t-delta after D has settled. The levels are judged 6 t-delta after the last input edge. Inputs ramp in 75 ps and pulse widths are taken at VDD/2, where the bench measures each one and fails if it is more than 1 % off.
 
@@ -76,7 +76,7 @@ Past t-delta, the outcomes at both corners were these. A D row lists the pulse c
 | CLK low from high | 0 | 1.5 | upset | upset |
 | CLK low from high | 1 | 1.5 | held | upset |
 
-The TFF filters every pulse up to 1.2 t-delta on this grid and takes some of 1.5 t-delta. With 0 stored, a D pulse of 1.5 t-delta is taken from centres of -1.75 to -0.5 t-delta, so even a pulse that ends 1 t-delta before the edge is captured, which the kit flip-flop ignores. This agrees with the sampling instant about 1.2 t-delta before the edge that the setup and hold searches of `cureg char tff` give: a 1.5 t-delta pulse covers it from centres of -1.95 to -0.45 t-delta. With 1 stored the window is narrower, -0.75 and -0.5 only, and we have not traced why. Note that a 0.25 t-delta grid can step over a narrow capture window, so the held rows at 1.05 and 1.2 t-delta do not show that no centre captures.
+The TFF filters every pulse up to 1.2 t-delta on this grid and takes some of 1.5 t-delta. With 0 stored, a D pulse of 1.5 t-delta is taken from centres of -1.75 to -0.5 t-delta, so even a pulse that ends 1 t-delta before the edge is captured, which the kit flip-flop ignores. This agrees with the sampling instant about 1.2 t-delta before the edge that the setup search of `cureg char tff` and the hold search of `cureg compare` give: a 1.5 t-delta pulse covers it from centres of -1.95 to -0.45 t-delta. With 1 stored the window is narrower, -0.75 and -0.5 only, and we have not traced why. Note that a 0.25 t-delta grid can step over a narrow capture window, so the held rows at 1.05 and 1.2 t-delta do not show that no centre captures.
 
 ## The faster slice
 
