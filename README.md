@@ -173,7 +173,7 @@ Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold a
 
 The `window` bench (`cureg/study/window.py`) writes each level into the extracted cureg_tff_1 and cureg_bit_1 with D at the new value only from the Liberty's setup time before the CLK edge to its hold time, with D edges of 20 and 150 ps and CLK edges of 150 ps. Our row `setup_hold_window` asks that Q, QF and every other output take the new value in all eight such cases at each corner. The same writes with D leaving 30% of the hold, or at least 0.05 t-delta, earlier must not land (row `setup_hold_window_short`), so a hold stated far too late shows too. In runs of the bench on the Liberty of the work tree that became 0d0bd7a every case ended as stated at typ and slow, in 17 and 23 core-seconds. With 20 ps D edges a write of 0 needed a hold 14 ps later than with 150 ps edges at typ, and a write of 1 a hold 14 ps earlier.
 
-signoff's arcs check judges a hold with D at the value to capture from the vector before, and asks that the cell be disturbed short of the hold. With D that early the slice still writes when D leaves about 1.2 t-delta before the edge, so signoff finds every stated hold of cureg_tff_1 and cureg_bit_1 too late at both corners (at typ it found the slice writing with D leaving at -114 and -111 ps against the stated -24 and -21 ps). Those eight items stand on the pending list with a reason that starts with 'tool:', and the window bench stands in for them.
+signoff's arcs check judges a hold with D at the value to capture from the vector before, and asks that the cell be disturbed short of the hold. With D that early the slice still writes when D leaves about 1.2 t-delta before the edge, so signoff finds every stated hold of cureg_tff_1 and cureg_bit_1 too late at both corners (at typ it found the slice writing with D leaving at -114 and -111 ps against the stated -24 and -21 ps, in `signoff run --only arcs` of a copy of `signoff/cureg.toml` without the macro, in the work tree that became 0d0bd7a). Those eight items stand on the pending list with a reason that starts with 'tool:', and the window bench stands in for them.
 
 ### Hold loops
 
