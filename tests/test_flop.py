@@ -1,3 +1,4 @@
+import json
 import re
 
 import numpy as np
@@ -604,3 +605,12 @@ def test_bit_specify_takes_no_negative_iso_delay(bit, monkeypatch):
     arc = next(a for a in ctrl["timing"] if a["related_pin"] == "ISO")
     arc["cell_fall"] = {"values": [[-0.05] * 3] * 3}
     assert "    (ISO => CTRL) = (1.300, 0.000);" in views.flop_specify(result)
+
+
+def test_liberty_takes_the_characterised_cells_alone(tmp_path):
+    # cureg macro keeps its CLK to Q runs beside the cells' results
+    for name, result in (("cureg_tff_1", {"name": "cureg_tff_1"}), ("cureg_reg8", {"cell": "cureg_reg8"}),
+                         ("cureg_celem_1", {"name": "cureg_celem_1"})):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "result.json").write_text(json.dumps(result))
+    assert [r["name"] for r in views.results("typ", tmp_path)] == ["cureg_celem_1", "cureg_tff_1"]

@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from .. import spice
+from .. import cells, spice
 from ..rules import ROOT
 from . import liberty
 from .flop import value_of
@@ -101,6 +101,8 @@ def write_verilog(result, source, views):
 
 
 def results(corner, build=None):
+    """The results of the characterised cells at corner. The macro keeps its own runs beside them,
+    and they are no Liberty cell."""
     folder = Path(build) if build else ROOT / "build" / "char" / corner
-    found = [json.loads(p.read_text()) for p in sorted(folder.glob("*/result.json"))]
-    return found
+    names = {cell["name"] for cell in cells.built_by("char")}
+    return [json.loads(p.read_text()) for p in sorted(folder.glob("*/result.json")) if p.parent.name in names]
