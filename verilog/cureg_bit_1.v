@@ -4,10 +4,7 @@
 module cureg_bit_1 (D, CLK, ISO, Q, CTRL);
   input D, CLK, ISO;
   output Q, CTRL;
-  reg state, previous;
-
-  // no reset, the bit powers up storing 0
-  initial state = 1'b0;
+  reg state, previous;   // no reset: the bit powers up in either level, so the state starts x
 
   // CLK rising from 0 or x writes D, and CLK going to x keeps the state only where D matches it,
   // as in the slice's model.

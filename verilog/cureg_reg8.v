@@ -5,12 +5,9 @@ module cureg_reg8 (D, CLK, ISO, Q, CTRL);
   input [7:0] D;
   input CLK, ISO;
   output [7:0] Q, CTRL;
-  reg [7:0] state;
+  reg [7:0] state;   // no reset: every bit powers up in either level, so it starts x
   reg previous;
   integer index;
-
-  // no reset, every bit powers up storing 0
-  initial state = 8'b0;
 
   // CLK rising from 0 or x writes D, and CLK going to x keeps a bit's state only where D
   // matches it, as in the bit's model.
