@@ -154,3 +154,8 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - high
      - Holds are searched with D arriving at the stated setup.
      - The ``window`` bench, row ``setup_hold_window``.
+   * - DR29
+     - The bit's and the macro's Verilog models started storing 0, while the extracted macro powered up storing 0xFF.
+     - high
+     - Both models start unknown, as the slice's does.
+     - The ``powerup`` bench, row ``powerup_model``.

@@ -332,6 +332,8 @@ Each Q[i] has CLK to Q tables of its own, measured by `cureg macro` on the macro
 
 The columns of the macro are from `cureg macro` in the work tree of ce9de4b. The Verilog model holds the eight bits with one CLK to Q path for the whole bus, at the slowest bit's delay of each edge, and a setup, hold and width check for each bit. Before the tables were measured, the bit's tables were taken at the pin's load plus its wiring, and signoff's arcs found the macro 4 to 5% slower than those at slow in the 6-core CI run on 34e0b95 (Q[0] fall at 20 ps and 6 fF 383.9 ps in ngspice against 364.5 ps). With the measured tables, in a run of signoff's logic and arcs on the macro alone in the work tree of 9d09a83, every CLK to Q delay and slew at slow passed, the delays 1.1 to 2.3% above their tables (Q[0] fall there 384.0 ps against 376.3 ps), and so did every D capacitance (11.46 fF against 10.1 to 11.5 fF in ngspice).
 
+The bit has no reset, so the Verilog models of the bit and the macro start with every bit unknown (x), as the slice's does. The `powerup` bench (`cureg/study/powerup.py`) powers the extracted macro up from zero with CLK and D held low and ISO pulled to VDDH through 1 kOhm, with both supplies ramping together, VDDH first and VDD first, each in 10 ns and in 10 us. It reads the word on Q 20 ns after the last ramp and the models' Q 1 ns after time zero in Icarus Verilog. Our row `powerup_model` asks that no bit of the word differs from a known starting level of either model. In runs of the bench in the work tree that became 00407e9 the macro powered up storing 0xFF in all six cases at typ and slow, and both models started at x, in 83 and 87 core-seconds.
+
 The same runs give the energy of a write at the middle slew and load, which `cureg macro` prints beside eight times the bit's write energy from its Liberty. A write of 0x55 over 0xAA, or back, drew 2592.5 fJ at typ and 2260.9 fJ at slow, against 2409.2 and 2139.1 fJ (+7.6% and +5.7%), in the work tree of ce9de4b. With D moved only 2 t-delta ahead of CLK, part of D's own energy fell in the write's window and the comparison gave +34% and +27%.
 
 ### Sign-off of the macro
