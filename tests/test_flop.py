@@ -614,3 +614,12 @@ def test_liberty_takes_the_characterised_cells_alone(tmp_path):
         (tmp_path / name).mkdir()
         (tmp_path / name / "result.json").write_text(json.dumps(result))
     assert [r["name"] for r in views.results("typ", tmp_path)] == ["cureg_celem_1", "cureg_tff_1"]
+
+
+def test_deck_takes_a_load_of_its_own_on_each_output_it_names(tmp_path):
+    netlist = tmp_path / "tff.spice"
+    netlist.write_text(".subckt cureg_tff_1 D CLK Q QN QF VDD VSS\n.ends\n")
+    waves, events = flop.arc_plan(TFF, 0.6, flop.SLEWS[1])
+    text, _ = flop.deck(TFF, netlist, "typ", waves, 0.006, events["tstop"], loads={"QN": 0.024, "Q": 0.001})
+    lines = text.splitlines()
+    assert {"CQ Q 0 0.001p", "CQN QN 0 0.024p", "CQF QF 0 0.006p"} <= set(lines)

@@ -188,10 +188,10 @@ def pwl(start, edges, vdd):
 
 
 def deck(flop, netlist, corner, waves, load, tstop, probes=(), title="transient", step_ps=STEP_PS,
-         header=None):
-    """One instance X0 with its own source on each supply, every output loaded by load (pF). waves
-    maps each input to (start level, edges); ties and side inputs that it leaves out are held.
-    header: model lines in place of the corner's own."""
+         header=None, loads=None):
+    """One instance X0 with its own source on each supply, every output loaded by load (pF) or by
+    its own in loads. waves maps each input to (start level, edges); ties and side inputs that it
+    leaves out are held. header: model lines in place of the corner's own."""
     level = corner_levels(flop, corner)
     power = supply_volts(flop, level)
     order = ports(netlist, flop["name"])
@@ -205,7 +205,7 @@ def deck(flop, netlist, corner, waves, load, tstop, probes=(), title="transient"
     for pin, (start, edges) in waves.items():
         lines.append(f"V{pin} {pin} 0 {pwl(start, edges, level[pin])}")
     for pin in flop["outputs"]:
-        lines.append(f"C{pin} {pin} 0 {load}p")
+        lines.append(f"C{pin} {pin} 0 {(loads or {}).get(pin, load)}p")
     save = [f"v({p})" for p in waves] + [f"v({p})" for p in flop["outputs"]]
     save += [f"v(x0.{n.lower()})" for n in probes] + [f"i({s}0)" for s in power] + [f"i(V{p})" for p in waves]
     # A stop time on the step grid makes ngspice-45 end with 'timestep too small'.
