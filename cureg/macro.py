@@ -161,12 +161,15 @@ def build_geometry(plan, top, bit, tap, rules, bits):
             return x0 + west, y0 + south, x1 + west, y1 + south
         return move
 
-    drawn, joins, labels = [], [], []
+    drawn, joins, labels, own = [], [], [], []
     via2 = rules.r("V2.a") // 2 + rules.r("M3.c1")
     m3 = rules.r("M3.a") // 2
     for k in range(bits):
         move = place(k)
         drawn += [(name, *move(*box)) for name, *box in row_shapes]
+        own += [(net if net in plan["column"] else f"{net}[{k}]", layer,
+                 move(box[0] + tap_width, box[1], box[2] + tap_width, box[3]))
+                for net, layer, box in bit.get("metal", []) if net in pins]
 
         # edge pins, each row's own
         for net, (side, track, *along) in plan["edge"].items():
@@ -230,7 +233,7 @@ def build_geometry(plan, top, bit, tap, rules, bits):
                 stack += [("Metal3", x0, y - half, x0 + stripe, y + half)]
                 stack += via_row("Via3", x0, x0 + stripe, y, rules, "V3")
                 joins += [(net, layer, tuple(box)) for layer, *box in stack]
-    return drawn, joins, labels, (width, total)
+    return drawn, joins, labels, (width, total), own
 
 
 # CLEARANCE
@@ -243,14 +246,17 @@ def close(a, b, space):
     return max(a[0] - b[2], b[0] - a[2]) < space and max(a[1] - b[3], b[1] - a[3]) < space
 
 
-def check_clearance(drawn, joins, rules):
+def check_clearance(drawn, joins, rules, own=()):
     """Every added shape keeps its layer's spacing from the rows' own shapes and from added shapes
     of other nets, and every via lands on metal below it. Spacing is taken on both axes, which is never
-    less strict than the kit's corner to corner measure."""
+    less strict than the kit's corner to corner measure. own: the rows' metal of the macro's pin
+    nets, (net, layer, box), which an added shape of the same net may touch. An added via drawn
+    exactly over a via of the rows is the same cut on the same metal."""
     um = rules.grid
     by_layer = {}
     for name, *box in drawn:
         by_layer.setdefault(name, []).append(box)
+    nets = {(layer, tuple(box)): net for net, layer, box in own}
     own = {}
     for net, layer, box in joins:
         own.setdefault((net, layer), []).append(box)
@@ -265,7 +271,9 @@ def check_clearance(drawn, joins, rules):
             continue
         space = rules.r(SPACE[layer])
         for other in by_layer.get(layer, []):
-            if close(box, other, space):
+            same = nets.get((layer, tuple(other))) == net or (layer.startswith("Via") and
+                                                              tuple(other) == tuple(box))
+            if close(box, other, space) and not same:
                 raise MacroError(f"{net}: {layer} at ({box[0] * um:.3f}, {box[1] * um:.3f}) um "
                                  f"lies within {space * um:.2f} um of the rows' {layer} at "
                                  f"({other[0] * um:.3f}, {other[1] * um:.3f}) um")
@@ -399,8 +407,8 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
     check_area(layout, results, rules)
     bit = tile.flattened(layout, rules, views_root)
     tap = tile.committed(plan["macro"]["tap"], views_root)
-    drawn, joins, labels, size = build_geometry(plan, top, bit, tap, rules, bits)
-    check_clearance(drawn, joins, rules)
+    drawn, joins, labels, size, own = build_geometry(plan, top, bit, tap, rules, bits)
+    check_clearance(drawn, joins, rules, own)
 
     source = {
         "generated_by": f"cureg macro --bits {bits}",

@@ -131,9 +131,9 @@ def test_characterisation_of_another_layout_is_stale(tmp_path, rules):
 # CLEARANCE
 
 def test_floorplan_keeps_clear(parts, rules):
-    drawn, joins, labels, size = macro.build_geometry(parts.plan, parts.top, parts.bit, parts.tap,
+    drawn, joins, labels, size, own = macro.build_geometry(parts.plan, parts.top, parts.bit, parts.tap,
                                                       rules, 8)
-    macro.check_clearance(drawn, joins, rules)
+    macro.check_clearance(drawn, joins, rules, own)
     assert size == (12096, 6216)
 
 
@@ -147,9 +147,9 @@ def test_floorplan_keeps_clear(parts, rules):
 def test_floorplan_faults_are_caught(parts, rules, table, net, value, says):
     plan = copy.deepcopy(parts.plan)
     plan[table][net] = value
-    drawn, joins, labels, size = macro.build_geometry(plan, parts.top, parts.bit, parts.tap, rules, 8)
+    drawn, joins, labels, size, own = macro.build_geometry(plan, parts.top, parts.bit, parts.tap, rules, 8)
     with pytest.raises(macro.MacroError, match=says):
-        macro.check_clearance(drawn, joins, rules)
+        macro.check_clearance(drawn, joins, rules, own)
 
 
 def test_subtract_leaves_the_holes_out():
@@ -312,3 +312,19 @@ def test_a_bit_without_q_energy_is_refused():
     result["pins"][0]["internal_power"][0]["related_pin"] = "ISO"
     with pytest.raises(macro.MacroError, match="cureg_bit_1 at typ: no Q energy related to CLK"):
         macro.bits_write(result, 8)
+
+
+# An added shape may touch the rows' metal of its own pin net, and an added via may sit exactly on
+# one of the rows' vias; anything else within the spacing is a fault.
+@pytest.mark.parametrize("row_net, shift, says", [("Q[0]", 0, None), ("D[0]", 0, "Metal2"),
+                                                   ("Q[0]", 1, "Via1")])
+def test_clearance_knows_the_rows_pin_metal(rules, row_net, shift, says):
+    metal = (990, 900, 1050, 1300)
+    drawn = [("Metal1", 900, 900, 1100, 1100), ("Metal2", *metal), ("Via1", 1000 + shift, 1000, 1040 + shift, 1040)]
+    joins = [("Q[0]", "Via1", (1000, 1000, 1040, 1040)), ("Q[0]", "Metal2", (990, 950, 1050, 1500))]
+    own = [(row_net, "Metal2", metal)]
+    if says is None:
+        macro.check_clearance(drawn, joins, rules, own)
+    else:
+        with pytest.raises(macro.MacroError, match=f"Q\\[0\\]: {says} at .* lies within"):
+            macro.check_clearance(drawn, joins, rules, own)

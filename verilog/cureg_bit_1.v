@@ -19,11 +19,11 @@ module cureg_bit_1 (D, CLK, ISO, Q, CTRL);
 
   // specify delays in ns from cureg_typ, input slew 0.15 ns, load 0.006 pF
   specify
-    (posedge CLK => (Q +: D)) = (0.276, 0.275);
-    (posedge CLK => (CTRL +: D)) = (1.997, 1.752);
+    (posedge CLK => (Q +: D)) = (0.283, 0.281);
+    (posedge CLK => (CTRL +: D)) = (2.023, 1.764);
     (ISO => CTRL) = (0.401, 0.077);
     $setuphold(posedge CLK, D, 0.830, -0.021);
-    $width(posedge CLK, 0.911);
+    $width(posedge CLK, 0.935);
     $width(negedge CLK, 0.863);
   endspecify
 endmodule

@@ -26,7 +26,7 @@ module cureg_reg8 (D, CLK, ISO, Q, CTRL);
   // specify delays in ns from cureg_reg8_typ, input slew 0.15 ns, load 0.006 pF
   // CTRL has no path here because its timing is in the Liberty of cureg_bit_1.
   specify
-    (posedge CLK *> (Q +: D)) = (0.313, 0.306);
+    (posedge CLK *> (Q +: D)) = (0.321, 0.314);
     $setuphold(posedge CLK, D[0], 0.830, -0.021);
     $setuphold(posedge CLK, D[1], 0.830, -0.021);
     $setuphold(posedge CLK, D[2], 0.830, -0.021);
@@ -35,7 +35,7 @@ module cureg_reg8 (D, CLK, ISO, Q, CTRL);
     $setuphold(posedge CLK, D[5], 0.830, -0.021);
     $setuphold(posedge CLK, D[6], 0.830, -0.021);
     $setuphold(posedge CLK, D[7], 0.830, -0.021);
-    $width(posedge CLK, 0.911);
+    $width(posedge CLK, 0.935);
     $width(negedge CLK, 0.863);
   endspecify
 endmodule

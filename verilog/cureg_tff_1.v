@@ -20,11 +20,11 @@ module cureg_tff_1 (D, CLK, Q, QN, QF);
 
   // specify delays in ns from cureg_typ, input slew 0.15 ns, load 0.006 pF
   specify
-    (posedge CLK => (Q +: D)) = (0.276, 0.275);
-    (posedge CLK => (QN -: D)) = (0.327, 0.326);
-    (posedge CLK => (QF +: D)) = (0.977, 0.948);
+    (posedge CLK => (Q +: D)) = (0.279, 0.279);
+    (posedge CLK => (QN -: D)) = (0.285, 0.307);
+    (posedge CLK => (QF +: D)) = (1.000, 0.960);
     $setuphold(posedge CLK, D, 0.830, -0.021);
-    $width(posedge CLK, 0.899);
+    $width(posedge CLK, 0.917);
     $width(negedge CLK, 0.863);
   endspecify
 endmodule

@@ -24,16 +24,16 @@ MP Y A VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 MN Y A VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 .ends
 
-* Q and QN from SHold. Q takes its own inverter off SHold, so the Q stage and not the QN load
-* sets CLK to Q.
+* Q and QN from SHold, each through its own stages, so that neither output's load moves the
+* other's delay.
 .subckt cureg_tff_out A Q QN VDD VSS
 *.PININFO A:I Q:O QN:O VDD:B VSS:B
 MPB QB A VDD VDD sg13_lv_pmos w=0.90u l=0.13u
-MNB QB A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MNB QB A VSS VSS sg13_lv_nmos w=0.90u l=0.13u
 MPQ Q QB VDD VDD sg13_lv_pmos w=1.60u l=0.13u
 MNQ Q QB VSS VSS sg13_lv_nmos w=1.00u l=0.13u
-MPN QN Q VDD VDD sg13_lv_pmos w=0.75u l=0.13u
-MNN QN Q VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+MPN QN A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MNN QN A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends
 
 * Local clock, CN and CP from CLK
