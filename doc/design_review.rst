@@ -159,3 +159,8 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - high
      - Both models start unknown, as the slice's does.
      - The ``powerup`` bench, row ``powerup_model``.
+   * - DR30
+     - QN was Q through an inverter, so its delay followed Q's load, 15.6 to 24.6% off its table with unequal loads.
+     - high
+     - QN takes its own inverter off SHold.
+     - The ``qnload`` bench, row ``qn_load``.

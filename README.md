@@ -81,7 +81,7 @@ cureg_tff_1 follows the temporal flip-flop thesis (Ch. IV.B), with clocked tri-s
 | D | in | data, written on the rising edge of CLK |
 | CLK | in | clock |
 | Q | out | SHold through two inverters |
-| QN | out | Q through an inverter |
+| QN | out | SHold through an inverter, the inverse of Q |
 | QF | out | SSetup through an inverter, so QF = D as written |
 | VDD, VSS | supply | Metal1 rails |
 
@@ -102,7 +102,7 @@ Before the layout was drawn, `tests/test_tff_schematic.py` ran the schematic at 
 | master tri-state inverters (XMFDBK, XMDATA) | cureg_tff_tinv, PMOS 0.75, NMOS 0.50 | 5 + 5 |
 | local clock (XCLK), CN and CP | cureg_tff_clk, PMOS 1.40 and 1.20, NMOS 1.00 and 0.86 | 6 |
 | slave tri-state inverters (XSDATA, XSFDBK, both flipped) | cureg_tff_tinv2, PMOS and NMOS 0.90; cureg_tff_tinv | 5 + 5 |
-| output stage (XOUT), SHold to QB to Q, Q to QN | cureg_tff_out, Q PMOS 1.60, NMOS 1.00 | 7 |
+| output stage (XOUT), SHold to QB to Q, SHold to QN | cureg_tff_out, QB PMOS and NMOS 0.90, Q PMOS 1.60, NMOS 1.00, QN PMOS 0.42, NMOS 0.30 | 7 |
 | slave hold delay (XSDLY) | cureg_tdly_1 | 10 |
 | slave C-element (XSCELEM) | cureg_celem_1 | 4 |
 | QF inverter (XQF) | cureg_tff_inv | 3 |
@@ -114,17 +114,17 @@ The slice is 87 sites, 41.76 by 3.78 um, or 157.85 um2 by its outline, against t
 
 ### Speed and clock energy
 
-The local clock sits between the master and slave tri-state inverters, so CN and CP span those four cells alone (about 10 um), and their Metal3 runs lie five tracks apart. The slave's data tri-state inverter and the clock inverters are wider than the rest, and Q has its own inverter off SHold, so that QN's load does not sit on the Q path. QN is Q through an inverter. The delay element's first stage has 0.13 um gates (`doc/tdly.md`), so a hold or setup node carries 0.09 um2 of its gate instead of 0.76 um2. The hardening is unchanged. Every pair of `rules/hardening.toml` keeps a delay element between its nodes, and t-delta inside the slice grew by 1 to 2% (below).
+The local clock sits between the master and slave tri-state inverters, so CN and CP span those four cells alone (about 10 um), and their Metal3 runs lie five tracks apart. The slave's data tri-state inverter and the clock inverters are wider than the rest. Q and QN each take their own stages off SHold, so that neither output's load moves the other's delay, and QN's inverter is small because every gate on SHold slows CLK to Q. The delay element's first stage has 0.13 um gates (`doc/tdly.md`), so a hold or setup node carries 0.09 um2 of its gate instead of 0.76 um2. The hardening is unchanged. Every pair of `rules/hardening.toml` keeps a delay element between its nodes, and t-delta inside the slice grew by 1 to 2% (below).
 
 | figure, typ, 10 fF, 50 ps CLK edge | slice before | slice now | sg13g2_dfrbp_1 |
 |---|---|---|---|
-| CLK to Q, Q rise / fall (ps) | 549 / 644 | 246 / 242 | 196 / 194 |
+| CLK to Q, Q rise / fall (ps) | 549 / 644 | 248 / 247 | 196 / 194 |
 | energy per cycle, D held (fJ) | 57.3 | 30.9 | 21.2 |
-| CN, CP and SHold wiring, extracted (fF) | 11.3, 11.1 and 7.5 | 4.4, 4.3 and 4.2 | |
+| CN, CP and SHold wiring, extracted (fF) | 11.3, 11.1 and 7.5 | 4.4, 4.3 and 4.5 | |
 | t-delta inside the slice, typ / slow (ps) | 615.6 / 981.4 | 620.2 / 997.6 | |
 | sites, outline area (um2) | 86, 156.04 | 87, 157.85 | 29, 52.62 |
 
-Before is `cureg compare --corner typ` on f5bbfa2, whose slice is that of b316e46 (its slow t-delta from the run on b316e46), and now is `cureg compare` on 4840cd5. The wiring is the sum of the extracted coupling capacitances of each net in `signoff extract` of either layout. The targets were CLK to Q within 1.3 times the kit cell's slower edge and the energy with D held within 1.5 times its figure: the slice is at 1.25 and 1.46 at typ, 1.27 and 1.46 at slow (`doc/compare.md`). The price is the CLK pin, whose capacitance grew from 2.3 to 4.4 fF in the typ Liberty (2.8 fF for the kit cell), and QN, which now follows Q (327 against 276 ps in the typ Liberty at a 150 ps CLK slew and 6 fF).
+Before is `cureg compare --corner typ` on f5bbfa2, whose slice is that of b316e46 (its slow t-delta from the run on b316e46), and now is `cureg compare` on 9fe2432. The wiring is the sum of the extracted coupling capacitances of each net in `signoff extract` of either layout. The targets were CLK to Q within 1.3 times the kit cell's slower edge and the energy with D held within 1.5 times its figure: the slice is at 1.27 and 1.46 at typ, 1.28 and 1.46 at slow (`doc/compare.md`). The price is the CLK pin, whose capacitance grew from 2.3 to 4.4 fF in the typ Liberty (2.8 fF for the kit cell).
 
 ### Hardening spacing
 
@@ -159,17 +159,17 @@ The slice has no reset. signoff's logic check starts it from the state that `[[c
 | figure | typ | slow |
 |---|---|---|
 | t-delta inside the slice (ps) | 620.2 | 997.6 |
-| CLK to Q, rise / fall (ps) | 276 / 275 | 418 / 415 |
-| CLK to QN, rise / fall (ps) | 327 / 326 | 499 / 500 |
-| CLK to QF, rise / fall (ps) | 977 / 948 | 1544 / 1503 |
+| CLK to Q, rise / fall (ps) | 279 / 279 | 422 / 423 |
+| CLK to QN, rise / fall (ps) | 285 / 307 | 432 / 474 |
+| CLK to QF, rise / fall (ps) | 1000 / 960 | 1582 / 1521 |
 | setup, D rise / fall (ps) | 810 / 830 | 1314 / 1346 |
 | hold, D rise / fall (ps) | -21 / -24 | -40 / -48 |
-| least CLK high / low width (ps) | 899 / 863 | 1446 / 1388 |
+| least CLK high / low width (ps) | 917 / 863 | 1475 / 1388 |
 | CLK and D capacitance (fF) | 4.39 and 2.09 | 4.24 and 2.01 |
-| leakage, mean of eight states (nW) | 3.02 | 14.06 |
-| runs, core-minutes | 99, 2.51 | 99, 3.17 |
+| leakage, mean of eight states (nW) | 3.01 | 13.99 |
+| runs, core-minutes | 99, 2.39 | 99, 3.18 |
 
-Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. The delays and widths come from `cureg char tff` in the work tree that became 6d91efb, the leakage from the run in the work tree that became da901c9, after the window integral was mended (see The register macro), and the setup, hold, runs and core-minutes from `cureg char tff` in the work tree that became 0d0bd7a. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than about 1.2 t-delta never gets through the hold loops, so D must hold the new value for about that long whatever the edge. Searched alone, with D's other edge far away, the hold would be about -1.2 t-delta (-730 ps at typ in `doc/compare.md`), and D held only from the setup to such a hold is not written. The stated hold is therefore the one that D arriving at the stated setup needs.
+Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 9fe2432. Every output carries the same load in the arc runs. The `qnload` bench (`cureg/study/qnload.py`) measures CLK to Q and QN at a 150 ps CLK slew with Q at 24 fF and QN at 1 fF and the other way round, and our row `qn_load` asks that each delay lies within 5% or 2 ps of its table at the pin's own load. In runs of the bench in the work tree that became 9fe2432, Q lay within 0.7% of its table and QN within 0.05% at typ and slow. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than about 1.2 t-delta never gets through the hold loops, so D must hold the new value for about that long whatever the edge. Searched alone, with D's other edge far away, the hold would be about -1.2 t-delta (-730 ps at typ in `doc/compare.md`), and D held only from the setup to such a hold is not written. The stated hold is therefore the one that D arriving at the stated setup needs.
 
 The `window` bench (`cureg/study/window.py`) writes each level into the extracted cureg_tff_1 and cureg_bit_1 with D at the new value only from the Liberty's setup time before the CLK edge to its hold time, with D edges of 20 and 150 ps and CLK edges of 150 ps. Our row `setup_hold_window` asks that Q, QF and every other output take the new value in all eight such cases at each corner. The same writes with D leaving 30% of the hold, or at least 0.05 t-delta, earlier must not land (row `setup_hold_window_short`), so a hold stated far too late shows too. In runs of the bench on the Liberty of the work tree that became 0d0bd7a every case ended as stated at typ and slow, in 17 and 23 core-seconds. With 20 ps D edges a write of 0 needed a hold 14 ps later than with 150 ps edges at typ, and a write of 1 a hold 14 ps earlier.
 
@@ -285,17 +285,17 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 
 | figure | typ | slow |
 |---|---|---|
-| CLK to Q, rise / fall (ps) | 276 / 275 | 418 / 415 |
-| CLK to CTRL, rise / fall (ps) | 1997 / 1752 | 3551 / 3254 |
+| CLK to Q, rise / fall (ps) | 283 / 281 | 427 / 425 |
+| CLK to CTRL, rise / fall (ps) | 2023 / 1764 | 3594 / 3274 |
 | ISO to CTRL, CTRL rise / fall (ps) | 401 / 77 | 667 / 110 |
 | setup, D rise / fall (ps) | 817 / 830 | 1325 / 1346 |
 | hold, D rise / fall (ps) | -21 / -29 | -40 / -56 |
-| least CLK high / low width (ps) | 911 / 863 | 1475 / 1397 |
+| least CLK high / low width (ps) | 935 / 863 | 1504 / 1397 |
 | CLK, D and ISO capacitance (fF) | 4.39, 2.09 and 4.16 | 4.24, 2.02 and 4.02 |
-| leakage, mean of sixteen states (nW) | 3.17 | 14.78 |
-| runs, core-minutes | 99, 4.46 | 99, 6.71 |
+| leakage, mean of sixteen states (nW) | 3.16 | 14.71 |
+| runs, core-minutes | 99, 4.27 | 99, 6.82 |
 
-Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became a925c7a, the leakage from the run in the work tree that became da901c9, and the setup, hold, runs and core-minutes from the run in the work tree that became 0d0bd7a. The setup and hold are found as the slice's are. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became 9fe2432. The setup and hold are found as the slice's are. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
 
 ## The register macro
 
@@ -319,18 +319,18 @@ The macro is 60.48 by 31.08 um, 1879.72 um2 by its outline. The rows take 124 si
 
 The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, with D, Q and CTRL as buses and an `ff_bank` of eight bits. Setup, hold and the pulse widths are the bit's. CTRL and ISO have a direction, VDDH as their related power pin and no arcs, and their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7).
 
-Every input pin carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. The coupling between two signal pins counts twice, because both may move at once in opposite directions: neighbouring rows' D as a new word is set up, and their Q on one CLK edge. On CLK (8.17 fF) and ISO (4.10 fF) the wiring is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (9.44 fF) it is added to the bit's capacitance, and 3.87 fF of it lies between the D runs of rows 0 and 1, 2 and 3, and so on. Each Q[i] has a max_capacitance that is the bit's less its own wiring (3.18 fF on the outer rows and 13.88 fF on the inner ones, whose runs lie beside their neighbours' for 27 um with 5.78 fF between them).
+Every input pin carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. The coupling between two signal pins counts twice, because both may move at once in opposite directions: neighbouring rows' D as a new word is set up, and their Q on one CLK edge. On CLK (8.17 fF) and ISO (4.10 fF) the wiring is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (9.44 fF) it is added to the bit's capacitance, and 3.87 fF of it lies between the D runs of rows 0 and 1, 2 and 3, and so on. Each Q[i] has a max_capacitance that is the bit's less its own wiring (3.28 fF on the outer rows and 14.52 fF on the inner ones, whose runs lie beside their neighbours' for 27 um with 6.08 fF between them).
 
 Each Q[i] has CLK to Q tables of its own, measured by `cureg macro` on the macro's extraction (`cureg/char/macroq.py`). One ngspice run a corner, CLK slew and load writes 0x55, 0xAA and 0x55 with the same load on every Q, so that every bit moves opposite to its neighbours, and measures every bit's delay and slew. CLK is high for 4 t-delta of the bit and low for 3, and D moves as CLK falls. The runs at 1 and 6 fF give those columns of the tables, and the 24 fF column is the bit's own moved by what the macro adds at 6 fF. The runs are kept under `build/char/CORNER/cureg_reg8/` for the netlist and the code that made them, and the twelve of them took 23.7 core-minutes in the work tree of b93d03c (9.1 at typ and 14.6 at slow). To check the move along the load index, two runs at typ with D moved 2 t-delta ahead, in the work tree that became 3ab6306, measured every bit at 6 and at 24 fF. The 24 fF delays were within 0.65%, and the slews within 1.84%, of the bit's tables at 24 fF moved by the macro's figures at 6 fF. Toward the light end the move fails for the inner rows' slews: with the 1 fF column so moved, signoff's arcs at typ gave 57.9 ps in ngspice for the rise slew of Q[1] at 150 ps and 1 fF, and the table 61.6 ps, 6.3% above it (in a run of the macro alone in the work tree of a19ff71), so that column is measured too.
 
 | CLK to Q at 150 ps and 6 fF (ps) | bit's table | Q[0] and Q[7] | Q[1] to Q[6] |
 |---|---|---|---|
-| typ, rise | 276.4 | 289.8 | 313.3 |
-| typ, fall | 274.8 | 288.1 | 305.8 |
-| slow, rise | 418.1 | 438.5 | 474.3 |
-| slow, fall | 415.0 | 435.7 | 466.1 |
+| typ, rise | 282.8 | 296.6 | 321.3 |
+| typ, fall | 281.0 | 295.1 | 314.2 |
+| slow, rise | 427.1 | 447.8 | 484.7 |
+| slow, fall | 425.1 | 447.1 | 480.4 |
 
-The columns of the macro are from `cureg macro` in the work tree of ce9de4b. The Verilog model holds the eight bits with one CLK to Q path for the whole bus, at the slowest bit's delay of each edge, and a setup, hold and width check for each bit. Before the tables were measured, the bit's tables were taken at the pin's load plus its wiring, and signoff's arcs found the macro 4 to 5% slower than those at slow in the 6-core CI run on 34e0b95 (Q[0] fall at 20 ps and 6 fF 383.9 ps in ngspice against 364.5 ps). With the measured tables, in a run of signoff's logic and arcs on the macro alone in the work tree of 9d09a83, every CLK to Q delay and slew at slow passed, the delays 1.1 to 2.3% above their tables (Q[0] fall there 384.0 ps against 376.3 ps), and so did every D capacitance (11.46 fF against 10.1 to 11.5 fF in ngspice).
+The columns of the macro are from `cureg macro` in the work tree that became 9fe2432, and the wiring from its extraction. The Verilog model holds the eight bits with one CLK to Q path for the whole bus, at the slowest bit's delay of each edge, and a setup, hold and width check for each bit. Before the tables were measured, the bit's tables were taken at the pin's load plus its wiring, and signoff's arcs found the macro 4 to 5% slower than those at slow in the 6-core CI run on 34e0b95 (Q[0] fall at 20 ps and 6 fF 383.9 ps in ngspice against 364.5 ps). With the measured tables, in a run of signoff's logic and arcs on the macro alone in the work tree of 9d09a83, every CLK to Q delay and slew at slow passed, the delays 1.1 to 2.3% above their tables (Q[0] fall there 384.0 ps against 376.3 ps), and so did every D capacitance (11.46 fF against 10.1 to 11.5 fF in ngspice).
 
 The bit has no reset, so the Verilog models of the bit and the macro start with every bit unknown (x), as the slice's does. The `powerup` bench (`cureg/study/powerup.py`) powers the extracted macro up from zero with CLK and D held low and ISO pulled to VDDH through 1 kOhm, with both supplies ramping together, VDDH first and VDD first, each in 10 ns and in 10 us. It reads the word on Q 20 ns after the last ramp and the models' Q 1 ns after time zero in Icarus Verilog. Our row `powerup_model` asks that no bit of the word differs from a known starting level of either model. In runs of the bench in the work tree that became 00407e9 the macro powered up storing 0xFF in all six cases at typ and slow, and both models started at x, in 83 and 87 core-seconds.
 
