@@ -79,9 +79,9 @@ def plan(tdelta_ns, bits, slews=SLEWS):
             "tstop": writes[-1]["stop"]}
 
 
-def deck(netlist, cell, order, corner, run, load):
+def deck(netlist, cell, order, corner, run, load, header=None):
     """The macro as X0, its own supplies, CLK and every D driven, ISO held low, every Q loaded by
-    load (pF)."""
+    load (pF). header: model lines in place of the corner's own."""
     c = spice.CORNERS[corner]
     vdd, vddh = c["vdd"], c["vddh"]
     data, controls = bus(order, "D"), bus(order, "CTRL")
@@ -91,7 +91,7 @@ def deck(netlist, cell, order, corner, run, load):
     missing = [port for port in order if port not in wiring]
     if missing:
         raise MacroArcError(f"{cell}: no source or load for port {' '.join(missing)}")
-    lines = [f"{cell} CLK to Q, load {load} pF", spice.header(corner), f".include {Path(netlist).resolve()}",
+    lines = [f"{cell} CLK to Q, load {load} pF", header or spice.header(corner), f".include {Path(netlist).resolve()}",
              f"VDD vdd 0 {vdd}", f"VDDH vddh 0 {vddh}",
              f"X0 {' '.join(wiring[port] for port in order)} {cell}",
              f"VCLK clk 0 {flop.pwl(0, run['clock'], vdd)}"]

@@ -35,6 +35,22 @@ def numbers(words, what, where):
     return [float(value) for value in values]
 
 
+def delays_at(timing, edge, slew, pin, where):
+    """The row of a timing group's cell_rise or cell_fall table at slew (ns), {load pF: ns}."""
+    table = only(timing, f"cell_{edge}", None, where)
+    what = f"cell_{edge} of {pin}"
+    slews, loads = (numbers(table["complex"].get(key, []), f"{key} of {what}", where)
+                    for key in ("index_1", "index_2"))
+    values = numbers(table["complex"].get("values", []), f"values of {what}", where)
+    if len(values) != len(slews) * len(loads):
+        raise QnloadError(f"{where}: {what} has {len(values)} values for {len(slews)} by {len(loads)} "
+                          f"index points")
+    rows = [k for k, point in enumerate(slews) if abs(point - slew) < 1e-9]
+    if not rows:
+        raise QnloadError(f"{where}: {what} has no slew point at {slew:g} ns")
+    return dict(zip(loads, values[rows[0] * len(loads):(rows[0] + 1) * len(loads)]))
+
+
 def read_tables(path, cell=CELL):
     """CLK to output delays at SLEW, {(pin, 'rise' or 'fall'): {load pF: ns}}."""
     path = Path(path)
@@ -51,18 +67,7 @@ def read_tables(path, cell=CELL):
             if len(timings) != 1:
                 raise QnloadError(f"{inside}: {len(timings)} timing groups related to CLK, not one")
             for edge in ("rise", "fall"):
-                table = only(timings[0], f"cell_{edge}", None, inside)
-                what = f"cell_{edge} of {pin}"
-                slews, loads = (numbers(table["complex"].get(key, []), f"{key} of {what}", inside)
-                                for key in ("index_1", "index_2"))
-                values = numbers(table["complex"].get("values", []), f"values of {what}", inside)
-                if len(values) != len(slews) * len(loads):
-                    raise QnloadError(f"{inside}: {what} has {len(values)} values for "
-                                      f"{len(slews)} by {len(loads)} index points")
-                rows = [k for k, slew in enumerate(slews) if abs(slew - SLEW) < 1e-9]
-                if not rows:
-                    raise QnloadError(f"{inside}: {what} has no slew point at {SLEW:g} ns")
-                found[(pin, edge)] = dict(zip(loads, values[rows[0] * len(loads):(rows[0] + 1) * len(loads)]))
+                found[(pin, edge)] = delays_at(timings[0], edge, SLEW, pin, inside)
     except OSError as error:
         raise QnloadError(f"{where}: {error.strerror}") from None
     except MacroholdError as error:
