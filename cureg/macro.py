@@ -32,9 +32,12 @@ def read_plan(path):
     for key in ("macro", "edge", "column", "stripes"):
         if not isinstance(plan.get(key), dict):
             raise MacroError(f"{path}: no [{key}] table")
-    unknown = set(plan) - {"macro", "edge", "column", "stripes"}
+    unknown = set(plan) - {"macro", "edge", "column", "stripes", "shield"}
     if unknown:
         raise MacroError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    shield = plan.get("shield", {"net": None})
+    if set(shield) != {"net"} or (shield["net"] is not None and not plan["stripes"].get(shield["net"])):
+        raise MacroError(f"{path}: [shield] takes net, one of the nets that [stripes] places")
     macro = plan["macro"]
     if set(macro) != {"row", "tap", "signed_off", "margin"}:
         raise MacroError(f"{path}: [macro] takes row, tap, signed_off and margin")
@@ -233,6 +236,15 @@ def build_geometry(plan, top, bit, tap, rules, bits):
                 stack += [("Metal3", x0, y - half, x0 + stripe, y + half)]
                 stack += via_row("Via3", x0, x0 + stripe, y, rules, "V3")
                 joins += [(net, layer, tuple(box)) for layer, *box in stack]
+    # a Metal3 shield over each rail of the shield's net, from the west edge onto its first stripe
+    if "shield" in plan:
+        net = plan["shield"]["net"]
+        east = rules.units(min(plan["stripes"][net])) + stripe
+        half = rules.r("M3.a") // 2
+        for edge in range(bits + 1):
+            if (edge % 2 == 0) == (net == vss):
+                y = south + edge * height
+                joins.append((net, "Metal3", (0, y - half, east, y + half)))
     return drawn, joins, labels, (width, total), own
 
 
@@ -322,6 +334,8 @@ def obstructions(size, pins, rules):
 
 # SHARED WIRING
 
+CLOCK_NETS = ("xtff_cn", "xtff_cp")   # the bit's own clock nets, in the flat extracted bit
+
 def read_extracted(path, cell, devices):
     """Ports, MOS device count, the capacitance touching each net and that between each pair of
     nets, of a cell that signoff extracted."""
@@ -364,6 +378,24 @@ def macro_wiring(macro_netlist, bit_netlist, top, shared, bits, devices):
             raise MacroError(f"{macro_netlist}: {net} holds {caps[net] * 1e15:.2f} fF, less than "
                              f"the bits' own {own * 1e15:.2f} fF")
     return found
+
+
+def clock_wiring(macro_netlist, bit_netlist, top, devices, nets=CLOCK_NETS):
+    """pF that the macro adds to the bits' own clock nets, over every bit: the coupling of its own
+    runs, and of the neighbouring rows, to nets that every CLK edge moves."""
+    _, _, caps, _ = read_extracted(macro_netlist, top.name, devices)
+    _, _, bit_caps, _ = read_extracted(bit_netlist, top.instances[0].cell, devices)
+    total = 0.0
+    for instance in top.instances:
+        for net in nets:
+            flat = f"{instance.name.lower()}_{net}"
+            if flat not in caps or net not in bit_caps:
+                raise MacroError(f"no capacitance on {flat} in {macro_netlist} or on {net} in {bit_netlist}")
+            total += caps[flat] - bit_caps[net]
+    if total < 0:
+        raise MacroError(f"{macro_netlist}: the bits' clock nets hold {-total * 1e15:.2f} fF less than in "
+                         f"{bit_netlist}")
+    return total * 1e12
 
 
 def extract(name):
@@ -440,12 +472,14 @@ def build(bits, rules, views_root=None, out=None, char_root=None, extracted=None
     bit_netlist = ROOT / "build" / "extracted" / f"{row}.spice"
     wiring = macro_wiring(extracted, bit_netlist, top, list(plan["column"]), bits, rules.devices)
     source["wiring_pf"] = {net: round(value, 6) for net, value in wiring.items()}
+    clocks = clock_wiring(extracted, bit_netlist, top, rules.devices)
+    source["clock_wiring_pf"] = round(clocks, 6)
     paths["source"].write_text(json.dumps(source, indent=1) + "\n")
     arcs = macro_arcs(extracted, top, results, char_root)
     generator = f"cureg macro --bits {bits}"
     for corner, result in results.items():
         paths[f"lib {corner}"] = views.write_liberty(result, bits, area, corner, views_root,
-                                                     generator, arcs[corner], wiring)
+                                                     generator, arcs[corner], wiring, clocks)
     paths["verilog"] = views.write_verilog(results["typ"], bits, views_root, generator, arcs["typ"])
     return source, paths, area
 

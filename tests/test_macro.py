@@ -274,6 +274,36 @@ def test_wiring_refusals(tmp_path, parts, change, says):
         macro.macro_wiring(whole, bit, parts.top, ["CLK", "ISO"], 8, RULES.devices)
 
 
+def clocked(folder, top, cn, cp):
+    """The bit with 1 fF on each clock net, and a macro whose bit k carries cn(k) and cp(k) fF."""
+    bit = bit_netlist(folder)
+    bit.write_text(bit.read_text().replace(".ends", "Ca xtff_cn VSS 1f\nCb xtff_cp VSS 1f\n.ends"))
+    whole = macro_netlist(folder, top)
+    extra = "".join(f"Cn{k} xb{k}_xtff_cn VSS {cn(k)}f\nCp{k} xb{k}_xtff_cp Q[{k}] {cp(k)}f\n" for k in range(8))
+    whole.write_text(whole.read_text().replace(".ends", extra + ".ends"))
+    return whole, bit
+
+
+def test_clock_wiring_sums_what_every_bit_adds_to_its_clock_nets(tmp_path, parts):
+    whole, bit = clocked(tmp_path, parts.top, lambda k: 1 + 0.1 * k, lambda k: 2)
+    found = macro.clock_wiring(whole, bit, parts.top, RULES.devices)
+    assert found == pytest.approx(sum(0.1 * k + 1 for k in range(8)) * 1e-3)
+
+
+@pytest.mark.parametrize("cn, cp, says", [
+    (lambda k: 0.5, lambda k: 1, "hold 4.00 fF less than in"),
+    (lambda k: 1, lambda k: "1O", "is not a capacitance")])
+def test_clock_wiring_refusals(tmp_path, parts, cn, cp, says):
+    whole, bit = clocked(tmp_path, parts.top, cn, cp)
+    with pytest.raises(macro.MacroError, match=says):
+        macro.clock_wiring(whole, bit, parts.top, RULES.devices)
+
+
+def test_clock_wiring_without_a_clock_net_fails(tmp_path, parts):
+    with pytest.raises(macro.MacroError, match="no capacitance on xb0_xtff_cn"):
+        macro.clock_wiring(macro_netlist(tmp_path, parts.top), bit_netlist(tmp_path), parts.top, RULES.devices)
+
+
 def test_other_output_folder_needs_a_netlist(tmp_path):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     result = macro_command("--bits", "8", "--views", str(tmp_path), "--out", str(tmp_path / "out"))

@@ -312,3 +312,20 @@ def test_yosys_reads_the_verilog(bit, tmp_path, arcs):
                           text=True, timeout=60)
     said = done.stdout + done.stderr
     assert done.returncode == 0 and not re.search(r"(?i)warning|error", said), said
+
+
+# The macro's wiring on the bits' clock nets is drawn once a CLK cycle, half on each edge.
+@pytest.mark.parametrize("added_pf", [0.0, 0.021])
+def test_clock_energy_takes_the_macros_wiring_on_the_bits_clock_nets(bit, arcs, added_pf):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs, clock_wiring=added_pf)
+    found = group(text, "pin (CLK) {")
+    for kind in ("rise_power", "fall_power"):
+        values = [float(v) for v in re.search(r'values \("([^"]+)"', group(found, f"{kind} (")).group(1).split(",")]
+        own = [BITS * v for v in pin_of(bit, "CLK")["internal_power"][0][kind]["values"]]
+        assert values == pytest.approx([v + added_pf * TYP["vdd"] ** 2 / 2 for v in own], rel=1e-5)
+
+
+@pytest.mark.parametrize("added_pf, says", [(-0.001, "below zero"), ("x", "not a finite number")])
+def test_clock_wiring_below_zero_or_garbled_fails(bit, arcs, added_pf, says):
+    with pytest.raises(macro.MacroViewError, match=says):
+        macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs, clock_wiring=added_pf)

@@ -26,7 +26,7 @@ module cureg_reg8 (D, CLK, ISO, Q, CTRL);
   // specify delays in ns from cureg_reg8_typ, input slew 0.15 ns, load 0.006 pF
   // CTRL has no path here because its timing is in the Liberty of cureg_bit_1.
   specify
-    (posedge CLK *> (Q +: D)) = (0.321, 0.314);
+    (posedge CLK *> (Q +: D)) = (0.314, 0.312);
     $setuphold(posedge CLK, D[0], 0.830, -0.021);
     $setuphold(posedge CLK, D[1], 0.830, -0.021);
     $setuphold(posedge CLK, D[2], 0.830, -0.021);

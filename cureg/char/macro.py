@@ -123,9 +123,20 @@ def _scaled(table, factor):
     return dict(table, values=values)
 
 
-def _scaled_power(power, factor):
-    return dict(power, rise_power=_scaled(power["rise_power"], factor),
-                fall_power=_scaled(power["fall_power"], factor))
+def _scaled_power(power, factor, added=0.0):
+    """A power group times factor, with added (pJ) on every value of both edges."""
+    return dict(power, rise_power=_added(_scaled(power["rise_power"], factor), added),
+                fall_power=_added(_scaled(power["fall_power"], factor), added))
+
+
+def _added(table, added):
+    values = table["values"]
+    if isinstance(values, list):
+        values = [[value + added for value in row] if isinstance(row, list) else row + added
+                  for row in values]
+    else:
+        values = values + added
+    return dict(table, values=values)
 
 
 def _measured(arcs, bit, bits):
@@ -163,11 +174,12 @@ def _bus_type(name, bits):
             "    downto : true;", "  }"]
 
 
-def _macro_pins(bit, bits, bus_type, arcs, wiring=None):
+def _macro_pins(bit, bits, bus_type, arcs, wiring=None, clock_energy=0.0):
     """Pin dicts of D, CLK, ISO, Q and CTRL for liberty.pin_group. Only the 1.2 V interface has
     arcs. ISO and CTRL get no timing, because signoff re-simulates every macro arc bit by bit and
     the bit's own Liberty already carries the VDDH arcs. arcs: each bit's CLK to Q tables,
-    measured on the macro (macroq)."""
+    measured on the macro (macroq). clock_energy: pJ that each CLK edge draws beyond the bits'
+    own, for the macro's wiring on their clock nets."""
     clock, data, iso, out = (_pin(bit, name) for name in ("CLK", "D", "ISO", "Q"))
     wiring = wiring or {}
     _pin(bit, "CTRL")
@@ -184,7 +196,11 @@ def _macro_pins(bit, bits, bus_type, arcs, wiring=None):
                     for key, value in _capacitances(bit, clock).items()},
                  "max_transition": _figure(clock, "max_transition", f"{where} CLK"),
                  "timing": [_arc(bit, clock, "min_pulse_width", ("rise_constraint", "fall_constraint"))],
-                 "internal_power": [_scaled_power(power, bits) for power in _powers(bit, clock)]}
+                 "internal_power": [_scaled_power(power, bits, clock_energy)
+                                    for power in _powers(bit, clock)]}
+    if len(clock_pin["internal_power"]) != 1:
+        raise MacroViewError(f"{where} CLK: {len(clock_pin['internal_power'])} internal power groups, "
+                             f"not one")
     iso_pin = {"name": "ISO", "direction": "input", "related_power_pin": "VDDH",
                **{key: bits * value + _wire(wiring, "ISO")
                   for key, value in _capacitances(bit, iso).items()},
@@ -226,10 +242,12 @@ def _wire(wiring, pin):
     return value
 
 
-def liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring=None):
+def liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring=None, clock_wiring=0.0):
     """The macro's library at one corner. corner: dict with process, vdd, temp, vddh and name, as
     views.write_liberty builds it. arcs: each bit's CLK to Q tables at that corner. wiring: pF of
-    the macro's own wiring on each pin beyond the bits' own, added to the bits' capacitance."""
+    the macro's own wiring on each pin beyond the bits' own, added to the bits' capacitance.
+    clock_wiring: pF that the macro adds to the bits' own clock nets over every bit, which every
+    CLK cycle charges once from VDD, half of it on each edge."""
     bits = _count(bits)
     area = _number(area_um2, "macro area")
     if area <= 0:
@@ -241,7 +259,10 @@ def liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring=None):
     _numbers(bit.get("loads"), f"{_label(bit)} loads")
     leakage = bits * _figure(bit, "leakage_mean", _label(bit)) + TAP_LEAKAGE
     bus_type = f"cureg_bus_{bits}"
-    pins = _macro_pins(bit, bits, bus_type, arcs, wiring)
+    added = _number(clock_wiring, "macro wiring of the bits' clock nets")
+    if added < 0:
+        raise MacroViewError(f"macro wiring of the bits' clock nets is {clock_wiring!r} pF, below zero")
+    pins = _macro_pins(bit, bits, bus_type, arcs, wiring, added * corner["vdd"] ** 2 / 2)
     names = liberty._template_names(len(bit["slews"]), len(bit["loads"]))
 
     out = liberty.header(library_name(bits, corner["name"]), corner, [bit], generator)
@@ -261,11 +282,11 @@ def liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring=None):
     return "\n".join(out) + "\n"
 
 
-def write_liberty(bit, bits, area_um2, corner_name, views, generator, arcs, wiring=None):
+def write_liberty(bit, bits, area_um2, corner_name, views, generator, arcs, wiring=None, clock_wiring=0.0):
     if corner_name not in spice.CORNERS:
         raise MacroViewError(f"unknown corner {corner_name!r}")
     corner = dict(spice.CORNERS[corner_name], name=corner_name)
-    text = liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring)
+    text = liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring, clock_wiring)
     return liberty.write(Path(views) / "lib" / f"{library_name(bits, corner_name)}.lib", text)
 
 
