@@ -48,7 +48,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - Macro energy and leakage copied from one bit are about 8 times too low, far outside the tolerance of signoff on these figures.
      - medium
      - Energy, leakage and the capacitance of shared pins are summed over the N bits and the tap slices. The assembled figures are compared once with a whole-macro ngspice run at typ.
-     - signoff's arcs on cureg_reg8, and ``python -m cureg.study.macrosum``, which the macro's make stage runs and which fails beyond 10%. In the work tree that became da901c9 the sums were within 0.96% (CLK capacitance), 1.57% (leakage with every bit storing 0) and 5.10% (energy per CLK cycle with D held) of one whole-macro run at typ. The first comparison found the summed CLK capacitance 20% low, because the macro's own CLK wiring (6.73 fF) was in no bit, and the bits' leakage 11.5% low in their Liberty. The Liberty now adds the macro's wiring on CLK and ISO from its extraction, and the characteriser's window integral interpolates at the window's ends. The runs behind the macro's CLK to Q tables also give the energy of a write of every bit, which ``cureg macro`` prints beside eight times the bit's, and which was 7.6% above it at typ and 5.7% at slow in the work tree of ce9de4b.
+     - signoff's arcs on cureg_reg8, and ``python -m cureg.study.macrosum``, which the macro's make stage runs and which fails beyond 10%. In the work tree that became da901c9 the sums were within 0.96% (CLK capacitance), 1.57% (leakage with every bit storing 0) and 5.10% (energy per CLK cycle with D held) of one whole-macro run at typ. The first comparison found the summed CLK capacitance 20% low, because the macro's own CLK wiring (6.73 fF) was in no bit, and the bits' leakage 11.5% low in their Liberty. The Liberty now adds the macro's wiring on CLK and ISO, and on the bits' own clock nets, from its extraction, and the characteriser's window integral interpolates at the window's ends. The runs behind the macro's CLK to Q tables also give the energy of a write of every bit, which ``cureg macro`` prints beside eight times the bit's, and which was 7.6% above it at typ and 5.7% at slow in the work tree of ce9de4b.
    * - DR8
      - A tap slice spanning both domains would need its VDDH NWell about 2 um inside the cell, so it could not merge with the HV column. The routed block has no VDDH in its rows either.
      - medium
@@ -164,3 +164,8 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - high
      - QN takes its own inverter off SHold.
      - The ``qnload`` bench, row ``qn_load``.
+   * - DR31
+     - Neighbouring inner rows' Q runs coupled by 6.08 fF, so CLK to Q moved by up to 12% with what the neighbour wrote.
+     - high
+     - A VSS shield on Metal3 lies between them.
+     - The ``neighbours`` bench, row ``macro_neighbours``.

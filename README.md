@@ -311,7 +311,7 @@ cureg_reg8 is the product: eight register bits that share CLK, ISO and the suppl
 | VDD, VSS | supply | | two Metal4 stripes each, joined to every rail of their net |
 | VDDH | supply | 3.3 V | two Metal4 stripes over the HV column, joined to each row's Metal3 stripe |
 
-The floorplan is `cells/reg8/reg8.floorplan.toml`. Each row's D and Q leave their pin columns on a Metal2 drop and run west on Metal3 half a track off the slice's own tracks, midway to the next row's run. On whole tracks they ran beside the slice's CN and CP runs, and the coupling (2.2 fF from Q to CN in every bit) put the macro's energy per CLK cycle 11.5% above the sum of its bits. CLK and ISO land on a Metal3 pad in every row and rise to a Metal4 column. The supply stripes are 1 um wide, VDD at 24.96 and 43.68 um, VSS at 30.72 and 48.96 um and VDDH at 50.88 and 53.76 um from the west edge, with stacked Via1 to Via3 on each rail that they cross. Metal5 is left free, so that the routed block can strap the supply pins to its TopMetal1 stripes (DR19). Before it writes, `cureg macro` checks every shape that it adds against the rows' own shapes and the other nets' added shapes with the kit's spacing rules, and that each via lands on metal. The whole macro's DRC is signoff's.
+The floorplan is `cells/reg8/reg8.floorplan.toml`. Each row's D and Q leave their pin columns on a Metal2 drop and run west on Metal3. D runs half a track off the slice's own tracks, midway to the next row's D run. Q runs on track 1, one track from the VSS edge that it shares with the next row's Q run, and a VSS line on Metal3 lies over every VSS rail between the two runs, joined to the VSS stripe's via stack on that rail. Without it the two Q runs coupled by 6.08 fF over 27 um, and an inner row's CLK to Q moved by up to 12% with what its neighbour wrote. On track 1 Q runs beside the slice's CN run (2.2 fF in every bit), which the Liberty's CLK energy takes in (below). CLK and ISO land on a Metal3 pad in every row and rise to a Metal4 column. The supply stripes are 1 um wide, VDD at 24.96 and 43.68 um, VSS at 30.72 and 48.96 um and VDDH at 50.88 and 53.76 um from the west edge, with stacked Via1 to Via3 on each rail that they cross. Metal5 is left free, so that the routed block can strap the supply pins to its TopMetal1 stripes (DR19). Before it writes, `cureg macro` checks every shape that it adds against the rows' own shapes and the other nets' added shapes with the kit's spacing rules, and that each via lands on metal. The whole macro's DRC is signoff's.
 
 The macro is 60.48 by 31.08 um, 1879.72 um2 by its outline. The rows take 124 sites by 8 rows (1799.9 um2), and margins of 0.48 um west and east and 0.42 um south and north hold the tap slice's NWell and the HV column's ThickGateOx, which reach past the rows. The LEF is CLASS BLOCK, with obstructions over all of Metal1 and Metal2 and over Metal3 and Metal4 except around the pins.
 
@@ -319,22 +319,22 @@ The macro is 60.48 by 31.08 um, 1879.72 um2 by its outline. The rows take 124 si
 
 The Liberty carries the 1.2 V interface only (DR4): CLK to Q[i], setup and hold of D[i] against CLK and the CLK pulse widths, with D, Q and CTRL as buses and an `ff_bank` of eight bits. Setup, hold and the pulse widths are the bit's. CTRL and ISO have a direction, VDDH as their related power pin and no arcs, and their timing is in the bit's Liberty. Energy and leakage are summed over the eight bits and the tap slices, which hold no devices (DR7).
 
-Every input pin carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. The coupling between two signal pins counts twice, because both may move at once in opposite directions: neighbouring rows' D as a new word is set up, and their Q on one CLK edge. On CLK (8.17 fF) and ISO (4.10 fF) the wiring is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (9.44 fF) it is added to the bit's capacitance, and 3.87 fF of it lies between the D runs of rows 0 and 1, 2 and 3, and so on. Each Q[i] has a max_capacitance that is the bit's less its own wiring (3.28 fF on the outer rows and 14.52 fF on the inner ones, whose runs lie beside their neighbours' for 27 um with 6.08 fF between them).
+Every input pin carries the macro's own wiring on it beyond the bit's, which `cureg macro` takes from `signoff extract` of the macro. The coupling between two signal pins counts twice, because both may move at once in opposite directions: neighbouring rows' D as a new word is set up, and their Q on one CLK edge. On CLK (8.23 fF) and ISO (4.10 fF) the wiring is added to the bits' summed capacitance, and it is mostly the Metal4 columns over the rails. On D[i] (9.44 fF) it is added to the bit's capacitance, and 3.87 fF of it lies between the D runs of rows 0 and 1, 2 and 3, and so on. Each Q[i] has a max_capacitance that is the bit's less its own wiring (9.83 fF on the outer rows and 9.86 fF on the inner ones, 6.47 fF of it to the VSS shield, and 0.016 fF between neighbouring Q runs). The CLK energy of each edge adds half of what the macro's wiring adds to the bits' own clock nets, CN and CP, which every CLK cycle charges once from VDD: 20.98 fF over the eight bits, most of it from the Q runs beside CN.
 
 Each Q[i] has CLK to Q tables of its own, measured by `cureg macro` on the macro's extraction (`cureg/char/macroq.py`). One ngspice run a corner, CLK slew and load writes 0x55, 0xAA and 0x55 with the same load on every Q, so that every bit moves opposite to its neighbours, and measures every bit's delay and slew. CLK is high for 4 t-delta of the bit and low for 3, and D moves as CLK falls. The runs at 1 and 6 fF give those columns of the tables, and the 24 fF column is the bit's own moved by what the macro adds at 6 fF. The runs are kept under `build/char/CORNER/cureg_reg8/` for the netlist and the code that made them, and the twelve of them took 23.7 core-minutes in the work tree of b93d03c (9.1 at typ and 14.6 at slow). To check the move along the load index, two runs at typ with D moved 2 t-delta ahead, in the work tree that became 3ab6306, measured every bit at 6 and at 24 fF. The 24 fF delays were within 0.65%, and the slews within 1.84%, of the bit's tables at 24 fF moved by the macro's figures at 6 fF. Toward the light end the move fails for the inner rows' slews: with the 1 fF column so moved, signoff's arcs at typ gave 57.9 ps in ngspice for the rise slew of Q[1] at 150 ps and 1 fF, and the table 61.6 ps, 6.3% above it (in a run of the macro alone in the work tree of a19ff71), so that column is measured too.
 
 | CLK to Q at 150 ps and 6 fF (ps) | bit's table | Q[0] and Q[7] | Q[1] to Q[6] |
 |---|---|---|---|
-| typ, rise | 282.8 | 296.6 | 321.3 |
-| typ, fall | 281.0 | 295.1 | 314.2 |
-| slow, rise | 427.1 | 447.8 | 484.7 |
-| slow, fall | 425.1 | 447.1 | 480.4 |
+| typ, rise | 282.8 | 313.9 | 314.5 |
+| typ, fall | 281.0 | 311.6 | 311.5 |
+| slow, rise | 427.1 | 474.0 | 474.9 |
+| slow, fall | 425.1 | 473.4 | 473.3 |
 
-The columns of the macro are from `cureg macro` in the work tree that became 9fe2432, and the wiring from its extraction. The Verilog model holds the eight bits with one CLK to Q path for the whole bus, at the slowest bit's delay of each edge, and a setup, hold and width check for each bit. Before the tables were measured, the bit's tables were taken at the pin's load plus its wiring, and signoff's arcs found the macro 4 to 5% slower than those at slow in the 6-core CI run on 34e0b95 (Q[0] fall at 20 ps and 6 fF 383.9 ps in ngspice against 364.5 ps). With the measured tables, in a run of signoff's logic and arcs on the macro alone in the work tree of 9d09a83, every CLK to Q delay and slew at slow passed, the delays 1.1 to 2.3% above their tables (Q[0] fall there 384.0 ps against 376.3 ps), and so did every D capacitance (11.46 fF against 10.1 to 11.5 fF in ngspice).
+The columns of the macro are from `cureg macro` in the work tree that became b0ed16f, and the wiring from its extraction. The `neighbours` bench (`cureg/study/neighbours.py`) writes 0x55, 0xAA, 0xFF, 0x00, 0xFF and 0x55 into the extracted macro at 150 ps and 6 fF and at 20 ps and 1 fF, so that every bit moves with its neighbours moving opposite, still and the same way, and our row `macro_neighbours` asks that every delay lies within 5% or 2 ps of its Q[i] table. In runs of the bench in the work tree that became b0ed16f the farthest delay was 0.9% below its table at typ and slow, in 255 and 405 core-seconds. The Verilog model holds the eight bits with one CLK to Q path for the whole bus, at the slowest bit's delay of each edge, and a setup, hold and width check for each bit. Before the tables were measured, the bit's tables were taken at the pin's load plus its wiring, and signoff's arcs found the macro 4 to 5% slower than those at slow in the 6-core CI run on 34e0b95 (Q[0] fall at 20 ps and 6 fF 383.9 ps in ngspice against 364.5 ps). With the measured tables, in a run of signoff's logic and arcs on the macro alone in the work tree of 9d09a83, every CLK to Q delay and slew at slow passed, the delays 1.1 to 2.3% above their tables (Q[0] fall there 384.0 ps against 376.3 ps), and so did every D capacitance (11.46 fF against 10.1 to 11.5 fF in ngspice).
 
 The bit has no reset, so the Verilog models of the bit and the macro start with every bit unknown (x), as the slice's does. The `powerup` bench (`cureg/study/powerup.py`) powers the extracted macro up from zero with CLK and D held low and ISO pulled to VDDH through 1 kOhm, with both supplies ramping together, VDDH first and VDD first, each in 10 ns and in 10 us. It reads the word on Q 20 ns after the last ramp and the models' Q 1 ns after time zero in Icarus Verilog. Our row `powerup_model` asks that no bit of the word differs from a known starting level of either model. In runs of the bench in the work tree that became 00407e9 the macro powered up storing 0xFF in all six cases at typ and slow, and both models started at x, in 83 and 87 core-seconds.
 
-The same runs give the energy of a write at the middle slew and load, which `cureg macro` prints beside eight times the bit's write energy from its Liberty. A write of 0x55 over 0xAA, or back, drew 2592.5 fJ at typ and 2260.9 fJ at slow, against 2409.2 and 2139.1 fJ (+7.6% and +5.7%), in the work tree of ce9de4b. With D moved only 2 t-delta ahead of CLK, part of D's own energy fell in the write's window and the comparison gave +34% and +27%.
+The same runs give the energy of a write at the middle slew and load, which `cureg macro` prints beside eight times the bit's write energy from its Liberty. A write of 0x55 over 0xAA, or back, drew 2591.3 fJ at typ and 2256.9 fJ at slow, against 2404.3 and 2135.0 fJ (+7.8% and +5.7%), in the work tree that became b0ed16f. With D moved only 2 t-delta ahead of CLK, part of D's own energy fell in the write's window and the comparison gave +34% and +27%.
 
 ### Sign-off of the macro
 
@@ -346,11 +346,11 @@ In the CI run on 6 cores of caed1e3 the macro passed drc, lvs, pex, lef, origina
 
 | figure at typ | Liberty's sum | whole macro | error |
 |---|---|---|---|
-| CLK capacitance (fF) | 43.30 | 42.27 | -2.38% |
-| leakage with every bit storing 0 (nW) | 25.34 | 24.94 | -1.57% |
-| energy per CLK cycle with D held (fJ) | 253.87 | 266.82 | +5.10% |
+| CLK capacitance (fF) | 43.36 | 42.32 | -2.40% |
+| leakage with every bit storing 0 (nW) | 25.24 | 24.89 | -1.40% |
+| energy per CLK cycle with D held (fJ) | 284.05 | 280.27 | -1.33% |
 
-The figures are from the macro stage of the CI run on fc26348. The summed CLK capacitance was +0.96% off the run while the coupling between CLK and each D run counted once (in the work tree that became da901c9), and 20.3% below it without the wiring term. The first run of the comparison also found the bits' leakage 11.5% low in the Liberty, because the characteriser's window integral left out the part of each window between its ends and the nearest samples. The integral now interpolates at both ends, and every cell was characterised again.
+The figures are from `python -m cureg.study.macrosum` in the work tree that became b0ed16f. Without the term for the bits' clock nets the summed energy per cycle was 10.4% below the run there (253.84 fJ), and 5.1% below it with Q on the half track and no shield, in the CI run on fc26348. The summed CLK capacitance was +0.96% off the run while the coupling between CLK and each D run counted once (in the work tree that became da901c9), and 20.3% below it without the wiring term. The first run of the comparison also found the bits' leakage 11.5% low in the Liberty, because the characteriser's window integral left out the part of each window between its ends and the nearest samples. The integral now interpolates at both ends, and every cell was characterised again.
 
 ## Routed block
 
