@@ -623,3 +623,74 @@ def test_deck_takes_a_load_of_its_own_on_each_output_it_names(tmp_path):
     text, _ = flop.deck(TFF, netlist, "typ", waves, 0.006, events["tstop"], loads={"QN": 0.024, "Q": 0.001})
     lines = text.splitlines()
     assert {"CQ Q 0 0.001p", "CQN QN 0 0.024p", "CQF QF 0 0.006p"} <= set(lines)
+
+
+# SIDE ARCS ON THEIR OWN SLEWS
+
+def test_side_plan_writes_1_and_moves_iso_both_ways(bit):
+    waves, events = flop.side_plan(bit, 0.6, 0.25)
+    assert waves["D"] == (1, []) and len(waves["CLK"][1]) == 1
+    start, edges = waves["ISO"]
+    assert start == 0 and [slew for _, slew in edges] == [0.25, 0.25]
+    assert [(e["edge"], e["stored"], e["moves"]) for e in events["side"]] == [
+        ("rise", 1, {"CTRL": "fall"}), ("fall", 1, {"CTRL": "rise"})]
+    write = waves["CLK"][1][0][0]
+    assert all(e["at"] - write >= events["phase"] - 1e-9 for e in events["side"])
+    assert events["side"][0]["stop"] < events["side"][1]["at"] and events["tstop"] > events["side"][1]["stop"]
+
+
+def test_side_plan_of_a_cell_without_a_side_input_fails():
+    with pytest.raises(flop.FlopError, match="no side edge moves an output"):
+        flop.side_plan(TFF, 0.6, 0.25)
+
+
+def side_runs(cell, value=lambda slew, k: 0.1 + slew):
+    """Side arcs of every slew of SIDE_SLEWS that the arc runs leave out."""
+    found = {}
+    for slew in flop.SIDE_SLEWS:
+        for k in range(len(flop.LOADS)):
+            part = {"delay": {}, "transition": {}}
+            for edge in flop.side_edges(cell):
+                for out, moved in edge["moves"].items():
+                    part["delay"][(out, moved, edge["pin"])] = value(slew, k)
+                    part["transition"][(out, moved, edge["pin"])] = 0.2
+            found[(slew, k)] = part
+    return found
+
+
+def test_side_arcs_take_every_side_slew(bit, monkeypatch):
+    monkeypatch.setattr(flop, "area", lambda cell: 200.0)
+    constraints = {(kind, edge): 0.5 for kind in ("setup", "hold", "width") for edge in ("rise", "fall")}
+    result = flop.assemble(bit, "typ", synthetic_grid(bit), constraints, [("s", 1.0)], TYP["vdd"], side_runs(bit))
+    ctrl = next(p for p in result["pins"] if p["name"] == "CTRL")
+    arc = next(a for a in ctrl["timing"] if a["related_pin"] == "ISO")
+    clocked = next(a for a in ctrl["timing"] if a["related_pin"] == "CLK")
+    assert arc["cell_fall"]["index_1"] == flop.SIDE_SLEWS and clocked["cell_rise"]["index_1"] == flop.SLEWS
+    assert [row[0] for row in arc["cell_fall"]["values"]] == pytest.approx([0.1 + s for s in flop.SIDE_SLEWS])
+    # the ISO pin's energy stays on the arc runs' slews
+    iso = next(p for p in result["pins"] if p["name"] == "ISO")
+    assert iso["internal_power"][0]["rise_power"]["index_1"] == flop.SLEWS
+
+    text = liberty.library("case", dict(TYP, name="typ"), [result], "test")
+    assert f"lu_table_template (delay_template_{len(flop.SIDE_SLEWS)}x3)" in text
+    assert f"cell_fall (delay_template_{len(flop.SIDE_SLEWS)}x3)" in text
+    assert "cell_rise (delay_template_3x3)" in text
+    lines = views.flop_specify(result)
+    middle = flop.SLEWS[views.SPECIFY_POINT[0]]
+    assert f"    (ISO => CTRL) = ({0.1 + middle:.3f}, {0.1 + middle:.3f});" in lines
+
+
+def test_a_missing_side_run_fails(bit, monkeypatch):
+    monkeypatch.setattr(flop, "area", lambda cell: 200.0)
+    constraints = {(kind, edge): 0.5 for kind in ("setup", "hold", "width") for edge in ("rise", "fall")}
+    runs = side_runs(bit)
+    del runs[(flop.SIDE_SLEWS[2], 1)]
+    with pytest.raises(flop.FlopError, match=f"no side run at slew {flop.SIDE_SLEWS[2]}"):
+        flop.assemble(bit, "typ", synthetic_grid(bit), constraints, [("s", 1.0)], TYP["vdd"], runs)
+
+
+def test_two_grids_of_one_size_are_refused():
+    cells = [{"slews": [0.02, 0.15, 0.6], "loads": [0.001, 0.006, 0.024], "pins": []},
+             {"slews": [0.03, 0.15, 0.6], "loads": [0.001, 0.006, 0.024], "pins": []}]
+    with pytest.raises(liberty.LibertyError, match="two grids of one size"):
+        liberty._grids(cells)

@@ -26,6 +26,10 @@ from .measure import TdeltaError, lesser
 # INPUT SLEW (ns, 20 to 80%) AND LOAD (pF) INDICES, 3 BY 3
 SLEWS = [0.02, 0.15, 0.6]
 LOADS = [0.001, 0.006, 0.024]
+# A side input's arcs take more slews, because the bit's CTRL fall after ISO bends between the
+# three: with these every sampled slew of a 14-point sweep lay within 0.42 of the 5% or 2 ps
+# allowance of the interpolated table at typ and slow.
+SIDE_SLEWS = [0.02, 0.05, 0.085, 0.15, 0.25, 0.4, 0.6]
 POINT = 1                 # slew index of the data edges, the searches and the specify delays
 
 STEP_PS = 20              # largest time step of the searches, which read only final levels
@@ -317,6 +321,50 @@ def arc_plan(flop, tdelta_ns, slew):
     return waves, events
 
 
+def side_plan(flop, tdelta_ns, slew):
+    """Clock and data edges of a run for the side arcs at one more slew: a write of each stored
+    level under which a side edge moves an output, each followed by those edges, a phase apart
+    at the run's slew. CLK and D keep the searches' slew."""
+    phase = flop.get("phase_tdelta", PHASE_TDELTA) * tdelta_ns
+    at = lambda k: START_NS + phase * k
+    side = flop.get("side", {})
+    moving = [edge for edge in side_edges(flop) if edge["moves"]]
+    if not moving:
+        raise FlopError(f"{flop['name']}: no side edge moves an output")
+    groups = sorted({edge["stored"] for edge in moving})
+    k = 1.0
+    clock, data, found, waves = [(at(k), SLEWS[POINT])], [], [], {}
+    for n, stored in enumerate(groups):
+        if n:
+            clock.append((at(k + 1), SLEWS[POINT]))
+            data.append((at(k + 1.5), SLEWS[POINT]))
+            k += 2
+            clock.append((at(k), SLEWS[POINT]))
+        for edge in (e for e in moving if e["stored"] == stored):
+            k += 1
+            waves.setdefault(edge["pin"], (side[edge["pin"]], []))[1].append((at(k), slew))
+            found.append(dict(edge, at=at(k), stop=at(k + 1) - ramp_ns(slew) / 2 - 0.05))
+    waves.update({flop["clock"]: (0, clock), flop["data"]: (groups[0], data)})
+    return waves, {"side": found, "phase": phase, "tstop": at(k + 1)}
+
+
+def side_job(flop, netlist, corner, tdelta_ns, slew, k, folder):
+    """Delays and slews of the side arcs at one slew of SIDE_SLEWS and one load."""
+    waves, events = side_plan(flop, tdelta_ns, slew)
+    text, names = deck(flop, netlist, corner, waves, LOADS[k], events["tstop"], step_ps=ARC_STEP_PS)
+    found, cpu = simulate(folder, text, names, events["tstop"])
+    c = spice.CORNERS[corner]
+    level = levels(flop, c["vdd"], c["vddh"])
+    out = {"delay": {}, "transition": {}, "energy": {}, "charge": {}}
+    for edge in events["side"]:
+        measure_side(found, flop, edge, level, slew, LOADS[k], None, out)
+    return {"delay": out["delay"], "transition": out["transition"]}, cpu
+
+
+def _side(job):
+    return side_job(*job)
+
+
 def arc_job(flop, netlist, corner, tdelta_ns, s, k, folder):
     waves, events = arc_plan(flop, tdelta_ns, SLEWS[s])
     text, names = deck(flop, netlist, corner, waves, LOADS[k], events["tstop"], step_ps=ARC_STEP_PS)
@@ -388,7 +436,8 @@ def measure_arcs(waves, flop, events, vdd, slew, load, vddh=None):
 
 def measure_side(waves, flop, edge, level, slew, load, drawn, out):
     """Delays and slews of the outputs that a side input's edge moves, its energy less the CV2 of
-    the loads it charges, and the input's charge, into out under (pin, edge, stored)."""
+    the loads it charges, and the input's charge, into out under (pin, edge, stored). With drawn
+    None only the delays and slews are taken."""
     t = waves["time"]
     pin, stored = edge["pin"], edge["stored"]
     key = (pin, edge["edge"], stored)
@@ -399,7 +448,8 @@ def measure_side(waves, flop, edge, level, slew, load, drawn, out):
         if not holds(t, waves[f"v({name})"], value, level[name], stop):
             raise FlopError(f"{name} did not settle at {value} after {pin} {edge['edge']} at "
                             f"{edge['at']:.4g} ns with {stored} stored")
-    out["energy"][key] = drawn(start, stop) * 1e12
+    if drawn is not None:
+        out["energy"][key] = drawn(start, stop) * 1e12
     if edge["moves"]:
         rising_in = edge["edge"] == "rise"
         t_in = measure.crossing(t, waves[f"v({pin})"], THRESHOLDS["delay"] / 100 * level[pin], rising_in,
@@ -412,9 +462,10 @@ def measure_side(waves, flop, edge, level, slew, load, drawn, out):
             t_out = measure.crossing(t, v, THRESHOLDS["delay"] / 100 * level[name], rising, start, stop)
             out["delay"][(name, moved, pin)] = (t_out - t_in) * 1e9
             out["transition"][(name, moved, pin)] = _slew(t, v, level[name], rising, start, stop)
-            if rising:
+            if rising and drawn is not None:
                 out["energy"][key] -= load * level[name] * level[name]
-    out["charge"][key] = abs(measure.integral(t, waves[f"i(V{pin})"], start, stop)) * 1e12
+    if drawn is not None:
+        out["charge"][key] = abs(measure.integral(t, waves[f"i(V{pin})"], start, stop)) * 1e12
 
 
 # PASS OR FAIL SEARCHES
@@ -658,23 +709,30 @@ def characterise(name, corner, out=None, workers=None, netlist=None):
 
     arc_jobs = [(flop, netlist, corner, tdelta_ns, s, k, out / f"arc_{s}_{k}")
                 for s in range(len(SLEWS)) for k in range(len(LOADS))]
+    extra = [slew for slew in SIDE_SLEWS if slew not in SLEWS] if flop["side"] else []
+    side_jobs = [(flop, netlist, corner, tdelta_ns, slew, k, out / f"side_{slew * 1e3:g}_{k}")
+                 for slew in extra for k in range(len(LOADS))]
     with ProcessPoolExecutor(max_workers=workers_count(workers)) as pool:
         pending = submit_searches(pool.submit, flop, netlist, corner, tdelta_ns, out, ("setup", "width"))
         pending_arcs = [pool.submit(_arc, job) for job in arc_jobs]
+        pending_sides = [pool.submit(_side, job) for job in side_jobs]
         setups = {edge: stated(pending[("setup", edge)].result()["pass_ns"], tdelta_ns)
                   for edge in ("rise", "fall")}
         pending |= submit_searches(pool.submit, flop, netlist, corner, tdelta_ns, out, ("hold",),
                                    {edge: setups[arrival_edge(edge)] for edge in ("rise", "fall")})
         arcs = [f.result() for f in pending_arcs]
+        sides = [f.result() for f in pending_sides]
         found = [pending[(kind, edge)].result() for kind in ("setup", "hold", "width")
                  for edge in ("rise", "fall")]
     leak, seconds = leakage(flop, netlist, corner, out / "leakage")
-    cpu += seconds + sum(c for _, c in arcs) + sum(f["cpu_s"] for f in found)
-    runs += len(arcs) + sum(f["runs"] for f in found) + 1
+    cpu += seconds + sum(c for _, c in arcs + sides) + sum(f["cpu_s"] for f in found)
+    runs += len(arcs) + len(sides) + sum(f["runs"] for f in found) + 1
 
     grid = {(s, k): arcs[s * len(LOADS) + k][0] for s in range(len(SLEWS)) for k in range(len(LOADS))}
+    side_grid = {(job[4], job[5]): measured for job, (measured, _) in zip(side_jobs, sides)}
+    side_grid |= {(SLEWS[s], k): grid[(s, k)] for s in range(len(SLEWS)) for k in range(len(LOADS))}
     constraints = {(f["kind"], f["edge"]): stated(f["pass_ns"], tdelta_ns) for f in found}
-    result = assemble(flop, corner, grid, constraints, leak, vdd)
+    result = assemble(flop, corner, grid, constraints, leak, vdd, side_grid)
     result.update(tdelta_ns=tdelta_ns, searches=found, cpu_s=round(cpu, 1), runs=runs,
                   wall_s=round(time.monotonic() - started, 1))
     out.mkdir(parents=True, exist_ok=True)
@@ -693,7 +751,7 @@ def _mean_over(grid, part, key):
     return float(np.mean([grid[(s, k)][part][key] for s in range(len(SLEWS)) for k in range(len(LOADS))]))
 
 
-def assemble(flop, corner, grid, constraints, leak, vdd):
+def assemble(flop, corner, grid, constraints, leak, vdd, side_grid=None):
     """Liberty contents of one flip-flop. A write's energy, less leakage and the CV2 of the loads it
     charges, is carried by the IQ output that the ff group names first; the other outputs carry
     none of it, so that a tool that adds every output's energy counts the write once. A side
@@ -751,7 +809,7 @@ def assemble(flop, corner, grid, constraints, leak, vdd):
                                             "rise_power": _grid(grid, "energy", rise_event),
                                             "fall_power": _grid(grid, "energy", fall_event)})
         for related in side:
-            _side_arc(grid, entry, related, [e for e in edges if e["pin"] == related])
+            _side_arc(grid, entry, related, [e for e in edges if e["pin"] == related], side_grid)
         pins.append(entry)
     leakage_mean = float(np.mean([v for _, v in leak]))
     return {"name": flop["name"], "corner": corner, "area": area(flop), "leakage": leak,
@@ -781,9 +839,19 @@ def _side_pin(grid, pin, edges, swing, power_pin):
     return entry
 
 
-def _side_arc(grid, entry, related, edges):
+def _side_grid(side_grid, part, key):
+    """A side arc's table over SIDE_SLEWS and LOADS, from side_grid {(slew, load index): run}."""
+    missing = [slew for slew in SIDE_SLEWS for k in range(len(LOADS)) if (slew, k) not in side_grid]
+    if missing:
+        raise FlopError(f"no side run at slew {missing[0]} ns")
+    return {"index_1": SIDE_SLEWS, "index_2": LOADS,
+            "values": [[side_grid[(slew, k)][part][key] for k in range(len(LOADS))] for slew in SIDE_SLEWS]}
+
+
+def _side_arc(grid, entry, related, edges, side_grid=None):
     """The combinational arc from a side input to the output of entry, and the energy of its edges
-    where this output is the first that they move."""
+    where this output is the first that they move. side_grid: the arc's runs at every slew of
+    SIDE_SLEWS, else its tables take the arc runs' slews."""
     name = entry["name"]
     moving = [e for e in edges if name in e["moves"]]
     if not moving:
@@ -794,8 +862,10 @@ def _side_arc(grid, entry, related, edges):
     power = {"related_pin": related}
     for e in moving:
         moved = e["moves"][name]
-        timing[f"cell_{moved}"] = _grid(grid, "delay", (name, moved, related))
-        timing[f"{moved}_transition"] = _grid(grid, "transition", (name, moved, related))
+        table = (lambda part, key: _side_grid(side_grid, part, key)) if side_grid else \
+            (lambda part, key: _grid(grid, part, key))
+        timing[f"cell_{moved}"] = table("delay", (name, moved, related))
+        timing[f"{moved}_transition"] = table("transition", (name, moved, related))
         if next(iter(e["moves"])) == name:
             power[f"{moved}_power"] = _grid(grid, "energy", (related, e["edge"], e["stored"]))
     entry["timing"].append(timing)

@@ -40,11 +40,18 @@ def _template_names(slews, loads):
 
 
 def _grids(cells):
+    """The cells' grids, and those of any timing table on a grid of its own. Templates are named
+    by their size, so two grids of one size must be one grid."""
     grids = []
     for cell in cells:
-        grid = (tuple(cell["slews"]), tuple(cell["loads"]))
-        if grid not in grids:
-            grids.append(grid)
+        grids.append((tuple(cell["slews"]), tuple(cell["loads"])))
+        grids += [(tuple(table["index_1"]), tuple(table["index_2"])) for pin in cell.get("pins", [])
+                  for arc in pin.get("timing", []) for table in arc.values()
+                  if isinstance(table, dict) and "index_2" in table]
+    grids = list(dict.fromkeys(grids))
+    sizes = [(len(slews), len(loads)) for slews, loads in grids]
+    if len(set(sizes)) != len(sizes):
+        raise LibertyError("two grids of one size, which would share a template name")
     return grids
 
 
@@ -175,7 +182,10 @@ def pin_group(pin, names):
             out.append(f'        sdf_cond : "{arc["when"]}";')
         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if key in arc:
-                out += _table(key, names["delay"], arc[key], 8)
+                table = arc[key]
+                own = _template_names(len(table["index_1"]), len(table["index_2"]))["delay"] \
+                    if "index_2" in table else names["delay"]
+                out += _table(key, own, table, 8)
         for key in ("rise_constraint", "fall_constraint"):
             if key in arc:
                 out += [f"        {key} (scalar) {{", f'          values ("{arc[key]:.6g}");',

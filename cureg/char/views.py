@@ -63,7 +63,9 @@ def flop_specify(result):
     for pin in result["pins"]:
         for arc in pin.get("timing", []):
             if arc["timing_type"] in ("rising_edge", "combinational"):
-                delays = (arc["cell_rise"]["values"][s][k], arc["cell_fall"]["values"][s][k])
+                # a side arc's tables may hold more slews than the cell's grid
+                row = arc["cell_rise"]["index_1"].index(result["slews"][s])
+                delays = (arc["cell_rise"]["values"][row][k], arc["cell_fall"]["values"][row][k])
             if arc["timing_type"] == "rising_edge":
                 polarity = "+" if value_of(pin["function"], 1, side) else "-"
                 lines.append(f"    (posedge {clock} => ({pin['name']} {polarity}: {data})) = "
