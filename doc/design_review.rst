@@ -169,3 +169,8 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - high
      - A VSS shield on Metal3 lies between them.
      - The ``neighbours`` bench, row ``macro_neighbours``.
+   * - DR32
+     - The ISO to CTRL tables held three slews, and CTRL's fall bends between them, 16.6 ps (8%) off at 340 ps and 24 fF.
+     - medium
+     - Those tables take seven ISO slews.
+     - The ``isoslew`` bench, row ``iso_ctrl_between_slews``.

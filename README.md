@@ -281,7 +281,7 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 
 `cureg tile bit` tiles the three cells from `cells/bit/bit.floorplan.toml` with the slice's tiler, which takes a tiled slice or a split leaf as a sub-layout by flattening its committed layout sources. QF and X run on Metal3 tracks 5 and 6, which the cells leave free there, below the VDDH stripe. The bit is a block (LEF CLASS BLOCK), because its HV NWell must never meet a kit cell's VDD NWell. It is 123 sites, 59.04 by 3.78 um, 223.17 um2 by its outline, exactly the sum of the three cells' outlines (87 + 25 + 11 sites); signoff's bounding box of every drawn layer is 272.10 um2.
 
-`cureg char bit --corner typ|slow` characterises the bit with the slice's flip-flop characteriser, which now takes pins on VDDH (the cell table's `hv_pins`), draws energy and leakage from both supplies, and measures an output that also follows a side input (ISO). The arc runs hold ISO low, then add ISO edges with 0 and with 1 stored, and the leakage has the slice's eight states with ISO low and high.
+`cureg char bit --corner typ|slow` characterises the bit with the slice's flip-flop characteriser, which now takes pins on VDDH (the cell table's `hv_pins`), draws energy and leakage from both supplies, and measures an output that also follows a side input (ISO). The arc runs hold ISO low, then add ISO edges with 0 and with 1 stored, and the leakage has the slice's eight states with ISO low and high. The ISO to CTRL tables take seven ISO slews (20, 50, 85, 150, 250, 400 and 600 ps) by the three loads: the arc runs give three of them, and a run for each other slew and load writes 1 and then moves ISO both ways. CTRL's fall after ISO bends between the arc runs' slews: at 1 fF and typ it rises from 24 ps at 20 ps to 31 ps at 85 ps and falls to -46 ps at 600 ps. In a sweep of fourteen ISO slews at each load, typ and slow, in the work tree that became 1d4b5e2, interpolation between these seven missed no slew by more than 0.42 of the allowance of 5% or 2 ps.
 
 | figure | typ | slow |
 |---|---|---|
@@ -293,9 +293,11 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | least CLK high / low width (ps) | 935 / 863 | 1504 / 1397 |
 | CLK, D and ISO capacitance (fF) | 4.39, 2.09 and 4.16 | 4.24, 2.02 and 4.02 |
 | leakage, mean of sixteen states (nW) | 3.16 | 14.71 |
-| runs, core-minutes | 99, 4.27 | 99, 6.82 |
+| runs, core-minutes | 111, 6.21 | 111, 9.78 |
 
-Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became 9fe2432. The setup and hold are found as the slice's are. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL is measured from the start of the ISO ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became 9fe2432, and the runs and core-minutes from the run in the work tree that became 1d4b5e2, beside a CI run on the same machine. The setup and hold are found as the slice's are. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL runs from ISO's 50% point to CTRL's, with CTRL's crossing searched from the start of ISO's ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+
+The `isoslew` bench (`cureg/study/isoslew.py`) writes 1 into the extracted bit and moves ISO both ways at ISO slews midway between the tables' slew points and at 340, 362 and 568 ps, at every load of the index. Our row `iso_ctrl_between_slews` asks that every delay lies within 5% or 2 ps of the table as interpolated between its points. In runs of the bench on the Liberty of the work tree that became 1d4b5e2 the farthest was CTRL's fall at 500 ps and 24 fF, 3.5 ps late at typ and 8.7 ps (2.6%) at slow, in 179 and 231 core-seconds.
 
 ## The register macro
 
