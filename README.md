@@ -279,7 +279,7 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | VDD, VSS | supply | | Metal1 rails, VDD over the 1.2 V part only |
 | VDDH | supply | 3.3 V | Metal3 stripe over the HV part |
 
-`cureg tile bit` tiles the three cells from `cells/bit/bit.floorplan.toml` with the slice's tiler, which takes a tiled slice or a split leaf as a sub-layout by flattening its committed layout sources. QF and X run on Metal3 tracks 5 and 6, which the cells leave free there, below the VDDH stripe. The bit is a block (LEF CLASS BLOCK), because its HV NWell must never meet a kit cell's VDD NWell. It is 123 sites, 59.04 by 3.78 um, 223.17 um2 by its outline, exactly the sum of the three cells' outlines (87 + 25 + 11 sites); signoff's bounding box of every drawn layer is 272.10 um2.
+`cureg tile bit` tiles the three cells from `cells/bit/bit.floorplan.toml` with the slice's tiler, which takes a tiled slice or a split leaf as a sub-layout by flattening its committed layout sources. QF and X run on Metal3 tracks 5 and 6, which the cells leave free there, below the VDDH stripe. The bit is a block (LEF CLASS BLOCK), because its HV NWell must never meet a kit cell's VDD NWell. The bit has no reset and may power up storing either level, so ISO is held high from power-up until every bit has been written, as after a VDD power-off. It is 123 sites, 59.04 by 3.78 um, 223.17 um2 by its outline, exactly the sum of the three cells' outlines (87 + 25 + 11 sites); signoff's bounding box of every drawn layer is 272.10 um2.
 
 `cureg char bit --corner typ|slow` characterises the bit with the slice's flip-flop characteriser, which now takes pins on VDDH (the cell table's `hv_pins`), draws energy and leakage from both supplies, and measures an output that also follows a side input (ISO). The arc runs hold ISO low, then add ISO edges with 0 and with 1 stored, and the leakage has the slice's eight states with ISO low and high. The ISO to CTRL tables take seven ISO slews (20, 50, 85, 150, 250, 400 and 600 ps) by the three loads: the arc runs give three of them, and a run for each other slew and load writes 1 and then moves ISO both ways. CTRL's fall after ISO bends between the arc runs' slews: at 1 fF and typ it rises from 24 ps at 20 ps to 31 ps at 85 ps and falls to -46 ps at 600 ps. In a sweep of fourteen ISO slews at each load, typ and slow, in the work tree that became 1d4b5e2, interpolation between these seven missed no slew by more than 0.42 of the allowance of 5% or 2 ps.
 
