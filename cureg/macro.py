@@ -258,17 +258,17 @@ def close(a, b, space):
     return max(a[0] - b[2], b[0] - a[2]) < space and max(a[1] - b[3], b[1] - a[3]) < space
 
 
-def check_clearance(drawn, joins, rules, own=()):
+def check_clearance(drawn, joins, rules, row_metal=()):
     """Every added shape keeps its layer's spacing from the rows' own shapes and from added shapes
     of other nets, and every via lands on metal below it. Spacing is taken on both axes, which is never
-    less strict than the kit's corner to corner measure. own: the rows' metal of the macro's pin
-    nets, (net, layer, box), which an added shape of the same net may touch. An added via drawn
+    less strict than the kit's corner to corner measure. row_metal: the rows' metal of the macro's
+    pin nets, (net, layer, box), which an added shape of the same net may touch. An added via drawn
     exactly over a via of the rows is the same cut on the same metal."""
     um = rules.grid
     by_layer = {}
     for name, *box in drawn:
         by_layer.setdefault(name, []).append(box)
-    nets = {(layer, tuple(box)): net for net, layer, box in own}
+    nets = {(layer, tuple(box)): net for net, layer, box in row_metal}
     own = {}
     for net, layer, box in joins:
         own.setdefault((net, layer), []).append(box)

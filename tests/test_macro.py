@@ -167,6 +167,10 @@ def test_subtract_leaves_the_holes_out():
      "[column]\n[stripes]\n", "edge of D is"),
     ("[macro]\nrow = \"a\"\ntap = \"b\"\nsigned_off = [8]\nmargin = [0, 0]\n[edge]\n"
      "[column]\nCLK = true\n[stripes]\n", "column of CLK is True"),
+    ("[macro]\nrow = \"a\"\ntap = \"b\"\nsigned_off = [8]\nmargin = [0, 0]\n[edge]\n[column]\n"
+     "[stripes]\nVSS = [1.0]\n[shield]\nnet = \"VDD\"\n", r"\[shield\] takes net, one of the nets"),
+    ("[macro]\nrow = \"a\"\ntap = \"b\"\nsigned_off = [8]\nmargin = [0, 0]\n[edge]\n[column]\n"
+     "[stripes]\nVSS = [1.0]\n[shield]\nnet = \"VSS\"\nwidth = 1\n", r"\[shield\] takes net, one of the nets"),
 ])
 def test_garbled_floorplan(tmp_path, text, says):
     path = tmp_path / "reg8.floorplan.toml"

@@ -42,8 +42,8 @@ RANGES = {                # search brackets in t-delta, the passing end last
     "hold": (-4.0, 3.0),
     "width": (0.5, 5.0),
 }
-HOLD_SLEWS = (SLEWS[0], SLEWS[POINT])   # D slews of a hold search from a stated setup, a few ps
-                                        # apart, one way for each edge
+HOLD_SLEWS = (SLEWS[0], SLEWS[POINT])   # D slews of a hold search from a stated setup, the later
+                                        # pass stated: they need holds 14 ps apart at typ
 MARGIN = 0.1              # a constraint is stated this share of its own size past the last pass,
                           # at least RESOLUTION_TDELTA of t-delta
 LEVEL = 0.1               # share of VDD: an output within this of its rail holds that value
