@@ -329,3 +329,13 @@ def test_clock_energy_takes_the_macros_wiring_on_the_bits_clock_nets(bit, arcs, 
 def test_clock_wiring_below_zero_or_garbled_fails(bit, arcs, added_pf, says):
     with pytest.raises(macro.MacroViewError, match=says):
         macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs, clock_wiring=added_pf)
+
+
+def test_templates_are_those_of_the_macros_own_tables(bit, arcs):
+    ctrl = pin_of(bit, "CTRL")
+    table = {"index_1": [0.02, 0.05, 0.085, 0.15, 0.25, 0.4, 0.6], "index_2": [0.001, 0.006, 0.024],
+             "values": [[0.1, 0.2, 0.3]] * 7}
+    ctrl.setdefault("timing", []).append({"related_pin": "ISO", "timing_type": "combinational",
+                                          "cell_rise": table, "cell_fall": table})
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
+    assert "delay_template_7x3" not in text and "lu_table_template (delay_template_3x3)" in text

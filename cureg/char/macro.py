@@ -265,7 +265,9 @@ def liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring=None, cloc
     pins = _macro_pins(bit, bits, bus_type, arcs, wiring, added * corner["vdd"] ** 2 / 2)
     names = liberty._template_names(len(bit["slews"]), len(bit["loads"]))
 
-    out = liberty.header(library_name(bits, corner["name"]), corner, [bit], generator)
+    # every table of the macro lies on the bit's own grid, whatever grids the bit's side arcs take
+    grid = {"slews": bit["slews"], "loads": bit["loads"]}
+    out = liberty.header(library_name(bits, corner["name"]), corner, [grid], generator)
     out += _bus_type(bus_type, bits)
     out += [f"  cell ({macro_name(bits)}) {{",
             f"    area : {area:.4f};",
