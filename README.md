@@ -402,22 +402,20 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two pairs of runs on fresh clones measured the stages, each pair side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each run slowed the other somewhat, and one run on a fresh clone of dd5fdb5 had all eight cores of the machine to itself:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two runs of 39fb3e9 on fresh clones ran side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other somewhat, and a run of 773d392 pinned to `2-7` shared the machine with the two-core run for its first 45 minutes:
 
-| stage | 6 cores, fc26348 | 2 cores, fc26348 | 6 cores, caed1e3 | 2 cores, caed1e3 | 8 cores, dd5fdb5 |
-|---|---|---|---|---|---|
-| install | 47 s | 48 s | 31 s | 31 s | 42 s |
-| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 134 s | 129 s | 78 s | 77 s | 104 s |
-| extract, our seven cells and sg13g2_dfrbp_1 | 5 s | 6 s | 4 s | 5 s | 3 s |
-| char, two corners of six cells | 750 s | 1438 s | 410 s | 987 s | 400 s |
-| macro (`cureg macro` with its CLK to Q runs, its extraction and the whole-macro comparison) | 263 s | 483 s | 256 s | 663 s | 281 s |
-| block (the flow and the strobe latency check) | 133 s | 134 s | 86 s | 89 s | 79 s |
-| unit tests | 322 s | 350 s | 207 s | 230 s | 181 s |
-| signoff run | 2039 s | 2501 s | 1608 s | 2660 s | 1512 s |
-| whole run | 3693 s | 5089 s | 2680 s | 4742 s | 2602 s |
+| stage | 6 cores, 39fb3e9 | 2 cores, 39fb3e9 | 6 cores, 773d392 |
+|---|---|---|---|
+| install | 25 s | 24 s | 21 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 68 s | 68 s | 54 s |
+| extract, our seven cells and sg13g2_dfrbp_1 | 3 s | 4 s | 3 s |
+| char, two corners of six cells | 386 s | 822 s | 427 s |
+| macro (`cureg macro` with its CLK to Q runs, its extraction and the whole-macro comparison) | 216 s | 588 s | 193 s |
+| block (the flow and the strobe latency check) | 66 s | 70 s | 61 s |
+| unit tests | 153 s | 162 s | 160 s |
+| signoff run | 1508 s | 2313 s | 1507 s |
+| whole run | 2425 s | 4051 s | 2426 s |
 
-Every one of these runs ended SIGNOFF OPEN. The 6-core run of fc26348 also shared its cores with a run of signoff on the macro alone for part of its characterisation. In the two-core run of fc26348 the characterisation took 43.5 core-minutes (the TFF 4.9 and 7.0 at typ and slow, the bit 11.1 and 13.4) and the macro's six CLK to Q runs 13.2. In that of caed1e3 the characterisation took 29.8 core-minutes and the macro's twelve CLK to Q runs 20.7, and signoff's macro decks of arcs took 19.3 minutes at slow and 22.6 at typ, each under signoff's time-out of 30 minutes. Since fc26348 the macro's vectors are 10 instead of 12, with CLK to Q found at typ too, which gives its arcs at typ 20 transients instead of 7. In the 8-core run of dd5fdb5 the characterisation took 35.9 core-minutes (the bit 8.65 at typ and 11.13 at slow), the macro's twelve CLK to Q runs 24.2, and signoff's macro decks of arcs 1071 s at typ and 869 s at slow, by the times of their deck and log files; the arcs check took 1454 s of the signoff stage's 1512 s.
-
-In the signoff stage of the two-core run of fc26348, the logic of every cell took 981 s, the spec rows 1841 s and the arcs 2416 s, the checks running side by side. In the 6-core run of fc26348 the arcs took 1985 s, most of it one ngspice process a corner on the macro: at typ a deck of 7 transients, and at slow a deck of 21. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices. That deck of 21 transients at slow (257 ns simulated in all) took 1335 s of one core when run alone in the work tree that became 3ab6306. A process monitor that read /proc every 2 s beside the 6-core run counted at least 132 core-minutes of ngspice in it, 40 of them the macro's arcs and 24 the bit's characterisation.
+The runs of 39fb3e9 ended SIGNOFF FAIL only at signoff's rebuilt check, on the macro's Liberty templates that 773d392 mended, and the run of 773d392 ended SIGNOFF OPEN. In the two-core run the characterisation took 35.6 core-minutes (the TFF 2.48 and 3.49 at typ and slow, the bit 6.30 and 10.06) and the macro's twelve CLK to Q runs 18.8. Its signoff stage ran the arcs (2269 s) and the spec rows (2225 s) side by side, and the macro's two decks of arcs, one ngspice process a corner, are the longest single runs in them. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices.
 
 The routed block in these runs has 1176 um2 of cells at 50% utilisation of the core and a worst setup slack of about 14 ns at the slow corner, from the flow's final report. The budgets of the plan are 40 minutes on 8 cores and 60 minutes on two, and the pending rows plan:ci:eight-core, plan:ci:two-core and plan:ci:macro-resim hold what these runs took.
