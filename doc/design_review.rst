@@ -38,7 +38,7 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - A budget stated for 8 cores hides the cost on fewer cores. Characterisation alone takes about 32 minutes on two cores, and the whole CI run then exceeds 60 minutes there.
      - high
      - The budget is kept in core-minutes and must fit in 40 minutes on 8 cores. The TFF and the bit use 3 by 3 grids with every output loaded in one run. One run pinned to two cores is timed and its time kept in the README. A breach stays on the pending list with its measured time.
-     - CI stage times, printed by every run, and the README's CI time. ``cureg char`` and the unit tests count their workers from the CPUs that the process may run on. With the macro, ``.ci/run`` took 2602 s on all 8 cores on a fresh clone of dd5fdb5, 2680 s on 6 cores on a fresh clone of caed1e3, and 4742 s in the two-core run of caed1e3 beside that, so both budgets are exceeded (``plan:ci:eight-core``, ``plan:ci:two-core``).
+     - CI stage times, printed by every run, and the README's CI time. ``cureg char`` and the unit tests count their workers from the CPUs that the process may run on. ``.ci/run`` took 2208 s on all 8 cores on a fresh clone of 759054e, within the 40 minutes, and 4051 s in a two-core run of 39fb3e9 beside a 6-core one, over the 60 minutes (``plan:ci:two-core``).
    * - DR6
      - Cell width in whole sites does not force stacked gates to Gat.b, so a model without Gat.b may return the same layout and the poly spacing fault is not caught. Where gates are pulled together, two gates at zero gap merge into one that Gat.b never measures.
      - medium
