@@ -46,9 +46,22 @@ def test_pwl_corners_sit_on_a_picosecond_grid():
     assert text == "PWL(0.000n 0 0.950n 0 1.050n 1.2)"
 
 
-def test_overlapping_edges_are_refused():
-    with pytest.raises(flop.FlopError, match="overlaps"):
-        flop.pwl(0, [(1.0, 0.15), (1.2, 0.15)], VDD)
+def test_overlapping_edges_of_two_slews_are_refused():
+    with pytest.raises(flop.FlopError, match="overlaps the one before it, of another slew"):
+        flop.pwl(0, [(1.0, 0.15), (1.2, 0.6)], VDD)
+    with pytest.raises(flop.FlopError, match="overlaps the one before it"):
+        flop.pwl(0, [(1.0, 0.15), (1.0, 0.15)], VDD)
+    with pytest.raises(flop.FlopError, match="starts before the run"):
+        flop.pwl(0, [(0.1, 0.15)], VDD)
+
+
+# ramps of 0.25 ns whose halves lie 0.2 ns apart add up to 0.8 of the swing, crossing half of it
+# at 1.0 and 1.2 ns
+@pytest.mark.parametrize("start, top", [(0, 0.8 * VDD), (1, 0.2 * VDD)])
+def test_overlapping_edges_of_one_slew_add(start, top):
+    text = flop.pwl(start, [(1.0, 0.15), (1.2, 0.15)], VDD)
+    rest = start * VDD
+    assert text == f"PWL(0.000n {rest:g} 0.875n {rest:g} 1.075n {top:.6g} 1.125n {top:.6g} 1.325n {rest:g})"
 
 
 # JUDGING

@@ -32,9 +32,9 @@ def netlists(tmp_path, monkeypatch):
 # LIBERTY
 
 def test_liberty_case():
-    assert window.read_constraints(LIB, "cureg_tff_1") == {
-        ("setup", "rise"): 0.81, ("setup", "fall"): 0.83, ("hold", "rise"): -0.05, ("hold", "fall"): -0.07}
-    assert window.read_constraints(LIB, "cureg_bit_1")[("hold", "fall")] == -0.06
+    assert window.read_constraints(LIB, "cureg_tff_1") == ({
+        ("setup", "rise"): 0.81, ("setup", "fall"): 0.83, ("hold", "rise"): -0.05, ("hold", "fall"): -0.07}, 0.6)
+    assert window.read_constraints(LIB, "cureg_bit_1")[0][("hold", "fall")] == -0.06
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -44,6 +44,8 @@ def test_liberty_case():
     ('"1ns"', '"1ps"', "time_unit is '1ps'"),
     ("cell (cureg_tff_1)", "cell (cureg_tff_2)", "0 groups cell (cureg_tff_1)"),
     ("pin (D)", "pin (DN)", "0 groups pin (D)"),
+    ("max_transition : 0.6;", "", "max_transition of D is None"),
+    ("max_transition : 0.6;", "max_transition : 0.6ns;", "max_transition of D is '0.6ns'"),
     ("  }\n}", "  }\n", "ends inside a group")])
 def test_missing_or_garbled_liberty(tmp_path, old, new, says):
     text = LIB.read_text()
@@ -61,7 +63,7 @@ def test_missing_liberty(tmp_path):
 # CASES
 
 def cases_of(cell):
-    return window.cases(cell, window.read_constraints(LIB, cell), TDELTA)
+    return window.cases(cell, window.read_constraints(LIB, cell)[0], TDELTA)
 
 
 @pytest.mark.parametrize("cell, one, zero", [
@@ -71,7 +73,12 @@ def test_each_write_takes_the_setup_that_brings_it_and_the_hold_that_leaves_it(c
     assert {(case.new, case.slew, case.short): (case.setup, case.hold) for case in found} == {
         (new, slew, short): pair for new, pair in ((1, one), (0, zero)) for slew in window.DATA_SLEWS
         for short in (False, True)}
-    assert len(found) == 8 and len({case.name for case in found}) == 8
+    assert len(found) == 20 and len({case.name for case in found}) == 20
+
+
+def test_the_slews_reach_the_d_pins_max_transition():
+    assert max(window.DATA_SLEWS) == flop.SLEWS[-1]
+    assert {0.25, 0.35, 0.6} <= set(window.DATA_SLEWS) and set(flop.HOLD_SLEWS) <= set(window.DATA_SLEWS)
 
 
 # 30% of the hold, or 0.05 t-delta where that is more, in either order
@@ -79,7 +86,7 @@ def test_each_write_takes_the_setup_that_brings_it_and_the_hold_that_leaves_it(c
 def test_short_cases_leave_before_the_hold(hold, leave):
     case = window.cases("cureg_tff_1", {("setup", "rise"): 0.8, ("setup", "fall"): 0.8,
                                         ("hold", "rise"): hold, ("hold", "fall"): hold}, TDELTA)
-    assert [c.leave for c in case if c.short] == pytest.approx([leave] * 4)
+    assert [c.leave for c in case if c.short] == pytest.approx([leave] * 2 * len(window.DATA_SLEWS))
     assert {c.leave for c in case if not c.short} == {hold}
 
 
@@ -147,18 +154,18 @@ def test_outputs_just_past_their_band(monkeypatch, specs, netlists, tmp_path, of
             assert window.run_case(case, specs[cell], netlists[cell], "typ", "* header", tmp_path)[0] is written
 
 
-# a window just longer than D's ramps is run, one just shorter is a miss without a run
+# a window just longer than half of D's ramp is run, one just shorter is a miss without a run
 @pytest.mark.parametrize("extra, runs", [(1e-3, 1), (-1e-3, 0)])
-def test_a_window_shorter_than_the_ramps_of_d(monkeypatch, specs, netlists, tmp_path, extra, runs):
+def test_a_window_shorter_than_half_the_ramp_of_d(monkeypatch, specs, netlists, tmp_path, extra, runs):
     fake_runs(monkeypatch, written_levels())
     ran = []
     simulate = flop.simulate
     monkeypatch.setattr(flop, "simulate", lambda *args: ran.append(1) or simulate(*args))
-    ramp = flop.ramp_ns(0.15)
-    case = window.Case("cureg_tff_1", 1, 0.8, ramp - 0.8 + extra, 0.15, ramp - 0.8 + extra)
+    half = flop.ramp_ns(0.6) / 2
+    case = window.Case("cureg_tff_1", 1, 0.8, half - 0.8 + extra, 0.6, half - 0.8 + extra)
     written, _ = window.run_case(case, specs["cureg_tff_1"], netlists["cureg_tff_1"], "typ", "* header", tmp_path)
     assert (written, len(ran)) == (bool(runs), runs)
-    assert ("shorter than D's ramps" in window.outcome_text(case, written)) is not bool(runs)
+    assert ("never reaches half its swing" in window.outcome_text(case, written)) is not bool(runs)
 
 
 def test_qf_of_the_bit_left_behind_is_a_miss(monkeypatch, specs, netlists, tmp_path):
@@ -177,13 +184,19 @@ def test_main_counts_misses(monkeypatch, netlists, tmp_path, capsys):
     fake_runs(monkeypatch, level)
     assert window.main(["--corner", "typ", "--folder", str(tmp_path), "--lib", str(LIB)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[:2] == ["misses = 4", "short_writes = 4"] and out[2].startswith("core_s = ")
+    assert out[:2] == ["misses = 10", "short_writes = 10"] and out[2].startswith("core_s = ")
     assert all(line.startswith("* ") for line in out[3:])
+    slews = [f"{slew * 1e3:.0f}ps" for slew in window.DATA_SLEWS]
     assert [line.split(":")[0] for line in out if "MISS" in line] == [
-        "* cureg_tff_1_write1_20ps_short", "* cureg_tff_1_write1_150ps_short",
-        "* cureg_tff_1_write0_20ps_short", "* cureg_tff_1_write0_150ps_short",
-        "* cureg_bit_1_write1_20ps", "* cureg_bit_1_write1_150ps",
-        "* cureg_bit_1_write0_20ps", "* cureg_bit_1_write0_150ps"]
+        *(f"* cureg_tff_1_write{new}_{slew}_short" for new in (1, 0) for slew in slews),
+        *(f"* cureg_bit_1_write{new}_{slew}" for new in (1, 0) for slew in slews)]
+
+
+def test_main_fails_where_the_liberty_admits_a_slower_d(monkeypatch, netlists, tmp_path, capsys):
+    monkeypatch.setattr(flop, "simulate", None)
+    (tmp_path / "slow.lib").write_text(LIB.read_text().replace("max_transition : 0.6;", "max_transition : 0.601;", 1))
+    assert window.main(["--corner", "typ", "--folder", str(tmp_path), "--lib", str(tmp_path / "slow.lib")]) == 1
+    assert "cureg_tff_1 admits D edges up to 0.601 ns, past the bench's greatest 0.6 ns" in capsys.readouterr().err
 
 
 def test_main_fails_on_a_failed_run(monkeypatch, netlists, tmp_path, capsys):

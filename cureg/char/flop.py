@@ -177,18 +177,31 @@ def ramp_ns(slew):
 
 
 def pwl(start, edges, vdd):
-    """PWL text of a pin that rests at start and changes at each (50% time ns, slew ns)."""
-    level = start
-    points = [(0.0, level * vdd)]
-    for at, slew in sorted(edges):
+    """PWL text of a pin that rests at start and changes at each (50% time ns, slew ns). Edges of
+    one slew may overlap: their ramps add, as from a linear driver, so that a pulse narrower than
+    its ramps turns back short of the rail and still crosses half its swing at each edge's time,
+    while it is wider than half a ramp."""
+    edges = sorted(edges)
+    ramps = []
+    for k, (at, slew) in enumerate(edges):
         half = ramp_ns(slew) / 2
-        if at - half <= points[-1][0]:
+        if at - half <= 0.0:
+            raise FlopError(f"edge at {at:.4g} ns starts before the run")
+        if k and at - half < ramps[-1][1] and slew != edges[k - 1][1]:
+            raise FlopError(f"edge at {at:.4g} ns overlaps the one before it, of another slew")
+        if k and at <= edges[k - 1][0]:
             raise FlopError(f"edge at {at:.4g} ns overlaps the one before it")
-        points.append((at - half, level * vdd))
-        level = 1 - level
-        points.append((at + half, level * vdd))
+        ramps.append((at - half, at + half))
+    sign = [1 if (start + k) % 2 == 0 else -1 for k in range(len(ramps))]
+
+    def level(t):
+        share = start + sum(s * min(max((t - a) / (b - a), 0.0), 1.0) for s, (a, b) in zip(sign, ramps))
+        return share * vdd
+
     # Corners on a 1 ps grid: ngspice-45 stopped with 'timestep too small' at a corner 0.1 ps off it.
-    return "PWL(" + " ".join(f"{t:.3f}n {v:.6g}" for t, v in points) + ")"
+    # A corner within half a picosecond of the one before takes its place.
+    points = {round(t, 3): level(t) for t in sorted({0.0, *(t for ramp in ramps for t in ramp)})}
+    return "PWL(" + " ".join(f"{t:.3f}n {v:.6g}" for t, v in points.items()) + ")"
 
 
 def deck(flop, netlist, corner, waves, load, tstop, probes=(), title="transient", step_ps=STEP_PS,

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +15,9 @@ from .macrohold import MacroholdError, TDELTA_NS, children, only, parse_liberty,
 
 CELLS = {"cureg_tff_1": None, "cureg_bit_1": "qf"}   # each cell and its QF net, where inner
 BENCH_CELL = "cureg_tff_1"                                # the netlist that signoff hands over
-DATA_SLEWS = flop.HOLD_SLEWS   # D's, as the hold searches take them; CLK's is the searches' own
+# D's: the hold searches' two, and three more up to the D pin's max_transition; CLK's is the
+# searches' own
+DATA_SLEWS = (*flop.HOLD_SLEWS, 0.25, 0.35, 0.6)
 KINDS = {"setup": "setup_rising", "hold": "hold_rising"}
 SENSES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
@@ -26,7 +29,7 @@ class WindowError(ValueError):
 # LIBERTY
 
 def read_constraints(path, cell):
-    """Setup and hold of D against CLK, {(kind, sense): ns}."""
+    """Setup and hold of D against CLK, {(kind, sense): ns}, and D's max_transition (ns)."""
     path = Path(path)
     where = str(path)
     try:
@@ -38,6 +41,9 @@ def read_constraints(path, cell):
         inside = f"{where}, cell {cell}"
         pin = only(only(library, "cell", cell, where), "pin", "D", inside)
         found = {}
+        limit = pin["simple"].get("max_transition")
+        if limit is None or not re.fullmatch(spice.NUMBER, limit):
+            raise WindowError(f"{inside}: max_transition of D is {limit!r}, not a number")
         for kind, timing_type in KINDS.items():
             timings = [t for t in children(pin, "timing")
                        if t["simple"].get("timing_type") == timing_type
@@ -53,7 +59,7 @@ def read_constraints(path, cell):
         raise WindowError(f"{where}: {error.strerror}") from None
     except MacroholdError as error:
         raise WindowError(str(error)) from None
-    return found
+    return found, float(limit)
 
 
 # CASES
@@ -102,9 +108,10 @@ def cases(cell, constraints, tdelta):
 
 def run_case(case, spec, netlist, corner, header, folder):
     """Whether every output and QF show the new value, judged SETTLE_TDELTA after the last change,
-    and the processor time (s). The first CLK edge stores the complement. A window no longer than
-    D's own ramps is written by no D of that slew, and is not run."""
-    if case.width <= flop.ramp_ns(case.slew):
+    and the processor time (s). The first CLK edge stores the complement. D's two edges may
+    overlap, and then turn back short of the rail; a window no longer than half of D's ramp never
+    takes D to half its swing, is written by no D of that slew, and is not run."""
+    if case.width <= flop.ramp_ns(case.slew) / 2:
         return False, 0.0
     tdelta = TDELTA_NS[corner]
     c = spice.CORNERS[corner]
@@ -130,8 +137,8 @@ def missed(case, written):
 def outcome_text(case, written):
     if written:
         verdict = "written"
-    elif case.width <= flop.ramp_ns(case.slew):
-        verdict = "not written, shorter than D's ramps"
+    elif case.width <= flop.ramp_ns(case.slew) / 2:
+        verdict = "not written, D never reaches half its swing"
     else:
         verdict = "not written"
     expected = "not written" if case.short else "written"
@@ -169,8 +176,13 @@ def main(argv=None):
                 raise WindowError(f"{path}: missing")
         lib = options.lib or ROOT / "lib" / f"cureg_{corner}.lib"
         specs = {cell: flop.flop_spec(cell) for cell in CELLS}
-        all_cases = [case for cell in CELLS
-                     for case in cases(cell, read_constraints(lib, cell), TDELTA_NS[corner])]
+        all_cases = []
+        for cell in CELLS:
+            constraints, limit = read_constraints(lib, cell)
+            if limit > max(DATA_SLEWS):
+                raise WindowError(f"{lib}: {cell} admits D edges up to {limit:g} ns, past the "
+                                  f"bench's greatest {max(DATA_SLEWS):g} ns")
+            all_cases += cases(cell, constraints, TDELTA_NS[corner])
 
         started = time.monotonic()
         before = figure.core_seconds()

@@ -4,6 +4,7 @@ library (window_cells) {
   cell (cureg_tff_1) {
     pin (D) {
       direction : input;
+      max_transition : 0.6;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -29,6 +30,7 @@ library (window_cells) {
   cell (cureg_bit_1) {
     pin (D) {
       direction : input;
+      max_transition : 0.6;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
