@@ -145,52 +145,73 @@ def test_unknown_search():
 
 
 def fake_search_runs(monkeypatch, boundary):
-    """Every trial's (offset, arrival of D, D slew), each passing from boundary[D slew] on."""
+    """Every trial's (offset, arrival of D, D slew, CLK slew), each passing from boundary on."""
     tried = []
 
-    def trial(spec, kind, edge, offset, tdelta_ns, arrive=None, data_slew=flop.SLEWS[flop.POINT]):
-        tried.append((offset, arrive, data_slew))
+    def trial(spec, kind, edge, offset, tdelta_ns, arrive=None, data_slew=flop.SLEWS[flop.POINT],
+              clock_slew=flop.SLEWS[flop.POINT]):
+        tried.append((offset, arrive, data_slew, clock_slew))
         return {}, 1, 1.0
     monkeypatch.setattr(flop, "trial", trial)
     monkeypatch.setattr(flop, "deck", lambda *args, **kwargs: ("", []))
     monkeypatch.setattr(flop, "simulate", lambda *args: ({}, 0.1))
-    monkeypatch.setattr(flop, "captured", lambda *args: tried[-1][0] >= boundary[tried[-1][2]])
+    monkeypatch.setattr(flop, "captured", lambda *args: tried[-1][0] >= boundary)
     return tried
 
 
-# the later of the two holds is stated, whichever D slew needs it
-@pytest.mark.parametrize("sharp, middle", [(-0.03, -0.05), (-0.05, -0.03)])
-def test_hold_search_with_an_arrival_takes_the_later_pass_of_both_slews(monkeypatch, tmp_path, sharp, middle):
+# its failing end is a D pulse just wider than half its ramp, at the point's own slews
+@pytest.mark.parametrize("point", [(0.6, 0.02), (0.02, 0.6)])
+def test_hold_search_with_an_arrival(monkeypatch, tmp_path, point):
     tdelta, arrive = 0.62, 0.83
-    slews = flop.HOLD_SLEWS
-    tried = fake_search_runs(monkeypatch, {slews[0]: sharp, slews[1]: middle})
-    found = flop.search((TFF, "net.spice", "typ", "hold", "rise", tdelta, tmp_path, arrive))
-    shortest = flop.ramp_ns(max(slews)) + flop.RESOLUTION_TDELTA * tdelta - arrive
-    assert tried[:2] == [(pytest.approx(3 * tdelta), arrive, slews[0]), (pytest.approx(shortest), arrive, slews[0])]
-    assert {a for _, a, _ in tried} == {arrive} and {s for _, _, s in tried} == set(slews)
-    assert found["arrive_ns"] == arrive and found["data_slew_ns"] == slews[sharp < middle]
-    assert found["fail_ns"] < max(sharp, middle) <= found["pass_ns"]
+    tried = fake_search_runs(monkeypatch, -0.04)
+    found = flop.search((TFF, "net.spice", "typ", "hold", "rise", tdelta, tmp_path, point, arrive))
+    narrowest = flop.ramp_ns(point[0]) / 2 + flop.RESOLUTION_TDELTA * tdelta - arrive
+    assert [t[0] for t in tried[:2]] == [pytest.approx(3 * tdelta), pytest.approx(narrowest)]
+    assert {t[1:] for t in tried} == {(arrive, *point)}
+    assert (found["arrive_ns"], found["data_slew_ns"], found["clock_slew_ns"]) == (arrive, *point)
+    assert found["fail_ns"] < -0.04 <= found["pass_ns"]
     assert found["pass_ns"] - found["fail_ns"] <= flop.RESOLUTION_TDELTA * tdelta
 
 
-def test_hold_search_without_an_arrival_keeps_its_bracket_and_slew(monkeypatch, tmp_path):
-    tried = fake_search_runs(monkeypatch, {flop.SLEWS[flop.POINT]: -0.7})
+def test_hold_search_without_an_arrival_keeps_its_bracket_and_slews(monkeypatch, tmp_path):
+    tried = fake_search_runs(monkeypatch, -0.7)
     found = flop.search((TFF, "net.spice", "typ", "hold", "fall", 0.62, tmp_path))
-    assert tried[1] == (pytest.approx(-4 * 0.62), None, flop.SLEWS[flop.POINT]) and found["arrive_ns"] is None
-    assert {s for _, _, s in tried} == {flop.SLEWS[flop.POINT]}
+    middle = flop.SLEWS[flop.POINT]
+    assert tried[1] == (pytest.approx(-4 * 0.62), None, middle, middle) and found["arrive_ns"] is None
 
 
 def test_only_a_hold_search_takes_an_arrival(monkeypatch, tmp_path):
-    fake_search_runs(monkeypatch, {flop.SLEWS[flop.POINT]: 0.7})
+    fake_search_runs(monkeypatch, 0.7)
     with pytest.raises(flop.FlopError, match="a setup search takes no arrival"):
-        flop.search((TFF, "net.spice", "typ", "setup", "rise", 0.62, tmp_path, 0.8))
+        flop.search((TFF, "net.spice", "typ", "setup", "rise", 0.62, tmp_path, (0.15, 0.15), 0.8))
 
 
-def test_hold_searches_take_the_arrival_of_their_own_edge(tmp_path):
+def test_a_search_without_a_boundary_names_its_point(monkeypatch, tmp_path):
+    fake_search_runs(monkeypatch, 100.0)
+    with pytest.raises(flop.FlopError, match="setup rise, D slew 600 ps, CLK slew 20 ps: fails at"):
+        flop.search((TFF, "net.spice", "typ", "setup", "rise", 0.62, tmp_path, (0.6, 0.02)))
+
+
+def test_setup_and_hold_are_searched_at_every_point_and_width_at_one(tmp_path):
+    points = [(d, k) for d in flop.CONSTRAINT_SLEWS for k in flop.CONSTRAINT_SLEWS]
+    arrivals = {(edge, point): 0.9 + 0.01 * n + (edge == "fall") for n, point in enumerate(points)
+                for edge in ("rise", "fall")}
     jobs = flop.submit_searches(lambda function, job: job, TFF, "net.spice", "typ", 0.62, tmp_path,
-                                ("setup", "hold"), {"rise": 0.93, "fall": 0.81})
-    assert [job[7:] for job in jobs.values()] == [(), (), (0.93,), (0.81,)]
-    assert [key for key in jobs] == [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+                                ("setup", "hold", "width"), arrivals)
+    middle = (flop.SLEWS[flop.POINT],) * 2
+    assert list(jobs) == [(kind, edge, point) for kind in ("setup", "hold") for edge in ("rise", "fall")
+                          for point in points] + [("width", edge, middle) for edge in ("rise", "fall")]
+    for (kind, edge, point), job in jobs.items():
+        assert job[7] == point
+        assert job[8:] == ((arrivals[(edge, point)],) if kind == "hold" else ())
+    assert len({job[6] for job in jobs.values()}) == len(jobs)
+
+
+def test_trial_takes_the_slews_of_d_and_clk():
+    for kind, arrive in (("setup", None), ("hold", 0.83)):
+        waves, _, _ = flop.trial(TFF, kind, "rise", 0.1, 0.6, arrive, data_slew=0.6, clock_slew=0.02)
+        assert {slew for _, slew in waves["D"][1]} == {0.6}
+        assert {slew for _, slew in waves["CLK"][1]} == {0.02}
 
 
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
@@ -236,6 +257,23 @@ def test_storage_nets_follow_the_open_latch():
 
 # VIEWS
 
+def constraint_table(value, peak=None):
+    """A setup or hold table that holds value everywhere but peak at its last point."""
+    slews = list(flop.CONSTRAINT_SLEWS)
+    values = [[value] * len(slews) for _ in slews]
+    if peak is not None:
+        values[-1][-1] = peak
+    return {"index_1": slews, "index_2": slews, "values": values}
+
+
+def every_constraint(value):
+    """The searches' constraints as characterise keys them, all at value."""
+    points = [(d, k) for d in flop.CONSTRAINT_SLEWS for k in flop.CONSTRAINT_SLEWS]
+    middle = (flop.SLEWS[flop.POINT],) * 2
+    return {(kind, edge, point): value for edge in ("rise", "fall")
+            for kind, chosen in (("setup", points), ("hold", points), ("width", [middle])) for point in chosen}
+
+
 def result_with(setup_rise, setup_fall):
     table = {"index_1": [0.02, 0.15, 0.6], "index_2": [0.001, 0.006, 0.024],
              "values": [[0.5] * 3, [0.5, 0.6, 0.7], [0.7] * 3]}
@@ -247,14 +285,16 @@ def result_with(setup_rise, setup_fall):
                          {"timing_type": "setup_rising", "related_pin": "CLK",
                           "rise_constraint": setup_rise, "fall_constraint": setup_fall},
                          {"timing_type": "hold_rising", "related_pin": "CLK",
-                          "rise_constraint": -0.65, "fall_constraint": -0.63}]},
+                          "rise_constraint": constraint_table(-0.65),
+                          "fall_constraint": constraint_table(-0.66, -0.63)}]},
                      {"name": "Q", "function": "IQ", "timing": [
                          {"timing_type": "rising_edge", "related_pin": "CLK", "cell_rise": table,
                           "cell_fall": table}]}]}
 
 
-@pytest.mark.parametrize("rise, fall", [(0.80, 0.78), (0.78, 0.80)])
-def test_specify_takes_the_greater_setup_in_either_order(rise, fall):
+@pytest.mark.parametrize("rise, fall", [
+    (constraint_table(0.80), constraint_table(0.78)), (constraint_table(0.78), constraint_table(0.79, 0.80))])
+def test_specify_takes_the_greatest_setup_and_hold_in_either_order(rise, fall):
     lines = views.flop_specify(result_with(rise, fall))
     assert "    $setuphold(posedge CLK, D, 0.800, -0.630);" in lines
     assert "    (posedge CLK => (Q +: D)) = (0.600, 0.600);" in lines
@@ -270,6 +310,10 @@ def test_committed_liberty_holds_the_flip_flop():
         assert line in cell
     assert "lu_table_template (delay_template_3x3)" in text
     assert "lu_table_template (delay_template)" in text
+    template = text[text.index("lu_table_template (constraint_template_3x3)"):]
+    assert template.splitlines()[1:3] == ["    variable_1 : constrained_pin_transition;",
+                                          "    variable_2 : related_pin_transition;"]
+    assert "rise_constraint (constraint_template_3x3)" in cell
 
 
 def test_template_names_by_grid():
@@ -560,7 +604,7 @@ def synthetic_grid(cell):
 
 def bit_result(bit, monkeypatch):
     monkeypatch.setattr(flop, "area", lambda cell: 200.0)
-    constraints = {(kind, edge): 0.5 for kind in ("setup", "hold", "width") for edge in ("rise", "fall")}
+    constraints = every_constraint(0.5)
     leak = [("!CLK&!D&!ISO&!Q", 2.0), ("CLK&D&ISO&Q", 3.0)]
     return flop.assemble(bit, "typ", synthetic_grid(bit), constraints, leak, TYP["vdd"])
 
@@ -605,7 +649,7 @@ def test_bit_specify_paths(bit, monkeypatch):
 
 def test_tff_result_stays_on_vdd(monkeypatch):
     monkeypatch.setattr(flop, "area", lambda cell: 150.0)
-    constraints = {(kind, edge): 0.5 for kind in ("setup", "hold", "width") for edge in ("rise", "fall")}
+    constraints = every_constraint(0.5)
     result = flop.assemble(TFF, "typ", synthetic_grid(TFF), constraints, [("s", 1.0)], TYP["vdd"])
     assert result["supplies"] == ["VDD"] and result["side"] == {}
     assert {p["related_power_pin"] for p in result["pins"]} == {"VDD"}
@@ -673,7 +717,7 @@ def side_runs(cell, value=lambda slew, k: 0.1 + slew):
 
 def test_side_arcs_take_every_side_slew(bit, monkeypatch):
     monkeypatch.setattr(flop, "area", lambda cell: 200.0)
-    constraints = {(kind, edge): 0.5 for kind in ("setup", "hold", "width") for edge in ("rise", "fall")}
+    constraints = every_constraint(0.5)
     result = flop.assemble(bit, "typ", synthetic_grid(bit), constraints, [("s", 1.0)], TYP["vdd"], side_runs(bit))
     ctrl = next(p for p in result["pins"] if p["name"] == "CTRL")
     arc = next(a for a in ctrl["timing"] if a["related_pin"] == "ISO")
@@ -695,7 +739,7 @@ def test_side_arcs_take_every_side_slew(bit, monkeypatch):
 
 def test_a_missing_side_run_fails(bit, monkeypatch):
     monkeypatch.setattr(flop, "area", lambda cell: 200.0)
-    constraints = {(kind, edge): 0.5 for kind in ("setup", "hold", "width") for edge in ("rise", "fall")}
+    constraints = every_constraint(0.5)
     runs = side_runs(bit)
     del runs[(flop.SIDE_SLEWS[2], 1)]
     with pytest.raises(flop.FlopError, match=f"no side run at slew {flop.SIDE_SLEWS[2]}"):

@@ -233,6 +233,39 @@ def test_a_spoilt_bit_result_is_refused(bit, spoil, message, arcs):
             macro.verilog_text(bit, BITS, "test", arcs)
 
 
+def garbled_setup(bit):
+    arc = next(arc for arc in pin_of(bit, "D")["timing"] if arc["timing_type"] == "setup_rising")
+    arc["fall_constraint"]["values"][2][0] = "late"
+
+
+def test_a_garbled_setup_table_is_refused(bit, arcs):
+    garbled_setup(bit)
+    with pytest.raises(macro.MacroViewError, match=r"fall_constraint values\[2\]\[0\] is 'late'"):
+        macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
+
+
+def test_setup_and_hold_tables_are_the_bits(bit, arcs):
+    text = macro.liberty_text(bit, BITS, AREA, TYP, "test", arcs)
+    single = liberty.library("cureg_typ", TYP, [bit], "test")
+    template = group(single, "lu_table_template (constraint_template_3x3) {")
+    assert template in text
+    for timing_type in ("setup_rising", "hold_rising"):
+        mine = group(text[text.index(f"timing_type : {timing_type};"):], "rise_constraint (")
+        theirs = group(single[single.index(f"timing_type : {timing_type};"):], "rise_constraint (")
+        assert mine == theirs and mine.startswith("rise_constraint (constraint_template_3x3)")
+
+
+# the greatest of both senses and every point, wherever it lies
+@pytest.mark.parametrize("where", [("rise_constraint", 0, 2), ("fall_constraint", 2, 0)])
+def test_greatest_constraint_of_the_tables(where):
+    tables = {key: {"index_1": [0.02, 0.15, 0.6], "index_2": [0.02, 0.15, 0.6], "values": [[0.5] * 3 for _ in range(3)]}
+              for key in ("rise_constraint", "fall_constraint")}
+    key, row, column = where
+    tables[key]["values"][row][column] = 0.75
+    assert macro._greatest(tables, ("rise_constraint", "fall_constraint")) == 0.75
+    assert macro._greatest({"rise_constraint": 0.3, "fall_constraint": 0.4}, ("rise_constraint", "fall_constraint")) == 0.4
+
+
 @pytest.mark.parametrize("bits", [0, -8, "8", 2.0])
 def test_bits_must_be_a_positive_integer(bit, bits):
     with pytest.raises(macro.MacroViewError, match="not a positive integer"):

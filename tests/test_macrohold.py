@@ -150,6 +150,74 @@ def test_missing_or_garbled_liberty(tmp_path, old, new, says):
         macrohold.read_constraints(tmp_path / "bad.lib")
 
 
+# CONSTRAINT TABLES
+
+TABLE_LIB = """library (tables) {{
+  lu_table_template (constraint_template_3x2) {{
+    variable_1 : {first};
+    variable_2 : {second};
+  }}
+  cell (x) {{ pin (D) {{ timing () {{
+    rise_constraint (constraint_template_3x2) {{
+      index_1 ("{index_1}");
+      index_2 ("{index_2}");
+      values ({values});
+    }}
+  }} }} }}
+}}"""
+D_FIRST = dict(first="constrained_pin_transition", second="related_pin_transition",
+               index_1="0.02, 0.15, 0.6", index_2="0.02, 0.6", values='"0.7, 0.6", "0.8, 0.65", "0.9, 0.75"')
+# the same table with CLK's slews first
+CLK_FIRST = dict(first="related_pin_transition", second="constrained_pin_transition",
+                 index_1="0.02, 0.6", index_2="0.02, 0.15, 0.6", values='"0.7, 0.8, 0.9", "0.6, 0.65, 0.75"')
+
+
+def table_of(tmp_path, **fields):
+    path = tmp_path / "table.lib"
+    path.write_text(TABLE_LIB.format(**fields))
+    library = macrohold.only(macrohold.parse_liberty(path.read_text(), "table.lib"), "library", None, "table.lib")
+    group = library["groups"][1]["groups"][0]["groups"][0]["groups"][0]
+    return macrohold.constraint(library, group, "rise_constraint", "table.lib")
+
+
+# by hand: at D 0.375 ns, halfway from 0.15 to 0.6, and CLK 0.31 ns, half of the way from 0.02 to
+# 0.6, the D rows give 0.725 and 0.825 and their middle 0.775
+@pytest.mark.parametrize("fields", [D_FIRST, CLK_FIRST])
+def test_a_table_between_its_points(tmp_path, fields):
+    table = table_of(tmp_path, **fields)
+    assert table.at(0.375, 0.31) == pytest.approx(0.775)
+    assert table.at(0.15, 0.6) == pytest.approx(0.65) and table.at(0.6, 0.02) == pytest.approx(0.9)
+    assert table.at(0.02, 0.02) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("slews, says", [((0.601, 0.15), "D slew 0.601 ns lies outside"),
+                                         ((0.15, 0.019), "CLK slew 0.019 ns lies outside")])
+def test_a_slew_past_the_table(tmp_path, slews, says):
+    with pytest.raises(macrohold.MacroholdError, match=says):
+        table_of(tmp_path, **D_FIRST).at(*slews)
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"first": "input_net_transition"}, "not D's slew and CLK's"),
+    ({"index_1": "0.02, 0.6, 0.15"}, "does not rise"),
+    ({"index_2": "0.02, 0.6, 0.9"}, "has 6 values, not 3 by 3"),
+    ({"values": '"0.7, 0.6", "0.8, 0.65", "0.9, x"'}, "'x' is not a number"),
+    ({"index_1": "0.02, 0.15, 0.6e"}, "'0.6e' is not a number")])
+def test_a_garbled_table(tmp_path, change, says):
+    with pytest.raises(macrohold.MacroholdError, match=re.escape(says)):
+        table_of(tmp_path, **(D_FIRST | change))
+
+
+def test_a_table_without_its_template(tmp_path):
+    text = TABLE_LIB.format(**D_FIRST).replace("lu_table_template (constraint_template_3x2)",
+                                               "lu_table_template (constraint_template_3x3)")
+    (tmp_path / "table.lib").write_text(text)
+    library = macrohold.only(macrohold.parse_liberty(text, "t"), "library", None, "t")
+    group = library["groups"][1]["groups"][0]["groups"][0]["groups"][0]
+    with pytest.raises(macrohold.MacroholdError, match="template 'constraint_template_3x2', which the library holds 0"):
+        macrohold.constraint(library, group, "rise_constraint", "t")
+
+
 # LOGS
 
 def test_log_of_the_typ_run():

@@ -6,7 +6,7 @@ import pytest
 from cureg import spice
 from cureg.char import flop
 from cureg.rules import ROOT
-from cureg.study import window
+from cureg.study import macrohold, window
 
 LIB = ROOT / "tests" / "cases" / "window_cells.lib"
 PORTS = {"cureg_tff_1": "D CLK Q QN QF VDD VSS", "cureg_bit_1": "D CLK ISO Q CTRL VDD VDDH VSS"}
@@ -32,9 +32,11 @@ def netlists(tmp_path, monkeypatch):
 # LIBERTY
 
 def test_liberty_case():
-    assert window.read_constraints(LIB, "cureg_tff_1") == ({
-        ("setup", "rise"): 0.81, ("setup", "fall"): 0.83, ("hold", "rise"): -0.05, ("hold", "fall"): -0.07}, 0.6)
-    assert window.read_constraints(LIB, "cureg_bit_1")[0][("hold", "fall")] == -0.06
+    constraints, limits = window.read_constraints(LIB, "cureg_tff_1")
+    assert {key: c.at(0.6, 0.02) for key, c in constraints.items()} == {
+        ("setup", "rise"): 0.81, ("setup", "fall"): 0.83, ("hold", "rise"): -0.05, ("hold", "fall"): -0.07}
+    assert limits == {"D": 0.6, "CLK": 0.6}
+    assert window.read_constraints(LIB, "cureg_bit_1")[0][("hold", "fall")].at(0.15, 0.15) == -0.06
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -44,8 +46,9 @@ def test_liberty_case():
     ('"1ns"', '"1ps"', "time_unit is '1ps'"),
     ("cell (cureg_tff_1)", "cell (cureg_tff_2)", "0 groups cell (cureg_tff_1)"),
     ("pin (D)", "pin (DN)", "0 groups pin (D)"),
-    ("max_transition : 0.6;", "", "max_transition of D is None"),
-    ("max_transition : 0.6;", "max_transition : 0.6ns;", "max_transition of D is '0.6ns'"),
+    ("max_transition : 0.6;", "", "max_transition of CLK is None"),
+    ("max_transition : 0.6;", "max_transition : 0.6ns;", "max_transition of CLK is '0.6ns'"),
+    ("pin (CLK)", "pin (CK)", "0 groups pin (CLK)"),
     ("  }\n}", "  }\n", "ends inside a group")])
 def test_missing_or_garbled_liberty(tmp_path, old, new, says):
     text = LIB.read_text()
@@ -70,23 +73,39 @@ def cases_of(cell):
     ("cureg_tff_1", (0.81, -0.07), (0.83, -0.05)), ("cureg_bit_1", (0.82, -0.06), (0.84, -0.04))])
 def test_each_write_takes_the_setup_that_brings_it_and_the_hold_that_leaves_it(cell, one, zero):
     found = cases_of(cell)
-    assert {(case.new, case.slew, case.short): (case.setup, case.hold) for case in found} == {
-        (new, slew, short): pair for new, pair in ((1, one), (0, zero)) for slew in window.DATA_SLEWS
-        for short in (False, True)}
-    assert len(found) == 20 and len({case.name for case in found}) == 20
+    assert {(case.new, case.slew, case.clock, case.short): (case.setup, case.hold) for case in found} == {
+        (new, slew, clock, short): pair for new, pair in ((1, one), (0, zero)) for slew in window.DATA_SLEWS
+        for clock in window.CLOCK_SLEWS for short in (False, True) if clock == window.SHORT_CLOCK or not short}
+    count = 2 * len(window.DATA_SLEWS) * (len(window.CLOCK_SLEWS) + 1)
+    assert len(found) == count and len({case.name for case in found}) == count
 
 
-def test_the_slews_reach_the_d_pins_max_transition():
-    assert max(window.DATA_SLEWS) == flop.SLEWS[-1]
-    assert {0.25, 0.35, 0.6} <= set(window.DATA_SLEWS) and set(flop.HOLD_SLEWS) <= set(window.DATA_SLEWS)
+def test_each_case_reads_the_tables_at_its_own_slews():
+    table = macrohold.Constraint("t", data=(0.02, 0.6), clock=(0.02, 0.6), rows=((0.7, 0.6), (0.9, 0.8)))
+    hold = macrohold.Constraint("h", data=(0.02, 0.6), clock=(0.02, 0.6), rows=((-0.1, 0.0), (-0.2, -0.1)))
+    found = window.cases("cureg_tff_1", {("setup", "rise"): table, ("setup", "fall"): table,
+                                         ("hold", "rise"): hold, ("hold", "fall"): hold}, TDELTA)
+    for case in found:
+        assert case.setup == pytest.approx(table.at(case.slew, case.clock))
+        assert case.hold == pytest.approx(hold.at(case.slew, case.clock))
+    assert {(c.slew, c.clock) for c in found} == {(d, k) for d in window.DATA_SLEWS for k in window.CLOCK_SLEWS}
+
+
+def test_the_slews_meet_the_table_points_and_lie_between_them():
+    for slews in (window.DATA_SLEWS, window.CLOCK_SLEWS):
+        assert set(flop.CONSTRAINT_SLEWS) <= set(slews) and max(slews) == flop.SLEWS[-1]
+        assert all(any(a < s < b for s in slews) for a, b in zip(flop.CONSTRAINT_SLEWS, flop.CONSTRAINT_SLEWS[1:]))
+    assert {0.25, 0.35, 0.6} <= set(window.DATA_SLEWS)
 
 
 # 30% of the hold, or 0.05 t-delta where that is more, in either order
 @pytest.mark.parametrize("hold, leave", [(-0.05, -0.0815), (-0.2, -0.26)])
 def test_short_cases_leave_before_the_hold(hold, leave):
-    case = window.cases("cureg_tff_1", {("setup", "rise"): 0.8, ("setup", "fall"): 0.8,
-                                        ("hold", "rise"): hold, ("hold", "fall"): hold}, TDELTA)
+    setup, hold_table = macrohold.Constraint("s", value=0.8), macrohold.Constraint("h", value=hold)
+    case = window.cases("cureg_tff_1", {("setup", "rise"): setup, ("setup", "fall"): setup,
+                                        ("hold", "rise"): hold_table, ("hold", "fall"): hold_table}, TDELTA)
     assert [c.leave for c in case if c.short] == pytest.approx([leave] * 2 * len(window.DATA_SLEWS))
+    assert {c.clock for c in case if c.short} == {window.SHORT_CLOCK}
     assert {c.leave for c in case if not c.short} == {hold}
 
 
@@ -184,19 +203,25 @@ def test_main_counts_misses(monkeypatch, netlists, tmp_path, capsys):
     fake_runs(monkeypatch, level)
     assert window.main(["--corner", "typ", "--folder", str(tmp_path), "--lib", str(LIB)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[:2] == ["misses = 10", "short_writes = 10"] and out[2].startswith("core_s = ")
-    assert all(line.startswith("* ") for line in out[3:])
-    slews = [f"{slew * 1e3:.0f}ps" for slew in window.DATA_SLEWS]
-    assert [line.split(":")[0] for line in out if "MISS" in line] == [
-        *(f"* cureg_tff_1_write{new}_{slew}_short" for new in (1, 0) for slew in slews),
-        *(f"* cureg_bit_1_write{new}_{slew}" for new in (1, 0) for slew in slews)]
+    at_hold = 2 * len(window.DATA_SLEWS) * len(window.CLOCK_SLEWS)
+    assert out[:2] == [f"misses = {at_hold}", f"short_writes = {2 * len(window.DATA_SLEWS)}"]
+    assert out[2].startswith("core_s = ") and all(line.startswith("* ") for line in out[3:])
+    missed = [line.split(":")[0][2:] for line in out if "MISS" in line]
+    assert [name for name in missed if name.startswith("cureg_tff_1")] == [
+        f"cureg_tff_1_write{new}_d{d * 1e3:.0f}ps_clk150ps_short" for new in (1, 0) for d in window.DATA_SLEWS]
+    assert [name for name in missed if name.startswith("cureg_bit_1")] == [
+        f"cureg_bit_1_write{new}_d{d * 1e3:.0f}ps_clk{k * 1e3:.0f}ps" for new in (1, 0) for k in window.CLOCK_SLEWS
+        for d in window.DATA_SLEWS]
 
 
-def test_main_fails_where_the_liberty_admits_a_slower_d(monkeypatch, netlists, tmp_path, capsys):
+# the first max_transition is CLK's, the second D's
+@pytest.mark.parametrize("count, pin", [(1, "CLK"), (2, "D")])
+def test_main_fails_where_the_liberty_admits_a_slower_edge(monkeypatch, netlists, tmp_path, capsys, count, pin):
     monkeypatch.setattr(flop, "simulate", None)
-    (tmp_path / "slow.lib").write_text(LIB.read_text().replace("max_transition : 0.6;", "max_transition : 0.601;", 1))
+    text = LIB.read_text().replace("max_transition : 0.6;", "max_transition : 0.601;", count)
+    (tmp_path / "slow.lib").write_text(text.replace("max_transition : 0.601;", "max_transition : 0.6;", count - 1))
     assert window.main(["--corner", "typ", "--folder", str(tmp_path), "--lib", str(tmp_path / "slow.lib")]) == 1
-    assert "cureg_tff_1 admits D edges up to 0.601 ns, past the bench's greatest 0.6 ns" in capsys.readouterr().err
+    assert f"cureg_tff_1 admits {pin} edges up to 0.601 ns, past the bench's greatest 0.6 ns" in capsys.readouterr().err
 
 
 def test_main_fails_on_a_failed_run(monkeypatch, netlists, tmp_path, capsys):

@@ -30,7 +30,10 @@ LOADS = [0.001, 0.006, 0.024]
 # three: with these every sampled slew of a 14-point sweep lay within 0.42 of the 5% or 2 ps
 # allowance of the interpolated table at typ and slow.
 SIDE_SLEWS = [0.02, 0.05, 0.085, 0.15, 0.25, 0.4, 0.6]
-POINT = 1                 # slew index of the data edges, the searches and the specify delays
+POINT = 1                 # slew index of the data edges, the width searches and the specify delays
+# Setup and hold are searched at every D slew (the constrained pin's) and CLK slew (the related
+# pin's) of this index, and stated as tables over both, variable_1 D's as in the kit's Liberty.
+CONSTRAINT_SLEWS = SLEWS
 
 STEP_PS = 20              # largest time step of the searches, which read only final levels
 ARC_STEP_PS = 5           # and of the arc runs, whose output slews a 20 ps step overstates by 8 ps
@@ -42,8 +45,6 @@ RANGES = {                # search brackets in t-delta, the passing end last
     "hold": (-4.0, 3.0),
     "width": (0.5, 5.0),
 }
-HOLD_SLEWS = (SLEWS[0], SLEWS[POINT])   # D slews of a hold search from a stated setup, the later
-                                        # pass stated: they need holds 14 ps apart at typ
 MARGIN = 0.1              # a constraint is stated this share of its own size past the last pass,
                           # at least RESOLUTION_TDELTA of t-delta
 LEVEL = 0.1               # share of VDD: an output within this of its rail holds that value
@@ -483,11 +484,13 @@ def measure_side(waves, flop, edge, level, slew, load, drawn, out):
 
 # PASS OR FAIL SEARCHES
 
-def trial(flop, kind, edge, offset, tdelta_ns, arrive=None, data_slew=SLEWS[POINT]):
+def trial(flop, kind, edge, offset, tdelta_ns, arrive=None, data_slew=SLEWS[POINT],
+          clock_slew=SLEWS[POINT]):
     """Input waves and the expected stored value of one search trial, and its judging time (ns).
     setup: D moves to the new value offset before the edge. hold: D moves to the value to capture
     arrive before the edge (default: long before) and leaves it offset after the edge. width: a CLK
-    pulse of that width, high or low, with D moved to the new value long before."""
+    pulse of that width, high or low, with D moved to the new value long before. D and CLK take
+    their slews in setup and hold trials; width trials take SLEWS[POINT]."""
     settle = SETTLE_TDELTA * tdelta_ns
     slew = SLEWS[POINT]
     at = lambda k: START_NS + settle * k
@@ -495,15 +498,15 @@ def trial(flop, kind, edge, offset, tdelta_ns, arrive=None, data_slew=SLEWS[POIN
     old = 1 - new
     if kind == "setup":
         edge_at = at(3)
-        clock = [(at(1), slew), (at(2), slew), (edge_at, slew)]
-        data = (old, [(edge_at - offset, slew)])
+        clock = [(at(1), clock_slew), (at(2), clock_slew), (edge_at, clock_slew)]
+        data = (old, [(edge_at - offset, data_slew)])
         last = max(edge_at, edge_at - offset)
         expect = new
     elif kind == "hold":
         # the constrained transition is D's own edge after CLK, so a rising one leaves 0 to capture
         capture, leave = (0, 1) if edge == "rise" else (1, 0)
         edge_at = at(3)
-        clock = [(at(1), slew), (at(2), slew), (edge_at, slew)]
+        clock = [(at(1), clock_slew), (at(2), clock_slew), (edge_at, clock_slew)]
         arrive_at = at(2.1) if arrive is None else edge_at - arrive
         data = (leave, [(arrive_at, data_slew), (edge_at + offset, data_slew)])
         last = max(edge_at, edge_at + offset)
@@ -541,45 +544,39 @@ def bisect(passes, fail, good, resolution):
 
 
 def search(job):
-    """One constraint's boundary (ns), each trial judged on every output at its end. A hold search
-    may take the time before the edge at which D arrives (arrive, ns). It then starts from a D
-    pulse only just longer than its own ramps, is bisected at each of HOLD_SLEWS, and takes the
-    latest pass."""
+    """One constraint's boundary (ns) at D slew and CLK slew, each trial judged on every output at
+    its end. A hold search may take the time before the edge at which D arrives (arrive, ns); its
+    failing end is then a D pulse only just wider than half its ramp, which never takes D to half
+    its swing."""
     flop, netlist, corner, kind, edge, tdelta_ns, folder, *rest = job
-    arrive = rest[0] if rest else None
+    data_slew, clock_slew = rest[0] if rest else (SLEWS[POINT], SLEWS[POINT])
+    arrive = rest[1] if len(rest) > 1 else None
     c = spice.CORNERS[corner]
     fail, good = (x * tdelta_ns for x in RANGES[kind])
-    slews = [SLEWS[POINT]]
     if arrive is not None:
         if kind != "hold":
             raise FlopError(f"a {kind} search takes no arrival of D")
-        fail = max(fail, ramp_ns(max(HOLD_SLEWS)) + RESOLUTION_TDELTA * tdelta_ns - arrive)
-        slews = list(HOLD_SLEWS)
+        fail = max(fail, ramp_ns(data_slew) / 2 + RESOLUTION_TDELTA * tdelta_ns - arrive)
     cpu = 0.0
     outcome = []
 
-    def passes(offset, slew):
+    def passes(offset):
         nonlocal cpu
-        waves, expect, tstop = trial(flop, kind, edge, offset, tdelta_ns, arrive, slew)
+        waves, expect, tstop = trial(flop, kind, edge, offset, tdelta_ns, arrive, data_slew, clock_slew)
         text, names = deck(flop, netlist, corner, waves, LOADS[POINT], tstop, title=f"{kind} {edge}")
         found, seconds = simulate(Path(folder) / f"run{len(outcome)}", text, names, tstop)
         cpu += seconds
-        outcome.append((offset, slew, captured(found, flop, expect, c["vdd"], tstop * 1e-9, c["vddh"])))
-        return outcome[-1][2]
+        outcome.append((offset, captured(found, flop, expect, c["vdd"], tstop * 1e-9, c["vddh"])))
+        return outcome[-1][1]
 
-    brackets = {}
-    for slew in slews:
-        try:
-            brackets[slew] = bisect(lambda offset: passes(offset, slew), fail, good,
-                                    RESOLUTION_TDELTA * tdelta_ns)
-        except FlopError as error:
-            raise FlopError(f"{flop['name']} {corner} {kind} {edge}, D slew {slew * 1e3:g} ps: "
-                            f"{error}") from None
-    slew = max(brackets, key=lambda s: brackets[s][0])   # every bracket passes at its greater end
-    good, fail = brackets[slew]
+    try:
+        good, fail = bisect(passes, fail, good, RESOLUTION_TDELTA * tdelta_ns)
+    except FlopError as error:
+        raise FlopError(f"{flop['name']} {corner} {kind} {edge}, D slew {data_slew * 1e3:g} ps, CLK "
+                        f"slew {clock_slew * 1e3:g} ps: {error}") from None
     return {"kind": kind, "edge": edge, "pass_ns": good, "fail_ns": fail, "arrive_ns": arrive,
-            "data_slew_ns": slew, "passes_ns": {str(s): b[0] for s, b in brackets.items()},
-            "runs": len(outcome), "cpu_s": cpu, "outcome": sorted(outcome)}
+            "data_slew_ns": data_slew, "clock_slew_ns": clock_slew, "runs": len(outcome), "cpu_s": cpu,
+            "outcome": sorted(outcome)}
 
 
 def arrival_edge(edge):
@@ -591,12 +588,20 @@ def arrival_edge(edge):
 
 
 def submit_searches(submit, flop, netlist, corner, tdelta_ns, folder, kinds, arrivals=None):
-    """Futures of the searches of kinds for both D edges. arrivals: D's arrival of each hold
-    search by its edge."""
-    return {(kind, edge): submit(search, (flop, netlist, corner, kind, edge, tdelta_ns,
-                                          Path(folder) / f"{kind}_{edge}",
-                                          *([arrivals[edge]] if kind == "hold" and arrivals else [])))
-            for kind in kinds for edge in ("rise", "fall")}
+    """Futures of the searches of kinds for both D edges, setup and hold at every point (D slew,
+    CLK slew) of CONSTRAINT_SLEWS, width at SLEWS[POINT], keyed (kind, edge, point). arrivals: D's
+    arrival of each hold search, keyed (edge, point)."""
+    pending = {}
+    for kind in kinds:
+        points = [(d, k) for d in CONSTRAINT_SLEWS for k in CONSTRAINT_SLEWS] if kind != "width" else \
+            [(SLEWS[POINT], SLEWS[POINT])]
+        for edge in ("rise", "fall"):
+            for point in points:
+                arrival = [arrivals[(edge, point)]] if kind == "hold" and arrivals else []
+                name = f"{kind}_{edge}_{point[0] * 1e3:g}_{point[1] * 1e3:g}"
+                pending[(kind, edge, point)] = submit(search, (flop, netlist, corner, kind, edge, tdelta_ns,
+                                                               Path(folder) / name, point, *arrival))
+    return pending
 
 
 def stated(pass_ns, tdelta_ns):
@@ -729,14 +734,14 @@ def characterise(name, corner, out=None, workers=None, netlist=None):
         pending = submit_searches(pool.submit, flop, netlist, corner, tdelta_ns, out, ("setup", "width"))
         pending_arcs = [pool.submit(_arc, job) for job in arc_jobs]
         pending_sides = [pool.submit(_side, job) for job in side_jobs]
-        setups = {edge: stated(pending[("setup", edge)].result()["pass_ns"], tdelta_ns)
-                  for edge in ("rise", "fall")}
+        setups = {(edge, point): stated(future.result()["pass_ns"], tdelta_ns)
+                  for (kind, edge, point), future in pending.items() if kind == "setup"}
         pending |= submit_searches(pool.submit, flop, netlist, corner, tdelta_ns, out, ("hold",),
-                                   {edge: setups[arrival_edge(edge)] for edge in ("rise", "fall")})
+                                   {(edge, point): setups[(arrival_edge(edge), point)]
+                                    for edge, point in setups})
         arcs = [f.result() for f in pending_arcs]
         sides = [f.result() for f in pending_sides]
-        found = [pending[(kind, edge)].result() for kind in ("setup", "hold", "width")
-                 for edge in ("rise", "fall")]
+        found = [future.result() for future in pending.values()]
     leak, seconds = leakage(flop, netlist, corner, out / "leakage")
     cpu += seconds + sum(c for _, c in arcs + sides) + sum(f["cpu_s"] for f in found)
     runs += len(arcs) + len(sides) + sum(f["runs"] for f in found) + 1
@@ -744,7 +749,8 @@ def characterise(name, corner, out=None, workers=None, netlist=None):
     grid = {(s, k): arcs[s * len(LOADS) + k][0] for s in range(len(SLEWS)) for k in range(len(LOADS))}
     side_grid = {(job[4], job[5]): measured for job, (measured, _) in zip(side_jobs, sides)}
     side_grid |= {(SLEWS[s], k): grid[(s, k)] for s in range(len(SLEWS)) for k in range(len(LOADS))}
-    constraints = {(f["kind"], f["edge"]): stated(f["pass_ns"], tdelta_ns) for f in found}
+    constraints = {(f["kind"], f["edge"], (f["data_slew_ns"], f["clock_slew_ns"])): stated(f["pass_ns"], tdelta_ns)
+                   for f in found}
     result = assemble(flop, corner, grid, constraints, leak, vdd, side_grid)
     result.update(tdelta_ns=tdelta_ns, searches=found, cpu_s=round(cpu, 1), runs=runs,
                   wall_s=round(time.monotonic() - started, 1))
@@ -758,6 +764,13 @@ def characterise(name, corner, out=None, workers=None, netlist=None):
 def _grid(grid, part, key):
     return {"index_1": SLEWS, "index_2": LOADS,
             "values": [[grid[(s, k)][part][key] for k in range(len(LOADS))] for s in range(len(SLEWS))]}
+
+
+def _constraint(constraints, kind, edge):
+    """A setup or hold table over CONSTRAINT_SLEWS, D's slew the first index and CLK's the second,
+    from constraints {(kind, edge, (D slew, CLK slew)): ns}."""
+    return {"index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
+            "values": [[constraints[(kind, edge, (d, k))] for k in CONSTRAINT_SLEWS] for d in CONSTRAINT_SLEWS]}
 
 
 def _mean_over(grid, part, key):
@@ -783,8 +796,8 @@ def assemble(flop, corner, grid, constraints, leak, vdd, side_grid=None):
         "rise_capacitance": cap("clock_rise", clock), "fall_capacitance": cap("clock_fall", clock),
         "max_transition": SLEWS[-1], "related_power_pin": power_pin(clock),
         "timing": [{"related_pin": clock, "timing_type": "min_pulse_width",
-                    "rise_constraint": constraints[("width", "rise")],
-                    "fall_constraint": constraints[("width", "fall")]}],
+                    "rise_constraint": constraints[("width", "rise", (SLEWS[POINT], SLEWS[POINT]))],
+                    "fall_constraint": constraints[("width", "fall", (SLEWS[POINT], SLEWS[POINT]))]}],
         "internal_power": [{"rise_power": {"index_1": SLEWS, "values": [p["energy"]["clock_rise"] for p in point]},
                             "fall_power": {"index_1": SLEWS, "values": [p["energy"]["clock_fall"] for p in point]}}],
     })
@@ -795,8 +808,8 @@ def assemble(flop, corner, grid, constraints, leak, vdd, side_grid=None):
         "rise_capacitance": cap("data_rise", data), "fall_capacitance": cap("data_fall", data),
         "max_transition": SLEWS[-1], "related_power_pin": power_pin(data),
         "timing": [{"related_pin": clock, "timing_type": kind,
-                    "rise_constraint": constraints[(name, "rise")],
-                    "fall_constraint": constraints[(name, "fall")]}
+                    "rise_constraint": _constraint(constraints, name, "rise"),
+                    "fall_constraint": _constraint(constraints, name, "fall")}
                    for name, kind in (("setup", "setup_rising"), ("hold", "hold_rising"))],
         # D moves at one slew in every run, so its energy is a single figure, the mean of the runs
         "internal_power": [{"rise_power": {"values": _mean_over(grid, "energy", "data_rise")},

@@ -30,6 +30,9 @@ def _table(name, template, table, indent):
     return lines
 
 
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
+
+
 def _template_names(slews, loads):
     """Template names of a grid; the 5 by 5 grid keeps the library's first names."""
     if (slews, loads) == (5, 5):
@@ -39,20 +42,38 @@ def _template_names(slews, loads):
             "input_energy": f"input_energy_template_{slews}"}
 
 
-def _grids(cells):
-    """The cells' grids, and those of any timing table on a grid of its own. Templates are named
-    by their size, so two grids of one size must be one grid."""
-    grids = []
-    for cell in cells:
-        grids.append((tuple(cell["slews"]), tuple(cell["loads"])))
-        grids += [(tuple(table["index_1"]), tuple(table["index_2"])) for pin in cell.get("pins", [])
-                  for arc in pin.get("timing", []) for table in arc.values()
-                  if isinstance(table, dict) and "index_2" in table]
+def _constraint_name(data, clock):
+    return f"constraint_template_{data}x{clock}"
+
+
+def _tables(cells, constraint):
+    """The two-index timing tables of the cells' pins, constraint tables or the others."""
+    return [table for cell in cells for pin in cell.get("pins", []) for arc in pin.get("timing", [])
+            for key, table in arc.items()
+            if isinstance(table, dict) and "index_2" in table and (key in CONSTRAINTS) == constraint]
+
+
+def _distinct(grids):
+    """Templates are named by their size, so two grids of one size must be one grid."""
     grids = list(dict.fromkeys(grids))
-    sizes = [(len(slews), len(loads)) for slews, loads in grids]
+    sizes = [(len(first), len(second)) for first, second in grids]
     if len(set(sizes)) != len(sizes):
         raise LibertyError("two grids of one size, which would share a template name")
     return grids
+
+
+def _grids(cells):
+    """The cells' grids, and those of any delay table on a grid of its own."""
+    grids = []
+    for cell in cells:
+        grids.append((tuple(cell["slews"]), tuple(cell["loads"])))
+        grids += [(tuple(table["index_1"]), tuple(table["index_2"])) for table in _tables([cell], False)]
+    return _distinct(grids)
+
+
+def _constraint_grids(cells):
+    """The grids of the cells' setup and hold tables, D's slews first and CLK's second."""
+    return _distinct([(tuple(table["index_1"]), tuple(table["index_2"])) for table in _tables(cells, True)])
 
 
 def library(name, corner, cells, generator):
@@ -122,6 +143,15 @@ def header(name, corner, cells, generator):
             f'    index_1 ("{_numbers(slews)}");',
             "  }",
         ]
+    for data, clock in _constraint_grids(cells):
+        out += [
+            f"  lu_table_template ({_constraint_name(len(data), len(clock))}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{_numbers(data)}");',
+            f'    index_2 ("{_numbers(clock)}");',
+            "  }",
+        ]
     return out
 
 
@@ -186,8 +216,11 @@ def pin_group(pin, names):
                 own = _template_names(len(table["index_1"]), len(table["index_2"]))["delay"] \
                     if "index_2" in table else names["delay"]
                 out += _table(key, own, table, 8)
-        for key in ("rise_constraint", "fall_constraint"):
-            if key in arc:
+        for key in CONSTRAINTS:
+            if key in arc and isinstance(arc[key], dict):
+                table = arc[key]
+                out += _table(key, _constraint_name(len(table["index_1"]), len(table["index_2"])), table, 8)
+            elif key in arc:
                 out += [f"        {key} (scalar) {{", f'          values ("{arc[key]:.6g}");',
                         "        }"]
         out.append("      }")

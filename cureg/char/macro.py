@@ -83,11 +83,27 @@ def _arc(bit, pin, timing_type, keys):
         raise MacroViewError(f"{where}: {len(found)} {timing_type} arcs from CLK, not one")
     arc = found[0]
     for key in keys:
-        if key.endswith("_constraint"):
+        if key.endswith("_constraint") and not isinstance(arc.get(key), dict):
             _figure(arc, key, f"{where} {timing_type}")
         else:
             _table(arc, key, f"{where} {timing_type}")
     return arc
+
+
+def _greatest(arc, keys):
+    """The greatest value of a constraint arc over its keys, each a figure or a table."""
+    values = []
+    for key in keys:
+        table = arc[key]
+        if not isinstance(table, dict):
+            values.append(table)
+        elif "index_1" not in table:
+            values.append(table["values"])
+        elif "index_2" not in table:
+            values += table["values"]
+        else:
+            values += [value for row in table["values"] for value in row]
+    return max(values)
 
 
 def _powers(bit, pin, related=None):
@@ -265,8 +281,9 @@ def liberty_text(bit, bits, area_um2, corner, generator, arcs, wiring=None, cloc
     pins = _macro_pins(bit, bits, bus_type, arcs, wiring, added * corner["vdd"] ** 2 / 2)
     names = liberty._template_names(len(bit["slews"]), len(bit["loads"]))
 
-    # every table of the macro lies on the bit's own grid, whatever grids the bit's side arcs take
-    grid = {"slews": bit["slews"], "loads": bit["loads"]}
+    # every delay table of the macro lies on the bit's own grid, whatever grids the bit's side arcs
+    # take; its setup and hold tables are the bit's
+    grid = {"slews": bit["slews"], "loads": bit["loads"], "pins": pins}
     out = liberty.header(library_name(bits, corner["name"]), corner, [grid], generator)
     out += _bus_type(bus_type, bits)
     out += [f"  cell ({macro_name(bits)}) {{",
@@ -311,8 +328,9 @@ def _specify(bit, bits, arcs):
     # One full path for the whole bus, with the delay of its slowest bit on each edge: Icarus's
     # -gspecify refuses a parallel path on bit selects.
     lines = ["  specify", f"    (posedge CLK *> (Q +: D)) = ({rise:.3f}, {fall:.3f});"]
-    lines += [f"    $setuphold(posedge CLK, D[{index}], {max(setup[key] for key in constraints):.3f}, "
-              f"{max(hold[key] for key in constraints):.3f});" for index in range(bits)]
+    # the greatest setup and hold over both D edges and every slew of their tables
+    lines += [f"    $setuphold(posedge CLK, D[{index}], {_greatest(setup, constraints):.3f}, "
+              f"{_greatest(hold, constraints):.3f});" for index in range(bits)]
     lines += [f"    $width(posedge CLK, {width['rise_constraint']:.3f});",
               f"    $width(negedge CLK, {width['fall_constraint']:.3f});",
               "  endspecify"]

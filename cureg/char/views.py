@@ -52,8 +52,8 @@ def specify(result):
 
 def flop_specify(result):
     """Edge paths of every output and paths from its side inputs at SPECIFY_POINT, and the setup,
-    hold and width checks. Where the rising and falling data constraints differ, the greater is
-    taken."""
+    hold and width checks. A setup or hold check takes the greatest value over both D edges and
+    every slew of its tables."""
     s, k = SPECIFY_POINT
     clock = result["ff"]["clocked_on"]
     data = result["ff"]["next_state"]
@@ -76,13 +76,21 @@ def flop_specify(result):
             elif arc["timing_type"] == "min_pulse_width":
                 constraints["high"], constraints["low"] = arc["rise_constraint"], arc["fall_constraint"]
             elif "rise_constraint" in arc:
-                constraints[arc["timing_type"]] = max(arc["rise_constraint"], arc["fall_constraint"])
+                constraints[arc["timing_type"]] = max(_values(arc["rise_constraint"]) + _values(arc["fall_constraint"]))
     lines += [f"    $setuphold(posedge {clock}, {data}, {constraints['setup_rising']:.3f}, "
               f"{constraints['hold_rising']:.3f});",
               f"    $width(posedge {clock}, {constraints['high']:.3f});",
               f"    $width(negedge {clock}, {constraints['low']:.3f});",
               "  endspecify"]
     return lines
+
+
+def _values(constraint):
+    """Every value of a constraint, a figure or a table."""
+    if not isinstance(constraint, dict):
+        return [constraint]
+    values = constraint["values"]
+    return [value for row in values for value in (row if isinstance(row, list) else [row])]
 
 
 def write_verilog(result, source, views):

@@ -35,10 +35,10 @@ STEP_PS = flop.STEP_PS              # largest time step
 LOAD_PF = flop.LOADS[flop.POINT]    # on every Q
 # Short of a constraint means toward its failing side by 30 % of its size, value - 0.3 |value|,
 # the convention of the characterisation's margin, and by at least SHORT_TDELTA: a setup of
-# 0.82 ns is tried at 0.57 ns. A hold lies near zero, and is the later of the holds that two D
-# slews need, so at this bench's slew it may sit 0.03 t-delta past its boundary. A hold of
+# 0.82 ns is tried at 0.57 ns. A hold lies near zero, so its 30% is a few picoseconds: a hold of
 # -0.03 ns at typ is tried at -0.0615 ns, where D leaves the value to capture that much earlier.
-# A hold case has D arrive at the setup that brings the value, as the hold search does.
+# A hold case has D arrive at the setup that brings the value, as the hold search does. The
+# tables are read at SLEW_NS for D and CLK, a point of their index.
 SHORT = 0.3
 SHORT_TDELTA = 0.05
 
@@ -79,19 +79,79 @@ def only(group, kind, name, where):
     return found[0]
 
 
-def scalar(group, what, where):
-    """The one value of a scalar constraint table, in ns."""
-    if "index_1" in group["complex"]:
-        raise MacroholdError(f"{where}: {what} is a table, not a scalar")
-    values = group["complex"].get("values")
+# the variables of a setup or hold template, the slew that each reads
+VARIABLES = {"constrained_pin_transition": "D", "related_pin_transition": "CLK"}
+
+
+def _numbers(group, key, what, where):
+    values = group["complex"].get(key)
     if values is None:
-        raise MacroholdError(f"{where}: {what} has no values")
+        raise MacroholdError(f"{where}: {what} has no {key}")
     words = [word.strip() for value in values for word in value.split(",") if word.strip()]
-    if len(words) != 1:
-        raise MacroholdError(f"{where}: {what} has {len(words)} values, not one")
-    if not re.fullmatch(spice.NUMBER, words[0]) or not math.isfinite(float(words[0])):
-        raise MacroholdError(f"{where}: {what} '{words[0]}' is not a number")
-    return float(words[0])
+    for word in words:
+        if not re.fullmatch(spice.NUMBER, word) or not math.isfinite(float(word)):
+            raise MacroholdError(f"{where}: {what} '{word}' is not a number")
+    return [float(word) for word in words]
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """A setup or hold constraint (ns): one value, or a table over D's slew and CLK's."""
+    what: str
+    value: float = None
+    data: tuple = ()       # D slews of the table (ns)
+    clock: tuple = ()      # CLK slews
+    rows: tuple = ()       # values, a row for each D slew
+
+    def at(self, data_slew, clock_slew):
+        """The value at D's slew and CLK's, between the table's points as a timing tool reads
+        it (linear in each slew). Slews outside its index are refused."""
+        if self.value is not None:
+            return self.value
+        i, u = _segment(self.data, data_slew, f"{self.what}: D slew")
+        k, v = _segment(self.clock, clock_slew, f"{self.what}: CLK slew")
+        rows = self.rows
+        near = rows[i][k] * (1 - v) + rows[i][k + 1] * v
+        far = rows[i + 1][k] * (1 - v) + rows[i + 1][k + 1] * v
+        return near * (1 - u) + far * u
+
+
+def _segment(index, slew, what):
+    """The segment of index that holds slew, and slew's share of the way along it."""
+    if not index[0] <= slew <= index[-1]:
+        raise MacroholdError(f"{what} {slew:g} ns lies outside the table's {index[0]:g} to {index[-1]:g} ns")
+    k = max(n for n in range(len(index) - 1) if index[n] <= slew)
+    return k, (slew - index[k]) / (index[k + 1] - index[k])
+
+
+def constraint(library, group, what, where):
+    """A rise_constraint or fall_constraint group, scalar or a table on a template whose two
+    variables are D's slew and CLK's, in either order."""
+    template = group["args"][0] if group["args"] else ""
+    if "index_1" not in group["complex"]:
+        values = _numbers(group, "values", what, where)
+        if len(values) != 1:
+            raise MacroholdError(f"{where}: {what} has {len(values)} values, not one")
+        return Constraint(what, value=values[0])
+    found = children(library, "lu_table_template", template)
+    if len(found) != 1:
+        raise MacroholdError(f"{where}: {what} takes template '{template}', which the library "
+                             f"holds {len(found)} times")
+    variables = [found[0]["simple"].get(f"variable_{n}") for n in (1, 2)]
+    if sorted(map(str, variables)) != sorted(VARIABLES):
+        raise MacroholdError(f"{where}: template {template} takes {variables}, not D's slew and CLK's")
+    first, second = (_numbers(group, f"index_{n}", what, where) for n in (1, 2))
+    for index in (first, second):
+        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+            raise MacroholdError(f"{where}: {what} has an index {index} that does not rise")
+    values = _numbers(group, "values", what, where)
+    if len(values) != len(first) * len(second):
+        raise MacroholdError(f"{where}: {what} has {len(values)} values, not {len(first)} by {len(second)}")
+    rows = [values[n * len(second):(n + 1) * len(second)] for n in range(len(first))]
+    if variables[0] == "related_pin_transition":
+        first, second = second, first
+        rows = [list(column) for column in zip(*rows)]
+    return Constraint(what, data=tuple(first), clock=tuple(second), rows=tuple(map(tuple, rows)))
 
 
 def bus_width(library, cell, bus, where):
@@ -112,8 +172,8 @@ def bus_width(library, cell, bus, where):
 
 
 def read_constraints(path, bit=FAR_BIT, cell_name=CELL):
-    """Setup and hold of D[bit] against CLK, {(kind, sense): ns}. A pin group of the bit inside
-    the bus D takes the place of the bus's own timing."""
+    """Setup and hold of D[bit] against CLK at this bench's slews, {(kind, sense): ns}. A pin
+    group of the bit inside the bus D takes the place of the bus's own timing."""
     path = Path(path)
     where = str(path)
     try:
@@ -147,8 +207,8 @@ def read_constraints(path, bit=FAR_BIT, cell_name=CELL):
                                  f"against CLK, not one")
         for sense, table in SENSES.items():
             what = f"{timing_type} {table} of D[{bit}]"
-            found[(kind, sense)] = scalar(only(timings[0], table, None, f"{inside}, {what}"),
-                                          what, inside)
+            found[(kind, sense)] = constraint(library, only(timings[0], table, None, f"{inside}, {what}"),
+                                              what, inside).at(SLEW_NS, SLEW_NS)
     return found
 
 

@@ -11,13 +11,15 @@ from .. import spice
 from ..char import flop
 from ..rules import ROOT, RuleError
 from . import figure
-from .macrohold import MacroholdError, TDELTA_NS, children, only, parse_liberty, scalar, short_of
+from .macrohold import MacroholdError, TDELTA_NS, children, constraint, only, parse_liberty, short_of
 
 CELLS = {"cureg_tff_1": None, "cureg_bit_1": "qf"}   # each cell and its QF net, where inner
 BENCH_CELL = "cureg_tff_1"                                # the netlist that signoff hands over
-# D's: the hold searches' two, and three more up to the D pin's max_transition; CLK's is the
-# searches' own
-DATA_SLEWS = (*flop.HOLD_SLEWS, 0.25, 0.35, 0.6)
+# Every D slew here meets every CLK slew: the points of the setup and hold tables and slews
+# between them, up to the pins' max_transition. Cases short of the hold take one CLK slew.
+DATA_SLEWS = (0.02, 0.085, 0.15, 0.25, 0.35, 0.6)
+CLOCK_SLEWS = (0.02, 0.085, 0.15, 0.35, 0.6)
+SHORT_CLOCK = flop.SLEWS[flop.POINT]
 KINDS = {"setup": "setup_rising", "hold": "hold_rising"}
 SENSES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
@@ -29,7 +31,8 @@ class WindowError(ValueError):
 # LIBERTY
 
 def read_constraints(path, cell):
-    """Setup and hold of D against CLK, {(kind, sense): ns}, and D's max_transition (ns)."""
+    """Setup and hold of D against CLK, {(kind, sense): Constraint}, and the max_transition of D
+    and CLK, {pin: ns}."""
     path = Path(path)
     where = str(path)
     try:
@@ -39,11 +42,14 @@ def read_constraints(path, cell):
         if unit != "1ns":
             raise WindowError(f"{where}: time_unit is {unit!r}, not '1ns'")
         inside = f"{where}, cell {cell}"
-        pin = only(only(library, "cell", cell, where), "pin", "D", inside)
-        found = {}
-        limit = pin["simple"].get("max_transition")
-        if limit is None or not re.fullmatch(spice.NUMBER, limit):
-            raise WindowError(f"{inside}: max_transition of D is {limit!r}, not a number")
+        group = only(library, "cell", cell, where)
+        pin = only(group, "pin", "D", inside)
+        found, limits = {}, {}
+        for name in ("D", "CLK"):
+            limit = only(group, "pin", name, inside)["simple"].get("max_transition")
+            if limit is None or not re.fullmatch(spice.NUMBER, limit):
+                raise WindowError(f"{inside}: max_transition of {name} is {limit!r}, not a number")
+            limits[name] = float(limit)
         for kind, timing_type in KINDS.items():
             timings = [t for t in children(pin, "timing")
                        if t["simple"].get("timing_type") == timing_type
@@ -53,13 +59,13 @@ def read_constraints(path, cell):
                                   f"CLK, not one")
             for sense, table in SENSES.items():
                 what = f"{timing_type} {table} of D"
-                found[(kind, sense)] = scalar(only(timings[0], table, None, f"{inside}, {what}"),
-                                              what, inside)
+                found[(kind, sense)] = constraint(library, only(timings[0], table, None,
+                                                                f"{inside}, {what}"), what, inside)
     except OSError as error:
         raise WindowError(f"{where}: {error.strerror}") from None
     except MacroholdError as error:
         raise WindowError(str(error)) from None
-    return found, float(limit)
+    return found, limits
 
 
 # CASES
@@ -72,6 +78,7 @@ class Case:
     hold: float       # ns after the edge that D leaves it, negative before
     slew: float       # D's, ns
     leave: float      # ns after the edge that D leaves in this case: the hold, or short of it
+    clock: float = SHORT_CLOCK   # CLK's slew, ns
 
     @property
     def short(self):
@@ -79,7 +86,8 @@ class Case:
 
     @property
     def name(self):
-        return f"{self.cell}_write{self.new}_{self.slew * 1e3:.0f}ps" + "_short" * self.short
+        return (f"{self.cell}_write{self.new}_d{self.slew * 1e3:.0f}ps_clk{self.clock * 1e3:.0f}ps"
+                + "_short" * self.short)
 
     @property
     def width(self):
@@ -92,15 +100,19 @@ class Case:
 
 
 def cases(cell, constraints, tdelta):
-    """A write of 1 takes D's rising setup and falling hold, a write of 0 the other two. Each is
-    tried with D leaving at the hold, where it must be written, and short of it, where it must
-    not, so that a hold stated far too late shows as well."""
+    """A write of 1 takes D's rising setup and falling hold, a write of 0 the other two, each at
+    its D and CLK slews. Each is tried with D leaving at the hold, where it must be written, and
+    at SHORT_CLOCK also short of it, where it must not, so that a hold stated far too late shows
+    as well."""
     found = []
     for new in (1, 0):
         setup = constraints[("setup", "rise" if new else "fall")]
         hold = constraints[("hold", "fall" if new else "rise")]
-        found += [Case(cell, new, setup, hold, slew, leave) for leave in (hold, short_of(hold, tdelta))
-                  for slew in DATA_SLEWS]
+        for clock in CLOCK_SLEWS:
+            for slew in DATA_SLEWS:
+                pair = setup.at(slew, clock), hold.at(slew, clock)
+                leaves = [pair[1]] + ([short_of(pair[1], tdelta)] if clock == SHORT_CLOCK else [])
+                found += [Case(cell, new, *pair, slew, leave, clock) for leave in leaves]
     return found
 
 
@@ -116,7 +128,7 @@ def run_case(case, spec, netlist, corner, header, folder):
     tdelta = TDELTA_NS[corner]
     c = spice.CORNERS[corner]
     waves, expect, tstop = flop.trial(spec, "hold", case.leaving, case.leave, tdelta,
-                                      arrive=case.setup, data_slew=case.slew)
+                                      arrive=case.setup, data_slew=case.slew, clock_slew=case.clock)
     if expect != case.new:
         raise WindowError(f"{case.name}: the trial captures {expect}, not {case.new}")
     probes = [CELLS[case.cell]] if CELLS[case.cell] else []
@@ -178,10 +190,11 @@ def main(argv=None):
         specs = {cell: flop.flop_spec(cell) for cell in CELLS}
         all_cases = []
         for cell in CELLS:
-            constraints, limit = read_constraints(lib, cell)
-            if limit > max(DATA_SLEWS):
-                raise WindowError(f"{lib}: {cell} admits D edges up to {limit:g} ns, past the "
-                                  f"bench's greatest {max(DATA_SLEWS):g} ns")
+            constraints, limits = read_constraints(lib, cell)
+            for pin, slews in (("D", DATA_SLEWS), ("CLK", CLOCK_SLEWS)):
+                if limits[pin] > max(slews):
+                    raise WindowError(f"{lib}: {cell} admits {pin} edges up to {limits[pin]:g} ns, "
+                                      f"past the bench's greatest {max(slews):g} ns")
             all_cases += cases(cell, constraints, TDELTA_NS[corner])
 
         started = time.monotonic()
@@ -199,7 +212,7 @@ def main(argv=None):
     print(f"short_writes = {sum(written for case, (written, _) in zip(all_cases, results) if case.short)}")
     print(f"core_s = {cost:.1f}")
     # Report lines start with '* ' so that signoff reads no figure in them.
-    print(f"* {corner}, constraints from {lib}, CLK edges {flop.SLEWS[flop.POINT] * 1e3:.0f} ps")
+    print(f"* {corner}, constraints from {lib}")
     for case, (written, _) in zip(all_cases, results):
         print(f"* {outcome_text(case, written)}")
     print(f"* {len(all_cases)} runs, {cost:.1f} core-seconds, "

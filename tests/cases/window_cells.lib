@@ -2,6 +2,10 @@
 library (window_cells) {
   time_unit : "1ns";
   cell (cureg_tff_1) {
+    pin (CLK) {
+      direction : input;
+      max_transition : 0.6;
+    }
     pin (D) {
       direction : input;
       max_transition : 0.6;
@@ -28,6 +32,10 @@ library (window_cells) {
     }
   }
   cell (cureg_bit_1) {
+    pin (CLK) {
+      direction : input;
+      max_transition : 0.6;
+    }
     pin (D) {
       direction : input;
       max_transition : 0.6;
