@@ -110,6 +110,21 @@ def test_bisection_from_the_other_side():
     assert good <= 0.25 < fail
 
 
+def test_bisection_runs_no_end_that_a_middle_replaced():
+    tried = []
+    good, fail = flop.bisect(lambda x: tried.append(x) or x >= 0.4321, -3.0, 3.0, 0.005)
+    assert -3.0 not in tried and 3.0 not in tried and len(tried) == 11
+
+
+# a boundary just inside either end: every middle passes, or every middle fails, and that end is
+# run to close the bracket
+@pytest.mark.parametrize("boundary, end", [(-2.999, -3.0), (2.999, 3.0)])
+def test_bisection_runs_an_end_that_no_middle_replaced(boundary, end):
+    tried = []
+    good, fail = flop.bisect(lambda x: tried.append(x) or x >= boundary, -3.0, 3.0, 0.005)
+    assert tried[-1] == end and fail < boundary <= good
+
+
 def test_a_bracket_that_passes_at_both_ends_fails():
     with pytest.raises(flop.FlopError, match="failing end"):
         flop.bisect(lambda x: True, 0.0, 1.0, 0.01)
@@ -166,7 +181,7 @@ def test_hold_search_with_an_arrival(monkeypatch, tmp_path, point):
     tried = fake_search_runs(monkeypatch, -0.04)
     found = flop.search((TFF, "net.spice", "typ", "hold", "rise", tdelta, tmp_path, point, arrive))
     narrowest = flop.ramp_ns(point[0]) / 2 + flop.RESOLUTION_TDELTA * tdelta - arrive
-    assert [t[0] for t in tried[:2]] == [pytest.approx(3 * tdelta), pytest.approx(narrowest)]
+    assert tried[0][0] == pytest.approx((3 * tdelta + narrowest) / 2)
     assert {t[1:] for t in tried} == {(arrive, *point)}
     assert (found["arrive_ns"], found["data_slew_ns"], found["clock_slew_ns"]) == (arrive, *point)
     assert found["fail_ns"] < -0.04 <= found["pass_ns"]
@@ -177,7 +192,7 @@ def test_hold_search_without_an_arrival_keeps_its_bracket_and_slews(monkeypatch,
     tried = fake_search_runs(monkeypatch, -0.7)
     found = flop.search((TFF, "net.spice", "typ", "hold", "fall", 0.62, tmp_path))
     middle = flop.SLEWS[flop.POINT]
-    assert tried[1] == (pytest.approx(-4 * 0.62), None, middle, middle) and found["arrive_ns"] is None
+    assert tried[0] == (pytest.approx(-0.5 * 0.62), None, middle, middle) and found["arrive_ns"] is None
 
 
 def test_only_a_hold_search_takes_an_arrival(monkeypatch, tmp_path):
@@ -205,6 +220,24 @@ def test_setup_and_hold_are_searched_at_every_point_and_width_at_one(tmp_path):
         assert job[7] == point
         assert job[8:] == ((arrivals[(edge, point)],) if kind == "hold" else ())
     assert len({job[6] for job in jobs.values()}) == len(jobs)
+
+
+def test_each_hold_takes_the_stated_setup_of_the_other_edge_at_its_point(tmp_path):
+    from concurrent.futures import Future
+
+    def done(value):
+        future = Future()
+        future.set_result(value)
+        return future
+    points = flop.search_points("setup")
+    setups = {("setup", edge, point): done({"pass_ns": 0.7 + 0.01 * n + 0.2 * (edge == "fall")})
+              for edge in ("rise", "fall") for n, point in enumerate(points)}
+    holds = flop.submit_holds(lambda function, job: job, TFF, "net.spice", "typ", 0.62, tmp_path, setups)
+    assert list(holds) == [("hold", edge, point) for edge in ("rise", "fall") for point in points]
+    for (_, edge, point), job in holds.items():
+        setup = setups[("setup", flop.arrival_edge(edge), point)].result()["pass_ns"]
+        assert job[3:5] == ("hold", edge) and job[7] == point
+        assert job[8] == flop.stated(setup, 0.62)
 
 
 def test_trial_takes_the_slews_of_d_and_clk():

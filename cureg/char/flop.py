@@ -8,7 +8,7 @@ import json
 import os
 import resource
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -528,18 +528,20 @@ def trial(flop, kind, edge, offset, tdelta_ns, arrive=None, data_slew=SLEWS[POIN
 
 
 def bisect(passes, fail, good, resolution):
-    """The narrowest bracket (good, fail) of a pass or fail boundary. Both ends are tried first, so a
-    bracket without a boundary is an error, never a value."""
-    if not passes(good):
-        raise FlopError(f"fails at {good:.4g} ns, the passing end")
-    if passes(fail):
-        raise FlopError(f"passes at {fail:.4g} ns, the failing end")
+    """The narrowest bracket (good, fail) of a pass or fail boundary. An end of the bracket that
+    no middle trial has replaced is tried last, so a bracket without a boundary is an error,
+    never a value, and an end is run only where the bisection did not pass or fail beside it."""
+    ends = good, fail
     while abs(good - fail) > resolution:
         middle = (good + fail) / 2
         if passes(middle):
             good = middle
         else:
             fail = middle
+    if good == ends[0] and not passes(good):
+        raise FlopError(f"fails at {good:.4g} ns, the passing end")
+    if fail == ends[1] and passes(fail):
+        raise FlopError(f"passes at {fail:.4g} ns, the failing end")
     return good, fail
 
 
@@ -587,21 +589,41 @@ def arrival_edge(edge):
     return "fall" if edge == "rise" else "rise"
 
 
+def search_points(kind):
+    """The points (D slew, CLK slew) at which a kind of search runs."""
+    if kind == "width":
+        return [(SLEWS[POINT], SLEWS[POINT])]
+    return [(d, k) for d in CONSTRAINT_SLEWS for k in CONSTRAINT_SLEWS]
+
+
+def search_job(flop, netlist, corner, tdelta_ns, folder, kind, edge, point, arrival=None):
+    name = f"{kind}_{edge}_{point[0] * 1e3:g}_{point[1] * 1e3:g}"
+    return (flop, netlist, corner, kind, edge, tdelta_ns, Path(folder) / name, point,
+            *([] if arrival is None else [arrival]))
+
+
 def submit_searches(submit, flop, netlist, corner, tdelta_ns, folder, kinds, arrivals=None):
-    """Futures of the searches of kinds for both D edges, setup and hold at every point (D slew,
-    CLK slew) of CONSTRAINT_SLEWS, width at SLEWS[POINT], keyed (kind, edge, point). arrivals: D's
-    arrival of each hold search, keyed (edge, point)."""
-    pending = {}
-    for kind in kinds:
-        points = [(d, k) for d in CONSTRAINT_SLEWS for k in CONSTRAINT_SLEWS] if kind != "width" else \
-            [(SLEWS[POINT], SLEWS[POINT])]
-        for edge in ("rise", "fall"):
-            for point in points:
-                arrival = [arrivals[(edge, point)]] if kind == "hold" and arrivals else []
-                name = f"{kind}_{edge}_{point[0] * 1e3:g}_{point[1] * 1e3:g}"
-                pending[(kind, edge, point)] = submit(search, (flop, netlist, corner, kind, edge, tdelta_ns,
-                                                               Path(folder) / name, point, *arrival))
-    return pending
+    """Futures of the searches of kinds for both D edges at each of their points, keyed (kind,
+    edge, point). arrivals: D's arrival of each hold search, keyed (edge, point)."""
+    return {(kind, edge, point): submit(search, search_job(flop, netlist, corner, tdelta_ns, folder, kind,
+                                                           edge, point,
+                                                           arrivals[(edge, point)] if kind == "hold" and arrivals
+                                                           else None))
+            for kind in kinds for edge in ("rise", "fall") for point in search_points(kind)}
+
+
+def submit_holds(submit, flop, netlist, corner, tdelta_ns, folder, setups):
+    """Futures of the hold searches, keyed (kind, edge, point), each submitted as soon as the
+    setup that brings its value is found. setups: the setup futures, keyed as those."""
+    keys = {future: key for key, future in setups.items()}
+    holds = {}
+    for future in as_completed(keys):
+        _, edge, point = keys[future]
+        arrival = stated(future.result()["pass_ns"], tdelta_ns)
+        hold = arrival_edge(edge)   # the hold whose value this setup brings
+        holds[("hold", hold, point)] = submit(search, search_job(flop, netlist, corner, tdelta_ns, folder,
+                                                                 "hold", hold, point, arrival))
+    return {key: holds[key] for key in sorted(holds, key=lambda key: (key[1] != "rise", key[2]))}
 
 
 def stated(pass_ns, tdelta_ns):
@@ -734,11 +756,8 @@ def characterise(name, corner, out=None, workers=None, netlist=None):
         pending = submit_searches(pool.submit, flop, netlist, corner, tdelta_ns, out, ("setup", "width"))
         pending_arcs = [pool.submit(_arc, job) for job in arc_jobs]
         pending_sides = [pool.submit(_side, job) for job in side_jobs]
-        setups = {(edge, point): stated(future.result()["pass_ns"], tdelta_ns)
-                  for (kind, edge, point), future in pending.items() if kind == "setup"}
-        pending |= submit_searches(pool.submit, flop, netlist, corner, tdelta_ns, out, ("hold",),
-                                   {(edge, point): setups[(arrival_edge(edge), point)]
-                                    for edge, point in setups})
+        setups = {key: future for key, future in pending.items() if key[0] == "setup"}
+        pending |= submit_holds(pool.submit, flop, netlist, corner, tdelta_ns, out, setups)
         arcs = [f.result() for f in pending_arcs]
         sides = [f.result() for f in pending_sides]
         found = [future.result() for future in pending.values()]
