@@ -174,3 +174,8 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - medium
      - Those tables take seven ISO slews.
      - The ``isoslew`` bench, row ``iso_ctrl_between_slews``.
+   * - DR33
+     - Scalar setup and hold from 20 and 150 ps D edges left D held between them unwritten from 250 ps D edges.
+     - high
+     - Setup and hold are tables over D and CLK slews.
+     - The ``window`` bench between table points.

@@ -150,7 +150,7 @@ The fault `spacing_pairs` places the master C-element after its hold delay eleme
 `cureg char tff --corner typ|slow` characterises the extracted slice as a rising-edge flip-flop (`ff` group, next state D) and writes its Liberty cell and `verilog/cureg_tff_1.v`. Each corner starts with one run that measures t-delta inside the slice (MHold to dMHold, the lesser edge), and every window of the other runs is a multiple of it.
 
 - CLK to Q, QN and QF on a 3 by 3 grid of CLK slew (20, 150 and 600 ps) and load (1, 6 and 24 fF). Every output carries the load and is measured in the same run, which writes 0, then 1, then 0, and ends with a clock cycle in which D does not change. The same run gives the pin capacitances, the CLK energy with the outputs quiet and the D energy with the master open.
-- Setup and hold of both D edges, and the least CLK high and low widths, from bisections on the captured value. A trial passes when Q, QN and QF all hold the expected level 6 t-delta after the last input change. A setup trial keeps D at the new value after the edge. A hold trial has D arrive at the stated setup of the other D edge, the one that brings the value the hold keeps, and is bisected with D edges of 20 and 150 ps, of which the later pass is taken. A width trial moves D long before the pulse, so a pulse that the slave or the master filters leaves the old value on QF. The Liberty states each constraint 10% of its own size past the last passing trial, and at least 0.01 t-delta.
+- Setup and hold of both D edges, and the least CLK high and low widths, from bisections on the captured value. A trial passes when Q, QN and QF all hold the expected level 6 t-delta after the last input change. Setup and hold are searched at every point of D slew (20, 150 and 600 ps) by CLK slew (the same three), with both pins ramping at that point's slews, and the Liberty states them as 3 by 3 tables (`constraint_template_3x3`, D's slew first as in the kit's Liberty). A setup trial keeps D at the new value after the edge. A hold trial has D arrive at the stated setup of the other D edge at the same point, the one that brings the value the hold keeps. Where D's two edges come closer than a ramp, their ramps add as from a linear driver, and D turns back short of the rail. Each bisection runs an end of its bracket only where no trial in between has passed or failed beside it. A width trial moves D long before the pulse, at 150 ps, so a pulse that the slave or the master filters leaves the old value on QF. The Liberty states each constraint 10% of its own size past the last passing trial, and at least 0.01 t-delta. The Verilog model's `$setuphold` takes the greatest setup and the greatest hold of the tables, over both D edges.
 - Leakage in all eight states of CLK, D and the stored bit, each held for 4 ns from an `.ic` on the storage nets. An operating point with `.nodeset` alone fell back to one stored value.
 - A write's energy, less leakage and the loads' CV2, is carried by Q alone, so a power tool that adds the outputs' energies counts a write once.
 
@@ -162,18 +162,20 @@ The slice has no reset. signoff's logic check starts it from the state that `[[c
 | CLK to Q, rise / fall (ps) | 279 / 279 | 422 / 423 |
 | CLK to QN, rise / fall (ps) | 285 / 307 | 432 / 474 |
 | CLK to QF, rise / fall (ps) | 1000 / 960 | 1582 / 1521 |
-| setup, D rise / fall (ps) | 810 / 830 | 1314 / 1346 |
-| hold, D rise / fall (ps) | -21 / -24 | -40 / -48 |
+| setup, D rise / fall (ps), D and CLK at 150 ps | 810 / 830 | 1314 / 1346 |
+| setup over the table, least to greatest (ps) | 657 to 1023 | 1110 to 1571 |
+| hold, D rise / fall (ps), D and CLK at 150 ps | -33 / -28 | -52 / -44 |
+| hold over the table, least to greatest (ps) | -148 to 117 | -213 to 148 |
 | least CLK high / low width (ps) | 917 / 863 | 1475 / 1388 |
 | CLK and D capacitance (fF) | 4.39 and 2.09 | 4.24 and 2.01 |
 | leakage, mean of eight states (nW) | 3.01 | 13.99 |
-| runs, core-minutes | 99, 2.39 | 99, 3.18 |
+| runs, core-minutes | 353, 7.60 | 353, 9.85 |
 
-Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 9fe2432. Every output carries the same load in the arc runs. The `qnload` bench (`cureg/study/qnload.py`) measures CLK to Q and QN at a 150 ps CLK slew with Q at 24 fF and QN at 1 fF and the other way round, and our row `qn_load` asks that each delay lies within 5% or 2 ps of its table at the pin's own load. In runs of the bench in the work tree that became 9fe2432, Q lay within 0.7% of its table and QN within 0.05% at typ and slow. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than about 1.2 t-delta never gets through the hold loops, so D must hold the new value for about that long whatever the edge. Searched alone, with D's other edge far away, the hold would be about -1.2 t-delta (-730 ps at typ in `doc/compare.md`), and D held only from the setup to such a hold is not written. The stated hold is therefore the one that D arriving at the stated setup needs.
+Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 9fe2432, and the setup and hold from the run in the work tree that became 4ad3672 (the next commit's runs gave the same tables), and the runs and core-minutes from the run in the work tree that became f2682ac (eight workers). A slower D edge asks for an earlier setup and lets the hold come earlier, and a slower CLK edge the other way round: at typ the rising setup runs from 657 ps (D at 20 ps, CLK at 600 ps) to 1010 ps (D at 600 ps, CLK at 20 ps), and the falling hold that follows it in a write of 1 from -146 to +117 ps. Every output carries the same load in the arc runs. The `qnload` bench (`cureg/study/qnload.py`) measures CLK to Q and QN at a 150 ps CLK slew with Q at 24 fF and QN at 1 fF and the other way round, and our row `qn_load` asks that each delay lies within 5% or 2 ps of its table at the pin's own load. In runs of the bench in the work tree that became 9fe2432, Q lay within 0.7% of its table and QN within 0.05% at typ and slow. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than about 1.2 t-delta never gets through the hold loops, so D must hold the new value for about that long whatever the edge. Searched alone, with D's other edge far away, the hold would be about -1.2 t-delta (-730 ps at typ in `doc/compare.md`), and D held only from the setup to such a hold is not written. The stated hold is therefore the one that D arriving at the stated setup needs.
 
-The `window` bench (`cureg/study/window.py`) writes each level into the extracted cureg_tff_1 and cureg_bit_1 with D at the new value only from the Liberty's setup time before the CLK edge to its hold time, with D edges of 20 and 150 ps and CLK edges of 150 ps. Our row `setup_hold_window` asks that Q, QF and every other output take the new value in all eight such cases at each corner. The same writes with D leaving 30% of the hold, or at least 0.05 t-delta, earlier must not land (row `setup_hold_window_short`), so a hold stated far too late shows too. In runs of the bench on the Liberty of the work tree that became 0d0bd7a every case ended as stated at typ and slow, in 17 and 23 core-seconds. With 20 ps D edges a write of 0 needed a hold 14 ps later than with 150 ps edges at typ, and a write of 1 a hold 14 ps earlier.
+The `window` bench (`cureg/study/window.py`) writes each level into the extracted cureg_tff_1 and cureg_bit_1 with D crossing half its swing toward the new value at the Liberty's setup time before the CLK edge and back at its hold time, both read from their tables as a timing tool reads them between points. It takes D edges of 20, 85, 150, 250, 350 and 600 ps by CLK edges of 20, 85, 150, 350 and 600 ps, so the tables' points and slews between them, up to the pins' max_transition of 600 ps, which it reads from the Liberty and fails on if the Liberty admits more. Our row `setup_hold_window` asks that Q, QF and every other output take the new value in all 120 such cases at each corner. The same writes at CLK edges of 150 ps with D leaving 30% of the hold, or at least 0.05 t-delta, earlier must not land (row `setup_hold_window_short`, 24 cases), so a hold stated far too late shows too. In runs of the bench on the Liberty of the work tree that became 4ad3672 every case ended as stated at typ and slow, in 167 and 256 core-seconds. On the scalar setup and hold before it, searched with D edges of 20 and 150 ps only, the bench found 10 writes unwritten at typ and 7 at slow, from 250 ps D edges on.
 
-signoff's arcs check judges a hold with D at the value to capture from the vector before, and asks that the cell be disturbed short of the hold. With D that early the slice still writes when D leaves about 1.2 t-delta before the edge, so signoff finds every stated hold of cureg_tff_1 and cureg_bit_1 too late at both corners (at typ it found the slice writing with D leaving at -114 and -111 ps against the stated -24 and -21 ps, in `signoff run --only arcs` of a copy of `signoff/cureg.toml` without the macro, in the work tree that became 0d0bd7a). Those eight items stand on the pending list with a reason that starts with 'tool:', and the window bench stands in for them.
+signoff's arcs check judges a hold with D at the value to capture from the vector before, and asks that the cell be disturbed short of the hold. With D that early the slice still writes when D leaves about 1.2 t-delta before the edge, so signoff finds every stated hold of cureg_tff_1 and cureg_bit_1 too late at both corners (it takes one point of each table; at typ, CLK 20 ps and D 150 ps, it found the slice writing with D leaving at -168 and -163 ps against the stated -76 and -71 ps, in `make signoff` in the work tree that became 4ad3672). Those eight items stand on the pending list with a reason that starts with 'tool:', and the window bench stands in for them.
 
 ### Hold loops
 
@@ -288,14 +290,16 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | CLK to Q, rise / fall (ps) | 283 / 281 | 427 / 425 |
 | CLK to CTRL, rise / fall (ps) | 2023 / 1764 | 3594 / 3274 |
 | ISO to CTRL, CTRL rise / fall (ps) | 401 / 77 | 667 / 110 |
-| setup, D rise / fall (ps) | 817 / 830 | 1325 / 1346 |
-| hold, D rise / fall (ps) | -21 / -29 | -40 / -56 |
+| setup, D rise / fall (ps), D and CLK at 150 ps | 817 / 830 | 1325 / 1346 |
+| setup over the table, least to greatest (ps) | 664 to 1023 | 1121 to 1571 |
+| hold, D rise / fall (ps), D and CLK at 150 ps | -33 / -28 | -52 / -52 |
+| hold over the table, least to greatest (ps) | -151 to 112 | -221 to 140 |
 | least CLK high / low width (ps) | 935 / 863 | 1504 / 1397 |
 | CLK, D and ISO capacitance (fF) | 4.39, 2.09 and 4.16 | 4.24, 2.02 and 4.02 |
 | leakage, mean of sixteen states (nW) | 3.16 | 14.71 |
-| runs, core-minutes | 111, 6.21 | 111, 9.78 |
+| runs, core-minutes | 365, 14.87 | 365, 15.55 |
 
-Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became 9fe2432, and the runs and core-minutes from the run in the work tree that became 1d4b5e2, beside a CI run on the same machine. The setup and hold are found as the slice's are. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL runs from ISO's 50% point to CTRL's, with CTRL's crossing searched from the start of ISO's ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
+Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became 9fe2432, and the setup, hold, runs and core-minutes as for the slice. The setup and hold tables are found as the slice's are. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL runs from ISO's 50% point to CTRL's, with CTRL's crossing searched from the start of ISO's ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
 
 The `isoslew` bench (`cureg/study/isoslew.py`) writes 1 into the extracted bit and moves ISO both ways at ISO slews midway between the tables' slew points and at 340, 362 and 568 ps, at every load of the index. Our row `iso_ctrl_between_slews` asks that every delay lies within 5% or 2 ps of the table as interpolated between its points. In runs of the bench on the Liberty of the work tree that became 1d4b5e2 the farthest was CTRL's fall at 500 ps and 24 fF, 3.5 ps late at typ and 8.7 ps (2.6%) at slow, in 179 and 231 core-seconds.
 
