@@ -406,20 +406,20 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two runs of 39fb3e9 on fresh clones ran side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other somewhat, a run of 773d392 pinned to `2-7` shared the machine with the two-core run for its first 45 minutes, and a run of 759054e had all eight cores to itself:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two runs of 8342277 on fresh clones ran side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other somewhat, and a run of 759054e, before the setup and hold tables, had all eight cores to itself:
 
-| stage | 6 cores, 39fb3e9 | 2 cores, 39fb3e9 | 6 cores, 773d392 | 8 cores, 759054e |
-|---|---|---|---|---|
-| install | 25 s | 24 s | 21 s | 27 s |
-| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 68 s | 68 s | 54 s | 77 s |
-| extract, our seven cells and sg13g2_dfrbp_1 | 3 s | 4 s | 3 s | 3 s |
-| char, two corners of six cells | 386 s | 822 s | 427 s | 446 s |
-| macro (`cureg macro` with its CLK to Q runs, its extraction and the whole-macro comparison) | 216 s | 588 s | 193 s | 207 s |
-| block (the flow and the strobe latency check) | 66 s | 70 s | 61 s | 59 s |
-| unit tests | 153 s | 162 s | 160 s | 138 s |
-| signoff run | 1508 s | 2313 s | 1507 s | 1251 s |
-| whole run | 2425 s | 4051 s | 2426 s | 2208 s |
+| stage | 6 cores, 8342277 | 2 cores, 8342277 | 8 cores, 759054e |
+|---|---|---|---|
+| install | 20 s | 22 s | 27 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 48 s | 49 s | 77 s |
+| extract, our seven cells and sg13g2_dfrbp_1 | 3 s | 4 s | 3 s |
+| char, two corners of six cells | 547 s | 1531 s | 446 s |
+| macro (`cureg macro` with its CLK to Q runs, its extraction and the whole-macro comparison) | 182 s | 511 s | 207 s |
+| block (the flow and the strobe latency check) | 62 s | 60 s | 59 s |
+| unit tests | 151 s | 156 s | 138 s |
+| signoff run | 1467 s | 2277 s | 1251 s |
+| whole run | 2480 s | 4610 s | 2208 s |
 
-The runs of 39fb3e9 ended SIGNOFF FAIL only at signoff's rebuilt check, on the macro's Liberty templates that 773d392 mended, and the runs of 773d392 and 759054e ended SIGNOFF OPEN. The eight-core run stayed within the plan's 40 minutes. In the two-core run the characterisation took 35.6 core-minutes (the TFF 2.48 and 3.49 at typ and slow, the bit 6.30 and 10.06) and the macro's twelve CLK to Q runs 18.8. Its signoff stage ran the arcs (2269 s) and the spec rows (2225 s) side by side, and the macro's two decks of arcs, one ngspice process a corner, are the longest single runs in them. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices.
+All three runs ended SIGNOFF OPEN. In the two-core run the characterisation took 49.2 core-minutes (the TFF 6.93 and 10.74 at typ and slow, the bit 11.53 and 16.75), against 35.6 in a two-core run of 39fb3e9 before the tables (4051 s in all), and the macro's twelve CLK to Q runs 16.1. Its signoff stage ran the arcs (2234 s) and the spec rows (2190 s) side by side, and the macro's two decks of arcs, one ngspice process a corner, are the longest single runs in them. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices.
 
 The routed block in these runs has 1176 um2 of cells at 50% utilisation of the core and a worst setup slack of about 14 ns at the slow corner, from the flow's final report. The budgets of the plan are 40 minutes on 8 cores and 60 minutes on two, and the pending rows plan:ci:two-core and plan:ci:macro-resim hold what the runs over them took.
