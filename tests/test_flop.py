@@ -46,9 +46,26 @@ def test_pwl_corners_sit_on_a_picosecond_grid():
     assert text == "PWL(0.000n 0 0.950n 0 1.050n 1.2)"
 
 
-def test_overlapping_edges_of_two_slews_are_refused():
-    with pytest.raises(flop.FlopError, match="overlaps the one before it, of another slew"):
-        flop.pwl(0, [(1.0, 0.15), (1.2, 0.6)], VDD)
+# ramps of 0.25 and 1 ns whose halves lie just inside or outside 0.5 ns apart, in both orders
+@pytest.mark.parametrize("slews", [(0.15, 0.6), (0.6, 0.15)])
+@pytest.mark.parametrize("apart, refused", [(0.499, True), (0.501, False)])
+def test_edges_of_two_slews_lie_half_the_greater_ramp_apart(slews, apart, refused):
+    edges = [(1.0, slews[0]), (1.0 + apart, slews[1])]
+    if refused:
+        with pytest.raises(flop.FlopError, match="within half the greater ramp of the one before it"):
+            flop.pwl(0, edges, VDD)
+    else:
+        flop.pwl(0, edges, VDD)
+
+
+# a 0.25 ns ramp rising at 1.0 ns and a 1 ns ramp falling at 1.6 ns overlap by 25 ps, turn back
+# at 0.975 of the swing and cross half of it at 1.0 and 1.6 ns
+def test_overlapping_edges_of_two_slews_add():
+    text = flop.pwl(0, [(1.0, 0.15), (1.6, 0.6)], VDD)
+    assert text == f"PWL(0.000n 0 0.875n 0 1.100n {0.9 * VDD:.6g} 1.125n {0.975 * VDD:.6g} 2.100n 0)"
+
+
+def test_edges_that_meet_or_start_too_early_are_refused():
     with pytest.raises(flop.FlopError, match="overlaps the one before it"):
         flop.pwl(0, [(1.0, 0.15), (1.0, 0.15)], VDD)
     with pytest.raises(flop.FlopError, match="starts before the run"):

@@ -73,29 +73,36 @@ def cases_of(cell):
     ("cureg_tff_1", (0.81, -0.07), (0.83, -0.05)), ("cureg_bit_1", (0.82, -0.06), (0.84, -0.04))])
 def test_each_write_takes_the_setup_that_brings_it_and_the_hold_that_leaves_it(cell, one, zero):
     found = cases_of(cell)
-    assert {(case.new, case.slew, case.clock, case.short): (case.setup, case.hold) for case in found} == {
-        (new, slew, clock, short): pair for new, pair in ((1, one), (0, zero)) for slew in window.DATA_SLEWS
-        for clock in window.CLOCK_SLEWS for short in (False, True) if clock == window.SHORT_CLOCK or not short}
-    count = 2 * len(window.DATA_SLEWS) * (len(window.CLOCK_SLEWS) + 1)
+    slews = window.DATA_SLEWS
+    assert {(case.new, case.arrive_slew, case.leave_slew, case.clock, case.short): (case.setup, case.hold)
+            for case in found} == {
+        (new, arrive, leave, clock, short): pair for new, pair in ((1, one), (0, zero)) for arrive in slews
+        for leave in slews for clock in window.CLOCK_SLEWS for short in (False, True)
+        if not short or (clock == window.SHORT_CLOCK and arrive == leave)}
+    count = 2 * len(slews) * (len(slews) * len(window.CLOCK_SLEWS) + 1)
     assert len(found) == count and len({case.name for case in found}) == count
 
 
+# the setup at the arriving edge's slew and the hold at the leaving edge's, not the other way round
 def test_each_case_reads_the_tables_at_its_own_slews():
     table = macrohold.Constraint("t", data=(0.02, 0.6), clock=(0.02, 0.6), rows=((0.7, 0.6), (0.9, 0.8)))
     hold = macrohold.Constraint("h", data=(0.02, 0.6), clock=(0.02, 0.6), rows=((-0.1, 0.0), (-0.2, -0.1)))
     found = window.cases("cureg_tff_1", {("setup", "rise"): table, ("setup", "fall"): table,
                                          ("hold", "rise"): hold, ("hold", "fall"): hold}, TDELTA)
     for case in found:
-        assert case.setup == pytest.approx(table.at(case.slew, case.clock))
-        assert case.hold == pytest.approx(hold.at(case.slew, case.clock))
-    assert {(c.slew, c.clock) for c in found} == {(d, k) for d in window.DATA_SLEWS for k in window.CLOCK_SLEWS}
+        assert case.setup == pytest.approx(table.at(case.arrive_slew, case.clock))
+        assert case.hold == pytest.approx(hold.at(case.leave_slew, case.clock))
+    assert {(c.arrive_slew, c.leave_slew, c.clock) for c in found} == {
+        (a, d, k) for a in window.DATA_SLEWS for d in window.DATA_SLEWS for k in window.CLOCK_SLEWS}
+    fast_slow = next(c for c in found if (c.arrive_slew, c.leave_slew, c.clock) == (0.02, 0.6, 0.02))
+    assert (fast_slow.setup, fast_slow.hold) == pytest.approx((0.7, -0.2))
 
 
 def test_the_slews_meet_the_table_points_and_lie_between_them():
     for slews in (window.DATA_SLEWS, window.CLOCK_SLEWS):
         assert set(flop.CONSTRAINT_SLEWS) <= set(slews) and max(slews) == flop.SLEWS[-1]
         assert all(any(a < s < b for s in slews) for a, b in zip(flop.CONSTRAINT_SLEWS, flop.CONSTRAINT_SLEWS[1:]))
-    assert {0.25, 0.35, 0.6} <= set(window.DATA_SLEWS)
+    assert {0.25, 0.35, 0.45, 0.6} <= set(window.DATA_SLEWS)
 
 
 # 30% of the hold, or 0.05 t-delta where that is more, in either order
@@ -106,33 +113,36 @@ def test_short_cases_leave_before_the_hold(hold, leave):
                                         ("hold", "rise"): hold_table, ("hold", "fall"): hold_table}, TDELTA)
     assert [c.leave for c in case if c.short] == pytest.approx([leave] * 2 * len(window.DATA_SLEWS))
     assert {c.clock for c in case if c.short} == {window.SHORT_CLOCK}
+    assert all(c.arrive_slew == c.leave_slew for c in case if c.short)
     assert {c.leave for c in case if not c.short} == {hold}
 
 
 @pytest.mark.parametrize("short, written, miss", [(False, True, False), (False, False, True),
                                                   (True, False, False), (True, True, True)])
 def test_misses(short, written, miss):
-    case = window.Case("cureg_tff_1", 1, 0.8, -0.05, 0.15, -0.09 if short else -0.05)
+    case = window.Case("cureg_tff_1", 1, 0.8, -0.05, 0.15, 0.15, -0.09 if short else -0.05)
     assert case.short is short and window.missed(case, written) is miss
     assert window.outcome_text(case, written).endswith(", MISS") is miss
 
 
 @pytest.mark.parametrize("new, leaving", [(1, "fall"), (0, "rise")])
 def test_the_hold_search_pairs_as_the_window_does(new, leaving):
-    case = window.Case("cureg_tff_1", new, 0.8, -0.05, 0.15, -0.05)
+    case = window.Case("cureg_tff_1", new, 0.8, -0.05, 0.15, 0.15, -0.05)
     assert case.leaving == leaving
     assert flop.arrival_edge(leaving) == ("rise" if new else "fall")
 
 
-def test_trial_holds_d_only_between_the_setup_and_the_hold(specs):
+# the arriving edge takes its own slew, else the leaving edge's
+@pytest.mark.parametrize("arrive_slew, slews", [(None, [0.6, 0.6]), (0.02, [0.02, 0.6])])
+def test_trial_holds_d_only_between_the_setup_and_the_hold(specs, arrive_slew, slews):
     waves, expect, tstop = flop.trial(specs["cureg_tff_1"], "hold", "fall", -0.07, 0.62, arrive=0.81,
-                                      data_slew=window.DATA_SLEWS[0])
+                                      data_slew=0.6, arrive_slew=arrive_slew)
     start, edges = waves["D"]
     clock = waves["CLK"][1]
     edge = clock[-1][0]
     assert (start, expect) == (0, 1)
     assert [at - edge for at, _ in edges] == pytest.approx([-0.81, -0.07])
-    assert {slew for _, slew in edges} == {window.DATA_SLEWS[0]}
+    assert [slew for _, slew in edges] == slews
     assert len(clock) == 3 and clock[0][0] < edges[0][0]
     assert tstop == pytest.approx(edge + flop.SETTLE_TDELTA * 0.62)
 
@@ -173,18 +183,37 @@ def test_outputs_just_past_their_band(monkeypatch, specs, netlists, tmp_path, of
             assert window.run_case(case, specs[cell], netlists[cell], "typ", "* header", tmp_path)[0] is written
 
 
-# a window just longer than half of D's ramp is run, one just shorter is a miss without a run
+# a window just longer than half of the greater of D's ramps is run, one just shorter is a miss
+# without a run, with the slower edge arriving or leaving
+@pytest.mark.parametrize("slews", [(0.6, 0.6), (0.02, 0.6), (0.6, 0.02)])
 @pytest.mark.parametrize("extra, runs", [(1e-3, 1), (-1e-3, 0)])
-def test_a_window_shorter_than_half_the_ramp_of_d(monkeypatch, specs, netlists, tmp_path, extra, runs):
+def test_a_window_shorter_than_half_the_ramp_of_d(monkeypatch, specs, netlists, tmp_path, slews, extra, runs):
     fake_runs(monkeypatch, written_levels())
     ran = []
     simulate = flop.simulate
     monkeypatch.setattr(flop, "simulate", lambda *args: ran.append(1) or simulate(*args))
     half = flop.ramp_ns(0.6) / 2
-    case = window.Case("cureg_tff_1", 1, 0.8, half - 0.8 + extra, 0.6, half - 0.8 + extra)
+    case = window.Case("cureg_tff_1", 1, 0.8, half - 0.8 + extra, *slews, half - 0.8 + extra)
     written, _ = window.run_case(case, specs["cureg_tff_1"], netlists["cureg_tff_1"], "typ", "* header", tmp_path)
     assert (written, len(ran)) == (bool(runs), runs)
-    assert ("never reaches half its swing" in window.outcome_text(case, written)) is not bool(runs)
+    assert ("within half the greater of their ramps" in window.outcome_text(case, written)) is not bool(runs)
+
+
+# a fast edge arriving 0.81 ns before CLK and a 600 ps edge leaving 0.07 ns before it
+def test_the_deck_draws_each_edge_of_d_at_its_own_slew(monkeypatch, specs, netlists, tmp_path):
+    decks = []
+    fake_runs(monkeypatch, written_levels())
+    simulate = flop.simulate
+    monkeypatch.setattr(flop, "simulate", lambda folder, text, *rest: decks.append(text) or
+                        simulate(folder, text, *rest))
+    case = window.Case("cureg_tff_1", 1, 0.81, -0.07, 0.02, 0.6, -0.07, 0.15)
+    window.run_case(case, specs["cureg_tff_1"], netlists["cureg_tff_1"], "typ", "* header", tmp_path)
+    clock = re.search(r"(?m)^VCLK CLK 0 PWL\((.*)\)$", decks[0]).group(1).split()
+    data = re.search(r"(?m)^VD D 0 PWL\((.*)\)$", decks[0]).group(1).split()
+    times = [float(t.rstrip("n")) for t in data[::2]]
+    edge = (float(clock[-4].rstrip("n")) + float(clock[-2].rstrip("n"))) / 2
+    assert [round(t - edge, 3) for t in times[1:]] == pytest.approx([-0.827, -0.793, -0.57, 0.43], abs=1.1e-3)
+    assert [float(v) for v in data[1::2]] == pytest.approx([0, 0, TYP["vdd"], TYP["vdd"], 0])
 
 
 def test_qf_of_the_bit_left_behind_is_a_miss(monkeypatch, specs, netlists, tmp_path):
@@ -203,15 +232,16 @@ def test_main_counts_misses(monkeypatch, netlists, tmp_path, capsys):
     fake_runs(monkeypatch, level)
     assert window.main(["--corner", "typ", "--folder", str(tmp_path), "--lib", str(LIB)]) == 0
     out = capsys.readouterr().out.splitlines()
-    at_hold = 2 * len(window.DATA_SLEWS) * len(window.CLOCK_SLEWS)
-    assert out[:2] == [f"misses = {at_hold}", f"short_writes = {2 * len(window.DATA_SLEWS)}"]
+    slews = window.DATA_SLEWS
+    at_hold = 2 * len(slews) * len(slews) * len(window.CLOCK_SLEWS)
+    assert out[:2] == [f"misses = {at_hold}", f"short_writes = {2 * len(slews)}"]
     assert out[2].startswith("core_s = ") and all(line.startswith("* ") for line in out[3:])
     missed = [line.split(":")[0][2:] for line in out if "MISS" in line]
     assert [name for name in missed if name.startswith("cureg_tff_1")] == [
-        f"cureg_tff_1_write{new}_d{d * 1e3:.0f}ps_clk150ps_short" for new in (1, 0) for d in window.DATA_SLEWS]
+        f"cureg_tff_1_write{new}_d{d * 1e3:.0f}ps_{d * 1e3:.0f}ps_clk150ps_short" for new in (1, 0) for d in slews]
     assert [name for name in missed if name.startswith("cureg_bit_1")] == [
-        f"cureg_bit_1_write{new}_d{d * 1e3:.0f}ps_clk{k * 1e3:.0f}ps" for new in (1, 0) for k in window.CLOCK_SLEWS
-        for d in window.DATA_SLEWS]
+        f"cureg_bit_1_write{new}_d{a * 1e3:.0f}ps_{d * 1e3:.0f}ps_clk{k * 1e3:.0f}ps" for new in (1, 0)
+        for k in window.CLOCK_SLEWS for a in slews for d in slews]
 
 
 # the first max_transition is CLK's, the second D's

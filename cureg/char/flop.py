@@ -178,20 +178,23 @@ def ramp_ns(slew):
 
 
 def pwl(start, edges, vdd):
-    """PWL text of a pin that rests at start and changes at each (50% time ns, slew ns). Edges of
-    one slew may overlap: their ramps add, as from a linear driver, so that a pulse narrower than
-    its ramps turns back short of the rail and still crosses half its swing at each edge's time,
-    while it is wider than half a ramp."""
+    """PWL text of a pin that rests at start and changes at each (50% time ns, slew ns). Edges may
+    overlap: their ramps add, as from a linear driver, so that a pulse narrower than its ramps
+    turns back short of the rail and still crosses half its swing at each edge's time, while it
+    is wider than half the greater of its two ramps. Edges of one slew may lie closer, in a pulse
+    that never reaches half its swing; edges of two slews may not, since their sum would cross
+    half its swing away from the edges' times."""
     edges = sorted(edges)
     ramps = []
     for k, (at, slew) in enumerate(edges):
         half = ramp_ns(slew) / 2
         if at - half <= 0.0:
             raise FlopError(f"edge at {at:.4g} ns starts before the run")
-        if k and at - half < ramps[-1][1] and slew != edges[k - 1][1]:
-            raise FlopError(f"edge at {at:.4g} ns overlaps the one before it, of another slew")
         if k and at <= edges[k - 1][0]:
             raise FlopError(f"edge at {at:.4g} ns overlaps the one before it")
+        if k and slew != edges[k - 1][1] and at - edges[k - 1][0] < max(half, ramp_ns(edges[k - 1][1]) / 2):
+            raise FlopError(f"edge at {at:.4g} ns lies within half the greater ramp of the one before "
+                            f"it, of another slew")
         ramps.append((at - half, at + half))
     sign = [1 if (start + k) % 2 == 0 else -1 for k in range(len(ramps))]
 
@@ -485,12 +488,13 @@ def measure_side(waves, flop, edge, level, slew, load, drawn, out):
 # PASS OR FAIL SEARCHES
 
 def trial(flop, kind, edge, offset, tdelta_ns, arrive=None, data_slew=SLEWS[POINT],
-          clock_slew=SLEWS[POINT]):
+          clock_slew=SLEWS[POINT], arrive_slew=None):
     """Input waves and the expected stored value of one search trial, and its judging time (ns).
     setup: D moves to the new value offset before the edge. hold: D moves to the value to capture
     arrive before the edge (default: long before) and leaves it offset after the edge. width: a CLK
-    pulse of that width, high or low, with D moved to the new value long before. D and CLK take
-    their slews in setup and hold trials; width trials take SLEWS[POINT]."""
+    pulse of that width, high or low, with D moved to the new value long before. D's constrained
+    edge and CLK take their slews in setup and hold trials, and D's arriving edge in a hold trial
+    takes arrive_slew (default: D's); width trials take SLEWS[POINT]."""
     settle = SETTLE_TDELTA * tdelta_ns
     slew = SLEWS[POINT]
     at = lambda k: START_NS + settle * k
@@ -508,7 +512,7 @@ def trial(flop, kind, edge, offset, tdelta_ns, arrive=None, data_slew=SLEWS[POIN
         edge_at = at(3)
         clock = [(at(1), clock_slew), (at(2), clock_slew), (edge_at, clock_slew)]
         arrive_at = at(2.1) if arrive is None else edge_at - arrive
-        data = (leave, [(arrive_at, data_slew), (edge_at + offset, data_slew)])
+        data = (leave, [(arrive_at, arrive_slew or data_slew), (edge_at + offset, data_slew)])
         last = max(edge_at, edge_at + offset)
         expect = capture
     elif kind == "width":

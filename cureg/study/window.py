@@ -15,9 +15,10 @@ from .macrohold import MacroholdError, TDELTA_NS, children, constraint, only, pa
 
 CELLS = {"cureg_tff_1": None, "cureg_bit_1": "qf"}   # each cell and its QF net, where inner
 BENCH_CELL = "cureg_tff_1"                                # the netlist that signoff hands over
-# Every D slew here meets every CLK slew: the points of the setup and hold tables and slews
-# between them, up to the pins' max_transition. Cases short of the hold take one CLK slew.
-DATA_SLEWS = (0.02, 0.085, 0.15, 0.25, 0.35, 0.6)
+# D's arriving edge takes every D slew here with its leaving edge at every D slew, and each pair
+# meets every CLK slew: the points of the setup and hold tables and slews between them, up to the
+# pins' max_transition. Cases short of the hold take one CLK slew and one D slew for both edges.
+DATA_SLEWS = (0.02, 0.085, 0.15, 0.25, 0.35, 0.45, 0.6)
 CLOCK_SLEWS = (0.02, 0.085, 0.15, 0.35, 0.6)
 SHORT_CLOCK = flop.SLEWS[flop.POINT]
 KINDS = {"setup": "setup_rising", "hold": "hold_rising"}
@@ -76,7 +77,8 @@ class Case:
     new: int          # the value written over its complement
     setup: float      # ns before the CLK edge that D takes the new value
     hold: float       # ns after the edge that D leaves it, negative before
-    slew: float       # D's, ns
+    arrive_slew: float   # of D's edge to the new value, ns
+    leave_slew: float    # of D's edge back, ns
     leave: float      # ns after the edge that D leaves in this case: the hold, or short of it
     clock: float = SHORT_CLOCK   # CLK's slew, ns
 
@@ -86,12 +88,18 @@ class Case:
 
     @property
     def name(self):
-        return (f"{self.cell}_write{self.new}_d{self.slew * 1e3:.0f}ps_clk{self.clock * 1e3:.0f}ps"
-                + "_short" * self.short)
+        return (f"{self.cell}_write{self.new}_d{self.arrive_slew * 1e3:.0f}ps_{self.leave_slew * 1e3:.0f}ps"
+                f"_clk{self.clock * 1e3:.0f}ps" + "_short" * self.short)
 
     @property
     def width(self):
         return self.setup + self.leave
+
+    @property
+    def narrow(self):
+        """D's edges lie within half the greater of their ramps, where no D of these slews crosses
+        half its swing at both times."""
+        return self.width <= max(flop.ramp_ns(self.arrive_slew), flop.ramp_ns(self.leave_slew)) / 2
 
     @property
     def leaving(self):
@@ -100,19 +108,21 @@ class Case:
 
 
 def cases(cell, constraints, tdelta):
-    """A write of 1 takes D's rising setup and falling hold, a write of 0 the other two, each at
-    its D and CLK slews. Each is tried with D leaving at the hold, where it must be written, and
-    at SHORT_CLOCK also short of it, where it must not, so that a hold stated far too late shows
-    as well."""
+    """A write of 1 takes D's rising setup, read at its arriving edge's slew, and its falling hold,
+    read at its leaving edge's slew, and a write of 0 the other two, each at the CLK slew. Each is
+    tried with D leaving at the hold, where it must be written, and with one D slew at SHORT_CLOCK
+    also short of it, where it must not, so that a hold stated far too late shows as well."""
     found = []
     for new in (1, 0):
         setup = constraints[("setup", "rise" if new else "fall")]
         hold = constraints[("hold", "fall" if new else "rise")]
         for clock in CLOCK_SLEWS:
-            for slew in DATA_SLEWS:
-                pair = setup.at(slew, clock), hold.at(slew, clock)
-                leaves = [pair[1]] + ([short_of(pair[1], tdelta)] if clock == SHORT_CLOCK else [])
-                found += [Case(cell, new, *pair, slew, leave, clock) for leave in leaves]
+            for arrive in DATA_SLEWS:
+                for leave in DATA_SLEWS:
+                    pair = setup.at(arrive, clock), hold.at(leave, clock)
+                    found.append(Case(cell, new, *pair, arrive, leave, pair[1], clock))
+                    if clock == SHORT_CLOCK and arrive == leave:
+                        found.append(Case(cell, new, *pair, arrive, leave, short_of(pair[1], tdelta), clock))
     return found
 
 
@@ -121,14 +131,15 @@ def cases(cell, constraints, tdelta):
 def run_case(case, spec, netlist, corner, header, folder):
     """Whether every output and QF show the new value, judged SETTLE_TDELTA after the last change,
     and the processor time (s). The first CLK edge stores the complement. D's two edges may
-    overlap, and then turn back short of the rail; a window no longer than half of D's ramp never
-    takes D to half its swing, is written by no D of that slew, and is not run."""
-    if case.width <= flop.ramp_ns(case.slew) / 2:
+    overlap, and then turn back short of the rail. A narrow window, where D's two ramps can't
+    cross half the swing at both times, counts as not written and is not run."""
+    if case.narrow:
         return False, 0.0
     tdelta = TDELTA_NS[corner]
     c = spice.CORNERS[corner]
     waves, expect, tstop = flop.trial(spec, "hold", case.leaving, case.leave, tdelta,
-                                      arrive=case.setup, data_slew=case.slew, clock_slew=case.clock)
+                                      arrive=case.setup, data_slew=case.leave_slew, clock_slew=case.clock,
+                                      arrive_slew=case.arrive_slew)
     if expect != case.new:
         raise WindowError(f"{case.name}: the trial captures {expect}, not {case.new}")
     probes = [CELLS[case.cell]] if CELLS[case.cell] else []
@@ -149,8 +160,8 @@ def missed(case, written):
 def outcome_text(case, written):
     if written:
         verdict = "written"
-    elif case.width <= flop.ramp_ns(case.slew) / 2:
-        verdict = "not written, D never reaches half its swing"
+    elif case.narrow:
+        verdict = "not written, D's edges lie within half the greater of their ramps"
     else:
         verdict = "not written"
     expected = "not written" if case.short else "written"
