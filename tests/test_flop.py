@@ -177,45 +177,81 @@ def test_unknown_search():
 
 
 def fake_search_runs(monkeypatch, boundary):
-    """Every trial's (offset, arrival of D, D slew, CLK slew), each passing from boundary on."""
+    """Every trial's (offset, arrival of D, D slew, CLK slew, arriving slew), each passing from
+    boundary on, or from boundary[arriving slew] where boundary is a dict."""
     tried = []
 
     def trial(spec, kind, edge, offset, tdelta_ns, arrive=None, data_slew=flop.SLEWS[flop.POINT],
-              clock_slew=flop.SLEWS[flop.POINT]):
-        tried.append((offset, arrive, data_slew, clock_slew))
+              clock_slew=flop.SLEWS[flop.POINT], arrive_slew=None):
+        tried.append((offset, arrive, data_slew, clock_slew, arrive_slew))
         return {}, 1, 1.0
     monkeypatch.setattr(flop, "trial", trial)
     monkeypatch.setattr(flop, "deck", lambda *args, **kwargs: ("", []))
     monkeypatch.setattr(flop, "simulate", lambda *args: ({}, 0.1))
-    monkeypatch.setattr(flop, "captured", lambda *args: tried[-1][0] >= boundary)
+    monkeypatch.setattr(flop, "captured", lambda *args: tried[-1][0] >= (
+        boundary[tried[-1][4]] if isinstance(boundary, dict) else boundary))
     return tried
 
 
-# its failing end is a D pulse just wider than half its ramp, at the point's own slews
-@pytest.mark.parametrize("point", [(0.6, 0.02), (0.02, 0.6)])
-def test_hold_search_with_an_arrival(monkeypatch, tmp_path, point):
+# its failing end is a D pulse just wider than half the greater of its ramps, at the point's own
+# slews, with the slower edge leaving or arriving
+@pytest.mark.parametrize("point, arriving", [((0.6, 0.02), 0.02), ((0.02, 0.6), 0.15), ((0.02, 0.6), 0.6)])
+def test_hold_search_with_an_arrival(monkeypatch, tmp_path, point, arriving):
     tdelta, arrive = 0.62, 0.83
     tried = fake_search_runs(monkeypatch, -0.04)
-    found = flop.search((TFF, "net.spice", "typ", "hold", "rise", tdelta, tmp_path, point, arrive))
-    narrowest = flop.ramp_ns(point[0]) / 2 + flop.RESOLUTION_TDELTA * tdelta - arrive
+    found = flop.search((TFF, "net.spice", "typ", "hold", "rise", tdelta, tmp_path, point, [(arrive, arriving)]))
+    narrowest = max(flop.ramp_ns(point[0]), flop.ramp_ns(arriving)) / 2 + flop.RESOLUTION_TDELTA * tdelta - arrive
     assert tried[0][0] == pytest.approx((3 * tdelta + narrowest) / 2)
-    assert {t[1:] for t in tried} == {(arrive, *point)}
-    assert (found["arrive_ns"], found["data_slew_ns"], found["clock_slew_ns"]) == (arrive, *point)
+    assert {t[1:] for t in tried} == {(arrive, *point, arriving)}
+    assert (found["arrivals"], found["data_slew_ns"], found["clock_slew_ns"]) == ([[arrive, arriving]], *point)
     assert found["fail_ns"] < -0.04 <= found["pass_ns"]
     assert found["pass_ns"] - found["fail_ns"] <= flop.RESOLUTION_TDELTA * tdelta
+
+
+# the latest boundary first, in the middle and last
+@pytest.mark.parametrize("order", [(0.02, 0.15, 0.6), (0.15, 0.02, 0.6), (0.6, 0.15, 0.02)])
+def test_hold_search_finds_the_latest_boundary_of_its_arrivals(monkeypatch, tmp_path, order):
+    tdelta = 0.62
+    boundary = {0.02: -0.05, 0.15: -0.03, 0.6: -0.08}
+    tried = fake_search_runs(monkeypatch, boundary)
+    arrivals = [(0.9 - slew / 10, slew) for slew in order]
+    found = flop.search((TFF, "net.spice", "typ", "hold", "fall", tdelta, tmp_path, (0.6, 0.15), arrivals))
+    assert found["fail_ns"] < -0.03 <= found["pass_ns"]
+    assert found["pass_ns"] - found["fail_ns"] <= flop.RESOLUTION_TDELTA * tdelta * (1 + 1e-9)
+    assert {(offset, slew) for offset, slew, _ in found["outcome"]} == {(t[0], t[4]) for t in tried}
+    assert len(tried) == len(set((t[0], t[4]) for t in tried)) == found["runs"]
+    for offset, slew, passed in found["outcome"]:
+        assert passed is (offset >= boundary[slew])
+
+
+# an arrival that passes where the first did costs one run; one 20 ps later costs a few
+def test_a_later_arrival_is_searched_past_the_pass_found(monkeypatch, tmp_path):
+    tdelta = 0.62
+    tried = fake_search_runs(monkeypatch, {0.02: -0.05, 0.15: -0.05, 0.6: -0.03})
+    arrivals = [(0.8, 0.02), (0.85, 0.15), (0.9, 0.6)]
+    found = flop.search((TFF, "net.spice", "typ", "hold", "fall", tdelta, tmp_path, (0.6, 0.15), arrivals))
+    alone = flop.search((TFF, "net.spice", "typ", "hold", "fall", tdelta, tmp_path, (0.6, 0.15), arrivals[:1]))
+    assert -0.03 <= found["pass_ns"] < -0.03 + flop.RESOLUTION_TDELTA * tdelta
+    assert alone["runs"] + 1 < found["runs"] <= alone["runs"] + 7
+
+
+def test_an_arrival_that_passes_at_its_narrowest_pulse_fails(monkeypatch, tmp_path):
+    fake_search_runs(monkeypatch, {0.02: -0.05, 0.6: -1.0})
+    with pytest.raises(flop.FlopError, match="hold fall, D slew 600 ps, CLK slew 150 ps: passes at .*the failing end"):
+        flop.search((TFF, "net.spice", "typ", "hold", "fall", 0.62, tmp_path, (0.6, 0.15), [(0.8, 0.02), (0.4, 0.6)]))
 
 
 def test_hold_search_without_an_arrival_keeps_its_bracket_and_slews(monkeypatch, tmp_path):
     tried = fake_search_runs(monkeypatch, -0.7)
     found = flop.search((TFF, "net.spice", "typ", "hold", "fall", 0.62, tmp_path))
     middle = flop.SLEWS[flop.POINT]
-    assert tried[0] == (pytest.approx(-0.5 * 0.62), None, middle, middle) and found["arrive_ns"] is None
+    assert tried[0] == (pytest.approx(-0.5 * 0.62), None, middle, middle, None) and found["arrivals"] == []
 
 
 def test_only_a_hold_search_takes_an_arrival(monkeypatch, tmp_path):
     fake_search_runs(monkeypatch, 0.7)
     with pytest.raises(flop.FlopError, match="a setup search takes no arrival"):
-        flop.search((TFF, "net.spice", "typ", "setup", "rise", 0.62, tmp_path, (0.15, 0.15), 0.8))
+        flop.search((TFF, "net.spice", "typ", "setup", "rise", 0.62, tmp_path, (0.15, 0.15), [(0.8, 0.15)]))
 
 
 def test_a_search_without_a_boundary_names_its_point(monkeypatch, tmp_path):
@@ -224,22 +260,31 @@ def test_a_search_without_a_boundary_names_its_point(monkeypatch, tmp_path):
         flop.search((TFF, "net.spice", "typ", "setup", "rise", 0.62, tmp_path, (0.6, 0.02)))
 
 
-def test_setup_and_hold_are_searched_at_every_point_and_width_at_one(tmp_path):
+def test_setup_and_width_are_searched_at_every_point_and_at_one(tmp_path):
     points = [(d, k) for d in flop.CONSTRAINT_SLEWS for k in flop.CONSTRAINT_SLEWS]
-    arrivals = {(edge, point): 0.9 + 0.01 * n + (edge == "fall") for n, point in enumerate(points)
-                for edge in ("rise", "fall")}
     jobs = flop.submit_searches(lambda function, job: job, TFF, "net.spice", "typ", 0.62, tmp_path,
-                                ("setup", "hold", "width"), arrivals)
+                                ("setup", "width"))
     middle = (flop.SLEWS[flop.POINT],) * 2
-    assert list(jobs) == [(kind, edge, point) for kind in ("setup", "hold") for edge in ("rise", "fall")
-                          for point in points] + [("width", edge, middle) for edge in ("rise", "fall")]
+    assert list(jobs) == [("setup", edge, point) for edge in ("rise", "fall") for point in points] + [
+        ("width", edge, middle) for edge in ("rise", "fall")]
     for (kind, edge, point), job in jobs.items():
-        assert job[7] == point
-        assert job[8:] == ((arrivals[(edge, point)],) if kind == "hold" else ())
+        assert job[7:] == (point,)
     assert len({job[6] for job in jobs.values()}) == len(jobs)
 
 
-def test_each_hold_takes_the_stated_setup_of_the_other_edge_at_its_point(tmp_path):
+# a column of 0.8, 0.9 and 1.2 ns at D slews of 0.02, 0.15 and 0.6 ns
+@pytest.mark.parametrize("slew, value", [(0.02, 0.8), (0.085, 0.85), (0.15, 0.9), (0.375, 1.05), (0.6, 1.2)])
+def test_setup_between_the_table_points(slew, value):
+    assert flop.setup_at({0.6: 1.2, 0.02: 0.8, 0.15: 0.9}, slew) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("slew", [0.019, 0.601])
+def test_setup_outside_the_table_is_refused(slew):
+    with pytest.raises(flop.FlopError, match="outside the setup table"):
+        flop.setup_at({0.02: 0.8, 0.15: 0.9, 0.6: 1.2}, slew)
+
+
+def test_each_hold_takes_the_stated_setups_of_the_other_edge_at_its_clk_slew(tmp_path):
     from concurrent.futures import Future
 
     def done(value):
@@ -247,14 +292,51 @@ def test_each_hold_takes_the_stated_setup_of_the_other_edge_at_its_point(tmp_pat
         future.set_result(value)
         return future
     points = flop.search_points("setup")
-    setups = {("setup", edge, point): done({"pass_ns": 0.7 + 0.01 * n + 0.2 * (edge == "fall")})
-              for edge in ("rise", "fall") for n, point in enumerate(points)}
+    value = lambda edge, point: 0.7 + 0.3 * point[0] - 0.1 * point[1] + 0.2 * (edge == "fall")
+    setups = {("setup", edge, point): done({"pass_ns": value(edge, point)})
+              for edge in ("rise", "fall") for point in points}
     holds = flop.submit_holds(lambda function, job: job, TFF, "net.spice", "typ", 0.62, tmp_path, setups)
     assert list(holds) == [("hold", edge, point) for edge in ("rise", "fall") for point in points]
-    for (_, edge, point), job in holds.items():
-        setup = setups[("setup", flop.arrival_edge(edge), point)].result()["pass_ns"]
-        assert job[3:5] == ("hold", edge) and job[7] == point
-        assert job[8] == flop.stated(setup, 0.62)
+    for (_, edge, (data, clock)), job in holds.items():
+        assert job[3:5] == ("hold", edge) and job[7] == (data, clock)
+        other = flop.arrival_edge(edge)
+        table = flop.stated_setups({point: value(other, point) for point in points}, 0.62)
+        column = {d: table[(d, clock)] for d in flop.CONSTRAINT_SLEWS}
+        assert [slew for _, slew in job[8]] == list(flop.ARRIVE_SLEWS)
+        assert [ns for ns, _ in job[8]] == pytest.approx([flop.setup_at(column, slew) for slew in flop.ARRIVE_SLEWS])
+
+
+def test_holds_wait_for_every_setup_of_the_other_edge(tmp_path):
+    from concurrent.futures import Future
+    points = flop.search_points("setup")
+    setups = {("setup", edge, point): Future() for edge in ("rise", "fall") for point in points}
+    late = setups[("setup", "rise", (0.6, 0.02))]
+    for future in setups.values():
+        if future is not late:
+            future.set_result({"pass_ns": 0.8})
+    submitted = []
+
+    def submit(function, job):
+        submitted.append((job[4], late.done()))
+        if not late.done():
+            late.set_result({"pass_ns": 0.9})
+        return job
+    flop.submit_holds(submit, TFF, "net.spice", "typ", 0.62, tmp_path, setups)
+    assert [edge for edge, _ in submitted] == ["rise"] * len(points) + ["fall"] * len(points)
+    assert all(ready for edge, ready in submitted if edge == "fall") and not submitted[0][1]
+
+
+# 10% of the least setup, wherever it lies in the table, and at least 0.01 t-delta
+@pytest.mark.parametrize("passes, room", [
+    ({(0.02, 0.6): 0.6, (0.6, 0.02): 0.9}, 0.06), ({(0.02, 0.6): 0.9, (0.6, 0.02): 0.6}, 0.06),
+    ({(0.02, 0.6): 0.05, (0.6, 0.02): 0.9}, 0.0062)])
+def test_every_setup_of_a_table_takes_the_same_room(passes, room):
+    assert flop.stated_setups(passes, 0.62) == pytest.approx({point: value + room for point, value in passes.items()})
+
+
+def test_no_setup_to_state():
+    with pytest.raises(flop.FlopError, match="no setup to state"):
+        flop.stated_setups({}, 0.62)
 
 
 def test_trial_takes_the_slews_of_d_and_clk():
@@ -270,10 +352,11 @@ def test_a_hold_starts_from_the_setup_of_the_other_edge(edge, other):
 
 
 def test_trial_with_an_arrival_moves_d_there():
-    waves, expect, tstop = flop.trial(TFF, "hold", "rise", -0.05, 0.6, arrive=0.83)
+    waves, expect, tstop = flop.trial(TFF, "hold", "rise", -0.05, 0.6, arrive=0.83, data_slew=0.6, arrive_slew=0.02)
     (start, edges), edge = waves["D"], waves["CLK"][1][-1][0]
     assert (start, expect) == (1, 0)
     assert [at - edge for at, _ in edges] == pytest.approx([-0.83, -0.05])
+    assert [slew for _, slew in edges] == [0.02, 0.6]
 
 
 # LEAKAGE

@@ -22,7 +22,7 @@ module cureg_bit_1 (D, CLK, ISO, Q, CTRL);
     (posedge CLK => (Q +: D)) = (0.283, 0.281);
     (posedge CLK => (CTRL +: D)) = (2.023, 1.764);
     (ISO => CTRL) = (0.401, 0.077);
-    $setuphold(posedge CLK, D, 1.023, 0.112);
+    $setuphold(posedge CLK, D, 0.991, 0.122);
     $width(posedge CLK, 0.935);
     $width(negedge CLK, 0.863);
   endspecify

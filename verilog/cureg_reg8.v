@@ -27,14 +27,14 @@ module cureg_reg8 (D, CLK, ISO, Q, CTRL);
   // CTRL has no path here because its timing is in the Liberty of cureg_bit_1.
   specify
     (posedge CLK *> (Q +: D)) = (0.314, 0.312);
-    $setuphold(posedge CLK, D[0], 1.023, 0.112);
-    $setuphold(posedge CLK, D[1], 1.023, 0.112);
-    $setuphold(posedge CLK, D[2], 1.023, 0.112);
-    $setuphold(posedge CLK, D[3], 1.023, 0.112);
-    $setuphold(posedge CLK, D[4], 1.023, 0.112);
-    $setuphold(posedge CLK, D[5], 1.023, 0.112);
-    $setuphold(posedge CLK, D[6], 1.023, 0.112);
-    $setuphold(posedge CLK, D[7], 1.023, 0.112);
+    $setuphold(posedge CLK, D[0], 0.991, 0.122);
+    $setuphold(posedge CLK, D[1], 0.991, 0.122);
+    $setuphold(posedge CLK, D[2], 0.991, 0.122);
+    $setuphold(posedge CLK, D[3], 0.991, 0.122);
+    $setuphold(posedge CLK, D[4], 0.991, 0.122);
+    $setuphold(posedge CLK, D[5], 0.991, 0.122);
+    $setuphold(posedge CLK, D[6], 0.991, 0.122);
+    $setuphold(posedge CLK, D[7], 0.991, 0.122);
     $width(posedge CLK, 0.935);
     $width(negedge CLK, 0.863);
   endspecify

@@ -23,7 +23,7 @@ module cureg_tff_1 (D, CLK, Q, QN, QF);
     (posedge CLK => (Q +: D)) = (0.279, 0.279);
     (posedge CLK => (QN -: D)) = (0.285, 0.307);
     (posedge CLK => (QF +: D)) = (1.000, 0.960);
-    $setuphold(posedge CLK, D, 1.023, 0.117);
+    $setuphold(posedge CLK, D, 0.991, 0.128);
     $width(posedge CLK, 0.917);
     $width(negedge CLK, 0.863);
   endspecify

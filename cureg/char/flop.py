@@ -34,6 +34,12 @@ POINT = 1                 # slew index of the data edges, the width searches and
 # Setup and hold are searched at every D slew (the constrained pin's) and CLK slew (the related
 # pin's) of this index, and stated as tables over both, variable_1 D's as in the kit's Liberty.
 CONSTRAINT_SLEWS = SLEWS
+# A hold search takes D arriving at the stated setup of each of these slews, the middles between
+# the table's points read as a timing tool reads it and the points, and states the latest
+# boundary, since the hold that a write needs moves with the arriving edge's slew and with the
+# room that an interpolated setup leaves. They are searched in this order, the one that most
+# often needs the latest hold first.
+ARRIVE_SLEWS = (0.375, 0.085, 0.02, 0.15, 0.6)
 
 STEP_PS = 20              # largest time step of the searches, which read only final levels
 ARC_STEP_PS = 5           # and of the arc runs, whose output slews a 20 ps step overstates by 8 ps
@@ -45,8 +51,8 @@ RANGES = {                # search brackets in t-delta, the passing end last
     "hold": (-4.0, 3.0),
     "width": (0.5, 5.0),
 }
-MARGIN = 0.1              # a constraint is stated this share of its own size past the last pass,
-                          # at least RESOLUTION_TDELTA of t-delta
+MARGIN = 0.1              # a constraint is stated this share of its own size (a setup: of its
+                          # table's least) past the last pass, at least RESOLUTION_TDELTA of t-delta
 LEVEL = 0.1               # share of VDD: an output within this of its rail holds that value
 REST_NS = 0.2             # and stays there over the last REST_NS of the run
 START_NS = 0.5            # quiet lead before the first edge
@@ -536,7 +542,7 @@ def bisect(passes, fail, good, resolution):
     no middle trial has replaced is tried last, so a bracket without a boundary is an error,
     never a value, and an end is run only where the bisection did not pass or fail beside it."""
     ends = good, fail
-    while abs(good - fail) > resolution:
+    while abs(good - fail) > resolution * (1 + 1e-9):   # a bracket of one step, less rounding, is done
         middle = (good + fail) / 2
         if passes(middle):
             good = middle
@@ -551,38 +557,60 @@ def bisect(passes, fail, good, resolution):
 
 def search(job):
     """One constraint's boundary (ns) at D slew and CLK slew, each trial judged on every output at
-    its end. A hold search may take the time before the edge at which D arrives (arrive, ns); its
-    failing end is then a D pulse only just wider than half its ramp, which never takes D to half
-    its swing."""
+    its end. A hold search may take D's arrivals, each (ns before the edge, slew of its edge), and
+    then finds the latest boundary of them: the first is bisected, and each other is tried at the
+    pass found so far and bisected past it where it fails. Its failing end is a D pulse only just
+    wider than half the greater of its ramps, which never crosses half its swing at both edges."""
     flop, netlist, corner, kind, edge, tdelta_ns, folder, *rest = job
     data_slew, clock_slew = rest[0] if rest else (SLEWS[POINT], SLEWS[POINT])
-    arrive = rest[1] if len(rest) > 1 else None
+    arrivals = [tuple(arrival) for arrival in rest[1]] if len(rest) > 1 else [(None, None)]
+    if arrivals[0][0] is not None and kind != "hold":
+        raise FlopError(f"a {kind} search takes no arrival of D")
     c = spice.CORNERS[corner]
-    fail, good = (x * tdelta_ns for x in RANGES[kind])
-    if arrive is not None:
-        if kind != "hold":
-            raise FlopError(f"a {kind} search takes no arrival of D")
-        fail = max(fail, ramp_ns(data_slew) / 2 + RESOLUTION_TDELTA * tdelta_ns - arrive)
+    resolution = RESOLUTION_TDELTA * tdelta_ns
+    low, high = (x * tdelta_ns for x in RANGES[kind])
     cpu = 0.0
-    outcome = []
+    outcome = {}
 
-    def passes(offset):
+    def passes(offset, arrival):
         nonlocal cpu
-        waves, expect, tstop = trial(flop, kind, edge, offset, tdelta_ns, arrive, data_slew, clock_slew)
-        text, names = deck(flop, netlist, corner, waves, LOADS[POINT], tstop, title=f"{kind} {edge}")
-        found, seconds = simulate(Path(folder) / f"run{len(outcome)}", text, names, tstop)
-        cpu += seconds
-        outcome.append((offset, captured(found, flop, expect, c["vdd"], tstop * 1e-9, c["vddh"])))
-        return outcome[-1][1]
+        if (offset, arrival) not in outcome:
+            waves, expect, tstop = trial(flop, kind, edge, offset, tdelta_ns, arrival[0], data_slew, clock_slew,
+                                         arrival[1])
+            text, names = deck(flop, netlist, corner, waves, LOADS[POINT], tstop, title=f"{kind} {edge}")
+            found, seconds = simulate(Path(folder) / f"run{len(outcome)}", text, names, tstop)
+            cpu += seconds
+            outcome[(offset, arrival)] = captured(found, flop, expect, c["vdd"], tstop * 1e-9, c["vddh"])
+        return outcome[(offset, arrival)]
+
+    def narrowest(arrival):
+        if arrival[0] is None:
+            return low
+        return max(low, max(ramp_ns(data_slew), ramp_ns(arrival[1])) / 2 + resolution - arrival[0])
+
+    def later(arrival, fail):
+        """The pass of arrival past fail, where it fails: steps that double from the resolution,
+        then a bisection of the last, since the arrivals' boundaries lie within a few steps."""
+        step = resolution
+        while fail + step < high and not passes(fail + step, arrival):
+            fail, step = fail + step, 2 * step
+        return bisect(lambda offset: passes(offset, arrival), fail, min(fail + step, high), resolution)
 
     try:
-        good, fail = bisect(passes, fail, good, RESOLUTION_TDELTA * tdelta_ns)
+        good, fail = bisect(lambda offset: passes(offset, arrivals[0]), narrowest(arrivals[0]), high, resolution)
+        for arrival in arrivals[1:]:
+            start = max(good, narrowest(arrival))
+            if not passes(start, arrival):
+                good, fail = later(arrival, start)
+            elif start > good:
+                raise FlopError(f"passes at {start:.4g} ns, the failing end")
     except FlopError as error:
         raise FlopError(f"{flop['name']} {corner} {kind} {edge}, D slew {data_slew * 1e3:g} ps, CLK "
                         f"slew {clock_slew * 1e3:g} ps: {error}") from None
-    return {"kind": kind, "edge": edge, "pass_ns": good, "fail_ns": fail, "arrive_ns": arrive,
+    return {"kind": kind, "edge": edge, "pass_ns": good, "fail_ns": fail,
+            "arrivals": [list(arrival) for arrival in arrivals if arrival[0] is not None],
             "data_slew_ns": data_slew, "clock_slew_ns": clock_slew, "runs": len(outcome), "cpu_s": cpu,
-            "outcome": sorted(outcome)}
+            "outcome": sorted((offset, arrival[1], passed) for (offset, arrival), passed in outcome.items())}
 
 
 def arrival_edge(edge):
@@ -600,41 +628,66 @@ def search_points(kind):
     return [(d, k) for d in CONSTRAINT_SLEWS for k in CONSTRAINT_SLEWS]
 
 
-def search_job(flop, netlist, corner, tdelta_ns, folder, kind, edge, point, arrival=None):
+def search_job(flop, netlist, corner, tdelta_ns, folder, kind, edge, point, arrivals=None):
     name = f"{kind}_{edge}_{point[0] * 1e3:g}_{point[1] * 1e3:g}"
     return (flop, netlist, corner, kind, edge, tdelta_ns, Path(folder) / name, point,
-            *([] if arrival is None else [arrival]))
+            *([] if arrivals is None else [arrivals]))
 
 
-def submit_searches(submit, flop, netlist, corner, tdelta_ns, folder, kinds, arrivals=None):
+def submit_searches(submit, flop, netlist, corner, tdelta_ns, folder, kinds):
     """Futures of the searches of kinds for both D edges at each of their points, keyed (kind,
-    edge, point). arrivals: D's arrival of each hold search, keyed (edge, point)."""
+    edge, point)."""
     return {(kind, edge, point): submit(search, search_job(flop, netlist, corner, tdelta_ns, folder, kind,
-                                                           edge, point,
-                                                           arrivals[(edge, point)] if kind == "hold" and arrivals
-                                                           else None))
+                                                           edge, point))
             for kind in kinds for edge in ("rise", "fall") for point in search_points(kind)}
 
 
+def setup_at(column, slew):
+    """A setup table's column at one CLK slew, {D slew: ns}, read at slew as a timing tool reads
+    it, along straight lines between its points."""
+    points = sorted(column)
+    if not points[0] <= slew <= points[-1]:
+        raise FlopError(f"D slew {slew:g} ns lies outside the setup table's {points[0]:g} to {points[-1]:g} ns")
+    return float(np.interp(slew, points, [column[point] for point in points]))
+
+
 def submit_holds(submit, flop, netlist, corner, tdelta_ns, folder, setups):
-    """Futures of the hold searches, keyed (kind, edge, point), each submitted as soon as the
-    setup that brings its value is found. setups: the setup futures, keyed as those."""
+    """Futures of the hold searches, keyed (kind, edge, point), each submitted as soon as every
+    setup of the other edge is found. A hold takes D arriving at that edge's stated setup at every
+    slew of ARRIVE_SLEWS and its own CLK slew. setups: the setup futures, keyed as those."""
     keys = {future: key for key, future in setups.items()}
-    holds = {}
+    found, holds = {}, {}
     for future in as_completed(keys):
         _, edge, point = keys[future]
-        arrival = stated(future.result()["pass_ns"], tdelta_ns)
-        hold = arrival_edge(edge)   # the hold whose value this setup brings
-        holds[("hold", hold, point)] = submit(search, search_job(flop, netlist, corner, tdelta_ns, folder,
-                                                                 "hold", hold, point, arrival))
+        found.setdefault(edge, {})[point] = future.result()["pass_ns"]
+        if len(found[edge]) < len(search_points("setup")):
+            continue
+        table = stated_setups(found[edge], tdelta_ns)
+        hold = arrival_edge(edge)   # the hold whose value these setups bring
+        for data, clock in search_points("hold"):
+            column = {d: value for (d, k), value in table.items() if k == clock}
+            arrivals = tuple((setup_at(column, slew), slew) for slew in ARRIVE_SLEWS)
+            holds[("hold", hold, (data, clock))] = submit(search, search_job(flop, netlist, corner, tdelta_ns, folder,
+                                                                             "hold", hold, (data, clock), arrivals))
     return {key: holds[key] for key in sorted(holds, key=lambda key: (key[1] != "rise", key[2]))}
 
 
 def stated(pass_ns, tdelta_ns):
-    """The constraint written to Liberty: past the last pass by MARGIN of its size, so that the
+    """A hold or width written to Liberty: past the last pass by MARGIN of its size, so that the
     cell works there with room for another simulator's edges."""
     room = max(MARGIN * abs(pass_ns), RESOLUTION_TDELTA * tdelta_ns)
     return pass_ns + room
+
+
+def stated_setups(passes, tdelta_ns):
+    """A setup table written to Liberty from its last passes, {point: ns}: every entry the same
+    room past its pass, MARGIN of the table's least setup. D arriving at any of its setups then
+    leaves the same room, so the hold that it needs moves little with its slew, and a hold that
+    serves every arriving slew lies close to what each needs."""
+    if not passes:
+        raise FlopError("no setup to state")
+    room = max(MARGIN * min(abs(value) for value in passes.values()), RESOLUTION_TDELTA * tdelta_ns)
+    return {point: value + room for point, value in passes.items()}
 
 
 # LEAKAGE
@@ -772,8 +825,12 @@ def characterise(name, corner, out=None, workers=None, netlist=None):
     grid = {(s, k): arcs[s * len(LOADS) + k][0] for s in range(len(SLEWS)) for k in range(len(LOADS))}
     side_grid = {(job[4], job[5]): measured for job, (measured, _) in zip(side_jobs, sides)}
     side_grid |= {(SLEWS[s], k): grid[(s, k)] for s in range(len(SLEWS)) for k in range(len(LOADS))}
-    constraints = {(f["kind"], f["edge"], (f["data_slew_ns"], f["clock_slew_ns"])): stated(f["pass_ns"], tdelta_ns)
-                   for f in found}
+    point = lambda f: (f["data_slew_ns"], f["clock_slew_ns"])
+    constraints = {(f["kind"], f["edge"], point(f)): stated(f["pass_ns"], tdelta_ns) for f in found
+                   if f["kind"] != "setup"}
+    for edge in ("rise", "fall"):
+        passes = {point(f): f["pass_ns"] for f in found if f["kind"] == "setup" and f["edge"] == edge}
+        constraints |= {("setup", edge, at): value for at, value in stated_setups(passes, tdelta_ns).items()}
     result = assemble(flop, corner, grid, constraints, leak, vdd, side_grid)
     result.update(tdelta_ns=tdelta_ns, searches=found, cpu_s=round(cpu, 1), runs=runs,
                   wall_s=round(time.monotonic() - started, 1))
