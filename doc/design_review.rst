@@ -179,3 +179,8 @@ Most covering tests belong to parts that are not built yet. For those, the last 
      - high
      - Setup and hold are tables over D and CLK slews.
      - The ``window`` bench between table points.
+   * - DR34
+     - Holds searched with one slew for both D edges left D unwritten after a fast arrival and a 600 ps leaving edge.
+     - high
+     - Holds take the latest of five arriving slews, and setups one room.
+     - The ``window`` bench over pairs of D slews.

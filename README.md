@@ -150,7 +150,7 @@ The fault `spacing_pairs` places the master C-element after its hold delay eleme
 `cureg char tff --corner typ|slow` characterises the extracted slice as a rising-edge flip-flop (`ff` group, next state D) and writes its Liberty cell and `verilog/cureg_tff_1.v`. Each corner starts with one run that measures t-delta inside the slice (MHold to dMHold, the lesser edge), and every window of the other runs is a multiple of it.
 
 - CLK to Q, QN and QF on a 3 by 3 grid of CLK slew (20, 150 and 600 ps) and load (1, 6 and 24 fF). Every output carries the load and is measured in the same run, which writes 0, then 1, then 0, and ends with a clock cycle in which D does not change. The same run gives the pin capacitances, the CLK energy with the outputs quiet and the D energy with the master open.
-- Setup and hold of both D edges, and the least CLK high and low widths, from bisections on the captured value. A trial passes when Q, QN and QF all hold the expected level 6 t-delta after the last input change. Setup and hold are searched at every point of D slew (20, 150 and 600 ps) by CLK slew (the same three), with both pins ramping at that point's slews, and the Liberty states them as 3 by 3 tables (`constraint_template_3x3`, D's slew first as in the kit's Liberty). A setup trial keeps D at the new value after the edge. A hold trial has D arrive at the stated setup of the other D edge at the same point, the one that brings the value the hold keeps. Where D's two edges come closer than a ramp, their ramps add as from a linear driver, and D turns back short of the rail. Each bisection runs an end of its bracket only where no trial in between has passed or failed beside it. A width trial moves D long before the pulse, at 150 ps, so a pulse that the slave or the master filters leaves the old value on QF. The Liberty states each constraint 10% of its own size past the last passing trial, and at least 0.01 t-delta. The Verilog model's `$setuphold` takes the greatest setup and the greatest hold of the tables, over both D edges.
+- Setup and hold of both D edges, and the least CLK high and low widths, from bisections on the captured value. A trial passes when Q, QN and QF all hold the expected level 6 t-delta after the last input change. Setup and hold are searched at every point of D slew (20, 150 and 600 ps) by CLK slew (the same three), with both pins ramping at that point's slews, and the Liberty states them as 3 by 3 tables (`constraint_template_3x3`, D's slew first as in the kit's Liberty). A setup trial keeps D at the new value after the edge. A hold trial has D arrive at the stated setup of the other D edge, the one that brings the value the hold keeps, and leave at the point's D slew. A timing tool reads the setup at the arriving edge's slew and the hold at the leaving edge's, so each hold is searched with D arriving at 20, 85, 150, 375 and 600 ps, at the setups that the table gives for those slews at the hold's CLK slew, and the Liberty states the latest of the five. Where D's two edges come closer than a ramp, their ramps add as from a linear driver, and D turns back short of the rail. Edges of two slews lie at least half the greater ramp apart, so each still crosses half its swing at its own time. Each bisection runs an end of its bracket only where no trial in between has passed or failed beside it. A width trial moves D long before the pulse, at 150 ps, so a pulse that the slave or the master filters leaves the old value on QF. The Liberty states each hold and width 10% of its own size past the last passing trial, and every setup of a table the same room past its own, 10% of the table's least setup, each at least 0.01 t-delta. D arriving at any setup of the table then leaves the same room, so the hold that it needs moves little with its slew: on the bit at typ, the five arrivals' holds with a 600 ps leaving edge lay within 11 to 15 ps of each other, and with room that grew with the setup, the 600 ps arrival's lay 16 to 22 ps before the others' (hold searches of one arrival each, at CLK 150 and 600 ps, in the work tree that became 3a20cf6). The Verilog model's `$setuphold` takes the greatest setup and the greatest hold of the tables, over both D edges.
 - Leakage in all eight states of CLK, D and the stored bit, each held for 4 ns from an `.ic` on the storage nets. An operating point with `.nodeset` alone fell back to one stored value.
 - A write's energy, less leakage and the loads' CV2, is carried by Q alone, so a power tool that adds the outputs' energies counts a write once.
 
@@ -162,20 +162,20 @@ The slice has no reset. signoff's logic check starts it from the state that `[[c
 | CLK to Q, rise / fall (ps) | 279 / 279 | 422 / 423 |
 | CLK to QN, rise / fall (ps) | 285 / 307 | 432 / 474 |
 | CLK to QF, rise / fall (ps) | 1000 / 960 | 1582 / 1521 |
-| setup, D rise / fall (ps), D and CLK at 150 ps | 810 / 830 | 1314 / 1346 |
-| setup over the table, least to greatest (ps) | 657 to 1023 | 1110 to 1571 |
-| hold, D rise / fall (ps), D and CLK at 150 ps | -33 / -28 | -52 / -44 |
-| hold over the table, least to greatest (ps) | -148 to 117 | -213 to 148 |
+| setup, D rise / fall (ps), D and CLK at 150 ps | 796 / 815 | 1295 / 1326 |
+| setup over the table, least to greatest (ps) | 657 to 991 | 1110 to 1530 |
+| hold, D rise / fall (ps), D and CLK at 150 ps | -15 / -7 | -33 / -29 |
+| hold over the table, least to greatest (ps) | -104 to 128 | -167 to 149 |
 | least CLK high / low width (ps) | 917 / 863 | 1475 / 1388 |
 | CLK and D capacitance (fF) | 4.39 and 2.09 | 4.24 and 2.01 |
 | leakage, mean of eight states (nW) | 3.01 | 13.99 |
-| runs, core-minutes | 353, 7.60 | 353, 9.85 |
+| runs, core-minutes | 425, 8.56 | 426, 11.68 |
 
-Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 9fe2432, and the setup and hold from the run in the work tree that became 4ad3672 (the next commit's runs gave the same tables), and the runs and core-minutes from the run in the work tree that became f2682ac (eight workers). A slower D edge asks for an earlier setup and lets the hold come earlier, and a slower CLK edge the other way round: at typ the rising setup runs from 657 ps (D at 20 ps, CLK at 600 ps) to 1010 ps (D at 600 ps, CLK at 20 ps), and the falling hold that follows it in a write of 1 from -146 to +117 ps. Every output carries the same load in the arc runs. The `qnload` bench (`cureg/study/qnload.py`) measures CLK to Q and QN at a 150 ps CLK slew with Q at 24 fF and QN at 1 fF and the other way round, and our row `qn_load` asks that each delay lies within 5% or 2 ps of its table at the pin's own load. In runs of the bench in the work tree that became 9fe2432, Q lay within 0.7% of its table and QN within 0.05% at typ and slow. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than about 1.2 t-delta never gets through the hold loops, so D must hold the new value for about that long whatever the edge. Searched alone, with D's other edge far away, the hold would be about -1.2 t-delta (-730 ps at typ in `doc/compare.md`), and D held only from the setup to such a hold is not written. The stated hold is therefore the one that D arriving at the stated setup needs.
+Delays are at the middle point of the grid (150 ps, 6 fF), and the setup, hold and width figures are the Liberty's. They come from `cureg char tff` in the work tree that became 9fe2432, and the setup and hold, runs and core-minutes from the run in the work tree that became 3a20cf6 (eight workers). A slower D edge asks for an earlier setup and lets the hold come earlier, and a slower CLK edge the other way round: at typ the rising setup runs from 657 ps (D at 20 ps, CLK at 600 ps) to 978 ps (D at 600 ps, CLK at 20 ps), and the falling hold that follows it in a write of 1 from -102 to +128 ps. Every output carries the same load in the arc runs. The `qnload` bench (`cureg/study/qnload.py`) measures CLK to Q and QN at a 150 ps CLK slew with Q at 24 fF and QN at 1 fF and the other way round, and our row `qn_load` asks that each delay lies within 5% or 2 ps of its table at the pin's own load. In runs of the bench in the work tree that became 9fe2432, Q lay within 0.7% of its table and QN within 0.05% at typ and slow. When the master closes, MHold is restored from MFdbk, which lags MSetup by one t-delta, so the slice samples D about 1.2 t-delta before the CLK edge. A D pulse shorter than about 1.2 t-delta never gets through the hold loops, so D must hold the new value for about that long whatever the edge. Searched alone, with D's other edge far away, the hold would be about -1.2 t-delta (-730 ps at typ in `doc/compare.md`), and D held only from the setup to such a hold is not written. The stated hold is therefore the one that D arriving at the stated setup needs.
 
-The `window` bench (`cureg/study/window.py`) writes each level into the extracted cureg_tff_1 and cureg_bit_1 with D crossing half its swing toward the new value at the Liberty's setup time before the CLK edge and back at its hold time, both read from their tables as a timing tool reads them between points. It takes D edges of 20, 85, 150, 250, 350 and 600 ps by CLK edges of 20, 85, 150, 350 and 600 ps, so the tables' points and slews between them, up to the pins' max_transition of 600 ps, which it reads from the Liberty and fails on if the Liberty admits more. Our row `setup_hold_window` asks that Q, QF and every other output take the new value in all 120 such cases at each corner. The same writes at CLK edges of 150 ps with D leaving 30% of the hold, or at least 0.05 t-delta, earlier must not land (row `setup_hold_window_short`, 24 cases), so a hold stated far too late shows too. In runs of the bench on the Liberty of the work tree that became 4ad3672 every case ended as stated at typ and slow, in 167 and 256 core-seconds. On the scalar setup and hold before it, searched with D edges of 20 and 150 ps only, the bench found 10 writes unwritten at typ and 7 at slow, from 250 ps D edges on.
+The `window` bench (`cureg/study/window.py`) writes each level into the extracted cureg_tff_1 and cureg_bit_1 with D crossing half its swing toward the new value at the Liberty's setup time before the CLK edge, read at the arriving edge's slew, and back at its hold time, read at the leaving edge's slew, each read from its table as a timing tool reads it between points. Each edge of D takes 20, 85, 150, 250, 350, 450 and 600 ps, with every slew of the other edge, by CLK edges of 20, 85, 150, 350 and 600 ps, so the tables' points and slews between them, up to the pins' max_transition of 600 ps, which it reads from the Liberty and fails on if the Liberty admits more. A window narrower than half the greater of D's two ramps can't be drawn with both crossings at their times, and counts as not written. Our row `setup_hold_window` asks that Q, QF and every other output take the new value in all 980 such cases at each corner. The same writes at CLK edges of 150 ps, with one slew for both D edges and D leaving 30% of the hold, or at least 0.05 t-delta, earlier must not land (row `setup_hold_window_short`, 28 cases), so a hold stated far too late shows too. In runs of the bench on the Liberty of the work tree that became 3a20cf6 every case ended as stated at typ and slow, in 1206 and 1554 core-seconds. On the Liberty before, whose holds were searched with both D edges at one slew, the bench found 79 writes unwritten at typ and 40 at slow, nearly all with a 600 ps leaving edge.
 
-signoff's arcs check judges a hold with D at the value to capture from the vector before, and asks that the cell be disturbed short of the hold. With D that early the slice still writes when D leaves about 1.2 t-delta before the edge, so signoff finds every stated hold of cureg_tff_1 and cureg_bit_1 too late at both corners (it takes one point of each table; at typ, CLK 20 ps and D 150 ps, it found the slice writing with D leaving at -168 and -163 ps against the stated -76 and -71 ps, in `make signoff` in the work tree that became 4ad3672). Those eight items stand on the pending list with a reason that starts with 'tool:', and the window bench stands in for them.
+signoff's arcs check judges a hold with D at the value to capture from the vector before, and asks that the cell be disturbed short of the hold. With D that early the slice still writes when D leaves about 1.2 t-delta before the edge, so signoff finds every stated hold of cureg_tff_1 and cureg_bit_1 too late at both corners (it takes one point of each table; at typ, CLK 20 ps and D 150 ps, it found the slice writing with D leaving at -142 and -147 ps against the stated -50 and -55 ps, in `signoff run signoff/cureg.toml` in the work tree of 3a20cf6). Those eight items stand on the pending list with a reason that starts with 'tool:', and the window bench stands in for them.
 
 ### Hold loops
 
@@ -290,14 +290,14 @@ cureg_bit_1 is the user's unit: D written on the rising CLK edge at 1.2 V, a har
 | CLK to Q, rise / fall (ps) | 283 / 281 | 427 / 425 |
 | CLK to CTRL, rise / fall (ps) | 2023 / 1764 | 3594 / 3274 |
 | ISO to CTRL, CTRL rise / fall (ps) | 401 / 77 | 667 / 110 |
-| setup, D rise / fall (ps), D and CLK at 150 ps | 817 / 830 | 1325 / 1346 |
-| setup over the table, least to greatest (ps) | 664 to 1023 | 1121 to 1571 |
-| hold, D rise / fall (ps), D and CLK at 150 ps | -33 / -28 | -52 / -52 |
-| hold over the table, least to greatest (ps) | -151 to 112 | -221 to 140 |
+| setup, D rise / fall (ps), D and CLK at 150 ps | 803 / 815 | 1306 / 1326 |
+| setup over the table, least to greatest (ps) | 664 to 991 | 1121 to 1530 |
+| hold, D rise / fall (ps), D and CLK at 150 ps | -15 / -8 | -33 / -26 |
+| hold over the table, least to greatest (ps) | -104 to 122 | -173 to 145 |
 | least CLK high / low width (ps) | 935 / 863 | 1504 / 1397 |
 | CLK, D and ISO capacitance (fF) | 4.39, 2.09 and 4.16 | 4.24, 2.02 and 4.02 |
 | leakage, mean of sixteen states (nW) | 3.16 | 14.71 |
-| runs, core-minutes | 365, 14.87 | 365, 15.55 |
+| runs, core-minutes | 437, 12.32 | 437, 17.93 |
 
 Delays are at the middle point of the 3 by 3 grid (150 ps, 6 fF), from `cureg char bit` in the work tree that became 9fe2432, and the setup, hold, runs and core-minutes as for the slice. The setup and hold tables are found as the slice's are. CLK to CTRL is CLK to QF plus the shifter and the clamp; CTRL is judged 10 t-delta after each CLK edge in the arc runs (`phase_tdelta`), because at 24 fF it settles within 10% of VDDH only 7.4 t-delta after the edge at slow. ISO to CTRL runs from ISO's 50% point to CTRL's, with CTRL's crossing searched from the start of ISO's ramp, since a slow ISO edge moves CTRL before its own 50% point, and a rising ISO pulls CTRL down in 77 ps at typ.
 
@@ -344,7 +344,7 @@ The same runs give the energy of a write at the middle slew and load, which `cur
 
 ### Sign-off of the macro
 
-cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 10 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level. ISO is asserted over each CLK edge and released after the second and third writes, and CTRL is judged in the second step after ISO falls. CTRL follows QF about 3.2 t-delta after CLK, 2 ns at typ and 3.2 ns at slow. With ISO low over the CLK edges, CTRL was still moving at the end of the step in which Q moved at typ, and signoff found no CLK to Q delay to simulate there, while at slow, where CTRL had not yet started, it found them all. With ISO held over every edge (12 vectors, released after each write) it found them at both corners, in a run of logic and arcs on the macro alone in the work tree of 9d09a83. The 10 vectors keep ISO asserted through the second write, which shortens the later arcs' runs by 4 ns, and passed signoff's logic at both corners in 111 s in the work tree that became 6a60927. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and short of them by 30% of their size or at least 0.05 t-delta, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. Its hold cases have D arrive at the stated setup, as the characterisation's hold search does. In a run of the bench alone on the macro's Liberty of the work tree that became 0d0bd7a all eight cases ended as stated at both corners, in 48 core-seconds at typ and 72 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
+cureg_reg8 is a listed cell of `signoff/cureg.toml` (`row = false`), with VDDH from the corner's `vddh`, `levels` on ISO and every CTRL[i], and every bit starting as the listed bit does. signoff's own sequence of vectors for the macro came to a 4.5 us transient a corner, so the macro runs a designed one of 10 vectors of 2 ns: 0x55, 0xAA and 0x55 again, so that every bit is written both ways while both neighbours take the other level. ISO is asserted over each CLK edge and released after the second and third writes, and CTRL is judged in the second step after ISO falls. CTRL follows QF about 3.2 t-delta after CLK, 2 ns at typ and 3.2 ns at slow. With ISO low over the CLK edges, CTRL was still moving at the end of the step in which Q moved at typ, and signoff found no CLK to Q delay to simulate there, while at slow, where CTRL had not yet started, it found them all. With ISO held over every edge (12 vectors, released after each write) it found them at both corners, in a run of logic and arcs on the macro alone in the work tree of 9d09a83. The 10 vectors keep ISO asserted through the second write, which shortens the later arcs' runs by 4 ns, and passed signoff's logic at both corners in 111 s in the work tree that became 6a60927. A step of 4 ns, tried in the work tree that became 3ab6306, failed the logic at slow, because CTRL was at 2.66 V, not 2.7 V, when judged 3.6 ns after CLK. With `vectors`, signoff simulates no setup or hold of the macro. The `macrohold` bench (`cureg/study/macrohold.py`) checks them on bit 7, farthest from the CLK pin, at the Liberty's values and short of them by 30% of their size or at least 0.05 t-delta, both senses, at both corners, and our row `macro_setup_hold` asks that none ends otherwise than the Liberty says. Its hold cases have D arrive at the stated setup with a 150 ps edge, one of the arrivals that the characterisation's hold search takes. In `signoff run signoff/cureg.toml` in the work tree of 3a20cf6 all eight cases ended as stated at both corners, in 63 core-seconds at typ and 95 at slow. The macro's netlist is extracted C-only, so bit 7 sees the same CLK edge as bit 0 there (pending row plan:test:macrohold-rc), and no bench checks the macro's CLK pulse widths (plan:test:macro-width).
 
 In the CI run on 6 cores of caed1e3 the macro passed drc, lvs, pex, lef, original, logic, liberty and rebuilt at both corners, and every one of its 51 items of arcs at typ. Of the arcs at slow, only the energy of a Q write failed (negative in ngspice, -2133 to -953 fJ), and it stands on the pending list with its reason: with vectors, signoff reads a write's energy over the 2 ns step after CLK, and the up-shifter and CTRL move about 3.2 ns after CLK at slow. In the 6-core run on 34e0b95, before the macro's own tables and the present vectors, its D capacitance, its CLK to Q at slow and its delays at typ had failed or gone unsimulated as well.
 
