@@ -406,20 +406,20 @@ The flow's own `make lvs` fails as installed, so it is not used. The block's DRC
 
 ## CI time
 
-Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two runs of 8342277 on fresh clones ran side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other somewhat, and a run of 759054e, before the setup and hold tables, had all eight cores to itself:
+Each run prints the wall time of the install, of every `make test` stage and of the whole run, `cureg char` and `cureg macro` print the core-minutes of their ngspice runs, and the block stage prints those of the flow. The workers of `cureg char`, of the macro's own runs and of the unit tests' pytest-xdist are counted from the CPUs that the process may run on, so `taskset` limits them. Two runs of 4ea1594 on fresh clones started side by side, pinned with `taskset -c 2-7` and `taskset -c 0,1`, so each slowed the other until the 6-core run ended, and a run of 759054e, before the setup and hold tables, had all eight cores to itself:
 
-| stage | 6 cores, 8342277 | 2 cores, 8342277 | 8 cores, 759054e |
+| stage | 6 cores, 4ea1594 | 2 cores, 4ea1594 | 8 cores, 759054e |
 |---|---|---|---|
 | install | 20 s | 22 s | 27 s |
-| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 48 s | 49 s | 77 s |
-| extract, our seven cells and sg13g2_dfrbp_1 | 3 s | 4 s | 3 s |
-| char, two corners of six cells | 547 s | 1531 s | 446 s |
-| macro (`cureg macro` with its CLK to Q runs, its extraction and the whole-macro comparison) | 182 s | 511 s | 207 s |
-| block (the flow and the strobe latency check) | 62 s | 60 s | 59 s |
-| unit tests | 151 s | 156 s | 138 s |
-| signoff run | 1467 s | 2277 s | 1251 s |
-| whole run | 2480 s | 4610 s | 2208 s |
+| views (leaf solve and drawing of five cells, the up-shifter in two parts, the TFF slice and the bit) | 58 s | 55 s | 77 s |
+| extract, our seven cells and sg13g2_dfrbp_1 | 2 s | 4 s | 3 s |
+| char, two corners of six cells | 623 s | 1651 s | 446 s |
+| macro (`cureg macro` with its CLK to Q runs, its extraction and the whole-macro comparison) | 135 s | 379 s | 207 s |
+| block (the flow and the strobe latency check) | 52 s | 67 s | 59 s |
+| unit tests | 135 s | 133 s | 138 s |
+| signoff run | 1548 s | 3416 s | 1251 s |
+| whole run | 2573 s | 5727 s | 2208 s |
 
-All three runs ended SIGNOFF OPEN. In the two-core run the characterisation took 49.2 core-minutes (the TFF 6.93 and 10.74 at typ and slow, the bit 11.53 and 16.75), against 35.6 in a two-core run of 39fb3e9 before the tables (4051 s in all), and the macro's twelve CLK to Q runs 16.1. Its signoff stage ran the arcs (2234 s) and the spec rows (2190 s) side by side, and the macro's two decks of arcs, one ngspice process a corner, are the longest single runs in them. Every arc transient of the macro replays the designed vectors from power-up on its 744 devices.
+All three runs ended SIGNOFF OPEN. In the two-core run the characterisation took 53.0 core-minutes (the TFF 8.49 and 10.76 at typ and slow, the bit 12.15 and 18.08), against 49.2 in a two-core run of 8342277 before each hold took five arriving slews, and the macro's twelve CLK to Q runs 12.0. Its signoff stage ran the arcs (3362 s) and the spec rows (3048 s) side by side. The window bench, which pairs every arriving D slew with every leaving one in 1008 runs a corner, took 44.6 core-minutes of the spec rows (1157 and 1519 core-seconds at typ and slow), where one slew for both edges took 7.0 (198 and 221 core-seconds in runs of the bench alone in the work tree of b72f681). The macro's two decks of arcs, one ngspice process a corner, are the longest single runs in signoff, and every arc transient of the macro replays the designed vectors from power-up on its 744 devices.
 
 The routed block in these runs has 1176 um2 of cells at 50% utilisation of the core and a worst setup slack of about 14 ns at the slow corner, from the flow's final report. The budgets of the plan are 40 minutes on 8 cores and 60 minutes on two, and the pending rows plan:ci:two-core and plan:ci:macro-resim hold what the runs over them took.
