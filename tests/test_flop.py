@@ -46,6 +46,12 @@ def test_pwl_corners_sit_on_a_picosecond_grid():
     assert text == "PWL(0.000n 0 0.950n 0 1.050n 1.2)"
 
 
+# a 0.6 ns slew ramps for 1 ns, whichever comes first
+@pytest.mark.parametrize("slews", [(0.15, 0.6), (0.6, 0.15), (0.6,)])
+def test_half_the_greater_ramp(slews):
+    assert flop.half_ramp(*slews) == pytest.approx(0.5)
+
+
 # ramps of 0.25 and 1 ns whose halves lie just inside or outside 0.5 ns apart, in both orders
 @pytest.mark.parametrize("slews", [(0.15, 0.6), (0.6, 0.15)])
 @pytest.mark.parametrize("apart, refused", [(0.499, True), (0.501, False)])

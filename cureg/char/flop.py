@@ -183,6 +183,12 @@ def ramp_ns(slew):
     return slew / ((THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"]) / 100)
 
 
+def half_ramp(*slews):
+    """Half the greatest full ramp of the slews (ns): edges of those slews lie at least this far
+    apart where each crosses half its swing at its own time."""
+    return max(ramp_ns(slew) for slew in slews) / 2
+
+
 def pwl(start, edges, vdd):
     """PWL text of a pin that rests at start and changes at each (50% time ns, slew ns). Edges may
     overlap: their ramps add, as from a linear driver, so that a pulse narrower than its ramps
@@ -198,7 +204,7 @@ def pwl(start, edges, vdd):
             raise FlopError(f"edge at {at:.4g} ns starts before the run")
         if k and at <= edges[k - 1][0]:
             raise FlopError(f"edge at {at:.4g} ns overlaps the one before it")
-        if k and slew != edges[k - 1][1] and at - edges[k - 1][0] < max(half, ramp_ns(edges[k - 1][1]) / 2):
+        if k and slew != edges[k - 1][1] and at - edges[k - 1][0] < half_ramp(slew, edges[k - 1][1]):
             raise FlopError(f"edge at {at:.4g} ns lies within half the greater ramp of the one before "
                             f"it, of another slew")
         ramps.append((at - half, at + half))
@@ -586,7 +592,7 @@ def search(job):
     def narrowest(arrival):
         if arrival[0] is None:
             return low
-        return max(low, max(ramp_ns(data_slew), ramp_ns(arrival[1])) / 2 + resolution - arrival[0])
+        return max(low, half_ramp(data_slew, arrival[1]) + resolution - arrival[0])
 
     def later(arrival, fail):
         """The pass of arrival past fail, where it fails: steps that double from the resolution,

@@ -97,9 +97,9 @@ class Case:
 
     @property
     def narrow(self):
-        """D's edges lie within half the greater of their ramps, where no D of these slews crosses
-        half its swing at both times."""
-        return self.width <= max(flop.ramp_ns(self.arrive_slew), flop.ramp_ns(self.leave_slew)) / 2
+        """D's edges lie within half the greater of their ramps, where the two ramps can't cross half
+        the swing at both times."""
+        return self.width <= flop.half_ramp(self.arrive_slew, self.leave_slew)
 
     @property
     def leaving(self):
